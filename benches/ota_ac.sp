@@ -1,0 +1,29 @@
+* ota_ac: open-loop gain of the ota at 10 Hz
+
+* supplies and bias
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias VDD IB 10u
+
+* input
+Vinp INP 0 dc 1.5 ac 1
+
+* DC feedback
+* 1 MH and 1 F keep the loop closed at DC only: at 10 Hz the inductor is 63 MOhm
+* and feeds back less than 1e-9 of OUT, so the figure is the open-loop gain.
+Lfb OUT INN 1e6
+Cfb INN 0 1
+
+* load
+Vload LOAD 0 1.5
+Rload OUT LOAD 100k
+Cload OUT LOAD 1p
+
+xdut INP INN OUT IB VDD VSS ota
+
+.control
+ac dec 10 1 1e9
+meas ac dc_gain_db find vdb(OUT) at=10
+.endc
+
+.end

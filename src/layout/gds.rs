@@ -1,0 +1,54 @@
+//! GDS output through gds21: one structure a layout, 1 nm database unit.
+
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+
+use super::{Layout, Rect};
+
+pub fn library(name: &str, layouts: &[&Layout]) -> GdsLibrary {
+    let mut library = GdsLibrary::new(name);
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    for layout in layouts {
+        library.structs.push(structure(layout));
+    }
+    library
+}
+
+fn structure(layout: &Layout) -> GdsStruct {
+    let mut cell = GdsStruct::new(layout.name.clone());
+    for shape in &layout.shapes {
+        let (layer, datatype) = shape.layer.gds();
+        cell.elems.push(boundary(layer, datatype, &shape.rect));
+    }
+
+    // Each port is a pin shape and a text label on its metal.
+    for port in &layout.ports {
+        let (pin_layer, pin_type) = port.layer.pin_gds().expect("ports sit on a routing layer");
+        let (label_layer, label_type) = port.layer.label_gds().expect("ports sit on a routing layer");
+        cell.elems.push(boundary(pin_layer, pin_type, &port.rect));
+        let (x, y) = port.rect.centre();
+        cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: port.name.clone(),
+            layer: label_layer,
+            texttype: label_type,
+            xy: GdsPoint::new(x as i32, y as i32),
+            ..Default::default()
+        }));
+    }
+    cell
+}
+
+fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
+    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer,
+        datatype,
+        xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+        ..Default::default()
+    })
+}
+
+pub fn to_bytes(library: &GdsLibrary) -> anyhow::Result<Vec<u8>> {
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|e| anyhow::anyhow!("GDS writer failed: {e:?}"))?;
+    Ok(bytes)
+}

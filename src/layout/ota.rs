@@ -1,0 +1,219 @@
+//! The ota cell: four transistor rows stacked under the compensation network, routed from a channel on the left.
+//!
+//! From the bottom: the NMOS bias row (MB, M5, M7), the input pair as an ABBA row, the PMOS mirror
+//! M3/M4 in its own n-well, and the second-stage PMOS M6 in another. Rz and Cc sit on top.
+
+use anyhow::{anyhow, bail, ensure};
+
+use super::lef::{Direction, PinInfo, Use};
+use super::mos::{self, Finger, Row, Side};
+use super::route::{self, Net};
+use super::{passive, Block, Layout};
+use crate::design::{Cell, Mos, Nm};
+use crate::pdk::rules::value as rule;
+use crate::pdk::Layer;
+
+pub const PINS: [PinInfo; 6] = [
+    PinInfo { name: "INP", direction: Direction::Input, use_: Use::Signal },
+    PinInfo { name: "INN", direction: Direction::Input, use_: Use::Signal },
+    PinInfo { name: "OUT", direction: Direction::Output, use_: Use::Signal },
+    PinInfo { name: "IB", direction: Direction::Input, use_: Use::Signal },
+    PinInfo { name: "VDD", direction: Direction::Inout, use_: Use::Power },
+    PinInfo { name: "VSS", direction: Direction::Inout, use_: Use::Ground },
+];
+
+/// Tap of one ring to the tap or n-well of the next, wide enough for psdm.1 between two rings.
+const ROW_GAP: Nm = 700;
+/// Between two n-wells, and between a well and the passives.
+const WELL_GAP: Nm = 2000;
+const SUPPLY_TRUNK: Nm = 1200;
+const SIGNAL_TRUNK: Nm = 400;
+
+pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
+    let device = |name: &str| cell.mos(name).ok_or_else(|| anyhow!("cell {} has no transistor {name}", cell.name));
+    let (m1, m2, m3, m4) = (device("M1")?, device("M2")?, device("M3")?, device("M4")?);
+    let (m5, m6, m7, mb) = (device("M5")?, device("M6")?, device("M7")?, device("MB")?);
+    let (pair_dummy, bias_dummy) = (device("MDP")?, device("MDB")?);
+    let cc = cell.cap("Cc").ok_or_else(|| anyhow!("cell {} has no capacitor Cc", cell.name))?;
+    let rz = cell.res("Rz").ok_or_else(|| anyhow!("cell {} has no resistor Rz", cell.name))?;
+
+    // Bias mirror: MB in the middle, M5 and M7 spread around it
+    let bias_units = spread(&[(mb, mb.fingers), (m5, m5.fingers), (m7, m7.fingers)])?;
+    let bias = alternating(&bias_units, &mb.s, false, |_| Side::Top, Some(bias_dummy))?;
+
+    // Input pair, ABBA with a dummy at each end
+    ensure!(m1.fingers == m2.fingers && m1.fingers % 4 == 0, "M1 and M2 need the same finger count, a multiple of 4, for an ABBA row");
+    let mut pair_units = Vec::new();
+    for _ in 0..m1.fingers / 4 {
+        pair_units.extend([m1, m1, m2, m2, m2, m2, m1, m1]);
+    }
+    let pair = alternating(&pair_units, &m1.s, false, |m| if m.name == m1.name { Side::Top } else { Side::Bottom }, Some(pair_dummy))?;
+
+    // Mirror load, interdigitated
+    ensure!(m3.fingers == m4.fingers, "M3 and M4 need the same finger count");
+    let (mirror_units, drain_first) = interdigitate(m3, m4, m3.fingers);
+    let mirror = alternating(&mirror_units, &m3.s, drain_first, |_| Side::Top, None)?;
+
+    let second_units = vec![m6; m6.fingers as usize];
+    ensure!(m6.fingers % 2 == 0, "M6 needs an even finger count");
+    let second = alternating(&second_units, &m6.s, false, |_| Side::Top, None)?;
+
+    let mut blocks: Vec<Block> = Vec::new();
+    let mut cursor: Nm = 0;
+    let mut previous_well = false;
+    for spec in [bias, pair, mirror, second] {
+        let mut block = mos::row(&spec)?;
+        let gap = match (previous_well, block.well.is_some()) {
+            (true, true) => WELL_GAP,
+            _ => ROW_GAP,
+        };
+        let dy = if blocks.is_empty() { -block.outline.y0 } else { cursor + gap - block.outline.y0 };
+        block.shift(-block.outline.x0, dy);
+        cursor = block.outline.y1;
+        previous_well = block.well.is_some();
+        blocks.push(block);
+    }
+    let transistors = blocks.iter().map(|b| b.outline).reduce(|a, b| a.union(&b)).unwrap();
+
+    // Compensation: Rz, then Cc with its top plate on the first-stage output
+    let mut resistor = passive::resistor(rz)?;
+    resistor.shift(-resistor.outline.x0, cursor + WELL_GAP - resistor.outline.y0);
+    cursor = resistor.outline.y1;
+    blocks.push(resistor);
+    let mut capacitor = passive::capacitor(cc)?;
+    capacitor.shift(-capacitor.outline.x0, cursor + WELL_GAP - capacitor.outline.y0);
+    blocks.push(capacitor);
+
+    let mut out = Layout::new(&cell.name);
+    for block in &blocks {
+        out.place(&block.layout, 0, 0);
+    }
+    out.add(Layer::Hvi, transistors.grow(rule("hvi.enc")));
+
+    // Channel: supplies nearest the blocks, then the inner nets, then the signal ports
+    let top = out.bbox().unwrap().y1;
+    let mut nets = vec![
+        Net { name: "VSS", width: SUPPLY_TRUNK, port: true },
+        Net { name: "VDD", width: SUPPLY_TRUNK, port: true },
+    ];
+    let mut inner: Vec<String> = Vec::new();
+    for block in &blocks {
+        for terminal in &block.terminals {
+            if !cell.ports.contains(&terminal.net) && !inner.contains(&terminal.net) {
+                inner.push(terminal.net.clone());
+            }
+        }
+    }
+    inner.sort();
+    nets.extend(inner.iter().map(|name| Net { name, width: SIGNAL_TRUNK, port: false }));
+    for port in ["OUT", "IB", "INP", "INN"] {
+        nets.push(Net { name: port, width: SIGNAL_TRUNK, port: true });
+    }
+    route::channel(&mut out, &blocks, &nets, top)?;
+
+    // Lower-left corner at the origin
+    let bbox = out.bbox().unwrap();
+    let moved = Layout {
+        name: out.name.clone(),
+        shapes: out.shapes.iter().map(|s| super::Shape { layer: s.layer, rect: s.rect.shift(-bbox.x0, -bbox.y0) }).collect(),
+        ports: out.ports.iter().map(|p| super::Port { name: p.name.clone(), layer: p.layer, rect: p.rect.shift(-bbox.x0, -bbox.y0) }).collect(),
+    };
+    let off = moved.off_grid();
+    if !off.is_empty() {
+        bail!("{} shapes of cell {} are off the 5 nm grid, the first {:?}", off.len(), cell.name, off[0]);
+    }
+    Ok(moved)
+}
+
+/// A row of fingers on one diffusion whose regions alternate source and drain, with an optional
+/// two-finger dummy split between the ends. Dummy gates are strapped below the row.
+fn alternating(fingers: &[&Mos], source: &str, drain_first: bool, side: impl Fn(&Mos) -> Side, dummy: Option<&Mos>) -> anyhow::Result<Row> {
+    let first = fingers[0];
+    for m in fingers {
+        ensure!(m.kind == first.kind && m.w == first.w && m.l == first.l, "{} and {} cannot share a row", first.name, m.name);
+        ensure!(m.s == source && m.b == first.b, "{} has its source or body off the row's {source}", m.name);
+    }
+    let mut regions = Vec::new();
+    for k in 0..=fingers.len() {
+        let is_source = (k % 2 == 0) != drain_first;
+        if is_source {
+            regions.push(source.to_string());
+            continue;
+        }
+        let left = k.checked_sub(1).map(|i| fingers[i]);
+        let right = fingers.get(k);
+        let net = match (left, right) {
+            (Some(a), Some(b)) if a.name != b.name => bail!("{} and {} would share a drain region", a.name, b.name),
+            (Some(a), _) => &a.d,
+            (None, Some(b)) => &b.d,
+            (None, None) => unreachable!(),
+        };
+        regions.push(net.clone());
+    }
+    let mut gates: Vec<Finger> = fingers.iter().map(|m| Finger { gate: m.g.clone(), side: side(m) }).collect();
+    if let Some(dummy) = dummy {
+        let ends = (regions[0].clone(), regions[regions.len() - 1].clone());
+        ensure!(dummy.fingers == 2, "dummy {} needs exactly 2 fingers, one at each end", dummy.name);
+        ensure!(dummy.d == ends.0 && dummy.s == ends.0 && ends.0 == ends.1, "dummy {} must have drain and source on the row's end regions", dummy.name);
+        ensure!(dummy.kind == first.kind && dummy.w == first.w && dummy.l == first.l && dummy.b == first.b, "dummy {} must match the row's fingers", dummy.name);
+        let finger = Finger { gate: dummy.g.clone(), side: Side::Bottom };
+        gates.insert(0, finger.clone());
+        gates.push(finger);
+        regions.insert(0, ends.0.clone());
+        regions.push(ends.1);
+    }
+    Ok(Row { kind: first.kind, w: first.w, l: first.l, regions, fingers: gates, ring: first.b.clone() })
+}
+
+/// Pairs of fingers of several devices spread along a row, the first device in the middle.
+fn spread<'a>(devices: &[(&'a Mos, u32)]) -> anyhow::Result<Vec<&'a Mos>> {
+    for (m, fingers) in devices {
+        ensure!(fingers % 2 == 0, "{} needs an even finger count to share its drains", m.name);
+    }
+    let (centre, centre_fingers) = devices[0];
+    let mut others: Vec<(&Mos, u32)> = devices[1..].iter().map(|(m, f)| (*m, f / 2)).collect();
+    let total: u32 = others.iter().map(|(_, u)| u).sum();
+    let mut units = Vec::new();
+    // Take turns, always from the device that is furthest behind its share.
+    let mut placed = vec![0u32; others.len()];
+    for step in 1..=total {
+        let pick = (0..others.len())
+            .filter(|&i| placed[i] < others[i].1)
+            .max_by(|&a, &b| {
+                let lag_a = others[a].1 as f64 * step as f64 / total as f64 - placed[a] as f64;
+                let lag_b = others[b].1 as f64 * step as f64 / total as f64 - placed[b] as f64;
+                lag_a.partial_cmp(&lag_b).unwrap().then(b.cmp(&a))
+            })
+            .unwrap();
+        placed[pick] += 1;
+        units.push(others[pick].0);
+    }
+    others.clear();
+    let middle = units.len() / 2;
+    for _ in 0..centre_fingers / 2 {
+        units.insert(middle, centre);
+    }
+    Ok(units.into_iter().flat_map(|m| [m, m]).collect())
+}
+
+/// Fingers of two equal devices interleaved, and whether the row starts on a drain.
+fn interdigitate<'a>(a: &'a Mos, b: &'a Mos, count: u32) -> (Vec<&'a Mos>, bool) {
+    let mut fingers = Vec::new();
+    if count % 2 == 1 {
+        fingers.push(a);
+        for _ in 0..(count - 1) / 2 {
+            fingers.extend([b, b, a, a]);
+        }
+        fingers.push(b);
+        (fingers, true)
+    } else {
+        for k in 0..count / 2 {
+            if k % 2 == 0 {
+                fingers.extend([a, a, b, b]);
+            } else {
+                fingers.extend([b, b, a, a]);
+            }
+        }
+        (fingers, false)
+    }
+}

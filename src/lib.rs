@@ -1,0 +1,4 @@
+pub mod design;
+pub mod gen;
+pub mod layout;
+pub mod pdk;

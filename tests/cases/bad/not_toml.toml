@@ -1,0 +1,3 @@
+# Cut off in the middle of a table.
+[[cell]
+name = "ota"

@@ -1,0 +1,47 @@
+# hoyampsizer
+
+`hoy` designs analog blocks on the SKY130 thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1).
+It reads a block as a typed device tree, writes its SPICE netlist, draws its GDS and LEF in Rust, and hands the result to the machine's sign-off.
+The first block is the low-noise QPC current read-out of the spin-qubit read-out thesis: a resistive-feedback transimpedance amplifier built on a two-stage Miller OTA, with a gm-constant bias.
+
+Today `hoy gen` draws the OTA cell from `designs/tia.toml`, which is hand-written from the plan's starting values.
+Characterisation (`hoy char`), sizing (`hoy size`) and the prediction study (`hoy verify`) are still to come, and so are the bias and top cells.
+Everything that is not built or not met yet is listed in `signoff/pending`.
+
+## Use
+
+```sh
+make          # build hoy, draw the cells into build/tia and sign them off
+make test     # the project's own tests
+```
+
+`make` runs `hoy gen tia --out build/tia`, which writes `ota.spice`, `ota.gds` and `ota.lef`, and then `signoff run signoff/tia.toml`.
+A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
+
+## Tools it needs
+
+| tool | what for |
+|---|---|
+| Rust (cargo) | builds `hoy`; crates come from crates.io, pinned in `Cargo.lock` |
+| sky130A under `PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`) and rule decks |
+| ngspice, Magic, netgen, KLayout | run by `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners |
+
+`signoff` is the machine's sign-off command, and the project writes no checks of its own in its place.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `src/pdk` | device names, model library, corners, layers and rule values |
+| `src/design` | the typed device tree and its netlist writer |
+| `src/layout` | geometry, device generators, the ota cell, GDS and LEF writers |
+| `designs/` | design files (`tia.toml`) |
+| `benches/` | ngspice decks judged by signoff |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of our own code, `tests/cases/` (inputs we wrote) and `tests/fixtures/` (files taken from elsewhere) |
+| `doc/` | design review and notes |
+
+gds21 0.2.0 and lef21 0.2.0 are served by crates.io and are the versions in `Cargo.lock`.
