@@ -174,3 +174,17 @@ pub fn contacts(lo: Nm, hi: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     let start = lo + (hi - lo - used) / 2 / GRID_NM * GRID_NM;
     (0..count).map(|i| start + i * (size + space)).collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn contacts_fill_and_centre() {
+        assert_eq!(contacts(0, 170, 170, 170), vec![0]);
+        assert_eq!(contacts(0, 169, 170, 170), Vec::<Nm>::new());
+        assert_eq!(contacts(0, 510, 170, 170), vec![0, 340]);
+        assert_eq!(contacts(0, 509, 170, 170), vec![165]);
+        assert_eq!(contacts(100, 1000, 150, 170), vec![155, 475, 795]);
+    }
+}

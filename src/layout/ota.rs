@@ -217,3 +217,55 @@ fn interdigitate<'a>(a: &'a Mos, b: &'a Mos, count: u32) -> (Vec<&'a Mos>, bool)
         (fingers, false)
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::pdk::DeviceKind;
+
+    fn nfet(name: &str, d: &str, g: &str, fingers: u32) -> Mos {
+        Mos { name: name.into(), kind: DeviceKind::Nfet5, w: 5000, l: 2000, fingers, d: d.into(), g: g.into(), s: "VSS".into(), b: "VSS".into() }
+    }
+
+    #[test]
+    fn spread_keeps_counts_and_centres_the_first_device() {
+        let (mb, m5, m7) = (nfet("MB", "IB", "IB", 2), nfet("M5", "TAIL", "IB", 16), nfet("M7", "OUT", "IB", 18));
+        let fingers = spread(&[(&mb, 2), (&m5, 16), (&m7, 18)]).unwrap();
+        let count = |name: &str| fingers.iter().filter(|m| m.name == name).count();
+        assert_eq!((count("MB"), count("M5"), count("M7")), (2, 16, 18));
+        let first_mb = fingers.iter().position(|m| m.name == "MB").unwrap();
+        assert_eq!(first_mb, 16);
+        assert!(spread(&[(&mb, 3), (&m5, 16)]).is_err());
+    }
+
+    #[test]
+    fn odd_mirror_starts_on_a_drain() {
+        let (a, b) = (nfet("M3", "N1", "N1", 3), nfet("M4", "X", "N1", 3));
+        let (fingers, drain_first) = interdigitate(&a, &b, 3);
+        let names: Vec<&str> = fingers.iter().map(|m| m.name.as_str()).collect();
+        assert_eq!(names, ["M3", "M4", "M4", "M3", "M3", "M4"]);
+        assert!(drain_first);
+        let row = alternating(&fingers, "VSS", true, |_| Side::Top, None).unwrap();
+        assert_eq!(row.regions, ["N1", "VSS", "X", "VSS", "N1", "VSS", "X"]);
+    }
+
+    #[test]
+    fn two_devices_never_share_a_drain() {
+        let (a, b) = (nfet("M3", "N1", "N1", 1), nfet("M4", "X", "N1", 1));
+        let error = alternating(&[&a, &b], "VSS", false, |_| Side::Top, None).unwrap_err();
+        assert!(error.to_string().contains("would share a drain region"), "{error}");
+    }
+
+    #[test]
+    fn dummy_must_sit_on_the_end_regions() {
+        let a = nfet("M5", "TAIL", "IB", 2);
+        let good = nfet("MD", "VSS", "VSS", 2);
+        let row = alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some(&good)).unwrap();
+        assert_eq!(row.regions, ["VSS", "VSS", "TAIL", "VSS", "VSS"]);
+        assert_eq!(row.fingers[0].gate, "VSS");
+        let three = nfet("MD", "VSS", "VSS", 3);
+        assert!(alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some(&three)).is_err());
+        let off_net = nfet("MD", "TAIL", "VSS", 2);
+        assert!(alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some(&off_net)).is_err());
+    }
+}

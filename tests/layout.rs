@@ -1,0 +1,88 @@
+use std::path::Path;
+
+use hoyampsizer::design;
+use hoyampsizer::layout::lef;
+use hoyampsizer::layout::mos::{row, Finger, Row, Side};
+use hoyampsizer::layout::ota;
+use hoyampsizer::pdk::{DeviceKind, Layer};
+
+fn nmos_row(w: i64, regions: &[&str], gates: &[(&str, Side)]) -> Row {
+    Row {
+        kind: DeviceKind::Nfet5,
+        w,
+        l: 2000,
+        regions: regions.iter().map(|r| r.to_string()).collect(),
+        fingers: gates.iter().map(|(g, side)| Finger { gate: g.to_string(), side: *side }).collect(),
+        ring: "VSS".to_string(),
+    }
+}
+
+#[test]
+fn ota_is_on_grid_at_the_origin_with_six_ports() {
+    let design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let layout = ota::draw(design.cell("ota").unwrap()).unwrap();
+    assert!(layout.off_grid().is_empty());
+    let bbox = layout.bbox().unwrap();
+    assert_eq!((bbox.x0, bbox.y0), (0, 0));
+    let mut names: Vec<&str> = layout.ports.iter().map(|p| p.name.as_str()).collect();
+    names.sort();
+    assert_eq!(names, ["IB", "INN", "INP", "OUT", "VDD", "VSS"]);
+    for port in &layout.ports {
+        assert_eq!(port.layer, Layer::Met1);
+        assert!(layout.shapes.iter().any(|s| s.layer == Layer::Met1 && s.rect.contains(&port.rect)), "port {} is not on metal", port.name);
+    }
+}
+
+#[test]
+fn lef_has_every_pin_and_keeps_pins_out_of_obs() {
+    let design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let layout = ota::draw(design.cell("ota").unwrap()).unwrap();
+    let text = lef::library(&layout, &ota::PINS).unwrap().to_string().unwrap();
+    for pin in ["INP", "INN", "OUT", "IB", "VDD", "VSS"] {
+        assert!(text.contains(&format!("PIN {pin}")), "no pin {pin}");
+    }
+    assert!(text.contains("USE POWER") && text.contains("USE GROUND"));
+    let obs = &text[text.find("OBS").expect("an OBS section")..];
+    let vdd = layout.ports.iter().find(|p| p.name == "VDD").unwrap().rect;
+    let pin_rect = format!("RECT {} {} {} {}", vdd.x0 as f64 / 1000.0, vdd.y0 as f64 / 1000.0, vdd.x1 as f64 / 1000.0, vdd.y1 as f64 / 1000.0);
+    assert!(!obs.contains(&pin_rect), "pin shape {pin_rect} is also under OBS");
+}
+
+#[test]
+fn lef_refuses_a_missing_port() {
+    let design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let mut layout = ota::draw(design.cell("ota").unwrap()).unwrap();
+    layout.ports.retain(|p| p.name != "IB");
+    let error = lef::library(&layout, &ota::PINS).unwrap_err();
+    assert!(error.to_string().contains("no port IB"), "{error}");
+}
+
+#[test]
+fn crossing_straps_are_refused() {
+    let gates = [("A", Side::Top), ("B", Side::Top), ("A", Side::Top), ("B", Side::Top)];
+    let spec = nmos_row(5000, &["S", "D", "S", "D", "S"], &gates);
+    let error = row(&spec).unwrap_err();
+    assert!(error.to_string().contains("would cross"), "{error}");
+
+    let nested = [("A", Side::Top), ("B", Side::Top), ("A", Side::Top)];
+    assert!(row(&nmos_row(5000, &["S", "D", "S", "D"], &nested)).is_ok());
+}
+
+#[test]
+fn buses_need_room_for_a_via() {
+    let regions = ["S", "A", "S", "B", "S", "C", "S", "D", "S"];
+    let gates = [("G", Side::Top); 8];
+    let first = (1500..2500).step_by(5).find(|&w| row(&nmos_row(w, &regions, &gates)).is_ok()).expect("some width fits five buses");
+    let narrow = row(&nmos_row(first - 5, &regions, &gates)).unwrap_err();
+    assert!(narrow.to_string().contains("too narrow for 5 buses"), "{narrow}");
+    let block = row(&nmos_row(first, &regions, &gates)).unwrap();
+    let bus = block.terminals.iter().filter(|t| ["S", "A", "B", "C", "D"].contains(&t.net.as_str())).map(|t| t.y1 - t.y0).min().unwrap();
+    // Contacts come in steps of 340 nm, so the first width that fits lands a little above 260 nm.
+    assert!((260..400).contains(&bus), "the first width that fits gives buses of {bus} nm");
+}
+
+#[test]
+fn row_with_mismatched_regions_fails() {
+    let spec = nmos_row(5000, &["S", "D"], &[("G", Side::Top), ("G", Side::Top)]);
+    assert!(row(&spec).is_err());
+}
