@@ -86,3 +86,15 @@ fn row_with_mismatched_regions_fails() {
     let spec = nmos_row(5000, &["S", "D"], &[("G", Side::Top), ("G", Side::Top)]);
     assert!(row(&spec).is_err());
 }
+
+#[test]
+fn two_runs_write_identical_views() {
+    let design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let first = hoyampsizer::gen::views(&design).unwrap();
+    let second = hoyampsizer::gen::views(&design).unwrap();
+    assert_eq!(first.len(), 3);
+    for (a, b) in first.iter().zip(&second) {
+        assert_eq!(a.file, b.file);
+        assert!(a.bytes == b.bytes, "{} differs between two runs", a.file);
+    }
+}

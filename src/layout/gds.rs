@@ -1,12 +1,19 @@
 //! GDS output through gds21: one structure a layout, 1 nm database unit.
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
 use super::{Layout, Rect};
+
+/// gds21 stamps the time of writing, so the stamp is fixed to keep two runs' files equal.
+fn stamp() -> GdsDateTimes {
+    let epoch = chrono::DateTime::UNIX_EPOCH.naive_utc();
+    GdsDateTimes { modified: epoch, accessed: epoch }
+}
 
 pub fn library(name: &str, layouts: &[&Layout]) -> GdsLibrary {
     let mut library = GdsLibrary::new(name);
     library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = stamp();
     for layout in layouts {
         library.structs.push(structure(layout));
     }
@@ -15,6 +22,7 @@ pub fn library(name: &str, layouts: &[&Layout]) -> GdsLibrary {
 
 fn structure(layout: &Layout) -> GdsStruct {
     let mut cell = GdsStruct::new(layout.name.clone());
+    cell.dates = stamp();
     for shape in &layout.shapes {
         let (layer, datatype) = shape.layer.gds();
         cell.elems.push(boundary(layer, datatype, &shape.rect));

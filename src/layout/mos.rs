@@ -72,7 +72,7 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
     let diffusion = Rect::new(0, 0, length, w);
     out.add(Layer::Diff, diffusion);
     let implant = if nmos { Layer::Nsdm } else { Layer::Psdm };
-    out.add(implant, diffusion.grow(rule("nsd.5a")));
+    out.add(implant, diffusion.grow(rule("nsd/psd.5a")));
     if nmos {
         out.add(Layer::Hvntm, diffusion.grow(rule("hvntm.3")));
     }
@@ -136,7 +136,7 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
     // Gate straps, innermost first on each side
     let strap_height = cont + 2 * rule("licon.8");
     let strap_pitch = strap_height + rule("poly.2");
-    let first_gap = (rule("poly.8") + rule("poly.2")).max(if nmos { rule("licon.14n") } else { rule("licon.14p") } - rule("licon.8"));
+    let first_gap = (rule("poly.8") + rule("poly.2")).max(if nmos { rule("licon.14") } else { rule("licon.9+psdm.5a") } - rule("licon.8"));
     let mut straps: Vec<(Side, Strap)> = Vec::new();
     for side in [Side::Bottom, Side::Top] {
         let mut groups: Vec<Strap> = Vec::new();
@@ -189,7 +189,7 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
             out.add(Layer::Licon, Rect::new(x, y, x + cont, y + cont));
         }
         let cut_span = Rect::new(cuts[0], y, cuts[cuts.len() - 1] + cont, y + cont);
-        npc.push(cut_span.grow(rule("npc.enc")));
+        npc.push(cut_span.grow(rule("licon.15")));
         let li = cut_span.grow_xy(rule("li.5"), 0);
         out.add(Layer::Li, li);
         let mcons = contacts(li.x0 + rule("m1.5"), li.x1 - rule("m1.5"), rule("ct.1"), rule("ct.2"));
@@ -243,12 +243,12 @@ struct Clearance {
 }
 
 fn ring_clearance(_spec: &Row, nmos: bool) -> Clearance {
-    let side = if nmos { rule("hvdifftap.15b") } else { rule("difftap.3") };
+    let side = if nmos { rule("diff/tap.15b") } else { rule("difftap.3") };
     let beyond_strap = [
         rule("poly.5"),
-        rule("npc.enc") + 90,
+        rule("licon.15") + rule("licon.4"),
         rule("m1.2") + super::ring::OUTSET,
-        if nmos { 235 } else { 190 } - rule("licon.8") ,
+        if nmos { rule("licon.9+psdm.5a") } else { rule("licon.14") } - rule("licon.8"),
     ]
     .into_iter()
     .max()

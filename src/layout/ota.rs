@@ -88,7 +88,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     for block in &blocks {
         out.place(&block.layout, 0, 0);
     }
-    out.add(Layer::Hvi, transistors.grow(rule("hvi.enc")));
+    out.add(Layer::Hvi, transistors.grow(rule("diff/tap.22")));
 
     // Channel: supplies nearest the blocks, then the inner nets, then the signal ports
     let top = out.bbox().unwrap().y1;

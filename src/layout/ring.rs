@@ -36,7 +36,7 @@ pub fn draw(out: &mut Layout, inside: Rect, substrate: bool) -> Ring {
         out.add(Layer::Li, side);
     }
     let implant = if substrate { Layer::Psdm } else { Layer::Nsdm };
-    let enclosure = rule("nsd.5a");
+    let enclosure = rule("nsd/psd.5a");
     for side in [
         Rect::new(outer.x0, outer.y0, outer.x1, inside.y0).grow(enclosure),
         Rect::new(outer.x0, inside.y1, outer.x1, outer.y1).grow(enclosure),
@@ -77,7 +77,7 @@ pub fn draw(out: &mut Layout, inside: Rect, substrate: bool) -> Ring {
     let well = if substrate {
         None
     } else {
-        let well = outer.grow(rule("hvdifftap.19"));
+        let well = outer.grow(rule("diff/tap.19"));
         out.add(Layer::Nwell, well);
         Some(well)
     };

@@ -15,14 +15,14 @@ const fn rule(name: &'static str, value: Nm, bounds: &'static str) -> Rule {
 pub const RULES: &[Rule] = &[
     // Diffusion, tap and wells
     rule("difftap.3", 270, "diffusion or tap to diffusion or tap"),
-    rule("hvdifftap.15b", 370, "n diffusion to p tap, 5 V"),
-    rule("hvdifftap.17", 330, "n-well enclosure of p diffusion, 5 V"),
-    rule("hvdifftap.19", 330, "n-well enclosure of n tap, 5 V"),
-    rule("hvdifftap.20", 430, "p tap to n-well, 5 V"),
-    rule("hvnwell.8", 2000, "n-well to n-well, 5 V"),
-    rule("hvi.enc", 185, "hvi enclosure of diffusion, tap and n-well"),
+    rule("diff/tap.15b", 370, "MV n diffusion to p tap"),
+    rule("diff/tap.17", 330, "n-well enclosure of MV p diffusion"),
+    rule("diff/tap.19", 330, "n-well enclosure of MV n tap"),
+    rule("diff/tap.20", 430, "MV p tap to an n-well"),
+    rule("nwell.8", 2000, "HV n-well to any other n-well"),
+    rule("diff/tap.22", 185, "hvi enclosure of diffusion, tap and n-well (0.18 in the rule tables, 0.185 as Magic writes it)"),
     rule("hvntm.3", 185, "hvntm enclosure of n diffusion"),
-    rule("nsd.5a", 125, "nsdm or psdm enclosure of diffusion and tap"),
+    rule("nsd/psd.5a", 125, "nsdm or psdm enclosure of diffusion and tap"),
     // Poly
     rule("poly.2", 210, "poly to poly"),
     rule("poly.8", 130, "poly extension past diffusion (gate end cap)"),
@@ -35,9 +35,10 @@ pub const RULES: &[Rule] = &[
     rule("licon.8", 50, "poly enclosure of licon"),
     rule("licon.8a", 80, "poly enclosure of licon, one direction"),
     rule("licon.11", 55, "licon on diffusion to gate"),
-    rule("licon.14n", 190, "licon on poly to n diffusion"),
-    rule("licon.14p", 235, "licon on poly to p diffusion"),
-    rule("npc.enc", 100, "npc enclosure of licon on poly"),
+    rule("licon.14", 190, "licon on poly to diffusion or tap"),
+    rule("licon.9+psdm.5a", 235, "licon on poly to p diffusion or p tap"),
+    rule("licon.4", 90, "licon on diffusion or tap to npc"),
+    rule("licon.15", 100, "npc enclosure of licon on poly"),
     rule("li.1", 170, "li width"),
     rule("li.3", 170, "li to li"),
     rule("li.5", 80, "li enclosure of licon, one direction"),
@@ -90,5 +91,24 @@ pub fn value(name: &str) -> Nm {
     match RULES.iter().find(|r| r.name == name) {
         Some(r) => r.value,
         None => panic!("no rule {name} in the rule table"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn names_are_unique() {
+        for (i, a) in RULES.iter().enumerate() {
+            assert!(RULES[i + 1..].iter().all(|b| b.name != a.name), "rule {} is in the table twice", a.name);
+            assert!(a.value > 0 && !a.bounds.is_empty());
+        }
+    }
+
+    #[test]
+    #[should_panic(expected = "no rule nokit.1")]
+    fn unknown_rule_is_a_fault() {
+        value("nokit.1");
     }
 }
