@@ -9,8 +9,8 @@ Ibias VDD IB 10u
 Vinp INP 0 dc 1.5 ac 1
 
 * DC feedback
-* 1 MH and 1 F keep the loop closed at DC only: at 10 Hz the inductor is 63 MOhm
-* and feeds back less than 1e-9 of OUT, so the figure is the open-loop gain.
+* 1 MH and 1 F close the loop at DC only. At 10 Hz the inductor is 63 MOhm and
+* returns 2.5e-10 of OUT to INN, so the gain read there is the open-loop gain.
 Lfb OUT INN 1e6
 Cfb INN 0 1
 

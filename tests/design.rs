@@ -40,6 +40,7 @@ fn bad_design_files_fail_at_their_key() {
         ("twice_named", "cell[ota].device[1].name"),
         ("not_toml", ""),
         ("missing_cell", "cell[top].instance[X1].cell"),
+        ("resistor_width", "cell[ota].device[R1].w"),
     ];
     for (case, key) in cases {
         let path = format!("tests/cases/bad/{case}.toml");

@@ -317,9 +317,14 @@ impl Reader<'_> {
             }
             DeviceKind::ResHighPo => {
                 self.known_keys(&key, table, &["name", "device", "w", "l", "segments", "p", "n", "b"])?;
+                let w = self.size(&key, table, "w")?;
+                if pdk::res_high_po_model(w).is_none() {
+                    let widths: Vec<String> = pdk::RES_HIGH_PO_WIDTHS.iter().map(|(width, _)| um(*width)).collect();
+                    return Err(self.fail(&format!("{key}.w"), &format!("res_high_po is drawn only at the widths {} um (rpm.1b to rpm.1f), found {}", widths.join(", "), um(w))));
+                }
                 Ok(Element::Res(Res {
                     name,
-                    w: self.size(&key, table, "w")?,
+                    w,
                     l: self.size(&key, table, "l")?,
                     segments: self.count(&key, table, "segments")?,
                     p: self.text(&key, table, "p")?,

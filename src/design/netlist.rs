@@ -3,7 +3,7 @@
 use std::fmt::Write;
 
 use super::{um, Cell, Design, Element, Res};
-use crate::pdk::DeviceKind;
+use crate::pdk::{self, DeviceKind};
 
 /// One `.subckt` for `cell`, preceded by the cells it instantiates, each written once.
 pub fn write(design: &Design, cell: &str) -> Option<String> {
@@ -40,8 +40,9 @@ pub fn subckt(cell: &Cell) -> String {
                 writeln!(out, "X{} {} {} {} {} {} W={} L={} nf=1 m={}", m.name, m.d, m.g, m.s, m.b, m.kind.model(), um(m.w), um(m.l), m.fingers).unwrap();
             }
             Element::Res(r) => {
+                let model = pdk::res_high_po_model(r.w).expect("the design reader admits allowed widths only");
                 for (index, (from, to)) in res_nodes(r).iter().enumerate() {
-                    writeln!(out, "X{}_{} {} {} {} {} W={} L={}", r.name, index, from, to, r.b, DeviceKind::ResHighPo.model(), um(r.w), um(r.l)).unwrap();
+                    writeln!(out, "X{}_{} {} {} {} {} L={}", r.name, index, from, to, r.b, model, um(r.l)).unwrap();
                 }
             }
             Element::Cap(c) => {

@@ -46,6 +46,20 @@ impl DeviceKind {
     }
 }
 
+/// The only widths at which res_high_po may be drawn (rpm.1b to rpm.1f), each with its own model name.
+pub const RES_HIGH_PO_WIDTHS: [(Nm, &str); 5] = [
+    (350, "sky130_fd_pr__res_high_po_0p35"),
+    (690, "sky130_fd_pr__res_high_po_0p69"),
+    (1410, "sky130_fd_pr__res_high_po_1p41"),
+    (2850, "sky130_fd_pr__res_high_po_2p85"),
+    (5730, "sky130_fd_pr__res_high_po_5p73"),
+];
+
+/// Magic extracts a res_high_po of an allowed width under its width's own name, so the netlist uses it too.
+pub fn res_high_po_model(w: Nm) -> Option<&'static str> {
+    RES_HIGH_PO_WIDTHS.iter().find(|(width, _)| *width == w).map(|(_, name)| *name)
+}
+
 pub struct MosLimits {
     pub l_min: Nm,
     pub w_min: Nm,

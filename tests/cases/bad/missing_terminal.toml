@@ -5,7 +5,7 @@ ports = ["A", "VSS"]
 [[cell.device]]
 name = "R1"
 device = "res_high_po"
-w = 1
+w = 0.69
 l = 10
 p = "A"
 b = "VSS"
