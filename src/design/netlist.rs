@@ -37,7 +37,8 @@ pub fn subckt(cell: &Cell) -> String {
     for element in &cell.elements {
         match element {
             Element::Mos(m) => {
-                writeln!(out, "X{} {} {} {} {} {} W={} L={} nf=1 m={}", m.name, m.d, m.g, m.s, m.b, m.kind.model(), um(m.w), um(m.l), m.fingers).unwrap();
+                // The kit's mismatch term divides by mult and ignores m, so both carry the finger count.
+                writeln!(out, "X{} {} {} {} {} {} W={} L={} nf=1 m={} mult={}", m.name, m.d, m.g, m.s, m.b, m.kind.model(), um(m.w), um(m.l), m.fingers, m.fingers).unwrap();
             }
             Element::Res(r) => {
                 let model = pdk::res_high_po_model(r.w).expect("the design reader admits allowed widths only");
