@@ -37,17 +37,27 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let cc = cell.cap("Cc").ok_or_else(|| anyhow!("cell {} has no capacitor Cc", cell.name))?;
     let rz = cell.res("Rz").ok_or_else(|| anyhow!("cell {} has no resistor Rz", cell.name))?;
 
-    // Bias mirror: MB in the middle, M5 and M7 spread around it
-    let bias_units = spread(&[(mb, mb.fingers), (m5, m5.fingers), (m7, m7.fingers)])?;
-    let bias = alternating(&bias_units, &mb.s, false, |_| Side::Top, Some(bias_dummy))?;
+    // Bias mirror in two rows: MB in the middle of the first, M5 and M7 spread over both
+    let halves = |m: &Mos| {
+        let first = m.fingers / 2 / 2 * 2;
+        (first, m.fingers - first)
+    };
+    let (m5_first, m5_second) = halves(m5);
+    let (m7_first, m7_second) = halves(m7);
+    let bias_first = spread(Some((mb, mb.fingers)), &[(m5, m5_first), (m7, m7_first)])?;
+    let bias_second = spread(None, &[(m5, m5_second), (m7, m7_second)])?;
+    let bias = [
+        alternating(&bias_first, &mb.s, false, |_| Side::Top, Some((bias_dummy, 2)))?,
+        alternating(&bias_second, &mb.s, false, |_| Side::Top, Some((bias_dummy, 2)))?,
+    ];
 
-    // Input pair, ABBA with a dummy at each end
-    ensure!(m1.fingers == m2.fingers && m1.fingers % 4 == 0, "M1 and M2 need the same finger count, a multiple of 4, for an ABBA row");
-    let mut pair_units = Vec::new();
-    for _ in 0..m1.fingers / 4 {
-        pair_units.extend([m1, m1, m2, m2, m2, m2, m1, m1]);
-    }
-    let pair = alternating(&pair_units, &m1.s, false, |m| if m.name == m1.name { Side::Top } else { Side::Bottom }, Some(pair_dummy))?;
+    // Input pair, cross-coupled: ABBA on the first row and BAAB on the second, a dummy at each end
+    ensure!(m1.fingers == m2.fingers && m1.fingers % 4 == 0, "M1 and M2 need the same finger count, a multiple of 4, for a cross-coupled pair");
+    let pair_side = |m: &Mos| if m.name == m1.name { Side::Top } else { Side::Bottom };
+    let pair = [
+        alternating(&abba(m1, m2, m1.fingers), &m1.s, false, pair_side, Some((pair_dummy, 2)))?,
+        alternating(&abba(m2, m1, m1.fingers), &m1.s, false, pair_side, Some((pair_dummy, 2)))?,
+    ];
 
     // Mirror load, interdigitated
     ensure!(m3.fingers == m4.fingers, "M3 and M4 need the same finger count");
@@ -61,7 +71,9 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let mut blocks: Vec<Block> = Vec::new();
     let mut cursor: Nm = 0;
     let mut previous_well = false;
-    for spec in [bias, pair, mirror, second] {
+    let [bias_a, bias_b] = bias;
+    let [pair_a, pair_b] = pair;
+    for spec in [bias_a, bias_b, pair_a, pair_b, mirror, second] {
         let mut block = mos::row(&spec)?;
         let gap = match (previous_well, block.well.is_some()) {
             (true, true) => WELL_GAP,
@@ -126,8 +138,9 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
 }
 
 /// A row of fingers on one diffusion whose regions alternate source and drain, with an optional
-/// two-finger dummy split between the ends. Dummy gates are strapped below the row.
-fn alternating(fingers: &[&Mos], source: &str, drain_first: bool, side: impl Fn(&Mos) -> Side, dummy: Option<&Mos>) -> anyhow::Result<Row> {
+/// dummy finger at each end, whose gates are strapped below the row. The dummy device is shared
+/// among `rows` rows, two fingers each.
+fn alternating(fingers: &[&Mos], source: &str, drain_first: bool, side: impl Fn(&Mos) -> Side, dummy: Option<(&Mos, u32)>) -> anyhow::Result<Row> {
     let first = fingers[0];
     for m in fingers {
         ensure!(m.kind == first.kind && m.w == first.w && m.l == first.l, "{} and {} cannot share a row", first.name, m.name);
@@ -151,9 +164,9 @@ fn alternating(fingers: &[&Mos], source: &str, drain_first: bool, side: impl Fn(
         regions.push(net.clone());
     }
     let mut gates: Vec<Finger> = fingers.iter().map(|m| Finger { gate: m.g.clone(), side: side(m) }).collect();
-    if let Some(dummy) = dummy {
+    if let Some((dummy, rows)) = dummy {
         let ends = (regions[0].clone(), regions[regions.len() - 1].clone());
-        ensure!(dummy.fingers == 2, "dummy {} needs exactly 2 fingers, one at each end", dummy.name);
+        ensure!(dummy.fingers == 2 * rows, "dummy {} needs {} fingers, one at each end of {rows} rows", dummy.name, 2 * rows);
         ensure!(dummy.d == ends.0 && dummy.s == ends.0 && ends.0 == ends.1, "dummy {} must have drain and source on the row's end regions", dummy.name);
         ensure!(dummy.kind == first.kind && dummy.w == first.w && dummy.l == first.l && dummy.b == first.b, "dummy {} must match the row's fingers", dummy.name);
         let finger = Finger { gate: dummy.g.clone(), side: Side::Bottom };
@@ -165,35 +178,37 @@ fn alternating(fingers: &[&Mos], source: &str, drain_first: bool, side: impl Fn(
     Ok(Row { kind: first.kind, w: first.w, l: first.l, regions, fingers: gates, ring: first.b.clone() })
 }
 
-/// Pairs of fingers of several devices spread along a row, the first device in the middle.
-fn spread<'a>(devices: &[(&'a Mos, u32)]) -> anyhow::Result<Vec<&'a Mos>> {
-    for (m, fingers) in devices {
+/// Pairs of fingers of several devices spread evenly along a row, with `centre` in the middle.
+fn spread<'a>(centre: Option<(&'a Mos, u32)>, devices: &[(&'a Mos, u32)]) -> anyhow::Result<Vec<&'a Mos>> {
+    for (m, fingers) in centre.iter().chain(devices) {
         ensure!(fingers % 2 == 0, "{} needs an even finger count to share its drains", m.name);
     }
-    let (centre, centre_fingers) = devices[0];
-    let mut others: Vec<(&Mos, u32)> = devices[1..].iter().map(|(m, f)| (*m, f / 2)).collect();
-    let total: u32 = others.iter().map(|(_, u)| u).sum();
+    let shares: Vec<u32> = devices.iter().map(|(_, f)| f / 2).collect();
+    let total: u32 = shares.iter().sum();
+    let mut placed = vec![0u32; devices.len()];
     let mut units = Vec::new();
     // Take turns, always from the device that is furthest behind its share.
-    let mut placed = vec![0u32; others.len()];
     for step in 1..=total {
-        let pick = (0..others.len())
-            .filter(|&i| placed[i] < others[i].1)
-            .max_by(|&a, &b| {
-                let lag_a = others[a].1 as f64 * step as f64 / total as f64 - placed[a] as f64;
-                let lag_b = others[b].1 as f64 * step as f64 / total as f64 - placed[b] as f64;
-                lag_a.partial_cmp(&lag_b).unwrap().then(b.cmp(&a))
-            })
+        let lag = |i: usize| shares[i] as f64 * step as f64 / total as f64 - placed[i] as f64;
+        let pick = (0..devices.len())
+            .filter(|&i| placed[i] < shares[i])
+            .max_by(|&a, &b| lag(a).partial_cmp(&lag(b)).unwrap().then(b.cmp(&a)))
             .unwrap();
         placed[pick] += 1;
-        units.push(others[pick].0);
+        units.push(devices[pick].0);
     }
-    others.clear();
-    let middle = units.len() / 2;
-    for _ in 0..centre_fingers / 2 {
-        units.insert(middle, centre);
+    if let Some((middle_device, fingers)) = centre {
+        let middle = units.len() / 2;
+        for _ in 0..fingers / 2 {
+            units.insert(middle, middle_device);
+        }
     }
     Ok(units.into_iter().flat_map(|m| [m, m]).collect())
+}
+
+/// Pairs of fingers in the order ABBA ABBA ..., `fingers` in all.
+fn abba<'a>(a: &'a Mos, b: &'a Mos, fingers: u32) -> Vec<&'a Mos> {
+    (0..fingers / 2).flat_map(|unit| if matches!(unit % 4, 0 | 3) { [a, a] } else { [b, b] }).collect()
 }
 
 /// Fingers of two equal devices interleaved, and whether the row starts on a drain.
@@ -230,12 +245,26 @@ mod tests {
     #[test]
     fn spread_keeps_counts_and_centres_the_first_device() {
         let (mb, m5, m7) = (nfet("MB", "IB", "IB", 2), nfet("M5", "TAIL", "IB", 16), nfet("M7", "OUT", "IB", 18));
-        let fingers = spread(&[(&mb, 2), (&m5, 16), (&m7, 18)]).unwrap();
+        let fingers = spread(Some((&mb, 2)), &[(&m5, 16), (&m7, 18)]).unwrap();
         let count = |name: &str| fingers.iter().filter(|m| m.name == name).count();
         assert_eq!((count("MB"), count("M5"), count("M7")), (2, 16, 18));
         let first_mb = fingers.iter().position(|m| m.name == "MB").unwrap();
         assert_eq!(first_mb, 16);
-        assert!(spread(&[(&mb, 3), (&m5, 16)]).is_err());
+        assert!(spread(Some((&mb, 3)), &[(&m5, 16)]).is_err());
+        assert!(spread(None, &[(&m5, 16), (&m7, 5)]).is_err());
+    }
+
+    #[test]
+    fn cross_coupled_rows_hold_half_of_each_device() {
+        let (a, b) = (nfet("M1", "N1", "INN", 20), nfet("M2", "X", "INP", 20));
+        let first: Vec<&str> = abba(&a, &b, 20).iter().map(|m| m.name.as_str()).collect();
+        let second: Vec<&str> = abba(&b, &a, 20).iter().map(|m| m.name.as_str()).collect();
+        assert_eq!(first.len(), 20);
+        assert_eq!(first.iter().filter(|n| **n == "M1").count(), 10);
+        assert_eq!(&first[..8], ["M1", "M1", "M2", "M2", "M2", "M2", "M1", "M1"]);
+        for (x, y) in first.iter().zip(&second) {
+            assert_ne!(x, y, "the second row swaps the devices of the first");
+        }
     }
 
     #[test]
@@ -260,12 +289,13 @@ mod tests {
     fn dummy_must_sit_on_the_end_regions() {
         let a = nfet("M5", "TAIL", "IB", 2);
         let good = nfet("MD", "VSS", "VSS", 2);
-        let row = alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some(&good)).unwrap();
+        let row = alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some((&good, 1))).unwrap();
         assert_eq!(row.regions, ["VSS", "VSS", "TAIL", "VSS", "VSS"]);
         assert_eq!(row.fingers[0].gate, "VSS");
         let three = nfet("MD", "VSS", "VSS", 3);
-        assert!(alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some(&three)).is_err());
+        assert!(alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some((&three, 1))).is_err());
+        assert!(alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some((&good, 2))).is_err());
         let off_net = nfet("MD", "TAIL", "VSS", 2);
-        assert!(alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some(&off_net)).is_err());
+        assert!(alternating(&[&a, &a], "VSS", false, |_| Side::Top, Some((&off_net, 1))).is_err());
     }
 }
