@@ -45,3 +45,18 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `doc/` | design review and notes |
 
 gds21 0.2.0 and lef21 0.2.0 are served by crates.io and are the versions in `Cargo.lock`.
+The ota cell, its floorplan and its figures are described in `doc/ota.md`, and the plan's review in `doc/design_review.rst`.
+
+## Run time
+
+CI must end within 60 minutes on 2 cores, with about 600 ngspice decks a landing once the read-out is complete (design review R14).
+On this machine, with the ota as it stands at commit a2d1018:
+
+| what | time | measured with |
+|---|---|---|
+| one whole signoff run on 2 cores (drc, lvs, pex, lef, 30 ota_ac and 40 ota_offset decks) | 30.7 s | `time taskset -c 0,1 signoff run signoff/tia.toml` |
+| one ngspice run of signoff's decks, model loading included, averaged over the 70 decks of that run | 1.09 s | `cd build/signoff/tia/spec && time (for d in */*/; do (cd $d && taskset -c 7 ngspice -b run.sp >/dev/null 2>&1); done)`, 76.2 s for 70 decks |
+| one ngspice run of `ota_ac` through `.lib .../combined/sky130.lib.spice tt`, averaged over 10 | 5.6 s | `/usr/bin/time -f %e ngspice -b` on a wrapper deck, ten times in a row |
+
+signoff loads the kit's continuous model files directly rather than through the `.lib` sections, which is what keeps its runs near 1 s.
+The OTA decks are short AC and operating-point runs, so the TIA's noise and transient decks will take longer.

@@ -1,0 +1,102 @@
+# The ota cell
+
+The ota is the two-stage Miller amplifier at the heart of the read-out.
+An NMOS pair (M1, M2) with a PMOS mirror load (M3, M4) drives the PMOS second stage M6, whose load is the NMOS M7.
+The tail M5 and M7 mirror a 10 uA current taken in at IB through the diode MB.
+Cc runs from the first-stage output X to OUT through the nulling resistor Rz, with its top plate on X.
+INP is the non-inverting input.
+
+| port | direction | description |
+|---|---|---|
+| INP | input | non-inverting input |
+| INN | input | inverting input |
+| OUT | output | second-stage output |
+| IB | input | bias current in, 10 uA from VDD |
+| VDD | supply | 3.0 V to 3.6 V, body of every pfet |
+| VSS | supply | ground, body of every nfet and of Rz |
+
+## Sizes
+
+The sizes are the plan's starting values, written by hand in `designs/tia.toml` until `hoy size` replaces them.
+W is per finger.
+
+| device | kind | W x L (um) | fingers | role |
+|---|---|---|---|---|
+| M1, M2 | nfet_g5v0d10v5 | 10 x 2 | 20 each | input pair, 2 x 40 uA |
+| MDP | nfet_g5v0d10v5 | 10 x 2 | 4 | pair dummies, gate on VSS, drain and source on the tail |
+| M3, M4 | pfet_g5v0d10v5 | 5 x 4 | 4 each | mirror load |
+| MB, M5, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 16, 18 | bias diode, tail (80 uA), second-stage load (90 uA) |
+| MDB | nfet_g5v0d10v5 | 5 x 2 | 4 | bias-row dummies, all on VSS |
+| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 8 | second stage |
+| Cc | cap_mim_m3_1 | 13 x 13 | | 0.346 pF by the kit's formula 2 fF/um2 x (W + 0.15)(L + 0.15) |
+| Rz | res_high_po | 1.41 x 5.305 | 1 segment | 1.50 kOhm by the kit's formula at tt, 27 C |
+
+The plan gives M3 and M4 three fingers each.
+With three, the 30-point schematic sweep of `benches/ota_ac.sp` showed M4 out of saturation at fs and 125 C (vds - vdsat of -17 mV at 3.6 V), because its drain sits at M6's source-gate voltage while the mirror's own overdrive grows when hot.
+The worst gain was then 64.4 dB.
+With four fingers the same sweep gave M4 at least 94 mV of margin, so the design file carries four.
+
+res_high_po is drawn only at the kit's five widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), which both rule decks let pass unchecked.
+Magic extracts those widths under their own model names (`sky130_fd_pr__res_high_po_1p41`), so the netlist uses the same names.
+The netlist carries `mult` beside `m` on every transistor, because the kit's mismatch term divides by `mult` and ignores `m`.
+
+## Layout
+
+![ota layout](ota_layout.png)
+
+The picture is made by `klayout -zz -r doc/ota_layout.py` from `build/tia/ota.gds`.
+
+Every transistor sits in a row of fingers on one shared diffusion, inside its own tap ring.
+From the bottom, the rows are the two halves of the bias mirror, the two halves of the input pair, the M3/M4 mirror and M6.
+Rz and Cc sit on top.
+
+- The input pair is cross-coupled over two rows: ABBA on the first and BAAB on the second, two fingers to a drain, with a dummy finger at each end of each row.
+  M1's gates are strapped above the rows and M2's below them, so neither gate net crosses the other.
+- MB sits in the middle of the first bias row, and M5 and M7 are spread evenly over both.
+- M3 and M4 are interdigitated (AABBBBAA) in their own n-well, and M6 has another.
+- Each NMOS row has a p+ tap ring on VSS, and each PMOS row an n+ tap ring on VDD inside its n-well.
+  One hvi rectangle covers all the rows.
+
+Inside a row, every source and drain is contacted over its full width and carries a met1 column.
+The nets of the regions run as met2 buses across the diffusion, and each gate net is a poly strap contacted along its length and carried on met1.
+Every bus, strap and ring leaves its block on met2 at the left, where the channel picks it up with one vertical met1 trunk a net.
+Blocks hand over their nets at heights that no other block uses, so no two stubs meet.
+The ports are pins at the top of their trunks.
+
+The rule values sit in `src/pdk/rules.rs` under the names the kit's decks give them.
+Magic's full rules check the device rules that the KLayout deck leaves out (gate length, contact to gate, tap spacing), and the KLayout deck checks hvi, which Magic reads only with mask hints.
+
+## Results
+
+Figures from `signoff run signoff/tia.toml` at commit a2d1018, on the netlist that Magic extracted from the layout.
+
+| check | result |
+|---|---|
+| drc | no violation in the KLayout deck and Magic's full rules |
+| lvs | 12 devices and 6 ports match |
+| lef | 6 pins, no metal outside a pin or OBS |
+| size | 60.335 um by 95.81 um, 5780.7 um2 |
+| wiring | 515.6 fF |
+| ota_dc_gain | 70.87 dB at worst (fs, 125 C, 3.0 V), limit 62 dB |
+| ota_offset_sigma | 0.59 mV from 40 samples at tt (stretch row, limit 2 mV) |
+
+Open-loop gain at 10 Hz (dB), from the same run:
+
+| corner | -40 C, 3.0 V | -40 C, 3.6 V | 27 C, 3.0 V | 27 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
+|---|---|---|---|---|---|---|
+| tt | 86.3 | 87.6 | 82.9 | 84.1 | 74.6 | 75.2 |
+| ss | 86.9 | 88.3 | 83.7 | 85.0 | 76.3 | 77.2 |
+| ff | 85.6 | 86.8 | 82.0 | 83.0 | 72.4 | 72.7 |
+| sf | 86.5 | 88.0 | 83.4 | 84.8 | 76.8 | 77.7 |
+| fs | 86.0 | 87.1 | 82.1 | 83.1 | 70.9 | 71.0 |
+
+The gain falls when hot, and the fs corner is the worst, because the kit's fs corner gives the slowest nfet and the fastest pfet of the thick-oxide pair.
+
+## Known weaknesses
+
+- Even with no mismatch, the OTA has a built-in offset of about +0.7 to +2.7 mV (schematic sweep with four mirror fingers), from the unequal drain voltages of M3 and M4.
+  It lands on the QPC bias once the loop is closed.
+- The open-loop gain of `ota_ac` crosses 0 dB at 95 to 151 MHz with only 4 to 6 degrees of phase left (schematic runs at four points, with three mirror fingers), so the OTA alone is barely stable as a follower into 1 pF.
+  No transient may be run on the unity-gain bench. The TIA's feedback factor is far smaller.
+- The upper half of the cell is half empty, because the PMOS rows and the passives are narrower than the NMOS rows and every block stacks on one channel.
+- Each of the two pair rows has its own guard ring rather than one ring around both.
