@@ -7,16 +7,8 @@ use crate::design::{Cap, Nm, Res};
 use crate::pdk::rules::value as rule;
 use crate::pdk::Layer;
 
-/// Poly of a resistor head beyond the resistor marker, long enough for the contact slot.
-const HEAD: Nm = 2080;
-const SLOT_WIDTH: Nm = 190;
-const SLOT_LENGTH: Nm = 2000;
-const SLOT_SPACE: Nm = 520;
+/// Segments keep poly.9 between them, as if unrelated, although poly.2 would do.
 const SEGMENT_SPACE: Nm = 480;
-const RESISTOR_NPC: Nm = 95;
-const RESISTOR_PSDM: Nm = 110;
-const RESISTOR_RPM: Nm = 200;
-const RPM_WIDTH: Nm = 1270;
 /// Lanes where the two ends of a string leave on met2, beyond the heads.
 const LANE: Nm = 400;
 const LANE_GAP: Nm = 400;
@@ -25,19 +17,21 @@ pub fn resistor(res: &Res) -> anyhow::Result<Block> {
     let (w, l, n) = (res.w, res.l, res.segments as usize);
     ensure!(w >= 350, "{}: res_high_po needs W of at least 0.35 um", res.name);
     let mut out = Layout::new(&res.name);
+    let head = rule("licon.1c+li.5") - rule("li.5");
+    let (slot_width, slot_length) = (rule("licon.1b"), rule("licon.1c"));
     let pitch = w + SEGMENT_SPACE;
     let xs: Vec<Nm> = (0..n).map(|i| i as Nm * pitch).collect();
-    let bottom_head = (-HEAD, rule("li.5"));
-    let top_head = (l - rule("li.5"), l + HEAD);
-    let slots = contacts(rule("li.5"), w - rule("li.5"), SLOT_WIDTH, SLOT_SPACE);
+    let bottom_head = (-head, rule("li.5"));
+    let top_head = (l - rule("li.5"), l + head);
+    let slots = contacts(rule("li.5"), w - rule("li.5"), slot_width, rule("licon.2c"));
     ensure!(!slots.is_empty(), "{}: W of {w} nm leaves no room for a contact slot", res.name);
 
     for &x in &xs {
-        out.add(Layer::Poly, Rect::new(x, -HEAD, x + w, l + HEAD));
+        out.add(Layer::Poly, Rect::new(x, -head, x + w, l + head));
         out.add(Layer::PolyRes, Rect::new(x, 0, x + w, l));
         for &s in &slots {
-            out.add(Layer::Licon, Rect::new(x + s, -SLOT_LENGTH, x + s + SLOT_WIDTH, 0));
-            out.add(Layer::Licon, Rect::new(x + s, l, x + s + SLOT_WIDTH, l + SLOT_LENGTH));
+            out.add(Layer::Licon, Rect::new(x + s, -slot_length, x + s + slot_width, 0));
+            out.add(Layer::Licon, Rect::new(x + s, l, x + s + slot_width, l + slot_length));
         }
         out.add(Layer::Li, Rect::new(x, bottom_head.0, x + w, bottom_head.1));
         out.add(Layer::Li, Rect::new(x, top_head.0, x + w, top_head.1));
@@ -52,12 +46,12 @@ pub fn resistor(res: &Res) -> anyhow::Result<Block> {
     let last_free = if n == 1 || n % 2 == 0 { top_head } else { bottom_head };
 
     // Ends: met1 on the free heads, out to lanes beyond the heads
-    let span = Rect::new(xs[0], -HEAD, xs[n - 1] + w, l + HEAD);
-    let lanes_below = |depth: Nm| -HEAD - LANE_GAP - depth * (LANE + LANE_GAP) - LANE;
-    let lanes_above = |depth: Nm| l + HEAD + LANE_GAP + depth * (LANE + LANE_GAP);
+    let span = Rect::new(xs[0], -head, xs[n - 1] + w, l + head);
+    let lanes_below = |depth: Nm| -head - LANE_GAP - depth * (LANE + LANE_GAP) - LANE;
+    let lanes_above = |depth: Nm| l + head + LANE_GAP + depth * (LANE + LANE_GAP);
     let same_side = first_free == last_free;
     let mut terminals = Vec::new();
-    let left = span.x0 - RESISTOR_RPM - 600;
+    let left = span.x0 - rule("rpm.3") - 600;
     for (index, (x, head, net)) in [(xs[0], first_free, &res.p), (xs[n - 1], last_free, &res.n)].into_iter().enumerate() {
         let upward = head == top_head;
         let depth = if same_side { index as Nm } else { 0 };
@@ -79,21 +73,18 @@ pub fn resistor(res: &Res) -> anyhow::Result<Block> {
     }
 
     // Implants over the whole string
-    out.add(Layer::Npc, span.grow(RESISTOR_NPC));
-    out.add(Layer::Psdm, span.grow(RESISTOR_PSDM));
-    let rpm = span.grow(RESISTOR_RPM);
-    let extra = (RPM_WIDTH - rpm.width()).max(0);
+    out.add(Layer::Npc, span.grow(rule("rpm.5")));
+    out.add(Layer::Psdm, span.grow(rule("rpm.4")));
+    let rpm = span.grow(rule("rpm.3"));
+    let extra = (rule("rpm.1a") - rpm.width()).max(0);
     out.add(Layer::Rpm, rpm.grow_xy((extra + 9) / 10 * 5, 0));
 
     let outline = out.bbox().unwrap();
     Ok(Block { layout: out, terminals, left, outline, well: None })
 }
 
-/// Bottom plate (met3) past capm on every side, by more than capm.3 asks.
-const PLATE_MARGIN: Nm = 200;
-const VIA3_MARGIN: Nm = 200;
-/// capm to the separate met3 pad that takes the top plate down, Magic's capm.11 with room to spare.
-const PAD_GAP: Nm = 1500;
+/// Margins over capm.3, capm.4 and capm.11, so that the plates stay clean after Magic's own rounding.
+const MARGIN: Nm = 60;
 const PAD: Nm = 3000;
 const STRAP: Nm = 2000;
 const BOTTOM_STRAP: Nm = 3000;
@@ -105,14 +96,15 @@ pub fn capacitor(cap: &Cap) -> anyhow::Result<Block> {
     let mut out = Layout::new(&cap.name);
     let capm = Rect::new(0, 0, w, l);
     out.add(Layer::Capm, capm);
-    let plate = capm.grow(PLATE_MARGIN);
+    let plate = capm.grow(rule("capm.3") + MARGIN);
     out.add(Layer::Met3, plate);
-    cuts(&mut out, Layer::Via3, capm.grow(-VIA3_MARGIN), rule("via3.1"), rule("via3.2"));
+    cuts(&mut out, Layer::Via3, capm.grow(-rule("capm.4") - MARGIN), rule("via3.1"), rule("via3.2"));
     out.add(Layer::Met4, capm);
 
     // Top plate: met4 strap up to a met3 pad clear of the plate, then down to met2
     let middle = w / 2 / 5 * 5;
-    let pad = Rect::new(middle - PAD / 2, l + PAD_GAP, middle + PAD / 2, l + PAD_GAP + PAD);
+    let gap = rule("capm.11") + 160;
+    let pad = Rect::new(middle - PAD / 2, l + gap, middle + PAD / 2, l + gap + PAD);
     out.add(Layer::Met4, Rect::new(pad.x0, l, pad.x1, pad.y1));
     out.add(Layer::Met3, pad);
     let upper = Rect::new(pad.x0, pad.y0 + PAD / 2, pad.x1, pad.y1);

@@ -83,7 +83,17 @@ pub const RULES: &[Rule] = &[
     rule("capm.3", 140, "met3 enclosure of capm"),
     rule("capm.4", 140, "capm enclosure of via3"),
     rule("capm.5", 140, "capm to via3 outside it"),
-    rule("capm.11", 500, "capm to met3 that does not overlap it"),
+    rule("capm.11", 1340, "capm to any met3 but its own plate, as Magic checks it (the KLayout deck asks 0.5 um)"),
+    // High-resistance poly
+    rule("licon.1b", 190, "width of the contact slot on a resistor head"),
+    rule("licon.1c", 2000, "length of the contact slot on a resistor head"),
+    rule("licon.2c", 520, "slot to slot across a head (0.51 um in the rule tables, 0.52 um as Magic writes it)"),
+    rule("licon.1c+li.5", 2160, "resistor head past the body as Magic reads it, 0.08 um of it inside the marker"),
+    rule("rpm.1a", 1270, "rpm width"),
+    rule("rpm.3", 200, "rpm enclosure of resistor poly"),
+    rule("rpm.4", 110, "psdm enclosure of resistor poly"),
+    rule("rpm.5", 95, "npc enclosure of resistor poly"),
+    rule("poly.9", 480, "resistor poly to diffusion, tap or unrelated poly"),
 ];
 
 /// Value of a rule by its name. An unknown name is a fault in a generator, found by any test that draws.
