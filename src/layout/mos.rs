@@ -1,9 +1,8 @@
 //! Rows of 5 V transistor fingers on one shared diffusion, inside a tap guard ring.
 //!
-//! Each diffusion region between two gates is contacted over its whole width and carries a met1 column.
-//! The nets of the regions run as met2 buses across the diffusion, and the gates of each net are joined
-//! by a poly strap above or below it, contacted all along and carried on met1. Every bus and strap
-//! leaves the row on met2 at the left, where the router picks it up.
+//! Every source and drain carries a met1 column, and the region nets run as met2 buses across the
+//! diffusion. The gates of each net meet on a poly strap above or below the row, contacted along its
+//! length. Buses, straps and the ring all leave the row on met2 at its left edge.
 
 use anyhow::{bail, ensure};
 
@@ -40,8 +39,6 @@ pub struct Row {
 const COLUMN: Nm = 260;
 /// Height of a strap's met1 bar and of the met2 it leaves on.
 const BAR: Nm = 290;
-/// Width of the guard ring's met1.
-pub const RING_METAL: Nm = 290;
 /// Spacing of the met2 buses over the diffusion.
 const BUS_SPACE: Nm = 200;
 const BUS_MAX: Nm = 1000;
@@ -112,7 +109,7 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
     let used = nets.len() as Nm * bus_height + (nets.len() as Nm - 1) * BUS_SPACE;
     let first_bus = lane_lo + (lane_hi - lane_lo - used) / 2 / 5 * 5;
 
-    let ring_inner = ring_clearance(spec, nmos);
+    let ring_inner = ring_clearance(nmos);
     let left_edge = -ring_inner.side - super::ring::WIDTH - super::ring::OUTSET;
     let mut terminals = Vec::new();
     for (index, net) in nets.iter().enumerate() {
@@ -242,7 +239,7 @@ struct Clearance {
     beyond_strap: Nm,
 }
 
-fn ring_clearance(_spec: &Row, nmos: bool) -> Clearance {
+fn ring_clearance(nmos: bool) -> Clearance {
     let side = if nmos { rule("diff/tap.15b") } else { rule("difftap.3") };
     let beyond_strap = [
         rule("poly.5"),
