@@ -98,3 +98,18 @@ fn two_runs_write_identical_views() {
         assert!(a.bytes == b.bytes, "{} differs between two runs", a.file);
     }
 }
+
+#[test]
+fn resistor_strings_leave_on_separate_lanes() {
+    use hoyampsizer::design::Res;
+    use hoyampsizer::layout::passive;
+    for segments in 1..=6 {
+        let res = Res { name: "RF".into(), w: 690, l: 20115, segments, p: "A".into(), n: "B".into(), b: "VSS".into() };
+        let block = passive::resistor(&res).unwrap();
+        let bodies = block.layout.shapes.iter().filter(|s| s.layer == Layer::PolyRes).count();
+        assert_eq!(bodies, segments as usize);
+        let [a, b] = [&block.terminals[0], &block.terminals[1]];
+        assert_eq!((a.net.as_str(), b.net.as_str()), ("A", "B"));
+        assert!(a.y1 < b.y0 || b.y1 < a.y0, "{segments} segments: the two ends share a lane");
+    }
+}
