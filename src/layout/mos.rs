@@ -9,7 +9,7 @@ use anyhow::{bail, ensure};
 use super::{contacts, Block, Layout, Rect, Terminal};
 use crate::design::Nm;
 use crate::pdk::rules::value as rule;
-use crate::pdk::{DeviceKind, Layer};
+use crate::pdk::{DeviceKind, Layer, GRID_NM};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Side {
@@ -107,7 +107,7 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
     let via_need = rule("via.1a") + 2 * rule("m2.4");
     ensure!(bus_height >= via_need, "W of {w} nm is too narrow for {} buses", nets.len());
     let used = nets.len() as Nm * bus_height + (nets.len() as Nm - 1) * BUS_SPACE;
-    let first_bus = lane_lo + (lane_hi - lane_lo - used) / 2 / 5 * 5;
+    let first_bus = lane_lo + (lane_hi - lane_lo - used) / 2 / GRID_NM * GRID_NM;
 
     let ring_inner = ring_clearance(nmos);
     let left_edge = -ring_inner.side - super::ring::WIDTH - super::ring::OUTSET;

@@ -5,21 +5,20 @@ use anyhow::ensure;
 use super::{contacts, Block, Layout, Rect, Terminal};
 use crate::design::{Cap, Nm, Res};
 use crate::pdk::rules::value as rule;
-use crate::pdk::Layer;
+use crate::pdk::{self, Layer};
 
-/// Segments keep poly.9 between them, as if unrelated, although poly.2 would do.
-const SEGMENT_SPACE: Nm = 480;
 /// Lanes where the two ends of a string leave on met2, beyond the heads.
 const LANE: Nm = 400;
 const LANE_GAP: Nm = 400;
 
 pub fn resistor(res: &Res) -> anyhow::Result<Block> {
     let (w, l, n) = (res.w, res.l, res.segments as usize);
-    ensure!(w >= 350, "{}: res_high_po needs W of at least 0.35 um", res.name);
+    ensure!(pdk::res_high_po_model(w).is_some(), "{}: res_high_po cannot be drawn {w} nm wide", res.name);
     let mut out = Layout::new(&res.name);
     let head = rule("licon.1c+li.5") - rule("li.5");
     let (slot_width, slot_length) = (rule("licon.1b"), rule("licon.1c"));
-    let pitch = w + SEGMENT_SPACE;
+    // Segments keep poly.9 between them, as if unrelated, although poly.2 would do.
+    let pitch = w + rule("poly.9");
     let xs: Vec<Nm> = (0..n).map(|i| i as Nm * pitch).collect();
     let bottom_head = (-head, rule("li.5"));
     let top_head = (l - rule("li.5"), l + head);
