@@ -14,6 +14,17 @@ pub const MODEL_LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
 
 pub const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
+/// Resistor and capacitor corner that goes with a process corner. The specification
+/// pairs ss with high R and C and ff with low ones; the crossed pairings are a study of their own.
+pub fn passive_corner(corner: &str) -> Option<&'static str> {
+    match corner {
+        "tt" | "sf" | "fs" => Some("nom"),
+        "ss" => Some("high"),
+        "ff" => Some("low"),
+        _ => None,
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum DeviceKind {
     Nfet5,

@@ -1,0 +1,145 @@
+//! `hoy char`: gm/ID, capacitance and noise tables of the MOS devices, and the spreads of the
+//! passives, over corners and temperatures.
+
+pub mod mos;
+pub mod passive;
+pub mod table;
+
+use std::path::PathBuf;
+use std::time::Instant;
+
+use anyhow::{bail, Context, Result};
+
+use crate::pdk::{DeviceKind, CORNERS, DEVICE_NAMES};
+use crate::spice::pool::Pool;
+use crate::spice::Models;
+
+/// Temperatures that char accepts, in C.
+pub const TEMP_RANGE: (f64, f64) = (-40.0, 125.0);
+
+/// What one `hoy char` call characterises and where it puts it.
+#[derive(Debug, Clone)]
+pub struct Request {
+    pub devices: Vec<DeviceKind>,
+    pub corners: Vec<&'static str>,
+    pub temps: Vec<f64>,
+    pub out: PathBuf,
+    pub run_root: PathBuf,
+    pub jobs: usize,
+    pub plan: mos::Plan,
+}
+
+pub fn parse_devices(text: &str) -> Result<Vec<DeviceKind>> {
+    let mut devices = Vec::new();
+    for name in list(text) {
+        let Some(kind) = DeviceKind::from_name(name) else {
+            bail!("--dev: unknown device {name} (hoy char knows {})", DEVICE_NAMES.join(", "));
+        };
+        if devices.contains(&kind) {
+            bail!("--dev: {name} is listed twice");
+        }
+        devices.push(kind);
+    }
+    if devices.is_empty() {
+        bail!("--dev: no device given");
+    }
+    Ok(devices)
+}
+
+pub fn parse_corners(text: &str) -> Result<Vec<&'static str>> {
+    let mut corners = Vec::new();
+    for name in list(text) {
+        let Some(corner) = CORNERS.iter().find(|c| **c == name) else {
+            bail!("--corners: unknown corner {name} (the kit's corners are {})", CORNERS.join(", "));
+        };
+        if corners.contains(corner) {
+            bail!("--corners: {name} is listed twice");
+        }
+        corners.push(*corner);
+    }
+    if corners.is_empty() {
+        bail!("--corners: no corner given");
+    }
+    Ok(corners)
+}
+
+pub fn parse_temps(text: &str) -> Result<Vec<f64>> {
+    let mut temps: Vec<f64> = Vec::new();
+    for item in list(text) {
+        let temp: f64 = item
+            .parse()
+            .ok()
+            .filter(|t: &f64| t.is_finite())
+            .with_context(|| format!("--temps: cannot read '{item}' as a temperature in C"))?;
+        if temp < TEMP_RANGE.0 || temp > TEMP_RANGE.1 {
+            bail!("--temps: {temp} C is outside {} C to {} C", TEMP_RANGE.0, TEMP_RANGE.1);
+        }
+        if temps.contains(&temp) {
+            bail!("--temps: {temp} C is listed twice");
+        }
+        temps.push(temp);
+    }
+    if temps.is_empty() {
+        bail!("--temps: no temperature given");
+    }
+    Ok(temps)
+}
+
+fn list(text: &str) -> impl Iterator<Item = &str> {
+    text.split(',').map(str::trim).filter(|item| !item.is_empty())
+}
+
+/// Folder-safe name of a corner and temperature, as in `ss_-40c`.
+pub fn point_name(corner: &str, temp_c: f64) -> String {
+    format!("{corner}_{temp_c}c")
+}
+
+/// Runs every deck, then writes every table. Nothing is written under `out` unless all runs passed.
+pub fn run(request: &Request, models: &Models, progress: bool) -> Result<Vec<PathBuf>> {
+    let plan = &request.plan;
+    let started = Instant::now();
+    let mut pool = Pool::new(&request.run_root, "char", request.jobs);
+    if !progress {
+        pool = pool.quiet();
+    }
+
+    let mos_devices: Vec<DeviceKind> = request.devices.iter().copied().filter(|d| mos::is_mos(*d)).collect();
+    let passives: Vec<DeviceKind> = request.devices.iter().copied().filter(|d| !mos::is_mos(*d)).collect();
+
+    let mos_jobs = mos::jobs(&mos_devices, &request.corners, &request.temps, plan);
+    let mos_results = pool.run(&mos_jobs, mos::Job::describe, |folder, job| mos::characterise(models, folder, job, plan))?;
+
+    let passive_jobs = passive::jobs(&passives, &request.corners, &request.temps);
+    let passive_results = pool.run(&passive_jobs, passive::Job::describe, |folder, job| passive::characterise(models, folder, job))?;
+
+    let mut written = Vec::new();
+    for device in &mos_devices {
+        let folder = request.out.join(device_name(*device));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+        }
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+        written.extend(mos::write_tables(&folder, *device, &mos_jobs, &mos_results, plan)?);
+    }
+    for device in &passives {
+        std::fs::create_dir_all(&request.out).with_context(|| format!("cannot make {}", request.out.display()))?;
+        let path = request.out.join(format!("{}.csv", device_name(*device)));
+        passive::write_table(&path, *device, &request.temps, &passive_jobs, &passive_results)?;
+        written.push(path);
+    }
+
+    if progress {
+        eprintln!(
+            "char: {} runs on {} workers in {:.1} s",
+            2 * mos_jobs.len() + passive_jobs.len(),
+            pool.workers(),
+            started.elapsed().as_secs_f64()
+        );
+    }
+    Ok(written)
+}
+
+pub fn device_name(kind: DeviceKind) -> &'static str {
+    let model = kind.model();
+    model.strip_prefix("sky130_fd_pr__").unwrap_or(model)
+}

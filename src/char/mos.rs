@@ -1,0 +1,520 @@
+//! Sweeps of the 5 V MOS devices: operating-point tables from DC sweeps and noise from `.noise` runs.
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Result};
+
+use super::table::{grid, num, Table};
+use super::{device_name, point_name};
+use crate::pdk::DeviceKind;
+use crate::spice::{self, Columns, Models, Part, Run};
+
+const BOLTZMANN: f64 = 1.380649e-23;
+
+/// Bias and size grid of one characterisation.
+#[derive(Debug, Clone)]
+pub struct Plan {
+    /// Width of the one finger simulated. Tables are divided by it.
+    pub w_um: f64,
+    pub l_um: Vec<f64>,
+    pub vds: Vec<f64>,
+    pub vsb: Vec<f64>,
+    pub vgs_step: f64,
+    pub vgs_max: f64,
+    pub noise_vgs: Vec<f64>,
+    pub noise_vds: Vec<f64>,
+    /// Noise is taken only where the drain current is at least this, in A per um of width.
+    pub noise_min_id: f64,
+    /// The two frequencies that split thermal from flicker noise, in Hz. They stay low because the
+    /// noise of BSIM4's body resistors reaches the drain through the device capacitances and
+    /// rises as f^2 above about 100 kHz, which the 1/f^ef split would read as negative flicker noise.
+    pub noise_low_hz: f64,
+    pub noise_high_hz: f64,
+}
+
+impl Plan {
+    /// The kit bins the 5 V devices at L = 0.6, 0.8, 1, 2, 4 and 8 um. A gate exactly on an edge
+    /// goes to the shorter bin, so the grid keeps off the edges and puts a point 10 nm inside
+    /// each side of every one, where the kit's steps show.
+    pub fn standard() -> Plan {
+        Plan {
+            w_um: 10.0,
+            l_um: vec![
+                0.5, 0.55, 0.59, 0.61, 0.7, 0.79, 0.81, 0.9, 0.99, 1.01, 1.5, 1.99, 2.01, 3.0, 3.99, 4.01, 6.0, 7.99, 8.01, 14.0, 20.0,
+            ],
+            vds: vec![0.1, 0.3, 0.6, 1.0, 1.65],
+            vsb: vec![0.0, 0.2, 0.4, 0.8],
+            vgs_step: 0.01,
+            vgs_max: 3.3,
+            noise_vgs: (2..=33).map(|k| k as f64 / 10.0).collect(),
+            noise_vds: vec![1.0, 1.65],
+            noise_min_id: 1e-10,
+            noise_low_hz: 10.0,
+            noise_high_hz: 1e4,
+        }
+    }
+
+    pub fn vgs_points(&self) -> usize {
+        (self.vgs_max / self.vgs_step).round() as usize + 1
+    }
+}
+
+pub fn is_mos(kind: DeviceKind) -> bool {
+    matches!(kind, DeviceKind::Nfet5 | DeviceKind::Pfet5)
+}
+
+/// +1 for the NMOS, -1 for the PMOS: every bias is applied with this sign and tabulated as a magnitude.
+fn polarity(kind: DeviceKind) -> f64 {
+    if kind == DeviceKind::Pfet5 { -1.0 } else { 1.0 }
+}
+
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub device: DeviceKind,
+    pub corner: &'static str,
+    pub temp_c: f64,
+    pub l_um: f64,
+}
+
+impl Job {
+    pub fn describe(&self) -> String {
+        format!("{} at {}, {} C, L = {} um", device_name(self.device), self.corner, self.temp_c, self.l_um)
+    }
+
+    /// Name of the one device inside the kit's subcircuit, as ngspice's `@` vectors reach it.
+    fn internal(&self, instance: &str) -> String {
+        format!("m.{instance}.m{}", self.device.model())
+    }
+}
+
+pub fn jobs(devices: &[DeviceKind], corners: &[&'static str], temps: &[f64], plan: &Plan) -> Vec<Job> {
+    let mut jobs = Vec::new();
+    for &device in devices {
+        for &corner in corners {
+            for &temp_c in temps {
+                for &l_um in &plan.l_um {
+                    jobs.push(Job { device, corner, temp_c, l_um });
+                }
+            }
+        }
+    }
+    jobs
+}
+
+/// One bias point of the DC table, per um of width. Voltages are magnitudes, source referred.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DcPoint {
+    pub vds: f64,
+    pub vsb: f64,
+    pub vgs: f64,
+    pub id: f64,
+    /// Impact-ionisation current from drain to body, which the drain carries on top of ID.
+    pub isub: f64,
+    pub gm: f64,
+    pub gds: f64,
+    pub gmb: f64,
+    /// Gate capacitances with the overlap capacitances added to BSIM4's intrinsic ones.
+    pub cgg: f64,
+    pub cgs: f64,
+    pub cgd: f64,
+    pub vth: f64,
+    pub vdsat: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Bias {
+    pub vgs: f64,
+    pub vds: f64,
+    pub vsb: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct NoisePoint {
+    pub bias: Bias,
+    pub id: f64,
+    pub gm: f64,
+    pub vdsat: f64,
+    /// Drain current noise, A^2/Hz per um: the white part, and the flicker part at 1 Hz, which
+    /// falls as 1/f^exponent.
+    pub thermal: f64,
+    pub flicker_1hz: f64,
+    pub exponent: f64,
+    /// Excess noise factor, thermal / (4 k T gm).
+    pub gamma: f64,
+}
+
+/// The kit's model bin that one gate length lands in.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Bin {
+    pub model: String,
+    pub l_min_um: f64,
+    pub l_max_um: f64,
+    pub w_min_um: f64,
+    pub w_max_um: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Characterised {
+    pub dc: Vec<DcPoint>,
+    pub noise: Vec<NoisePoint>,
+    pub bin: Bin,
+}
+
+pub fn characterise(models: &Models, folder: &Path, job: &Job, plan: &Plan) -> Result<Characterised> {
+    let (dc, bin) = sweep(models, folder, job, plan)?;
+    let biases = noise_biases(&dc, plan);
+    let noise = noise(models, folder, job, plan, &biases)?;
+    Ok(Characterised { dc, noise, bin })
+}
+
+/// Every (VDS, VSB) pair is an instance of its own, so one DC sweep of the gate gives the whole grid.
+pub fn sweep_deck(models: &Models, job: &Job, plan: &Plan) -> Result<String> {
+    let sign = polarity(job.device);
+    let mut deck = format!("* hoy char: {}\n", job.describe());
+    deck.push_str(&models.header(job.corner, job.temp_c, Part::Mos)?);
+    deck.push_str("Vg g 0 0\n");
+    let mut vectors = Vec::new();
+    let mut instance = 0;
+    for &vds in &plan.vds {
+        for &vsb in &plan.vsb {
+            instance += 1;
+            deck.push_str(&format!("Vd{instance} d{instance} 0 {}\n", sign * vds));
+            deck.push_str(&format!("Vb{instance} b{instance} 0 {}\n", -sign * vsb));
+            deck.push_str(&format!(
+                "x{instance} d{instance} g 0 b{instance} {} w={} l={} nf=1\n",
+                job.device.model(),
+                plan.w_um,
+                job.l_um
+            ));
+            for param in SWEPT {
+                vectors.push(format!("@{}[{param}]", job.internal(&format!("x{instance}"))));
+            }
+        }
+    }
+    let vectors = vectors.join(" ");
+    deck.push_str(".control\n");
+    deck.push_str(&format!("save {vectors}\n"));
+    deck.push_str(&format!("dc vg 0 {} {}\n", sign * plan.vgs_max, sign * plan.vgs_step));
+    deck.push_str("set wr_singlescale\nset wr_vecnames\n");
+    deck.push_str(&format!("wrdata dc.txt {vectors}\n"));
+    deck.push_str(&format!("showmod {} : lmin lmax wmin wmax\n", job.internal("x1")));
+    deck.push_str(".endc\n.end\n");
+    Ok(deck)
+}
+
+const SWEPT: [&str; 13] = ["id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "isub"];
+
+pub fn sweep(models: &Models, folder: &Path, job: &Job, plan: &Plan) -> Result<(Vec<DcPoint>, Bin)> {
+    let data = folder.join("dc.txt");
+    if data.exists() {
+        std::fs::remove_file(&data)?;
+    }
+    let run = spice::run(folder, "dc", &sweep_deck(models, job, plan)?)?;
+    let columns = Columns::read(&data).map_err(|e| run.fail(format!("{e:#}")))?;
+    if columns.rows.len() != plan.vgs_points() {
+        return Err(run.fail(format!("{} sweep points where {} were asked for", columns.rows.len(), plan.vgs_points())));
+    }
+    let points = read_sweep(&columns, job, plan).map_err(|e| run.fail(format!("{e:#}")))?;
+    let bin = read_bin(&run)?;
+    Ok((points, bin))
+}
+
+fn read_sweep(columns: &Columns, job: &Job, plan: &Plan) -> Result<Vec<DcPoint>> {
+    let sweep = columns.index("v-sweep")?;
+    let mut points = Vec::with_capacity(plan.vds.len() * plan.vsb.len() * columns.rows.len());
+    let mut instance = 0;
+    for &vds in &plan.vds {
+        for &vsb in &plan.vsb {
+            instance += 1;
+            let internal = job.internal(&format!("x{instance}"));
+            let index: Vec<usize> = SWEPT
+                .iter()
+                .map(|param| columns.index(&format!("@{internal}[{param}]")))
+                .collect::<Result<_>>()?;
+            for row in &columns.rows {
+                let value = |k: usize| row[index[k]];
+                let per_um = |k: usize| value(k) / plan.w_um;
+                points.push(DcPoint {
+                    vds,
+                    vsb,
+                    vgs: (row[sweep].abs() * 1e4).round() / 1e4,
+                    id: per_um(0),
+                    isub: per_um(12),
+                    gm: per_um(1),
+                    gds: per_um(2),
+                    gmb: per_um(3),
+                    cgg: (value(4) + value(7) + value(8) + value(9)) / plan.w_um,
+                    cgs: (-value(5) + value(7)) / plan.w_um,
+                    cgd: (-value(6) + value(8)) / plan.w_um,
+                    vth: value(10),
+                    vdsat: value(11),
+                });
+            }
+        }
+    }
+    Ok(points)
+}
+
+fn read_bin(run: &Run) -> Result<Bin> {
+    let models = run.showmod();
+    let (name, params) = models.first().ok_or_else(|| run.fail("no showmod output"))?;
+    let get = |key: &str| params.get(key).copied().ok_or_else(|| run.fail(format!("showmod gave no {key}")));
+    Ok(Bin {
+        model: name.rsplit(':').next().unwrap_or(name).to_string(),
+        l_min_um: get("lmin")? * 1e6,
+        l_max_um: get("lmax")? * 1e6,
+        w_min_um: get("wmin")? * 1e6,
+        w_max_um: get("wmax")? * 1e6,
+    })
+}
+
+/// Bias points of the noise grid where the device is in saturation (VDS at least VDSAT + 0.1 V)
+/// and carries enough current for the thermal part to stand above the flicker part's rounding.
+pub fn noise_biases(dc: &[DcPoint], plan: &Plan) -> Vec<Bias> {
+    let mut biases = Vec::new();
+    for &vds in &plan.noise_vds {
+        for &vgs in &plan.noise_vgs {
+            let found = dc.iter().find(|p| p.vsb == 0.0 && p.vds == vds && (p.vgs - vgs).abs() < 1e-6);
+            if let Some(point) = found {
+                if in_saturation(point) && point.id >= plan.noise_min_id {
+                    biases.push(Bias { vgs, vds, vsb: 0.0 });
+                }
+            }
+        }
+    }
+    biases
+}
+
+/// Biases sit on a millivolt grid, so a nanovolt of slack keeps rounding from deciding the edge.
+pub fn in_saturation(point: &DcPoint) -> bool {
+    point.vds + 1e-9 >= point.vdsat + 0.1
+}
+
+pub fn noise_deck(models: &Models, job: &Job, plan: &Plan, biases: &[Bias]) -> Result<String> {
+    let sign = polarity(job.device);
+    let internal = job.internal("x1");
+    let mut deck = format!("* hoy char: noise of {}\n", job.describe());
+    deck.push_str(&models.header(job.corner, job.temp_c, Part::Mos)?);
+    deck.push_str("Vg g 0 dc 0 ac 1\nVd d 0 0\nVb b 0 0\n");
+
+    // The 1 Ohm transresistance turns the drain current noise into the output voltage noise.
+    deck.push_str("Vsense d dm 0\nHsense out 0 Vsense 1\n");
+    deck.push_str(&format!("x1 dm g 0 b {} w={} l={} nf=1\n", job.device.model(), plan.w_um, job.l_um));
+    deck.push_str(".control\nset numdgt=16\n");
+    for (k, bias) in biases.iter().enumerate() {
+        deck.push_str(&format!(
+            "alter vg dc={}\nalter vd dc={}\nalter vb dc={}\n",
+            sign * bias.vgs,
+            sign * bias.vds,
+            -sign * bias.vsb
+        ));
+        deck.push_str(&format!("noise v(out) vg dec 1 {} {}\n", plan.noise_low_hz, plan.noise_high_hz));
+
+        // The spectrum is the plot before the integrated noise.
+        deck.push_str("setplot previous\n");
+        deck.push_str(&format!("let n{k}_low = onoise_spectrum[0]\n"));
+        deck.push_str(&format!("let n{k}_high = onoise_spectrum[length(onoise_spectrum) - 1]\n"));
+        for param in ["id", "gm", "vdsat"] {
+            deck.push_str(&format!("let n{k}_{param} = @{internal}[{param}]\n"));
+        }
+        deck.push_str(&format!("print n{k}_low n{k}_high n{k}_id n{k}_gm n{k}_vdsat\n"));
+        deck.push_str("destroy all\n");
+    }
+    deck.push_str(&format!("showmod {internal} : ef\n"));
+    deck.push_str(".endc\n.end\n");
+    Ok(deck)
+}
+
+/// Runs the noise deck at the given biases. Every bias must give a finite, positive thermal and
+/// flicker density; the kit gives negative thermal noise for a fully-on nfet_g5v0d10v5.
+pub fn noise(models: &Models, folder: &Path, job: &Job, plan: &Plan, biases: &[Bias]) -> Result<Vec<NoisePoint>> {
+    if biases.is_empty() {
+        return Ok(Vec::new());
+    }
+    let run = spice::run(folder, "noise", &noise_deck(models, job, plan, biases)?)?;
+    let raw = run.raw_values();
+    let exponent = run
+        .showmod()
+        .first()
+        .and_then(|(_, params)| params.get("ef").copied())
+        .ok_or_else(|| run.fail("showmod gave no flicker exponent ef"))?;
+    let kelvin = job.temp_c + 273.15;
+    let ratio = (plan.noise_high_hz / plan.noise_low_hz).powf(exponent);
+
+    let mut points = Vec::with_capacity(biases.len());
+    for (k, bias) in biases.iter().enumerate() {
+        let at = || format!("VGS = {} V, VDS = {} V, VSB = {} V", grid(bias.vgs), grid(bias.vds), grid(bias.vsb));
+        let value = |name: &str| -> Result<f64> {
+            let key = format!("n{k}_{name}");
+            let text = raw.get(&key).ok_or_else(|| run.fail(format!("{}: ngspice printed no {key}", at())))?;
+            spice::parse_number(text).map_err(|e| run.fail(format!("{}: {key}: {e}", at())))
+        };
+        let low = value("low")?.powi(2);
+        let high = value("high")?.powi(2);
+        let thermal = (high * ratio - low) / (ratio - 1.0);
+        let flicker_low = low - thermal;
+        if thermal <= 0.0 {
+            return Err(run.fail(format!("{}: thermal noise density {thermal:e} A^2/Hz is not positive", at())));
+        }
+        if flicker_low < 0.0 {
+            return Err(run.fail(format!("{}: flicker noise density {flicker_low:e} A^2/Hz is negative", at())));
+        }
+        let gm = value("gm")?;
+        points.push(NoisePoint {
+            bias: *bias,
+            id: value("id")? / plan.w_um,
+            gm: gm / plan.w_um,
+            vdsat: value("vdsat")?,
+            thermal: thermal / plan.w_um,
+            flicker_1hz: flicker_low * plan.noise_low_hz.powf(exponent) / plan.w_um,
+            exponent,
+            gamma: thermal / (4.0 * BOLTZMANN * kelvin * gm),
+        });
+    }
+    Ok(points)
+}
+
+const DC_HEADER: [&str; 17] = [
+    "corner", "temp_c", "l_um", "w_um", "vds_v", "vsb_v", "vgs_v", "id_a_um", "gm_s_um", "gds_s_um", "gmb_s_um", "cgg_f_um",
+    "cgs_f_um", "cgd_f_um", "vth_v", "vdsat_v", "isub_a_um",
+];
+
+const NOISE_HEADER: [&str; 14] = [
+    "corner",
+    "temp_c",
+    "l_um",
+    "w_um",
+    "vds_v",
+    "vsb_v",
+    "vgs_v",
+    "id_a_um",
+    "gm_s_um",
+    "vdsat_v",
+    "thermal_a2_hz_um",
+    "flicker_1hz_a2_hz_um",
+    "flicker_exponent",
+    "gamma",
+];
+
+/// Writes the tables of one device: one DC and one noise table for each corner and temperature,
+/// the bin of every gate length, and the steps at the bin edges.
+pub fn write_tables(folder: &Path, device: DeviceKind, jobs: &[Job], results: &[Characterised], plan: &Plan) -> Result<Vec<PathBuf>> {
+    let mut written = Vec::new();
+    let mut points: Vec<(&'static str, f64)> = Vec::new();
+    for job in jobs.iter().filter(|j| j.device == device) {
+        if !points.contains(&(job.corner, job.temp_c)) {
+            points.push((job.corner, job.temp_c));
+        }
+    }
+
+    let mut steps = Table::new(&STEP_HEADER);
+    for &(corner, temp_c) in &points {
+        let at_point: Vec<(&Job, &Characterised)> =
+            jobs.iter().zip(results).filter(|(j, _)| j.device == device && j.corner == corner && j.temp_c == temp_c).collect();
+
+        let mut dc = Table::new(&DC_HEADER);
+        let mut noise = Table::new(&NOISE_HEADER);
+        for (job, result) in &at_point {
+            let lead = || vec![corner.to_string(), grid(temp_c), grid(job.l_um), grid(plan.w_um)];
+            for p in &result.dc {
+                let mut row = lead();
+                row.extend([grid(p.vds), grid(p.vsb), grid(p.vgs)]);
+                row.extend([p.id, p.gm, p.gds, p.gmb, p.cgg, p.cgs, p.cgd, p.vth, p.vdsat, p.isub].map(num));
+                dc.push(row);
+            }
+            for p in &result.noise {
+                let mut row = lead();
+                row.extend([grid(p.bias.vds), grid(p.bias.vsb), grid(p.bias.vgs)]);
+                row.extend([p.id, p.gm, p.vdsat, p.thermal, p.flicker_1hz, p.exponent, p.gamma].map(num));
+                noise.push(row);
+            }
+        }
+        let name = point_name(corner, temp_c);
+        for (table, file) in [(&dc, format!("{name}.csv")), (&noise, format!("{name}_noise.csv"))] {
+            let path = folder.join(file);
+            table.write(&path)?;
+            written.push(path);
+        }
+
+        let by_length: Vec<(f64, &Characterised)> = at_point.iter().map(|(j, r)| (j.l_um, *r)).collect();
+        for step in bin_steps(&by_length, plan)? {
+            let mut row = vec![corner.to_string(), grid(temp_c), grid(step.l_below), grid(step.l_above)];
+            row.extend([step.bin_below.clone(), step.bin_above.clone()]);
+            row.extend([step.vth_step_mv, step.id_step_pct, step.length_step_pct].map(|v| format!("{v:.3}")));
+            steps.push(row);
+        }
+    }
+
+    let mut bins = Table::new(&["l_um", "w_um", "bin", "l_min_um", "l_max_um", "w_min_um", "w_max_um"]);
+    if let Some(&(corner, temp_c)) = points.first() {
+        for (job, result) in jobs.iter().zip(results) {
+            if job.device == device && job.corner == corner && job.temp_c == temp_c {
+                let b = &result.bin;
+                let mut row = vec![grid(job.l_um), grid(plan.w_um), b.model.clone()];
+                row.extend([b.l_min_um, b.l_max_um, b.w_min_um, b.w_max_um].map(grid));
+                bins.push(row);
+            }
+        }
+    }
+    for (table, file) in [(&bins, "bins.csv"), (&steps, "bin_steps.csv")] {
+        let path = folder.join(file);
+        table.write(&path)?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+const STEP_HEADER: [&str; 9] =
+    ["corner", "temp_c", "l_below_um", "l_above_um", "bin_below", "bin_above", "vth_step_mv", "id_step_pct", "length_step_pct"];
+
+/// Where the steps at the bin edges are read: strong inversion in saturation, no body bias.
+pub const STEP_VGS: f64 = 1.5;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct BinStep {
+    pub l_below: f64,
+    pub l_above: f64,
+    pub bin_below: String,
+    pub bin_above: String,
+    pub vth_step_mv: f64,
+    pub id_step_pct: f64,
+    /// What the drain current would change by from 1/L alone, for comparison.
+    pub length_step_pct: f64,
+}
+
+/// The change across every pair of neighbouring gate lengths that sit in different bins, at
+/// VGS = 1.5 V, the largest VDS of the grid and VSB = 0. Nothing is smoothed.
+pub fn bin_steps(by_length: &[(f64, &Characterised)], plan: &Plan) -> Result<Vec<BinStep>> {
+    let vds = plan.vds.iter().copied().fold(f64::NAN, f64::max);
+    let pick = |l_um: f64, result: &Characterised| -> Result<DcPoint> {
+        result
+            .dc
+            .iter()
+            .find(|p| p.vds == vds && p.vsb == 0.0 && (p.vgs - STEP_VGS).abs() < 1e-6)
+            .cloned()
+            .ok_or_else(|| anyhow!("L = {l_um} um: no point at VGS = {STEP_VGS} V, VDS = {vds} V, VSB = 0"))
+    };
+    let mut sorted: Vec<(f64, &Characterised)> = by_length.to_vec();
+    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut steps = Vec::new();
+    for pair in sorted.windows(2) {
+        let ((l_below, below), (l_above, above)) = (pair[0], pair[1]);
+        if below.bin.model == above.bin.model {
+            continue;
+        }
+        let (p, q) = (pick(l_below, below)?, pick(l_above, above)?);
+        if p.id <= 0.0 {
+            bail!("L = {l_below} um: drain current {} A/um at VGS = {STEP_VGS} V is not positive", p.id);
+        }
+        steps.push(BinStep {
+            l_below,
+            l_above,
+            bin_below: below.bin.model.clone(),
+            bin_above: above.bin.model.clone(),
+            vth_step_mv: (q.vth - p.vth) * 1e3,
+            id_step_pct: (q.id / p.id - 1.0) * 100.0,
+            length_step_pct: (l_below / l_above - 1.0) * 100.0,
+        });
+    }
+    Ok(steps)
+}

@@ -1,0 +1,219 @@
+//! ngspice decks, runs and their output.
+
+pub mod pool;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::pdk::{self, KIT};
+
+/// Which of the kit's model files a deck needs.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Part {
+    Mos,
+    Passive,
+}
+
+/// The kit's continuous model files, read directly. Going through the `.lib` sections of
+/// the combined library loads every device of the kit and costs about 7 s a run instead of 0.2 s.
+#[derive(Debug, Clone)]
+pub struct Models {
+    combined: PathBuf,
+}
+
+impl Models {
+    pub fn from_env() -> Result<Models> {
+        let root = std::env::var_os("PDK_ROOT")
+            .filter(|value| !value.is_empty())
+            .ok_or_else(|| anyhow!("PDK_ROOT is not set: it must name the folder that holds {KIT}"))?;
+        Models::at(Path::new(&root))
+    }
+
+    pub fn at(pdk_root: &Path) -> Result<Models> {
+        let combined = pdk_root.join(KIT).join("libs.tech/combined");
+        for file in ["continuous/models_fet.spice", "continuous/models_resistors.spice", "rescap/sky130_fd_pr__model__res.model.spice"] {
+            if !combined.join(file).is_file() {
+                bail!("PDK_ROOT={}: no {KIT} model file {}", pdk_root.display(), combined.join(file).display());
+            }
+        }
+        Ok(Models { combined })
+    }
+
+    /// Model lines for one process corner at one temperature. Resistors and capacitors take the
+    /// corner that the specification pairs with the process corner.
+    pub fn header(&self, corner: &str, temp_c: f64, part: Part) -> Result<String> {
+        let passive = pdk::passive_corner(corner).ok_or_else(|| anyhow!("unknown corner {corner}"))?;
+        let mut files = vec![
+            format!("continuous/parameters_fet_{corner}.spice"),
+            format!("continuous/parameters_res_{passive}.spice"),
+            format!("continuous/parameters_cap_{passive}.spice"),
+            "continuous/models_global.spice".to_string(),
+        ];
+        match part {
+            Part::Mos => files.push("continuous/models_fet.spice".to_string()),
+            Part::Passive => {
+                files.push("continuous/models_resistors.spice".to_string());
+                files.push("continuous/models_capacitors.spice".to_string());
+                files.push("rescap/sky130_fd_pr__model__res.model.spice".to_string());
+            }
+        }
+        let mut text = String::from(".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n");
+        for file in files {
+            text.push_str(&format!(".include \"{}\"\n", self.combined.join(file).display()));
+        }
+        text.push_str(&format!(".temp {temp_c}\n"));
+        Ok(text)
+    }
+}
+
+/// One finished ngspice run: where its files are and what it printed.
+#[derive(Debug)]
+pub struct Run {
+    pub deck: PathBuf,
+    pub log: PathBuf,
+    pub output: String,
+}
+
+impl Run {
+    /// Every `name = number` line the deck printed. A line of that shape whose number does not
+    /// parse, or is not finite, fails the run rather than being dropped.
+    pub fn values(&self) -> Result<BTreeMap<String, f64>> {
+        self.raw_values()
+            .into_iter()
+            .map(|(name, text)| {
+                let value = parse_number(&text).map_err(|e| self.fail(format!("{name} = {text}: {e}")))?;
+                Ok((name, value))
+            })
+            .collect()
+    }
+
+    /// The `name = text` lines as printed, for callers that name the failing point themselves.
+    pub fn raw_values(&self) -> BTreeMap<String, String> {
+        let mut values = BTreeMap::new();
+        for line in self.output.lines() {
+            let Some((name, text)) = line.split_once(" = ") else { continue };
+            let name = name.trim();
+            if name.is_empty() || name.contains(char::is_whitespace) {
+                continue;
+            }
+            values.insert(name.to_string(), text.trim().to_string());
+        }
+        values
+    }
+
+    /// The model parameters that `showmod` printed, keyed by parameter name, for each model in turn.
+    pub fn showmod(&self) -> Vec<(String, BTreeMap<String, f64>)> {
+        let mut models: Vec<(String, BTreeMap<String, f64>)> = Vec::new();
+        for line in self.output.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.as_slice() {
+                ["model", name] => models.push((name.to_string(), BTreeMap::new())),
+                [param, value] => {
+                    if let (Some(model), Ok(number)) = (models.last_mut(), parse_number(value)) {
+                        model.1.insert(param.to_string(), number);
+                    }
+                }
+                _ => {}
+            }
+        }
+        models
+    }
+
+    pub fn fail(&self, what: impl std::fmt::Display) -> anyhow::Error {
+        anyhow!("{what} (deck {}, log {})", self.deck.display(), self.log.display())
+    }
+}
+
+/// A number as ngspice prints it. Rust's parser takes "nan" and "inf", which ngspice prints for
+/// a broken model evaluation, so those are refused here.
+pub fn parse_number(text: &str) -> Result<f64> {
+    let value: f64 = text.parse().map_err(|_| anyhow!("cannot read '{text}' as a number"))?;
+    if !value.is_finite() {
+        bail!("'{text}' is not a finite number");
+    }
+    Ok(value)
+}
+
+/// Columns written by `wrdata` with `wr_singlescale` and `wr_vecnames` set.
+#[derive(Debug)]
+pub struct Columns {
+    pub names: Vec<String>,
+    pub rows: Vec<Vec<f64>>,
+}
+
+impl Columns {
+    pub fn read(path: &Path) -> Result<Columns> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+        let mut lines = text.lines();
+        let names: Vec<String> = lines
+            .next()
+            .ok_or_else(|| anyhow!("{}: empty", path.display()))?
+            .split_whitespace()
+            .map(str::to_string)
+            .collect();
+        let mut rows = Vec::new();
+        for (index, line) in lines.enumerate() {
+            if line.trim().is_empty() {
+                continue;
+            }
+            let row = line
+                .split_whitespace()
+                .map(parse_number)
+                .collect::<Result<Vec<f64>>>()
+                .with_context(|| format!("{} line {}", path.display(), index + 2))?;
+            if row.len() != names.len() {
+                bail!("{} line {}: {} values under {} names", path.display(), index + 2, row.len(), names.len());
+            }
+            rows.push(row);
+        }
+        if rows.is_empty() {
+            bail!("{}: no rows", path.display());
+        }
+        Ok(Columns { names, rows })
+    }
+
+    pub fn index(&self, name: &str) -> Result<usize> {
+        self.names.iter().position(|n| n == name).ok_or_else(|| anyhow!("no column {name}"))
+    }
+}
+
+/// Writes `NAME.sp` into `dir` and runs ngspice on it there, with its log beside it.
+pub fn run(dir: &Path, name: &str, deck: &str) -> Result<Run> {
+    let deck_path = dir.join(format!("{name}.sp"));
+    let log_path = dir.join(format!("{name}.log"));
+    std::fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
+
+    // BSIM4 evaluates devices on several threads unless told otherwise, and the pool already
+    // keeps every core busy.
+    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n")?;
+
+    let log = std::fs::File::create(&log_path).with_context(|| format!("cannot write {}", log_path.display()))?;
+    let status = Command::new("ngspice")
+        .arg("-b")
+        .arg(format!("{name}.sp"))
+        .current_dir(dir)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(log.try_clone()?)
+        .stderr(log)
+        .status()
+        .map_err(|e| anyhow!("cannot start ngspice for {}: {e}", deck_path.display()))?;
+    let output = std::fs::read_to_string(&log_path).unwrap_or_default();
+    let run = Run { deck: deck_path, log: log_path, output };
+    if !status.success() {
+        return Err(run.fail(format!("ngspice exited with {status}")));
+    }
+    if let Some(line) = run.output.lines().find(|l| is_error_line(l)) {
+        return Err(run.fail(format!("ngspice reported '{}'", line.trim())));
+    }
+    Ok(run)
+}
+
+/// ngspice often carries on after an error in a control block and exits 0.
+fn is_error_line(line: &str) -> bool {
+    let line = line.trim_start();
+    line.starts_with("Error") || line.starts_with("ERROR") || line.contains("Simulation interrupted") || line.contains("doAnalyses:")
+}
