@@ -119,7 +119,7 @@ pub fn run(request: &Request, models: &Models, progress: bool) -> Result<Vec<Pat
             std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
         }
         std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
-        written.extend(mos::write_tables(&folder, *device, &mos_jobs, &mos_results, plan)?);
+        written.extend(mos::write_tables(&folder, *device, &mos_jobs, &mos_results, plan, pool.workers())?);
     }
     for device in &passives {
         std::fs::create_dir_all(&request.out).with_context(|| format!("cannot make {}", request.out.display()))?;

@@ -1,6 +1,8 @@
 //! Sweeps of the 5 V MOS devices: operating-point tables from DC sweeps and noise from `.noise` runs.
 
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 
 use anyhow::{anyhow, bail, Result};
 
@@ -397,71 +399,88 @@ const NOISE_HEADER: [&str; 14] = [
 ];
 
 /// Writes the tables of one device: one DC and one noise table for each corner and temperature,
-/// the bin of every gate length, and the steps at the bin edges.
-pub fn write_tables(folder: &Path, device: DeviceKind, jobs: &[Job], results: &[Characterised], plan: &Plan) -> Result<Vec<PathBuf>> {
-    let mut written = Vec::new();
+/// the bin of every gate length, and the steps at the bin edges. The large tables are written on
+/// `workers` threads, one corner and temperature at a time each.
+pub fn write_tables(
+    folder: &Path,
+    device: DeviceKind,
+    jobs: &[Job],
+    results: &[Characterised],
+    plan: &Plan,
+    workers: usize,
+) -> Result<Vec<PathBuf>> {
     let mut points: Vec<(&'static str, f64)> = Vec::new();
     for job in jobs.iter().filter(|j| j.device == device) {
         if !points.contains(&(job.corner, job.temp_c)) {
             points.push((job.corner, job.temp_c));
         }
     }
+    let at_point = |corner: &str, temp_c: f64| -> Vec<(&Job, &Characterised)> {
+        jobs.iter().zip(results).filter(|(j, _)| j.device == device && j.corner == corner && j.temp_c == temp_c).collect()
+    };
 
-    let mut steps = Table::new(&STEP_HEADER);
+    let next = AtomicUsize::new(0);
+    let slots: Mutex<Vec<Option<Result<Vec<PathBuf>>>>> = Mutex::new((0..points.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.clamp(1, points.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(&(corner, temp_c)) = points.get(index) else { break };
+                let written = write_point(folder, corner, temp_c, &at_point(corner, temp_c), plan);
+                slots.lock().expect("table slots")[index] = Some(written);
+            });
+        }
+    });
+    let mut written = Vec::new();
+    for slot in slots.into_inner().expect("table slots") {
+        written.extend(slot.expect("every point written")?);
+    }
+
+    let mut steps = Table::create(&folder.join("bin_steps.csv"), &STEP_HEADER)?;
     for &(corner, temp_c) in &points {
-        let at_point: Vec<(&Job, &Characterised)> =
-            jobs.iter().zip(results).filter(|(j, _)| j.device == device && j.corner == corner && j.temp_c == temp_c).collect();
-
-        let mut dc = Table::new(&DC_HEADER);
-        let mut noise = Table::new(&NOISE_HEADER);
-        for (job, result) in &at_point {
-            let lead = || vec![corner.to_string(), grid(temp_c), grid(job.l_um), grid(plan.w_um)];
-            for p in &result.dc {
-                let mut row = lead();
-                row.extend([grid(p.vds), grid(p.vsb), grid(p.vgs)]);
-                row.extend([p.id, p.gm, p.gds, p.gmb, p.cgg, p.cgs, p.cgd, p.vth, p.vdsat, p.isub].map(num));
-                dc.push(row);
-            }
-            for p in &result.noise {
-                let mut row = lead();
-                row.extend([grid(p.bias.vds), grid(p.bias.vsb), grid(p.bias.vgs)]);
-                row.extend([p.id, p.gm, p.vdsat, p.thermal, p.flicker_1hz, p.exponent, p.gamma].map(num));
-                noise.push(row);
-            }
-        }
-        let name = point_name(corner, temp_c);
-        for (table, file) in [(&dc, format!("{name}.csv")), (&noise, format!("{name}_noise.csv"))] {
-            let path = folder.join(file);
-            table.write(&path)?;
-            written.push(path);
-        }
-
-        let by_length: Vec<(f64, &Characterised)> = at_point.iter().map(|(j, r)| (j.l_um, *r)).collect();
+        let by_length: Vec<(f64, &Characterised)> = at_point(corner, temp_c).iter().map(|(j, r)| (j.l_um, *r)).collect();
         for step in bin_steps(&by_length, plan)? {
             let mut row = vec![corner.to_string(), grid(temp_c), grid(step.l_below), grid(step.l_above)];
             row.extend([step.bin_below.clone(), step.bin_above.clone()]);
             row.extend([step.vth_step_mv, step.id_step_pct, step.length_step_pct].map(|v| format!("{v:.3}")));
-            steps.push(row);
+            steps.row(&row)?;
         }
     }
+    written.push(steps.finish()?);
 
-    let mut bins = Table::new(&["l_um", "w_um", "bin", "l_min_um", "l_max_um", "w_min_um", "w_max_um"]);
+    let mut bins = Table::create(&folder.join("bins.csv"), &["l_um", "w_um", "bin", "l_min_um", "l_max_um", "w_min_um", "w_max_um"])?;
     if let Some(&(corner, temp_c)) = points.first() {
-        for (job, result) in jobs.iter().zip(results) {
-            if job.device == device && job.corner == corner && job.temp_c == temp_c {
-                let b = &result.bin;
-                let mut row = vec![grid(job.l_um), grid(plan.w_um), b.model.clone()];
-                row.extend([b.l_min_um, b.l_max_um, b.w_min_um, b.w_max_um].map(grid));
-                bins.push(row);
-            }
+        for (job, result) in at_point(corner, temp_c) {
+            let b = &result.bin;
+            let mut row = vec![grid(job.l_um), grid(plan.w_um), b.model.clone()];
+            row.extend([b.l_min_um, b.l_max_um, b.w_min_um, b.w_max_um].map(grid));
+            bins.row(&row)?;
         }
     }
-    for (table, file) in [(&bins, "bins.csv"), (&steps, "bin_steps.csv")] {
-        let path = folder.join(file);
-        table.write(&path)?;
-        written.push(path);
-    }
+    written.push(bins.finish()?);
     Ok(written)
+}
+
+fn write_point(folder: &Path, corner: &str, temp_c: f64, at_point: &[(&Job, &Characterised)], plan: &Plan) -> Result<Vec<PathBuf>> {
+    let name = point_name(corner, temp_c);
+    let mut dc = Table::create(&folder.join(format!("{name}.csv")), &DC_HEADER)?;
+    let mut noise = Table::create(&folder.join(format!("{name}_noise.csv")), &NOISE_HEADER)?;
+    for (job, result) in at_point {
+        let lead = [corner.to_string(), grid(temp_c), grid(job.l_um), grid(plan.w_um)];
+        for p in &result.dc {
+            let mut row = lead.to_vec();
+            row.extend([grid(p.vds), grid(p.vsb), grid(p.vgs)]);
+            row.extend([p.id, p.gm, p.gds, p.gmb, p.cgg, p.cgs, p.cgd, p.vth, p.vdsat, p.isub].map(num));
+            dc.row(&row)?;
+        }
+        for p in &result.noise {
+            let mut row = lead.to_vec();
+            row.extend([grid(p.bias.vds), grid(p.bias.vsb), grid(p.bias.vgs)]);
+            row.extend([p.id, p.gm, p.vdsat, p.thermal, p.flicker_1hz, p.exponent, p.gamma].map(num));
+            noise.row(&row)?;
+        }
+    }
+    Ok(vec![dc.finish()?, noise.finish()?])
 }
 
 const STEP_HEADER: [&str; 9] =

@@ -193,10 +193,11 @@ pub fn write_table(path: &Path, device: DeviceKind, temps: &[f64], jobs: &[Job],
         }
     }
 
-    let mut table = match device {
-        DeviceKind::ResHighPo => Table::new(&["corner", "rescap", "temp_c", "w_um", "rsh_ohm_sq", "head_ohm", "rsh_over_27c"]),
-        _ => Table::new(&["corner", "rescap", "temp_c", "c_area_f_um2", "c_perim_f_um", "c_corner_f", "c_area_over_27c"]),
+    let header: &[&str] = match device {
+        DeviceKind::ResHighPo => &["corner", "rescap", "temp_c", "w_um", "rsh_ohm_sq", "head_ohm", "rsh_over_27c"],
+        _ => &["corner", "rescap", "temp_c", "c_area_f_um2", "c_perim_f_um", "c_corner_f", "c_area_over_27c"],
     };
+    let mut table = Table::create(path, header)?;
     for corner in corners {
         let rescap = pdk::passive_corner(corner).unwrap_or("?");
         let Some(reference) = find(corner, REFERENCE_C) else { bail!("{corner}: no run at {REFERENCE_C} C") };
@@ -209,17 +210,18 @@ pub fn write_table(path: &Path, device: DeviceKind, temps: &[f64], jobs: &[Job],
                         let mut row = lead();
                         row.push(grid(fit.w_um));
                         row.extend([fit.rsh_ohm_sq, fit.head_ohm, fit.rsh_ohm_sq / base.rsh_ohm_sq].map(num));
-                        table.push(row);
+                        table.row(&row)?;
                     }
                 }
                 (Figures::Cap(fit), Figures::Cap(base)) => {
                     let mut row = lead();
                     row.extend([fit.area_f_um2, fit.perimeter_f_um, fit.corner_f, fit.area_f_um2 / base.area_f_um2].map(num));
-                    table.push(row);
+                    table.row(&row)?;
                 }
                 _ => bail!("{corner}: resistor and capacitor figures mixed up"),
             }
         }
     }
-    table.write(path)
+    table.finish()?;
+    Ok(())
 }

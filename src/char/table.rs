@@ -1,40 +1,34 @@
 //! CSV tables with one header line, as pandas reads them.
 
-use std::path::Path;
+use std::fs::File;
+use std::path::{Path, PathBuf};
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
+/// Writes a table row by row, so that the large DC tables never sit in memory whole.
 pub struct Table {
-    header: Vec<&'static str>,
-    rows: Vec<Vec<String>>,
+    writer: csv::Writer<File>,
+    path: PathBuf,
+    width: usize,
 }
 
 impl Table {
-    pub fn new(header: &[&'static str]) -> Table {
-        Table { header: header.to_vec(), rows: Vec::new() }
-    }
-
-    pub fn push(&mut self, row: Vec<String>) {
-        assert_eq!(row.len(), self.header.len(), "row width");
-        self.rows.push(row);
-    }
-
-    pub fn len(&self) -> usize {
-        self.rows.len()
-    }
-
-    pub fn is_empty(&self) -> bool {
-        self.rows.is_empty()
-    }
-
-    pub fn write(&self, path: &Path) -> Result<()> {
+    pub fn create(path: &Path, header: &[&str]) -> Result<Table> {
         let mut writer = csv::Writer::from_path(path).with_context(|| format!("cannot write {}", path.display()))?;
-        writer.write_record(&self.header)?;
-        for row in &self.rows {
-            writer.write_record(row)?;
+        writer.write_record(header).with_context(|| format!("cannot write {}", path.display()))?;
+        Ok(Table { writer, path: path.to_path_buf(), width: header.len() })
+    }
+
+    pub fn row<S: AsRef<[u8]>>(&mut self, fields: &[S]) -> Result<()> {
+        if fields.len() != self.width {
+            bail!("{}: a row of {} fields under {} names", self.path.display(), fields.len(), self.width);
         }
-        writer.flush().with_context(|| format!("cannot write {}", path.display()))?;
-        Ok(())
+        self.writer.write_record(fields).with_context(|| format!("cannot write {}", self.path.display()))
+    }
+
+    pub fn finish(mut self) -> Result<PathBuf> {
+        self.writer.flush().with_context(|| format!("cannot write {}", self.path.display()))?;
+        Ok(self.path)
     }
 }
 
