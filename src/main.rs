@@ -34,6 +34,9 @@ enum Command {
         /// Process corners, comma separated
         #[arg(long, default_value = "tt,ss,ff,sf,fs")]
         corners: String,
+        /// Finger widths of the MOS devices in um, comma separated
+        #[arg(long, default_value = "5,10")]
+        widths: String,
         /// Parallel ngspice runs, one thread each (default: one a core)
         #[arg(long)]
         jobs: Option<usize>,
@@ -53,7 +56,9 @@ fn main() -> ExitCode {
             let design = design.unwrap_or_else(|| PathBuf::from(format!("designs/{block}.toml")));
             hoyampsizer::gen::run(&block, &design, &out)
         }
-        Command::Char { dev, temps, corners, jobs, out, run_dir } => characterise(&dev, &temps, &corners, jobs, out, run_dir),
+        Command::Char { dev, temps, corners, widths, jobs, out, run_dir } => {
+            characterise(&dev, &temps, &corners, &widths, jobs, out, run_dir)
+        }
     };
     match result {
         Ok(written) => {
@@ -69,18 +74,28 @@ fn main() -> ExitCode {
     }
 }
 
-fn characterise(dev: &str, temps: &str, corners: &str, jobs: Option<usize>, out: PathBuf, run_root: PathBuf) -> anyhow::Result<Vec<PathBuf>> {
+fn characterise(
+    dev: &str,
+    temps: &str,
+    corners: &str,
+    widths: &str,
+    jobs: Option<usize>,
+    out: PathBuf,
+    run_root: PathBuf,
+) -> anyhow::Result<Vec<PathBuf>> {
     use hoyampsizer::char;
 
     let devices = char::parse_devices(dev)?;
     let corners = char::parse_corners(corners)?;
     let temps = char::parse_temps(temps)?;
+    let mut plan = char::mos::Plan::standard();
+    plan.w_um = char::parse_widths(widths)?;
     let jobs = match jobs {
         Some(0) => anyhow::bail!("--jobs: at least one worker is needed"),
         Some(n) => n,
         None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
     };
     let models = hoyampsizer::spice::Models::from_env()?;
-    let request = char::Request { devices, corners, temps, out, run_root, jobs, plan: char::mos::Plan::standard() };
+    let request = char::Request { devices, corners, temps, out, run_root, jobs, plan };
     char::run(&request, &models, true)
 }

@@ -42,7 +42,7 @@ fn run_reference(name: &str, deck: &str) -> BTreeMap<String, f64> {
 }
 
 fn job(device: DeviceKind, l_um: f64) -> Job {
-    Job { device, corner: "tt", temp_c: 27.0, l_um }
+    Job { device, corner: "tt", temp_c: 27.0, w_um: 10.0, l_um }
 }
 
 fn close(what: &str, ours: f64, reference: f64, tolerance: f64) {
@@ -93,7 +93,7 @@ fn table_point_against_operating_point(device: DeviceKind, sign: f64) {
     let values = run_reference("op_point", &deck);
     let derivative = |name: &str| (values[&format!("{name}_up")] - values[&format!("{name}_down")]) / (2.0 * step.abs());
 
-    let width = plan.w_um;
+    let width = 10.0;
     close("id", point.id * width, values["id"], 1e-4);
     // The body also carries the junctions' leakage, a few pA here.
     let isub_error = (point.isub * width - values["isub"]).abs();
@@ -175,7 +175,7 @@ fn noise_split_matches_the_kits_noise_sources() {
     deck.push_str(&format!("let gm = @m.x1.m{model}[gm]\nprint channel flicker gm\n.endc\n.end\n"));
     let values = run_reference("noise_sources", &deck);
 
-    let width = plan.w_um;
+    let width = 10.0;
     let channel = values["channel"].powi(2);
     let four_k_t_gamma_gm = 4.0 * BOLTZMANN * 300.15 * point.gamma * point.gm * width;
     close("thermal density", point.thermal * width, channel, 1e-2);
@@ -204,6 +204,7 @@ fn weak_inversion_nfet_noise_is_near_shot_noise() {
 fn small_request(out: &Path, run_root: &Path, jobs: usize) -> Request {
     let mut plan = Plan::standard();
     plan.l_um = vec![0.99, 1.01, 2.01];
+    plan.w_um = vec![5.0, 10.0];
     plan.vds = vec![0.3, 1.65];
     plan.vsb = vec![0.0, 0.4];
     plan.noise_vgs = vec![0.6, 1.0, 1.5, 3.3];
@@ -258,10 +259,11 @@ fn one_worker_and_three_write_identical_tables_that_pandas_reads() {
     );
     assert!(a == b, "tables differ between one and three workers");
 
-    // 2 lengths' edges, 2 VDS x 2 VSB x 331 VGS a length, saturated noise points only
+    // two edges for each of two widths at two corners
     let steps = String::from_utf8(a[Path::new("nfet_g5v0d10v5/bin_steps.csv")].clone()).unwrap();
-    assert_eq!(steps.lines().count(), 1 + 2 * 2, "{steps}");
-    assert!(steps.contains("0.99,1.01,nhv_model.19,nhv_model.18"), "{steps}");
+    assert_eq!(steps.lines().count(), 1 + 2 * 2 * 2, "{steps}");
+    assert!(steps.contains("tt,125,10,0.99,1.01,nhv_model.19,nhv_model.18"), "{steps}");
+    assert!(steps.contains("tt,125,5,0.99,1.01,nhv_model.33,nhv_model.32"), "{steps}");
     let noise = String::from_utf8(a[Path::new("nfet_g5v0d10v5/tt_125c_noise.csv")].clone()).unwrap();
     assert!(!noise.lines().any(|l| l.contains(",0.3,0,3.3,")), "a linear-region point reached the noise table");
 
@@ -274,8 +276,9 @@ fn one_worker_and_three_write_identical_tables_that_pandas_reads() {
     let run = Command::new("python3").arg("-c").arg(script).args(&files).output().expect("python3 with pandas");
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     let report = String::from_utf8(run.stdout).unwrap();
-    assert!(report.contains("tt_125c.csv 3972 corner\n"), "{report}");
-    assert!(report.contains("bins.csv 3 bin\n"), "{report}");
+    // 2 widths x 3 lengths x 2 VDS x 2 VSB x 331 VGS
+    assert!(report.contains("tt_125c.csv 7944 corner\n"), "{report}");
+    assert!(report.contains("bins.csv 6 bin\n"), "{report}");
     assert!(report.contains("res_high_po.csv 10 corner rescap\n"), "{report}");
 }
 
@@ -329,7 +332,7 @@ fn hoy_char(args: &[&str], pdk_root: Option<&Path>) -> (bool, String, tempfile::
 fn bad_char_requests_name_the_fault_and_write_nothing() {
     let root = pdk_root();
     let empty = tempfile::tempdir().unwrap();
-    let cases: [(&[&str], Option<&Path>, &str); 10] = [
+    let cases: [(&[&str], Option<&Path>, &str); 15] = [
         (&["--dev", "nokit_fet"], Some(&root), "unknown device nokit_fet"),
         (&["--dev", "nfet_g5v0d10v5,nfet_g5v0d10v5"], Some(&root), "nfet_g5v0d10v5 is listed twice"),
         (&["--dev", "nfet_g5v0d10v5", "--corners", "tt,xx"], Some(&root), "unknown corner xx"),
@@ -338,6 +341,11 @@ fn bad_char_requests_name_the_fault_and_write_nothing() {
         (&["--dev", "nfet_g5v0d10v5", "--temps", "125.5"], Some(&root), "125.5 C is outside -40 C to 125 C"),
         (&["--dev", "nfet_g5v0d10v5", "--temps", ""], Some(&root), "no temperature given"),
         (&["--dev", "nfet_g5v0d10v5", "--jobs", "0"], Some(&root), "at least one worker"),
+        (&["--dev", "nfet_g5v0d10v5", "--widths", "0.415"], Some(&root), "0.415 um is outside 0.42 um to 100 um"),
+        (&["--dev", "nfet_g5v0d10v5", "--widths", "100.005"], Some(&root), "100.005 um is outside 0.42 um to 100 um"),
+        (&["--dev", "nfet_g5v0d10v5", "--widths", "5.0025"], Some(&root), "5.0025 um is off the 5 nm grid"),
+        (&["--dev", "nfet_g5v0d10v5", "--widths", "5,wide"], Some(&root), "cannot read 'wide' as a width"),
+        (&["--dev", "nfet_g5v0d10v5", "--widths", "5,5"], Some(&root), "5 um is listed twice"),
         (&["--dev", "nfet_g5v0d10v5"], None, "PDK_ROOT is not set"),
         (&["--dev", "nfet_g5v0d10v5"], Some(empty.path()), "no sky130A model file"),
     ];
@@ -350,7 +358,8 @@ fn bad_char_requests_name_the_fault_and_write_nothing() {
 }
 
 #[test]
-fn temperature_limits_are_inclusive() {
+fn temperature_and_width_limits_are_inclusive() {
+    assert_eq!(char::parse_widths("0.42,100").unwrap(), vec![0.42, 100.0]);
     assert_eq!(char::parse_temps("-40,125").unwrap(), vec![-40.0, 125.0]);
     assert!(char::parse_temps("nan").is_err());
     assert!(char::parse_temps("inf").is_err());

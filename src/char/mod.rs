@@ -85,6 +85,38 @@ pub fn parse_temps(text: &str) -> Result<Vec<f64>> {
     Ok(temps)
 }
 
+/// Finger widths in um, on the kit's grid and within the 5 V devices' bins.
+pub fn parse_widths(text: &str) -> Result<Vec<f64>> {
+    let limits = crate::pdk::mos_limits(DeviceKind::Nfet5);
+    let (w_min, w_max) = (limits.w_min as f64 / 1e3, WIDTH_MAX_UM);
+    let mut widths: Vec<f64> = Vec::new();
+    for item in list(text) {
+        let width: f64 = item
+            .parse()
+            .ok()
+            .filter(|w: &f64| w.is_finite())
+            .with_context(|| format!("--widths: cannot read '{item}' as a width in um"))?;
+        if width < w_min || width > w_max {
+            bail!("--widths: {width} um is outside {w_min} um to {w_max} um");
+        }
+        let nm = width * 1e3;
+        if (nm - nm.round()).abs() > 1e-6 || nm.round() as i64 % crate::pdk::GRID_NM != 0 {
+            bail!("--widths: {width} um is off the {} nm grid", crate::pdk::GRID_NM);
+        }
+        if widths.contains(&width) {
+            bail!("--widths: {width} um is listed twice");
+        }
+        widths.push(width);
+    }
+    if widths.is_empty() {
+        bail!("--widths: no width given");
+    }
+    Ok(widths)
+}
+
+/// Widest finger that char takes; one finger of the kit's widest bin starts at 20 um.
+pub const WIDTH_MAX_UM: f64 = 100.0;
+
 fn list(text: &str) -> impl Iterator<Item = &str> {
     text.split(',').map(str::trim).filter(|item| !item.is_empty())
 }

@@ -16,8 +16,8 @@ const BOLTZMANN: f64 = 1.380649e-23;
 /// Bias and size grid of one characterisation.
 #[derive(Debug, Clone)]
 pub struct Plan {
-    /// Width of the one finger simulated. Tables are divided by it.
-    pub w_um: f64,
+    /// Finger widths simulated, one finger at a time. Tables are divided by the width.
+    pub w_um: Vec<f64>,
     pub l_um: Vec<f64>,
     pub vds: Vec<f64>,
     pub vsb: Vec<f64>,
@@ -37,10 +37,11 @@ pub struct Plan {
 impl Plan {
     /// The kit bins the 5 V devices at L = 0.6, 0.8, 1, 2, 4 and 8 um. A gate exactly on an edge
     /// goes to the shorter bin, so the grid keeps off the edges and puts a point 10 nm inside
-    /// each side of every one, where the kit's steps show.
+    /// each side of every one, where the kit's steps show. The widths are the fingers the ota is
+    /// drawn with. The pfet's current per um depends on the finger width, 8 % between these two.
     pub fn standard() -> Plan {
         Plan {
-            w_um: 10.0,
+            w_um: vec![5.0, 10.0],
             l_um: vec![
                 0.5, 0.55, 0.59, 0.61, 0.7, 0.79, 0.81, 0.9, 0.99, 1.01, 1.5, 1.99, 2.01, 3.0, 3.99, 4.01, 6.0, 7.99, 8.01, 14.0, 20.0,
             ],
@@ -75,12 +76,13 @@ pub struct Job {
     pub device: DeviceKind,
     pub corner: &'static str,
     pub temp_c: f64,
+    pub w_um: f64,
     pub l_um: f64,
 }
 
 impl Job {
     pub fn describe(&self) -> String {
-        format!("{} at {}, {} C, L = {} um", device_name(self.device), self.corner, self.temp_c, self.l_um)
+        format!("{} at {}, {} C, W = {} um, L = {} um", device_name(self.device), self.corner, self.temp_c, self.w_um, self.l_um)
     }
 
     /// Name of the one device inside the kit's subcircuit, as ngspice's `@` vectors reach it.
@@ -94,8 +96,10 @@ pub fn jobs(devices: &[DeviceKind], corners: &[&'static str], temps: &[f64], pla
     for &device in devices {
         for &corner in corners {
             for &temp_c in temps {
-                for &l_um in &plan.l_um {
-                    jobs.push(Job { device, corner, temp_c, l_um });
+                for &w_um in &plan.w_um {
+                    for &l_um in &plan.l_um {
+                        jobs.push(Job { device, corner, temp_c, w_um, l_um });
+                    }
                 }
             }
         }
@@ -185,7 +189,7 @@ pub fn sweep_deck(models: &Models, job: &Job, plan: &Plan) -> Result<String> {
             deck.push_str(&format!(
                 "x{instance} d{instance} g 0 b{instance} {} w={} l={} nf=1\n",
                 job.device.model(),
-                plan.w_um,
+                job.w_um,
                 job.l_um
             ));
             for param in SWEPT {
@@ -235,7 +239,7 @@ fn read_sweep(columns: &Columns, job: &Job, plan: &Plan) -> Result<Vec<DcPoint>>
                 .collect::<Result<_>>()?;
             for row in &columns.rows {
                 let value = |k: usize| row[index[k]];
-                let per_um = |k: usize| value(k) / plan.w_um;
+                let per_um = |k: usize| value(k) / job.w_um;
                 points.push(DcPoint {
                     vds,
                     vsb,
@@ -245,9 +249,9 @@ fn read_sweep(columns: &Columns, job: &Job, plan: &Plan) -> Result<Vec<DcPoint>>
                     gm: per_um(1),
                     gds: per_um(2),
                     gmb: per_um(3),
-                    cgg: (value(4) + value(7) + value(8) + value(9)) / plan.w_um,
-                    cgs: (-value(5) + value(7)) / plan.w_um,
-                    cgd: (-value(6) + value(8)) / plan.w_um,
+                    cgg: (value(4) + value(7) + value(8) + value(9)) / job.w_um,
+                    cgs: (-value(5) + value(7)) / job.w_um,
+                    cgd: (-value(6) + value(8)) / job.w_um,
                     vth: value(10),
                     vdsat: value(11),
                 });
@@ -301,7 +305,7 @@ pub fn noise_deck(models: &Models, job: &Job, plan: &Plan, biases: &[Bias]) -> R
 
     // The 1 Ohm transresistance turns the drain current noise into the output voltage noise.
     deck.push_str("Vsense d dm 0\nHsense out 0 Vsense 1\n");
-    deck.push_str(&format!("x1 dm g 0 b {} w={} l={} nf=1\n", job.device.model(), plan.w_um, job.l_um));
+    deck.push_str(&format!("x1 dm g 0 b {} w={} l={} nf=1\n", job.device.model(), job.w_um, job.l_um));
     deck.push_str(".control\nset numdgt=16\n");
     for (k, bias) in biases.iter().enumerate() {
         deck.push_str(&format!(
@@ -364,11 +368,11 @@ pub fn noise(models: &Models, folder: &Path, job: &Job, plan: &Plan, biases: &[B
         let gm = value("gm")?;
         points.push(NoisePoint {
             bias: *bias,
-            id: value("id")? / plan.w_um,
-            gm: gm / plan.w_um,
+            id: value("id")? / job.w_um,
+            gm: gm / job.w_um,
             vdsat: value("vdsat")?,
-            thermal: thermal / plan.w_um,
-            flicker_1hz: flicker_low * plan.noise_low_hz.powf(exponent) / plan.w_um,
+            thermal: thermal / job.w_um,
+            flicker_1hz: flicker_low * plan.noise_low_hz.powf(exponent) / job.w_um,
             exponent,
             gamma: thermal / (4.0 * BOLTZMANN * kelvin * gm),
         });
@@ -426,7 +430,7 @@ pub fn write_tables(
             scope.spawn(|| loop {
                 let index = next.fetch_add(1, Ordering::SeqCst);
                 let Some(&(corner, temp_c)) = points.get(index) else { break };
-                let written = write_point(folder, corner, temp_c, &at_point(corner, temp_c), plan);
+                let written = write_point(folder, corner, temp_c, &at_point(corner, temp_c));
                 slots.lock().expect("table slots")[index] = Some(written);
             });
         }
@@ -437,10 +441,11 @@ pub fn write_tables(
     }
 
     let mut steps = Table::create(&folder.join("bin_steps.csv"), &STEP_HEADER)?;
-    for &(corner, temp_c) in &points {
-        let by_length: Vec<(f64, &Characterised)> = at_point(corner, temp_c).iter().map(|(j, r)| (j.l_um, *r)).collect();
+    for (&(corner, temp_c), &w_um) in points.iter().flat_map(|p| plan.w_um.iter().map(move |w| (p, w))) {
+        let by_length: Vec<(f64, &Characterised)> =
+            at_point(corner, temp_c).iter().filter(|(j, _)| j.w_um == w_um).map(|(j, r)| (j.l_um, *r)).collect();
         for step in bin_steps(&by_length, plan)? {
-            let mut row = vec![corner.to_string(), grid(temp_c), grid(step.l_below), grid(step.l_above)];
+            let mut row = vec![corner.to_string(), grid(temp_c), grid(w_um), grid(step.l_below), grid(step.l_above)];
             row.extend([step.bin_below.clone(), step.bin_above.clone()]);
             row.extend([step.vth_step_mv, step.id_step_pct, step.length_step_pct].map(|v| format!("{v:.3}")));
             steps.row(&row)?;
@@ -452,7 +457,7 @@ pub fn write_tables(
     if let Some(&(corner, temp_c)) = points.first() {
         for (job, result) in at_point(corner, temp_c) {
             let b = &result.bin;
-            let mut row = vec![grid(job.l_um), grid(plan.w_um), b.model.clone()];
+            let mut row = vec![grid(job.l_um), grid(job.w_um), b.model.clone()];
             row.extend([b.l_min_um, b.l_max_um, b.w_min_um, b.w_max_um].map(grid));
             bins.row(&row)?;
         }
@@ -461,12 +466,12 @@ pub fn write_tables(
     Ok(written)
 }
 
-fn write_point(folder: &Path, corner: &str, temp_c: f64, at_point: &[(&Job, &Characterised)], plan: &Plan) -> Result<Vec<PathBuf>> {
+fn write_point(folder: &Path, corner: &str, temp_c: f64, at_point: &[(&Job, &Characterised)]) -> Result<Vec<PathBuf>> {
     let name = point_name(corner, temp_c);
     let mut dc = Table::create(&folder.join(format!("{name}.csv")), &DC_HEADER)?;
     let mut noise = Table::create(&folder.join(format!("{name}_noise.csv")), &NOISE_HEADER)?;
     for (job, result) in at_point {
-        let lead = [corner.to_string(), grid(temp_c), grid(job.l_um), grid(plan.w_um)];
+        let lead = [corner.to_string(), grid(temp_c), grid(job.l_um), grid(job.w_um)];
         for p in &result.dc {
             let mut row = lead.to_vec();
             row.extend([grid(p.vds), grid(p.vsb), grid(p.vgs)]);
@@ -483,8 +488,18 @@ fn write_point(folder: &Path, corner: &str, temp_c: f64, at_point: &[(&Job, &Cha
     Ok(vec![dc.finish()?, noise.finish()?])
 }
 
-const STEP_HEADER: [&str; 9] =
-    ["corner", "temp_c", "l_below_um", "l_above_um", "bin_below", "bin_above", "vth_step_mv", "id_step_pct", "length_step_pct"];
+const STEP_HEADER: [&str; 10] = [
+    "corner",
+    "temp_c",
+    "w_um",
+    "l_below_um",
+    "l_above_um",
+    "bin_below",
+    "bin_above",
+    "vth_step_mv",
+    "id_step_pct",
+    "length_step_pct",
+];
 
 /// Where the steps at the bin edges are read: strong inversion in saturation, no body bias.
 pub const STEP_VGS: f64 = 1.5;

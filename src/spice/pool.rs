@@ -1,5 +1,6 @@
 //! A pool of workers, each with its own run folder, taking jobs in a fixed order.
 
+use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
@@ -44,7 +45,11 @@ impl Pool {
             std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
         }
 
-        let bar = if self.progress { ProgressBar::new(jobs.len() as u64) } else { ProgressBar::hidden() };
+        // A log file gets a line at every tenth of the jobs in place of the bar.
+        let logged = self.progress && !std::io::stderr().is_terminal();
+        let tenth = jobs.len().div_ceil(10).max(1);
+        let finished = AtomicUsize::new(0);
+        let bar = if self.progress && !logged { ProgressBar::new(jobs.len() as u64) } else { ProgressBar::hidden() };
         bar.set_style(
             ProgressStyle::with_template("{prefix} [{bar:40}] {pos}/{len} runs, {elapsed} gone, {eta} left  {msg}")
                 .expect("progress template")
@@ -58,7 +63,8 @@ impl Pool {
 
         std::thread::scope(|scope| {
             for folder in &folders {
-                let (next, stop, results, bar, work, describe) = (&next, &stop, &results, &bar, &work, &describe);
+                let (next, stop, results, bar, work, describe, finished, label) =
+                    (&next, &stop, &results, &bar, &work, &describe, &finished, &self.label);
                 scope.spawn(move || loop {
                     if stop.load(Ordering::SeqCst) {
                         break;
@@ -72,6 +78,10 @@ impl Pool {
                     }
                     results.lock().expect("result slots")[index] = Some(result);
                     bar.inc(1);
+                    let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
+                    if logged && (count % tenth == 0 || count == jobs.len()) {
+                        eprintln!("{label}: {count} of {} runs done", jobs.len());
+                    }
                 });
             }
         });
