@@ -53,11 +53,10 @@ fn close(what: &str, ours: f64, reference: f64, tolerance: f64) {
 /// One point of the DC table, with a body bias, against a separate operating point of the same
 /// device. gm, gds and gmb come from central differences of the drain current, and the gate
 /// capacitances from the gate current of AC runs (so they include the overlap capacitance).
-fn table_point_against_operating_point(device: DeviceKind, sign: f64) {
-    let (vgs, vds, vsb, l_um) = (1.2, 1.0, 0.4, 2.01);
+fn table_point_against_operating_point(device: DeviceKind, sign: f64, (vgs, vds, vsb): (f64, f64, f64), l_um: f64) {
     let mut plan = Plan::standard();
     plan.vds = vec![0.6, vds];
-    plan.vsb = vec![0.0, vsb];
+    plan.vsb = if vsb == 0.0 { vec![0.0] } else { vec![0.0, vsb] };
     let folder = tempfile::tempdir().unwrap();
     let (points, _) = mos::sweep(&models(), folder.path(), &job(device, l_um), &plan).unwrap();
     let point = points.iter().find(|p| p.vds == vds && p.vsb == vsb && (p.vgs - vgs).abs() < 1e-9).unwrap();
@@ -78,6 +77,7 @@ fn table_point_against_operating_point(device: DeviceKind, sign: f64) {
     // which leaves through the body. Each analysis starts a plot of its own, so every value is
     // printed where it was made.
     deck.push_str(".control\nset numdgt=15\nop\nlet id = abs(i(vs))\nlet isub = abs(i(vb1))\nprint id isub\n");
+    deck.push_str(&format!("let vth = abs(@m.x1.m{model}[vth])\nlet vdsat = abs(@m.x1.m{model}[vdsat])\nprint vth vdsat\n"));
     for (source, value, name) in [("vg", g, "g"), ("vd", d, "d"), ("vb1", b, "b")] {
         deck.push_str(&format!(
             "alter {source} dc={}\nop\nlet {name}_up = abs(i(vs))\nprint {name}_up\n\
@@ -98,22 +98,30 @@ fn table_point_against_operating_point(device: DeviceKind, sign: f64) {
     // The body also carries the junctions' leakage, a few pA here.
     let isub_error = (point.isub * width - values["isub"]).abs();
     assert!(isub_error <= 1e-2 * values["isub"] + 1e-11, "isub: table {:e}, body current {:e}", point.isub * width, values["isub"]);
-    close("gm", point.gm * width, derivative("g"), 5e-3);
-    close("gds", point.gds * width, derivative("d"), 2e-2);
-    close("gmb", point.gmb * width, derivative("b"), 5e-3);
-    close("cgg", point.cgg * width, values["cgg"], 1e-2);
-    close("cgd", point.cgd * width, values["cgd"], 2e-2);
-    close("cgs", point.cgs * width, values["cgs"], 2e-2);
+    close("gm", point.gm * width, derivative("g"), 2e-4);
+    close("gds", point.gds * width, derivative("d"), 5e-4);
+    close("gmb", point.gmb * width, derivative("b"), 2e-4);
+    close("cgg", point.cgg * width, values["cgg"], 1e-3);
+    close("cgd", point.cgd * width, values["cgd"], 1e-3);
+    close("cgs", point.cgs * width, values["cgs"], 1e-3);
+    close("vth", point.vth, values["vth"], 1e-6);
+    close("vdsat", point.vdsat, values["vdsat"], 1e-6);
 }
 
 #[test]
 fn nfet_table_point_with_body_bias_matches_an_operating_point() {
-    table_point_against_operating_point(DeviceKind::Nfet5, 1.0);
+    table_point_against_operating_point(DeviceKind::Nfet5, 1.0, (1.2, 1.0, 0.4), 2.01);
 }
 
 #[test]
 fn pfet_table_point_with_body_bias_matches_an_operating_point() {
-    table_point_against_operating_point(DeviceKind::Pfet5, -1.0);
+    table_point_against_operating_point(DeviceKind::Pfet5, -1.0, (1.2, 1.0, 0.4), 2.01);
+}
+
+/// At full drive on the shortest gate the diffusion resistance takes 3 % off the pfet's gm.
+#[test]
+fn pfet_table_point_at_full_drive_is_taken_at_the_terminals() {
+    table_point_against_operating_point(DeviceKind::Pfet5, -1.0, (3.3, 1.65, 0.0), 0.5);
 }
 
 #[test]
@@ -122,7 +130,7 @@ fn fully_on_nfet_noise_fails_naming_deck_and_bias() {
     let bias = Bias { vgs: 3.3, vds: 0.1, vsb: 0.0 };
     let error = mos::noise(&models(), folder.path(), &job(DeviceKind::Nfet5, 1.01), &Plan::standard(), &[bias]).unwrap_err();
     let text = format!("{error:#}");
-    assert!(text.contains("VGS = 3.3 V, VDS = 0.1 V, VSB = 0 V"), "{text}");
+    assert!(text.contains("VGS = 3.3 V, VDS = 0.1 V, VSB = 0 V: thermal noise density"), "{text}");
     assert!(text.contains("noise.sp") && text.contains("noise.log"), "{text}");
 }
 
@@ -155,24 +163,26 @@ fn noise_grid_keeps_out_of_the_linear_region() {
 }
 
 /// The split of one noise point against ngspice's own account of the device's noise sources at
-/// the same bias: the channel's thermal term and the flicker term, each read at 1 kHz.
-#[test]
-fn noise_split_matches_the_kits_noise_sources() {
+/// the same bias: the channel's thermal term and the flicker term, each read at 1 kHz. The gamma
+/// column, with 4 k T worked out here, must give the channel term back.
+fn noise_split_against_the_kits_noise_sources(device: DeviceKind, sign: f64) {
     let (vgs, vds, l_um) = (1.0, 1.65, 1.01);
     let plan = Plan::standard();
     let folder = tempfile::tempdir().unwrap();
     let bias = Bias { vgs, vds, vsb: 0.0 };
-    let points = mos::noise(&models(), folder.path(), &job(DeviceKind::Nfet5, l_um), &plan, &[bias]).unwrap();
+    let points = mos::noise(&models(), folder.path(), &job(device, l_um), &plan, &[bias]).unwrap();
     let point = &points[0];
 
-    let model = DeviceKind::Nfet5.model();
+    let model = device.model();
     let mut deck = reference_header(27.0);
     deck.push_str(&format!(
-        "Vg g 0 dc {vgs} ac 1\nVd d 0 {vds}\nVsense d dm 0\nHsense out 0 Vsense 1\nX1 dm g 0 0 {model} w=10 l={l_um}\n"
+        "Vg g 0 dc {} ac 1\nVd d 0 {}\nVsense d dm 0\nHsense out 0 Vsense 1\nX1 dm g 0 0 {model} w=10 l={l_um}\n",
+        sign * vgs,
+        sign * vds
     ));
     deck.push_str(".control\nset numdgt=15\nnoise v(out) vg dec 1 10 1e3 1\nsetplot previous\n");
     deck.push_str(&format!("let channel = onoise.m.x1.m{model}.id[2]\nlet flicker = onoise.m.x1.m{model}.1overf[2]\n"));
-    deck.push_str(&format!("let gm = @m.x1.m{model}[gm]\nprint channel flicker gm\n.endc\n.end\n"));
+    deck.push_str("print channel flicker\n.endc\n.end\n");
     let values = run_reference("noise_sources", &deck);
 
     let width = 10.0;
@@ -180,8 +190,17 @@ fn noise_split_matches_the_kits_noise_sources() {
     let four_k_t_gamma_gm = 4.0 * BOLTZMANN * 300.15 * point.gamma * point.gm * width;
     close("thermal density", point.thermal * width, channel, 1e-2);
     close("4kT gamma gm", four_k_t_gamma_gm, channel, 1e-2);
-    close("gm", point.gm * width, values["gm"], 1e-6);
     close("flicker at 1 kHz", point.flicker_1hz * width / 1e3f64.powf(point.exponent), values["flicker"].powi(2), 1e-2);
+}
+
+#[test]
+fn nfet_noise_split_matches_the_kits_noise_sources() {
+    noise_split_against_the_kits_noise_sources(DeviceKind::Nfet5, 1.0);
+}
+
+#[test]
+fn pfet_noise_split_matches_the_kits_noise_sources() {
+    noise_split_against_the_kits_noise_sources(DeviceKind::Pfet5, -1.0);
 }
 
 /// In weak inversion the channel noise is shot noise, 2 q ID, which is 4 k T (n / 2) gm with
@@ -280,6 +299,13 @@ fn one_worker_and_three_write_identical_tables_that_pandas_reads() {
     assert!(report.contains("tt_125c.csv 7944 corner\n"), "{report}");
     assert!(report.contains("bins.csv 6 bin\n"), "{report}");
     assert!(report.contains("res_high_po.csv 10 corner rescap\n"), "{report}");
+
+    // The body's drift from 27 C to 125 C by the kit's tc1 and tc2 about 30 C, worked by hand.
+    let drift = |t: f64| 1.0 + 0.514e-3 * (t - 30.0) + 1.22e-6 * (t - 30.0).powi(2);
+    let resistors = String::from_utf8(a[Path::new("res_high_po.csv")].clone()).unwrap();
+    let row = resistors.lines().find(|l| l.starts_with("tt,nom,125,1.41,")).expect("tt row at 1.41 um");
+    let ratio: f64 = row.rsplit(',').next().unwrap().parse().unwrap();
+    close("rsh over 27 C", ratio, drift(125.0) / drift(27.0), 1e-5);
 }
 
 /// res_high_po and cap_mim_m3_1 against the kit's formulas worked by hand at tt. res_high_po is a
@@ -415,7 +441,7 @@ fn step_fixture(bin: &str, id: f64, vth: f64, vgs: f64) -> mos::Characterised {
         vth,
         vdsat: 0.3,
     };
-    let bin = mos::Bin { model: bin.to_string(), l_min_um: 1.0, l_max_um: 2.0, w_min_um: 7.0, w_max_um: 15.0 };
+    let bin = mos::Bin { model: bin.to_string(), l_min_um: 1.0, l_max_um: 2.0, w_min_um: 7.0, w_max_um: 15.0, series: mos::Series { rs_ohm: 6.0, rd_ohm: 6.0 } };
     mos::Characterised { dc: vec![point], noise: Vec::new(), bin }
 }
 
@@ -437,4 +463,33 @@ fn bin_steps_are_read_across_edges_only_in_either_order() {
 
     let off_grid = step_fixture("nhv_model.18", 0.95e-5, 0.805, 1.49);
     assert!(mos::bin_steps(&[(0.99, &b), (1.01, &off_grid)], &plan).is_err());
+}
+
+#[test]
+fn plans_whose_noise_grid_is_off_the_dc_grid_are_refused() {
+    assert!(Plan::standard().check().is_ok());
+    let mut plan = Plan::standard();
+    plan.noise_vds = vec![0.9];
+    assert!(plan.check().unwrap_err().to_string().contains("noise VDS 0.9 V"));
+    let mut plan = Plan::standard();
+    plan.noise_vgs = vec![0.605];
+    assert!(plan.check().unwrap_err().to_string().contains("noise VGS 0.605 V"));
+    let mut plan = Plan::standard();
+    plan.noise_high_hz = plan.noise_low_hz;
+    assert!(plan.check().is_err());
+    let mut plan = Plan::standard();
+    plan.vsb = vec![0.4];
+    assert!(plan.check().is_err());
+}
+
+#[test]
+fn diffusion_resistance_divides_every_conductance_and_refuses_garbled_drops() {
+    let series = mos::Series::from_drops(6e-3, 12e-3, 1e-3).unwrap();
+    assert!((series.rs_ohm - 6.0).abs() < 1e-12 && (series.rd_ohm - 6.0).abs() < 1e-12, "{series:?}");
+    // 1 + (10 + 2) mS x 6 Ohm + 0.1 mS x 12 Ohm = 1.0732
+    let (gm, gds, gmb) = series.terminal(10e-3, 0.1e-3, 2e-3);
+    assert!((gm - 10e-3 / 1.0732).abs() < 1e-12 && (gds - 0.1e-3 / 1.0732).abs() < 1e-15 && (gmb - 2e-3 / 1.0732).abs() < 1e-12);
+    assert!(mos::Series::from_drops(6e-3, 12e-3, 0.0).is_err());
+    assert!(mos::Series::from_drops(6e-3, 4e-3, 1e-3).is_err());
+    assert!(mos::Series::from_drops(f64::NAN, 12e-3, 1e-3).is_err());
 }

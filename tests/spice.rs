@@ -140,4 +140,20 @@ fn pool_stops_after_a_failure_and_reports_the_first_in_list_order() {
         })
         .unwrap_err();
     assert_eq!(format!("{error:#}"), "job 4: slow failure");
+
+    // And the other way round: job 4 fails first in time and in the list.
+    let error = Pool::new(root.path(), "three", 3)
+        .quiet()
+        .run(&jobs, |j| format!("job {j}"), |_, job| {
+            match job {
+                4 => bail!("fast failure"),
+                5 => {
+                    std::thread::sleep(Duration::from_millis(200));
+                    bail!("slow failure")
+                }
+                _ => Ok(()),
+            }
+        })
+        .unwrap_err();
+    assert_eq!(format!("{error:#}"), "job 4: fast failure");
 }

@@ -129,6 +129,7 @@ pub fn point_name(corner: &str, temp_c: f64) -> String {
 /// Runs every deck, then writes every table. Nothing is written under `out` unless all runs passed.
 pub fn run(request: &Request, models: &Models, progress: bool) -> Result<Vec<PathBuf>> {
     let plan = &request.plan;
+    plan.check()?;
     let started = Instant::now();
     let mut pool = Pool::new(&request.run_root, "char", request.jobs);
     if !progress {
@@ -162,8 +163,9 @@ pub fn run(request: &Request, models: &Models, progress: bool) -> Result<Vec<Pat
 
     if progress {
         eprintln!(
-            "char: {} runs on {} workers in {:.1} s",
-            2 * mos_jobs.len() + passive_jobs.len(),
+            "char: {} MOS jobs (a DC sweep and a noise run each) and {} passive runs on {} workers in {:.1} s",
+            mos_jobs.len(),
+            passive_jobs.len(),
             pool.workers(),
             started.elapsed().as_secs_f64()
         );

@@ -57,6 +57,28 @@ impl Plan {
         }
     }
 
+    /// A plan whose noise grid is not on the DC grid would lose its noise points without a word.
+    pub fn check(&self) -> Result<()> {
+        for (name, list) in [("widths", &self.w_um), ("lengths", &self.l_um), ("VDS", &self.vds), ("VSB", &self.vsb)] {
+            if list.is_empty() {
+                bail!("the plan has no {name}");
+            }
+        }
+        if !self.vsb.contains(&0.0) {
+            bail!("the plan's VSB list must hold 0, where noise and bin steps are read");
+        }
+        if let Some(vds) = self.noise_vds.iter().find(|v| !self.vds.contains(v)) {
+            bail!("noise VDS {vds} V is not on the plan's VDS list");
+        }
+        if let Some(vgs) = self.noise_vgs.iter().find(|v| ((**v / self.vgs_step).round() * self.vgs_step - **v).abs() > 1e-9 || **v > self.vgs_max) {
+            bail!("noise VGS {vgs} V is not on the plan's VGS sweep");
+        }
+        if !(self.noise_low_hz > 0.0 && self.noise_low_hz < self.noise_high_hz) {
+            bail!("the noise split needs 0 < {} Hz < {} Hz", self.noise_low_hz, self.noise_high_hz);
+        }
+        Ok(())
+    }
+
     pub fn vgs_points(&self) -> usize {
         (self.vgs_max / self.vgs_step).round() as usize + 1
     }
@@ -157,6 +179,8 @@ pub struct Bin {
     pub l_max_um: f64,
     pub w_min_um: f64,
     pub w_max_um: f64,
+    /// Diffusion resistance of the finger, which depends on its width alone.
+    pub series: Series,
 }
 
 #[derive(Debug, Clone)]
@@ -208,7 +232,9 @@ pub fn sweep_deck(models: &Models, job: &Job, plan: &Plan) -> Result<String> {
     Ok(deck)
 }
 
-const SWEPT: [&str; 13] = ["id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "isub"];
+/// BSIM4's operating-point values saved along the sweep. `vgs` and `vds` are the internal ones,
+/// behind the diffusion resistance.
+const SWEPT: [&str; 15] = ["id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "isub", "vgs", "vds"];
 
 pub fn sweep(models: &Models, folder: &Path, job: &Job, plan: &Plan) -> Result<(Vec<DcPoint>, Bin)> {
     let data = folder.join("dc.txt");
@@ -220,48 +246,110 @@ pub fn sweep(models: &Models, folder: &Path, job: &Job, plan: &Plan) -> Result<(
     if columns.rows.len() != plan.vgs_points() {
         return Err(run.fail(format!("{} sweep points where {} were asked for", columns.rows.len(), plan.vgs_points())));
     }
-    let points = read_sweep(&columns, job, plan).map_err(|e| run.fail(format!("{e:#}")))?;
-    let bin = read_bin(&run)?;
+    let (points, series) = read_sweep(&columns, job, plan).map_err(|e| run.fail(format!("{e:#}")))?;
+    let bin = read_bin(&run, series)?;
     Ok((points, bin))
 }
 
-fn read_sweep(columns: &Columns, job: &Job, plan: &Plan) -> Result<Vec<DcPoint>> {
+fn read_sweep(columns: &Columns, job: &Job, plan: &Plan) -> Result<(Vec<DcPoint>, Series)> {
     let sweep = columns.index("v-sweep")?;
-    let mut points = Vec::with_capacity(plan.vds.len() * plan.vsb.len() * columns.rows.len());
-    let mut instance = 0;
+    let mut instances = Vec::new();
     for &vds in &plan.vds {
         for &vsb in &plan.vsb {
-            instance += 1;
-            let internal = job.internal(&format!("x{instance}"));
+            let internal = job.internal(&format!("x{}", instances.len() + 1));
             let index: Vec<usize> = SWEPT
                 .iter()
                 .map(|param| columns.index(&format!("@{internal}[{param}]")))
                 .collect::<Result<_>>()?;
-            for row in &columns.rows {
-                let value = |k: usize| row[index[k]];
-                let per_um = |k: usize| value(k) / job.w_um;
-                points.push(DcPoint {
-                    vds,
-                    vsb,
-                    vgs: (row[sweep].abs() * 1e4).round() / 1e4,
-                    id: per_um(0),
-                    isub: per_um(12),
-                    gm: per_um(1),
-                    gds: per_um(2),
-                    gmb: per_um(3),
-                    cgg: (value(4) + value(7) + value(8) + value(9)) / job.w_um,
-                    cgs: (-value(5) + value(7)) / job.w_um,
-                    cgd: (-value(6) + value(8)) / job.w_um,
-                    vth: value(10),
-                    vdsat: value(11),
-                });
+            instances.push((vds, vsb, index));
+        }
+    }
+
+    // The diffusion resistance is read where the current, and so its drop, is largest.
+    let mut strongest: Option<(f64, f64, &[f64], &[usize])> = None;
+    for (vds, _, index) in &instances {
+        for row in &columns.rows {
+            if strongest.is_none_or(|(_, _, best, best_index)| row[index[0]] > best[best_index[0]]) {
+                strongest = Some((row[sweep].abs(), *vds, row, index));
             }
         }
     }
-    Ok(points)
+    let (vgs, vds, row, index) = strongest.ok_or_else(|| anyhow!("no sweep points"))?;
+    let series = Series::from_drops(vgs - row[index[13]], vds - row[index[14]], row[index[0]])?;
+
+    let mut points = Vec::with_capacity(instances.len() * columns.rows.len());
+    for (vds, vsb, index) in &instances {
+        for row in &columns.rows {
+            let value = |k: usize| row[index[k]];
+            let conductances = series.terminal(value(1), value(2), value(3));
+            let (gm, gds, gmb) = conductances;
+            let internal = (value(4) + value(7) + value(8) + value(9), -value(5) + value(7), -value(6) + value(8));
+            let (cgg, cgs, cgd) = series.terminal_caps(internal, conductances);
+            points.push(DcPoint {
+                vds: *vds,
+                vsb: *vsb,
+                vgs: (row[sweep].abs() * 1e4).round() / 1e4,
+                id: value(0) / job.w_um,
+                isub: value(12) / job.w_um,
+                gm: gm / job.w_um,
+                gds: gds / job.w_um,
+                gmb: gmb / job.w_um,
+                cgg: cgg / job.w_um,
+                cgs: cgs / job.w_um,
+                cgd: cgd / job.w_um,
+                vth: value(10),
+                vdsat: value(11),
+            });
+        }
+    }
+    Ok((points, series))
 }
 
-fn read_bin(run: &Run) -> Result<Bin> {
+/// The kit's source and drain diffusion resistance (its sheet resistance times NRS and NRD),
+/// which sits outside BSIM4's internal nodes. BSIM4 reports gm, gds and gmb at the internal
+/// nodes, and at full drive they stand 1.4 % (nfet) and 3.3 % (pfet) above the terminal values.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Series {
+    pub rs_ohm: f64,
+    pub rd_ohm: f64,
+}
+
+impl Series {
+    /// From the drops across the source resistor (VGS less its internal value) and across both
+    /// (VDS less its internal value) at one current.
+    pub fn from_drops(source_drop: f64, both_drop: f64, id: f64) -> Result<Series> {
+        if id.is_nan() || id <= 0.0 || !source_drop.is_finite() || !both_drop.is_finite() {
+            bail!("cannot read the diffusion resistance from a drop of {source_drop:e} V and {both_drop:e} V at {id:e} A");
+        }
+        let series = Series { rs_ohm: source_drop / id, rd_ohm: (both_drop - source_drop) / id };
+        if series.rs_ohm < 0.0 || series.rd_ohm < 0.0 {
+            bail!("diffusion resistance came out negative: Rs {:e} Ohm, Rd {:e} Ohm", series.rs_ohm, series.rd_ohm);
+        }
+        Ok(series)
+    }
+
+    /// gm, gds and gmb at the terminals. With the source resistance in the loop every one of them
+    /// is divided by 1 + (gm + gmb) Rs + gds (Rs + Rd).
+    pub fn terminal(&self, gm: f64, gds: f64, gmb: f64) -> (f64, f64, f64) {
+        let degeneration = 1.0 + (gm + gmb) * self.rs_ohm + gds * (self.rs_ohm + self.rd_ohm);
+        (gm / degeneration, gds / degeneration, gmb / degeneration)
+    }
+
+    /// Cgg, Cgs and Cgd at the terminals at low frequency, from the internal ones and the
+    /// terminal conductances. A signal on one terminal moves the internal source and drain by the
+    /// drop its current makes on Rs and Rd, which the gate charge follows.
+    pub fn terminal_caps(&self, (cgg, cgs, cgd): (f64, f64, f64), (gm, gds, gmb): (f64, f64, f64)) -> (f64, f64, f64) {
+        let (rs, rd) = (self.rs_ohm, self.rd_ohm);
+        let from_source = gm + gmb + gds;
+        (
+            cgg - cgs * gm * rs + cgd * gm * rd,
+            cgs * (1.0 - from_source * rs) + cgd * from_source * rd,
+            cgd * (1.0 - gds * rd) + cgs * gds * rs,
+        )
+    }
+}
+
+fn read_bin(run: &Run, series: Series) -> Result<Bin> {
     let models = run.showmod();
     let (name, params) = models.first().ok_or_else(|| run.fail("no showmod output"))?;
     let get = |key: &str| params.get(key).copied().ok_or_else(|| run.fail(format!("showmod gave no {key}")));
@@ -271,6 +359,7 @@ fn read_bin(run: &Run) -> Result<Bin> {
         l_max_um: get("lmax")? * 1e6,
         w_min_um: get("wmin")? * 1e6,
         w_max_um: get("wmax")? * 1e6,
+        series,
     })
 }
 
@@ -296,6 +385,8 @@ pub fn in_saturation(point: &DcPoint) -> bool {
     point.vds + 1e-9 >= point.vdsat + 0.1
 }
 
+const NOISE_OP: [&str; 5] = ["id", "gm", "gds", "gmbs", "vdsat"];
+
 pub fn noise_deck(models: &Models, job: &Job, plan: &Plan, biases: &[Bias]) -> Result<String> {
     let sign = polarity(job.device);
     let internal = job.internal("x1");
@@ -307,6 +398,15 @@ pub fn noise_deck(models: &Models, job: &Job, plan: &Plan, biases: &[Bias]) -> R
     deck.push_str("Vsense d dm 0\nHsense out 0 Vsense 1\n");
     deck.push_str(&format!("x1 dm g 0 b {} w={} l={} nf=1\n", job.device.model(), job.w_um, job.l_um));
     deck.push_str(".control\nset numdgt=16\n");
+
+    // full drive, for the diffusion resistance
+    let vds_max = plan.vds.iter().copied().fold(0.0, f64::max);
+    deck.push_str(&format!("alter vg dc={}\nalter vd dc={}\nop\n", sign * plan.vgs_max, sign * vds_max));
+    for param in ["id", "vgs", "vds"] {
+        deck.push_str(&format!("let drive_{param} = @{internal}[{param}]\n"));
+    }
+    deck.push_str("print drive_id drive_vgs drive_vds\ndestroy all\n");
+
     for (k, bias) in biases.iter().enumerate() {
         deck.push_str(&format!(
             "alter vg dc={}\nalter vd dc={}\nalter vb dc={}\n",
@@ -320,10 +420,11 @@ pub fn noise_deck(models: &Models, job: &Job, plan: &Plan, biases: &[Bias]) -> R
         deck.push_str("setplot previous\n");
         deck.push_str(&format!("let n{k}_low = onoise_spectrum[0]\n"));
         deck.push_str(&format!("let n{k}_high = onoise_spectrum[length(onoise_spectrum) - 1]\n"));
-        for param in ["id", "gm", "vdsat"] {
+        for param in NOISE_OP {
             deck.push_str(&format!("let n{k}_{param} = @{internal}[{param}]\n"));
         }
-        deck.push_str(&format!("print n{k}_low n{k}_high n{k}_id n{k}_gm n{k}_vdsat\n"));
+        let names: Vec<String> = ["low", "high"].iter().chain(NOISE_OP.iter()).map(|name| format!("n{k}_{name}")).collect();
+        deck.push_str(&format!("print {}\n", names.join(" ")));
         deck.push_str("destroy all\n");
     }
     deck.push_str(&format!("showmod {internal} : ef\n"));
@@ -346,6 +447,13 @@ pub fn noise(models: &Models, folder: &Path, job: &Job, plan: &Plan, biases: &[B
         .ok_or_else(|| run.fail("showmod gave no flicker exponent ef"))?;
     let kelvin = job.temp_c + 273.15;
     let ratio = (plan.noise_high_hz / plan.noise_low_hz).powf(exponent);
+    let drive = |name: &str| -> Result<f64> {
+        let text = raw.get(name).ok_or_else(|| run.fail(format!("ngspice printed no {name}")))?;
+        spice::parse_number(text).map_err(|e| run.fail(format!("{name}: {e}")))
+    };
+    let vds_max = plan.vds.iter().copied().fold(0.0, f64::max);
+    let series = Series::from_drops(plan.vgs_max - drive("drive_vgs")?, vds_max - drive("drive_vds")?, drive("drive_id")?)
+        .map_err(|e| run.fail(e))?;
 
     let mut points = Vec::with_capacity(biases.len());
     for (k, bias) in biases.iter().enumerate() {
@@ -359,13 +467,13 @@ pub fn noise(models: &Models, folder: &Path, job: &Job, plan: &Plan, biases: &[B
         let high = value("high")?.powi(2);
         let thermal = (high * ratio - low) / (ratio - 1.0);
         let flicker_low = low - thermal;
-        if thermal <= 0.0 {
+        if !(thermal > 0.0 && thermal.is_finite()) {
             return Err(run.fail(format!("{}: thermal noise density {thermal:e} A^2/Hz is not positive", at())));
         }
-        if flicker_low < 0.0 {
+        if !(flicker_low >= 0.0 && flicker_low.is_finite()) {
             return Err(run.fail(format!("{}: flicker noise density {flicker_low:e} A^2/Hz is negative", at())));
         }
-        let gm = value("gm")?;
+        let (gm, _, _) = series.terminal(value("gm")?, value("gds")?, value("gmbs")?);
         points.push(NoisePoint {
             bias: *bias,
             id: value("id")? / job.w_um,
@@ -453,12 +561,16 @@ pub fn write_tables(
     }
     written.push(steps.finish()?);
 
-    let mut bins = Table::create(&folder.join("bins.csv"), &["l_um", "w_um", "bin", "l_min_um", "l_max_um", "w_min_um", "w_max_um"])?;
+    let mut bins = Table::create(
+        &folder.join("bins.csv"),
+        &["l_um", "w_um", "bin", "l_min_um", "l_max_um", "w_min_um", "w_max_um", "rs_ohm", "rd_ohm"],
+    )?;
     if let Some(&(corner, temp_c)) = points.first() {
         for (job, result) in at_point(corner, temp_c) {
             let b = &result.bin;
             let mut row = vec![grid(job.l_um), grid(job.w_um), b.model.clone()];
             row.extend([b.l_min_um, b.l_max_um, b.w_min_um, b.w_max_um].map(grid));
+            row.extend([b.series.rs_ohm, b.series.rd_ohm].map(|r| format!("{r:.3}")));
             bins.row(&row)?;
         }
     }

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-/// Writes a table row by row, so that the large DC tables never sit in memory whole.
+/// Writes a table row by row, so that no table is held as text as well as in numbers.
 pub struct Table {
     writer: csv::Writer<File>,
     path: PathBuf,

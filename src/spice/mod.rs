@@ -204,7 +204,11 @@ pub fn run(dir: &Path, name: &str, deck: &str) -> Result<Run> {
     let output = std::fs::read_to_string(&log_path).unwrap_or_default();
     let run = Run { deck: deck_path, log: log_path, output };
     if !status.success() {
-        return Err(run.fail(format!("ngspice exited with {status}")));
+        let cause = run.output.lines().find(|l| l.to_lowercase().contains("error") || l.contains("Could not")).map(str::trim);
+        return Err(run.fail(match cause {
+            Some(line) => format!("ngspice exited with {status} after '{line}'"),
+            None => format!("ngspice exited with {status}"),
+        }));
     }
     if let Some(line) = run.output.lines().find(|l| is_error_line(l)) {
         return Err(run.fail(format!("ngspice reported '{}'", line.trim())));

@@ -51,7 +51,7 @@ impl Pool {
         let finished = AtomicUsize::new(0);
         let bar = if self.progress && !logged { ProgressBar::new(jobs.len() as u64) } else { ProgressBar::hidden() };
         bar.set_style(
-            ProgressStyle::with_template("{prefix} [{bar:40}] {pos}/{len} runs, {elapsed} gone, {eta} left  {msg}")
+            ProgressStyle::with_template("{prefix} [{bar:40}] {pos}/{len} jobs, {elapsed} gone, {eta} left  {msg}")
                 .expect("progress template")
                 .progress_chars("=> "),
         );
@@ -80,7 +80,7 @@ impl Pool {
                     bar.inc(1);
                     let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
                     if logged && (count % tenth == 0 || count == jobs.len()) {
-                        eprintln!("{label}: {count} of {} runs done", jobs.len());
+                        eprintln!("{label}: {count} of {} jobs done", jobs.len());
                     }
                 });
             }
