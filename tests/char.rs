@@ -365,7 +365,7 @@ fn bad_char_requests_name_the_fault_and_write_nothing() {
         (&["--dev", "nfet_g5v0d10v5", "--temps", "-40,abc"], Some(&root), "cannot read 'abc' as a temperature"),
         (&["--dev", "nfet_g5v0d10v5", "--temps", "-40.5"], Some(&root), "-40.5 C is outside -40 C to 125 C"),
         (&["--dev", "nfet_g5v0d10v5", "--temps", "125.5"], Some(&root), "125.5 C is outside -40 C to 125 C"),
-        (&["--dev", "nfet_g5v0d10v5", "--temps", ""], Some(&root), "no temperature given"),
+        (&["--dev", "nfet_g5v0d10v5", "--temps", ""], Some(&root), "--temps: nothing given"),
         (&["--dev", "nfet_g5v0d10v5", "--jobs", "0"], Some(&root), "at least one worker"),
         (&["--dev", "nfet_g5v0d10v5", "--widths", "0.415"], Some(&root), "0.415 um is outside 0.42 um to 100 um"),
         (&["--dev", "nfet_g5v0d10v5", "--widths", "100.005"], Some(&root), "100.005 um is outside 0.42 um to 100 um"),

@@ -8,7 +8,7 @@ pub mod table;
 use std::path::PathBuf;
 use std::time::Instant;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 use crate::pdk::{DeviceKind, CORNERS, DEVICE_NAMES};
 use crate::spice::pool::Pool;
@@ -30,95 +30,68 @@ pub struct Request {
 }
 
 pub fn parse_devices(text: &str) -> Result<Vec<DeviceKind>> {
-    let mut devices = Vec::new();
-    for name in list(text) {
-        let Some(kind) = DeviceKind::from_name(name) else {
-            bail!("--dev: unknown device {name} (hoy char knows {})", DEVICE_NAMES.join(", "));
-        };
-        if devices.contains(&kind) {
-            bail!("--dev: {name} is listed twice");
-        }
-        devices.push(kind);
-    }
-    if devices.is_empty() {
-        bail!("--dev: no device given");
-    }
-    Ok(devices)
+    parse_list("--dev", "", text, |name| {
+        DeviceKind::from_name(name).ok_or_else(|| anyhow!("unknown device {name} (hoy char knows {})", DEVICE_NAMES.join(", ")))
+    })
 }
 
 pub fn parse_corners(text: &str) -> Result<Vec<&'static str>> {
-    let mut corners = Vec::new();
-    for name in list(text) {
-        let Some(corner) = CORNERS.iter().find(|c| **c == name) else {
-            bail!("--corners: unknown corner {name} (the kit's corners are {})", CORNERS.join(", "));
-        };
-        if corners.contains(corner) {
-            bail!("--corners: {name} is listed twice");
-        }
-        corners.push(*corner);
-    }
-    if corners.is_empty() {
-        bail!("--corners: no corner given");
-    }
-    Ok(corners)
+    parse_list("--corners", "", text, |name| {
+        CORNERS
+            .iter()
+            .copied()
+            .find(|c| *c == name)
+            .ok_or_else(|| anyhow!("unknown corner {name} (the kit's corners are {})", CORNERS.join(", ")))
+    })
 }
 
 pub fn parse_temps(text: &str) -> Result<Vec<f64>> {
-    let mut temps: Vec<f64> = Vec::new();
-    for item in list(text) {
-        let temp: f64 = item
-            .parse()
-            .ok()
-            .filter(|t: &f64| t.is_finite())
-            .with_context(|| format!("--temps: cannot read '{item}' as a temperature in C"))?;
+    parse_list("--temps", " C", text, |item| {
+        let temp = parse_finite(item, "a temperature in C")?;
         if temp < TEMP_RANGE.0 || temp > TEMP_RANGE.1 {
-            bail!("--temps: {temp} C is outside {} C to {} C", TEMP_RANGE.0, TEMP_RANGE.1);
+            bail!("{temp} C is outside {} C to {} C", TEMP_RANGE.0, TEMP_RANGE.1);
         }
-        if temps.contains(&temp) {
-            bail!("--temps: {temp} C is listed twice");
-        }
-        temps.push(temp);
-    }
-    if temps.is_empty() {
-        bail!("--temps: no temperature given");
-    }
-    Ok(temps)
+        Ok(temp)
+    })
 }
 
 /// Finger widths in um, on the kit's grid and within the 5 V devices' bins.
 pub fn parse_widths(text: &str) -> Result<Vec<f64>> {
-    let limits = crate::pdk::mos_limits(DeviceKind::Nfet5);
-    let (w_min, w_max) = (limits.w_min as f64 / 1e3, WIDTH_MAX_UM);
-    let mut widths: Vec<f64> = Vec::new();
-    for item in list(text) {
-        let width: f64 = item
-            .parse()
-            .ok()
-            .filter(|w: &f64| w.is_finite())
-            .with_context(|| format!("--widths: cannot read '{item}' as a width in um"))?;
-        if width < w_min || width > w_max {
-            bail!("--widths: {width} um is outside {w_min} um to {w_max} um");
+    let w_min = crate::pdk::mos_limits(DeviceKind::Nfet5).w_min as f64 / 1e3;
+    parse_list("--widths", " um", text, |item| {
+        let width = parse_finite(item, "a width in um")?;
+        if width < w_min || width > WIDTH_MAX_UM {
+            bail!("{width} um is outside {w_min} um to {WIDTH_MAX_UM} um");
         }
         let nm = width * 1e3;
         if (nm - nm.round()).abs() > 1e-6 || nm.round() as i64 % crate::pdk::GRID_NM != 0 {
-            bail!("--widths: {width} um is off the {} nm grid", crate::pdk::GRID_NM);
+            bail!("{width} um is off the {} nm grid", crate::pdk::GRID_NM);
         }
-        if widths.contains(&width) {
-            bail!("--widths: {width} um is listed twice");
-        }
-        widths.push(width);
-    }
-    if widths.is_empty() {
-        bail!("--widths: no width given");
-    }
-    Ok(widths)
+        Ok(width)
+    })
 }
 
 /// Widest finger that char takes; one finger of the kit's widest bin starts at 20 um.
 pub const WIDTH_MAX_UM: f64 = 100.0;
 
-fn list(text: &str) -> impl Iterator<Item = &str> {
-    text.split(',').map(str::trim).filter(|item| !item.is_empty())
+/// A comma-separated option: every item parsed, none twice, at least one.
+fn parse_list<T: PartialEq>(option: &str, unit: &str, text: &str, parse: impl Fn(&str) -> Result<T>) -> Result<Vec<T>> {
+    let mut values = Vec::new();
+    for item in text.split(',').map(str::trim).filter(|item| !item.is_empty()) {
+        let value = parse(item).with_context(|| option.to_string())?;
+        if values.contains(&value) {
+            bail!("{option}: {item}{unit} is listed twice");
+        }
+        values.push(value);
+    }
+    if values.is_empty() {
+        bail!("{option}: nothing given");
+    }
+    Ok(values)
+}
+
+fn parse_finite(item: &str, what: &str) -> Result<f64> {
+    item.parse().ok().filter(|v: &f64| v.is_finite()).ok_or_else(|| anyhow!("cannot read '{item}' as {what}"))
 }
 
 /// Folder-safe name of a corner and temperature, as in `ss_-40c`.
