@@ -3,7 +3,7 @@
 CARGO ?= cargo
 HOY := target/release/hoy
 
-.PHONY: all hoy gen signoff test clean
+.PHONY: all hoy gen char signoff test clean
 
 all: signoff
 
@@ -12,6 +12,9 @@ hoy:
 
 gen: hoy
 	$(HOY) gen tia --out build/tia
+
+char: hoy
+	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1
 
 signoff: gen
 	signoff run signoff/tia.toml

@@ -56,7 +56,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - moderate
      - ``hoy char`` covers both MOS devices with a VSB axis up to 0.8 V, and res_high_po and cap_mim_m3_1 at every corner and temperature.
      - a char test comparing one VSB point with a direct ngspice operating point
-     - not built (hoy char)
+     - passes: ``nfet_table_point_with_body_bias_matches_an_operating_point`` and its pfet twin in ``tests/char.rs`` (VSB = 0.4 V, every column within 0.002 %)
    * - R8
      - The OTA's offset sets the QPC's DC bias. With 1 mV of offset the QPC sees -0.82 mV instead of +180 uV, and no bench looked at it.
      - moderate
@@ -74,7 +74,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - moderate
      - Noise is taken in saturation only. A non-finite or negative density is an error naming the deck and the bias point.
      - a char test at a fully-on point that must fail
-     - not built (hoy char)
+     - passes: ``fully_on_nfet_noise_fails_naming_deck_and_bias`` in ``tests/char.rs`` (the white part comes out negative there), and ``noise_grid_keeps_out_of_the_linear_region`` for the grid
    * - R11
      - A wrapped phase reads a negative margin (Cc open, crossing at -185 to -210 degrees) as 330 degrees or more, so the mim_open fault would pass.
      - moderate
@@ -99,3 +99,94 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - The first landing measures the time of one run and records it in the README.
      - the CI log's timing of the signoff run
      - measured, see the README
+
+R15 to R27 came later, from further readings of the plan after the ota had landed and from the ota's first extraction with wire resistance (R19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 20 14
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - R15
+     - The power budget counted 20 uA of bias, but the bias has about 40 uA in its two core branches, the IB output and the VREF branch. Scaled by 1.48 at ff, 125 C, 3.6 V with low R, the read-out draws 1.12 mW. With one bias input the second stage grows with the core's current too.
+     - serious
+     - The ota gets a second bias port IB2 for M7, fed from a reference in the bias cell that is flat in temperature. The core and VREF branches run at 5 uA, IB stays at 10 uA, and the budget counts every branch.
+     - the power row at all 30 points on the extracted tia
+     - The ota drew 251.2 uA (0.904 mW) with IB at 14.8 uA and 170.0 uA (0.612 mW) with 10 uA at ff, 125 C, 3.6 V (``doc/review/run.sh doc/review/ota_power.sp ff 125 build/tia`` after ``hoy gen tia --out build/tia``, with designs/tia.toml as at ca98aee). With 40 uA x 1.48 of bias added by hand, that is 1.117 mW. The ota has no IB2 port yet, and the bias cell is not built.
+   * - R16
+     - Every TIA bench tied the QPC's 25 kOhm to a source at VREF plus 180 uV. A user's QPC bias does not follow fast VREF changes, so VREF ripple reaches OUT with a gain of about 1 + Rf/25 kOhm in use but about 1 in the bench. PSRR would read about 14 dB too good, and VREF noise would be understated.
+     - serious
+     - The far node is a fixed source at the operating-point V(IN) plus 180 uV, set after a first op.
+     - tia_noise, tia_psrr and tia_step with the fixed far node, and one case with the far node on VREF printed beside it
+     - With the ota's schematic netlist and ideal Rf and Cf at tt, 27 C, 3.3 V, the gain from VREF to OUT at 100 kHz was 0.16 dB with the far node on VREF and 13.98 dB with it fixed (``doc/review/run.sh doc/review/far_node.sp tt 27 build/tia``). The benches are not built (tia cell).
+   * - R17
+     - The corner-crossing study ran only tia_op, which prints nothing but power. At ss with low R and C, Rf Cf falls to about 0.73 times while the second stage is slow, so the phase margin could drop under 45 degrees without any row seeing it.
+     - serious
+     - At each resistor and capacitor crossing, tia_ac, tia_loop, tia_noise, tia_startup and tia_op run at both supplies and all three temperatures, and every binding row is judged.
+     - the corner-crossing study's table
+     - not built (tia cell and benches), nothing to run yet
+   * - R18
+     - The LDO had no reference or bias. An ideal reference in the bench would let every LDO row pass without the part that decides them, and the read-out's VREF cannot serve because the LDO's own output powers it (0 V at power-up, 2.97 V to 3.63 V once running).
+     - serious
+     - The ldo cell has its own reference and bias with start-up, powered from the 5 V rail, and no bench supplies an ideal reference.
+     - the LDO's startup and output_voltage rows at schematic level
+     - not built (ldo cell)
+   * - R19
+     - Re-simulation needs extracted R as well as C, but Magic's full resistance extraction of the ota alone gives about 16,000 resistors. One ota_ac deck then takes about 20 s (7 s with KLU) against 1 s with C only, and 600 tia decks at that rate do not fit 60 minutes on 2 cores.
+     - serious
+     - Every cell with transistors is signed off with ``parasitics = "rc"``. The rc deck time is measured with the first tia benches, and the levers are KLU, short transients, fewer and wider wire segments and our own reduced RC extraction, in that order. No corner is cut.
+     - the CI log's timing of the signoff run with rc extraction, recorded in the README
+     - open, because the sign-off configuration sets no parasitics key and the README's timing is on the ota's C-only extraction
+   * - R20
+     - The sizer took Cgs from the operating-point cgg, which leaves out overlap. At L = 0.5 um overlap is up to 46 % of the gate capacitance, so the noise optimum would land too wide (424 um instead of 278 um at tt, 27 C, 2.5 pF, 40 uA) and the predicted Cgs would miss the 20 % tolerance.
+     - serious
+     - The gate capacitances in the char tables include overlap, from an AC measurement or from the model's overlap parameters.
+     - a char test comparing one point's Cgg with Im(Ig)/omega from an AC run
+     - passes: the table's Cgg, Cgs and Cgd include overlap and match Im(I)/omega of AC runs within 0.001 % (the operating-point tests in ``tests/char.rs``), see ``doc/char.md``
+   * - R21
+     - The phase margin was budgeted from the closed-loop peak, which Cf's own pole flattens. With the starting values the loop probe gives 38.1 degrees at ff, -40 C (peak 1.21), 36.6 at ff, 125 C (peak 1.28) and 43.1 at tt, 27 C (peak 1.09), so the 45 degree row fails at every point tried.
+     - serious
+     - The margin is budgeted and sized from the loop probe. M3/M4 at L = 2 um with four fingers a side move the mirror pole (43.7, 41.2 and 48.4 degrees), and Cf and GBW close the rest, with bandwidth checked again at ss, 125 C.
+     - tia_loop at all 30 points, and pm_deg beside the closed-loop peak at one point
+     - not built (tia_loop). The ota still has M3/M4 at L = 4 um.
+   * - R22
+     - The power factors were too low. A flat reference still scales as 1/R (1.15 at ff, 125 C, low R, not 1.05), the core's 1.48 becomes 1.56 at IC = 1, and PMOS mirrors copy 2 to 15 % high at 3.6 V. The branch table then reaches 0.99 to 1.02 mW.
+     - serious
+     - The core runs at IC of 0.1 or less, output mirrors keep a long L, and the second stage takes 70 uA at typical, which brings the table to 0.91 mW.
+     - the power row at all 30 points, and power_w against the branch table by hand at one point
+     - not built (bias cell, tia_op). The ota's second stage is still 90 uA.
+   * - R23
+     - ota_ac fed IB and IB2 from fixed 10 uA sources. In the read-out the tail follows IB (PTAT) and M7 follows IB2 (flat), so M6's Vsg no longer tracks M4's overdrive. At ff, 125 C, 3.6 V, M4 sits 16 mV into triode and the gain falls to 63.9 dB (61.9 dB with the core at IC = 3), while fixed sources read 72.7 dB.
+     - serious
+     - The ota benches are fed by the bias cell itself. With M3/M4 at L = 2 um (R21), M4 keeps 269 mV of margin there and the gain is 73.2 dB.
+     - ota_ac at all 30 points with the bias cell in the bench
+     - open, because ota_ac still takes IB from a fixed 10 uA source and the bias cell is not built
+   * - R24
+     - A self-biased Vgs/R cell for IB2 has a zero state of its own that the injector does not serve. Left dead, IB2 keeps its PTAT share (about 32 uA in M7) and the loop margin falls by about 10 degrees (43.1 to 32.9 at tt, 27 C), while every VREF start-up row still passes.
+     - serious
+     - The Vgs/R current is derived from the core, and our own rows check the IB2 current after the fast and the slow ramp.
+     - tia_startup's IB2 rows at all 30 points
+     - not built (bias cell, tia_startup)
+   * - R25
+     - With the far node fixed, VREF noise also drives the 25 kOhm path (1.45 times the Ctot path in band), and the 5 uA VREF branch is sqrt(2) noisier. Behind a 100 kHz filter the VREF line reaches about 1.8 to 2.5 nA.
+     - moderate
+     - The VREF filter corner is 30 kHz or lower, and the noise budget's VREF line is worked out again.
+     - tia_noise at all 30 points
+     - not built (bias cell, tia_noise)
+   * - R26
+     - tia_startup's first op runs at VDD = 0, so the far node would be set to 180 uV, and after start-up OUT would rail with IN near 0.6 V.
+     - moderate
+     - The far node's value comes from an op at the final supply.
+     - tia_startup at all 30 points
+     - not built (tia_startup)
+   * - R27
+     - tia_startup cannot be shortened, because startup_slow_ramp is read at 2 ms. At 7 s a deck, 600 decks take 35 minutes on 2 cores before build, DRC, LVS and extraction.
+     - moderate
+     - The reduced RC extraction is planned for the first tia landing rather than kept as the last lever.
+     - the CI log's timing with the tia's benches
+     - not built (tia benches)

@@ -4,8 +4,8 @@
 It reads a block as a typed device tree, writes its SPICE netlist, draws its GDS and LEF in Rust, and hands the result to the machine's sign-off.
 The first block is the low-noise QPC current read-out of the spin-qubit read-out thesis: a resistive-feedback transimpedance amplifier built on a two-stage Miller OTA, with a gm-constant bias.
 
-Today `hoy gen` draws the OTA cell from `designs/tia.toml`, which is hand-written from the plan's starting values.
-Characterisation (`hoy char`), sizing (`hoy size`) and the prediction study (`hoy verify`) are still to come, and so are the bias and top cells.
+Today `hoy char` characterises the four devices over corners and temperature, and `hoy gen` draws the OTA cell from `designs/tia.toml`, which is hand-written from the plan's starting values.
+Sizing (`hoy size`) and the prediction study (`hoy verify`) are still to come, and so are the bias and top cells.
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
@@ -13,7 +13,13 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 ```sh
 make          # build hoy, draw the cells into build/tia and sign them off
 make test     # the project's own tests
+make char     # gm/ID, noise and passive tables of every device into build/char
 ```
+
+`hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,ff,sf,fs` writes one CSV table for each device, corner and temperature under `build/char/`, with `--jobs` ngspice runs at a time (one a core unless told otherwise).
+The tables, the grid and what the kit's models show in them are described in `doc/char.md`.
+A bad device, corner or temperature, or a missing `PDK_ROOT`, stops it before any run, and a failed run names its deck and log under `build/run/`.
+Nothing is written to `build/char/` unless every run passed.
 
 `make` runs `hoy gen tia --out build/tia`, which writes `ota.spice`, `ota.gds` and `ota.lef`, and then `signoff run signoff/tia.toml`.
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
@@ -26,6 +32,7 @@ A design file with a fault (an unknown device, a garbled or off-grid size, a mis
 | sky130A under `PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`) and rule decks |
 | ngspice, Magic, netgen, KLayout | run by `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners |
+| Python 3 with pandas | one test reads the char tables the way a designer would |
 
 `signoff` is the machine's sign-off command, and the project writes no checks of its own in its place.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -36,13 +43,15 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | folder | contents |
 |---|---|
 | `src/pdk` | device names, model library, corners, layers and rule values |
+| `src/spice` | ngspice runs, output parsing and the pool of run folders (`build/run/`) |
+| `src/char` | the sweep plans and tables of `hoy char` |
 | `src/design` | the typed device tree and its netlist writer |
 | `src/layout` | geometry, device generators, the ota cell, GDS and LEF writers |
 | `designs/` | design files (`tia.toml`) |
 | `benches/` | ngspice decks judged by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of our own code, `tests/cases/` (inputs we wrote) and `tests/fixtures/` (files taken from elsewhere) |
-| `doc/` | design review and notes |
+| `doc/` | design review with the decks of its studies (`doc/review/`), and notes on each cell and tool |
 
 gds21 0.2.0 and lef21 0.2.0 are served by crates.io and are the versions in `Cargo.lock`.
 The ota cell, its floorplan and its figures are described in `doc/ota.md`, and the plan's review in `doc/design_review.rst`.
@@ -59,4 +68,6 @@ On this machine, with the ota as it stands at commit a2d1018:
 | one ngspice run of `ota_ac` through `.lib .../combined/sky130.lib.spice tt`, averaged over 10 | 5.6 s | `/usr/bin/time -f %e ngspice -b` on a wrapper deck, ten times in a row |
 
 signoff loads the kit's continuous model files directly rather than through the `.lib` sections, which is what keeps its runs near 1 s.
+`hoy char` does the same, and CI runs it whole: `make char` took 362.9 s on 2 cores at commit 842bd7c (`/usr/bin/time taskset -c 0,1 make char`).
+Its speed-up with the number of workers is in `doc/char.md`.
 The OTA decks are short AC and operating-point runs, so the TIA's noise and transient decks will take longer.

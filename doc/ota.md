@@ -100,3 +100,11 @@ The gain falls when hot, and the fs corner is the worst, because the kit's fs co
   No transient may be run on the unity-gain bench. The TIA's feedback factor is far smaller.
 - The upper half of the cell is half empty, because the PMOS rows and the passives are narrower than the NMOS rows and every block stacks on one channel.
 - Each of the two pair rows has its own guard ring rather than one ring around both.
+
+## Changes waiting for the bias cell
+
+The cell as drawn is the first landing's, and three changes from the second reading of the plan are still to be made with the bias cell (all on `signoff/pending`):
+
+- M7 must take its current from a second bias port IB2, fed by a reference that is flat in temperature. With one input, M7 grows with the gm-constant core, and the read-out reaches 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure).
+- M3 and M4 move to L = 2 um with four fingers a side, and the second stage to about 70 uA, for the loop margin and the power budget (R21, R22).
+- `ota_ac` and `ota_offset` must feed IB and IB2 from the bias cell itself, because fixed sources hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).
