@@ -141,7 +141,7 @@ pub struct DcPoint {
     pub gm: f64,
     pub gds: f64,
     pub gmb: f64,
-    /// Gate capacitances with the overlap capacitances added to BSIM4's intrinsic ones.
+    /// Gate capacitances at the terminals, overlap included.
     pub cgg: f64,
     pub cgs: f64,
     pub cgd: f64,
