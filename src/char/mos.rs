@@ -1,14 +1,13 @@
 //! Sweeps of the 5 V MOS devices: operating-point tables from DC sweeps and noise from `.noise` runs.
 
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 use anyhow::{anyhow, bail, Result};
 
 use super::table::{grid, num, Table};
 use super::{device_name, point_name};
 use crate::pdk::DeviceKind;
+use crate::spice::pool::in_order;
 use crate::spice::{self, Columns, Models, Part, Run};
 
 const BOLTZMANN: f64 = 1.380649e-23;
@@ -531,22 +530,11 @@ pub fn write_tables(
         jobs.iter().zip(results).filter(|(j, _)| j.device == device && j.corner == corner && j.temp_c == temp_c).collect()
     };
 
-    let next = AtomicUsize::new(0);
-    let slots: Mutex<Vec<Option<Result<Vec<PathBuf>>>>> = Mutex::new((0..points.len()).map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..workers.clamp(1, points.len().max(1)) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(&(corner, temp_c)) = points.get(index) else { break };
-                let written = write_point(folder, corner, temp_c, &at_point(corner, temp_c));
-                slots.lock().expect("table slots")[index] = Some(written);
-            });
-        }
-    });
-    let mut written = Vec::new();
-    for slot in slots.into_inner().expect("table slots") {
-        written.extend(slot.expect("every point written")?);
-    }
+    let mut written: Vec<PathBuf> =
+        in_order(&points, workers, |_, &(corner, temp_c)| write_point(folder, corner, temp_c, &at_point(corner, temp_c)))?
+            .into_iter()
+            .flatten()
+            .collect();
 
     let mut steps = Table::create(&folder.join("bin_steps.csv"), &STEP_HEADER)?;
     for (&(corner, temp_c), &w_um) in points.iter().flat_map(|p| plan.w_um.iter().map(move |w| (p, w))) {

@@ -204,7 +204,7 @@ pub fn run(dir: &Path, name: &str, deck: &str) -> Result<Run> {
     let output = std::fs::read_to_string(&log_path).unwrap_or_default();
     let run = Run { deck: deck_path, log: log_path, output };
     if !status.success() {
-        let cause = run.output.lines().find(|l| l.to_lowercase().contains("error") || l.contains("Could not")).map(str::trim);
+        let cause = run.output.lines().find(|l| is_error_line(l) || l.contains("Could not")).map(str::trim);
         return Err(run.fail(match cause {
             Some(line) => format!("ngspice exited with {status} after '{line}'"),
             None => format!("ngspice exited with {status}"),

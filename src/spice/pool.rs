@@ -57,48 +57,62 @@ impl Pool {
         );
         bar.set_prefix(self.label.clone());
 
-        let next = AtomicUsize::new(0);
-        let stop = AtomicBool::new(false);
-        let results: Mutex<Vec<Option<Result<T>>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
+        let results = in_order(jobs, workers, |worker, job| {
+            bar.set_message(describe(job));
+            let result = work(&folders[worker], job).with_context(|| describe(job));
+            bar.inc(1);
+            let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
+            if logged && (count.is_multiple_of(tenth) || count == jobs.len()) {
+                eprintln!("{}: {count} of {} jobs done", self.label, jobs.len());
+            }
+            result
+        });
+        bar.finish_and_clear();
+        results
+    }
+}
 
-        std::thread::scope(|scope| {
-            for folder in &folders {
-                let (next, stop, results, bar, work, describe, finished, label) =
-                    (&next, &stop, &results, &bar, &work, &describe, &finished, &self.label);
-                scope.spawn(move || loop {
-                    if stop.load(Ordering::SeqCst) {
-                        break;
-                    }
+/// Runs `work` on every item on `workers` threads, handing the items out in list order, and
+/// returns the results in that order. `work` is told which thread runs it (0 to workers - 1).
+/// After a failure no new item starts, and the error of the first failed item in list order is
+/// returned.
+pub fn in_order<J, T, F>(items: &[J], workers: usize, work: F) -> Result<Vec<T>>
+where
+    J: Sync,
+    T: Send,
+    F: Fn(usize, &J) -> Result<T> + Sync,
+{
+    let next = AtomicUsize::new(0);
+    let stop = AtomicBool::new(false);
+    let slots: Mutex<Vec<Option<Result<T>>>> = Mutex::new((0..items.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for worker in 0..workers.clamp(1, items.len().max(1)) {
+            let (next, stop, slots, work) = (&next, &stop, &slots, &work);
+            scope.spawn(move || {
+                while !stop.load(Ordering::SeqCst) {
                     let index = next.fetch_add(1, Ordering::SeqCst);
-                    let Some(job) = jobs.get(index) else { break };
-                    bar.set_message(describe(job));
-                    let result = work(folder, job).with_context(|| describe(job));
+                    let Some(item) = items.get(index) else { break };
+                    let result = work(worker, item);
                     if result.is_err() {
                         stop.store(true, Ordering::SeqCst);
                     }
-                    results.lock().expect("result slots")[index] = Some(result);
-                    bar.inc(1);
-                    let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
-                    if logged && (count % tenth == 0 || count == jobs.len()) {
-                        eprintln!("{label}: {count} of {} jobs done", jobs.len());
-                    }
-                });
-            }
-        });
-        bar.finish_and_clear();
+                    slots.lock().expect("result slots")[index] = Some(result);
+                }
+            });
+        }
+    });
 
-        let mut done = Vec::with_capacity(jobs.len());
-        let mut skipped = 0;
-        for slot in results.into_inner().expect("result slots") {
-            match slot {
-                Some(Ok(value)) => done.push(value),
-                Some(Err(error)) => return Err(error),
-                None => skipped += 1,
-            }
+    let mut done = Vec::with_capacity(items.len());
+    let mut skipped = 0;
+    for slot in slots.into_inner().expect("result slots") {
+        match slot {
+            Some(Ok(value)) => done.push(value),
+            Some(Err(error)) => return Err(error),
+            None => skipped += 1,
         }
-        if skipped > 0 {
-            return Err(anyhow!("{skipped} jobs did not run"));
-        }
-        Ok(done)
     }
+    if skipped > 0 {
+        return Err(anyhow!("{skipped} jobs did not run"));
+    }
+    Ok(done)
 }
