@@ -2,5 +2,8 @@ pub mod char;
 pub mod design;
 pub mod gen;
 pub mod layout;
+pub mod model;
 pub mod pdk;
+pub mod size;
 pub mod spice;
+pub mod verify;

@@ -1,0 +1,1 @@
+//! The continuous inversion-coefficient model fitted to the char tables.

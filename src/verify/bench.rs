@@ -1,0 +1,1 @@
+//! Prediction benches run on the schematic netlists.

@@ -1,0 +1,3 @@
+//! `hoy verify`: predictions beside ngspice on the schematic netlists.
+
+pub mod bench;
