@@ -1,0 +1,226 @@
+//! The search for the least power with every other binding row met at its hardest points.
+
+use anyhow::{bail, Result};
+
+use super::sizer::{At, Sizer, Passives, Sizes, Standing, RES_W_UM};
+
+/// Candidate values of every choice the sizer makes.
+#[derive(Debug, Clone)]
+pub struct Grid {
+    pub tails_a: Vec<f64>,
+    pub seconds_a: Vec<f64>,
+    pub pair_lengths_um: Vec<f64>,
+    pub pair_fingers: Vec<u32>,
+    pub mirror_lengths_um: Vec<f64>,
+    pub second_fingers: Vec<u32>,
+    pub cc_f: Vec<f64>,
+    pub cf_f: Vec<f64>,
+}
+
+impl Grid {
+    pub fn standard() -> Grid {
+        let steps = |from: f64, to: f64, step: f64| -> Vec<f64> {
+            let count = ((to - from) / step).round() as usize;
+            (0..=count).map(|k| from + step * k as f64).collect()
+        };
+        Grid {
+            tails_a: steps(40e-6, 160e-6, 10e-6),
+            seconds_a: steps(40e-6, 160e-6, 10e-6),
+            pair_lengths_um: vec![0.5, 0.7, 0.9, 1.0, 1.5, 2.0, 3.0, 4.0],
+            pair_fingers: (1..=24).map(|k| 4 * k).collect(),
+            mirror_lengths_um: vec![2.0, 4.0],
+            second_fingers: (2..=8).map(|k| 2 * k).collect(),
+            cc_f: steps(0.2e-12, 0.6e-12, 0.025e-12),
+            cf_f: steps(0.1e-12, 0.25e-12, 0.01e-12),
+        }
+    }
+}
+
+/// What the search found: the sizes, every row at its hardest points, and the row it gave up.
+#[derive(Debug, Clone)]
+pub struct Outcome {
+    pub sizes: Sizes,
+    pub standings: Vec<Standing>,
+    /// Row not met and its margin (negative), when no candidate meets every row
+    pub given_up: Option<(&'static str, f64)>,
+    pub candidates: usize,
+}
+
+/// Sizes that the search does not choose: the bias devices, the mirror's and the second stage's
+/// finger width, and Rf drawn as equal segments for the specification's value at the typical point.
+pub fn base(passives: &Passives, rf_ohm: f64) -> Result<Sizes> {
+    let segments = 20;
+    let (rsh, head) = passives.res(&At::typical(), RES_W_UM)?;
+    let rf_l_um = ((rf_ohm / segments as f64 - head) * RES_W_UM / rsh * 200.0).round() / 200.0;
+    if rf_l_um <= 2.0 {
+        bail!("Rf of {rf_ohm} Ohm is too small for {segments} segments");
+    }
+    Ok(Sizes {
+        tail_a: 80e-6,
+        second_a: 70e-6,
+        pair_l_um: 2.0,
+        pair_w_um: 10.0,
+        pair_fingers: 20,
+        mirror_l_um: 2.0,
+        mirror_w_um: 5.0,
+        mirror_fingers: 4,
+        second_l_um: 0.5,
+        second_w_um: 10.0,
+        second_fingers: 8,
+        bias_l_um: 2.0,
+        bias_w_um: 5.0,
+        reference_fingers: 2,
+        cc_side_um: 13.0,
+        cf_side_um: 8.5,
+        rz_l_um: 5.305,
+        rf_l_um,
+        rf_segments: segments,
+        pair_total_um: None,
+    })
+}
+
+/// Rz at 1/gm6 of the typical point, so that the Miller zero moves out of the band.
+pub fn nulling_length(context: &Sizer, sizes: &Sizes) -> Result<f64> {
+    let figures = context.figures(sizes, &At::typical(), false)?;
+    let (rsh, head) = context.passives.res(&At::typical(), RES_W_UM)?;
+    let ohms = (1.0 / figures.gm6).max(head + rsh);
+    Ok((((ohms - head) * RES_W_UM / rsh) * 200.0).round() / 200.0)
+}
+
+fn least_margin(standings: &[Standing]) -> f64 {
+    standings.iter().map(Standing::margin).fold(f64::INFINITY, f64::min)
+}
+
+/// The candidate with the larger least margin; the first on a tie.
+pub fn better<'a>(a: Option<(f64, &'a Sizes)>, b: (f64, &'a Sizes)) -> Option<(f64, &'a Sizes)> {
+    match a {
+        Some(current) if current.0 >= b.0 => Some(current),
+        _ => Some(b),
+    }
+}
+
+pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, progress: &dyn Fn(&str)) -> Result<Outcome> {
+    let targets = context.targets;
+    let noise_points = &targets.input_noise_a.1;
+    let power_points = &targets.power_w.1;
+    let mut candidates = 0usize;
+
+    // 1. the quietest input pair at each tail current
+    let mut pairs: Vec<(f64, Sizes)> = Vec::new();
+    for &tail_a in &grid.tails_a {
+        let mut best: Option<(f64, Sizes)> = None;
+        for &pair_l_um in &grid.pair_lengths_um {
+            for &pair_fingers in &grid.pair_fingers {
+                let sizes = Sizes { tail_a, pair_l_um, pair_fingers, ..base.clone() };
+                let mut noise = 0.0f64;
+                for at in noise_points {
+                    noise = noise.max(context.figures(&sizes, at, false)?.input_noise_a);
+                }
+                candidates += 1;
+                if best.as_ref().is_none_or(|(b, _)| noise < *b) {
+                    best = Some((noise, sizes));
+                }
+            }
+        }
+        if let Some(best) = best {
+            pairs.push(best);
+        }
+    }
+    progress(&format!("input pair chosen for {} tail currents", pairs.len()));
+
+    // 2. every tail and second-stage current, in order of power at the power rows' points
+    let mut currents: Vec<(f64, usize, f64)> = Vec::new();
+    for (index, (_, pair)) in pairs.iter().enumerate() {
+        for &second_a in &grid.seconds_a {
+            let sizes = Sizes { second_a, ..pair.clone() };
+            let mut power = 0.0f64;
+            for at in power_points {
+                power = power.max(context.figures(&sizes, at, false)?.power_w);
+            }
+            currents.push((power, index, second_a));
+        }
+    }
+    currents.sort_by(|a, b| a.0.total_cmp(&b.0));
+
+    // 3. the loop's sizes for each, until every row holds
+    let mut fallback: Option<(f64, Sizes)> = None;
+    for (step, &(_, index, second_a)) in currents.iter().enumerate() {
+        let pair = Sizes { second_a, ..pairs[index].1.clone() };
+        let mut loops = Vec::new();
+        for &mirror_l_um in &grid.mirror_lengths_um {
+            for &second_fingers in &grid.second_fingers {
+                for &cc in &grid.cc_f {
+                    for &cf in &grid.cf_f {
+                        loops.push((mirror_l_um, second_fingers, cc, cf));
+                    }
+                }
+            }
+        }
+        let results = scan(context, &pair, &loops, workers)?;
+        candidates += loops.len();
+        let mut best: Option<(f64, &Sizes)> = None;
+        let mut best_feasible: Option<(f64, &Sizes)> = None;
+        for (margin, feasible, sizes) in &results {
+            best = better(best, (*margin, sizes));
+            if *feasible {
+                best_feasible = better(best_feasible, (*margin, sizes));
+            }
+        }
+        if let Some((_, sizes)) = best_feasible {
+            let standings = context.judge(sizes)?;
+            let given_up = standings.iter().filter(|s| !s.met()).map(|s| (s.row, s.margin())).next();
+            progress(&format!("every row but power met at current pair {} of {}", step + 1, currents.len()));
+            return Ok(Outcome { sizes: sizes.clone(), standings, given_up, candidates });
+        }
+        if let Some((margin, sizes)) = best {
+            if fallback.as_ref().is_none_or(|(m, _)| margin > *m) {
+                fallback = Some((margin, sizes.clone()));
+            }
+        }
+        if (step + 1) % 10 == 0 {
+            progress(&format!("{} of {} current pairs tried", step + 1, currents.len()));
+        }
+    }
+
+    // No candidate met the rows other than power: report the least bad one and its worst row
+    let Some((_, sizes)) = fallback else { bail!("the grid holds no candidate") };
+    let standings = context.judge(&sizes)?;
+    let given_up = standings.iter().filter(|s| s.row != "power" && !s.met()).min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|s| (s.row, s.margin()));
+    Ok(Outcome { sizes, standings, given_up, candidates })
+}
+
+/// Each loop candidate's least margin over every row, and whether every row but power is met.
+fn scan(context: &Sizer, pair: &Sizes, loops: &[(f64, u32, f64, f64)], workers: usize) -> Result<Vec<(f64, bool, Sizes)>> {
+    let chunk = loops.len().div_ceil(workers.max(1)).max(1);
+    let passives = context.passives;
+    std::thread::scope(|scope| {
+        let handles: Vec<_> = loops
+            .chunks(chunk)
+            .map(|part| {
+                scope.spawn(move || -> Result<Vec<(f64, bool, Sizes)>> {
+                    let mut out = Vec::new();
+                    for &(mirror_l_um, second_fingers, cc, cf) in part {
+                        let mut sizes = Sizes {
+                            mirror_l_um,
+                            second_fingers,
+                            cc_side_um: passives.cap_side(cc)?,
+                            cf_side_um: passives.cap_side(cf)?,
+                            ..pair.clone()
+                        };
+                        sizes.rz_l_um = nulling_length(context, &sizes)?;
+                        let standings = context.judge(&sizes)?;
+                        let others: Vec<Standing> = standings.iter().filter(|s| s.row != "power").cloned().collect();
+                        let feasible = others.iter().all(Standing::met);
+                        out.push((least_margin(&standings), feasible, sizes));
+                    }
+                    Ok(out)
+                })
+            })
+            .collect();
+        let mut all = Vec::new();
+        for handle in handles {
+            all.extend(handle.join().map_err(|_| anyhow::anyhow!("a search worker panicked"))??);
+        }
+        Ok(all)
+    })
+}

@@ -1,0 +1,537 @@
+//! The read-out's sizes, its figures at one operating point, and the search for the least power.
+
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use super::circuit::Loop;
+use super::noise::{self, Network, BOLTZMANN};
+use crate::model::{Fit, Key, Library};
+use crate::design::Design;
+use crate::pdk::DeviceKind;
+
+/// An operating point of the specification: process, temperature, supply and passive corner.
+#[derive(Debug, Clone, PartialEq)]
+pub struct At {
+    pub process: String,
+    pub temp_c: f64,
+    pub vdd_v: f64,
+    pub rescap: String,
+}
+
+impl At {
+    pub fn new(process: &str, temp_c: f64, vdd_v: f64, rescap: &str) -> At {
+        At { process: process.to_string(), temp_c, vdd_v, rescap: rescap.to_string() }
+    }
+
+    pub fn typical() -> At {
+        At::new("tt", 27.0, 3.3, "nom")
+    }
+
+    pub fn describe(&self) -> String {
+        format!("{}, {} C, {} V, {} R and C", self.process, self.temp_c, self.vdd_v, self.rescap)
+    }
+}
+
+/// What the sizer must meet, in SI units, each row with its hardest points.
+#[derive(Debug, Clone)]
+pub struct Targets {
+    pub cpar_f: f64,
+    pub rqpc_ohm: f64,
+    pub cload_f: f64,
+    pub rf_ohm: f64,
+    pub ib_a: f64,
+    pub noise_band_hz: (f64, f64),
+    pub bandwidth_hz: (f64, Vec<At>),
+    pub phase_margin_deg: (f64, Vec<At>),
+    pub input_noise_a: (f64, Vec<At>),
+    pub power_w: (f64, Vec<At>),
+    pub transimpedance_ohm: (f64, Vec<At>),
+}
+
+/// Every size the sizer chooses. Widths are of one finger, in um.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sizes {
+    pub tail_a: f64,
+    pub second_a: f64,
+    pub pair_l_um: f64,
+    pub pair_w_um: f64,
+    pub pair_fingers: u32,
+    pub mirror_l_um: f64,
+    pub mirror_w_um: f64,
+    pub mirror_fingers: u32,
+    pub second_l_um: f64,
+    pub second_w_um: f64,
+    pub second_fingers: u32,
+    pub bias_l_um: f64,
+    pub bias_w_um: f64,
+    pub reference_fingers: u32,
+    pub cc_side_um: f64,
+    pub cf_side_um: f64,
+    pub rz_l_um: f64,
+    pub rf_l_um: f64,
+    pub rf_segments: u32,
+    /// Pair width per side between whole fingers, for the noise curves only
+    pub pair_total_um: Option<f64>,
+}
+
+/// Width of every res_high_po segment that the read-out draws.
+pub const RES_W_UM: f64 = 1.41;
+
+/// Bias branches beside the OTA, as the power budget counts them: name, typical current and
+/// whether the current follows the gm-constant core (else the temperature-flat reference).
+pub const BIAS_BRANCHES: [(&str, f64, bool); 4] = [
+    ("gm-constant core, two branches", 10e-6, true),
+    ("IB output to the ota", 10e-6, true),
+    ("VREF branch", 5e-6, true),
+    ("flat reference for IB2, core and output", 10e-6, false),
+];
+
+/// The resistor and MiM tables of `hoy char`.
+pub struct Passives {
+    res: Vec<(String, String, f64, f64, f64, f64)>,
+    cap: Vec<(String, String, f64, [f64; 3])>,
+}
+
+impl Passives {
+    pub fn load(root: &Path) -> Result<Passives> {
+        let mut res = Vec::new();
+        for row in read_rows(&root.join("res_high_po.csv"), &["corner", "rescap", "temp_c", "w_um", "rsh_ohm_sq", "head_ohm"])? {
+            res.push((row[0].clone(), row[1].clone(), number(&row[2])?, number(&row[3])?, number(&row[4])?, number(&row[5])?));
+        }
+        let mut cap = Vec::new();
+        for row in read_rows(&root.join("cap_mim_m3_1.csv"), &["corner", "rescap", "temp_c", "c_area_f_um2", "c_perim_f_um", "c_corner_f"])? {
+            cap.push((row[0].clone(), row[1].clone(), number(&row[2])?, [number(&row[3])?, number(&row[4])?, number(&row[5])?]));
+        }
+        Ok(Passives { res, cap })
+    }
+
+    /// Sheet resistance and head resistance of one segment end pair at `at`.
+    pub fn res(&self, at: &At, w_um: f64) -> Result<(f64, f64)> {
+        self.res
+            .iter()
+            .find(|r| r.0 == at.process && r.1 == at.rescap && (r.2 - at.temp_c).abs() < 1e-9 && (r.3 - w_um).abs() < 1e-9)
+            .map(|r| (r.4, r.5))
+            .ok_or_else(|| anyhow!("res_high_po table has no row for W = {w_um} um at {}", at.describe()))
+    }
+
+    pub fn resistor(&self, at: &At, l_um: f64, segments: u32) -> Result<f64> {
+        let (rsh, head) = self.res(at, RES_W_UM)?;
+        Ok(segments as f64 * (rsh * l_um / RES_W_UM + head))
+    }
+
+    /// A square MiM of side `side_um`.
+    pub fn capacitor(&self, at: &At, side_um: f64) -> Result<f64> {
+        let [area, perimeter, corner] = self
+            .cap
+            .iter()
+            .find(|c| c.0 == at.process && c.1 == at.rescap && (c.2 - at.temp_c).abs() < 1e-9)
+            .map(|c| c.3)
+            .ok_or_else(|| anyhow!("cap_mim_m3_1 table has no row at {}", at.describe()))?;
+        Ok(area * side_um * side_um + perimeter * 4.0 * side_um + corner)
+    }
+
+    /// Side on the 5 nm grid of a square MiM of `farads` at the typical point.
+    pub fn cap_side(&self, farads: f64) -> Result<f64> {
+        let at = At::typical();
+        let (mut low, mut high) = (1.0, 200.0);
+        for _ in 0..60 {
+            let middle = 0.5 * (low + high);
+            if self.capacitor(&at, middle)? < farads {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        Ok(grid(high))
+    }
+}
+
+fn grid(um: f64) -> f64 {
+    (um * 200.0).round() / 200.0
+}
+
+fn number(text: &str) -> Result<f64> {
+    crate::spice::parse_number(text)
+}
+
+fn read_rows(path: &Path, columns: &[&str]) -> Result<Vec<Vec<String>>> {
+    let mut reader = csv::Reader::from_path(path).with_context(|| format!("cannot read char table {}", path.display()))?;
+    let header = reader.headers()?.clone();
+    let index: Vec<usize> = columns
+        .iter()
+        .map(|name| header.iter().position(|h| h == *name).ok_or_else(|| anyhow!("{}: no column {name}", path.display())))
+        .collect::<Result<_>>()?;
+    let mut rows = Vec::new();
+    for record in reader.records() {
+        let record = record.with_context(|| format!("{}: unreadable row", path.display()))?;
+        rows.push(index.iter().map(|&i| record.get(i).unwrap_or("").to_string()).collect());
+    }
+    if rows.is_empty() {
+        bail!("{}: the table has no rows", path.display());
+    }
+    Ok(rows)
+}
+
+/// Which equations give gm and Cgs: the continuous model, or the thesis's weak- and
+/// strong-inversion equations stitched at IC = 1 (section 3.4.1, equation 3.5-b).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Equations {
+    Continuous,
+    Stitched,
+}
+
+/// gm and the capacitance that the pair puts on IN, for a device of total width `w_um`.
+pub fn pair_terms(fit: &Fit, id_a: f64, w_um: f64, equations: Equations) -> (f64, f64) {
+    let ic = fit.ic(id_a, w_um);
+    match equations {
+        Equations::Continuous => (fit.gm(id_a, w_um), fit.cgg(id_a, w_um) - fit.cgs(id_a, w_um) / 2.0),
+        Equations::Stitched => {
+            let weak = ic < 1.0;
+            let ut = fit.ut();
+            let gm = if weak { id_a / (fit.n * ut) } else { id_a / (ut * (fit.n * ic).sqrt()) };
+            let gate = if weak { fit.cgs.low } else { fit.cgs.low + fit.cgs.step };
+            let others = fit.cgg.value(ic) - fit.cgs.value(ic);
+            (gm, w_um * (others + gate / 2.0))
+        }
+    }
+}
+
+/// Model errors taken as margins: each figure is judged with gm, gamma, flicker and the gate
+/// capacitances moved by their fits' rms error in the direction that hurts.
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Margins {
+    pub gm: f64,
+    pub cap: f64,
+    pub gamma: f64,
+    pub flicker: f64,
+}
+
+impl Margins {
+    fn of(fits: &[&Fit]) -> Margins {
+        let mut m = Margins::default();
+        for fit in fits {
+            m.gm = m.gm.max(fit.gm_error.rms);
+            m.cap = m.cap.max(fit.cgg_error.rms.max(fit.cgs_error.rms));
+            m.gamma = m.gamma.max(fit.gamma_error.rms);
+            m.flicker = m.flicker.max(fit.flicker_error.rms);
+        }
+        m
+    }
+}
+
+/// The read-out's figures at one point.
+#[derive(Debug, Clone)]
+pub struct Figures {
+    pub at: At,
+    pub tail_a: f64,
+    pub second_a: f64,
+    pub ib_a: f64,
+    pub ic1: f64,
+    pub ic3: f64,
+    pub ic6: f64,
+    pub gm1: f64,
+    pub gm3: f64,
+    pub gm6: f64,
+    pub c_pair: f64,
+    pub circuit: Loop,
+    pub gbw_hz: f64,
+    pub dc_gain_db: f64,
+    pub bandwidth_hz: Option<f64>,
+    pub phase_margin_deg: Option<f64>,
+    pub crossover_hz: Option<f64>,
+    pub input_noise_a: f64,
+    /// Input-referred current noise density at 1 MHz, A/sqrt(Hz)
+    pub noise_1meg_a: f64,
+    pub transimpedance_ohm: f64,
+    pub power_w: f64,
+    pub margins: Margins,
+}
+
+/// Current factors of the gm-constant core and of the flat reference at `at`, against the
+/// typical point. A weak-inversion core gives n UT / R; the flat reference only follows 1/R.
+pub fn bias_factors(library: &Library, passives: &Passives, at: &At, bias_l_um: f64, bias_w_um: f64) -> Result<(f64, f64)> {
+    let typical = At::typical();
+    let n = |at: &At| -> Result<f64> { Ok(library.fit(&key(DeviceKind::Nfet5, at, bias_l_um, bias_w_um, 1.0, 0.0))?.n) };
+    let r = |at: &At| -> Result<f64> { Ok(passives.res(at, RES_W_UM)?.0) };
+    let flat = r(&typical)? / r(at)?;
+    let core = flat * n(at)? / n(&typical)? * (at.temp_c + 273.15) / (typical.temp_c + 273.15);
+    Ok((core, flat))
+}
+
+pub fn key(device: DeviceKind, at: &At, l_um: f64, w_um: f64, vds_v: f64, vsb_v: f64) -> Key {
+    Key { device, corner: at.process.clone(), temp_c: at.temp_c, l_um, w_um, vds_v, vsb_v }
+}
+
+/// Source-bulk voltage that the pair's fits take: the tail sits near VREF minus one gate-source voltage.
+pub const PAIR_VSB_V: f64 = 0.4;
+
+#[derive(Clone, Copy)]
+pub struct Sizer<'a> {
+    pub library: &'a Library,
+    pub passives: &'a Passives,
+    pub targets: &'a Targets,
+    pub equations: Equations,
+    /// Whether the figures take the model's errors as margins
+    pub with_margins: bool,
+    pub noise: NoiseScale,
+}
+
+/// Multipliers on the devices' noise, and the resistors' temperature where it differs from the
+/// models'. The thesis's deep-cold model divides the thermal noise by alpha and multiplies the
+/// flicker noise by beta (section 3.4.1).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct NoiseScale {
+    pub thermal: f64,
+    pub flicker: f64,
+    pub resistor_temp_k: Option<f64>,
+}
+
+impl NoiseScale {
+    pub const MODELS: NoiseScale = NoiseScale { thermal: 1.0, flicker: 1.0, resistor_temp_k: None };
+
+    pub fn deep_cold(alpha: f64, beta: f64) -> NoiseScale {
+        NoiseScale { thermal: 1.0 / alpha, flicker: beta, resistor_temp_k: Some(4.2) }
+    }
+}
+
+impl Sizer<'_> {
+    pub fn evaluate(&self, sizes: &Sizes, at: &At) -> Result<Figures> {
+        self.figures(sizes, at, true)
+    }
+
+    /// The figures at `at`; without `with_loop`, bandwidth and phase margin are left out.
+    pub fn figures(&self, sizes: &Sizes, at: &At, with_loop: bool) -> Result<Figures> {
+        let (core, flat) = bias_factors(self.library, self.passives, at, sizes.bias_l_um, sizes.bias_w_um)?;
+        let ib_a = self.targets.ib_a * core;
+        let tail_a = sizes.tail_a * core;
+        let second_a = sizes.second_a * flat;
+        let side = tail_a / 2.0;
+
+        let pair = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.pair_l_um, sizes.pair_w_um, 1.0, PAIR_VSB_V))?;
+        let mirror = self.library.fit(&key(DeviceKind::Pfet5, at, sizes.mirror_l_um, sizes.mirror_w_um, 1.0, 0.0))?;
+        let second = self.library.fit(&key(DeviceKind::Pfet5, at, sizes.second_l_um, sizes.second_w_um, 1.65, 0.0))?;
+        let margins = if self.with_margins { Margins::of(&[&pair, &mirror, &second]) } else { Margins::default() };
+
+        let w1 = sizes.pair_total_um.unwrap_or(sizes.pair_w_um * sizes.pair_fingers as f64);
+        let w3 = sizes.mirror_w_um * sizes.mirror_fingers as f64;
+        let w6 = sizes.second_w_um * sizes.second_fingers as f64;
+        let (gm1, c_pair) = pair_terms(&pair, side, w1, self.equations);
+        let gm3 = mirror.gm(side, w3);
+        let gm6 = second.gm(second_a, w6);
+
+        let rf = self.passives.resistor(at, sizes.rf_l_um, sizes.rf_segments)?;
+        let rz = self.passives.resistor(at, sizes.rz_l_um, 1)?;
+        let cc = self.passives.capacitor(at, sizes.cc_side_um)?;
+        let cf = self.passives.capacitor(at, sizes.cf_side_um)?;
+        let load = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.bias_l_um, sizes.bias_w_um, 1.65, 0.0))?;
+        let w7 = sizes.bias_w_um * (sizes.second_a / self.targets.ib_a * sizes.reference_fingers as f64).round();
+        let g1 = pair.gds(side, w1) + mirror.gds(side, w3);
+        let g2 = second.gds(second_a, w6) + load.gds(second_a, w7);
+        let circuit = Loop {
+            gm1,
+            gm3,
+            gm6,
+            g1,
+            g2,
+            c_mirror: 2.0 * mirror.cgg(side, w3),
+            c_x: second.cgg(second_a, w6),
+            c_out: self.targets.cload_f,
+            cc,
+            rz,
+            rf,
+            cf,
+            rqpc: self.targets.rqpc_ohm,
+            c_in: self.targets.cpar_f + c_pair,
+        };
+
+        // Each row judged with the model's errors against it
+        let m = margins;
+        let slow = Loop {
+            gm1: gm1 * (1.0 - m.gm),
+            gm6: gm6 * (1.0 - m.gm),
+            c_mirror: circuit.c_mirror * (1.0 + m.cap),
+            c_x: circuit.c_x * (1.0 + m.cap),
+            c_in: self.targets.cpar_f + c_pair * (1.0 + m.cap),
+            ..circuit
+        };
+        let unstable = Loop { gm1: gm1 * (1.0 + m.gm), gm3: gm3 * (1.0 - m.gm), gm6: gm6 * (1.0 - m.gm), c_mirror: circuit.c_mirror * (1.0 + m.cap), c_x: circuit.c_x * (1.0 + m.cap), ..circuit };
+        let bandwidth_hz = if with_loop { slow.bandwidth() } else { None };
+        let (phase_margin_deg, crossover_hz) = match unstable.phase_margin().filter(|_| with_loop) {
+            Some((pm, fc)) => (Some(pm), Some(fc)),
+            None => (None, None),
+        };
+
+        let temp_k = at.temp_c + 273.15;
+        let scale = self.noise;
+        let network = Network { rf_ohm: rf, cf_f: cf, rqpc_ohm: self.targets.rqpc_ohm, cin_f: slow.c_in, temp_k: scale.resistor_temp_k.unwrap_or(temp_k) };
+        let (gm1_n, gm3_n) = (gm1 * (1.0 - m.gm), gm3 * (1.0 + m.gm));
+        let four_kt = 4.0 * BOLTZMANN * temp_k;
+        let thermal1 = four_kt * pair.gamma.value(pair.ic(side, w1)) / gm1_n * (1.0 + m.gamma) * scale.thermal;
+        let thermal3 = mirror.thermal_sv(side, w3) * (1.0 + m.gamma) * scale.thermal;
+        let sv = |f: f64| {
+            let first = thermal1 + pair.flicker_sv(side, w1, f) * (1.0 + m.flicker) * scale.flicker;
+            let load = thermal3 + mirror.flicker_sv(side, w3, f) * (1.0 + m.flicker) * scale.flicker;
+            let ratio = gm3_n / gm1_n;
+            2.0 * first + 2.0 * ratio * ratio * load
+        };
+        let (f1, f2) = self.targets.noise_band_hz;
+        let input_noise_a = noise::rms(f1, f2, 40, |f| network.density(sv(f), f));
+        let noise_1meg_a = network.density(sv(1e6), 1e6).sqrt();
+
+        let mut power_w = at.vdd_v * (tail_a + second_a);
+        for (_, current, follows_core) in BIAS_BRANCHES {
+            power_w += at.vdd_v * current * if follows_core { core } else { flat };
+        }
+
+        Ok(Figures {
+            at: at.clone(),
+            tail_a,
+            second_a,
+            ib_a,
+            ic1: pair.ic(side, w1),
+            ic3: mirror.ic(side, w3),
+            ic6: second.ic(second_a, w6),
+            gm1,
+            gm3,
+            gm6,
+            c_pair,
+            circuit,
+            gbw_hz: gm1 / (2.0 * std::f64::consts::PI * cc),
+            dc_gain_db: 20.0 * (gm1 / g1 * gm6 / (g2 + 1.0 / rf)).log10(),
+            bandwidth_hz,
+            phase_margin_deg,
+            crossover_hz,
+            input_noise_a,
+            noise_1meg_a,
+            transimpedance_ohm: circuit.transimpedance(1e5).abs(),
+            power_w,
+            margins,
+        })
+    }
+}
+
+/// How one row stands at its hardest point: the figure and its margin to the limit as a
+/// fraction (positive when met).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Standing {
+    pub row: &'static str,
+    pub at: At,
+    pub value: Option<f64>,
+    pub limit: f64,
+    pub is_min: bool,
+}
+
+impl Standing {
+    pub fn margin(&self) -> f64 {
+        match self.value {
+            None => f64::NEG_INFINITY,
+            Some(v) if self.is_min => v / self.limit - 1.0,
+            Some(v) => 1.0 - v / self.limit,
+        }
+    }
+
+    pub fn met(&self) -> bool {
+        self.margin() >= 0.0
+    }
+}
+
+/// The worst standing of a row over its points: least margin, the first point on a tie.
+pub fn worst(standings: &[Standing]) -> Option<&Standing> {
+    standings.iter().fold(None, |worst: Option<&Standing>, s| match worst {
+        Some(w) if w.margin() <= s.margin() => Some(w),
+        _ => Some(s),
+    })
+}
+
+impl Sizer<'_> {
+    /// Every binding row at each of its hardest points, each point evaluated once.
+    pub fn judge(&self, sizes: &Sizes) -> Result<Vec<Standing>> {
+        let t = self.targets;
+        let rows: [(&'static str, f64, &Vec<At>, bool); 5] = [
+            ("bandwidth", t.bandwidth_hz.0, &t.bandwidth_hz.1, true),
+            ("phase_margin", t.phase_margin_deg.0, &t.phase_margin_deg.1, true),
+            ("input_noise", t.input_noise_a.0, &t.input_noise_a.1, false),
+            ("transimpedance", t.transimpedance_ohm.0, &t.transimpedance_ohm.1, true),
+            ("power", t.power_w.0, &t.power_w.1, false),
+        ];
+        let mut evaluated: Vec<Figures> = Vec::new();
+        let mut out = Vec::new();
+        for (row, limit, points, is_min) in rows {
+            for at in points {
+                let figures = match evaluated.iter().find(|f| &f.at == at) {
+                    Some(f) => f,
+                    None => {
+                        evaluated.push(self.evaluate(sizes, at)?);
+                        evaluated.last().unwrap()
+                    }
+                };
+                let value = match row {
+                    "bandwidth" => figures.bandwidth_hz,
+                    "phase_margin" => figures.phase_margin_deg,
+                    "input_noise" => Some(figures.input_noise_a),
+                    "transimpedance" => Some(figures.transimpedance_ohm),
+                    _ => Some(figures.power_w),
+                };
+                out.push(Standing { row, at: at.clone(), value, limit, is_min });
+            }
+        }
+        Ok(out)
+    }
+}
+
+impl Sizes {
+    /// The sizes that a design file holds, read back for predictions. The tail and second-stage
+    /// currents follow from the bias mirror's finger counts and the reference current.
+    pub fn from_design(design: &Design, ib_a: f64) -> Result<Sizes> {
+        let source = design.source.display();
+        let ota = design.cell("ota").ok_or_else(|| anyhow!("{source}: no cell ota"))?;
+        let feedback = design.cell("feedback").ok_or_else(|| anyhow!("{source}: no cell feedback (Rf and Cf)"))?;
+        let mos = |name: &str| ota.mos(name).ok_or_else(|| anyhow!("{source}: cell ota has no transistor {name}"));
+        let um = |nm: i64| nm as f64 / 1e3;
+        let square = |cell: &crate::design::Cell, name: &str| -> Result<f64> {
+            let cap = cell.cap(name).ok_or_else(|| anyhow!("{source}: cell {} has no capacitor {name}", cell.name))?;
+            if cap.w != cap.l {
+                bail!("{source}: capacitor {name} is {} x {} um, and the sizer models square MiMs only", um(cap.w), um(cap.l));
+            }
+            Ok(um(cap.w))
+        };
+        let resistor = |cell: &crate::design::Cell, name: &str| -> Result<(f64, u32)> {
+            let res = cell.res(name).ok_or_else(|| anyhow!("{source}: cell {} has no resistor {name}", cell.name))?;
+            if um(res.w) != RES_W_UM {
+                bail!("{source}: resistor {name} is {} um wide, and the sizer models {RES_W_UM} um segments only", um(res.w));
+            }
+            Ok((um(res.l), res.segments))
+        };
+
+        let (m1, m3, m6) = (mos("M1")?, mos("M3")?, mos("M6")?);
+        let (mb, m5, m7) = (mos("MB")?, mos("M5")?, mos("M7")?);
+        if m5.w != mb.w || m7.w != mb.w || m5.l != mb.l || m7.l != mb.l {
+            bail!("{source}: MB, M5 and M7 must share W and L for their currents to follow from finger counts");
+        }
+        let (rz_l_um, _) = resistor(ota, "Rz")?;
+        let (rf_l_um, rf_segments) = resistor(feedback, "Rf")?;
+        Ok(Sizes {
+            tail_a: ib_a * m5.fingers as f64 / mb.fingers as f64,
+            second_a: ib_a * m7.fingers as f64 / mb.fingers as f64,
+            pair_l_um: um(m1.l),
+            pair_w_um: um(m1.w),
+            pair_fingers: m1.fingers,
+            mirror_l_um: um(m3.l),
+            mirror_w_um: um(m3.w),
+            mirror_fingers: m3.fingers,
+            second_l_um: um(m6.l),
+            second_w_um: um(m6.w),
+            second_fingers: m6.fingers,
+            bias_l_um: um(mb.l),
+            bias_w_um: um(mb.w),
+            reference_fingers: mb.fingers,
+            cc_side_um: square(ota, "Cc")?,
+            cf_side_um: square(feedback, "Cf")?,
+            rz_l_um,
+            rf_l_um,
+            rf_segments,
+            pair_total_um: None,
+        })
+    }
+}

@@ -1,0 +1,239 @@
+//! The sizer's model, small-signal loop, search and prediction table.
+
+use std::collections::BTreeSet;
+use std::f64::consts::PI;
+use std::path::{Path, PathBuf};
+
+use hoyampsizer::model::{gm_factor, Key, Library};
+use hoyampsizer::pdk::DeviceKind;
+use hoyampsizer::size::circuit::Loop;
+use hoyampsizer::size::report::{log_widths, noise_curve};
+use hoyampsizer::size::search::{self, better, Grid};
+use hoyampsizer::size::sizer::{worst, At, Equations, NoiseScale, Passives, Sizer, Standing, Targets};
+use hoyampsizer::verify::{self, Prediction, Verdict};
+
+fn tables() -> PathBuf {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/char");
+    assert!(root.join("nfet_g5v0d10v5/ss_125c.csv").is_file(), "no char tables in {}: run `make char` first", root.display());
+    root
+}
+
+fn targets() -> Targets {
+    let hot = At::new("ss", 125.0, 3.0, "high");
+    let fast_cold = At::new("ff", -40.0, 3.6, "low");
+    let fast_hot = At::new("ff", 125.0, 3.6, "low");
+    Targets {
+        cpar_f: 2.5e-12,
+        rqpc_ohm: 25e3,
+        cload_f: 1e-12,
+        rf_ohm: 100e3,
+        ib_a: 10e-6,
+        noise_band_hz: (200e3, 10e6),
+        bandwidth_hz: (10e6, vec![hot.clone()]),
+        phase_margin_deg: (45.0, vec![fast_cold.clone(), fast_hot.clone()]),
+        input_noise_a: (6e-9, vec![hot]),
+        power_w: (1e-3, vec![fast_hot]),
+        transimpedance_ohm: (20e3, vec![fast_cold]),
+    }
+}
+
+/// A loop whose OTA is nearly ideal, so that the closed loop is Rf parallel Cf.
+fn ideal_loop() -> Loop {
+    Loop {
+        gm1: 1.0,
+        gm3: 10.0,
+        gm6: 10.0,
+        g1: 1e-6,
+        g2: 1e-6,
+        c_mirror: 1e-18,
+        c_x: 1e-18,
+        c_out: 1e-12,
+        cc: 1e-9,
+        rz: 1e-3,
+        rf: 100e3,
+        cf: 0.15e-12,
+        rqpc: 25e3,
+        c_in: 2.5e-12,
+    }
+}
+
+#[test]
+fn bandwidth_of_an_ideal_amplifier_is_the_feedback_pole() {
+    // Hand calculation: Zt = Rf / (1 + s Rf Cf), 3 dB down at 1/(2 pi Rf Cf) = 10.61 MHz.
+    let circuit = Loop { gm1: 1e3, cc: 1e-12, ..ideal_loop() };
+    let hand = 1.0 / (2.0 * PI * 100e3 * 0.15e-12);
+    let bandwidth = circuit.bandwidth().unwrap();
+    assert!((bandwidth / hand - 1.0).abs() < 0.01, "{bandwidth} Hz against {hand} Hz");
+    assert!((circuit.transimpedance(1e5).abs() / 100e3 - 1.0).abs() < 0.01);
+}
+
+#[test]
+fn gbw_reads_gm_over_cc() {
+    let circuit = Loop { gm1: 5e-4, cc: 0.35e-12, ..ideal_loop() };
+    let gbw = circuit.open_loop(1e6).abs() * 1e6;
+    let hand = 5e-4 / (2.0 * PI * 0.35e-12);
+    assert!((gbw / hand - 1.0).abs() < 0.02, "{gbw} Hz against {hand} Hz");
+}
+
+#[test]
+fn phase_margin_past_minus_180_reads_negative() {
+    // Cc almost open: the second stage's pole and the mirror pole turn the phase past -180
+    // degrees before the gain falls to 1, and a wrapped phase would read over 180 degrees.
+    let open = Loop {
+        gm1: 5e-4,
+        gm3: 1.6e-4,
+        gm6: 1e-3,
+        g1: 5e-7,
+        g2: 2e-6,
+        c_mirror: 0.1e-12,
+        c_x: 0.2e-12,
+        c_out: 1e-12,
+        cc: 1e-16,
+        rz: 1.5e3,
+        ..ideal_loop()
+    };
+    let (margin, crossover) = open.phase_margin().unwrap();
+    assert!(margin < 0.0 && margin > -180.0, "margin {margin} degrees at {crossover} Hz");
+
+    let compensated = Loop { cc: 0.35e-12, ..open };
+    let (margin, _) = compensated.phase_margin().unwrap();
+    assert!(margin > 20.0 && margin < 90.0, "margin {margin} degrees");
+}
+
+fn standing(value: f64, limit: f64, is_min: bool, process: &str) -> Standing {
+    Standing { row: "bandwidth", at: At::new(process, 125.0, 3.0, "high"), value: Some(value), limit, is_min }
+}
+
+#[test]
+fn a_row_just_past_its_limit_is_not_met() {
+    assert!(standing(10e6, 10e6, true, "ss").met());
+    assert!(!standing(10e6 * (1.0 - 1e-9), 10e6, true, "ss").met());
+    assert!(standing(6e-9, 6e-9, false, "ss").met());
+    assert!(!standing(6e-9 * (1.0 + 1e-9), 6e-9, false, "ss").met());
+    let missing = Standing { value: None, ..standing(1.0, 1.0, true, "ss") };
+    assert!(!missing.met());
+}
+
+#[test]
+fn worst_point_is_the_least_margin_in_either_order() {
+    let low = standing(9e6, 10e6, true, "ss");
+    let high = standing(12e6, 10e6, true, "ff");
+    assert_eq!(worst(&[low.clone(), high.clone()]).unwrap().at.process, "ss");
+    assert_eq!(worst(&[high.clone(), low.clone()]).unwrap().at.process, "ss");
+
+    // for a maximum, the larger value is the worse one
+    let quiet = standing(4e-9, 6e-9, false, "ss");
+    let loud = standing(5e-9, 6e-9, false, "ff");
+    assert_eq!(worst(&[quiet.clone(), loud.clone()]).unwrap().at.process, "ff");
+    assert_eq!(worst(&[loud, quiet]).unwrap().at.process, "ff");
+}
+
+#[test]
+fn better_keeps_the_larger_least_margin_in_either_order() {
+    let base = search::base(&Passives::load(&tables()).unwrap(), 100e3).unwrap();
+    let (a, b) = (base.clone(), hoyampsizer::size::sizer::Sizes { pair_fingers: 8, ..base });
+    assert_eq!(better(better(None, (0.1, &a)), (0.2, &b)).unwrap().1, &b);
+    assert_eq!(better(better(None, (0.2, &b)), (0.1, &a)).unwrap().1, &b);
+}
+
+#[test]
+fn gm_factor_runs_from_weak_to_strong_inversion() {
+    assert!((gm_factor(1e-4, 0.0) - 1.0).abs() < 1e-3);
+    // strong inversion without velocity saturation: 1 / sqrt(IC)
+    assert!((gm_factor(1e4, 0.0) * 100.0 - 1.0).abs() < 0.01);
+    // velocity saturation pulls gm/ID down further
+    assert!(gm_factor(100.0, 0.5) < gm_factor(100.0, 0.0));
+}
+
+#[test]
+fn fits_hold_the_tables_within_their_errors() {
+    let library = Library::open(&tables()).unwrap();
+    for device in [DeviceKind::Nfet5, DeviceKind::Pfet5] {
+        let key = Key { device, corner: "tt".into(), temp_c: 27.0, l_um: 2.0, w_um: 10.0, vds_v: 1.0, vsb_v: 0.0 };
+        let fit = library.fit(&key).unwrap();
+        assert!(fit.gm_error.rms < 0.08 && fit.gm_error.max < 0.2, "{:?}", fit.gm_error);
+        assert!(fit.cgg_error.max < 0.1 && fit.cgs_error.max < 0.1);
+        assert!(fit.n > 1.2 && fit.n < 2.5, "n = {}", fit.n);
+    }
+}
+
+#[test]
+fn lengths_off_the_tables_are_refused_and_bin_edges_take_the_lower_bin() {
+    let library = Library::open(&tables()).unwrap();
+    let key = |l_um| Key { device: DeviceKind::Nfet5, corner: "tt".into(), temp_c: 27.0, l_um, w_um: 10.0, vds_v: 1.0, vsb_v: 0.0 };
+    assert_eq!(library.fit(&key(2.0)).unwrap().key.l_um, 1.99);
+    let error = library.fit(&key(2.5)).unwrap_err().to_string();
+    assert!(error.contains("L = 2.5 um is not a point"), "{error}");
+    assert!(Library::open(Path::new("/nonexistent/char")).is_err());
+}
+
+fn sizer_on<'a>(library: &'a Library, passives: &'a Passives, targets: &'a Targets, equations: Equations) -> Sizer<'a> {
+    Sizer { library, passives, targets, equations, with_margins: false, noise: NoiseScale::MODELS }
+}
+
+/// Largest ratio of one step of a curve to the larger of its two neighbouring steps.
+fn largest_step_ratio(points: &[(f64, f64)]) -> f64 {
+    let steps: Vec<f64> = points.windows(2).map(|p| (p[1].1 - p[0].1).abs()).collect();
+    (1..steps.len() - 1).map(|k| steps[k] / steps[k - 1].max(steps[k + 1]).max(1e-30)).fold(0.0, f64::max)
+}
+
+#[test]
+fn continuous_noise_curve_has_no_seam_and_the_stitched_one_does() {
+    let root = tables();
+    let (library, passives, targets) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap(), targets());
+    let base = search::base(&passives, 100e3).unwrap();
+    let at = At::new("ss", 125.0, 3.0, "high");
+    let widths = log_widths(10.0, 1000.0, 60);
+
+    let continuous = noise_curve(&sizer_on(&library, &passives, &targets, Equations::Continuous), &base, &at, 2.0, &widths).unwrap();
+    let stitched = noise_curve(&sizer_on(&library, &passives, &targets, Equations::Stitched), &base, &at, 2.0, &widths).unwrap();
+    let smooth = largest_step_ratio(&continuous);
+    let seam = largest_step_ratio(&stitched);
+    assert!(smooth < 3.0, "continuous curve has a step {smooth} times its neighbours");
+    assert!(seam > 3.0, "stitched curve shows no seam (largest step ratio {seam})");
+}
+
+#[test]
+fn least_power_is_found_whatever_the_order_of_the_currents() {
+    let root = tables();
+    let (library, passives, targets) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap(), targets());
+    let sizer = Sizer { with_margins: true, ..sizer_on(&library, &passives, &targets, Equations::Continuous) };
+    let base = search::base(&passives, 100e3).unwrap();
+    let small = |tails: Vec<f64>, seconds: Vec<f64>| Grid {
+        tails_a: tails,
+        seconds_a: seconds,
+        pair_lengths_um: vec![2.0],
+        pair_fingers: vec![20],
+        mirror_lengths_um: vec![2.0],
+        second_fingers: vec![8],
+        cc_f: vec![0.35e-12],
+        cf_f: vec![0.15e-12],
+    };
+    let quiet = |_: &str| {};
+    let a = search::optimise(&sizer, &small(vec![80e-6, 120e-6], vec![90e-6, 120e-6]), &base, 2, &quiet).unwrap();
+    let b = search::optimise(&sizer, &small(vec![120e-6, 80e-6], vec![120e-6, 90e-6]), &base, 2, &quiet).unwrap();
+    assert_eq!(a.sizes, b.sizes);
+    // An 80 uA tail leaves the bandwidth under 10 MHz at ss, 125 C with this Cc, so the least
+    // power that meets the other rows is the 120 uA tail with the 90 uA second stage.
+    assert_eq!((a.sizes.tail_a, a.sizes.second_a), (120e-6, 90e-6), "{:?}", a.standings);
+    assert_eq!(a.given_up.map(|g| g.0), Some("power"));
+}
+
+fn prediction(unit: &'static str, predicted: f64) -> Prediction {
+    Prediction { figure: "gm1", bench: "predict_op.gm1_s", unit, predicted, how: "" }
+}
+
+#[test]
+fn a_prediction_just_past_the_tolerance_is_a_miss_unless_listed() {
+    let none = BTreeSet::new();
+    assert_eq!(verify::judge(prediction("S", 1.1999), 1.0, &none).verdict, Verdict::Pass);
+    assert_eq!(verify::judge(prediction("S", 1.2001), 1.0, &none).verdict, Verdict::Miss);
+    assert_eq!(verify::judge(prediction("S", 0.7999), 1.0, &none).verdict, Verdict::Miss);
+    assert_eq!(verify::judge(prediction("S", f64::NAN), 1.0, &none).verdict, Verdict::Miss);
+    let listed = verify::listed("hoy:verify:tia:gm1    reason\nhoy:size:tia  other\n");
+    assert_eq!(listed.len(), 1);
+    assert_eq!(verify::judge(prediction("S", 2.0), 1.0, &listed).verdict, Verdict::Listed);
+    // dB figures compare as linear gains: 1.6 dB is 20.2 %
+    assert_eq!(verify::judge(prediction("dB", 71.6), 70.0, &none).verdict, Verdict::Miss);
+    assert_eq!(verify::judge(prediction("dB", 71.5), 70.0, &none).verdict, Verdict::Pass);
+}
