@@ -47,6 +47,54 @@ enum Command {
         #[arg(long, default_value = "build/run")]
         run_dir: PathBuf,
     },
+    /// Size a block from its specification and the char tables, and write its design file
+    Size {
+        /// Block name (tia)
+        block: String,
+        /// Specification file
+        spec: PathBuf,
+        /// Capacitance on the input, overriding the specification's (for example 2.5p)
+        #[arg(long)]
+        cpar: Option<String>,
+        /// Folder of the char tables
+        #[arg(long, default_value = "build/char")]
+        tables: PathBuf,
+        /// Folder for the report and the plot
+        #[arg(long, default_value = "build/size")]
+        out: PathBuf,
+        /// Design file to write
+        #[arg(long)]
+        design: Option<PathBuf>,
+        /// Threads for the search (default: one a core)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Print the model's predictions beside ngspice on the schematic netlists
+    Verify {
+        /// Block name (tia)
+        block: String,
+        /// Specification file
+        #[arg(long, default_value = "specs/qpc_readout.toml")]
+        spec: PathBuf,
+        /// Design file
+        #[arg(long)]
+        design: Option<PathBuf>,
+        /// Folder of the char tables
+        #[arg(long, default_value = "build/char")]
+        tables: PathBuf,
+        /// Open items, whose hoy:verify:tia rows list the known misses
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Folder for the prediction table and the netlists
+        #[arg(long, default_value = "build/verify")]
+        out: PathBuf,
+        /// Folder for the workers' run folders
+        #[arg(long, default_value = "build/run")]
+        run_dir: PathBuf,
+        /// Parallel ngspice runs (default: one a core)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
 }
 
 fn main() -> ExitCode {
@@ -58,6 +106,17 @@ fn main() -> ExitCode {
         }
         Command::Char { dev, temps, corners, widths, jobs, out, run_dir } => {
             characterise(&dev, &temps, &corners, &widths, jobs, out, run_dir)
+        }
+        Command::Size { block, spec, cpar, tables, out, design, jobs } => size(&block, spec, cpar, tables, out, design, jobs),
+        Command::Verify { block, spec, design, tables, pending, out, run_dir, jobs } => {
+            match verify(&block, spec, design, tables, pending, out, run_dir, jobs) {
+                Ok(false) => Ok(Vec::new()),
+                Ok(true) => {
+                    eprintln!("hoy: the prediction table holds a miss that signoff/pending does not list, or a listed row that now passes");
+                    return ExitCode::FAILURE;
+                }
+                Err(error) => Err(error),
+            }
         }
     };
     match result {
@@ -98,4 +157,63 @@ fn characterise(
     let models = hoyampsizer::spice::Models::from_env()?;
     let request = char::Request { devices, corners, temps, out, run_root, jobs, plan };
     char::run(&request, &models, true)
+}
+
+fn workers(jobs: Option<usize>) -> anyhow::Result<usize> {
+    match jobs {
+        Some(0) => anyhow::bail!("--jobs: at least one worker is needed"),
+        Some(n) => Ok(n),
+        None => Ok(std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)),
+    }
+}
+
+fn block_only(block: &str) -> anyhow::Result<()> {
+    if block != "tia" {
+        anyhow::bail!("unknown block {block} (hoy sizes and verifies the block tia)");
+    }
+    Ok(())
+}
+
+fn size(block: &str, spec: PathBuf, cpar: Option<String>, tables: PathBuf, out: PathBuf, design: Option<PathBuf>, jobs: Option<usize>) -> anyhow::Result<Vec<PathBuf>> {
+    use hoyampsizer::size;
+
+    block_only(block)?;
+    let cpar_f = match &cpar {
+        Some(text) => Some(size::spec::parse_capacitance(text).map_err(|e| anyhow::anyhow!("--cpar: {e}"))?),
+        None => None,
+    };
+    let mut command = format!("hoy size {block} {}", spec.display());
+    if let Some(text) = &cpar {
+        command.push_str(&format!(" --cpar {text}"));
+    }
+    let request = size::Request {
+        spec,
+        cpar_f,
+        tables,
+        out,
+        design: design.unwrap_or_else(|| PathBuf::from(format!("designs/{block}.toml"))),
+        jobs: workers(jobs)?,
+        command,
+    };
+    size::run(&request, &|line| eprintln!("hoy size: {line}"))
+}
+
+#[allow(clippy::too_many_arguments)]
+fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, pending: PathBuf, out: PathBuf, run_root: PathBuf, jobs: Option<usize>) -> anyhow::Result<bool> {
+    use hoyampsizer::verify;
+
+    block_only(block)?;
+    let request = verify::Request {
+        design: design.unwrap_or_else(|| PathBuf::from(format!("designs/{block}.toml"))),
+        spec,
+        tables,
+        benches: PathBuf::from("benches"),
+        pending,
+        out,
+        run_root,
+        jobs: workers(jobs)?,
+    };
+    let (table, failed) = verify::run(&request)?;
+    print!("{table}");
+    Ok(failed)
 }

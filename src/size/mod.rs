@@ -7,3 +7,131 @@ pub mod noise;
 pub mod plot;
 pub mod report;
 pub mod spec;
+
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use anyhow::{bail, Context, Result};
+
+use crate::model::Library;
+use report::Extras;
+use sizer::{At, Equations, NoiseScale, Passives, Sizer, Sizes, Targets};
+use spec::{Limit, RcCorner, Spec};
+
+/// What one `hoy size` call reads and writes.
+#[derive(Debug, Clone)]
+pub struct Request {
+    pub spec: PathBuf,
+    pub cpar_f: Option<f64>,
+    pub tables: PathBuf,
+    pub out: PathBuf,
+    pub design: PathBuf,
+    pub jobs: usize,
+    /// The command line, for the generated files' first lines
+    pub command: String,
+}
+
+impl Targets {
+    pub fn from_spec(spec: &Spec) -> Result<Targets> {
+        let row = |name: &str, is_min: bool| -> Result<(f64, Vec<At>)> {
+            let row = spec.row(name).with_context(|| format!("{}: the sizer needs the row {name}", spec.source.display()))?;
+            let limit = match (&row.limit, is_min) {
+                (Limit::Min(v), true) | (Limit::Max(v), false) => *v,
+                _ => bail!("{}: row {name} must have a {} limit", spec.source.display(), if is_min { "min" } else { "max" }),
+            };
+            let points = row
+                .at
+                .iter()
+                .map(|p| {
+                    let rescap = match p.rescap {
+                        RcCorner::Low => "low",
+                        RcCorner::Nom => "nom",
+                        RcCorner::High => "high",
+                    };
+                    At::new(&p.process, p.temp_c, p.vdd_v, rescap)
+                })
+                .collect();
+            Ok((limit, points))
+        };
+        Ok(Targets {
+            cpar_f: spec.cpar_f,
+            rqpc_ohm: spec.rqpc_ohm,
+            cload_f: spec.cload_f,
+            rf_ohm: spec.rf_ohm,
+            ib_a: spec.ib_a,
+            noise_band_hz: spec.noise_band_hz,
+            bandwidth_hz: row("bandwidth", true)?,
+            phase_margin_deg: row("phase_margin", true)?,
+            input_noise_a: row("input_noise", false)?,
+            power_w: row("power", false)?,
+            transimpedance_ohm: row("transimpedance", true)?,
+        })
+    }
+}
+
+/// The coldest point of the tables, where the deep-cold noise model starts.
+pub fn cold_point() -> At {
+    At::new("tt", -40.0, 3.3, "nom")
+}
+
+pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
+    let started = Instant::now();
+    let mut spec = spec::load(&request.spec)?;
+    if let Some(cpar_f) = request.cpar_f {
+        spec = spec.with_cpar(cpar_f);
+    }
+    let targets = Targets::from_spec(&spec)?;
+    let library = Library::open(&request.tables)?;
+    let passives = Passives::load(&request.tables)?;
+    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS };
+
+    let base = search::base(&passives, spec.rf_ohm)?;
+    let outcome = search::optimise(&sizer, &search::Grid::standard(), &base, request.jobs, progress)?;
+    let sizes = outcome.sizes.clone();
+
+    // the worst noise point, with a quarter-width pair there
+    let noise_standings: Vec<sizer::Standing> = outcome.standings.iter().filter(|s| s.row == "input_noise").cloned().collect();
+    let noise_at = sizer::worst(&noise_standings).map(|s| s.at.clone()).context("the specification gives input_noise no point")?;
+    let quarter_sizes = Sizes { pair_total_um: Some(sizes.pair_w_um * sizes.pair_fingers as f64 / 4.0), ..sizes.clone() };
+    let quarter = sizer.evaluate(&quarter_sizes, &noise_at)?;
+    let plain = Sizer { with_margins: false, ..sizer };
+    let typical = plain.evaluate(&sizes, &At::typical())?;
+    let extras = Extras {
+        quarter,
+        quarter_sizes,
+        cold_noise_a: report::cold_noise(&sizer, &sizes, &cold_point())?,
+        cold_at: cold_point(),
+        candidates: outcome.candidates,
+        seconds: started.elapsed().as_secs_f64(),
+    };
+    let text = report::markdown(&sizer, &sizes, &outcome.standings, outcome.given_up, &typical, &extras, &request.command)?;
+    let lengths: Vec<f64> = [0.5, 1.0, 2.0, 4.0].into_iter().chain(std::iter::once(sizes.pair_l_um)).fold(Vec::new(), |mut all, l| {
+        if !all.contains(&l) {
+            all.push(l);
+        }
+        all
+    });
+    let svg = plot::svg(&report::noise_plot(&sizer, &sizes, &noise_at, &lengths, extras.quarter.input_noise_a)?)?;
+    let design = report::design_file(&sizes, &request.command, spec.ib_a);
+    crate::design::parse(&request.design, &design).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
+
+    // nothing is written until every part is ready
+    std::fs::create_dir_all(&request.out).with_context(|| format!("cannot make {}", request.out.display()))?;
+    let files = [
+        (request.out.join("report.md"), text),
+        (request.out.join("noise_vs_width.svg"), svg),
+        (request.design.clone(), design),
+    ];
+    let mut written = Vec::new();
+    for (path, body) in files {
+        std::fs::write(&path, body).with_context(|| format!("cannot write {}", path.display()))?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+/// The read-out's sizes as the design file holds them.
+pub fn design_sizes(path: &Path, ib_a: f64) -> Result<Sizes> {
+    let design = crate::design::load(path)?;
+    Sizes::from_design(&design, ib_a)
+}

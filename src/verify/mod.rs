@@ -85,3 +85,86 @@ pub fn judge(prediction: Prediction, simulated: f64, listed: &BTreeSet<String>) 
     };
     Line { prediction, simulated, error, verdict }
 }
+
+use std::fmt::Write;
+use std::path::PathBuf;
+
+use anyhow::{bail, Context};
+
+use crate::model::Library;
+use crate::size::sizer::{Equations, NoiseScale, Passives, Targets};
+
+/// What one `hoy verify` call reads and where it writes.
+#[derive(Debug, Clone)]
+pub struct Request {
+    pub design: PathBuf,
+    pub spec: PathBuf,
+    pub tables: PathBuf,
+    pub benches: PathBuf,
+    pub pending: PathBuf,
+    pub out: PathBuf,
+    pub run_root: PathBuf,
+    pub jobs: usize,
+}
+
+/// Benches that the prediction table runs, at tt, 27 C, 3.3 V and the specification's Cpar.
+pub const BENCHES: [&str; 5] = ["predict_op", "predict_ota", "predict_ac", "predict_loop", "predict_noise"];
+
+/// The prediction table, and whether it holds a miss that signoff/pending does not list.
+pub fn run(request: &Request) -> Result<(String, bool)> {
+    let spec = crate::size::spec::load(&request.spec)?;
+    let targets = Targets::from_spec(&spec)?;
+    let design = crate::design::load(&request.design)?;
+    let sizes = Sizes::from_design(&design, spec.ib_a)?;
+    let pending = std::fs::read_to_string(&request.pending).with_context(|| format!("cannot read {}", request.pending.display()))?;
+    let listed = listed(&pending);
+
+    let library = Library::open(&request.tables)?;
+    let passives = Passives::load(&request.tables)?;
+    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS };
+    let predicted = predictions(&sizer, &sizes)?;
+
+    // the design's own netlists, so that the table always matches the design file
+    let netlists = request.out.join("netlist");
+    std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
+    for cell in ["ota", "feedback"] {
+        let text = crate::design::netlist::write(&design, cell).with_context(|| format!("{}: no cell {cell}", request.design.display()))?;
+        std::fs::write(netlists.join(format!("{cell}.spice")), text)?;
+    }
+    let models = crate::spice::Models::from_env()?;
+    let point = bench::Point { corner: "tt".into(), temp_c: 27.0, vdd_v: 3.3, cpar_f: targets.cpar_f };
+    let simulated = bench::simulate(&models, &request.benches, &netlists, &request.run_root, request.jobs, &point, &BENCHES)?;
+
+    let mut lines = Vec::new();
+    for prediction in predicted {
+        let Some(&value) = simulated.get(prediction.bench) else {
+            bail!("bench {} printed no {}", prediction.bench.split('.').next().unwrap_or(""), prediction.bench);
+        };
+        lines.push(judge(prediction, value, &listed));
+    }
+    let stale: Vec<&String> = listed.iter().filter(|key| lines.iter().any(|l| l.verdict == Verdict::Pass && &pending_key(l.prediction.figure) == *key)).collect();
+
+    let mut table = String::new();
+    writeln!(table, "# Prediction table of the read-out\n").unwrap();
+    writeln!(table, "Model against ngspice on the schematic netlists of `{}`, at tt, 27 C, 3.3 V and Cpar = {} F. IB is an ideal 10 uA source and Rf and Cf are the design's own, in the benches. A prediction within {:.0} % passes.\n", request.design.display(), targets.cpar_f, TOLERANCE * 100.0).unwrap();
+    writeln!(table, "| figure | bench | predicted | ngspice | error | verdict | model |\n|---|---|---|---|---|---|---|").unwrap();
+    for line in &lines {
+        let verdict = match line.verdict {
+            Verdict::Pass => "pass",
+            Verdict::Listed => "miss, listed",
+            Verdict::Miss => "MISS, not listed",
+        };
+        writeln!(
+            table,
+            "| {} | {} | {:.4e} {} | {:.4e} {} | {:.1} % | {verdict} | {} |",
+            line.prediction.figure, line.prediction.bench, line.prediction.predicted, line.prediction.unit, line.simulated, line.prediction.unit, line.error * 100.0, line.prediction.how
+        )
+        .unwrap();
+    }
+    for key in &stale {
+        writeln!(table, "\n{key} is listed in {} but its prediction now passes: remove the row.", request.pending.display()).unwrap();
+    }
+    let failed = lines.iter().any(|l| l.verdict == Verdict::Miss) || !stale.is_empty();
+    std::fs::write(request.out.join("prediction.md"), &table).with_context(|| format!("cannot write {}", request.out.join("prediction.md").display()))?;
+    Ok((table, failed))
+}
