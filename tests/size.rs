@@ -34,6 +34,7 @@ fn targets() -> Targets {
         input_noise_a: (6e-9, vec![hot]),
         power_w: (1e-3, vec![fast_hot]),
         transimpedance_ohm: (20e3, vec![fast_cold]),
+        ota_dc_gain_db: Some((62.0, vec![At::new("fs", 125.0, 3.6, "nom")])),
     }
 }
 

@@ -65,6 +65,10 @@ impl Targets {
             input_noise_a: row("input_noise", false)?,
             power_w: row("power", false)?,
             transimpedance_ohm: row("transimpedance", true)?,
+            ota_dc_gain_db: match spec.row("ota_dc_gain") {
+                Some(_) => Some(row("ota_dc_gain", true)?),
+                None => None,
+            },
         })
     }
 }
@@ -102,6 +106,7 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         cold_noise_a: report::cold_noise(&sizer, &sizes, &cold_point())?,
         cold_at: cold_point(),
         candidates: outcome.candidates,
+        margins: sizer.evaluate(&sizes, &At::typical())?.margins,
         seconds: started.elapsed().as_secs_f64(),
     };
     let text = report::markdown(&sizer, &sizes, &outcome.standings, outcome.given_up, &typical, &extras, &request.command)?;

@@ -98,6 +98,7 @@ pub struct Extras {
     pub cold_at: At,
     pub candidates: usize,
     pub seconds: f64,
+    pub margins: super::sizer::Margins,
 }
 
 pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: Option<(&str, f64)>, typical: &Figures, extras: &Extras, command: &str) -> Result<String> {
@@ -127,9 +128,9 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
             "| {} | {} | {} | {} {} | {:+.1} % | {} |",
             s.row,
             s.at.describe(),
-            figure(s.value.map(|v| v * unit.1), unit.0),
+            if unit.0 == "dB" { s.value.map(|v| format!("{v:.1} dB")).unwrap_or("none".into()) } else { figure(s.value.map(|v| v * unit.1), unit.0) },
             if s.is_min { "min" } else { "max" },
-            eng(s.limit * unit.1, unit.0),
+            if unit.0 == "dB" { format!("{:.1} dB", s.limit) } else { eng(s.limit * unit.1, unit.0) },
             s.margin() * 100.0,
             if s.met() { "yes" } else { "no" }
         )
@@ -184,7 +185,7 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
         )
         .unwrap();
     }
-    writeln!(out, "\nThe figures above take the model's rms errors as margins in the direction that hurts each row: {:.1} % on gm, {:.1} % on the gate capacitances, {:.1} % on gamma and {:.1} % on the flicker coefficient at the typical point.", typical.margins.gm * 100.0, typical.margins.cap * 100.0, typical.margins.gamma * 100.0, typical.margins.flicker * 100.0).unwrap();
+    writeln!(out, "\nThe figures above take the model's rms errors as margins in the direction that hurts each row: {:.1} % on gm, {:.1} % on the gate capacitances, {:.1} % on gamma and {:.1} % on the flicker coefficient at the typical point, and {:.1} % on gds for the DC gain.", extras.margins.gm * 100.0, extras.margins.cap * 100.0, extras.margins.gamma * 100.0, extras.margins.flicker * 100.0, extras.margins.gds * 100.0).unwrap();
 
     let power_at = t.power_w.1.first().cloned().unwrap_or_else(At::typical);
     let (core, flat) = super::sizer::bias_factors(sizer.library, sizer.passives, &power_at, sizes.bias_l_um, sizes.bias_w_um)?;
@@ -207,9 +208,9 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
     writeln!(out, "\n## Quarter-width input pair\n").unwrap();
     writeln!(
         out,
-        "With M1 and M2 at {} fingers instead of {}, the predicted input noise at {} is {} (limit {}), and the bandwidth there is {}.",
-        extras.quarter_sizes.pair_fingers,
-        sizes.pair_fingers,
+        "With M1 and M2 at a quarter of their width ({} um a side instead of {} um), the predicted input noise at {} is {} (limit {}), and the bandwidth there is {}.",
+        extras.quarter_sizes.pair_total_um.unwrap_or(0.0),
+        sizes.pair_w_um * sizes.pair_fingers as f64,
         q.at.describe(),
         eng(q.input_noise_a, "A"),
         eng(t.input_noise_a.0, "A"),
@@ -237,6 +238,7 @@ fn unit_of(row: &str) -> (&'static str, f64) {
         "phase_margin" => ("deg", 1.0),
         "input_noise" => ("A", 1.0),
         "transimpedance" => ("Ohm", 1.0),
+        "ota_dc_gain" => ("dB", 1.0),
         "power" => ("W", 1.0),
         _ => ("", 1.0),
     }

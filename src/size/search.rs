@@ -30,8 +30,8 @@ impl Grid {
             pair_fingers: (1..=24).map(|k| 4 * k).collect(),
             mirror_lengths_um: vec![2.0, 4.0],
             second_fingers: (2..=8).map(|k| 2 * k).collect(),
-            cc_f: steps(0.2e-12, 0.6e-12, 0.025e-12),
-            cf_f: steps(0.1e-12, 0.25e-12, 0.01e-12),
+            cc_f: steps(0.1e-12, 0.6e-12, 0.05e-12),
+            cf_f: steps(0.1e-12, 0.24e-12, 0.02e-12),
         }
     }
 }
@@ -105,11 +105,11 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
     let power_points = &targets.power_w.1;
     let mut candidates = 0usize;
 
-    // 1. the quietest input pair at each tail current
+    // 1. at each tail current and pair length, the quietest pair width that meets the noise row
     let mut pairs: Vec<(f64, Sizes)> = Vec::new();
     for &tail_a in &grid.tails_a {
-        let mut best: Option<(f64, Sizes)> = None;
         for &pair_l_um in &grid.pair_lengths_um {
+            let mut best: Option<(f64, Sizes)> = None;
             for &pair_fingers in &grid.pair_fingers {
                 let sizes = Sizes { tail_a, pair_l_um, pair_fingers, ..base.clone() };
                 let mut noise = 0.0f64;
@@ -121,12 +121,12 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
                     best = Some((noise, sizes));
                 }
             }
-        }
-        if let Some(best) = best {
-            pairs.push(best);
+            if let Some(best) = best.filter(|(noise, _)| *noise <= targets.input_noise_a.0) {
+                pairs.push(best);
+            }
         }
     }
-    progress(&format!("input pair chosen for {} tail currents", pairs.len()));
+    progress(&format!("{} input pairs meet the noise row", pairs.len()));
 
     // 2. every tail and second-stage current, in order of power at the power rows' points
     let mut currents: Vec<(f64, usize, f64)> = Vec::new();

@@ -47,6 +47,8 @@ pub struct Targets {
     pub input_noise_a: (f64, Vec<At>),
     pub power_w: (f64, Vec<At>),
     pub transimpedance_ohm: (f64, Vec<At>),
+    /// The ota's open-loop gain in dB, when the specification gives the row
+    pub ota_dc_gain_db: Option<(f64, Vec<At>)>,
 }
 
 /// Every size the sizer chooses. Widths are of one finger, in um.
@@ -202,6 +204,7 @@ pub fn pair_terms(fit: &Fit, id_a: f64, w_um: f64, equations: Equations) -> (f64
 #[derive(Debug, Clone, Copy, PartialEq, Default)]
 pub struct Margins {
     pub gm: f64,
+    pub gds: f64,
     pub cap: f64,
     pub gamma: f64,
     pub flicker: f64,
@@ -212,6 +215,7 @@ impl Margins {
         let mut m = Margins::default();
         for fit in fits {
             m.gm = m.gm.max(fit.gm_error.rms);
+            m.gds = m.gds.max(fit.gds_error.rms);
             m.cap = m.cap.max(fit.cgg_error.rms.max(fit.cgs_error.rms));
             m.gamma = m.gamma.max(fit.gamma_error.rms);
             m.flicker = m.flicker.max(fit.flicker_error.rms);
@@ -398,7 +402,7 @@ impl Sizer<'_> {
             c_pair,
             circuit,
             gbw_hz: gm1 / (2.0 * std::f64::consts::PI * cc),
-            dc_gain_db: 20.0 * (gm1 / g1 * gm6 / (g2 + 1.0 / rf)).log10(),
+            dc_gain_db: 20.0 * (gm1 * (1.0 - m.gm) / (g1 * (1.0 + m.gds)) * gm6 * (1.0 - m.gm) / (g2 * (1.0 + m.gds) + 1.0 / rf)).log10(),
             bandwidth_hz,
             phase_margin_deg,
             crossover_hz,
@@ -448,12 +452,15 @@ impl Sizer<'_> {
     /// Every binding row at each of its hardest points, each point evaluated once.
     pub fn judge(&self, sizes: &Sizes) -> Result<Vec<Standing>> {
         let t = self.targets;
-        let rows: [(&'static str, f64, &Vec<At>, bool); 5] = [
+        let none = Vec::new();
+        let gain = t.ota_dc_gain_db.as_ref().map(|(limit, points)| (*limit, points)).unwrap_or((0.0, &none));
+        let rows: [(&'static str, f64, &Vec<At>, bool); 6] = [
             ("bandwidth", t.bandwidth_hz.0, &t.bandwidth_hz.1, true),
             ("phase_margin", t.phase_margin_deg.0, &t.phase_margin_deg.1, true),
             ("input_noise", t.input_noise_a.0, &t.input_noise_a.1, false),
             ("transimpedance", t.transimpedance_ohm.0, &t.transimpedance_ohm.1, true),
             ("power", t.power_w.0, &t.power_w.1, false),
+            ("ota_dc_gain", gain.0, gain.1, true),
         ];
         let mut evaluated: Vec<Figures> = Vec::new();
         let mut out = Vec::new();
@@ -471,6 +478,7 @@ impl Sizer<'_> {
                     "phase_margin" => figures.phase_margin_deg,
                     "input_noise" => Some(figures.input_noise_a),
                     "transimpedance" => Some(figures.transimpedance_ohm),
+                    "ota_dc_gain" => Some(figures.dc_gain_db),
                     _ => Some(figures.power_w),
                 };
                 out.push(Standing { row, at: at.clone(), value, limit, is_min });
