@@ -10,6 +10,9 @@ use crate::layout::{gds, lef, ota};
 /// Cells drawn so far, in the order they are written.
 const DRAWN: [&str; 1] = ["ota"];
 
+/// Cells written as a netlist only, after the drawn ones.
+const NETLISTED: [&str; 1] = ["feedback"];
+
 pub struct View {
     pub file: String,
     pub bytes: Vec<u8>,
@@ -31,6 +34,10 @@ pub fn views(design: &Design) -> anyhow::Result<Vec<View>> {
         views.push(View { file: format!("{name}.spice"), bytes: spice.into_bytes() });
         views.push(View { file: format!("{name}.gds"), bytes: gds::to_bytes(&library)? });
         views.push(View { file: format!("{name}.lef"), bytes: abstract_view.into_bytes() });
+    }
+    for name in NETLISTED {
+        let spice = netlist::write(design, name).ok_or_else(|| anyhow::anyhow!("{}: no cell {name} in the design", design.source.display()))?;
+        views.push(View { file: format!("{name}.spice"), bytes: spice.into_bytes() });
     }
     Ok(views)
 }

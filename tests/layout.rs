@@ -92,7 +92,8 @@ fn two_runs_write_identical_views() {
     let design = design::load(Path::new("designs/tia.toml")).unwrap();
     let first = hoyampsizer::gen::views(&design).unwrap();
     let second = hoyampsizer::gen::views(&design).unwrap();
-    assert_eq!(first.len(), 3);
+    let files: Vec<&str> = first.iter().map(|view| view.file.as_str()).collect();
+    assert_eq!(files, ["ota.spice", "ota.gds", "ota.lef", "feedback.spice"]);
     for (a, b) in first.iter().zip(&second) {
         assert_eq!(a.file, b.file);
         assert!(a.bytes == b.bytes, "{} differs between two runs", a.file);

@@ -45,6 +45,11 @@ impl Models {
     /// Model lines for one process corner at one temperature. Resistors and capacitors take the
     /// corner that the specification pairs with the process corner.
     pub fn header(&self, corner: &str, temp_c: f64, part: Part) -> Result<String> {
+        self.header_of(corner, temp_c, &[part])
+    }
+
+    /// As `header`, for a deck that holds devices of several parts (a whole cell).
+    pub fn header_of(&self, corner: &str, temp_c: f64, parts: &[Part]) -> Result<String> {
         let passive = pdk::passive_corner(corner).ok_or_else(|| anyhow!("unknown corner {corner}"))?;
         let mut files = vec![
             format!("continuous/parameters_fet_{corner}.spice"),
@@ -52,12 +57,14 @@ impl Models {
             format!("continuous/parameters_cap_{passive}.spice"),
             "continuous/models_global.spice".to_string(),
         ];
-        match part {
-            Part::Mos => files.push("continuous/models_fet.spice".to_string()),
-            Part::Passive => {
-                files.push("continuous/models_resistors.spice".to_string());
-                files.push("continuous/models_capacitors.spice".to_string());
-                files.push("rescap/sky130_fd_pr__model__res.model.spice".to_string());
+        for part in parts {
+            match part {
+                Part::Mos => files.push("continuous/models_fet.spice".to_string()),
+                Part::Passive => {
+                    files.push("continuous/models_resistors.spice".to_string());
+                    files.push("continuous/models_capacitors.spice".to_string());
+                    files.push("rescap/sky130_fd_pr__model__res.model.spice".to_string());
+                }
             }
         }
         let mut text = String::from(".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n");

@@ -1,0 +1,13 @@
+* ota stand-in: ideal amplifier, gain 1e5, poles at 1 kHz and 30 MHz, 5 kOhm output resistance
+
+.subckt ota INP INN OUT IB VDD VSS
+Rib IB VSS 100k
+G1 VSS P1 INP INN 1m
+R1 P1 VSS 100meg
+C1 P1 VSS 1.5915494309e-12
+E2 Q2 VSS P1 VSS 1
+R2 Q2 P2 1k
+C2 P2 VSS 5.3051647697e-12
+E3 Q3 VSS P2 VSS 1
+Rout Q3 OUT 5k
+.ends ota

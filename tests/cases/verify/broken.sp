@@ -1,0 +1,21 @@
+* broken: instantiates a cell that does not exist
+
+* supplies, bias and reference
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias VDD IB 10u
+Vref VREF VSS 1.5
+
+.include ../../../benches/qpc_source.inc
+
+xdut VREF IN OUT IB VDD VSS ota
+xfb IN OUT VSS feedback
+
+xlost IN VSS no_such_cell
+
+.control
+op
+print v(IN)
+.endc
+
+.end

@@ -1,0 +1,21 @@
+* own_temp: sets the temperature that the point sets
+
+.temp 50
+* supplies, bias and reference
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias VDD IB 10u
+Vref VREF VSS 1.5
+
+.include ../../../benches/qpc_source.inc
+
+xdut VREF IN OUT IB VDD VSS ota
+xfb IN OUT VSS feedback
+
+.control
+op
+let vin_v = v(IN)
+print vin_v
+.endc
+
+.end
