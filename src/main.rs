@@ -193,6 +193,7 @@ fn size(block: &str, spec: PathBuf, cpar: Option<String>, tables: PathBuf, out: 
         out,
         design: design.unwrap_or_else(|| PathBuf::from(format!("designs/{block}.toml"))),
         jobs: workers(jobs)?,
+        run_root: PathBuf::from("build/run"),
         command,
     };
     size::run(&request, &|line| eprintln!("hoy size: {line}"))

@@ -9,7 +9,7 @@ use hoyampsizer::pdk::DeviceKind;
 use hoyampsizer::size::circuit::Loop;
 use hoyampsizer::size::report::{log_widths, noise_curve};
 use hoyampsizer::size::search::{self, better, Grid};
-use hoyampsizer::size::sizer::{worst, At, Equations, NoiseScale, Passives, Sizer, Standing, Targets};
+use hoyampsizer::size::sizer::{worst, At, Corrections, Equations, NoiseScale, Passives, Sizer, Standing, Targets};
 use hoyampsizer::verify::{self, Prediction, Verdict};
 
 fn tables() -> PathBuf {
@@ -49,12 +49,18 @@ fn ideal_loop() -> Loop {
         c_mirror: 1e-18,
         c_x: 1e-18,
         c_out: 1e-12,
+        c_x_out: 0.0,
         cc: 1e-9,
         rz: 1e-3,
         rf: 100e3,
+        c_rf: 0.0,
         cf: 0.15e-12,
         rqpc: 25e3,
         c_in: 2.5e-12,
+        c_gs1: 1e-18,
+        c_gd1: 0.0,
+        c_tail: 1e-18,
+        g_tail: 0.0,
     }
 }
 
@@ -169,7 +175,7 @@ fn lengths_off_the_tables_are_refused_and_bin_edges_take_the_lower_bin() {
 }
 
 fn sizer_on<'a>(library: &'a Library, passives: &'a Passives, targets: &'a Targets, equations: Equations) -> Sizer<'a> {
-    Sizer { library, passives, targets, equations, with_margins: false, noise: NoiseScale::MODELS }
+    Sizer { library, passives, targets, equations, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE }
 }
 
 /// Largest ratio of one step of a curve to the larger of its two neighbouring steps.

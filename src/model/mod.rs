@@ -79,7 +79,7 @@ impl Error {
 }
 
 /// Range of inversion coefficient over which every fit is judged and may be used.
-pub const IC_RANGE: (f64, f64) = (0.01, 100.0);
+pub const IC_RANGE: (f64, f64) = (0.01, 30.0);
 
 #[derive(Debug, Clone)]
 pub struct Fit {
@@ -91,6 +91,7 @@ pub struct Fit {
     /// Gate capacitances per um of width against IC, overlap included
     pub cgg: Sigmoid,
     pub cgs: Sigmoid,
+    pub cgd: Sigmoid,
     /// Output conductance over drain current, in 1/V
     pub gds_over_id: Sigmoid,
     /// Channel thermal noise over 4 k T gm
@@ -101,6 +102,7 @@ pub struct Fit {
     pub gm_error: Error,
     pub cgg_error: Error,
     pub cgs_error: Error,
+    pub cgd_error: Error,
     pub gds_error: Error,
     pub gamma_error: Error,
     pub flicker_error: Error,
@@ -132,6 +134,10 @@ impl Fit {
         w_um * self.cgs.value(self.ic(id_a, w_um))
     }
 
+    pub fn cgd(&self, id_a: f64, w_um: f64) -> f64 {
+        w_um * self.cgd.value(self.ic(id_a, w_um))
+    }
+
     pub fn gds(&self, id_a: f64, w_um: f64) -> f64 {
         id_a * self.gds_over_id.value(self.ic(id_a, w_um))
     }
@@ -155,6 +161,7 @@ struct Sample {
     gm: f64,
     cgg: f64,
     cgs: f64,
+    cgd: f64,
     gds: f64,
 }
 
@@ -252,10 +259,10 @@ fn table_length(points: &[f64], l_um: f64) -> Option<f64> {
 
 fn read_sheet(dc_path: &Path, noise_path: &Path) -> Result<Sheet> {
     let mut sheet = Sheet::default();
-    let columns = ["l_um", "w_um", "vds_v", "vsb_v", "id_a_um", "gm_s_um", "cgg_f_um", "cgs_f_um", "gds_s_um"];
+    let columns = ["l_um", "w_um", "vds_v", "vsb_v", "id_a_um", "gm_s_um", "cgg_f_um", "cgs_f_um", "gds_s_um", "cgd_f_um"];
     read_csv(dc_path, &columns, |row| {
         let key = (bits(row[0]), bits(row[1]), bits(row[2]), bits(row[3]));
-        sheet.dc.entry(key).or_default().push(Sample { id: row[4], gm: row[5], cgg: row[6], cgs: row[7], gds: row[8] });
+        sheet.dc.entry(key).or_default().push(Sample { id: row[4], gm: row[5], cgg: row[6], cgs: row[7], gds: row[8], cgd: row[9] });
         if !sheet.l_points.iter().any(|&l| l == row[0]) {
             sheet.l_points.push(row[0]);
         }
@@ -312,7 +319,14 @@ fn fit_sheet(sheet: &Sheet, key: &Key) -> Result<Fit> {
         bail!("only {} usable DC points", points.len());
     }
 
-    let (n, i0_a, lambda_c) = solve::fit_gm(&points.iter().map(|s| (s.id * key.l_um, s.gm / s.id)).collect::<Vec<_>>(), ut)?;
+    // A second pass over the design range only, so that deep strong inversion does not pull the fit
+    let pairs = |points: &[Sample]| points.iter().map(|s| (s.id * key.l_um, s.gm / s.id)).collect::<Vec<_>>();
+    let (_, first_i0, _) = solve::fit_gm(&pairs(&points), ut)?;
+    let first: Vec<Sample> = points.iter().copied().filter(|s| (IC_RANGE.0..=IC_RANGE.1).contains(&(s.id * key.l_um / first_i0))).collect();
+    if first.len() < 8 {
+        bail!("only {} DC points between IC = {} and {}", first.len(), IC_RANGE.0, IC_RANGE.1);
+    }
+    let (n, i0_a, lambda_c) = solve::fit_gm(&pairs(&first), ut)?;
     let ic = |id: f64| id * key.l_um / i0_a;
     let inside: Vec<Sample> = points.iter().copied().filter(|s| (IC_RANGE.0..=IC_RANGE.1).contains(&ic(s.id))).collect();
     if inside.len() < 8 {
@@ -327,6 +341,7 @@ fn fit_sheet(sheet: &Sheet, key: &Key) -> Result<Fit> {
     };
     let (cgg, cgg_error) = curve(|s| s.cgg)?;
     let (cgs, cgs_error) = curve(|s| s.cgs)?;
+    let (cgd, cgd_error) = curve(|s| s.cgd)?;
     let (gds_over_id, gds_error) = curve(|s| s.gds / s.id)?;
 
     let quiet: Vec<NoiseSample> = noise.iter().copied().filter(|s| (IC_RANGE.0..=IC_RANGE.1).contains(&ic(s.id))).collect();
@@ -348,6 +363,7 @@ fn fit_sheet(sheet: &Sheet, key: &Key) -> Result<Fit> {
         lambda_c,
         cgg,
         cgs,
+        cgd,
         gds_over_id,
         gamma,
         flicker,
@@ -355,6 +371,7 @@ fn fit_sheet(sheet: &Sheet, key: &Key) -> Result<Fit> {
         gm_error,
         cgg_error,
         cgs_error,
+        cgd_error,
         gds_error,
         gamma_error,
         flicker_error,

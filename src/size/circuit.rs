@@ -24,6 +24,16 @@ impl Complex {
     pub fn arg(self) -> f64 {
         self.im.atan2(self.re)
     }
+
+    pub fn exp(self) -> Complex {
+        let scale = self.re.exp();
+        Complex::new(scale * self.im.cos(), scale * self.im.sin())
+    }
+
+    pub fn sqrt(self) -> Complex {
+        let (magnitude, angle) = (self.abs().sqrt(), self.arg() / 2.0);
+        Complex::new(magnitude * angle.cos(), magnitude * angle.sin())
+    }
 }
 
 impl Add for Complex {
@@ -75,13 +85,24 @@ pub struct Loop {
     pub c_x: f64,
     /// OUT to AC ground, load included
     pub c_out: f64,
+    /// X to OUT beside Cc: the second stage's gate-drain capacitance
+    pub c_x_out: f64,
     pub cc: f64,
     pub rz: f64,
     pub rf: f64,
+    /// Rf's capacitance to the substrate, spread along it
+    pub c_rf: f64,
     pub cf: f64,
     pub rqpc: f64,
-    /// IN to AC ground: Cpar and the input pair
+    /// IN to AC ground: Cpar and the pair's gate-bulk capacitance
     pub c_in: f64,
+    /// The driven device's gate to its source (the tail) and to its drain (the mirror node)
+    pub c_gs1: f64,
+    pub c_gd1: f64,
+    /// The tail node to AC ground, the other device's gate-source capacitance included,
+    /// and the tail source's output conductance
+    pub c_tail: f64,
+    pub g_tail: f64,
 }
 
 const MIRROR: usize = 0;
@@ -89,16 +110,18 @@ const X: usize = 1;
 const CZ: usize = 2;
 const OUT: usize = 3;
 const IN: usize = 4;
+const TAIL: usize = 5;
+const NODES: usize = 6;
 
 impl Loop {
     /// Node voltages for a current `drive` into IN. With `test` set, the pair is driven by that
     /// voltage instead of V(IN), which breaks the loop at the OTA's input.
-    fn solve(&self, f: f64, drive: f64, test: Option<f64>) -> [Complex; 5] {
+    fn solve(&self, f: f64, drive: f64, test: Option<f64>) -> [Complex; NODES] {
         let s = |c: f64| Complex::new(0.0, 2.0 * PI * f * c);
         let g = |value: f64| Complex::new(value, 0.0);
-        let mut y = [[Complex::ZERO; 5]; 5];
-        let mut i = [Complex::ZERO; 5];
-        let between = |y: &mut [[Complex; 5]; 5], a: usize, b: usize, value: Complex| {
+        let mut y = [[Complex::ZERO; NODES]; NODES];
+        let mut i = [Complex::ZERO; NODES];
+        let between = |y: &mut [[Complex; NODES]; NODES], a: usize, b: usize, value: Complex| {
             y[a][a] = y[a][a] + value;
             y[b][b] = y[b][b] + value;
             y[a][b] = y[a][b] - value;
@@ -112,22 +135,36 @@ impl Loop {
         y[OUT][X] = g(self.gm6);
         y[OUT][OUT] = g(self.g2) + s(self.c_out);
         between(&mut y, X, CZ, s(self.cc));
+        between(&mut y, X, OUT, s(self.c_x_out));
         between(&mut y, CZ, OUT, g(1.0 / self.rz));
 
         // feedback and the source model
-        between(&mut y, OUT, IN, g(1.0 / self.rf) + s(self.cf));
+        between(&mut y, OUT, IN, s(self.cf));
+        let (own, across) = rc_line(self.rf, self.c_rf, f);
+        y[OUT][OUT] = y[OUT][OUT] + own;
+        y[IN][IN] = y[IN][IN] + own;
+        y[OUT][IN] = y[OUT][IN] - across;
+        y[IN][OUT] = y[IN][OUT] - across;
         y[IN][IN] = y[IN][IN] + g(1.0 / self.rqpc) + s(self.c_in);
         i[IN] = g(drive);
 
-        // The tail is an ideal current source, so each side of the pair sees half of V(IN).
+        // The pair: M1 from the mirror node to the tail, driven by V(IN), and M2 from X to the
+        // tail with its gate on AC ground.
+        between(&mut y, IN, TAIL, s(self.c_gs1));
+        between(&mut y, IN, MIRROR, s(self.c_gd1));
+        y[TAIL][TAIL] = y[TAIL][TAIL] + g(self.g_tail) + s(self.c_tail);
+        let gm = g(self.gm1);
+        y[MIRROR][TAIL] = y[MIRROR][TAIL] - gm;
+        y[TAIL][TAIL] = y[TAIL][TAIL] + gm + gm;
+        y[X][TAIL] = y[X][TAIL] - gm;
         match test {
             None => {
-                y[MIRROR][IN] = y[MIRROR][IN] + g(self.gm1 / 2.0);
-                y[X][IN] = y[X][IN] - g(self.gm1 / 2.0);
+                y[MIRROR][IN] = y[MIRROR][IN] + gm;
+                y[TAIL][IN] = y[TAIL][IN] - gm;
             }
             Some(v) => {
-                i[MIRROR] = i[MIRROR] - g(self.gm1 / 2.0 * v);
-                i[X] = i[X] + g(self.gm1 / 2.0 * v);
+                i[MIRROR] = i[MIRROR] - gm * g(v);
+                i[TAIL] = i[TAIL] + gm * g(v);
             }
         }
         gauss(y, i)
@@ -183,6 +220,24 @@ impl Loop {
     }
 }
 
+/// Admittances of a uniform RC line of total `r` and `c` to ground: each end's own, and the
+/// one across, (t / R) coth t and (t / R) csch t with t = sqrt(j w R C).
+fn rc_line(r: f64, c: f64, f: f64) -> (Complex, Complex) {
+    let theta = Complex::new(0.0, 2.0 * PI * f * r * c).sqrt();
+    // first order, where the exponentials would cancel
+    if theta.abs() < 1e-6 {
+        let third = Complex::new(0.0, 2.0 * PI * f * c / 3.0);
+        let sixth = Complex::new(0.0, 2.0 * PI * f * c / 6.0);
+        return (Complex::new(1.0 / r, 0.0) + third, Complex::new(1.0 / r, 0.0) - sixth);
+    }
+    let twice = (theta + theta).exp();
+    let one = Complex::new(1.0, 0.0);
+    let per_r = theta / Complex::new(r, 0.0);
+    let coth = (twice + one) / (twice - one);
+    let csch = (theta.exp() + theta.exp()) / (twice - one);
+    (per_r * coth, per_r * csch)
+}
+
 /// First frequency in `from..to` where `value` turns negative, on a log grid refined by bisection.
 fn crossing(from: f64, to: f64, value: impl Fn(f64) -> f64) -> Option<f64> {
     let steps = 200;
@@ -210,23 +265,23 @@ fn crossing(from: f64, to: f64, value: impl Fn(f64) -> f64) -> Option<f64> {
     None
 }
 
-fn gauss(mut a: [[Complex; 5]; 5], mut b: [Complex; 5]) -> [Complex; 5] {
-    for col in 0..5 {
-        let pivot = (col..5).max_by(|&i, &j| a[i][col].abs().total_cmp(&a[j][col].abs())).unwrap();
+fn gauss(mut a: [[Complex; NODES]; NODES], mut b: [Complex; NODES]) -> [Complex; NODES] {
+    for col in 0..NODES {
+        let pivot = (col..NODES).max_by(|&i, &j| a[i][col].abs().total_cmp(&a[j][col].abs())).unwrap();
         a.swap(col, pivot);
         b.swap(col, pivot);
-        for row in col + 1..5 {
+        for row in col + 1..NODES {
             let factor = a[row][col] / a[col][col];
-            for k in col..5 {
+            for k in col..NODES {
                 a[row][k] = a[row][k] - factor * a[col][k];
             }
             b[row] = b[row] - factor * b[col];
         }
     }
-    let mut x = [Complex::ZERO; 5];
-    for row in (0..5).rev() {
+    let mut x = [Complex::ZERO; NODES];
+    for row in (0..NODES).rev() {
         let mut sum = b[row];
-        for k in row + 1..5 {
+        for k in row + 1..NODES {
             sum = sum - a[row][k] * x[k];
         }
         x[row] = sum / a[row][row];

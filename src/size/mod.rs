@@ -15,7 +15,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::model::Library;
 use report::Extras;
-use sizer::{At, Equations, NoiseScale, Passives, Sizer, Sizes, Targets};
+use sizer::{At, Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets};
 use spec::{Limit, RcCorner, Spec};
 
 /// What one `hoy size` call reads and writes.
@@ -27,6 +27,8 @@ pub struct Request {
     pub out: PathBuf,
     pub design: PathBuf,
     pub jobs: usize,
+    /// Folder for the ngspice checks' run folders
+    pub run_root: PathBuf,
     /// The command line, for the generated files' first lines
     pub command: String,
 }
@@ -73,6 +75,32 @@ impl Targets {
     }
 }
 
+/// Searches, each followed by an ngspice check of its design at the typical point.
+pub const ROUNDS: usize = 3;
+
+/// One search and what ngspice made of its design.
+#[derive(Debug, Clone)]
+pub struct Round {
+    pub sizer_corrections: Corrections,
+    pub with_margins: bool,
+    pub outcome: search::Outcome,
+    pub measured: Vec<(crate::verify::Prediction, f64)>,
+    pub text: String,
+}
+
+/// Row corrections from a prediction table: each row's figure predicted and simulated.
+pub fn corrections(measured: &[(crate::verify::Prediction, f64)]) -> Result<Corrections> {
+    let find = |figure: &str| measured.iter().find(|(p, _)| p.figure == figure).map(|(p, v)| (p.predicted, *v));
+    let mut ratios = Vec::new();
+    for (row, figure) in [("bandwidth", "bandwidth"), ("phase_margin", "phase_margin"), ("input_noise", "input_noise"), ("power", "supply_current")] {
+        let (predicted, simulated) = find(figure).with_context(|| format!("the prediction table has no {figure}"))?;
+        ratios.push((row, predicted, simulated));
+    }
+    let (predicted, simulated) = find("dc_gain").context("the prediction table has no dc_gain")?;
+    ratios.push(("ota_dc_gain", 10f64.powf(predicted / 20.0), 10f64.powf(simulated / 20.0)));
+    Corrections::from_ratios(&ratios)
+}
+
 /// The coldest point of the tables, where the deep-cold noise model starts.
 pub fn cold_point() -> At {
     At::new("tt", -40.0, 3.3, "nom")
@@ -87,17 +115,36 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
     let targets = Targets::from_spec(&spec)?;
     let library = Library::open(&request.tables)?;
     let passives = Passives::load(&request.tables)?;
-    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS };
-
+    let first = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS, corrections: Corrections::NONE };
     let base = search::base(&passives, spec.rf_ohm)?;
-    let outcome = search::optimise(&sizer, &search::Grid::standard(), &base, request.jobs, progress)?;
+
+    // The first search takes the fits' errors as margins. Each later one takes the errors that
+    // ngspice showed on the previous design at the typical point instead.
+    let mut sizer = first;
+    let mut rounds: Vec<Round> = Vec::new();
+    for round in 0..ROUNDS {
+        progress(&format!("search {} of {ROUNDS}", round + 1));
+        let outcome = search::optimise(&sizer, &search::Grid::standard(), &base, request.jobs, progress)?;
+        let text = report::design_file(&outcome.sizes, &request.command, spec.ib_a);
+        let design = crate::design::parse(&request.design, &text).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
+        let plain = Sizer { with_margins: false, corrections: Corrections::NONE, ..sizer };
+        let folder = request.out.join(format!("round-{}", round + 1));
+        let measured = crate::verify::measure(&design, &plain, &outcome.sizes, Path::new("benches"), &folder, &request.run_root, request.jobs)?;
+        let corrections = corrections(&measured)?;
+        rounds.push(Round { sizer_corrections: sizer.corrections, with_margins: sizer.with_margins, outcome, measured, text });
+        sizer = Sizer { with_margins: false, corrections, ..first };
+    }
+    let last = rounds.last().context("no search ran")?;
+    let sizer = Sizer { with_margins: last.with_margins, corrections: last.sizer_corrections, ..first };
+    let outcome = last.outcome.clone();
     let sizes = outcome.sizes.clone();
 
     // the worst noise point, with a quarter-width pair there
     let noise_standings: Vec<sizer::Standing> = outcome.standings.iter().filter(|s| s.row == "input_noise").cloned().collect();
     let noise_at = sizer::worst(&noise_standings).map(|s| s.at.clone()).context("the specification gives input_noise no point")?;
     let quarter_sizes = Sizes { pair_total_um: Some(sizes.pair_w_um * sizes.pair_fingers as f64 / 4.0), ..sizes.clone() };
-    let quarter = sizer.evaluate(&quarter_sizes, &noise_at)?;
+    let mut quarter = sizer.evaluate(&quarter_sizes, &noise_at)?;
+    quarter.input_noise_a *= sizer.corrections.input_noise;
     let plain = Sizer { with_margins: false, ..sizer };
     let typical = plain.evaluate(&sizes, &At::typical())?;
     let extras = Extras {
@@ -109,7 +156,8 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         margins: sizer.evaluate(&sizes, &At::typical())?.margins,
         seconds: started.elapsed().as_secs_f64(),
     };
-    let text = report::markdown(&sizer, &sizes, &outcome.standings, outcome.given_up, &typical, &extras, &request.command)?;
+    let mut text = report::markdown(&sizer, &sizes, &outcome.standings, outcome.given_up, &typical, &extras, &request.command)?;
+    text.push_str(&report::rounds(&rounds));
     let lengths: Vec<f64> = [0.5, 1.0, 2.0, 4.0].into_iter().chain(std::iter::once(sizes.pair_l_um)).fold(Vec::new(), |mut all, l| {
         if !all.contains(&l) {
             all.push(l);
@@ -117,8 +165,7 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         all
     });
     let svg = plot::svg(&report::noise_plot(&sizer, &sizes, &noise_at, &lengths, extras.quarter.input_noise_a)?)?;
-    let design = report::design_file(&sizes, &request.command, spec.ib_a);
-    crate::design::parse(&request.design, &design).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
+    let design = last.text.clone();
 
     // nothing is written until every part is ready
     std::fs::create_dir_all(&request.out).with_context(|| format!("cannot make {}", request.out.display()))?;

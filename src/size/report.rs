@@ -281,3 +281,43 @@ pub fn cold_noise(sizer: &Sizer, sizes: &Sizes, at: &At) -> Result<f64> {
     let cold = Sizer { noise: NoiseScale::deep_cold(52.0, 10.0), with_margins: false, ..*sizer };
     Ok(cold.figures(sizes, at, false)?.input_noise_a)
 }
+
+/// The searches in order: what margins each took, what it chose and what ngspice made of it.
+pub fn rounds(rounds: &[super::Round]) -> String {
+    let mut out = String::new();
+    writeln!(out, "\n## Searches and their ngspice checks\n").unwrap();
+    writeln!(out, "Each design was simulated with the prediction benches at tt, 27 C, 3.3 V. The next search moved each row's predicted figure by the ratio that ngspice showed, where that ratio hurt the row.\n").unwrap();
+    writeln!(out, "| search | margins | tail | second stage | pair W x fingers, L | M6 fingers | Cc side | Cf side | least row margin |\n|---|---|---|---|---|---|---|---|---|").unwrap();
+    for (index, round) in rounds.iter().enumerate() {
+        let c = round.sizer_corrections;
+        let margins = if round.with_margins {
+            "fits' rms errors".to_string()
+        } else {
+            format!("bandwidth x{:.3}, phase margin x{:.3}, noise x{:.3}, DC gain x{:.3}, power x{:.3}", c.bandwidth, c.phase_margin, c.input_noise, c.ota_dc_gain, c.power)
+        };
+        let s = &round.outcome.sizes;
+        let least = round.outcome.standings.iter().map(Standing::margin).fold(f64::INFINITY, f64::min);
+        writeln!(
+            out,
+            "| {} | {margins} | {} | {} | {} x {}, {} um | {} | {} um | {} um | {:+.1} % |",
+            index + 1,
+            eng(s.tail_a, "A"),
+            eng(s.second_a, "A"),
+            s.pair_w_um,
+            s.pair_fingers,
+            s.pair_l_um,
+            s.second_fingers,
+            s.cc_side_um,
+            s.cf_side_um,
+            least * 100.0
+        )
+        .unwrap();
+    }
+    for (index, round) in rounds.iter().enumerate() {
+        writeln!(out, "\nPredictions of search {} against ngspice:\n\n| figure | predicted | ngspice | error |\n|---|---|---|---|", index + 1).unwrap();
+        for (prediction, simulated) in &round.measured {
+            writeln!(out, "| {} | {:.4e} {} | {:.4e} {} | {:+.1} % |", prediction.figure, prediction.predicted, prediction.unit, simulated, prediction.unit, (prediction.predicted / simulated - 1.0) * 100.0).unwrap();
+        }
+    }
+    out
+}

@@ -208,10 +208,11 @@ fn scan(context: &Sizer, pair: &Sizes, loops: &[(f64, u32, f64, f64)], workers: 
                             ..pair.clone()
                         };
                         sizes.rz_l_um = nulling_length(context, &sizes)?;
-                        let standings = context.judge(&sizes)?;
-                        let others: Vec<Standing> = standings.iter().filter(|s| s.row != "power").cloned().collect();
-                        let feasible = others.iter().all(Standing::met);
-                        out.push((least_margin(&standings), feasible, sizes));
+                        // power is judged by the current pair already, so only the others stop the scan
+                        let standings = context.judge_until(&sizes, true)?;
+                        let others: Vec<&Standing> = standings.iter().filter(|s| s.row != "power").collect();
+                        let feasible = standings.len() == context.judge_rows() && others.iter().all(|s| s.met());
+                        out.push((least_margin(&others.into_iter().cloned().collect::<Vec<_>>()), feasible, sizes));
                     }
                     Ok(out)
                 })

@@ -117,6 +117,18 @@ impl Passives {
             .ok_or_else(|| anyhow!("res_high_po table has no row for W = {w_um} um at {}", at.describe()))
     }
 
+    /// Capacitance of a resistor to the substrate. The kit's res_high_po model hangs half of
+    /// its poly-to-substrate capacitance (0.106 fF/um2 over the body plus 2.08 um of heads) on
+    /// each end of every segment, and the capacitor corner moves it by 19 %.
+    pub fn resistor_capacitance(&self, at: &At, l_um: f64, segments: u32) -> f64 {
+        let corner = match at.rescap.as_str() {
+            "high" => 1.19,
+            "low" => 0.81,
+            _ => 1.0,
+        };
+        segments as f64 * RES_W_UM * (l_um + 2.08) * 0.106e-15 * corner
+    }
+
     pub fn resistor(&self, at: &At, l_um: f64, segments: u32) -> Result<f64> {
         let (rsh, head) = self.res(at, RES_W_UM)?;
         Ok(segments as f64 * (rsh * l_um / RES_W_UM + head))
@@ -216,7 +228,7 @@ impl Margins {
         for fit in fits {
             m.gm = m.gm.max(fit.gm_error.rms);
             m.gds = m.gds.max(fit.gds_error.rms);
-            m.cap = m.cap.max(fit.cgg_error.rms.max(fit.cgs_error.rms));
+            m.cap = m.cap.max(fit.cgg_error.rms.max(fit.cgs_error.rms).max(fit.cgd_error.rms));
             m.gamma = m.gamma.max(fit.gamma_error.rms);
             m.flicker = m.flicker.max(fit.flicker_error.rms);
         }
@@ -279,6 +291,53 @@ pub struct Sizer<'a> {
     /// Whether the figures take the model's errors as margins
     pub with_margins: bool,
     pub noise: NoiseScale,
+    pub corrections: Corrections,
+}
+
+/// Factors that move each predicted row figure to where ngspice put it at the typical point,
+/// taken only in the direction that hurts the row. A DC gain factor is on the linear gain.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Corrections {
+    pub bandwidth: f64,
+    pub phase_margin: f64,
+    pub input_noise: f64,
+    pub ota_dc_gain: f64,
+    pub power: f64,
+}
+
+impl Corrections {
+    pub const NONE: Corrections = Corrections { bandwidth: 1.0, phase_margin: 1.0, input_noise: 1.0, ota_dc_gain: 1.0, power: 1.0 };
+
+    /// From (row, predicted, simulated) triples; a row not given keeps 1.
+    pub fn from_ratios(ratios: &[(&str, f64, f64)]) -> Result<Corrections> {
+        let mut c = Corrections::NONE;
+        for &(row, predicted, simulated) in ratios {
+            if !(predicted.is_finite() && simulated.is_finite() && predicted > 0.0 && simulated > 0.0) {
+                bail!("cannot correct {row} from a predicted {predicted} and a simulated {simulated}");
+            }
+            let ratio = simulated / predicted;
+            match row {
+                "bandwidth" => c.bandwidth = ratio.min(1.0),
+                "phase_margin" => c.phase_margin = ratio.min(1.0),
+                "ota_dc_gain" => c.ota_dc_gain = ratio.min(1.0),
+                "input_noise" => c.input_noise = ratio.max(1.0),
+                "power" => c.power = ratio.max(1.0),
+                _ => bail!("no correction for row {row}"),
+            }
+        }
+        Ok(c)
+    }
+
+    fn apply(&self, row: &str, value: f64) -> f64 {
+        match row {
+            "bandwidth" => value * self.bandwidth,
+            "phase_margin" => value * self.phase_margin,
+            "ota_dc_gain" => value + 20.0 * self.ota_dc_gain.log10(),
+            "input_noise" => value * self.input_noise,
+            "power" => value * self.power,
+            _ => value,
+        }
+    }
 }
 
 /// Multipliers on the devices' noise, and the resistors' temperature where it differs from the
@@ -306,13 +365,18 @@ impl Sizer<'_> {
 
     /// The figures at `at`; without `with_loop`, bandwidth and phase margin are left out.
     pub fn figures(&self, sizes: &Sizes, at: &At, with_loop: bool) -> Result<Figures> {
+        self.figures_with(sizes, at, with_loop, with_loop)
+    }
+
+    /// The figures at `at`, with the bandwidth and the phase margin only where asked for.
+    pub fn figures_with(&self, sizes: &Sizes, at: &At, with_bandwidth: bool, with_phase_margin: bool) -> Result<Figures> {
         let (core, flat) = bias_factors(self.library, self.passives, at, sizes.bias_l_um, sizes.bias_w_um)?;
         let ib_a = self.targets.ib_a * core;
         let tail_a = sizes.tail_a * core;
         let second_a = sizes.second_a * flat;
         let side = tail_a / 2.0;
 
-        let pair = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.pair_l_um, sizes.pair_w_um, 1.0, PAIR_VSB_V))?;
+        let pair = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.pair_l_um, sizes.pair_w_um, 1.65, PAIR_VSB_V))?;
         let mirror = self.library.fit(&key(DeviceKind::Pfet5, at, sizes.mirror_l_um, sizes.mirror_w_um, 1.0, 0.0))?;
         let second = self.library.fit(&key(DeviceKind::Pfet5, at, sizes.second_l_um, sizes.second_w_um, 1.65, 0.0))?;
         let margins = if self.with_margins { Margins::of(&[&pair, &mirror, &second]) } else { Margins::default() };
@@ -330,6 +394,7 @@ impl Sizer<'_> {
         let cf = self.passives.capacitor(at, sizes.cf_side_um)?;
         let load = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.bias_l_um, sizes.bias_w_um, 1.65, 0.0))?;
         let w7 = sizes.bias_w_um * (sizes.second_a / self.targets.ib_a * sizes.reference_fingers as f64).round();
+        let w5 = sizes.bias_w_um * (sizes.tail_a / self.targets.ib_a * sizes.reference_fingers as f64).round();
         let g1 = pair.gds(side, w1) + mirror.gds(side, w3);
         let g2 = second.gds(second_a, w6) + load.gds(second_a, w7);
         let circuit = Loop {
@@ -339,14 +404,20 @@ impl Sizer<'_> {
             g1,
             g2,
             c_mirror: 2.0 * mirror.cgg(side, w3),
-            c_x: second.cgg(second_a, w6),
-            c_out: self.targets.cload_f,
+            c_x: second.cgg(second_a, w6) - second.cgd(second_a, w6) + pair.cgd(side, w1) + mirror.cgd(side, w3),
+            c_out: self.targets.cload_f + load.cgd(second_a, w7),
+            c_x_out: second.cgd(second_a, w6),
             cc,
             rz,
             rf,
+            c_rf: self.passives.resistor_capacitance(at, sizes.rf_l_um, sizes.rf_segments),
             cf,
             rqpc: self.targets.rqpc_ohm,
-            c_in: self.targets.cpar_f + c_pair,
+            c_in: self.targets.cpar_f + pair.cgg(side, w1) - pair.cgs(side, w1) - pair.cgd(side, w1),
+            c_gs1: pair.cgs(side, w1),
+            c_gd1: pair.cgd(side, w1),
+            c_tail: pair.cgs(side, w1) + load.cgd(tail_a, w5),
+            g_tail: load.gds(tail_a, w5),
         };
 
         // Each row judged with the model's errors against it
@@ -356,19 +427,20 @@ impl Sizer<'_> {
             gm6: gm6 * (1.0 - m.gm),
             c_mirror: circuit.c_mirror * (1.0 + m.cap),
             c_x: circuit.c_x * (1.0 + m.cap),
-            c_in: self.targets.cpar_f + c_pair * (1.0 + m.cap),
+            c_in: self.targets.cpar_f + (circuit.c_in - self.targets.cpar_f) * (1.0 + m.cap),
+            c_gs1: circuit.c_gs1 * (1.0 + m.cap),
             ..circuit
         };
         let unstable = Loop { gm1: gm1 * (1.0 + m.gm), gm3: gm3 * (1.0 - m.gm), gm6: gm6 * (1.0 - m.gm), c_mirror: circuit.c_mirror * (1.0 + m.cap), c_x: circuit.c_x * (1.0 + m.cap), ..circuit };
-        let bandwidth_hz = if with_loop { slow.bandwidth() } else { None };
-        let (phase_margin_deg, crossover_hz) = match unstable.phase_margin().filter(|_| with_loop) {
+        let bandwidth_hz = if with_bandwidth { slow.bandwidth() } else { None };
+        let (phase_margin_deg, crossover_hz) = match if with_phase_margin { unstable.phase_margin() } else { None } {
             Some((pm, fc)) => (Some(pm), Some(fc)),
             None => (None, None),
         };
 
         let temp_k = at.temp_c + 273.15;
         let scale = self.noise;
-        let network = Network { rf_ohm: rf, cf_f: cf, rqpc_ohm: self.targets.rqpc_ohm, cin_f: slow.c_in, temp_k: scale.resistor_temp_k.unwrap_or(temp_k) };
+        let network = Network { rf_ohm: rf, cf_f: cf, rqpc_ohm: self.targets.rqpc_ohm, cin_f: self.targets.cpar_f + c_pair * (1.0 + m.cap), temp_k: scale.resistor_temp_k.unwrap_or(temp_k) };
         let (gm1_n, gm3_n) = (gm1 * (1.0 - m.gm), gm3 * (1.0 + m.gm));
         let four_kt = 4.0 * BOLTZMANN * temp_k;
         let thermal1 = four_kt * pair.gamma.value(pair.ic(side, w1)) / gm1_n * (1.0 + m.gamma) * scale.thermal;
@@ -451,37 +523,64 @@ pub fn worst(standings: &[Standing]) -> Option<&Standing> {
 impl Sizer<'_> {
     /// Every binding row at each of its hardest points, each point evaluated once.
     pub fn judge(&self, sizes: &Sizes) -> Result<Vec<Standing>> {
+        self.judge_until(sizes, false)
+    }
+
+    /// How many (row, point) pairs `judge` gives.
+    pub fn judge_rows(&self) -> usize {
+        let t = self.targets;
+        t.power_w.1.len()
+            + t.ota_dc_gain_db.as_ref().map_or(0, |g| g.1.len())
+            + t.input_noise_a.1.len()
+            + t.transimpedance_ohm.1.len()
+            + t.bandwidth_hz.1.len()
+            + t.phase_margin_deg.1.len()
+    }
+
+    /// The rows in order of cost, the loop's last. With `stop_at_miss`, the list ends at the
+    /// first row that is not met.
+    pub fn judge_until(&self, sizes: &Sizes, stop_at_miss: bool) -> Result<Vec<Standing>> {
         let t = self.targets;
         let none = Vec::new();
         let gain = t.ota_dc_gain_db.as_ref().map(|(limit, points)| (*limit, points)).unwrap_or((0.0, &none));
         let rows: [(&'static str, f64, &Vec<At>, bool); 6] = [
-            ("bandwidth", t.bandwidth_hz.0, &t.bandwidth_hz.1, true),
-            ("phase_margin", t.phase_margin_deg.0, &t.phase_margin_deg.1, true),
-            ("input_noise", t.input_noise_a.0, &t.input_noise_a.1, false),
-            ("transimpedance", t.transimpedance_ohm.0, &t.transimpedance_ohm.1, true),
             ("power", t.power_w.0, &t.power_w.1, false),
             ("ota_dc_gain", gain.0, gain.1, true),
+            ("input_noise", t.input_noise_a.0, &t.input_noise_a.1, false),
+            ("transimpedance", t.transimpedance_ohm.0, &t.transimpedance_ohm.1, true),
+            ("bandwidth", t.bandwidth_hz.0, &t.bandwidth_hz.1, true),
+            ("phase_margin", t.phase_margin_deg.0, &t.phase_margin_deg.1, true),
         ];
-        let mut evaluated: Vec<Figures> = Vec::new();
+        let mut plain: Vec<Figures> = Vec::new();
         let mut out = Vec::new();
         for (row, limit, points, is_min) in rows {
             for at in points {
-                let figures = match evaluated.iter().find(|f| &f.at == at) {
-                    Some(f) => f,
-                    None => {
-                        evaluated.push(self.evaluate(sizes, at)?);
-                        evaluated.last().unwrap()
+                let value = match row {
+                    "bandwidth" => self.figures_with(sizes, at, true, false)?.bandwidth_hz,
+                    "phase_margin" => self.figures_with(sizes, at, false, true)?.phase_margin_deg,
+                    _ => {
+                        let figures = match plain.iter().position(|f| &f.at == at) {
+                            Some(k) => &plain[k],
+                            None => {
+                                plain.push(self.figures(sizes, at, false)?);
+                                plain.last().unwrap()
+                            }
+                        };
+                        Some(match row {
+                            "input_noise" => figures.input_noise_a,
+                            "transimpedance" => figures.transimpedance_ohm,
+                            "ota_dc_gain" => figures.dc_gain_db,
+                            _ => figures.power_w,
+                        })
                     }
                 };
-                let value = match row {
-                    "bandwidth" => figures.bandwidth_hz,
-                    "phase_margin" => figures.phase_margin_deg,
-                    "input_noise" => Some(figures.input_noise_a),
-                    "transimpedance" => Some(figures.transimpedance_ohm),
-                    "ota_dc_gain" => Some(figures.dc_gain_db),
-                    _ => Some(figures.power_w),
-                };
-                out.push(Standing { row, at: at.clone(), value, limit, is_min });
+                let value = value.map(|v| self.corrections.apply(row, v));
+                let standing = Standing { row, at: at.clone(), value, limit, is_min };
+                let missed = !standing.met();
+                out.push(standing);
+                if stop_at_miss && missed && row != "power" {
+                    return Ok(out);
+                }
             }
         }
         Ok(out)

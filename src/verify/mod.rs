@@ -55,6 +55,7 @@ pub fn predictions(sizer: &Sizer, sizes: &Sizes) -> Result<Vec<Prediction>> {
         line("phase_margin", "predict_loop.pm_deg", "deg", f.phase_margin_deg.unwrap_or(f64::NAN), "unwrapped loop phase at crossover"),
         line("input_noise", "predict_noise.in_rms_a", "A", f.input_noise_a, "noise integral, 200 kHz to 10 MHz"),
         line("noise_density", "predict_noise.in_1meg_a", "A/sqrt(Hz)", f.noise_1meg_a, "noise density at 1 MHz"),
+        line("supply_current", "predict_op.ivdd_a", "A", f.tail_a + f.second_a + f.ib_a, "tail, second stage and IB"),
     ])
 }
 
@@ -87,12 +88,13 @@ pub fn judge(prediction: Prediction, simulated: f64, listed: &BTreeSet<String>) 
 }
 
 use std::fmt::Write;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context};
 
+use crate::design::Design;
 use crate::model::Library;
-use crate::size::sizer::{Equations, NoiseScale, Passives, Targets};
+use crate::size::sizer::{Corrections, Equations, NoiseScale, Passives, Targets};
 
 /// What one `hoy verify` call reads and where it writes.
 #[derive(Debug, Clone)]
@@ -110,6 +112,29 @@ pub struct Request {
 /// Benches that the prediction table runs, at tt, 27 C, 3.3 V and the specification's Cpar.
 pub const BENCHES: [&str; 5] = ["predict_op", "predict_ota", "predict_ac", "predict_loop", "predict_noise"];
 
+/// Every prediction for `sizes` beside its ngspice value, from the design's own netlists
+/// simulated at tt, 27 C, 3.3 V and the specification's Cpar.
+pub fn measure(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, out: &Path, run_root: &Path, jobs: usize) -> Result<Vec<(Prediction, f64)>> {
+    let predicted = predictions(sizer, sizes)?;
+    let netlists = out.join("netlist");
+    std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
+    for cell in ["ota", "feedback"] {
+        let text = crate::design::netlist::write(design, cell).with_context(|| format!("{}: no cell {cell}", design.source.display()))?;
+        std::fs::write(netlists.join(format!("{cell}.spice")), text)?;
+    }
+    let models = crate::spice::Models::from_env()?;
+    let point = bench::Point { corner: "tt".into(), temp_c: 27.0, vdd_v: 3.3, cpar_f: sizer.targets.cpar_f };
+    let simulated = bench::simulate(&models, benches, &netlists, run_root, jobs, &point, &BENCHES)?;
+    let mut out = Vec::new();
+    for prediction in predicted {
+        let Some(&value) = simulated.get(prediction.bench) else {
+            bail!("bench {} printed no {}", prediction.bench.split('.').next().unwrap_or(""), prediction.bench);
+        };
+        out.push((prediction, value));
+    }
+    Ok(out)
+}
+
 /// The prediction table, and whether it holds a miss that signoff/pending does not list.
 pub fn run(request: &Request) -> Result<(String, bool)> {
     let spec = crate::size::spec::load(&request.spec)?;
@@ -121,27 +146,9 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
 
     let library = Library::open(&request.tables)?;
     let passives = Passives::load(&request.tables)?;
-    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS };
-    let predicted = predictions(&sizer, &sizes)?;
-
-    // the design's own netlists, so that the table always matches the design file
-    let netlists = request.out.join("netlist");
-    std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
-    for cell in ["ota", "feedback"] {
-        let text = crate::design::netlist::write(&design, cell).with_context(|| format!("{}: no cell {cell}", request.design.display()))?;
-        std::fs::write(netlists.join(format!("{cell}.spice")), text)?;
-    }
-    let models = crate::spice::Models::from_env()?;
-    let point = bench::Point { corner: "tt".into(), temp_c: 27.0, vdd_v: 3.3, cpar_f: targets.cpar_f };
-    let simulated = bench::simulate(&models, &request.benches, &netlists, &request.run_root, request.jobs, &point, &BENCHES)?;
-
-    let mut lines = Vec::new();
-    for prediction in predicted {
-        let Some(&value) = simulated.get(prediction.bench) else {
-            bail!("bench {} printed no {}", prediction.bench.split('.').next().unwrap_or(""), prediction.bench);
-        };
-        lines.push(judge(prediction, value, &listed));
-    }
+    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE };
+    let measured = measure(&design, &sizer, &sizes, &request.benches, &request.out, &request.run_root, request.jobs)?;
+    let lines: Vec<Line> = measured.into_iter().map(|(prediction, value)| judge(prediction, value, &listed)).collect();
     let stale: Vec<&String> = listed.iter().filter(|key| lines.iter().any(|l| l.verdict == Verdict::Pass && &pending_key(l.prediction.figure) == *key)).collect();
 
     let mut table = String::new();
