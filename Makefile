@@ -3,7 +3,7 @@
 CARGO ?= cargo
 HOY := target/release/hoy
 
-.PHONY: all hoy gen char signoff test clean
+.PHONY: all hoy gen char size verify signoff test clean
 
 all: signoff
 
@@ -15,6 +15,13 @@ gen: hoy
 
 char: hoy
 	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1
+
+# Rewrites designs/tia.toml from the specification and the char tables
+size: hoy
+	$(HOY) size tia specs/qpc_readout.toml --cpar 2.5p
+
+verify: hoy
+	$(HOY) verify tia
 
 signoff: gen
 	signoff run signoff/tia.toml

@@ -59,6 +59,7 @@ fn ideal_loop() -> Loop {
         c_in: 2.5e-12,
         c_gs1: 1e-18,
         c_gd1: 0.0,
+        c_gb1: 0.0,
         c_tail: 1e-18,
         g_tail: 0.0,
     }
@@ -211,23 +212,46 @@ fn least_power_is_found_whatever_the_order_of_the_currents() {
         seconds_a: seconds,
         pair_lengths_um: vec![2.0],
         pair_fingers: vec![20],
-        mirror_lengths_um: vec![2.0],
+        mirror_lengths_um: vec![1.0],
+        mirror_fingers: vec![2],
         second_fingers: vec![8],
-        cc_f: vec![0.35e-12],
-        cf_f: vec![0.15e-12],
+        nulling_factors: vec![3.0],
+        cc_f: vec![0.2e-12],
+        cf_f: vec![0.16e-12],
     };
     let quiet = |_: &str| {};
     let a = search::optimise(&sizer, &small(vec![80e-6, 120e-6], vec![90e-6, 120e-6]), &base, 2, &quiet).unwrap();
     let b = search::optimise(&sizer, &small(vec![120e-6, 80e-6], vec![120e-6, 90e-6]), &base, 2, &quiet).unwrap();
     assert_eq!(a.sizes, b.sizes);
-    // An 80 uA tail leaves the bandwidth under 10 MHz at ss, 125 C with this Cc, so the least
-    // power that meets the other rows is the 120 uA tail with the 90 uA second stage.
-    assert_eq!((a.sizes.tail_a, a.sizes.second_a), (120e-6, 90e-6), "{:?}", a.standings);
-    assert_eq!(a.given_up.map(|g| g.0), Some("power"));
+
+    // the same four candidates judged one by one: the least power among those that meet
+    // every row but power
+    let mut best: Option<(f64, (f64, f64))> = None;
+    for tail_a in [80e-6, 120e-6] {
+        for second_a in [90e-6, 120e-6] {
+            let mut sizes = hoyampsizer::size::sizer::Sizes {
+                tail_a,
+                second_a,
+                mirror_l_um: 1.0,
+                mirror_fingers: 2,
+                cc_side_um: passives.cap_side(0.2e-12).unwrap(),
+                cf_side_um: passives.cap_side(0.16e-12).unwrap(),
+                ..base.clone()
+            };
+            sizes.rz_l_um = search::nulling_length(&sizer, &sizes, 3.0).unwrap();
+            let standings = sizer.judge(&sizes).unwrap();
+            let power = standings.iter().filter(|s| s.row == "power").map(|s| s.value.unwrap()).fold(0.0, f64::max);
+            if standings.iter().filter(|s| s.row != "power").all(Standing::met) && best.is_none_or(|(p, _)| power < p) {
+                best = Some((power, (tail_a, second_a)));
+            }
+        }
+    }
+    let (_, expected) = best.expect("one of the four candidates meets every row but power");
+    assert_eq!((a.sizes.tail_a, a.sizes.second_a), expected, "{:?}", a.standings);
 }
 
 fn prediction(unit: &'static str, predicted: f64) -> Prediction {
-    Prediction { figure: "gm1", bench: "predict_op.gm1_s", unit, predicted, how: "" }
+    Prediction { figure: "gm1", bench: "predict_op.gm1_s", unit, predicted, how: "", reference: 0.0 }
 }
 
 #[test]

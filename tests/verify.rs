@@ -266,9 +266,13 @@ fn every_bench_runs_on_the_generated_netlists() {
     assert_eq!(run_folders.len(), BENCHES.len(), "{run_folders:?}");
 
     // operating point: whole-device figures, from the mirror ratios of a 10 uA IB
+    let design = hoyampsizer::design::load(Path::new("designs/tia.toml")).unwrap();
+    let ota = design.cell("ota").unwrap();
+    let ratio = |name: &str| ota.mos(name).unwrap().fingers as f64 / ota.mos("MB").unwrap().fingers as f64;
+    let (tail, second) = (10e-6 * ratio("M5"), 10e-6 * ratio("M7"));
     let id1 = values["predict_op.id1_a"];
-    within(&values, "predict_op.id5_a", 0.95 * 80e-6, 1.05 * 80e-6);
-    within(&values, "predict_op.id7_a", 0.95 * 90e-6, 1.05 * 90e-6);
+    within(&values, "predict_op.id5_a", 0.95 * tail, 1.05 * tail);
+    within(&values, "predict_op.id7_a", 0.95 * second, 1.05 * second);
     assert!((values["predict_op.id5_a"] / id1 - 2.0).abs() < 0.02, "{values:?}");
     assert!((values["predict_op.id3_a"] / id1 - 1.0).abs() < 0.01, "{values:?}");
     assert!((values["predict_op.id6_a"] / values["predict_op.id7_a"] - 1.0).abs() < 0.01, "{values:?}");

@@ -99,6 +99,8 @@ pub struct Fit {
     /// Input-referred flicker density times W L at 1 Hz, in V^2 um^2 / Hz
     pub flicker: Sigmoid,
     pub flicker_exponent: f64,
+    /// Gate-source voltage against drain current per um, from the sweep itself
+    pub vgs_curve: Vec<(f64, f64)>,
     pub gm_error: Error,
     pub cgg_error: Error,
     pub cgs_error: Error,
@@ -138,6 +140,16 @@ impl Fit {
         w_um * self.cgd.value(self.ic(id_a, w_um))
     }
 
+    /// Gate-source voltage at `id_a` in a device of total width `w_um`, interpolated in log(ID).
+    pub fn vgs(&self, id_a: f64, w_um: f64) -> Option<f64> {
+        let target = (id_a / w_um).ln();
+        self.vgs_curve.windows(2).find_map(|pair| {
+            let ((i0, v0), (i1, v1)) = (pair[0], pair[1]);
+            let (a, b) = (i0.ln(), i1.ln());
+            (a <= target && target <= b && b > a).then(|| v0 + (v1 - v0) * (target - a) / (b - a))
+        })
+    }
+
     pub fn gds(&self, id_a: f64, w_um: f64) -> f64 {
         id_a * self.gds_over_id.value(self.ic(id_a, w_um))
     }
@@ -163,6 +175,7 @@ struct Sample {
     cgs: f64,
     cgd: f64,
     gds: f64,
+    vgs: f64,
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -193,7 +206,14 @@ const MIN_CURRENT_A_UM: f64 = 1e-10;
 pub struct Library {
     root: PathBuf,
     sheets: Mutex<HashMap<(DeviceKind, String, u64), Arc<Sheet>>>,
-    fits: Mutex<HashMap<String, Arc<Fit>>>,
+    fits: Mutex<HashMap<FitIndex, Arc<Fit>>>,
+}
+
+/// A fit's place in the cache: the key as asked for, with every number by its bits.
+type FitIndex = (DeviceKind, String, [u64; 5]);
+
+fn index_of(key: &Key) -> FitIndex {
+    (key.device, key.corner.clone(), [key.temp_c, key.l_um, key.w_um, key.vds_v, key.vsb_v].map(f64::to_bits))
 }
 
 impl Library {
@@ -216,17 +236,17 @@ impl Library {
     /// The fit for `key`. A design L on a bin edge takes the table point just under it, which
     /// lies in the same bin; any other L must be a table point.
     pub fn fit(&self, key: &Key) -> Result<Arc<Fit>> {
+        let index = index_of(key);
+        if let Some(fit) = self.fits.lock().unwrap().get(&index) {
+            return Ok(fit.clone());
+        }
         let sheet = self.sheet(key.device, &key.corner, key.temp_c)?;
         let l_um = table_length(&sheet.l_points, key.l_um).ok_or_else(|| {
             anyhow!("{}: L = {} um is not a point of the char tables (they hold {:?})", key.describe(), key.l_um, sheet.l_points)
         })?;
-        let key = Key { l_um, ..key.clone() };
-        let name = key.describe();
-        if let Some(fit) = self.fits.lock().unwrap().get(&name) {
-            return Ok(fit.clone());
-        }
-        let fit = Arc::new(fit_sheet(&sheet, &key).with_context(|| format!("fit of {name} from {}", self.root.display()))?);
-        self.fits.lock().unwrap().insert(name, fit.clone());
+        let table_key = Key { l_um, ..key.clone() };
+        let fit = Arc::new(fit_sheet(&sheet, &table_key).with_context(|| format!("fit of {} from {}", table_key.describe(), self.root.display()))?);
+        self.fits.lock().unwrap().insert(index, fit.clone());
         Ok(fit)
     }
 
@@ -259,10 +279,10 @@ fn table_length(points: &[f64], l_um: f64) -> Option<f64> {
 
 fn read_sheet(dc_path: &Path, noise_path: &Path) -> Result<Sheet> {
     let mut sheet = Sheet::default();
-    let columns = ["l_um", "w_um", "vds_v", "vsb_v", "id_a_um", "gm_s_um", "cgg_f_um", "cgs_f_um", "gds_s_um", "cgd_f_um"];
+    let columns = ["l_um", "w_um", "vds_v", "vsb_v", "id_a_um", "gm_s_um", "cgg_f_um", "cgs_f_um", "gds_s_um", "cgd_f_um", "vgs_v"];
     read_csv(dc_path, &columns, |row| {
         let key = (bits(row[0]), bits(row[1]), bits(row[2]), bits(row[3]));
-        sheet.dc.entry(key).or_default().push(Sample { id: row[4], gm: row[5], cgg: row[6], cgs: row[7], gds: row[8], cgd: row[9] });
+        sheet.dc.entry(key).or_default().push(Sample { id: row[4], gm: row[5], cgg: row[6], cgs: row[7], gds: row[8], cgd: row[9], vgs: row[10] });
         if !sheet.l_points.iter().any(|&l| l == row[0]) {
             sheet.l_points.push(row[0]);
         }
@@ -355,6 +375,8 @@ fn fit_sheet(sheet: &Sheet, key: &Key) -> Result<Fit> {
     let flicker = Sigmoid::fit(&flicker_data)?;
     let flicker_error = Error::of(flicker_data.iter().map(|&(x, y)| (flicker.value(x), y)));
     let flicker_exponent = quiet[0].exponent;
+    let mut vgs_curve: Vec<(f64, f64)> = dc.iter().filter(|s| s.id > 0.0).map(|s| (s.id, s.vgs)).collect();
+    vgs_curve.dedup_by(|b, a| b.0 <= a.0);
 
     Ok(Fit {
         key: key.clone(),
@@ -368,6 +390,7 @@ fn fit_sheet(sheet: &Sheet, key: &Key) -> Result<Fit> {
         gamma,
         flicker,
         flicker_exponent,
+        vgs_curve,
         gm_error,
         cgg_error,
         cgs_error,

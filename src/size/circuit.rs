@@ -99,6 +99,7 @@ pub struct Loop {
     /// The driven device's gate to its source (the tail) and to its drain (the mirror node)
     pub c_gs1: f64,
     pub c_gd1: f64,
+    pub c_gb1: f64,
     /// The tail node to AC ground, the other device's gate-source capacitance included,
     /// and the tail source's output conductance
     pub c_tail: f64,
@@ -115,8 +116,13 @@ const NODES: usize = 6;
 
 impl Loop {
     /// Node voltages for a current `drive` into IN. With `test` set, the pair is driven by that
-    /// voltage instead of V(IN), which breaks the loop at the OTA's input.
+    /// voltage instead of V(IN), which breaks the loop at the OTA's input. With `series` set, a
+    /// voltage of that size adds to M1's gate-source voltage, as its noise does.
     fn solve(&self, f: f64, drive: f64, test: Option<f64>) -> [Complex; NODES] {
+        self.solve_with(f, drive, test, 0.0)
+    }
+
+    fn solve_with(&self, f: f64, drive: f64, test: Option<f64>, series: f64) -> [Complex; NODES] {
         let s = |c: f64| Complex::new(0.0, 2.0 * PI * f * c);
         let g = |value: f64| Complex::new(value, 0.0);
         let mut y = [[Complex::ZERO; NODES]; NODES];
@@ -152,11 +158,19 @@ impl Loop {
         // tail with its gate on AC ground.
         between(&mut y, IN, TAIL, s(self.c_gs1));
         between(&mut y, IN, MIRROR, s(self.c_gd1));
+        y[IN][IN] = y[IN][IN] + s(self.c_gb1);
         y[TAIL][TAIL] = y[TAIL][TAIL] + g(self.g_tail) + s(self.c_tail);
         let gm = g(self.gm1);
         y[MIRROR][TAIL] = y[MIRROR][TAIL] - gm;
         y[TAIL][TAIL] = y[TAIL][TAIL] + gm + gm;
         y[X][TAIL] = y[X][TAIL] - gm;
+        // Channel noise referred to the gate adds to M1's controlling voltage only; the gate
+        // capacitances still see the terminal voltages.
+        if series != 0.0 {
+            let e = g(series);
+            i[TAIL] = i[TAIL] + gm * e;
+            i[MIRROR] = i[MIRROR] - gm * e;
+        }
         match test {
             None => {
                 y[MIRROR][IN] = y[MIRROR][IN] + gm;
@@ -173,6 +187,11 @@ impl Loop {
     /// V(OUT) over the input current.
     pub fn transimpedance(&self, f: f64) -> Complex {
         self.solve(f, 1.0, None)[OUT]
+    }
+
+    /// V(OUT) over a voltage added to M1's gate-source voltage: the gain of the OTA's input noise.
+    pub fn noise_gain(&self, f: f64) -> Complex {
+        self.solve_with(f, 0.0, None, 1.0)[OUT]
     }
 
     /// Loop gain, positive at low frequency.

@@ -130,8 +130,11 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         let plain = Sizer { with_margins: false, corrections: Corrections::NONE, ..sizer };
         let folder = request.out.join(format!("round-{}", round + 1));
         let measured = crate::verify::measure(&design, &plain, &outcome.sizes, Path::new("benches"), &folder, &request.run_root, request.jobs)?;
-        let corrections = corrections(&measured)?;
+        let measured_corrections = corrections(&measured)?;
         rounds.push(Round { sizer_corrections: sizer.corrections, with_margins: sizer.with_margins, outcome, measured, text });
+
+        // each row keeps the worst correction seen so far, so that the rounds cannot cycle
+        let corrections = if sizer.with_margins { measured_corrections } else { sizer.corrections.worst(&measured_corrections) };
         sizer = Sizer { with_margins: false, corrections, ..first };
     }
     let last = rounds.last().context("no search ran")?;

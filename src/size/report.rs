@@ -114,9 +114,16 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
         extras.seconds
     )
     .unwrap();
+    let missed: Vec<String> = standings.iter().filter(|s| !s.met()).map(|s| format!("{} by {:.1} % at {}", s.row, -s.margin() * 100.0, s.at.describe())).collect();
     match given_up {
         None => writeln!(out, "Every binding row is met at its hardest points with the model's error as margin.\n").unwrap(),
-        Some((row, margin)) => writeln!(out, "**Gave up {row}**: it misses its limit by {:.1} % at its hardest point.\n", -margin * 100.0).unwrap(),
+        Some(("power", _)) => writeln!(out, "**Gave up power**: the least power that meets every other row misses {}.\n", missed.join(", ")).unwrap(),
+        Some((row, _)) => writeln!(
+            out,
+            "**Gave up {row}**: no candidate met it with every other row but power. The design below is the one whose worst row came closest, and it misses {}.\n",
+            missed.join(", ")
+        )
+        .unwrap(),
     }
 
     writeln!(out, "## Rows at their hardest points\n").unwrap();
@@ -185,7 +192,12 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
         )
         .unwrap();
     }
-    writeln!(out, "\nThe figures above take the model's rms errors as margins in the direction that hurts each row: {:.1} % on gm, {:.1} % on the gate capacitances, {:.1} % on gamma and {:.1} % on the flicker coefficient at the typical point, and {:.1} % on gds for the DC gain.", extras.margins.gm * 100.0, extras.margins.cap * 100.0, extras.margins.gamma * 100.0, extras.margins.flicker * 100.0, extras.margins.gds * 100.0).unwrap();
+    if sizer.with_margins {
+        writeln!(out, "\nThe figures above take the model's rms errors as margins in the direction that hurts each row: {:.1} % on gm, {:.1} % on the gate capacitances, {:.1} % on gamma and {:.1} % on the flicker coefficient at the typical point, and {:.1} % on gds for the DC gain.", extras.margins.gm * 100.0, extras.margins.cap * 100.0, extras.margins.gamma * 100.0, extras.margins.flicker * 100.0, extras.margins.gds * 100.0).unwrap();
+    } else {
+        let c = sizer.corrections;
+        writeln!(out, "\nThe figures above are the model's own. The rows were judged with them moved by the ratios that ngspice had shown on earlier designs (bandwidth x{:.3}, phase margin x{:.3}, noise x{:.3}, DC gain x{:.3} on the linear gain, power x{:.3}), as the searches below list.", c.bandwidth, c.phase_margin, c.input_noise, c.ota_dc_gain, c.power).unwrap();
+    }
 
     let power_at = t.power_w.1.first().cloned().unwrap_or_else(At::typical);
     let (core, flat) = super::sizer::bias_factors(sizer.library, sizer.passives, &power_at, sizes.bias_l_um, sizes.bias_w_um)?;
@@ -286,7 +298,7 @@ pub fn cold_noise(sizer: &Sizer, sizes: &Sizes, at: &At) -> Result<f64> {
 pub fn rounds(rounds: &[super::Round]) -> String {
     let mut out = String::new();
     writeln!(out, "\n## Searches and their ngspice checks\n").unwrap();
-    writeln!(out, "Each design was simulated with the prediction benches at tt, 27 C, 3.3 V. The next search moved each row's predicted figure by the ratio that ngspice showed, where that ratio hurt the row.\n").unwrap();
+    writeln!(out, "Each design was simulated with the prediction benches at tt, 27 C, 3.3 V. The next search moved each row's predicted figure by the worst ratio that ngspice had shown so far, where that ratio hurt the row.\n").unwrap();
     writeln!(out, "| search | margins | tail | second stage | pair W x fingers, L | M6 fingers | Cc side | Cf side | least row margin |\n|---|---|---|---|---|---|---|---|---|").unwrap();
     for (index, round) in rounds.iter().enumerate() {
         let c = round.sizer_corrections;

@@ -12,7 +12,10 @@ pub struct Grid {
     pub pair_lengths_um: Vec<f64>,
     pub pair_fingers: Vec<u32>,
     pub mirror_lengths_um: Vec<f64>,
+    pub mirror_fingers: Vec<u32>,
     pub second_fingers: Vec<u32>,
+    /// Rz as a multiple of 1/gm6 at the typical point
+    pub nulling_factors: Vec<f64>,
     pub cc_f: Vec<f64>,
     pub cf_f: Vec<f64>,
 }
@@ -26,12 +29,14 @@ impl Grid {
         Grid {
             tails_a: steps(40e-6, 160e-6, 10e-6),
             seconds_a: steps(40e-6, 160e-6, 10e-6),
-            pair_lengths_um: vec![0.5, 0.7, 0.9, 1.0, 1.5, 2.0, 3.0, 4.0],
+            pair_lengths_um: vec![0.9, 1.0, 1.5, 2.0, 3.0, 4.0],
             pair_fingers: (1..=24).map(|k| 4 * k).collect(),
-            mirror_lengths_um: vec![2.0, 4.0],
-            second_fingers: (2..=8).map(|k| 2 * k).collect(),
-            cc_f: steps(0.1e-12, 0.6e-12, 0.05e-12),
-            cf_f: steps(0.1e-12, 0.24e-12, 0.02e-12),
+            mirror_lengths_um: vec![0.5, 1.0, 2.0],
+            mirror_fingers: vec![2, 4],
+            second_fingers: vec![4, 6, 8, 10, 12, 16],
+            nulling_factors: vec![1.0, 2.0, 3.0],
+            cc_f: steps(0.15e-12, 0.5e-12, 0.05e-12),
+            cf_f: steps(0.1e-12, 0.26e-12, 0.02e-12),
         }
     }
 }
@@ -79,11 +84,12 @@ pub fn base(passives: &Passives, rf_ohm: f64) -> Result<Sizes> {
     })
 }
 
-/// Rz at 1/gm6 of the typical point, so that the Miller zero moves out of the band.
-pub fn nulling_length(context: &Sizer, sizes: &Sizes) -> Result<f64> {
-    let figures = context.figures(sizes, &At::typical(), false)?;
+/// Rz at `factor` over gm6 of the typical point: at 1 the Miller zero goes to infinity, and
+/// above 1 it turns into a left-half-plane zero that buys phase near crossover.
+pub fn nulling_length(context: &Sizer, sizes: &Sizes, factor: f64) -> Result<f64> {
+    let gm6 = context.second_stage_gm(sizes, &At::typical())?;
     let (rsh, head) = context.passives.res(&At::typical(), RES_W_UM)?;
-    let ohms = (1.0 / figures.gm6).max(head + rsh);
+    let ohms = (factor / gm6).max(head + rsh);
     Ok((((ohms - head) * RES_W_UM / rsh) * 200.0).round() / 200.0)
 }
 
@@ -112,6 +118,9 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
             let mut best: Option<(f64, Sizes)> = None;
             for &pair_fingers in &grid.pair_fingers {
                 let sizes = Sizes { tail_a, pair_l_um, pair_fingers, ..base.clone() };
+                if !context.in_model_range(&sizes)? {
+                    continue;
+                }
                 let mut noise = 0.0f64;
                 for at in noise_points {
                     noise = noise.max(context.figures(&sizes, at, false)?.input_noise_a);
@@ -147,11 +156,17 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
     for (step, &(_, index, second_a)) in currents.iter().enumerate() {
         let pair = Sizes { second_a, ..pairs[index].1.clone() };
         let mut loops = Vec::new();
+        let cc_sides = grid.cc_f.iter().map(|&c| context.passives.cap_side(c)).collect::<Result<Vec<f64>>>()?;
+        let cf_sides = grid.cf_f.iter().map(|&c| context.passives.cap_side(c)).collect::<Result<Vec<f64>>>()?;
         for &mirror_l_um in &grid.mirror_lengths_um {
-            for &second_fingers in &grid.second_fingers {
-                for &cc in &grid.cc_f {
-                    for &cf in &grid.cf_f {
-                        loops.push((mirror_l_um, second_fingers, cc, cf));
+            for &mirror_fingers in &grid.mirror_fingers {
+                for &second_fingers in &grid.second_fingers {
+                    for &nulling in &grid.nulling_factors {
+                        for &cc in &cc_sides {
+                            for &cf in &cf_sides {
+                                loops.push(Loop { mirror_l_um, mirror_fingers, second_fingers, nulling, cc_side_um: cc, cf_side_um: cf });
+                            }
+                        }
                     }
                 }
             }
@@ -189,30 +204,48 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
     Ok(Outcome { sizes, standings, given_up, candidates })
 }
 
+/// The loop's choices for one candidate.
+#[derive(Debug, Clone, Copy)]
+struct Loop {
+    mirror_l_um: f64,
+    mirror_fingers: u32,
+    second_fingers: u32,
+    nulling: f64,
+    cc_side_um: f64,
+    cf_side_um: f64,
+}
+
 /// Each loop candidate's least margin over every row, and whether every row but power is met.
-fn scan(context: &Sizer, pair: &Sizes, loops: &[(f64, u32, f64, f64)], workers: usize) -> Result<Vec<(f64, bool, Sizes)>> {
+fn scan(context: &Sizer, pair: &Sizes, loops: &[Loop], workers: usize) -> Result<Vec<(f64, bool, Sizes)>> {
     let chunk = loops.len().div_ceil(workers.max(1)).max(1);
-    let passives = context.passives;
     std::thread::scope(|scope| {
         let handles: Vec<_> = loops
             .chunks(chunk)
             .map(|part| {
                 scope.spawn(move || -> Result<Vec<(f64, bool, Sizes)>> {
                     let mut out = Vec::new();
-                    for &(mirror_l_um, second_fingers, cc, cf) in part {
+                    for choice in part {
                         let mut sizes = Sizes {
-                            mirror_l_um,
-                            second_fingers,
-                            cc_side_um: passives.cap_side(cc)?,
-                            cf_side_um: passives.cap_side(cf)?,
+                            mirror_l_um: choice.mirror_l_um,
+                            mirror_fingers: choice.mirror_fingers,
+                            second_fingers: choice.second_fingers,
+                            cc_side_um: choice.cc_side_um,
+                            cf_side_um: choice.cf_side_um,
                             ..pair.clone()
                         };
-                        sizes.rz_l_um = nulling_length(context, &sizes)?;
+                        if !context.in_model_range(&sizes)? || !context.offset_ok(&sizes)? {
+                            continue;
+                        }
+                        sizes.rz_l_um = nulling_length(context, &sizes, choice.nulling)?;
                         // power is judged by the current pair already, so only the others stop the scan
                         let standings = context.judge_until(&sizes, true)?;
                         let others: Vec<&Standing> = standings.iter().filter(|s| s.row != "power").collect();
                         let feasible = standings.len() == context.judge_rows() && others.iter().all(|s| s.met());
-                        out.push((least_margin(&others.into_iter().cloned().collect::<Vec<_>>()), feasible, sizes));
+
+                        // One that failed a row before the loop's ranks under every one that reached them.
+                        let reached_loop = standings.iter().any(|s| s.row == "phase_margin");
+                        let margin = least_margin(&others.into_iter().cloned().collect::<Vec<_>>()) - if reached_loop { 0.0 } else { 1000.0 };
+                        out.push((margin, feasible, sizes));
                     }
                     Ok(out)
                 })

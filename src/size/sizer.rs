@@ -257,6 +257,8 @@ pub struct Figures {
     pub phase_margin_deg: Option<f64>,
     pub crossover_hz: Option<f64>,
     pub input_noise_a: f64,
+    /// Input offset from M4's drain sitting at M6's source-gate voltage rather than at M3's
+    pub systematic_offset_v: f64,
     /// Input-referred current noise density at 1 MHz, A/sqrt(Hz)
     pub noise_1meg_a: f64,
     pub transimpedance_ohm: f64,
@@ -278,6 +280,10 @@ pub fn bias_factors(library: &Library, passives: &Passives, at: &At, bias_l_um: 
 pub fn key(device: DeviceKind, at: &At, l_um: f64, w_um: f64, vds_v: f64, vsb_v: f64) -> Key {
     Key { device, corner: at.process.clone(), temp_c: at.temp_c, l_um, w_um, vds_v, vsb_v }
 }
+
+/// Largest systematic input offset the sizer accepts. It lands on the QPC's 180 uV bias
+/// directly (design review R8), so it is held well under the 2 mV of the offset row.
+pub const SYSTEMATIC_OFFSET_V: f64 = 1e-3;
 
 /// Source-bulk voltage that the pair's fits take: the tail sits near VREF minus one gate-source voltage.
 pub const PAIR_VSB_V: f64 = 0.4;
@@ -328,6 +334,17 @@ impl Corrections {
         Ok(c)
     }
 
+    /// Row by row, the correction that hurts more.
+    pub fn worst(&self, other: &Corrections) -> Corrections {
+        Corrections {
+            bandwidth: self.bandwidth.min(other.bandwidth),
+            phase_margin: self.phase_margin.min(other.phase_margin),
+            input_noise: self.input_noise.max(other.input_noise),
+            ota_dc_gain: self.ota_dc_gain.min(other.ota_dc_gain),
+            power: self.power.max(other.power),
+        }
+    }
+
     fn apply(&self, row: &str, value: f64) -> f64 {
         match row {
             "bandwidth" => value * self.bandwidth,
@@ -359,6 +376,33 @@ impl NoiseScale {
 }
 
 impl Sizer<'_> {
+    /// Whether the systematic input offset at the typical point stays within
+    /// SYSTEMATIC_OFFSET_V.
+    pub fn offset_ok(&self, sizes: &Sizes) -> Result<bool> {
+        Ok(self.figures(sizes, &At::typical(), false)?.systematic_offset_v.abs() <= SYSTEMATIC_OFFSET_V)
+    }
+
+    /// Whether the pair, the mirror and the second stage sit at the typical point inside the
+    /// range of inversion coefficient that the fits were judged on.
+    pub fn in_model_range(&self, sizes: &Sizes) -> Result<bool> {
+        let at = At::typical();
+        let side = sizes.tail_a / 2.0;
+        let inside = |fit: &Fit, id: f64, w: f64| (crate::model::IC_RANGE.0..=crate::model::IC_RANGE.1).contains(&fit.ic(id, w));
+        let pair = self.library.fit(&key(DeviceKind::Nfet5, &at, sizes.pair_l_um, sizes.pair_w_um, 1.65, PAIR_VSB_V))?;
+        let mirror = self.library.fit(&key(DeviceKind::Pfet5, &at, sizes.mirror_l_um, sizes.mirror_w_um, 1.0, 0.0))?;
+        let second = self.library.fit(&key(DeviceKind::Pfet5, &at, sizes.second_l_um, sizes.second_w_um, 1.65, 0.0))?;
+        Ok(inside(&pair, side, sizes.pair_total_um.unwrap_or(sizes.pair_w_um * sizes.pair_fingers as f64))
+            && inside(&mirror, side, sizes.mirror_w_um * sizes.mirror_fingers as f64)
+            && inside(&second, sizes.second_a, sizes.second_w_um * sizes.second_fingers as f64))
+    }
+
+    /// gm of the second stage at `at`.
+    pub fn second_stage_gm(&self, sizes: &Sizes, at: &At) -> Result<f64> {
+        let (_, flat) = bias_factors(self.library, self.passives, at, sizes.bias_l_um, sizes.bias_w_um)?;
+        let second = self.library.fit(&key(DeviceKind::Pfet5, at, sizes.second_l_um, sizes.second_w_um, 1.65, 0.0))?;
+        Ok(second.gm(sizes.second_a * flat, sizes.second_w_um * sizes.second_fingers as f64))
+    }
+
     pub fn evaluate(&self, sizes: &Sizes, at: &At) -> Result<Figures> {
         self.figures(sizes, at, true)
     }
@@ -413,9 +457,10 @@ impl Sizer<'_> {
             c_rf: self.passives.resistor_capacitance(at, sizes.rf_l_um, sizes.rf_segments),
             cf,
             rqpc: self.targets.rqpc_ohm,
-            c_in: self.targets.cpar_f + pair.cgg(side, w1) - pair.cgs(side, w1) - pair.cgd(side, w1),
+            c_in: self.targets.cpar_f,
             c_gs1: pair.cgs(side, w1),
             c_gd1: pair.cgd(side, w1),
+            c_gb1: pair.cgg(side, w1) - pair.cgs(side, w1) - pair.cgd(side, w1),
             c_tail: pair.cgs(side, w1) + load.cgd(tail_a, w5),
             g_tail: load.gds(tail_a, w5),
         };
@@ -427,7 +472,8 @@ impl Sizer<'_> {
             gm6: gm6 * (1.0 - m.gm),
             c_mirror: circuit.c_mirror * (1.0 + m.cap),
             c_x: circuit.c_x * (1.0 + m.cap),
-            c_in: self.targets.cpar_f + (circuit.c_in - self.targets.cpar_f) * (1.0 + m.cap),
+            c_gb1: circuit.c_gb1 * (1.0 + m.cap),
+            c_gd1: circuit.c_gd1 * (1.0 + m.cap),
             c_gs1: circuit.c_gs1 * (1.0 + m.cap),
             ..circuit
         };
@@ -452,8 +498,17 @@ impl Sizer<'_> {
             2.0 * first + 2.0 * ratio * ratio * load
         };
         let (f1, f2) = self.targets.noise_band_hz;
-        let input_noise_a = noise::rms(f1, f2, 40, |f| network.density(sv(f), f));
-        let noise_1meg_a = network.density(sv(1e6), 1e6).sqrt();
+        // The OTA's noise goes through the whole small-signal model, so that the pair's Cgd on the
+        // mirror node and the tail's own dynamics count. Rf's noise is 4kT/Rf at the input.
+        let resistor = 4.0 * BOLTZMANN * network.temp_k / rf;
+        let density = |f: f64| sv(f) * (slow.noise_gain(f) / slow.transimpedance(f)).abs().powi(2) + resistor;
+        let input_noise_a = noise::rms(f1, f2, 40, density);
+        let noise_1meg_a = density(1e6).sqrt();
+
+        let systematic_offset_v = match (mirror.vgs(side, w3), second.vgs(second_a, w6)) {
+            (Some(vsg3), Some(vsg6)) => (vsg3 - vsg6) * (pair.gds(side, w1) + mirror.gds(side, w3)) / gm1,
+            _ => f64::INFINITY,
+        };
 
         let mut power_w = at.vdd_v * (tail_a + second_a);
         for (_, current, follows_core) in BIAS_BRANCHES {
@@ -479,6 +534,7 @@ impl Sizer<'_> {
             phase_margin_deg,
             crossover_hz,
             input_noise_a,
+            systematic_offset_v,
             noise_1meg_a,
             transimpedance_ohm: circuit.transimpedance(1e5).abs(),
             power_w,
@@ -538,7 +594,7 @@ impl Sizer<'_> {
     }
 
     /// The rows in order of cost, the loop's last. With `stop_at_miss`, the list ends at the
-    /// first row that is not met.
+    /// first row before the loop's that is not met; power and the loop's rows are always judged.
     pub fn judge_until(&self, sizes: &Sizes, stop_at_miss: bool) -> Result<Vec<Standing>> {
         let t = self.targets;
         let none = Vec::new();
@@ -578,7 +634,7 @@ impl Sizer<'_> {
                 let standing = Standing { row, at: at.clone(), value, limit, is_min };
                 let missed = !standing.met();
                 out.push(standing);
-                if stop_at_miss && missed && row != "power" {
+                if stop_at_miss && missed && !matches!(row, "power" | "bandwidth" | "phase_margin") {
                     return Ok(out);
                 }
             }

@@ -20,6 +20,8 @@ pub struct Prediction {
     pub unit: &'static str,
     pub predicted: f64,
     pub how: &'static str,
+    /// Subtracted from the bench's figure before the comparison
+    pub reference: f64,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -43,7 +45,7 @@ pub fn predictions(sizer: &Sizer, sizes: &Sizes) -> Result<Vec<Prediction>> {
     let plain = Sizer { with_margins: false, ..*sizer };
     let f = plain.evaluate(sizes, &At::typical())?;
     let gbw = f.circuit.open_loop(1e6).abs() * 1e6;
-    let line = |figure, bench, unit, predicted, how| Prediction { figure, bench, unit, predicted, how };
+    let line = |figure, bench, unit, predicted, how| Prediction { figure, bench, unit, predicted, how, reference: 0.0 };
     Ok(vec![
         line("gm1", "predict_op.gm1_s", "S", f.gm1, "continuous model at the pair's current"),
         line("gm3", "predict_op.gm3_s", "S", f.gm3, "continuous model at the mirror's current"),
@@ -56,6 +58,8 @@ pub fn predictions(sizer: &Sizer, sizes: &Sizes) -> Result<Vec<Prediction>> {
         line("input_noise", "predict_noise.in_rms_a", "A", f.input_noise_a, "noise integral, 200 kHz to 10 MHz"),
         line("noise_density", "predict_noise.in_1meg_a", "A/sqrt(Hz)", f.noise_1meg_a, "noise density at 1 MHz"),
         line("supply_current", "predict_op.ivdd_a", "A", f.tail_a + f.second_a + f.ib_a, "tail, second stage and IB"),
+        // the benches hold INP at 1.5 V, so V(IN) minus that is the systematic offset
+        Prediction { reference: 1.5, ..line("systematic_offset", "predict_op.vin_v", "V", f.systematic_offset_v, "M3 against M6 source-gate voltage over the first stage's gain") },
     ])
 }
 
@@ -130,6 +134,7 @@ pub fn measure(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, ou
         let Some(&value) = simulated.get(prediction.bench) else {
             bail!("bench {} printed no {}", prediction.bench.split('.').next().unwrap_or(""), prediction.bench);
         };
+        let value = value - prediction.reference;
         out.push((prediction, value));
     }
     Ok(out)
