@@ -210,34 +210,40 @@ fn least_power_is_found_whatever_the_order_of_the_currents() {
     let small = |tails: Vec<f64>, seconds: Vec<f64>| Grid {
         tails_a: tails,
         seconds_a: seconds,
-        pair_lengths_um: vec![2.0],
-        pair_fingers: vec![20],
+        pair_lengths_um: vec![1.0],
+        pair_fingers: vec![24],
         mirror_lengths_um: vec![1.0],
-        mirror_fingers: vec![2],
-        second_fingers: vec![8],
+        mirror_fingers: vec![4],
+        second_fingers: vec![6],
         nulling_factors: vec![3.0],
         cc_f: vec![0.2e-12],
         cf_f: vec![0.16e-12],
     };
     let quiet = |_: &str| {};
-    let a = search::optimise(&sizer, &small(vec![80e-6, 120e-6], vec![90e-6, 120e-6]), &base, 2, &quiet).unwrap();
-    let b = search::optimise(&sizer, &small(vec![120e-6, 80e-6], vec![120e-6, 90e-6]), &base, 2, &quiet).unwrap();
+    let a = search::optimise(&sizer, &small(vec![50e-6, 80e-6], vec![110e-6, 130e-6]), &base, 2, &quiet).unwrap();
+    let b = search::optimise(&sizer, &small(vec![80e-6, 50e-6], vec![130e-6, 110e-6]), &base, 2, &quiet).unwrap();
     assert_eq!(a.sizes, b.sizes);
 
     // the same four candidates judged one by one: the least power among those that meet
     // every row but power
     let mut best: Option<(f64, (f64, f64))> = None;
-    for tail_a in [80e-6, 120e-6] {
-        for second_a in [90e-6, 120e-6] {
+    for tail_a in [50e-6, 80e-6] {
+        for second_a in [110e-6, 130e-6] {
             let mut sizes = hoyampsizer::size::sizer::Sizes {
                 tail_a,
                 second_a,
+                pair_l_um: 1.0,
+                pair_fingers: 24,
                 mirror_l_um: 1.0,
-                mirror_fingers: 2,
+                mirror_fingers: 4,
+                second_fingers: 6,
                 cc_side_um: passives.cap_side(0.2e-12).unwrap(),
                 cf_side_um: passives.cap_side(0.16e-12).unwrap(),
                 ..base.clone()
             };
+            if !sizer.in_model_range(&sizes).unwrap() || !sizer.offset_ok(&sizes).unwrap() {
+                continue;
+            }
             sizes.rz_l_um = search::nulling_length(&sizer, &sizes, 3.0).unwrap();
             let standings = sizer.judge(&sizes).unwrap();
             let power = standings.iter().filter(|s| s.row == "power").map(|s| s.value.unwrap()).fold(0.0, f64::max);

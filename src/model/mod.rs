@@ -272,7 +272,7 @@ fn table_length(points: &[f64], l_um: f64) -> Option<f64> {
         return Some(l);
     }
     if BIN_EDGES_UM.iter().any(|&edge| close(edge, l_um)) {
-        return points.iter().copied().filter(|&l| l < l_um && l_um - l < 0.02).last();
+        return points.iter().copied().rfind(|&l| l < l_um && l_um - l < 0.02);
     }
     None
 }
@@ -309,7 +309,7 @@ fn read_csv(path: &Path, columns: &[&str], mut take: impl FnMut(&[f64])) -> Resu
         let record = record.with_context(|| format!("{}: line {} is not a table row", path.display(), line + 2))?;
         for (slot, &column) in values.iter_mut().zip(&index) {
             let field = record.get(column).unwrap_or("");
-            *slot = crate::spice::parse_number(field).with_context(|| format!("{}: line {}: column {}", path.display(), line + 2, header[column].to_string()))?;
+            *slot = crate::spice::parse_number(field).with_context(|| format!("{}: line {}: column {}", path.display(), line + 2, &header[column]))?;
         }
         take(&values);
         rows += 1;

@@ -146,7 +146,7 @@ pub fn fit_gm(points: &[(f64, f64)], ut: f64) -> Result<(f64, f64, f64)> {
         }
     }
     let (n, i0, lambda_c) = (theta[0].exp(), theta[1].exp(), theta[2].exp());
-    if !(n.is_finite() && i0.is_finite() && lambda_c.is_finite()) || !(0.8..=4.0).contains(&n) {
+    if !(n.is_finite() && i0.is_finite() && lambda_c.is_finite() && (0.8..=4.0).contains(&n)) {
         bail!("the gm/ID fit did not settle (n = {n}, I0 = {i0} A, lc = {lambda_c})");
     }
     Ok((n, i0, lambda_c))
@@ -160,10 +160,11 @@ fn solve3(mut a: [[f64; 3]; 3], mut b: [f64; 3]) -> Option<[f64; 3]> {
         }
         a.swap(col, pivot);
         b.swap(col, pivot);
+        let pivot_row = a[col];
         for row in col + 1..3 {
-            let factor = a[row][col] / a[col][col];
-            for k in col..3 {
-                a[row][k] -= factor * a[col][k];
+            let factor = a[row][col] / pivot_row[col];
+            for (value, above) in a[row].iter_mut().zip(pivot_row).skip(col) {
+                *value -= factor * above;
             }
             b[row] -= factor * b[col];
         }

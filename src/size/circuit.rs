@@ -289,10 +289,11 @@ fn gauss(mut a: [[Complex; NODES]; NODES], mut b: [Complex; NODES]) -> [Complex;
         let pivot = (col..NODES).max_by(|&i, &j| a[i][col].abs().total_cmp(&a[j][col].abs())).unwrap();
         a.swap(col, pivot);
         b.swap(col, pivot);
+        let pivot_row = a[col];
         for row in col + 1..NODES {
-            let factor = a[row][col] / a[col][col];
-            for k in col..NODES {
-                a[row][k] = a[row][k] - factor * a[col][k];
+            let factor = a[row][col] / pivot_row[col];
+            for (value, above) in a[row].iter_mut().zip(pivot_row).skip(col) {
+                *value = *value - factor * above;
             }
             b[row] = b[row] - factor * b[col];
         }
