@@ -274,3 +274,45 @@ fn a_prediction_just_past_the_tolerance_is_a_miss_unless_listed() {
     assert_eq!(verify::judge(prediction("dB", 71.6), 70.0, &none).verdict, Verdict::Miss);
     assert_eq!(verify::judge(prediction("dB", 71.5), 70.0, &none).verdict, Verdict::Pass);
 }
+
+#[test]
+fn offsets_and_inversion_levels_just_past_their_limits_are_refused() {
+    use hoyampsizer::size::sizer::{offset_acceptable, within_model, SYSTEMATIC_OFFSET_V};
+    assert!(offset_acceptable(SYSTEMATIC_OFFSET_V) && offset_acceptable(-SYSTEMATIC_OFFSET_V));
+    assert!(!offset_acceptable(SYSTEMATIC_OFFSET_V * 1.001) && !offset_acceptable(-SYSTEMATIC_OFFSET_V * 1.001));
+    assert!(!offset_acceptable(f64::NAN));
+    let (low, high) = hoyampsizer::model::IC_RANGE;
+    assert!(within_model(low) && within_model(high));
+    assert!(!within_model(low * 0.999) && !within_model(high * 1.001));
+}
+
+#[test]
+fn a_garbled_char_table_is_refused_with_its_file_and_line() {
+    let root = tempfile::tempdir().unwrap();
+    let folder = root.path().join("nfet_g5v0d10v5");
+    std::fs::create_dir_all(&folder).unwrap();
+    let good = std::fs::read_to_string(tables().join("nfet_g5v0d10v5/tt_27c.csv")).unwrap();
+    let mut lines: Vec<&str> = good.lines().take(2000).collect();
+    lines[5] = "tt,27,0.5,5,0.1,0,0.05,garbled,1,1,1,1,1,1,1,1,1";
+    std::fs::write(folder.join("tt_27c.csv"), lines.join("\n")).unwrap();
+    std::fs::copy(tables().join("nfet_g5v0d10v5/tt_27c_noise.csv"), folder.join("tt_27c_noise.csv")).unwrap();
+    let library = Library::open(root.path()).unwrap();
+    let key = Key { device: DeviceKind::Nfet5, corner: "tt".into(), temp_c: 27.0, l_um: 0.5, w_um: 5.0, vds_v: 0.1, vsb_v: 0.0 };
+    let error = format!("{:#}", library.fit(&key).unwrap_err());
+    assert!(error.contains("tt_27c.csv: line 6"), "{error}");
+
+    // a missing table names the file it wanted
+    let missing = Key { corner: "ss".into(), ..key };
+    let error = format!("{:#}", library.fit(&missing).unwrap_err());
+    assert!(error.contains("ss_27c.csv"), "{error}");
+}
+
+#[test]
+fn a_design_without_its_feedback_cell_is_refused() {
+    let design = hoyampsizer::design::load(Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/tia.toml").as_path()).unwrap();
+    let mut cut = design.clone();
+    cut.cells.retain(|c| c.name != "feedback");
+    let error = hoyampsizer::size::sizer::Sizes::from_design(&cut, 10e-6).unwrap_err().to_string();
+    assert!(error.contains("no cell feedback"), "{error}");
+    assert!(hoyampsizer::size::sizer::Sizes::from_design(&design, 10e-6).is_ok());
+}

@@ -117,7 +117,8 @@ impl Design {
     }
 }
 
-/// A fault in a design file: the file, the key that holds it and what was expected.
+/// A fault in an input file (a design or a specification): the file, the key that holds it and
+/// what was expected.
 #[derive(Debug, Clone, PartialEq)]
 pub struct DesignError {
     pub file: PathBuf,

@@ -285,6 +285,15 @@ pub fn key(device: DeviceKind, at: &At, l_um: f64, w_um: f64, vds_v: f64, vsb_v:
 /// directly (design review R8), so it is held well under the 2 mV of the offset row.
 pub const SYSTEMATIC_OFFSET_V: f64 = 1e-3;
 
+pub fn offset_acceptable(offset_v: f64) -> bool {
+    offset_v.abs() <= SYSTEMATIC_OFFSET_V
+}
+
+/// Whether an inversion coefficient lies where the fits were judged.
+pub fn within_model(ic: f64) -> bool {
+    (crate::model::IC_RANGE.0..=crate::model::IC_RANGE.1).contains(&ic)
+}
+
 /// Source-bulk voltage that the pair's fits take: the tail sits near VREF minus one gate-source voltage.
 pub const PAIR_VSB_V: f64 = 0.4;
 
@@ -379,7 +388,7 @@ impl Sizer<'_> {
     /// Whether the systematic input offset at the typical point stays within
     /// SYSTEMATIC_OFFSET_V.
     pub fn offset_ok(&self, sizes: &Sizes) -> Result<bool> {
-        Ok(self.figures(sizes, &At::typical(), false)?.systematic_offset_v.abs() <= SYSTEMATIC_OFFSET_V)
+        Ok(offset_acceptable(self.figures(sizes, &At::typical(), false)?.systematic_offset_v))
     }
 
     /// Whether the pair, the mirror and the second stage sit at the typical point inside the
@@ -387,7 +396,7 @@ impl Sizer<'_> {
     pub fn in_model_range(&self, sizes: &Sizes) -> Result<bool> {
         let at = At::typical();
         let side = sizes.tail_a / 2.0;
-        let inside = |fit: &Fit, id: f64, w: f64| (crate::model::IC_RANGE.0..=crate::model::IC_RANGE.1).contains(&fit.ic(id, w));
+        let inside = |fit: &Fit, id: f64, w: f64| within_model(fit.ic(id, w));
         let pair = self.library.fit(&key(DeviceKind::Nfet5, &at, sizes.pair_l_um, sizes.pair_w_um, 1.65, PAIR_VSB_V))?;
         let mirror = self.library.fit(&key(DeviceKind::Pfet5, &at, sizes.mirror_l_um, sizes.mirror_w_um, 1.0, 0.0))?;
         let second = self.library.fit(&key(DeviceKind::Pfet5, &at, sizes.second_l_um, sizes.second_w_um, 1.65, 0.0))?;

@@ -1,6 +1,5 @@
 //! Specification files: the source model, load, ranges and binding rows of the read-out.
 
-use std::fmt;
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -133,25 +132,8 @@ fn row_kind(name: &str) -> Option<&'static RowKind> {
     ROW_KINDS.iter().find(|kind| kind.name == name)
 }
 
-/// A fault in a specification file: the file, the key that holds it and what was expected.
-#[derive(Debug, Clone, PartialEq)]
-pub struct SpecError {
-    pub file: PathBuf,
-    pub key: String,
-    pub message: String,
-}
-
-impl fmt::Display for SpecError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        if self.key.is_empty() {
-            write!(f, "{}: {}", self.file.display(), self.message)
-        } else {
-            write!(f, "{}: key {}: {}", self.file.display(), self.key, self.message)
-        }
-    }
-}
-
-impl std::error::Error for SpecError {}
+/// A fault in a specification file, told as a design file's faults are.
+pub use crate::design::DesignError as SpecError;
 
 pub fn load(path: &Path) -> Result<Spec, SpecError> {
     let text = std::fs::read_to_string(path).map_err(|e| SpecError {

@@ -4,22 +4,30 @@
 It reads a block as a typed device tree, writes its SPICE netlist, draws its GDS and LEF in Rust, and hands the result to the machine's sign-off.
 The first block is the low-noise QPC current read-out of the spin-qubit read-out thesis: a resistive-feedback transimpedance amplifier built on a two-stage Miller OTA, with a gm-constant bias.
 
-Today `hoy char` characterises the four devices over corners and temperature, and `hoy gen` draws the OTA cell from `designs/tia.toml`, which is hand-written from the plan's starting values.
-Sizing (`hoy size`) and the prediction study (`hoy verify`) are still to come, and so are the bias and top cells.
+Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA cell.
+The bias and top cells, and the Monte Carlo part of `hoy verify`, are still to come.
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
 ```sh
 make          # build hoy, draw the cells into build/tia and sign them off
-make test     # the project's own tests
 make char     # gm/ID, noise and passive tables of every device into build/char
+make test     # the project's own tests; the sizer's tests read build/char, so run make char first
+make size     # rewrite designs/tia.toml from the specification (about 3 minutes on 8 cores)
+make verify   # the prediction table of the committed design
 ```
 
 `hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,ff,sf,fs` writes one CSV table for each device, corner and temperature under `build/char/`, with `--jobs` ngspice runs at a time (one a core unless told otherwise).
 The tables, the grid and what the kit's models show in them are described in `doc/char.md`.
 A bad device, corner or temperature, or a missing `PDK_ROOT`, stops it before any run, and a failed run names its deck and log under `build/run/`.
 Nothing is written to `build/char/` unless every run passed.
+
+`hoy size tia specs/qpc_readout.toml --cpar 2.5p` searches for the least power that meets every binding row at its hardest point, checks each design it finds with the prediction benches in ngspice, and writes `designs/tia.toml`, `build/size/report.md` and the noise-versus-width plot `build/size/noise_vs_width.svg`.
+A garbled or incomplete specification stops it with the file, the key and the expected unit, and nothing is written.
+`hoy verify tia` simulates the committed design's netlists with the `benches/predict_*` decks at tt, 27 C and prints each prediction beside ngspice's figure.
+A prediction within 20 % passes, a miss must have its own `hoy:verify:tia:FIGURE` row in `signoff/pending`, and the command exits non-zero for any other miss.
+The model, the search and their figures are described in `doc/size.md`.
 
 `make` runs `hoy gen tia --out build/tia`, which writes `ota.spice`, `ota.gds` and `ota.lef`, and then `signoff run signoff/tia.toml`.
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
@@ -28,7 +36,7 @@ A design file with a fault (an unknown device, a garbled or off-grid size, a mis
 
 | tool | what for |
 |---|---|
-| Rust (cargo) | builds `hoy`; crates come from crates.io, pinned in `Cargo.lock` |
+| Rust (cargo) | builds `hoy`; crates come from the Rust package registry, pinned in `Cargo.lock` |
 | sky130A under `PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`) and rule decks |
 | ngspice, Magic, netgen, KLayout | run by `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners |
@@ -45,15 +53,20 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `src/pdk` | device names, model library, corners, layers and rule values |
 | `src/spice` | ngspice runs, output parsing and the pool of run folders (`build/run/`) |
 | `src/char` | the sweep plans and tables of `hoy char` |
+| `src/model` | the continuous inversion-coefficient model fitted to the char tables |
+| `src/size` | the specification file, the small-signal and noise model, the search, the report and its plot |
+| `src/verify` | the prediction benches' runner and the prediction table |
 | `src/design` | the typed device tree and its netlist writer |
 | `src/layout` | geometry, device generators, the ota cell, GDS and LEF writers |
-| `designs/` | design files (`tia.toml`) |
-| `benches/` | ngspice decks judged by signoff |
+| `specs/` | the read-out's specification for the sizer |
+| `designs/` | design files (`tia.toml`, written by `hoy size`) |
+| `benches/` | ngspice decks judged by signoff (`ota_*`), and the prediction benches of `hoy verify` (`predict_*`) with their shared source model `qpc_source.inc` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of our own code, `tests/cases/` (inputs we wrote) and `tests/fixtures/` (files taken from elsewhere) |
-| `doc/` | design review with the decks of its studies (`doc/review/`), and notes on each cell and tool |
+| `tests/` | tests of our own code, `tests/cases/` (inputs we wrote), `tests/fixtures/` (files taken from elsewhere) and `tests/faults/` (deliberate test bugs as patches) |
+| `examples/` | the benchmark's two programs, run by `doc/bench/noise_grid.sh` |
+| `doc/` | design review with the decks of its studies (`doc/review/`), notes on each cell and tool, and the sizer's benchmark (`doc/bench/`) |
 
-gds21 0.2.0 and lef21 0.2.0 are served by crates.io and are the versions in `Cargo.lock`.
+gds21 0.2.0, lef21 0.2.0 and plotters 0.3.7 come from the Rust package registry at the versions in `Cargo.lock`.
 The ota cell, its floorplan and its figures are described in `doc/ota.md`, and the plan's review in `doc/design_review.rst`.
 
 ## Run time

@@ -17,24 +17,23 @@ INP is the non-inverting input.
 
 ## Sizes
 
-The sizes are the plan's starting values, written by hand in `designs/tia.toml` until `hoy size` replaces them.
+The sizes are written by `hoy size` into `designs/tia.toml` (see `doc/size.md` for how it chose them).
 W is per finger.
 
 | device | kind | W x L (um) | fingers | role |
 |---|---|---|---|---|
-| M1, M2 | nfet_g5v0d10v5 | 10 x 2 | 20 each | input pair, 2 x 40 uA |
-| MDP | nfet_g5v0d10v5 | 10 x 2 | 4 | pair dummies, gate on VSS, drain and source on the tail |
-| M3, M4 | pfet_g5v0d10v5 | 5 x 4 | 4 each | mirror load |
-| MB, M5, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 16, 18 | bias diode, tail (80 uA), second-stage load (90 uA) |
+| M1, M2 | nfet_g5v0d10v5 | 10 x 1 | 24 each | input pair, 2 x 25 uA |
+| MDP | nfet_g5v0d10v5 | 10 x 1 | 4 | pair dummies, gate on VSS, drain and source on the tail |
+| M3, M4 | pfet_g5v0d10v5 | 5 x 1 | 4 each | mirror load |
+| MB, M5, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 10, 26 | bias diode, tail (50 uA), second-stage load (130 uA) |
 | MDB | nfet_g5v0d10v5 | 5 x 2 | 4 | bias-row dummies, all on VSS |
-| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 8 | second stage |
-| Cc | cap_mim_m3_1 | 13 x 13 | | 0.346 pF by the kit's formula 2 fF/um2 x (W + 0.15)(L + 0.15) |
-| Rz | res_high_po | 1.41 x 5.305 | 1 segment | 1.50 kOhm by the kit's formula at tt, 27 C |
+| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 6 | second stage |
+| Cc | cap_mim_m3_1 | 9.85 x 9.85 | | 0.200 pF by the kit's formula |
+| Rz | res_high_po | 1.41 x 9.525 | 1 segment | 2.47 kOhm by the kit's formula at tt, 27 C (3 over gm6) |
 
-The plan gives M3 and M4 three fingers each.
-With three, the 30-point schematic sweep of `benches/ota_ac.sp` showed M4 out of saturation at fs and 125 C (vds - vdsat of -17 mV at 3.6 V), because its drain sits at M6's source-gate voltage while the mirror's own overdrive grows when hot.
-The worst gain was then 64.4 dB.
-With four fingers the same sweep gave M4 at least 94 mV of margin, so the design file carries four.
+The hand-sized cell of the first landing had M3 and M4 at 4 um.
+There the plan's three fingers put M4 out of saturation at fs and 125 C (vds - vdsat of -17 mV at 3.6 V in the 30-point schematic sweep of `benches/ota_ac.sp`), because its drain sits at M6's source-gate voltage while the mirror's own overdrive grows when hot, and the worst gain was then 64.4 dB.
+The sizer now holds M3's and M6's source-gate voltages within 1 mV of input offset of each other, which keeps M4 near M3's bias.
 
 res_high_po is drawn only at the kit's five widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), which both rule decks let pass unchecked.
 Magic extracts those widths under their own model names (`sky130_fd_pr__res_high_po_1p41`), so the netlist uses the same names.
@@ -94,7 +93,7 @@ The gain falls when hot, and the fs corner is the worst, because the kit's fs co
 
 ## Known weaknesses
 
-- Even with no mismatch, the OTA has a built-in offset of about +0.7 to +2.7 mV (schematic sweep with four mirror fingers), from the unequal drain voltages of M3 and M4.
+- Even with no mismatch, the OTA has a built-in offset from the unequal drain voltages of M3 and M4, 0.761 mV at tt, 27 C in the `predict_op` bench (the sizer predicts 0.918 mV and holds it under 1 mV).
   It lands on the QPC bias once the loop is closed.
 - The open-loop gain of `ota_ac` crosses 0 dB at 95 to 151 MHz with only 4 to 6 degrees of phase left (schematic runs at four points, with three mirror fingers), so the OTA alone is barely stable as a follower into 1 pF.
   No transient may be run on the unity-gain bench. The TIA's feedback factor is far smaller.
@@ -103,8 +102,8 @@ The gain falls when hot, and the fs corner is the worst, because the kit's fs co
 
 ## Changes waiting for the bias cell
 
-The cell as drawn is the first landing's, and three changes from the second reading of the plan are still to be made with the bias cell (all on `signoff/pending`):
+The cell as drawn has one bias input, and three changes from the second reading of the plan are still to be made with the bias cell (all on `signoff/pending`):
 
-- M7 must take its current from a second bias port IB2, fed by a reference that is flat in temperature. With one input, M7 grows with the gm-constant core, and the read-out reaches 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure).
-- M3 and M4 move to L = 2 um with four fingers a side, and the second stage to about 70 uA, for the loop margin and the power budget (R21, R22).
+- M7 must take its current from a second bias port IB2, fed by a reference that is flat in temperature. With one input, M7 grows with the gm-constant core. The hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure), and the sized one comes to 1.10 mW there by the budget's branch table summed by hand, against the sizer's 0.943 mW with IB2.
+- The loop margin that R21 asks of M3 and M4 is now the sizer's (L = 1 um, four fingers a side, with a 130 uA second stage), and tia_loop must confirm it (R21, R22).
 - `ota_ac` and `ota_offset` must feed IB and IB2 from the bias cell itself, because fixed sources hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).

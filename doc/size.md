@@ -1,0 +1,121 @@
+# Sizing the read-out
+
+`hoy size tia specs/qpc_readout.toml --cpar 2.5p` (or `make size`) sizes the ota and the feedback network from the specification and the char tables, and rewrites `designs/tia.toml`.
+It writes its report to `build/size/report.md` and the noise-versus-width curve (thesis figures 3.13 and 3.14) to `build/size/noise_vs_width.svg`.
+`hoy verify tia` (or `make verify`) then puts every prediction for the committed design beside ngspice.
+
+## The model
+
+Every device is described by one EKV-style expression that runs from weak to strong inversion without a seam:
+
+    gm/ID = 2 / (n UT (1 + sqrt((1 + lc IC)^2 + 4 IC))),   IC = ID L / (I0 W)
+
+For lc = 0 this is the usual EKV interpolation. lc adds velocity saturation, which the 0.5 um devices need.
+n, I0 and lc are fitted by least squares on log(gm/ID) for each device, corner, temperature, L, finger width, VDS and VSB of the char tables.
+The fit is made twice, the second time over IC = 0.01 to 30 only, because deep strong inversion otherwise pulls the weak-inversion end. On the hand-sized design, gm1 came out 12.3 % under ngspice with one pass over every point, and 6.6 % under after the second pass (with the pair's VDS moved from 1.0 V to 1.65 V at the same time).
+Cgg, Cgs, Cgd, gds/ID, the thermal-noise factor gamma and the input-referred flicker coefficient (Sv W L f^ef) are each fitted as a smooth step in IC, low + step / (1 + (IC0/IC)^k), held flat outside the IC span of the points it was fitted on.
+VGS is read from the sweep itself, interpolated in log(ID).
+Every fit keeps its rms and largest error against the table, and `tests/size.rs` holds them under 8 % (rms) and 20 % (largest) for gm/ID.
+
+The sizer uses a device only inside IC = 0.01 to 30 at the typical point, where its fit was judged.
+The pair's fits are taken at VSB = 0.4 V (the tail sits near 0.48 V) and VDS = 1.65 V, the mirror's at VDS = 1.0 V, and the second stage's and its load's at 1.65 V.
+
+## The read-out as the sizer sees it
+
+The loop is a nodal model of six nodes solved at each frequency: the mirror node, the first-stage output X, the node between Cc and Rz, OUT, IN and the tail.
+It holds gm1, gm3 and gm6, the output conductances, every gate capacitance of the fits (the pair's Cgs between IN and the tail, its Cgd to the mirror node, M6's Cgd across X and OUT), Cc with Rz, Cpar and the QPC's 25 kOhm, the 1 pF load, Cf, and Rf as a distributed RC line.
+Rf's capacitance to the substrate matters here. The kit's res_high_po model hangs 0.106 fF/um2 of poly capacitance on each segment (67 fF for 100 kOhm), and leaving it out made the predicted phase margin 3.5 degrees too high on the hand-sized design.
+The phase margin is read from the unwrapped phase of the loop gain, broken at the pair's gate, and a test holds a loop that passes -180 degrees before crossover to a negative reading.
+The bandwidth is where the transimpedance falls 3 dB under its value at 100 kHz.
+
+The input-referred current noise is the thesis's equation 3.5 (section 3.4.1), integrated by Simpson's rule on a log grid from 200 kHz to 10 MHz.
+The OTA's input voltage noise is
+
+    Sv(f) = 2 (Sv1 + Sf1(f)) + 2 (gm3/gm1)^2 (Sv3 + Sf3(f)),   Sv = 4 k T gamma / gm
+
+with the flicker terms of the fits. Rather than lumping the pair's capacitance with Cpar, the sizer adds Sv to M1's gate-source voltage in the nodal model and divides the output it gives by the transimpedance at each frequency, then adds Rf's 4kT/Rf.
+That way the pair's Cgd, which the mirror node multiplies, and the tail's own response count.
+A first version lumped Cgg - Cgs/2 with Cpar as in equation 3.5, and over the benchmark grid below it read the noise up to 36 % low for wide pairs, where the nodal form reads it at most 15 % high.
+The plain form of equation 3.5, with an ideal amplifier, agrees with ngspice's own integrated input noise within 0.02 % at two points (`tests/size_noise.rs`), which checks the integral itself.
+
+Currents follow the bias the plan draws. The gm-constant core gives n UT / R, so its factor at a point is n T / R against the typical point, with n from the nfet fit and R from the res_high_po table (1.441 at ff, 125 C, low R). The flat reference for IB2 follows 1/R only (1.097 there). Power counts every branch of the budget table.
+
+## The search
+
+The sizer chooses the tail and second-stage currents (40 to 160 uA in 10 uA steps), the pair's L (0.9 to 4 um) and finger count (10 um fingers, multiples of 4), M3/M4's L (0.5, 1 or 2 um) and fingers (2 or 4 of 5 um), M6's fingers (10 um at L = 0.5 um), Rz as 1, 2 or 3 over gm6, Cc (0.15 to 0.5 pF) and Cf (0.1 to 0.26 pF).
+Rf is drawn as 20 res_high_po segments of 1.41 um for the specification's 100 kOhm.
+Pair lengths of 0.5 and 0.7 um are left out. With the first, lumped noise model their designs came back from ngspice with the noise 15 to 21 % above the prediction and the phase margin 15 to 20 % below it.
+
+It works in three steps:
+
+1. At each tail current and pair length, the quietest pair width at the noise row's point, kept if it meets 6 nA.
+2. Every pair with every second-stage current, sorted by power at the power row's point.
+3. For each in that order, every loop choice, until one meets every row but power. Rows are judged in order of cost, and the scan of a choice stops at the first miss before the loop's rows.
+
+A choice is refused when its systematic input offset (M3's source-gate voltage against M6's, over the first stage's gain) is above 1 mV at the typical point, because that offset lands on the QPC's 180 uV bias (design review R8).
+If no choice meets every row but power, the design whose worst row comes closest is written, and the report names every row it misses and by how much.
+
+The rows and their hardest points come from the specification: bandwidth at ss, 125 C, 3.0 V, high R and C, the phase margin at ff, -40 C and 125 C, 3.6 V, low R and C, the noise at ss, 125 C, the power at ff, 125 C, 3.6 V, low R, the transimpedance at ff, -40 C, and the ota's DC gain at five corners at 125 C and at tt.
+
+There is no blanket margin. The first search takes the fits' rms errors as margins, moving gm, the capacitances, gamma, the flicker coefficient and gds in the direction that hurts each row. The sizer then simulates that design with the prediction benches at tt, 27 C, and each later search moves each row's predicted figure by the worst ratio that ngspice has shown so far on that figure, where it hurts. There are three searches.
+
+## Results
+
+From `make size` at commit 2d0e16f (160.9 s on 8 threads, with other jobs on the machine):
+
+| row | hardest point | predicted, corrected | limit |
+|---|---|---|---|
+| bandwidth | ss, 125 C, 3.0 V, high | 10.40 MHz | 10 MHz |
+| phase_margin | ff, -40 C, 3.6 V, low | 47.6 deg | 45 deg |
+| phase_margin | ff, 125 C, 3.6 V, low | 45.3 deg | 45 deg |
+| input_noise | ss, 125 C, 3.0 V, high | 5.04 nA | 6 nA |
+| power | ff, 125 C, 3.6 V, low | 0.943 mW | 1 mW |
+| ota_dc_gain | ff, 125 C, 3.6 V, low | 67.1 dB | 62 dB |
+
+Every row is met by the third search, which took the phase margin x0.946 (the worst ngspice ratio of the first two designs).
+The third design's own ratio is 7.0 %, though, so at ff, 125 C its phase margin is predicted at 44.7 degrees once that is taken. This gap is listed in `signoff/pending`.
+The first search, with the fits' errors only, chose a 40 uA tail and a 100 uA second stage, and ngspice put that design's phase margin at tt 4.9 % under the model's.
+
+The design that was written (`designs/tia.toml`):
+
+| device | size | at tt, 27 C |
+|---|---|---|
+| M1, M2 | 24 fingers of 10 um x 1 um a side | 25 uA each, IC 0.074, gm 481 uS |
+| M3, M4 | 4 fingers of 5 um x 1 um | IC 2.3, gm 204 uS |
+| M6 | 6 fingers of 10 um x 0.5 um | 130 uA, IC 1.3, gm 1.21 mS |
+| M5, M7 from MB (2 fingers) | 10 and 26 fingers of 5 um x 2 um | 50 uA tail, 130 uA second stage |
+| Cc, Rz | 9.85 um square, 1.41 x 9.525 um | 0.200 pF, 2.47 kOhm (3 over gm6) |
+| Cf, Rf | 8.795 um square, 20 segments of 1.41 x 20.505 um | 0.160 pF, 100.0 kOhm |
+
+Its prediction table from `hoy verify tia` at the same commit:
+
+| figure | predicted | ngspice | error |
+|---|---|---|---|
+| gm1 | 480.9 uS | 495.1 uS | 2.9 % |
+| gm3 | 203.8 uS | 206.7 uS | 1.4 % |
+| gm6 | 1.214 mS | 1.261 mS | 3.7 % |
+| DC gain | 71.0 dB | 73.3 dB | 23.4 % on the linear gain, listed |
+| GBW, abs(A) f at 1 MHz | 353.5 MHz | 339.9 MHz | 4.0 % |
+| transimpedance | 99.87 kOhm | 99.89 kOhm | 0.0 % |
+| bandwidth | 14.66 MHz | 15.82 MHz | 7.3 % |
+| phase margin | 54.5 deg | 50.9 deg | 7.0 % |
+| input noise | 4.119 nA | 3.867 nA | 6.5 % |
+| noise density at 1 MHz | 0.704 pA/rtHz | 0.687 pA/rtHz | 2.5 % |
+| supply current | 190.0 uA | 190.2 uA | 0.1 % |
+| systematic offset | 0.918 mV | 0.761 mV | 20.7 %, listed |
+
+The two misses stand in `signoff/pending` as `hoy:verify:tia:dc_gain` and `hoy:verify:tia:systematic_offset`, so `hoy verify tia` exits 0. Both err on the safe side for the sizer.
+signoff's drc, lvs, pex and lef pass on the drawn ota, its ota_dc_gain row holds at all 30 points on the extracted netlist (worst 67.5 dB at ff, 125 C, 3.0 V) and ota_offset_sigma is 1.61 mV.
+
+With a quarter-width pair the predicted noise at ss, 125 C is 5.81 nA, under the 6 nA row, so the quarter_input_pair fault is expected to be a miss (design review R9). The bandwidth there is 9.77 MHz, so the bandwidth fault is expected to be caught.
+The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), 2.78 nA. It is a stated model outside the kit's range and is not a pass mark.
+
+With the weak-inversion patch of the fault weak_inversion_sizer, the same table misses gm3 by 216 %, gm6 by 176 % and the phase margin by 26 % (a run at an earlier commit of this issue), and signoff's faults check catches it.
+
+## What the model still misses
+
+The phase margin is predicted 5 to 7 % high on the sized designs, and the error grows with the second-stage current.
+The DC gain is predicted up to 2.3 dB low, because gds is fitted at one VDS a device.
+The corrections are measured at tt, 27 C and applied at the hardest points, which assumes that the model's error is the same there.
+The sizer does not close the loop with ngspice at the hardest points themselves, which the plan asks for.
+The second stage is counted on the flat reference IB2, while the drawn ota still mirrors M7 from IB until it has its IB2 input. By the same branch table, the drawn ota draws 1.10 mW at ff, 125 C, 3.6 V, low R.
