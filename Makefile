@@ -27,7 +27,7 @@ signoff: gen
 	signoff run signoff/tia.toml
 
 test:
-	$(CARGO) test --release --locked
+	$(CARGO) test --release --locked --lib --bins --tests --examples
 
 clean:
 	rm -rf build target

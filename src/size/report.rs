@@ -147,13 +147,18 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
     writeln!(out, "\n## Devices at tt, 27 C, 3.3 V\n").unwrap();
     writeln!(out, "| device | type | W x fingers (um) | L (um) | current | IC | gm |\n|---|---|---|---|---|---|---|").unwrap();
     let side = typical.tail_a / 2.0;
+    let bias = sizer.library.fit(&super::sizer::key(crate::pdk::DeviceKind::Nfet5, &At::typical(), sizes.bias_l_um, sizes.bias_w_um, 1.0, 0.0))?;
+    let mirror_row = |name: &'static str, fingers: u32, current: f64| -> Result<(&'static str, &'static str, f64, u32, f64, f64, Option<f64>, Option<f64>)> {
+        let width = sizes.bias_w_um * fingers as f64;
+        Ok((name, "nfet_g5v0d10v5", sizes.bias_w_um, fingers, sizes.bias_l_um, current, Some(bias.ic(current, width)), Some(bias.gm(current, width))))
+    };
     let rows = [
         ("M1, M2", "nfet_g5v0d10v5", sizes.pair_w_um, sizes.pair_fingers, sizes.pair_l_um, side, Some(typical.ic1), Some(typical.gm1)),
         ("M3, M4", "pfet_g5v0d10v5", sizes.mirror_w_um, sizes.mirror_fingers, sizes.mirror_l_um, side, Some(typical.ic3), Some(typical.gm3)),
         ("M6", "pfet_g5v0d10v5", sizes.second_w_um, sizes.second_fingers, sizes.second_l_um, typical.second_a, Some(typical.ic6), Some(typical.gm6)),
-        ("MB", "nfet_g5v0d10v5", sizes.bias_w_um, sizes.reference_fingers, sizes.bias_l_um, t.ib_a, None, None),
-        ("M5", "nfet_g5v0d10v5", sizes.bias_w_um, (sizes.tail_a / t.ib_a * sizes.reference_fingers as f64).round() as u32, sizes.bias_l_um, typical.tail_a, None, None),
-        ("M7", "nfet_g5v0d10v5", sizes.bias_w_um, (sizes.second_a / t.ib_a * sizes.reference_fingers as f64).round() as u32, sizes.bias_l_um, typical.second_a, None, None),
+        mirror_row("MB", sizes.reference_fingers, t.ib_a)?,
+        mirror_row("M5", (sizes.tail_a / t.ib_a * sizes.reference_fingers as f64).round() as u32, typical.tail_a)?,
+        mirror_row("M7", (sizes.second_a / t.ib_a * sizes.reference_fingers as f64).round() as u32, typical.second_a)?,
     ];
     for (name, device, w, fingers, l, current, ic, gm) in rows {
         writeln!(out, "| {name} | {device} | {w} x {fingers} | {l} | {} | {} | {} |", eng(current, "A"), ic.map(|v| format!("{v:.3}")).unwrap_or("-".into()), figure(gm, "S")).unwrap();
