@@ -112,6 +112,14 @@ The report also gives the noise predicted at 4.2 K from the -40 C fits with the 
 
 With the weak-inversion patch of the fault weak_inversion_sizer, the same table misses gm3 by 216 %, gm6 by 176 % and the phase margin by 26 % (a run at an earlier commit of this issue), and signoff's faults check catches it.
 
+## Run time
+
+`doc/bench/noise_grid.md` times the model against ngspice over the input pair's W x L grid of the search (6 lengths by 24 finger counts) at one tail current, in one run at commit 2d0e16f on one thread each.
+The model took 14.3 ms for the 144 points once its fits were made (2.18 s with the reading of the tables), and ngspice's `predict_noise` bench took 33.4 s, so ngspice is about 2,300 times slower per point.
+A whole `hoy size`, with its 1,533,744 candidates and its three rounds of prediction benches, took 624.1 s on one thread and 165.6 s on eight.
+At ngspice's 232 ms a point, the same candidates would take about 99 hours (an estimate from the per-point time, not a run).
+The same run also gives the model's noise error over the grid: 8.2 % rms, at most 17.5 % high.
+
 ## What the model still misses
 
 The phase margin is predicted 5 to 7 % high on the sized designs, and the error grows with the second-stage current.

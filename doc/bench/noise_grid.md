@@ -1,6 +1,6 @@
 # Noise grid benchmark
 
-The first step of the sizer's search sweeps the input pair over 8 lengths and 24 finger counts and keeps the quietest pair at each length.
+The first step of the sizer's search sweeps the input pair over 6 lengths and 24 finger counts and keeps the quietest pair at each length.
 We ran that same grid through the sizer's continuous model and through ngspice on the `predict_noise` bench, one design variant per point, and timed both.
 The ngspice figures also give the model's error on the input-referred noise over the whole grid.
 
@@ -8,13 +8,13 @@ The ngspice figures also give the model's error on the input-referred noise over
 
 Every variant is `designs/tia.toml` with M1, M2 and the dummy MDP at the point's L, and M1 and M2 at the point's finger count.
 The finger W stays at 10 um and MDP keeps its 4 fingers.
-Everything else (the 80 uA tail, the mirror, the second stage, Rf, Cf, Cc and Rz) is as in the design file.
+Everything else (the 50 uA tail, the mirror, the second stage, Rf, Cf, Cc and Rz) is as in the design file.
 
 | quantity | values |
 |---|---|
-| L (um) | 0.5, 0.7, 0.9, 1, 1.5, 2, 3, 4 |
+| L (um) | 0.9, 1, 1.5, 2, 3, 4 |
 | fingers per side | 4 to 96 in steps of 4 |
-| points | 192 |
+| points | 144 |
 | operating point | tt, 27 C, 3.3 V, nominal R and C |
 | Cpar | 2.5 pF |
 | noise band | 200 kHz to 10 MHz |
@@ -34,7 +34,7 @@ The model computes every figure but the loop's at each point, so neither side is
 
 ```
 export PDK_ROOT=/opt/pdk
-doc/bench/noise_grid.sh /work/main/build/char
+doc/bench/noise_grid.sh build/char
 ```
 
 The argument is the folder of the char tables.
@@ -61,30 +61,28 @@ The points for ngspice are read from `model.csv`, so both sides always cover the
 | summary.txt | commit, load averages, times and the error summary |
 | size-1, size-8, tia-1.toml, tia-8.toml | report and design of `hoy size` at 1 and 8 threads |
 
-The examples' own tests run with `cargo test --release --example noise_grid --example noise_spice`, because a plain `cargo test` builds examples without running their tests.
+The examples' own tests run with `make test`, which passes `--examples` to cargo, because a plain `cargo test` builds examples without running their tests.
 
 ## Times
 
-The run below was made at commit b77182e on an 8-core AMD EPYC machine that other jobs were using at the same time.
-The load average was 5.9 at the start, 5.2 before `hoy size --jobs 1`, 4.0 before `--jobs 8` and 8.1 at the end.
-Every wall time is therefore inflated by an unknown amount, and the 2.7 ms model pass is the least reliable figure of all.
+The run below was made at commit 2d0e16f on an 8-core machine that other jobs were using at the same time.
+The load average was 1.8 at the start, 1.5 before `hoy size --jobs 1`, 1.0 before `--jobs 8` and 4.5 at the end.
+Every wall time is one sample, and the cached model pass, the shortest, is the least reliable.
 
 | what | wall time | per point |
 |---|---|---|
-| model, first pass (tables read, fits made) | 2.756 s | 14.4 ms |
-| model, second pass | 2.72 ms | 14.2 us |
-| ngspice, time in `bench::simulate` | 46.91 s | 244 ms (158 ms to 386 ms) |
-| ngspice loop with `hoy gen` and process starts | 53.31 s | 278 ms |
-| `hoy size`, 1 thread | 824.4 s | |
-| `hoy size`, 8 threads | 235.7 s | |
+| model, first pass (tables read, fits made) | 2.178 s | 15.1 ms |
+| model, second pass | 14.3 ms | 99 us |
+| ngspice, time in `bench::simulate` | 33.41 s | 232 ms |
+| ngspice loop with `hoy gen` and process starts | 38.14 s | 265 ms |
+| `hoy size`, 1 thread | 624.1 s | |
+| `hoy size`, 8 threads | 165.6 s | |
 
-Per point, ngspice took about 17,000 times as long as the model once the fits were made (46.91 s against 2.72 ms).
-Against the first pass, which carries the one-off reading of the tables, the ratio is 17.
+Per point, ngspice took about 2,300 times as long as the model once the fits were made (33.41 s against 14.3 ms), and 15 times as long against the first pass, which carries the one-off reading of the tables.
+The model's pass grew from 2.7 ms to 14.3 ms between the two versions, because its noise now goes through the whole small-signal model at each frequency.
 
-`hoy size` evaluated 1,572,064 candidates in its three searches, and each search was followed by the five prediction benches.
-With 8 threads it ran 3.5 times as fast as with one, and it wrote the same design file both times.
-It chose L = 1.5 um with 40 fingers and gave up phase margin (-40.8 % at ff, 125 C), with power also over its limit.
-That outcome belongs to the sizer and does not change the times above.
+`hoy size` evaluated 1,533,744 candidates in its three searches, and each search was followed by the five prediction benches.
+With 8 threads it ran 3.8 times as fast as with one, and it wrote the same design file both times, which is also the committed `designs/tia.toml`.
 
 ## Model error
 
@@ -92,41 +90,36 @@ The error is the model's figure over ngspice's, minus one.
 
 | | value |
 |---|---|
-| points | 192 |
-| rms error | 20.4 % |
-| mean error | -17.2 % |
-| largest error | -35.6 % at L = 2 um, 96 fingers |
-| points beyond the 20 % tolerance of `hoy verify` | 86 |
+| points | 144 |
+| rms error | 8.23 % |
+| mean error | +7.04 % |
+| largest error | +17.5 % at L = 4 um, 36 fingers |
+| points beyond the 20 % tolerance of `hoy verify` | 0 |
 
-The model reads low at all but 7 points, and the shortfall grows with the finger count at every length.
-Up to 12 fingers it stays within 8 %, while at 96 fingers it is 31.8 % to 35.6 % low, whatever the length.
-The 7 points where it reads high lie at 0.9 um to 1.5 um with 8 to 16 fingers, by 1.3 % at most.
+The model reads high at all but one point (L = 4 um, 4 fingers, -0.4 %), so it errs on the side of more noise.
 
 | L (um) | fingers | model (nA) | ngspice (nA) | error |
 |---|---|---|---|---|
-| 0.5 | 4 | 4.051 | 4.207 | -3.7 % |
-| 0.5 | 20 | 2.951 | 3.119 | -5.4 % |
-| 0.5 | 96 | 3.067 | 4.677 | -34.4 % |
-| 1 | 8 | 3.507 | 3.498 | +0.2 % |
-| 1.5 | 40 | 3.367 | 3.874 | -13.1 % |
-| 2 | 20 | 3.720 | 3.850 | -3.4 % |
-| 2 | 96 | 4.251 | 6.601 | -35.6 % |
-| 4 | 4 | 5.290 | 5.667 | -6.7 % |
-| 4 | 96 | 6.992 | 10.310 | -32.2 % |
+| 0.9 | 4 | 4.734 | 4.597 | +3.0 % |
+| 0.9 | 24 | 3.995 | 3.780 | +5.7 % |
+| 1 | 24 | 4.118 | 3.867 | +6.5 % |
+| 1 | 96 | 5.071 | 4.987 | +1.7 % |
+| 2 | 20 | 5.020 | 4.532 | +10.8 % |
+| 2 | 96 | 7.023 | 6.769 | +3.8 % |
+| 4 | 36 | 8.016 | 6.821 | +17.5 % |
+| 4 | 96 | 11.334 | 10.678 | +6.1 % |
 
-L = 2 um with 20 fingers is the hand-written design, and L = 1.5 um with 40 fingers is the pair that `hoy size` chose in this run.
-
-Because the error grows with width, the model finds the quietest pair at more fingers than ngspice does at every length but 4 um.
+L = 1 um with 24 fingers is the pair of the committed design.
 
 | L (um) | quietest, model | quietest, ngspice |
 |---|---|---|
-| 0.5 | 36 fingers, 2.873 nA | 20 fingers, 3.119 nA |
-| 0.7 | 40 fingers, 2.835 nA | 20 fingers, 3.066 nA |
-| 0.9 | 36 fingers, 3.041 nA | 20 fingers, 3.167 nA |
-| 1 | 32 fingers, 3.129 nA | 20 fingers, 3.238 nA |
-| 1.5 | 48 fingers, 3.356 nA | 20 fingers, 3.534 nA |
-| 2 | 24 fingers, 3.716 nA | 16 fingers, 3.830 nA |
-| 3 | 16 fingers, 4.236 nA | 12 fingers, 4.473 nA |
-| 4 | 12 fingers, 4.669 nA | 12 fingers, 5.055 nA |
+| 0.9 | 20 fingers, 3.995 nA | 20 fingers, 3.779 nA |
+| 1 | 20 fingers, 4.111 nA | 20 fingers, 3.864 nA |
+| 1.5 | 28 fingers, 4.495 nA | 20 fingers, 4.187 nA |
+| 2 | 16 fingers, 4.994 nA | 20 fingers, 4.532 nA |
+| 3 | 12 fingers, 5.780 nA | 16 fingers, 5.258 nA |
+| 4 | 8 fingers, 6.433 nA | 12 fingers, 5.945 nA |
 
 The search judges noise at ss, 125 C, 3 V, not at this point, so this table shows the trend rather than the pairs that the search keeps.
+
+A first version of the model lumped the pair's capacitance with Cpar in the noise integral. At commit b77182e, over 8 lengths from 0.5 um, it read the noise up to 35.6 % low (at L = 2 um, 96 fingers), with an rms error of 20.4 % and 86 of 192 points beyond the 20 % tolerance. Taking the noise through the whole small-signal model, where M1's Cgd is multiplied by the mirror node, removed that shortfall.
