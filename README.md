@@ -84,3 +84,7 @@ signoff loads the kit's continuous model files directly rather than through the 
 `hoy char` does the same, and CI runs it whole: `make char` took 362.9 s on 2 cores at commit 842bd7c (`/usr/bin/time taskset -c 0,1 make char`).
 Its speed-up with the number of workers is in `doc/char.md`.
 The OTA decks are short AC and operating-point runs, so the TIA's noise and transient decks will take longer.
+
+`make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
+It is not part of CI; `make verify`, which CI runs, takes a few seconds.
+The whole of `.ci/run` on a clean clone took 163 s on 8 cores at commit 2176734, with `make char` at 105 s and `signoff run` at 31 s.

@@ -110,7 +110,7 @@ signoff's drc, lvs, pex and lef pass on the drawn ota, its ota_dc_gain row holds
 With a quarter-width pair the predicted noise at ss, 125 C is 5.81 nA, under the 6 nA row, so the quarter_input_pair fault is expected to be a miss (design review R9). The bandwidth there is 9.77 MHz, so the bandwidth fault is expected to be caught.
 The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), 2.78 nA. It is a stated model outside the kit's range and is not a pass mark.
 
-With the weak-inversion patch of the fault weak_inversion_sizer, the same table misses gm3 by 216 %, gm6 by 176 % and the phase margin by 26 % (a run at an earlier commit of this issue), and signoff's faults check catches it.
+With the weak-inversion patch of the fault weak_inversion_sizer, the same table misses gm3 by 145 %, gm6 by 105 % and the phase margin by 21.3 %, none of them listed, so `hoy verify tia` fails and signoff's faults check catches the fault (CI run on a clean clone at commit 2176734). gm1 still passes, because the pair sits in weak inversion (IC 0.07), where the patched equation is nearly right.
 
 ## Run time
 
