@@ -4,6 +4,7 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IB 10u
+Ibias2 VDD IB2 10u
 
 * input
 Vinp INP 0 dc 1.5 ac 1
@@ -19,7 +20,7 @@ Vload LOAD 0 1.5
 Rload OUT LOAD 100k
 Cload OUT LOAD 1p
 
-xdut INP INN OUT IB VDD VSS ota
+xdut INP INN OUT IB IB2 VDD VSS ota
 
 .control
 ac dec 10 1 1e9

@@ -4,6 +4,7 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IB 10u
+Ibias2 VDD IB2 10u
 Vref VREF VSS dc 1.5 ac 1
 
 .include qpc_source.inc
@@ -14,7 +15,7 @@ Vref VREF VSS dc 1.5 ac 1
 Lfb IN INN 1e6
 Cfb INN VSS 1
 
-xdut VREF INN OUT IB VDD VSS ota
+xdut VREF INN OUT IB IB2 VDD VSS ota
 xfb IN OUT VSS feedback
 
 .control

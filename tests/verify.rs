@@ -268,8 +268,8 @@ fn every_bench_runs_on_the_generated_netlists() {
     // operating point: whole-device figures, from the mirror ratios of a 10 uA IB
     let design = hoyampsizer::design::load(Path::new("designs/tia.toml")).unwrap();
     let ota = design.cell("ota").unwrap();
-    let ratio = |name: &str| ota.mos(name).unwrap().fingers as f64 / ota.mos("MB").unwrap().fingers as f64;
-    let (tail, second) = (10e-6 * ratio("M5"), 10e-6 * ratio("M7"));
+    let ratio = |name: &str, reference: &str| ota.mos(name).unwrap().fingers as f64 / ota.mos(reference).unwrap().fingers as f64;
+    let (tail, second) = (10e-6 * ratio("M5", "MB"), 10e-6 * ratio("M7", "MB2"));
     let id1 = values["predict_op.id1_a"];
     within(&values, "predict_op.id5_a", 0.95 * tail, 1.05 * tail);
     within(&values, "predict_op.id7_a", 0.95 * second, 1.05 * second);
@@ -285,7 +285,7 @@ fn every_bench_runs_on_the_generated_netlists() {
     within(&values, "predict_op.vin_v", 1.49, 1.51);
     within(&values, "predict_op.vout_v", 1.49, 1.51);
     within(&values, "predict_op.vqpc_v", 175e-6, 185e-6);
-    let branches = 10e-6 + values["predict_op.id5_a"] + values["predict_op.id7_a"];
+    let branches = 20e-6 + values["predict_op.id5_a"] + values["predict_op.id7_a"];
     within(&values, "predict_op.ivdd_a", 0.99 * branches, 1.01 * branches);
 
     // open loop

@@ -1,6 +1,6 @@
 //! The ota cell: four transistor rows stacked under the compensation network, routed from a channel on the left.
 //!
-//! From the bottom: the NMOS bias row (MB, M5, M7), the input pair as an ABBA row, the PMOS mirror
+//! From the bottom: the NMOS bias rows (MB, MB2, M5, M7), the input pair as an ABBA row, the PMOS mirror
 //! M3/M4 in its own n-well, and the second-stage PMOS M6 in another. Rz and Cc sit on top.
 
 use anyhow::{anyhow, bail, ensure};
@@ -13,11 +13,12 @@ use crate::design::{Cell, Mos, Nm};
 use crate::pdk::rules::value as rule;
 use crate::pdk::Layer;
 
-pub const PINS: [PinInfo; 6] = [
+pub const PINS: [PinInfo; 7] = [
     PinInfo { name: "INP", direction: Direction::Input, use_: Use::Signal },
     PinInfo { name: "INN", direction: Direction::Input, use_: Use::Signal },
     PinInfo { name: "OUT", direction: Direction::Output, use_: Use::Signal },
     PinInfo { name: "IB", direction: Direction::Input, use_: Use::Signal },
+    PinInfo { name: "IB2", direction: Direction::Input, use_: Use::Signal },
     PinInfo { name: "VDD", direction: Direction::Inout, use_: Use::Power },
     PinInfo { name: "VSS", direction: Direction::Inout, use_: Use::Ground },
 ];
@@ -32,12 +33,13 @@ const SIGNAL_TRUNK: Nm = 400;
 pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let device = |name: &str| cell.mos(name).ok_or_else(|| anyhow!("cell {} has no transistor {name}", cell.name));
     let (m1, m2, m3, m4) = (device("M1")?, device("M2")?, device("M3")?, device("M4")?);
-    let (m5, m6, m7, mb) = (device("M5")?, device("M6")?, device("M7")?, device("MB")?);
+    let (m5, m6, m7, mb, mb2) = (device("M5")?, device("M6")?, device("M7")?, device("MB")?, device("MB2")?);
     let (pair_dummy, bias_dummy) = (device("MDP")?, device("MDB")?);
     let cc = cell.cap("Cc").ok_or_else(|| anyhow!("cell {} has no capacitor Cc", cell.name))?;
     let rz = cell.res("Rz").ok_or_else(|| anyhow!("cell {} has no resistor Rz", cell.name))?;
 
-    // Bias mirror in two rows: MB in the middle of the first, M5 and M7 spread over both
+    // Bias mirrors in two rows: MB in the middle of the first, MB2 in the middle of the second,
+    // M5 and M7 spread over both
     let halves = |m: &Mos| {
         let first = m.fingers / 2 / 2 * 2;
         (first, m.fingers - first)
@@ -45,10 +47,12 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let (m5_first, m5_second) = halves(m5);
     let (m7_first, m7_second) = halves(m7);
     let bias_first = spread(Some((mb, mb.fingers)), &[(m5, m5_first), (m7, m7_first)])?;
-    let bias_second = spread(None, &[(m5, m5_second), (m7, m7_second)])?;
+    let bias_second = spread(Some((mb2, mb2.fingers)), &[(m5, m5_second), (m7, m7_second)])?;
+    // IB's gates are strapped above the rows and IB2's below, so the two straps never cross
+    let bias_side = |m: &Mos| if m.g == mb2.g { Side::Bottom } else { Side::Top };
     let bias = [
-        alternating(&bias_first, &mb.s, false, |_| Side::Top, Some((bias_dummy, 2)))?,
-        alternating(&bias_second, &mb.s, false, |_| Side::Top, Some((bias_dummy, 2)))?,
+        alternating(&bias_first, &mb.s, false, bias_side, Some((bias_dummy, 2)))?,
+        alternating(&bias_second, &mb.s, false, bias_side, Some((bias_dummy, 2)))?,
     ];
 
     // Input pair, cross-coupled: ABBA on the first row and BAAB on the second, a dummy at each end
@@ -118,7 +122,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     }
     inner.sort();
     nets.extend(inner.iter().map(|name| Net { name, width: SIGNAL_TRUNK, port: false }));
-    for port in ["OUT", "IB", "INP", "INN"] {
+    for port in ["OUT", "IB", "IB2", "INP", "INN"] {
         nets.push(Net { name: port, width: SIGNAL_TRUNK, port: true });
     }
     route::channel(&mut out, &blocks, &nets, top)?;

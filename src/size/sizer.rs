@@ -677,15 +677,18 @@ impl Sizes {
         };
 
         let (m1, m3, m6) = (mos("M1")?, mos("M3")?, mos("M6")?);
-        let (mb, m5, m7) = (mos("MB")?, mos("M5")?, mos("M7")?);
-        if m5.w != mb.w || m7.w != mb.w || m5.l != mb.l || m7.l != mb.l {
-            bail!("{source}: MB, M5 and M7 must share W and L for their currents to follow from finger counts");
+        let (mb, mb2, m5, m7) = (mos("MB")?, mos("MB2")?, mos("M5")?, mos("M7")?);
+        if [mb2, m5, m7].iter().any(|m| m.w != mb.w || m.l != mb.l) {
+            bail!("{source}: MB, MB2, M5 and M7 must share W and L for their currents to follow from finger counts");
+        }
+        if mb2.fingers != mb.fingers {
+            bail!("{source}: MB2 must have MB's finger count, because IB2 takes IB's reference current");
         }
         let (rz_l_um, _) = resistor(ota, "Rz")?;
         let (rf_l_um, rf_segments) = resistor(feedback, "Rf")?;
         Ok(Sizes {
             tail_a: ib_a * m5.fingers as f64 / mb.fingers as f64,
-            second_a: ib_a * m7.fingers as f64 / mb.fingers as f64,
+            second_a: ib_a * m7.fingers as f64 / mb2.fingers as f64,
             pair_l_um: um(m1.l),
             pair_w_um: um(m1.w),
             pair_fingers: m1.fingers,

@@ -57,7 +57,7 @@ pub fn predictions(sizer: &Sizer, sizes: &Sizes) -> Result<Vec<Prediction>> {
         line("phase_margin", "predict_loop.pm_deg", "deg", f.phase_margin_deg.unwrap_or(f64::NAN), "unwrapped loop phase at crossover"),
         line("input_noise", "predict_noise.in_rms_a", "A", f.input_noise_a, "noise integral, 200 kHz to 10 MHz"),
         line("noise_density", "predict_noise.in_1meg_a", "A/sqrt(Hz)", f.noise_1meg_a, "noise density at 1 MHz"),
-        line("supply_current", "predict_op.ivdd_a", "A", f.tail_a + f.second_a + f.ib_a, "tail, second stage and IB"),
+        line("supply_current", "predict_op.ivdd_a", "A", f.tail_a + f.second_a + 2.0 * f.ib_a, "tail, second stage, IB and IB2"),
         // the benches hold INP at 1.5 V, so V(IN) minus that is the systematic offset
         Prediction { reference: 1.5, ..line("systematic_offset", "predict_op.vin_v", "V", f.systematic_offset_v, "M3 against M6 source-gate voltage over the first stage's gain") },
     ])

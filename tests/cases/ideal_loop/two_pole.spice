@@ -1,7 +1,8 @@
 * ota stand-in: ideal amplifier, gain 1e5, poles at 1 kHz and 30 MHz, 5 kOhm output resistance
 
-.subckt ota INP INN OUT IB VDD VSS
+.subckt ota INP INN OUT IB IB2 VDD VSS
 Rib IB VSS 100k
+Rib2 IB2 VSS 100k
 G1 VSS P1 INP INN 1m
 R1 P1 VSS 100meg
 C1 P1 VSS 1.5915494309e-12

@@ -4,11 +4,12 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IB 10u
+Ibias2 VDD IB2 10u
 Vref VREF VSS 1.5
 
 .include ../../../benches/qpc_source.inc
 
-xdut VREF IN OUT IB VDD VSS ota
+xdut VREF IN OUT IB IB2 VDD VSS ota
 xfb IN OUT VSS feedback
 
 * uses the supply without defining it
