@@ -2,8 +2,9 @@
 
 CARGO ?= cargo
 HOY := target/release/hoy
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all hoy gen char size verify signoff test clean
+.PHONY: all hoy gen rings char size verify signoff test clean
 
 all: signoff
 
@@ -12,6 +13,10 @@ hoy:
 
 gen: hoy
 	$(HOY) gen tia --out build/tia
+
+# Every 5 V gate of the ota in a closed tap ring on its supply
+rings: gen
+	$(PYTHON_EXE) rules/guard_ring.py build/tia/ota.gds
 
 char: hoy
 	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1
