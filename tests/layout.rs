@@ -18,7 +18,7 @@ fn nmos_row(w: i64, regions: &[&str], gates: &[(&str, Side)]) -> Row {
 }
 
 #[test]
-fn ota_is_on_grid_at_the_origin_with_six_ports() {
+fn ota_is_on_grid_at_the_origin_with_seven_ports() {
     let design = design::load(Path::new("designs/tia.toml")).unwrap();
     let layout = ota::draw(design.cell("ota").unwrap()).unwrap();
     assert!(layout.off_grid().is_empty());
@@ -26,7 +26,7 @@ fn ota_is_on_grid_at_the_origin_with_six_ports() {
     assert_eq!((bbox.x0, bbox.y0), (0, 0));
     let mut names: Vec<&str> = layout.ports.iter().map(|p| p.name.as_str()).collect();
     names.sort();
-    assert_eq!(names, ["IB", "INN", "INP", "OUT", "VDD", "VSS"]);
+    assert_eq!(names, ["IB", "IB2", "INN", "INP", "OUT", "VDD", "VSS"]);
     for port in &layout.ports {
         assert_eq!(port.layer, Layer::Met1);
         assert!(layout.shapes.iter().any(|s| s.layer == Layer::Met1 && s.rect.contains(&port.rect)), "port {} is not on metal", port.name);
@@ -38,7 +38,7 @@ fn lef_has_every_pin_and_keeps_pins_out_of_obs() {
     let design = design::load(Path::new("designs/tia.toml")).unwrap();
     let layout = ota::draw(design.cell("ota").unwrap()).unwrap();
     let text = lef::library(&layout, &ota::PINS).unwrap().to_string().unwrap();
-    for pin in ["INP", "INN", "OUT", "IB", "VDD", "VSS"] {
+    for pin in ["INP", "INN", "OUT", "IB", "IB2", "VDD", "VSS"] {
         assert!(text.contains(&format!("PIN {pin}")), "no pin {pin}");
     }
     assert!(text.contains("USE POWER") && text.contains("USE GROUND"));
