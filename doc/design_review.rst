@@ -26,13 +26,13 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - serious
      - Cf, Cc and the second pole are sized at those two points. The loop sketch needs a GBW near 230 MHz and about 90 uA in the second stage.
      - the bandwidth and phase_margin rows at all 30 points, and the sizer's worst-point table
-     - partly: ``hoy size`` sizes Cf, Cc, Rz and the second stage at ss, 125 C and at ff, -40 C and 125 C, and meets both rows there with the model's measured error (``make size`` at 2d0e16f, 10.40 MHz and 45.3 degrees, see ``doc/size.md``). The rows at 30 points wait for the tia cell.
+     - partly: ``hoy size`` sizes Cf, Cc, Rz and the second stage at ss, 125 C and at ff, -40 C and 125 C, and meets both rows there with the model's measured error (``make size`` at 8c614fb, 10.03 MHz and 45.2 degrees, see ``doc/size.md``). The rows at 30 points wait for the tia cell.
    * - R3
      - The noise budget counted one input device with an excess factor of 2/3, and left out the mirror and the ss corner. Worked again at ss, 125 C it gives 5.5 to 6.3 nA for a gm1 of 0.4 mS.
      - serious
      - gm1 is raised to about 0.5 mS (2 x 40 uA), and the budget is taken at ss, 125 C with the factor sqrt(2), the mirror and the kit's excess factor.
      - the input_noise row at all 30 points, and the noise line of the prediction table
-     - partly: the prediction table's noise line reads 4.119 nA against 3.867 nA in ngspice at tt, 27 C (``hoy verify tia`` at 2d0e16f), and the sizer's noise includes both pair devices, the mirror and the fits' gamma. The row at 30 points waits for the tia cell.
+     - partly: the prediction table's noise line reads 3.995 nA against 3.804 nA in ngspice at tt, 27 C (``hoy verify tia`` at 71db8c9), and the sizer's noise includes both pair devices, the mirror and the fits' gamma. The row at 30 points waits for the tia cell.
    * - R4
      - A blanket 15 % margin on every row has no solution within 1 mW, and the power budget left out the second stage that the second pole needs. A weak-inversion gm-constant current is 1.48 times its typical value at ff, 125 C and low R, and the sketch reaches 1.01 mW at 3.6 V.
      - serious
@@ -68,7 +68,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - moderate
      - The sizer prints the predicted quarter-width noise at the worst point and lists the miss when it is under 6 nA. A second fault entry records the bandwidth break. The design is never made weaker.
      - the fault entries quarter_input_pair and quarter_input_pair_bandwidth
-     - partly: ``hoy size`` prints the quarter-width pair at ss, 125 C, 5.81 nA (under 6 nA, so the noise fault is expected to be a miss) and 9.77 MHz (``make size`` at 2d0e16f). The fault entries wait for the tia cell.
+     - partly: ``hoy size`` prints the quarter-width pair at ss, 125 C, 5.65 nA (under 6 nA, so the noise fault is expected to be a miss) and 9.42 MHz (``make size`` at 8c614fb). The fault entries wait for the tia cell.
    * - R10
      - The characterisation's noise grid reached fully-on points (VGS 3.3 V, VDS 0.1 V), where the kit gives negative thermal noise, and Rust parses "nan" as a number.
      - moderate
@@ -159,7 +159,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The core runs at IC of 0.1 or less, output mirrors keep a long L, and the second stage takes 70 uA at typical, which brings the table to 0.91 mW.
      - the power row at all 30 points, and power_w against the branch table by hand at one point
-     - not built (bias cell, tia_op). ``hoy size`` counts the branch table at 0.943 mW with a 50 uA tail and a 130 uA second stage on IB2 (``doc/size.md``).
+     - not built (bias cell, tia_op). ``hoy size`` counts the branch table at 0.903 mW with a 50 uA tail and a 120 uA second stage on IB2 (``doc/size.md``).
    * - R23
      - ota_ac fed IB and IB2 from fixed 10 uA sources. In the read-out the tail follows IB (PTAT) and M7 follows IB2 (flat), so M6's Vsg no longer tracks M4's overdrive. At ff, 125 C, 3.6 V, M4 sits 16 mV into triode and the gain falls to 63.9 dB (61.9 dB with the core at IC = 3), while fixed sources read 72.7 dB.
      - serious

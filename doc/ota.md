@@ -2,7 +2,7 @@
 
 The ota is the two-stage Miller amplifier at the heart of the read-out.
 An NMOS pair (M1, M2) with a PMOS mirror load (M3, M4) drives the PMOS second stage M6, whose load is the NMOS M7.
-The tail M5 and M7 mirror a 10 uA current taken in at IB through the diode MB.
+The tail M5 mirrors a 10 uA current taken in at IB through the diode MB, and the second-stage load M7 mirrors one taken in at IB2 through MB2.
 Cc runs from the first-stage output X to OUT through the nulling resistor Rz, with its top plate on X.
 INP is the non-inverting input.
 
@@ -11,7 +11,8 @@ INP is the non-inverting input.
 | INP | input | non-inverting input |
 | INN | input | inverting input |
 | OUT | output | second-stage output |
-| IB | input | bias current in, 10 uA from VDD |
+| IB | input | bias current in for the tail, 10 uA from VDD |
+| IB2 | input | bias current in for the second stage, 10 uA from VDD, flat in temperature once the bias cell feeds it |
 | VDD | supply | 3.0 V to 3.6 V, body of every pfet |
 | VSS | supply | ground, body of every nfet and of Rz |
 
@@ -22,14 +23,15 @@ W is per finger.
 
 | device | kind | W x L (um) | fingers | role |
 |---|---|---|---|---|
-| M1, M2 | nfet_g5v0d10v5 | 10 x 1 | 24 each | input pair, 2 x 25 uA |
-| MDP | nfet_g5v0d10v5 | 10 x 1 | 4 | pair dummies, gate on VSS, drain and source on the tail |
+| M1, M2 | nfet_g5v0d10v5 | 10 x 0.9 | 24 each | input pair, 2 x 25 uA |
+| MDP | nfet_g5v0d10v5 | 10 x 0.9 | 4 | pair dummies, gate on VSS, drain and source on the tail |
 | M3, M4 | pfet_g5v0d10v5 | 5 x 1 | 4 each | mirror load |
-| MB, M5, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 10, 26 | bias diode, tail (50 uA), second-stage load (130 uA) |
+| MB, M5 | nfet_g5v0d10v5 | 5 x 2 | 2, 10 | IB's diode and the tail (50 uA) |
+| MB2, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 24 | IB2's diode and the second-stage load (120 uA) |
 | MDB | nfet_g5v0d10v5 | 5 x 2 | 4 | bias-row dummies, all on VSS |
-| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 6 | second stage |
-| Cc | cap_mim_m3_1 | 9.85 x 9.85 | | 0.200 pF by the kit's formula |
-| Rz | res_high_po | 1.41 x 9.525 | 1 segment | 2.47 kOhm by the kit's formula at tt, 27 C (3 over gm6) |
+| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 4 | second stage |
+| Cc | cap_mim_m3_1 | 11.03 x 11.03 | | 0.250 pF by the kit's formula |
+| Rz | res_high_po | 1.41 x 12.16 | 1 segment | 3.08 kOhm by the kit's formula at tt, 27 C (3 over gm6) |
 
 The hand-sized cell of the first landing had M3 and M4 at 4 um.
 There the plan's three fingers put M4 out of saturation at fs and 125 C (vds - vdsat of -17 mV at 3.6 V in the 30-point schematic sweep of `benches/ota_ac.sp`), because its drain sits at M6's source-gate voltage while the mirror's own overdrive grows when hot, and the worst gain was then 64.4 dB.
@@ -51,7 +53,8 @@ Rz and Cc sit on top.
 
 - The input pair is cross-coupled over two rows: ABBA on the first and BAAB on the second, two fingers to a drain, with a dummy finger at each end of each row.
   M1's gates are strapped above the rows and M2's below them, so neither gate net crosses the other.
-- MB sits in the middle of the first bias row, and M5 and M7 are spread evenly over both.
+- MB sits in the middle of the first bias row and MB2 in the middle of the second, and M5 and M7 are spread evenly over both.
+  IB's gates are strapped above the bias rows and IB2's below them.
 - M3 and M4 are interdigitated (AABBBBAA) in their own n-well, and M6 has another.
 - Each NMOS row has a p+ tap ring on VSS, and each PMOS row an n+ tap ring on VDD inside its n-well.
   One hvi rectangle covers all the rows.
@@ -67,43 +70,45 @@ Magic's full rules check the device rules that the KLayout deck leaves out (gate
 
 ## Results
 
-Figures from `signoff run signoff/tia.toml` at commit a2d1018, on the netlist that Magic extracted from the layout.
+Figures from `signoff run signoff/tia.toml` at commit 71db8c9, on the netlist that Magic extracted from the layout with wire resistance (`parasitics = "rc"`), solved with KLU.
 
 | check | result |
 |---|---|
 | drc | no violation in the KLayout deck and Magic's full rules |
-| lvs | 12 devices and 6 ports match |
-| lef | 6 pins, no metal outside a pin or OBS |
-| size | 60.335 um by 95.81 um, 5780.7 um2 |
-| wiring | 515.6 fF |
-| ota_dc_gain | 70.87 dB at worst (fs, 125 C, 3.0 V), limit 62 dB |
-| ota_offset_sigma | 0.59 mV from 40 samples at tt (stretch row, limit 2 mV) |
+| lvs | devices and 7 ports match |
+| lef | 7 pins, no metal outside a pin or OBS |
+| guard rings | 106 gates in 6 closed rings on their supplies (`make rings`) |
+| area | 6204.5 um2 |
+| wiring | 477.4 fF |
+| ota_dc_gain | 65.0 dB at worst (ff, 125 C, 3.0 V), limit 62 dB |
+| ota_offset_sigma | 2.05 mV from 40 samples at tt (stretch row, limit 2 mV, missed) |
 
 Open-loop gain at 10 Hz (dB), from the same run:
 
 | corner | -40 C, 3.0 V | -40 C, 3.6 V | 27 C, 3.0 V | 27 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
 |---|---|---|---|---|---|---|
-| tt | 86.3 | 87.6 | 82.9 | 84.1 | 74.6 | 75.2 |
-| ss | 86.9 | 88.3 | 83.7 | 85.0 | 76.3 | 77.2 |
-| ff | 85.6 | 86.8 | 82.0 | 83.0 | 72.4 | 72.7 |
-| sf | 86.5 | 88.0 | 83.4 | 84.8 | 76.8 | 77.7 |
-| fs | 86.0 | 87.1 | 82.1 | 83.1 | 70.9 | 71.0 |
+| tt | 71.5 | 73.3 | 69.1 | 70.9 | 65.9 | 67.7 |
+| ss | 72.2 | 74.1 | 69.8 | 71.7 | 66.7 | 68.6 |
+| ff | 70.7 | 72.4 | 68.2 | 69.9 | 65.0 | 66.7 |
+| sf | 71.3 | 73.3 | 69.0 | 71.0 | 66.0 | 68.0 |
+| fs | 71.5 | 73.1 | 69.0 | 70.6 | 65.7 | 67.3 |
 
-The gain falls when hot, and the fs corner is the worst, because the kit's fs corner gives the slowest nfet and the fastest pfet of the thick-oxide pair.
+The gain falls when hot, and ff is now the worst corner: the sized cell's shorter pair and mirror (0.9 um and 1 um, against 2 um and 4 um in the hand-sized cell) give up about 5 dB of gain for the loop margin.
 
 ## Known weaknesses
 
-- Even with no mismatch, the OTA has a built-in offset from the unequal drain voltages of M3 and M4, 0.761 mV at tt, 27 C in the `predict_op` bench (the sizer predicts 0.918 mV and holds it under 1 mV).
+- Even with no mismatch, the OTA has a built-in offset from the unequal drain voltages of M3 and M4, 0.638 mV at tt, 27 C in the `predict_op` bench (the sizer predicts 0.719 mV and holds it under 1 mV).
   It lands on the QPC bias once the loop is closed.
-- The open-loop gain of `ota_ac` crosses 0 dB at 95 to 151 MHz with only 4 to 6 degrees of phase left (schematic runs at four points, with three mirror fingers), so the OTA alone is barely stable as a follower into 1 pF.
+- In the hand-sized cell, the open-loop gain of `ota_ac` crossed 0 dB at 95 to 151 MHz with only 4 to 6 degrees of phase left (schematic runs at four points, with three mirror fingers), so the OTA alone is barely stable as a follower into 1 pF. The sized cell has not been run that way.
   No transient may be run on the unity-gain bench. The TIA's feedback factor is far smaller.
 - The upper half of the cell is half empty, because the PMOS rows and the passives are narrower than the NMOS rows and every block stacks on one channel.
 - Each of the two pair rows has its own guard ring rather than one ring around both.
+- The pair and the mirror are small for matching (216 um2 and 20 um2 a side), and ota_offset_sigma reads 2.05 mV against the stretch row's 2 mV.
 
 ## Changes waiting for the bias cell
 
-The cell as drawn has one bias input, and three changes from the second reading of the plan are still to be made with the bias cell (all on `signoff/pending`):
+Three changes from the second reading of the plan wait for the bias cell (all on `signoff/pending`):
 
-- M7 must take its current from a second bias port IB2, fed by a reference that is flat in temperature. With one input, M7 grows with the gm-constant core. The hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure), and the sized one comes to 1.10 mW there by the budget's branch table summed by hand, against the sizer's 0.943 mW with IB2.
-- The loop margin that R21 asks of M3 and M4 is now the sizer's (L = 1 um, four fingers a side, with a 130 uA second stage), and tia_loop must confirm it (R21, R22).
+- IB2 must be fed by a reference in the bias cell that is flat in temperature. Until then the benches feed it from an ideal 10 uA source. With one input, M7 would grow with the gm-constant core, and the hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure).
+- The loop margin that R21 asks of M3 and M4 is now the sizer's (L = 1 um, four fingers a side, with a 120 uA second stage), and tia_loop must confirm it (R21, R22).
 - `ota_ac` and `ota_offset` must feed IB and IB2 from the bias cell itself, because fixed sources hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).

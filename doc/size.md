@@ -61,56 +61,57 @@ There is no blanket margin. The first search takes the fits' rms errors as margi
 
 ## Results
 
-From `make size` at commit 2d0e16f (160.9 s on 8 threads, with other jobs on the machine):
+From `make size` at commit 8c614fb (168.2 s on 8 threads):
 
 | row | hardest point | predicted, corrected | limit |
 |---|---|---|---|
-| bandwidth | ss, 125 C, 3.0 V, high | 10.40 MHz | 10 MHz |
-| phase_margin | ff, -40 C, 3.6 V, low | 47.6 deg | 45 deg |
-| phase_margin | ff, 125 C, 3.6 V, low | 45.3 deg | 45 deg |
-| input_noise | ss, 125 C, 3.0 V, high | 5.04 nA | 6 nA |
-| power | ff, 125 C, 3.6 V, low | 0.943 mW | 1 mW |
-| ota_dc_gain | ff, 125 C, 3.6 V, low | 67.1 dB | 62 dB |
+| bandwidth | ss, 125 C, 3.0 V, high | 10.03 MHz | 10 MHz |
+| phase_margin | ff, -40 C, 3.6 V, low | 47.4 deg | 45 deg |
+| phase_margin | ff, 125 C, 3.6 V, low | 45.2 deg | 45 deg |
+| input_noise | ss, 125 C, 3.0 V, high | 4.90 nA | 6 nA |
+| power | ff, 125 C, 3.6 V, low | 0.903 mW | 1 mW |
+| ota_dc_gain | ff, 125 C, 3.6 V, low | 65.1 dB | 62 dB |
 
-Every row is met by the third search, which took the phase margin x0.946 (the worst ngspice ratio of the first two designs).
-The third design's own ratio is 7.0 %, though, so at ff, 125 C its phase margin is predicted at 44.7 degrees once that is taken. This gap is listed in `signoff/pending`.
-The first search, with the fits' errors only, chose a 40 uA tail and a 100 uA second stage, and ngspice put that design's phase margin at tt 4.9 % under the model's.
+Every row is met. The first search, with the fits' errors only, chose a 40 uA tail and a 100 uA second stage, and ngspice put that design's phase margin at tt 4.2 % under the model's.
+The second search took that ratio and chose the design below, whose own ratio (0.956) the third search took in turn, and the third search chose the same design again. So the written design is judged with the error that ngspice showed on itself.
 
 The design that was written (`designs/tia.toml`):
 
 | device | size | at tt, 27 C |
 |---|---|---|
-| M1, M2 | 24 fingers of 10 um x 1 um a side | 25 uA each, IC 0.074, gm 481 uS |
+| M1, M2 | 24 fingers of 10 um x 0.9 um a side | 25 uA each, IC 0.064, gm 484 uS |
 | M3, M4 | 4 fingers of 5 um x 1 um | IC 2.3, gm 204 uS |
-| M6 | 6 fingers of 10 um x 0.5 um | 130 uA, IC 1.3, gm 1.21 mS |
-| M5, M7 from MB (2 fingers) | 10 and 26 fingers of 5 um x 2 um | 50 uA tail, 130 uA second stage |
-| Cc, Rz | 9.85 um square, 1.41 x 9.525 um | 0.200 pF, 2.47 kOhm (3 over gm6) |
+| M6 | 4 fingers of 10 um x 0.5 um | 120 uA, IC 1.8, gm 974 uS |
+| MB and M5 | 2 and 10 fingers of 5 um x 2 um | 10 uA into IB, 50 uA tail |
+| MB2 and M7 | 2 and 24 fingers of 5 um x 2 um | 10 uA into IB2, 120 uA second stage |
+| Cc, Rz | 11.03 um square, 1.41 x 12.16 um | 0.250 pF, 3.08 kOhm (3 over gm6) |
 | Cf, Rf | 8.795 um square, 20 segments of 1.41 x 20.505 um | 0.160 pF, 100.0 kOhm |
 
-Its prediction table from `hoy verify tia` at the same commit:
+Its prediction table from `hoy verify tia` at commit 71db8c9:
 
 | figure | predicted | ngspice | error |
 |---|---|---|---|
-| gm1 | 480.9 uS | 495.1 uS | 2.9 % |
-| gm3 | 203.8 uS | 206.7 uS | 1.4 % |
-| gm6 | 1.214 mS | 1.261 mS | 3.7 % |
-| DC gain | 71.0 dB | 73.3 dB | 23.4 % on the linear gain, listed |
-| GBW, abs(A) f at 1 MHz | 353.5 MHz | 339.9 MHz | 4.0 % |
-| transimpedance | 99.87 kOhm | 99.89 kOhm | 0.0 % |
-| bandwidth | 14.66 MHz | 15.82 MHz | 7.3 % |
-| phase margin | 54.5 deg | 50.9 deg | 7.0 % |
-| input noise | 4.119 nA | 3.867 nA | 6.5 % |
-| noise density at 1 MHz | 0.704 pA/rtHz | 0.687 pA/rtHz | 2.5 % |
+| gm1 | 484.2 uS | 493.1 uS | 1.8 % |
+| gm3 | 203.8 uS | 206.5 uS | 1.3 % |
+| gm6 | 974.4 uS | 1002.9 uS | 2.8 % |
+| DC gain | 68.7 dB | 70.6 dB | 19.6 % on the linear gain |
+| GBW, abs(A) f at 1 MHz | 288.4 MHz | 275.4 MHz | 4.7 % |
+| transimpedance | 99.83 kOhm | 99.85 kOhm | 0.0 % |
+| bandwidth | 13.99 MHz | 14.47 MHz | 3.3 % |
+| phase margin | 54.0 deg | 51.6 deg | 4.6 % |
+| input noise | 3.995 nA | 3.804 nA | 5.0 % |
+| noise density at 1 MHz | 0.699 pA/rtHz | 0.686 pA/rtHz | 1.9 % |
 | supply current | 190.0 uA | 190.2 uA | 0.1 % |
-| systematic offset | 0.918 mV | 0.761 mV | 20.7 %, listed |
+| systematic offset | 0.719 mV | 0.638 mV | 12.7 % |
 
-The two misses stand in `signoff/pending` as `hoy:verify:tia:dc_gain` and `hoy:verify:tia:systematic_offset`, so `hoy verify tia` exits 0. Both err on the safe side for the sizer.
-signoff's drc, lvs, pex and lef pass on the drawn ota, its ota_dc_gain row holds at all 30 points on the extracted netlist (worst 67.5 dB at ff, 125 C, 3.0 V) and ota_offset_sigma is 1.61 mV.
+Every line is within the 20 % of the table, the DC gain only just.
+signoff's drc, lvs, pex and lef pass on the drawn ota, and its ota_dc_gain row holds at all 30 points on the netlist extracted with R and C (worst 65.0 dB at ff, 125 C, 3.0 V).
+The stretch row ota_offset_sigma is missed, at 2.05 mV against 2 mV from 40 samples at tt. The sizer does not weigh mismatch, and the pair (216 um2 a side) and the mirror (20 um2) are smaller than the hand-sized cell's, which gave 0.59 mV.
 
-With a quarter-width pair the predicted noise at ss, 125 C is 5.81 nA, under the 6 nA row, so the quarter_input_pair fault is expected to be a miss (design review R9). The bandwidth there is 9.77 MHz, so the bandwidth fault is expected to be caught.
-The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), 2.78 nA. It is a stated model outside the kit's range and is not a pass mark.
+With a quarter-width pair the predicted noise at ss, 125 C is 5.65 nA, under the 6 nA row, so the quarter_input_pair fault is expected to be a miss (design review R9). The bandwidth there is 9.42 MHz, so the bandwidth fault is expected to be caught.
+The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), 2.87 nA. It is a stated model outside the kit's range and is not a pass mark.
 
-With the weak-inversion patch of the fault weak_inversion_sizer, the same table misses gm3 by 145 %, gm6 by 105 % and the phase margin by 21.3 %, none of them listed, so `hoy verify tia` fails and signoff's faults check catches the fault (CI run on a clean clone at commit 2176734). gm1 still passes, because the pair sits in weak inversion (IC 0.07), where the patched equation is nearly right.
+With the weak-inversion patch of the fault weak_inversion_sizer, the same table misses gm3 by 145 %, gm6 by 138 % and the DC gain by 98 %, none of them listed, so `hoy verify tia` fails and signoff's faults check catches the fault (`signoff run signoff/tia.toml` at commit 71db8c9). gm1 still passes, because the pair sits in weak inversion (IC 0.06), where the patched equation is nearly right.
 
 ## Run time
 
@@ -122,8 +123,9 @@ The same run also gives the model's noise error over the grid: 8.2 % rms, at mos
 
 ## What the model still misses
 
-The phase margin is predicted 5 to 7 % high on the sized designs, and the error grows with the second-stage current.
-The DC gain is predicted up to 2.3 dB low, because gds is fitted at one VDS a device.
+The phase margin is predicted 4 to 7 % high on the sized designs, and the error grows with the second-stage current.
+The DC gain is predicted about 2 dB low, because gds is fitted at one VDS a device.
+Mismatch is not part of the search, so the offset row is left to chance.
 The corrections are measured at tt, 27 C and applied at the hardest points, which assumes that the model's error is the same there.
 The sizer does not close the loop with ngspice at the hardest points themselves, which the plan asks for.
-The second stage is counted on the flat reference IB2, while the drawn ota still mirrors M7 from IB until it has its IB2 input. By the same branch table, the drawn ota draws 1.10 mW at ff, 125 C, 3.6 V, low R.
+The second stage is counted on the flat reference IB2, which the bias cell is still to provide. Until then the benches feed IB2 from an ideal 10 uA source.

@@ -8,7 +8,7 @@ The ngspice figures also give the model's error on the input-referred noise over
 
 Every variant is `designs/tia.toml` with M1, M2 and the dummy MDP at the point's L, and M1 and M2 at the point's finger count.
 The finger W stays at 10 um and MDP keeps its 4 fingers.
-Everything else (the 50 uA tail, the mirror, the second stage, Rf, Cf, Cc and Rz) is as in the design file.
+Everything else (the 50 uA tail, the mirror, the second stage, Rf, Cf, Cc and Rz) is as in the design file of that commit.
 
 | quantity | values |
 |---|---|
@@ -82,7 +82,7 @@ Per point, ngspice took about 2,300 times as long as the model once the fits wer
 The model's pass grew from 2.7 ms to 14.3 ms between the two versions, because its noise now goes through the whole small-signal model at each frequency.
 
 `hoy size` evaluated 1,533,744 candidates in its three searches, and each search was followed by the five prediction benches.
-With 8 threads it ran 3.8 times as fast as with one, and it wrote the same design file both times, which is also the committed `designs/tia.toml`.
+With 8 threads it ran 3.8 times as fast as with one, and it wrote the same design file both times, which was also the `designs/tia.toml` committed at 2d0e16f.
 
 ## Model error
 
@@ -109,7 +109,7 @@ The model reads high at all but one point (L = 4 um, 4 fingers, -0.4 %), so it e
 | 4 | 36 | 8.016 | 6.821 | +17.5 % |
 | 4 | 96 | 11.334 | 10.678 | +6.1 % |
 
-L = 1 um with 24 fingers is the pair of the committed design.
+L = 1 um with 24 fingers is the pair of the design committed at 2d0e16f.
 
 | L (um) | quietest, model | quietest, ngspice |
 |---|---|---|
