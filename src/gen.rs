@@ -11,7 +11,7 @@ use crate::layout::{gds, lef, ota};
 const DRAWN: [&str; 1] = ["ota"];
 
 /// Cells written as a netlist only, after the drawn ones.
-const NETLISTED: [&str; 1] = ["feedback"];
+const NETLISTED: [&str; 2] = ["feedback", "bias"];
 
 pub struct View {
     pub file: String,

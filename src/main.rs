@@ -192,6 +192,7 @@ fn size(block: &str, spec: PathBuf, cpar: Option<String>, tables: PathBuf, out: 
         tables,
         out,
         design: design.unwrap_or_else(|| PathBuf::from(format!("designs/{block}.toml"))),
+        bias: PathBuf::from("designs/bias.toml"),
         jobs: workers(jobs)?,
         run_root: PathBuf::from("build/run"),
         command,

@@ -26,6 +26,8 @@ pub struct Request {
     pub tables: PathBuf,
     pub out: PathBuf,
     pub design: PathBuf,
+    /// The bias cell, drawn by hand and copied into the design as it is
+    pub bias: PathBuf,
     pub jobs: usize,
     /// Folder for the ngspice checks' run folders
     pub run_root: PathBuf,
@@ -117,6 +119,7 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
     let passives = Passives::load(&request.tables)?;
     let first = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS, corrections: Corrections::NONE };
     let base = search::base(&passives, spec.rf_ohm)?;
+    let bias = std::fs::read_to_string(&request.bias).with_context(|| format!("cannot read the bias cell {}", request.bias.display()))?;
 
     // The first search takes the fits' errors as margins. Each later one takes the errors that
     // ngspice showed on the previous design at the typical point instead.
@@ -125,7 +128,12 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
     for round in 0..ROUNDS {
         progress(&format!("search {} of {ROUNDS}", round + 1));
         let outcome = search::optimise(&sizer, &search::Grid::standard(), &base, request.jobs, progress)?;
-        let text = report::design_file(&outcome.sizes, &request.command, spec.ib_a);
+        let text = format!(
+            "{}\n# The bias cell below is copied as it is from {}, which is designed by hand.\n\n{}",
+            report::design_file(&outcome.sizes, &request.command, spec.ib_a),
+            request.bias.display(),
+            bias.trim_end()
+        ) + "\n";
         let design = crate::design::parse(&request.design, &text).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
         let plain = Sizer { with_margins: false, corrections: Corrections::NONE, ..sizer };
         let folder = request.out.join(format!("round-{}", round + 1));

@@ -1,0 +1,41 @@
+//! The bias cell's operating-point bench on the netlist that hoy gen writes.
+
+use std::path::Path;
+use std::process::Command;
+
+use hoyampsizer::spice::{self, Models, Part};
+
+fn bias_op(corner: &str, temp_c: f64, vdd: f64) -> std::collections::BTreeMap<String, f64> {
+    let cells = tempfile::tempdir().unwrap();
+    let status = Command::new(env!("CARGO_BIN_EXE_hoy")).args(["gen", "tia", "--out"]).arg(cells.path()).status().unwrap();
+    assert!(status.success(), "hoy gen: {status}");
+    let netlist = cells.path().join("bias.spice");
+    assert!(netlist.is_file(), "hoy gen wrote no bias.spice");
+
+    let bench = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/bias_op.sp")).unwrap();
+    let (title, rest) = bench.split_once('\n').unwrap();
+    let header = Models::from_env().unwrap().header_of(corner, temp_c, &[Part::Mos, Part::Passive]).unwrap();
+    let deck = format!("{title}\n{header}.param vdd={vdd}\n.include \"{}\"\n{rest}", netlist.display());
+    let runs = tempfile::tempdir().unwrap();
+    spice::run(runs.path(), "bias_op", &deck).unwrap().values().unwrap()
+}
+
+#[test]
+fn bias_op_gives_both_currents_and_vref_at_typical() {
+    let values = bias_op("tt", 27.0, 3.3);
+    for (name, low, high) in [("ibias_a", 9.5e-6, 10.5e-6), ("ib2_a", 9.5e-6, 10.5e-6), ("vref_v", 1.35, 1.65), ("su_v", 0.0, 0.3)] {
+        let value = values[name];
+        assert!(value > low && value < high, "{name} = {value}, expected between {low} and {high}");
+    }
+}
+
+#[test]
+fn ib_grows_with_temperature_and_ib2_stays_flat() {
+    let cold = bias_op("tt", -40.0, 3.3);
+    let hot = bias_op("tt", 125.0, 3.3);
+    // a weak-inversion core follows n UT / R: about 398 / 233 K, less the resistor's own rise
+    let ib = hot["ibias_a"] / cold["ibias_a"];
+    assert!(ib > 1.4 && ib < 1.7, "IB rose by {ib}");
+    let ib2 = hot["ib2_a"] / cold["ib2_a"];
+    assert!((ib2 - 1.0).abs() < 0.05, "IB2 moved by {ib2}");
+}

@@ -41,7 +41,7 @@ We started it dead on purpose (FG and RV at 0 V, the core running) at tt, 27 C, 
 IB2 is the sum of 6 fingers off PD (Vgs/R, falling with temperature) and 4 fingers off PG (PTAT), about 60 % and 40 % of the current.
 The two slopes cancel to within 2.3 % from -40 C to 125 C at every corner and supply.
 A V/R current still follows the resistor corner, so IB2 is 1.155 times its typical value at ff, 125 C, 3.6 V with low R, against 1.45 for IB.
-The ota will mirror IB2 through a diode MB2 of its own into M7 (26 fingers against 2), which gives about 130 uA at the typical 10 uA.
+The ota mirrors IB2 through a diode MB2 of its own into M7 (24 fingers against 2 in the sized design), which gives 120 uA at the typical 10 uA.
 
 ### VREF
 
@@ -52,7 +52,7 @@ What is left is the process spread of the nfet's Vgs, from 1.422 V at sf to 1.59
 R1, R2 and RR are all 0.69 um wide and drawn in the same 22 um segments, so their ratios hold at every resistor corner.
 
 RF (1.22 MOhm) and six MiM capacitors (10.9 pF) filter VR into VREF.
-With the generator's own 135 kOhm, the pole is at 10.7 kHz at tt, 27 C, and at most 14.2 kHz (ff, 3.6 V, -40 C).
+With the generator's own 135 kOhm, the pole is at 10.7 kHz at tt, 27 C, and at most 14.2 kHz (ff, 3.6 V, -40 C). By hand, 1/(2 pi x 1.355 MOhm x 10.9 pF) gives 10.8 kHz.
 Note that VREF has about 1.36 MOhm of DC source resistance. It must only drive gates, such as the ota's INP, and any other load needs a buffer.
 
 ## Ports
@@ -180,8 +180,8 @@ Both decks feed the cell from `{vdd}` and name no models, so signoff supplies th
 `bias_startup` changes its ramp with `alterparam tramp=1m` and `reset` between its two transients.
 Each transient's largest step is its length over 2000 or 2200 points.
 
-`hoy gen` does not write `bias.spice` yet (see below). To make it by hand, we combine the two design files and run a `hoy` built with "bias" in the netlist-only list of `src/gen.rs`, for example `hoy gen tia --design /tmp/combined.toml --out /tmp/bias`.
-To run a deck by hand, put the model lines that `src/spice` writes (parameters of the corner, global, fet, resistor and capacitor models, and `.temp`), `.param vdd=3.3` and `.include /tmp/bias/bias.spice` right after its title line, and run `ngspice -b` in a folder whose `.spiceinit` says `set num_threads=1`.
+`hoy size` copies `designs/bias.toml` into `designs/tia.toml` as it is, and `hoy gen` writes `bias.spice` beside the ota's views (netlist only). signoff runs `bias_op` on it at every corner, for the bias spread rows.
+To run a deck by hand, put the model lines that `src/spice` writes (parameters of the corner, global, fet, resistor and capacitor models, and `.temp`), `.param vdd=3.3` and `.include build/tia/bias.spice` right after its title line, and run `ngspice -b` in a folder whose `.spiceinit` says `set num_threads=1`.
 
 ## Known weaknesses
 
@@ -193,4 +193,4 @@ To run a deck by hand, put the model lines that `src/spice` writes (parameters o
 - The cell holds 10.9 pF of MiM for the VREF filter, about 5,450 um2 of capacitor alone.
 - The Vgs/R reference and the IB2 output are 2.8 uA over their budget row at ff, 125 C, 3.6 V.
 - Nothing here is extracted. The loop margin, the filter pole and VREF's noise will move once the cell is drawn.
-- `hoy gen` still writes only ota and feedback. Adding "bias" to its netlist-only list makes it fail on `designs/tia.toml` until the bias cell is merged into that file.
+- The cell has no layout, LEF or guard rings yet, and its benches are not fed into `ota_ac` and `ota_offset` yet.
