@@ -1,13 +1,12 @@
 * ota_ac: open-loop gain of the ota at 10 Hz
 
-* supplies and bias
+* supplies, and the bias cell feeding IB and IB2 as in the read-out
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ibias VDD IB 10u
-Ibias2 VDD IB2 10u
+xbias VREF IB IB2 VDD VSS bias
 
-* input
-Vinp INP 0 dc 1.5 ac 1
+* input, at VREF
+Vinp INP VREF dc 0 ac 1
 
 * DC feedback
 * 1 MH and 1 F close the loop at DC only. At 10 Hz the inductor is 63 MOhm and

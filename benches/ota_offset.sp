@@ -1,13 +1,12 @@
 * ota_offset: offset of the ota in unity gain
 
-* supplies and bias
+* supplies, and the bias cell feeding IB and IB2 as in the read-out
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ibias VDD IB 10u
-Ibias2 VDD IB2 10u
+xbias VREF IB IB2 VDD VSS bias
 
-* input and follower loop
-Vinp INP 0 1.5
+* input at VREF, and the follower loop
+Vinp INP VREF 0
 Vfb OUT INN 0
 
 * load

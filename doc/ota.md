@@ -95,6 +95,9 @@ Open-loop gain at 10 Hz (dB), from the same run:
 
 The gain falls when hot, and ff is now the worst corner: the sized cell's shorter pair and mirror (0.9 um and 1 um, against 2 um and 4 um in the hand-sized cell) give up about 5 dB of gain for the loop margin.
 
+Since then `ota_ac` and `ota_offset` take IB and IB2 from the bias cell, whose layout is not drawn yet, so signoff judges them on the schematic netlists.
+There the gain is 65.0 dB at worst (ff, 125 C, 3.0 V) and ota_offset_sigma is 1.80 mV, and ota_dc_gain is on `signoff/pending` until the bias cell is drawn.
+
 ## Known weaknesses
 
 - Even with no mismatch, the OTA has a built-in offset from the unequal drain voltages of M3 and M4, 0.638 mV at tt, 27 C in the `predict_op` bench (the sizer predicts 0.719 mV and holds it under 1 mV).
@@ -107,8 +110,9 @@ The gain falls when hot, and ff is now the worst corner: the sized cell's shorte
 
 ## Changes waiting for the bias cell
 
-Three changes from the second reading of the plan wait for the bias cell (all on `signoff/pending`):
+Two changes from the second reading of the plan wait for the bias cell's layout and the tia (both on `signoff/pending`):
 
-- IB2 must be fed by a reference in the bias cell that is flat in temperature. Until then the benches feed it from an ideal 10 uA source. With one input, M7 would grow with the gm-constant core, and the hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure).
+- IB2 is fed by the bias cell's flat reference, which is drawn only as a schematic so far. With one input, M7 would grow with the gm-constant core, and the hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure).
 - The loop margin that R21 asks of M3 and M4 is now the sizer's (L = 1 um, four fingers a side, with a 120 uA second stage), and tia_loop must confirm it (R21, R22).
-- `ota_ac` and `ota_offset` must feed IB and IB2 from the bias cell itself, because fixed sources hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).
+
+`ota_ac` and `ota_offset` feed IB and IB2 from the bias cell itself (its schematic, until it is drawn), because fixed sources would hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).
