@@ -4,8 +4,8 @@
 It reads a block as a typed device tree, writes its SPICE netlist, draws its GDS and LEF in Rust, and hands the result to the machine's sign-off.
 The first block is the low-noise QPC current read-out of the spin-qubit read-out thesis: a resistive-feedback transimpedance amplifier built on a two-stage Miller OTA, with a gm-constant bias.
 
-Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA cell.
-The bias and top cells, and the Monte Carlo part of `hoy verify`, are still to come.
+Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA cell and writes the bias cell's netlist.
+The bias cell is designed by hand in `designs/bias.toml` and is still to be drawn, and the top cell and the Monte Carlo part of `hoy verify` are still to come.
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
@@ -16,6 +16,7 @@ make char     # gm/ID, noise and passive tables of every device into build/char
 make test     # the project's own tests; the sizer's tests read build/char, so run make char first
 make size     # rewrite designs/tia.toml from the specification (about 3 minutes on 8 cores)
 make verify   # the prediction table of the committed design
+make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
 ```
 
 `hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,ff,sf,fs` writes one CSV table for each device, corner and temperature under `build/char/`, with `--jobs` ngspice runs at a time (one a core unless told otherwise).
@@ -41,6 +42,7 @@ A design file with a fault (an unknown device, a garbled or off-grid size, a mis
 | ngspice, Magic, netgen, KLayout | run by `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners |
 | Python 3 with pandas | one test reads the char tables the way a designer would |
+| KLayout's Python module (`$PYTHON_EXE`, `/opt/eda/bin/python3` by default) | the guard-ring rule deck `rules/guard_ring.py` |
 
 `signoff` is the machine's sign-off command, and the project writes no checks of its own in its place.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -59,6 +61,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `src/design` | the typed device tree and its netlist writer |
 | `src/layout` | geometry, device generators, the ota cell, GDS and LEF writers |
 | `specs/` | the read-out's specification for the sizer |
+| `rules/` | our own rule deck: the guard rings (KLayout Python) |
 | `designs/` | design files (`tia.toml`, written by `hoy size`) |
 | `benches/` | ngspice decks judged by signoff (`ota_*`), and the prediction benches of `hoy verify` (`predict_*`) with their shared source model `qpc_source.inc` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
