@@ -24,13 +24,13 @@ The tables, the grid and what the kit's models show in them are described in `do
 A bad device, corner or temperature, or a missing `PDK_ROOT`, stops it before any run, and a failed run names its deck and log under `build/run/`.
 Nothing is written to `build/char/` unless every run passed.
 
-`hoy size tia specs/qpc_readout.toml --cpar 2.5p` searches for the least power that meets every binding row at its hardest point, checks each design it finds with the prediction benches in ngspice, and writes `designs/tia.toml`, `build/size/report.md` and the noise-versus-width plot `build/size/noise_vs_width.svg`.
+`hoy size tia specs/qpc_readout.toml --cpar 2.5p` searches for the least power that meets every binding row at its hardest point, checks each design it finds with the prediction benches in ngspice, and writes `designs/tia.toml` (with the hand-designed bias cell of `designs/bias.toml` copied in as it is), `build/size/report.md` and the noise-versus-width plot `build/size/noise_vs_width.svg`.
 A garbled or incomplete specification stops it with the file, the key and the expected unit, and nothing is written.
 `hoy verify tia` simulates the committed design's netlists with the `benches/predict_*` decks at tt, 27 C and prints each prediction beside ngspice's figure.
 A prediction within 20 % passes, a miss must have its own `hoy:verify:tia:FIGURE` row in `signoff/pending`, and the command exits non-zero for any other miss, or for a listed row whose prediction now passes.
 The model, the search and their figures are described in `doc/size.md`.
 
-`make` runs `hoy gen tia --out build/tia`, which writes `ota.spice`, `ota.gds` and `ota.lef`, and then `signoff run signoff/tia.toml`.
+`make` runs `hoy gen tia --out build/tia`, which writes `ota.spice`, `ota.gds` and `ota.lef`, and the netlists `feedback.spice` and `bias.spice`, and then `signoff run signoff/tia.toml`.
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
 
 ## Tools it needs
