@@ -316,3 +316,43 @@ fn a_design_without_its_feedback_cell_is_refused() {
     assert!(error.contains("no cell feedback"), "{error}");
     assert!(hoyampsizer::size::sizer::Sizes::from_design(&design, 10e-6).is_ok());
 }
+
+#[test]
+fn a_garbled_specification_stops_hoy_size_before_anything_is_written() {
+    let folder = tempfile::tempdir().unwrap();
+    let spec = folder.path().join("spec.toml");
+    let good = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("specs/qpc_readout.toml")).unwrap();
+    std::fs::write(&spec, good.replace("cpar_pf = 2.5", "cpar_pf = \"two\"")).unwrap();
+    let design = folder.path().join("tia.toml");
+    std::fs::write(&design, "kept\n").unwrap();
+    let out = folder.path().join("size");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_hoy"))
+        .args(["size", "tia"])
+        .arg(&spec)
+        .args(["--tables"])
+        .arg(tables())
+        .arg("--design")
+        .arg(&design)
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert!(error.contains("source.cpar_pf") && error.contains("pF"), "{error}");
+    assert_eq!(std::fs::read_to_string(&design).unwrap(), "kept\n");
+    assert!(!out.exists(), "hoy size made {}", out.display());
+
+    // a --cpar past its range is refused the same way
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_hoy"))
+        .args(["size", "tia", "specs/qpc_readout.toml", "--cpar", "101p", "--design"])
+        .arg(&design)
+        .arg("--out")
+        .arg(&out)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--cpar"));
+    assert_eq!(std::fs::read_to_string(&design).unwrap(), "kept\n");
+}

@@ -123,6 +123,13 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
 
     // The first search takes the fits' errors as margins. Each later one takes the errors that
     // ngspice showed on the previous design at the typical point instead.
+    // the previous run's round folders, so that none outlives its report
+    for round in 1..=ROUNDS {
+        let folder = request.out.join(format!("round-{round}"));
+        if folder.is_dir() {
+            std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+        }
+    }
     let mut sizer = first;
     let mut rounds: Vec<Round> = Vec::new();
     for round in 0..ROUNDS {
