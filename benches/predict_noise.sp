@@ -3,8 +3,8 @@
 * supplies, bias and reference
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ibias VDD IB 10u
-Ibias2 VDD IB2 10u
+Ibias VDD IB {ib}
+Ibias2 VDD IB2 {ib2}
 Vref VREF VSS 1.5
 
 .include qpc_source.inc

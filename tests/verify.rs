@@ -14,7 +14,7 @@ fn models() -> Models {
 }
 
 fn typical() -> Point {
-    Point { corner: "tt".to_string(), temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12 }
+    Point { corner: "tt".to_string(), temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12, ib_a: 10e-6, ib2_a: 10e-6 }
 }
 
 /// The stand-in cells of `tests/cases/ideal_loop` under the names the benches instantiate.
@@ -133,6 +133,8 @@ fn a_point_must_be_finite_with_a_positive_supply() {
     assert!(at(Point { cpar_f: 0.0, ..typical() }).is_ok());
     assert!(at(Point { cpar_f: -1e-15, ..typical() }).is_err());
     assert!(at(Point { vdd_v: 0.0, ..typical() }).is_err());
+    assert!(at(Point { ib2_a: 0.0, ..typical() }).is_err());
+    assert!(at(Point { ib_a: f64::NAN, ..typical() }).is_err());
     assert!(at(Point { temp_c: f64::NAN, ..typical() }).is_err());
     assert!(at(Point { vdd_v: f64::INFINITY, ..typical() }).is_err());
 }

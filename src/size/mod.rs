@@ -123,11 +123,13 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
 
     // The first search takes the fits' errors as margins. Each later one takes the errors that
     // ngspice showed on the previous design at the typical point instead.
-    // the previous run's round folders, so that none outlives its report
-    for round in 1..=ROUNDS {
-        let folder = request.out.join(format!("round-{round}"));
-        if folder.is_dir() {
-            std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+    // the previous run's check folders, so that none outlives its report
+    if let Ok(entries) = std::fs::read_dir(&request.out) {
+        for entry in entries.flatten() {
+            let name = entry.file_name().to_string_lossy().to_string();
+            if entry.path().is_dir() && (name.starts_with("round-") || name.starts_with("hardest-")) {
+                std::fs::remove_dir_all(entry.path()).with_context(|| format!("cannot clear {}", entry.path().display()))?;
+            }
         }
     }
     let mut sizer = first;
@@ -174,7 +176,21 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         margins: sizer.evaluate(&sizes, &At::typical())?.margins,
         seconds: started.elapsed().as_secs_f64(),
     };
+    // the written design in ngspice at every row's hardest points, with the bias currents scaled there
+    progress("the written design at the hardest points in ngspice");
+    let written = crate::design::parse(&request.design, &last.text).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
+    let mut hardest: Vec<(At, Vec<(crate::verify::Prediction, f64)>)> = Vec::new();
+    for standing in &outcome.standings {
+        if hardest.iter().any(|(at, _)| at == &standing.at) {
+            continue;
+        }
+        let folder = request.out.join(format!("hardest-{}", hardest.len() + 1));
+        let measured = crate::verify::measure_at(&written, &first, &sizes, Path::new("benches"), &folder, &request.run_root, request.jobs, &standing.at)?;
+        hardest.push((standing.at.clone(), measured));
+    }
+
     let mut text = report::markdown(&sizer, &sizes, &outcome.standings, outcome.given_up, &typical, &extras, &request.command)?;
+    text.push_str(&report::hardest(&outcome.standings, &hardest));
     text.push_str(&report::rounds(&rounds));
     let lengths: Vec<f64> = [0.5, 1.0, 2.0, 4.0].into_iter().chain(std::iter::once(sizes.pair_l_um)).fold(Vec::new(), |mut all, l| {
         if !all.contains(&l) {

@@ -332,3 +332,33 @@ pub fn rounds(rounds: &[super::Round]) -> String {
     }
     out
 }
+
+/// Each binding row's own figure at its hardest points, the model's against ngspice's.
+pub fn hardest(standings: &[Standing], measured: &[(At, Vec<(crate::verify::Prediction, f64)>)]) -> String {
+    let mut out = String::new();
+    writeln!(out, "\n## The written design at the hardest points in ngspice\n").unwrap();
+    writeln!(out, "The prediction benches ran at each point with IB and IB2 scaled as the bias would scale them there. These figures are reported, and the search did not use them.\n").unwrap();
+    writeln!(out, "| row | point | model | ngspice | error |\n|---|---|---|---|---|").unwrap();
+    for standing in standings {
+        let figure = match standing.row {
+            "ota_dc_gain" => "dc_gain",
+            "power" => "supply_current",
+            other => other,
+        };
+        let Some((_, lines)) = measured.iter().find(|(at, _)| at == &standing.at) else { continue };
+        let Some((prediction, simulated)) = lines.iter().find(|(p, _)| p.figure == figure) else { continue };
+        writeln!(
+            out,
+            "| {} | {} | {:.4e} {} | {:.4e} {} | {:+.1} % |",
+            if standing.row == "power" { "power, as the ota's supply current" } else { standing.row },
+            standing.at.describe(),
+            prediction.predicted,
+            prediction.unit,
+            simulated,
+            prediction.unit,
+            (prediction.predicted / simulated - 1.0) * 100.0
+        )
+        .unwrap();
+    }
+    out
+}

@@ -10,13 +10,16 @@ use crate::spice::{self, pool, Models, Part};
 /// Netlists that the prediction benches instantiate, as `hoy gen` writes them.
 pub const NETLISTS: [&str; 2] = ["ota.spice", "feedback.spice"];
 
-/// One simulation point: process corner, temperature, supply and the QPC's parasitic capacitance.
+/// One simulation point: process corner, temperature, supply, the QPC's parasitic capacitance,
+/// and the currents that the bench's sources feed into IB and IB2.
 #[derive(Debug, Clone)]
 pub struct Point {
     pub corner: String,
     pub temp_c: f64,
     pub vdd_v: f64,
     pub cpar_f: f64,
+    pub ib_a: f64,
+    pub ib2_a: f64,
 }
 
 /// Runs each named bench deck from `benches` on the netlists in `netlists` (ota.spice,
@@ -31,10 +34,13 @@ pub fn simulate(
     point: &Point,
     names: &[&str],
 ) -> Result<BTreeMap<String, f64>> {
-    for (what, value) in [("temperature", point.temp_c), ("supply", point.vdd_v), ("cpar", point.cpar_f)] {
+    for (what, value) in [("temperature", point.temp_c), ("supply", point.vdd_v), ("cpar", point.cpar_f), ("IB current", point.ib_a), ("IB2 current", point.ib2_a)] {
         if !value.is_finite() {
             bail!("the point's {what} is {value}");
         }
+    }
+    if point.ib_a <= 0.0 || point.ib2_a <= 0.0 {
+        bail!("the point needs positive bias currents, not {} A and {} A", point.ib_a, point.ib2_a);
     }
     if point.vdd_v <= 0.0 || point.cpar_f < 0.0 {
         bail!("the point needs a positive supply and a cpar of 0 or more, not {} V and {} F", point.vdd_v, point.cpar_f);
@@ -58,8 +64,8 @@ pub fn simulate(
         let text = std::fs::read_to_string(&path).with_context(|| format!("bench {name}: cannot read its deck {}", path.display()))?;
         let body = body(&path, &text)?;
         let deck = format!(
-            "* {name} at {}, {} C, {} V, cpar {:e} F\n{header}.param vdd={:e} cpar={:e}\n\n{cells}{body}",
-            point.corner, point.temp_c, point.vdd_v, point.cpar_f, point.vdd_v, point.cpar_f
+            "* {name} at {}, {} C, {} V, cpar {:e} F\n{header}.param vdd={:e} cpar={:e} ib={:e} ib2={:e}\n\n{cells}{body}",
+            point.corner, point.temp_c, point.vdd_v, point.cpar_f, point.vdd_v, point.cpar_f, point.ib_a, point.ib2_a
         );
         decks.push((name.to_string(), deck));
     }

@@ -42,8 +42,14 @@ pub struct Line {
 
 /// Every figure the model predicts at the typical point, without margins.
 pub fn predictions(sizer: &Sizer, sizes: &Sizes) -> Result<Vec<Prediction>> {
-    let plain = Sizer { with_margins: false, ..*sizer };
-    let f = plain.evaluate(sizes, &At::typical())?;
+    predictions_at(sizer, sizes, &At::typical())
+}
+
+/// Every figure the model predicts at `at`, without margins or corrections.
+pub fn predictions_at(sizer: &Sizer, sizes: &Sizes, at: &At) -> Result<Vec<Prediction>> {
+    let plain = Sizer { with_margins: false, corrections: crate::size::sizer::Corrections::NONE, ..*sizer };
+    let f = plain.evaluate(sizes, at)?;
+    let ib2_a = sizer.targets.ib_a * f.second_a / sizes.second_a;
     let gbw = f.circuit.open_loop(1e6).abs() * 1e6;
     let line = |figure, bench, unit, predicted, how| Prediction { figure, bench, unit, predicted, how, reference: 0.0 };
     Ok(vec![
@@ -57,7 +63,7 @@ pub fn predictions(sizer: &Sizer, sizes: &Sizes) -> Result<Vec<Prediction>> {
         line("phase_margin", "predict_loop.pm_deg", "deg", f.phase_margin_deg.unwrap_or(f64::NAN), "unwrapped loop phase at crossover"),
         line("input_noise", "predict_noise.in_rms_a", "A", f.input_noise_a, "noise integral, 200 kHz to 10 MHz"),
         line("noise_density", "predict_noise.in_1meg_a", "A/sqrt(Hz)", f.noise_1meg_a, "noise density at 1 MHz"),
-        line("supply_current", "predict_op.ivdd_a", "A", f.tail_a + f.second_a + 2.0 * f.ib_a, "tail, second stage, IB and IB2"),
+        line("supply_current", "predict_op.ivdd_a", "A", f.tail_a + f.second_a + f.ib_a + ib2_a, "tail, second stage, IB and IB2"),
         // the benches hold INP at 1.5 V, so V(IN) minus that is the systematic offset
         Prediction { reference: 1.5, ..line("systematic_offset", "predict_op.vin_v", "V", f.systematic_offset_v, "M3 against M6 source-gate voltage over the first stage's gain") },
     ])
@@ -119,7 +125,17 @@ pub const BENCHES: [&str; 5] = ["predict_op", "predict_ota", "predict_ac", "pred
 /// Every prediction for `sizes` beside its ngspice value, from the design's own netlists
 /// simulated at tt, 27 C, 3.3 V and the specification's Cpar.
 pub fn measure(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, out: &Path, run_root: &Path, jobs: usize) -> Result<Vec<(Prediction, f64)>> {
-    let predicted = predictions(sizer, sizes)?;
+    measure_at(design, sizer, sizes, benches, out, run_root, jobs, &At::typical())
+}
+
+/// The same at `at`, with IB and IB2 scaled as the bias cell would scale them there.
+#[allow(clippy::too_many_arguments)]
+pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, out: &Path, run_root: &Path, jobs: usize, at: &At) -> Result<Vec<(Prediction, f64)>> {
+    if crate::pdk::passive_corner(&at.process) != Some(at.rescap.as_str()) {
+        bail!("the benches take the passives' corner from the process corner, so {} cannot be simulated", at.describe());
+    }
+    let predicted = predictions_at(sizer, sizes, at)?;
+    let (core, flat) = crate::size::sizer::bias_factors(sizer.library, sizer.passives, at, sizes.bias_l_um, sizes.bias_w_um)?;
     let netlists = out.join("netlist");
     std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
     for cell in ["ota", "feedback"] {
@@ -127,7 +143,14 @@ pub fn measure(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, ou
         std::fs::write(netlists.join(format!("{cell}.spice")), text)?;
     }
     let models = crate::spice::Models::from_env()?;
-    let point = bench::Point { corner: "tt".into(), temp_c: 27.0, vdd_v: 3.3, cpar_f: sizer.targets.cpar_f };
+    let point = bench::Point {
+        corner: at.process.clone(),
+        temp_c: at.temp_c,
+        vdd_v: at.vdd_v,
+        cpar_f: sizer.targets.cpar_f,
+        ib_a: sizer.targets.ib_a * core,
+        ib2_a: sizer.targets.ib_a * flat,
+    };
     let simulated = bench::simulate(&models, benches, &netlists, run_root, jobs, &point, &BENCHES)?;
     let mut out = Vec::new();
     for prediction in predicted {

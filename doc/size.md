@@ -105,6 +105,19 @@ Its prediction table from `hoy verify tia` at commit 71db8c9:
 | systematic offset | 0.719 mV | 0.638 mV | 12.7 % |
 
 Every line is within the 20 % of the table, the DC gain only just.
+
+After the last search, `hoy size` also runs the prediction benches at every hardest point, with IB and IB2 scaled as the bias cell would scale them there, and reports each row's own figure (run at commit PLACEHOLDER, schematic netlists):
+
+| row | point | model | ngspice |
+|---|---|---|---|
+| bandwidth | ss, 125 C, 3.0 V, high | 10.03 MHz | 10.34 MHz |
+| phase_margin | ff, -40 C, 3.6 V, low | 49.6 deg | 46.7 deg |
+| phase_margin | ff, 125 C, 3.6 V, low | 47.3 deg | 45.5 deg |
+| input_noise | ss, 125 C, 3.0 V, high | 4.90 nA | 4.78 nA |
+| ota_dc_gain | ff, 125 C, 3.6 V, low | 65.1 dB | 67.1 dB |
+| the ota's supply current | ff, 125 C, 3.6 V, low | 229.1 uA | 229.5 uA |
+
+So the written design meets every row that these benches can measure at its hardest point, on the schematic and with an ideal but scaled bias. The search itself still takes its corrections from tt only.
 signoff's drc, lvs, pex and lef pass on the drawn ota, and its ota_dc_gain row holds at all 30 points on the netlist extracted with R and C (worst 65.0 dB at ff, 125 C, 3.0 V).
 The stretch row ota_offset_sigma is missed, at 2.05 mV against 2 mV from 40 samples at tt. The sizer does not weigh mismatch, and the pair (216 um2 a side) and the mirror (20 um2) are smaller than the hand-sized cell's, which gave 0.59 mV.
 
@@ -126,6 +139,6 @@ The same run also gives the model's noise error over the grid: 8.2 % rms, at mos
 The phase margin is predicted 4 to 7 % high on the sized designs, and the error grows with the second-stage current.
 The DC gain is predicted about 2 dB low, because gds is fitted at one VDS a device.
 Mismatch is not part of the search, so the offset row is left to chance.
-The corrections are measured at tt, 27 C and applied at the hardest points, which assumes that the model's error is the same there.
-The sizer does not close the loop with ngspice at the hardest points themselves, which the plan asks for.
+The corrections are measured at tt, 27 C and applied at the hardest points, which assumes that the model's error is the same there. At ff, -40 C the phase margin's error is 6.1 %, against the 4.4 % taken from tt.
+The written design is simulated at the hardest points, but the search does not take those figures back, which the plan asks for.
 The second stage is counted on the flat reference IB2, which the bias cell is still to provide. Until then the benches feed IB2 from an ideal 10 uA source.
