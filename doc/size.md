@@ -106,7 +106,7 @@ Its prediction table from `hoy verify tia` at commit 71db8c9:
 
 Every line is within the 20 % of the table, the DC gain only just.
 
-After the last search, `hoy size` also runs the prediction benches at every hardest point, with IB and IB2 scaled as the bias cell would scale them there, and reports each row's own figure (run at commit PLACEHOLDER, schematic netlists):
+After the last search, `hoy size` also runs the prediction benches at every hardest point, with IB and IB2 scaled as the bias cell would scale them there, and reports each row's own figure (run at commit b92dafd, schematic netlists):
 
 | row | point | model | ngspice |
 |---|---|---|---|
