@@ -26,7 +26,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - serious
      - Cf, Cc and the second pole are sized at those two points. The loop sketch needs a GBW near 230 MHz and about 90 uA in the second stage.
      - the bandwidth and phase_margin rows at all 30 points, and the sizer's worst-point table
-     - partly: ``hoy size`` sizes Cf, Cc, Rz and the second stage at ss, 125 C and at ff, -40 C and 125 C, and meets both rows there with the model's measured error (``make size`` at 8c614fb, 10.03 MHz and 45.2 degrees, see ``doc/size.md``). The rows at 30 points wait for the tia cell.
+     - partly: ``hoy size`` sizes Cf, Cc, Rz and the second stage at ss, 125 C and at ff, -40 C and 125 C, and meets both rows there with the model's measured error (``make size`` at 8c614fb, 10.03 MHz and 45.2 degrees, see ``doc/size.md``). In ngspice at those points, on the schematic with a scaled ideal bias, the written design gives 10.34 MHz and 46.7 and 45.5 degrees (b92dafd). The rows at 30 points wait for the tia cell.
    * - R3
      - The noise budget counted one input device with an excess factor of 2/3, and left out the mirror and the ss corner. Worked again at ss, 125 C it gives 5.5 to 6.3 nA for a gm1 of 0.4 mS.
      - serious
