@@ -5,13 +5,13 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context};
 
 use crate::design::{self, netlist, Design};
-use crate::layout::{gds, lef, ota};
+use crate::layout::{bias, gds, lef, ota};
 
 /// Cells drawn so far, in the order they are written.
-const DRAWN: [&str; 1] = ["ota"];
+const DRAWN: [&str; 2] = ["ota", "bias"];
 
 /// Cells written as a netlist only, after the drawn ones.
-const NETLISTED: [&str; 2] = ["feedback", "bias"];
+const NETLISTED: [&str; 1] = ["feedback"];
 
 pub struct View {
     pub file: String,
@@ -25,12 +25,13 @@ pub fn views(design: &Design) -> anyhow::Result<Vec<View>> {
             bail!("{}: no cell {name} in the design", design.source.display());
         };
         let spice = netlist::write(design, name).context("netlist")?;
-        let layout = match name {
-            "ota" => ota::draw(cell).with_context(|| format!("layout of cell {name}"))?,
+        let (layout, pins) = match name {
+            "ota" => (ota::draw(cell).with_context(|| format!("layout of cell {name}"))?, &ota::PINS[..]),
+            "bias" => (bias::draw(cell).with_context(|| format!("layout of cell {name}"))?, &bias::PINS[..]),
             _ => unreachable!(),
         };
         let library = gds::library(name, &[&layout]);
-        let abstract_view = lef::library(&layout, &ota::PINS)?.to_string().map_err(|e| anyhow::anyhow!("LEF writer failed: {e:?}"))?;
+        let abstract_view = lef::library(&layout, pins)?.to_string().map_err(|e| anyhow::anyhow!("LEF writer failed: {e:?}"))?;
         views.push(View { file: format!("{name}.spice"), bytes: spice.into_bytes() });
         views.push(View { file: format!("{name}.gds"), bytes: gds::to_bytes(&library)? });
         views.push(View { file: format!("{name}.lef"), bytes: abstract_view.into_bytes() });

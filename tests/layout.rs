@@ -1,7 +1,7 @@
 use std::path::Path;
 
 use hoyampsizer::design;
-use hoyampsizer::layout::lef;
+use hoyampsizer::layout::{bias, lef};
 use hoyampsizer::layout::mos::{row, Finger, Row, Side};
 use hoyampsizer::layout::ota;
 use hoyampsizer::pdk::{DeviceKind, Layer};
@@ -31,6 +31,56 @@ fn ota_is_on_grid_at_the_origin_with_seven_ports() {
         assert_eq!(port.layer, Layer::Met1);
         assert!(layout.shapes.iter().any(|s| s.layer == Layer::Met1 && s.rect.contains(&port.rect)), "port {} is not on metal", port.name);
     }
+}
+
+#[test]
+fn bias_is_on_grid_at_the_origin_with_five_ports_and_su_labelled() {
+    let design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let layout = bias::draw(design.cell("bias").unwrap()).unwrap();
+    assert!(layout.off_grid().is_empty());
+    let bbox = layout.bbox().unwrap();
+    assert_eq!((bbox.x0, bbox.y0), (0, 0));
+    let mut names: Vec<&str> = layout.ports.iter().map(|p| p.name.as_str()).collect();
+    names.sort();
+    assert_eq!(names, ["IB", "IB2", "VDD", "VREF", "VSS"]);
+    let on_metal = |port: &hoyampsizer::layout::Port| layout.shapes.iter().any(|s| s.layer == port.layer && s.rect.contains(&port.rect));
+    for port in &layout.ports {
+        assert_eq!(port.layer, Layer::Met1);
+        assert!(on_metal(port), "port {} is not on metal", port.name);
+    }
+    let labels: Vec<&str> = layout.labels.iter().map(|l| l.name.as_str()).collect();
+    assert_eq!(labels, ["SU"]);
+    assert!(on_metal(&layout.labels[0]), "SU is not labelled on metal");
+    let text = lef::library(&layout, &bias::PINS).unwrap().to_string().unwrap();
+    assert!(!text.contains("PIN SU"), "SU is an inner net, not a pin");
+}
+
+#[test]
+fn bias_refuses_a_transistor_it_has_no_row_for() {
+    let mut design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let cell = design.cells.iter_mut().find(|c| c.name == "bias").unwrap();
+    let mut extra = cell.mos("MSU").unwrap().clone();
+    extra.name = "MX".into();
+    cell.elements.push(design::Element::Mos(extra));
+    let error = bias::draw(cell).unwrap_err();
+    assert!(error.to_string().contains("MX"), "{error}");
+}
+
+#[test]
+fn narrow_finger_reaches_past_its_diffusion_for_the_buses() {
+    let spec = Row { kind: DeviceKind::Pfet5, w: 420, l: 20000, regions: vec!["SU".into(), "VDD".into()], fingers: vec![Finger { gate: "VR".into(), side: Side::Top }], ring: "VDD".into() };
+    let block = row(&spec).unwrap();
+    let nets: Vec<&str> = block.terminals.iter().map(|t| t.net.as_str()).collect();
+    assert_eq!(nets, ["SU", "VDD", "VR", "VDD"]);
+    let columns: Vec<_> = block.layout.shapes.iter().filter(|s| s.layer == Layer::Met1 && s.rect.width() == 260).map(|s| s.rect).collect();
+    assert_eq!(columns.len(), 2);
+    assert!(columns.iter().all(|c| c.y0 < 0 && c.y1 > 420), "columns {columns:?} stay over the diffusion");
+
+    // 625 nm holds one contact across and 630 nm two, which leave no room for two buses.
+    let at = |w: i64| row(&Row { w, ..spec.clone() });
+    assert!(at(625).is_ok());
+    let error = at(630).unwrap_err();
+    assert!(error.to_string().contains("too narrow for 2 buses"), "{error}");
 }
 
 #[test]
@@ -93,7 +143,7 @@ fn two_runs_write_identical_views() {
     let first = hoyampsizer::gen::views(&design).unwrap();
     let second = hoyampsizer::gen::views(&design).unwrap();
     let files: Vec<&str> = first.iter().map(|view| view.file.as_str()).collect();
-    assert_eq!(files, ["ota.spice", "ota.gds", "ota.lef", "feedback.spice", "bias.spice"]);
+    assert_eq!(files, ["ota.spice", "ota.gds", "ota.lef", "bias.spice", "bias.gds", "bias.lef", "feedback.spice"]);
     for (a, b) in first.iter().zip(&second) {
         assert_eq!(a.file, b.file);
         assert!(a.bytes == b.bytes, "{} differs between two runs", a.file);

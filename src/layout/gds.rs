@@ -2,7 +2,7 @@
 
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
-use super::{Layout, Rect};
+use super::{Layout, Port, Rect};
 
 /// gds21 stamps the time of writing, so the stamp is fixed to keep two runs' files equal.
 fn stamp() -> GdsDateTimes {
@@ -28,21 +28,22 @@ fn structure(layout: &Layout) -> GdsStruct {
         cell.elems.push(boundary(layer, datatype, &shape.rect));
     }
 
-    // Each port is a pin shape and a text label on its metal.
+    // Each port is a pin shape and a text label on its metal, and each inner net a label alone.
     for port in &layout.ports {
         let (pin_layer, pin_type) = port.layer.pin_gds().expect("ports sit on a routing layer");
-        let (label_layer, label_type) = port.layer.label_gds().expect("ports sit on a routing layer");
         cell.elems.push(boundary(pin_layer, pin_type, &port.rect));
-        let (x, y) = port.rect.centre();
-        cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: port.name.clone(),
-            layer: label_layer,
-            texttype: label_type,
-            xy: GdsPoint::new(x as i32, y as i32),
-            ..Default::default()
-        }));
+        cell.elems.push(text(port));
+    }
+    for label in &layout.labels {
+        cell.elems.push(text(label));
     }
     cell
+}
+
+fn text(port: &Port) -> GdsElement {
+    let (layer, texttype) = port.layer.label_gds().expect("labels sit on a routing layer");
+    let (x, y) = port.rect.centre();
+    GdsElement::GdsTextElem(GdsTextElem { string: port.name.clone(), layer, texttype, xy: GdsPoint::new(x as i32, y as i32), ..Default::default() })
 }
 
 fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {

@@ -1,5 +1,6 @@
 //! Flat layouts of rectangles on the kit's grid, their device generators, and the GDS and LEF writers.
 
+pub mod bias;
 pub mod gds;
 pub mod lef;
 pub mod mos;
@@ -93,6 +94,8 @@ pub struct Layout {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub ports: Vec<Port>,
+    /// Names of inner nets, written as text on their metal without a pin shape.
+    pub labels: Vec<Port>,
 }
 
 impl Layout {
@@ -107,6 +110,21 @@ impl Layout {
 
     pub fn port(&mut self, name: &str, layer: Layer, rect: Rect) {
         self.ports.push(Port { name: name.to_string(), layer, rect });
+    }
+
+    pub fn label(&mut self, name: &str, layer: Layer, rect: Rect) {
+        self.labels.push(Port { name: name.to_string(), layer, rect });
+    }
+
+    /// The same layout moved by (dx, dy), ports and labels too.
+    pub fn shifted(&self, dx: Nm, dy: Nm) -> Layout {
+        let moved = |p: &Port| Port { name: p.name.clone(), layer: p.layer, rect: p.rect.shift(dx, dy) };
+        Layout {
+            name: self.name.clone(),
+            shapes: self.shapes.iter().map(|s| Shape { layer: s.layer, rect: s.rect.shift(dx, dy) }).collect(),
+            ports: self.ports.iter().map(moved).collect(),
+            labels: self.labels.iter().map(moved).collect(),
+        }
     }
 
     /// Copies every shape of `other`, shifted by (dx, dy); its ports are dropped.

@@ -75,6 +75,15 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
     }
 
     // Region contacts and met1 columns
+    let mut nets: Vec<&String> = Vec::new();
+    for net in &spec.regions {
+        if !nets.contains(&net) {
+            nets.push(net);
+        }
+    }
+    let via_need = rule("via.1a") + 2 * rule("m2.4");
+    let lane_need = nets.len() as Nm * via_need + (nets.len() as Nm - 1) * BUS_SPACE + 2 * rule("via.5a");
+    let mut extended = false;
     let mut column_metal = Vec::new();
     for k in 0..=n {
         let x = centre(k);
@@ -89,22 +98,23 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
         for &y in &mcons {
             out.add(Layer::Mcon, Rect::new(x - cont / 2, y, x + cont / 2, y + cont));
         }
-        let metal = Rect::new(x - COLUMN / 2, li.y0, x + COLUMN / 2, li.y1);
+        let mut metal = Rect::new(x - COLUMN / 2, li.y0, x + COLUMN / 2, li.y1);
+        if rows.len() == 1 && metal.height() < lane_need {
+            // A finger one contact wide has no room for its buses over the diffusion, so the
+            // columns reach past it, and the straps and the ring move out to clear them.
+            // Wider fingers keep their columns over the diffusion.
+            let grow = (lane_need - metal.height() + 2 * GRID_NM - 1) / (2 * GRID_NM) * GRID_NM;
+            metal = metal.grow_xy(0, grow);
+            extended = true;
+        }
         out.add(Layer::Met1, metal);
         column_metal.push(metal);
     }
 
     // Buses over the diffusion, one for each region net
-    let mut nets: Vec<&String> = Vec::new();
-    for net in &spec.regions {
-        if !nets.contains(&net) {
-            nets.push(net);
-        }
-    }
     let lane_lo = column_metal[0].y0 + rule("via.5a");
     let lane_hi = column_metal[0].y1 - rule("via.5a");
     let bus_height = ((lane_hi - lane_lo - BUS_SPACE * (nets.len() as Nm - 1)) / nets.len() as Nm).min(BUS_MAX) / 10 * 10;
-    let via_need = rule("via.1a") + 2 * rule("m2.4");
     ensure!(bus_height >= via_need, "W of {w} nm is too narrow for {} buses", nets.len());
     let used = nets.len() as Nm * bus_height + (nets.len() as Nm - 1) * BUS_SPACE;
     let first_bus = lane_lo + (lane_hi - lane_lo - used) / 2 / GRID_NM * GRID_NM;
@@ -134,8 +144,15 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
     let strap_height = cont + 2 * rule("licon.8");
     let strap_pitch = strap_height + rule("poly.2");
     let first_gap = (rule("poly.8") + rule("poly.2")).max(if nmos { rule("licon.14") } else { rule("licon.9+psdm.5a") } - rule("licon.8"));
+    let columns = (column_metal[0].y0, column_metal[0].y1);
+    let bar_below_strap = rule("licon.8") + cont / 2 - BAR / 2;
     let mut straps: Vec<(Side, Strap)> = Vec::new();
     for side in [Side::Bottom, Side::Top] {
+        let first_gap = match (extended, side) {
+            (false, _) => first_gap,
+            (true, Side::Top) => first_gap.max(columns.1 + rule("m1.2") - bar_below_strap - w),
+            (true, Side::Bottom) => first_gap.max(-columns.0 + rule("m1.2") + bar_below_strap + BAR - strap_height),
+        };
         let mut groups: Vec<Strap> = Vec::new();
         for (i, finger) in spec.fingers.iter().enumerate().filter(|(_, f)| f.side == side) {
             match groups.iter_mut().find(|g| g.net == finger.gate) {
@@ -172,7 +189,7 @@ pub fn row(spec: &Row) -> anyhow::Result<Block> {
         out.add(Layer::Poly, gate);
     }
 
-    let mut bar_extent = (0, w);
+    let mut bar_extent = if extended { (columns.0.min(0), columns.1.max(w)) } else { (0, w) };
     let mut npc: Vec<Rect> = Vec::new();
     for (side, strap) in &straps {
         let x0 = gate_x0(strap.first);

@@ -133,6 +133,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
         name: out.name.clone(),
         shapes: out.shapes.iter().map(|s| super::Shape { layer: s.layer, rect: s.rect.shift(-bbox.x0, -bbox.y0) }).collect(),
         ports: out.ports.iter().map(|p| super::Port { name: p.name.clone(), layer: p.layer, rect: p.rect.shift(-bbox.x0, -bbox.y0) }).collect(),
+        labels: Vec::new(),
     };
     let off = moved.off_grid();
     if !off.is_empty() {
@@ -144,7 +145,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
 /// A row of fingers on one diffusion whose regions alternate source and drain, with an optional
 /// dummy finger at each end, whose gates are strapped below the row. The dummy device is shared
 /// among `rows` rows, two fingers each.
-fn alternating(fingers: &[&Mos], source: &str, drain_first: bool, side: impl Fn(&Mos) -> Side, dummy: Option<(&Mos, u32)>) -> anyhow::Result<Row> {
+pub(super) fn alternating(fingers: &[&Mos], source: &str, drain_first: bool, side: impl Fn(&Mos) -> Side, dummy: Option<(&Mos, u32)>) -> anyhow::Result<Row> {
     let first = fingers[0];
     for m in fingers {
         ensure!(m.kind == first.kind && m.w == first.w && m.l == first.l, "{} and {} cannot share a row", first.name, m.name);
@@ -183,7 +184,7 @@ fn alternating(fingers: &[&Mos], source: &str, drain_first: bool, side: impl Fn(
 }
 
 /// Pairs of fingers of several devices spread evenly along a row, with `centre` in the middle.
-fn spread<'a>(centre: Option<(&'a Mos, u32)>, devices: &[(&'a Mos, u32)]) -> anyhow::Result<Vec<&'a Mos>> {
+pub(super) fn spread<'a>(centre: Option<(&'a Mos, u32)>, devices: &[(&'a Mos, u32)]) -> anyhow::Result<Vec<&'a Mos>> {
     for (m, fingers) in centre.iter().chain(devices) {
         ensure!(fingers % 2 == 0, "{} needs an even finger count to share its drains", m.name);
     }
@@ -216,7 +217,7 @@ fn abba<'a>(a: &'a Mos, b: &'a Mos, fingers: u32) -> Vec<&'a Mos> {
 }
 
 /// Fingers of two equal devices interleaved, and whether the row starts on a drain.
-fn interdigitate<'a>(a: &'a Mos, b: &'a Mos, count: u32) -> (Vec<&'a Mos>, bool) {
+pub(super) fn interdigitate<'a>(a: &'a Mos, b: &'a Mos, count: u32) -> (Vec<&'a Mos>, bool) {
     let mut fingers = Vec::new();
     if count % 2 == 1 {
         fingers.push(a);

@@ -1,0 +1,165 @@
+//! The bias cell: NMOS rows at the bottom, PMOS rows in their own n-wells above them, then the
+//! resistors and the VREF filter's MiM capacitors, all routed from a channel on the left.
+
+use anyhow::{anyhow, bail};
+
+use super::lef::{Direction, PinInfo, Use};
+use super::mos::{self, Row, Side};
+use super::ota::{alternating, interdigitate, spread};
+use super::route::{self, Net};
+use super::{passive, Block, Layout};
+use crate::design::{Cell, Element, Mos, Nm};
+use crate::pdk::rules::value as rule;
+use crate::pdk::Layer;
+
+pub const PINS: [PinInfo; 5] = [
+    PinInfo { name: "VREF", direction: Direction::Output, use_: Use::Signal },
+    PinInfo { name: "IB", direction: Direction::Output, use_: Use::Signal },
+    PinInfo { name: "IB2", direction: Direction::Output, use_: Use::Signal },
+    PinInfo { name: "VDD", direction: Direction::Inout, use_: Use::Power },
+    PinInfo { name: "VSS", direction: Direction::Inout, use_: Use::Ground },
+];
+
+/// Inner nets that benches probe, labelled on their trunks.
+pub const LABELLED: [&str; 1] = ["SU"];
+
+const TRANSISTORS: [&str; 17] = ["MN1", "MN2", "MSU", "MSN", "MNA", "MNF", "MNR", "MP1", "MP2", "MPB", "MPA", "MSP", "MPD", "MPO", "MPT", "MPR", "MPRD"];
+const RESISTORS: [&str; 4] = ["R1", "R2", "RR", "RF"];
+
+const ROW_GAP: Nm = 700;
+const WELL_GAP: Nm = 2000;
+const SUPPLY_TRUNK: Nm = 1200;
+const SIGNAL_TRUNK: Nm = 400;
+
+pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
+    let device = |name: &str| cell.mos(name).ok_or_else(|| anyhow!("cell {} has no transistor {name}", cell.name));
+    let (mn1, mn2, msu, msn) = (device("MN1")?, device("MN2")?, device("MSU")?, device("MSN")?);
+    let (mna, mnf, mnr) = (device("MNA")?, device("MNF")?, device("MNR")?);
+    let (mp1, mp2, mpb, mpa, msp) = (device("MP1")?, device("MP2")?, device("MPB")?, device("MPA")?, device("MSP")?);
+    let (mpd, mpo, mpt, mpr, mprd) = (device("MPD")?, device("MPO")?, device("MPT")?, device("MPR")?, device("MPRD")?);
+    let top = |_: &Mos| Side::Top;
+
+    // NMOS rows: MN2 split over two rows, then the core diode with MSN
+    if mn2.fingers % 2 != 0 {
+        bail!("MN2 needs an even finger count to fill two rows");
+    }
+    let mn2_half = vec![mn2; mn2.fingers as usize / 2];
+    let mut diode = fingers(mn1);
+    diode.extend(fingers(msn));
+    let mut reference = fingers(mna);
+    reference.extend(fingers(mnr));
+    let mut rows: Vec<Row> = vec![
+        alternating(&mn2_half, &mn2.s, false, top, None)?,
+        alternating(&mn2_half, &mn2.s, false, top, None)?,
+        alternating(&diode, &mn1.s, mn1.fingers % 2 == 1, top, None)?,
+        alternating(&reference, &mna.s, mna.fingers % 2 == 1, top, None)?,
+        alternating(&fingers(mnf), &mnf.s, false, top, None)?,
+        alternating(&fingers(msu), &msu.s, false, top, None)?,
+    ];
+
+    // PMOS rows: the core mirror, the outputs off PG, the outputs off PD, MPA with MPR, and MSP
+    if mp1.fingers != mp2.fingers {
+        bail!("MP1 and MP2 need the same finger count");
+    }
+    let (core, drain_first) = interdigitate(mp1, mp2, mp1.fingers);
+    let outputs = spread(None, &[(mpb, mpb.fingers), (mpt, mpt.fingers)])?;
+    let flat = spread(Some((mpd, mpd.fingers)), &[(mpo, mpo.fingers), (mprd, mprd.fingers)])?;
+    let mut branch = fingers(mpa);
+    branch.extend(fingers(mpr));
+    rows.extend([
+        alternating(&core, &mp1.s, drain_first, top, None)?,
+        alternating(&outputs, &mpb.s, false, top, None)?,
+        alternating(&flat, &mpd.s, false, top, None)?,
+        alternating(&branch, &mpa.s, mpa.fingers % 2 == 1, top, None)?,
+        alternating(&fingers(msp), &msp.s, false, top, None)?,
+    ]);
+
+    // A transistor added to the cell must be given a row here before the cell can be drawn.
+    for element in &cell.elements {
+        match element {
+            Element::Mos(m) if !TRANSISTORS.contains(&m.name.as_str()) => bail!("cell {} has a transistor {} that no row holds", cell.name, m.name),
+            Element::Res(r) if !RESISTORS.contains(&r.name.as_str()) => bail!("cell {} has a resistor {} that is not drawn", cell.name, r.name),
+            Element::Instance(i) => bail!("cell {} has an instance {}, which the bias layout cannot draw", cell.name, i.name),
+            _ => {}
+        }
+    }
+
+    let mut blocks: Vec<Block> = Vec::new();
+    let mut cursor: Nm = 0;
+    let mut previous_well = false;
+    for spec in &rows {
+        let mut block = mos::row(spec)?;
+        let gap = if previous_well && block.well.is_some() { WELL_GAP } else { ROW_GAP };
+        let dy = if blocks.is_empty() { -block.outline.y0 } else { cursor + gap - block.outline.y0 };
+        block.shift(-block.outline.x0, dy);
+        cursor = block.outline.y1;
+        previous_well = block.well.is_some();
+        blocks.push(block);
+    }
+    let transistors = blocks.iter().map(|b| b.outline).reduce(|a, b| a.union(&b)).unwrap();
+
+    // Resistors, then the filter capacitors
+    let mut passives = Vec::new();
+    for name in RESISTORS {
+        let res = cell.res(name).ok_or_else(|| anyhow!("cell {} has no resistor {name}", cell.name))?;
+        passives.push(passive::resistor(res)?);
+    }
+    for element in &cell.elements {
+        if let Element::Cap(cap) = element {
+            passives.push(passive::capacitor(cap)?);
+        }
+    }
+    for mut block in passives {
+        block.shift(-block.outline.x0, cursor + WELL_GAP - block.outline.y0);
+        cursor = block.outline.y1;
+        blocks.push(block);
+    }
+
+    let mut out = Layout::new(&cell.name);
+    for block in &blocks {
+        out.place(&block.layout, 0, 0);
+    }
+    out.add(Layer::Hvi, transistors.grow(rule("diff/tap.22")));
+
+    // Channel: supplies nearest the blocks, then the inner nets, then the signal ports
+    let top_edge = out.bbox().unwrap().y1;
+    let mut nets = vec![
+        Net { name: "VSS", width: SUPPLY_TRUNK, port: true },
+        Net { name: "VDD", width: SUPPLY_TRUNK, port: true },
+    ];
+    let mut inner: Vec<String> = Vec::new();
+    for block in &blocks {
+        for terminal in &block.terminals {
+            if !cell.ports.contains(&terminal.net) && !inner.contains(&terminal.net) {
+                inner.push(terminal.net.clone());
+            }
+        }
+    }
+    inner.sort();
+    nets.extend(inner.iter().map(|name| Net { name, width: SIGNAL_TRUNK, port: false }));
+    for port in ["VREF", "IB", "IB2"] {
+        nets.push(Net { name: port, width: SIGNAL_TRUNK, port: true });
+    }
+    let trunks = route::channel(&mut out, &blocks, &nets, top_edge)?;
+
+    // Labels on the probed inner nets, at the middle of their trunks
+    for name in LABELLED {
+        let index = nets.iter().position(|n| n.name == name).ok_or_else(|| anyhow!("cell {} has no net {name} to label", cell.name))?;
+        let trunk = trunks[index];
+        let (_, y) = trunk.centre();
+        let y = y / 5 * 5;
+        out.label(name, Layer::Met1, super::Rect::new(trunk.x0, y - 200, trunk.x1, y + 200));
+    }
+
+    let bbox = out.bbox().unwrap();
+    let moved = out.shifted(-bbox.x0, -bbox.y0);
+    let off = moved.off_grid();
+    if !off.is_empty() {
+        bail!("{} shapes of cell {} are off the 5 nm grid, the first {:?}", off.len(), cell.name, off[0]);
+    }
+    Ok(moved)
+}
+
+fn fingers(m: &Mos) -> Vec<&Mos> {
+    vec![m; m.fingers as usize]
+}
