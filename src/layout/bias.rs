@@ -23,7 +23,7 @@ pub const PINS: [PinInfo; 5] = [
 /// Inner nets that benches probe, labelled on their trunks.
 pub const LABELLED: [&str; 1] = ["SU"];
 
-const TRANSISTORS: [&str; 17] = ["MN1", "MN2", "MSU", "MSN", "MNA", "MNF", "MNR", "MP1", "MP2", "MPB", "MPA", "MSP", "MPD", "MPO", "MPT", "MPR", "MPRD"];
+const TRANSISTORS: [&str; 18] = ["MN1", "MN2", "MSU", "MSN", "MNA", "MNF", "MNR", "MP1", "MP2", "MPB", "MPA", "MSP", "MPD", "MPO", "MPT", "MPR", "MPRD", "MDP"];
 const RESISTORS: [&str; 4] = ["R1", "R2", "RR", "RF"];
 
 const ROW_GAP: Nm = 700;
@@ -37,6 +37,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let (mna, mnf, mnr) = (device("MNA")?, device("MNF")?, device("MNR")?);
     let (mp1, mp2, mpb, mpa, msp) = (device("MP1")?, device("MP2")?, device("MPB")?, device("MPA")?, device("MSP")?);
     let (mpd, mpo, mpt, mpr, mprd) = (device("MPD")?, device("MPO")?, device("MPT")?, device("MPR")?, device("MPRD")?);
+    let dummy = device("MDP")?;
     let top = |_: &Mos| Side::Top;
 
     // NMOS rows: MN2 split over two rows, then the core diode with MSN
@@ -68,8 +69,8 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     branch.extend(fingers(mpr));
     rows.extend([
         alternating(&core, &mp1.s, drain_first, top, None)?,
-        alternating(&outputs, &mpb.s, false, top, None)?,
-        alternating(&flat, &mpd.s, false, top, None)?,
+        alternating(&outputs, &mpb.s, false, top, Some((dummy, 2)))?,
+        alternating(&flat, &mpd.s, false, top, Some((dummy, 2)))?,
         alternating(&branch, &mpa.s, mpa.fingers % 2 == 1, top, None)?,
         alternating(&fingers(msp), &msp.s, false, top, None)?,
     ]);
