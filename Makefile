@@ -14,9 +14,10 @@ hoy:
 gen: hoy
 	$(HOY) gen tia --out build/tia
 
-# Every 5 V gate of the ota in a closed tap ring on its supply
+# Every 5 V gate of the drawn cells in a closed tap ring on its supply
 rings: gen
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/ota.gds
+	$(PYTHON_EXE) rules/guard_ring.py build/tia/bias.gds
 
 char: hoy
 	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1

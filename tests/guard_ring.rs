@@ -1,4 +1,4 @@
-//! The guard-ring deck on the ota that hoy draws, and on copies with one ring damaged.
+//! The guard-ring deck on the cells that hoy draws, and on copies of the ota with one ring damaged.
 
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -111,6 +111,16 @@ fn drawn_ota_passes() {
     assert!(faults(&stdout).is_empty(), "{stdout}");
     assert_eq!(counted(&stdout), 0);
     assert!(stdout.contains("6 closed rings (4 p+, 2 n+)"), "{stdout}");
+}
+
+#[test]
+fn drawn_bias_passes() {
+    let folder = tempfile::tempdir().unwrap();
+    let gds = drawn_ota(folder.path()).with_file_name("bias.gds");
+    let (code, stdout, stderr) = deck(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert_eq!(counted(&stdout), 0);
+    assert!(stdout.contains("106 gates (63 nfet_g5v0d10v5, 43 pfet_g5v0d10v5), 11 closed rings (6 p+, 5 n+)"), "{stdout}");
 }
 
 #[test]

@@ -4,7 +4,7 @@ The bias cell gives the ota its two bias currents and the read-out its reference
 A gm-constant core (the spin-qubit read-out thesis, section 3.9 and figure 3.29) sets a PTAT current of about 5 uA from one res_high_po resistor.
 Mirrors of that current feed the ota's first stage through IB, bias a Vgs/R reference that is flat in temperature for IB2, and feed the VREF generator.
 A start-up injector pulls the core out of its zero-current state and is off once the core runs.
-The cell is sized by hand in `designs/bias.toml` and is simulated at schematic level only. It has no layout yet.
+The cell is sized by hand in `designs/bias.toml` and drawn by `src/layout/bias.rs`.
 
 ## Operation
 
@@ -16,6 +16,21 @@ The current therefore grows as UT/R1 and is about 5 uA per branch at tt, 27 C.
 MN1 runs at an inversion coefficient of 0.09 at tt, 27 C by the char tables' fit (`src/model`, VDS = 1 V), and MN2 at a quarter of that.
 Every PMOS mirror device is the same finger of 4 um by 4 um, which carries 1 uA off the core's gate PG, so a mirror ratio is just a finger count.
 We kept L at 4 um on all of them because the outputs sit up to 2.7 V below VDD while the diodes see only their own Vsg.
+
+### Operating point after extraction
+
+`signoff run --only drc,lvs,pex,lef` passes on the bias cell with a configuration that names its layout and LEF (106 devices and 5 ports match, 1,373 fF of wiring in the rc netlist).
+`signoff run --only spec` then runs `bias_op` on the extracted rc netlist at the 30 points.
+
+| figure | tt, 27 C, 3.0 V | tt, 27 C, 3.6 V | lowest | highest |
+|---|---|---|---|---|
+| ibias_a | 9.89 uA | 10.12 uA | 7.11 uA (ss, 3.0 V, -40 C) | 14.50 uA (ff, 3.6 V, 125 C) |
+| ib2_a | 9.84 uA | 10.00 uA | 8.80 uA (ss, 3.0 V, -40 C) | 11.45 uA (ff, 3.6 V, 125 C) |
+| vref_v | 1.505 V | 1.517 V | 1.425 V (sf, 3.0 V, -40 C) | 1.601 V (fs, 3.6 V, 125 C) |
+| su_v | 6.0 mV | 24.5 mV | 4.4 mV (ss, 3.0 V, -40 C) | 41.6 mV (ff, 3.6 V, -40 C) |
+
+The sigma of ibias_a over 40 mismatch samples at tt is 2.37 % of the mean.
+The ota's benches, fed from the extracted bias cell, give a DC gain of 64.99 dB at worst (ff, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.88 mV from 40 samples at tt.
 
 ### Start-up
 
@@ -93,11 +108,42 @@ W is per finger. Resistances and capacitances are at tt, 27 C from the kit's mod
 | R2 | res_high_po | 0.69 x 22 | 40 segments | RV to VSS | 435 kOhm |
 | RR | res_high_po | 0.69 x 22 | 11 segments | VR to VD | 120 kOhm |
 | RF | res_high_po | 0.35 x 40 | 30 segments | VR to VREF | 1.22 MOhm |
+| MDP | pfet_g5v0d10v5 | 4 x 4 | 4 | VDD VDD VDD | dummies at the ends of the two PMOS output rows |
 | CF1 to CF6 | cap_mim_m3_1 | 30 x 30 | | top on VREF | 1.82 pF each |
+
+## Layout
+
+`hoy gen` draws the cell as the ota is drawn: every row of fingers sits on one diffusion inside its own tap ring, the resistors and capacitors are blocks of their own, and the blocks are stacked upward and wired from one met1 trunk a net in a channel on the left.
+The five ports are pins at the top of their trunks, and SU is labelled on its trunk (met1, text only) so that benches can probe `v(xdut.SU)` on the extracted netlist.
+The cell is 81.915 um wide and 448.865 um tall (36,769 um2).
+
+| row, from the bottom | fingers | arrangement |
+|---|---|---|
+| MN2, first half | 22 | sources on NS, gates strapped above |
+| MN2, second half | 22 | as the first |
+| MN1 and MSN | 11 + 2 | starts on a drain, because MN1 has an odd count |
+| MNA and MNR | 1 + 2 | starts on MNA's drain |
+| MNF | 2 | sources on RV |
+| MSU | 1 | |
+| MP1 and MP2 | 5 + 5 | interdigitated (A BBAA BBAA B), drains at both ends |
+| MPB and MPT | 10 + 4 | spread in pairs, a dummy finger of MDP at each end |
+| MPD, MPO and MPRD | 2 + 6 + 2 | MPD in the middle, MPO and MPRD spread, a dummy finger of MDP at each end |
+| MPA and MPR | 1 + 3 | drains at both ends |
+| MSP | 1 | |
+
+The NMOS rows have p+ rings on VSS, and each PMOS row sits in its own n-well with an n+ ring on VDD.
+Above the rows come R1, R2, RR and RF, then CF1 to CF6, one above the other.
+
+MSP is only 0.42 um wide, which leaves no room over its diffusion for two met2 buses.
+For a finger that holds one contact across, the row generator therefore runs the met1 columns past the diffusion and moves the strap and the ring out to clear them. Wider fingers are drawn as before.
+
+Dummies only fit where a row ends on its source, because the dummy finger shares the end region.
+MP1/MP2, MN1/MSN and MPA/MPR have odd finger counts, so their rows end on drains and have no dummies.
+MN1 and MN2 have different sources (VSS and NS) and cannot share a diffusion, so the ratioed pair sits in three separate rows instead of being interdigitated.
 
 ## Results
 
-Every figure below is from ngspice on the schematic netlist, one thread a run, with the kit's continuous model files loaded as `src/spice` loads them.
+Unless a table says otherwise, every figure below is from ngspice on the schematic netlist, one thread a run, with the kit's continuous model files loaded as `src/spice` loads them.
 ss carries high R and C, ff low R and C, and tt, sf and fs nominal ones.
 The 30 points are the five corners at 3.0 V and 3.6 V and at -40 C, 27 C and 125 C.
 `signoff sim` gave the same figures to within 0.09 % for `bias_op` and `bias_startup` at all 30 points, run on a configuration of our own that names the generated `bias.spice` as the schematic.
@@ -125,6 +171,21 @@ VREF stays 72 mV inside the lower end of the 1.35 V to 1.65 V window and 53 mV i
 | fs | 8.01 to 12.61 | 10.21 to 10.51 | 1.579 to 1.597 |
 
 From 40 mismatch samples at tt (`signoff sim` of `bias_op`), the sigma of ibias_a is 0.221 uA (2.2 % of the mean), of ib2_a 0.152 uA and of vref_v 11.4 mV.
+
+### Operating point after extraction
+
+`signoff run --only drc,lvs,pex,lef` passes on the bias cell with a configuration that names its layout and LEF (106 devices and 5 ports match, 1,373 fF of wiring in the rc netlist).
+`signoff run --only spec` then runs `bias_op` on the extracted rc netlist at the 30 points.
+
+| figure | tt, 27 C, 3.0 V | tt, 27 C, 3.6 V | lowest | highest |
+|---|---|---|---|---|
+| ibias_a | 9.89 uA | 10.12 uA | 7.11 uA (ss, 3.0 V, -40 C) | 14.50 uA (ff, 3.6 V, 125 C) |
+| ib2_a | 9.84 uA | 10.00 uA | 8.80 uA (ss, 3.0 V, -40 C) | 11.45 uA (ff, 3.6 V, 125 C) |
+| vref_v | 1.505 V | 1.517 V | 1.425 V (sf, 3.0 V, -40 C) | 1.601 V (fs, 3.6 V, 125 C) |
+| su_v | 6.0 mV | 24.5 mV | 4.4 mV (ss, 3.0 V, -40 C) | 41.6 mV (ff, 3.6 V, -40 C) |
+
+The sigma of ibias_a over 40 mismatch samples at tt is 2.37 % of the mean.
+The ota's benches, fed from the extracted bias cell, give a DC gain of 64.99 dB at worst (ff, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.88 mV from 40 samples at tt.
 
 ### Start-up
 
@@ -180,7 +241,7 @@ Both decks feed the cell from `{vdd}` and name no models, so signoff supplies th
 `bias_startup` changes its ramp with `alterparam tramp=1m` and `reset` between its two transients.
 Each transient's largest step is its length over 2000 or 2200 points.
 
-`hoy size` copies `designs/bias.toml` into `designs/tia.toml` as it is, and `hoy gen` writes `bias.spice` beside the ota's views (netlist only). signoff runs `bias_op` on it at every corner, for the bias spread rows.
+`hoy size` copies `designs/bias.toml` into `designs/tia.toml` as it is, and `hoy gen` writes `bias.spice`, `bias.gds` and `bias.lef` beside the ota's views. signoff runs `bias_op` on it at every corner, for the bias spread rows.
 To run a deck by hand, put the model lines that `src/spice` writes (parameters of the corner, global, fet, resistor and capacitor models, and `.temp`), `.param vdd=3.3` and `.include build/tia/bias.spice` right after its title line, and run `ngspice -b` in a folder whose `.spiceinit` says `set num_threads=1`.
 
 ## Known weaknesses
@@ -192,5 +253,7 @@ To run a deck by hand, put the model lines that `src/spice` writes (parameters o
 - The start-up pull-up MSP passes up to 0.58 uA (ff, 3.6 V, -40 C) for as long as the cell runs.
 - The cell holds 10.9 pF of MiM for the VREF filter, about 5,450 um2 of capacitor alone.
 - The Vgs/R reference and the IB2 output are 2.8 uA over their budget row at ff, 125 C, 3.6 V.
-- Nothing here is extracted. The loop margin, the filter pole and VREF's noise will move once the cell is drawn.
-- The cell has no layout, LEF or guard rings yet, and its benches are not fed into `ota_ac` and `ota_offset` yet.
+- Only `bias_op` has been run on the extracted netlist. The loop margin, the filter pole, VREF's noise and start-up have not been checked after extraction.
+- The layout is simple rather than compact. The six capacitors stand one above the other and take about half of the cell's height.
+- MN1 and MN2 sit in separate rows, and the core mirror MP1/MP2 and the MN1/MSN and MPA/MPR rows have no dummies.
+- `signoff/tia.toml` still leaves the bias cell's layout and LEF empty, so a plain `signoff run` does not check them.
