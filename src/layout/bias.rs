@@ -28,6 +28,9 @@ const RESISTORS: [&str; 4] = ["R1", "R2", "RR", "RF"];
 
 const ROW_GAP: Nm = 700;
 const WELL_GAP: Nm = 2000;
+/// Between two capacitors side by side, clear of capm.11 from the right one's bottom strap.
+const CAP_GAP: Nm = 2000;
+const CAP_RISE: Nm = 2000;
 const SUPPLY_TRUNK: Nm = 1200;
 const SIGNAL_TRUNK: Nm = 400;
 
@@ -105,15 +108,30 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
         let res = cell.res(name).ok_or_else(|| anyhow!("cell {} has no resistor {name}", cell.name))?;
         passives.push(passive::resistor(res)?);
     }
-    for element in &cell.elements {
-        if let Element::Cap(cap) = element {
-            passives.push(passive::capacitor(cap)?);
-        }
-    }
     for mut block in passives {
         block.shift(-block.outline.x0, cursor + WELL_GAP - block.outline.y0);
         cursor = block.outline.y1;
         blocks.push(block);
+    }
+
+    // Capacitors two abreast. The right one sits a little higher, so that its met2 exits pass
+    // under the left one at heights of their own.
+    let mut capacitors = Vec::new();
+    for element in &cell.elements {
+        if let Element::Cap(cap) = element {
+            capacitors.push(passive::capacitor(cap)?);
+        }
+    }
+    let mut pending = capacitors.into_iter();
+    while let Some(mut left) = pending.next() {
+        left.shift(-left.outline.x0, cursor + WELL_GAP - left.outline.y0);
+        cursor = left.outline.y1;
+        if let Some(mut right) = pending.next() {
+            right.shift(left.outline.x1 + CAP_GAP - right.outline.x0, left.outline.y0 + CAP_RISE - right.outline.y0);
+            cursor = cursor.max(right.outline.y1);
+            blocks.push(right);
+        }
+        blocks.push(left);
     }
 
     let mut out = Layout::new(&cell.name);

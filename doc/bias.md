@@ -115,7 +115,7 @@ W is per finger. Resistances and capacitances are at tt, 27 C from the kit's mod
 
 `hoy gen` draws the cell as the ota is drawn: every row of fingers sits on one diffusion inside its own tap ring, the resistors and capacitors are blocks of their own, and the blocks are stacked upward and wired from one met1 trunk a net in a channel on the left.
 The five ports are pins at the top of their trunks, and SU is labelled on its trunk (met1, text only) so that benches can probe `v(xdut.SU)` on the extracted netlist.
-The cell is 81.915 um wide and 448.865 um tall (36,769 um2).
+The cell is 81.915 um wide and 344.765 um tall (28,241 um2).
 
 | row, from the bottom | fingers | arrangement |
 |---|---|---|
@@ -132,7 +132,8 @@ The cell is 81.915 um wide and 448.865 um tall (36,769 um2).
 | MSP | 1 | |
 
 The NMOS rows have p+ rings on VSS, and each PMOS row sits in its own n-well with an n+ ring on VDD.
-Above the rows come R1, R2, RR and RF, then CF1 to CF6, one above the other.
+Above the rows come R1, R2, RR and RF, and then CF1 to CF6 in three pairs side by side.
+The right capacitor of each pair sits 2 um higher than the left one, so its met2 exits pass under the left one at heights of their own.
 
 MSP is only 0.42 um wide, which leaves no room over its diffusion for two met2 buses.
 For a finger that holds one contact across, the row generator therefore runs the met1 columns past the diffusion and moves the strap and the ring out to clear them. Wider fingers are drawn as before.
@@ -254,6 +255,6 @@ To run a deck by hand, put the model lines that `src/spice` writes (parameters o
 - The cell holds 10.9 pF of MiM for the VREF filter, about 5,450 um2 of capacitor alone.
 - The Vgs/R reference and the IB2 output are 2.8 uA over their budget row at ff, 125 C, 3.6 V.
 - Only `bias_op` has been run on the extracted netlist. The loop margin, the filter pole, VREF's noise and start-up have not been checked after extraction.
-- The layout is simple rather than compact. The six capacitors stand one above the other and take about half of the cell's height.
+- The layout is simple rather than compact. The capacitors take about a third of the cell's height, and the stack of single-row blocks leaves much of the width to the right of the narrow rows empty.
 - MN1 and MN2 sit in separate rows, and the core mirror MP1/MP2 and the MN1/MSN and MPA/MPR rows have no dummies.
 - `signoff/tia.toml` still leaves the bias cell's layout and LEF empty, so a plain `signoff run` does not check them.
