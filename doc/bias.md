@@ -19,7 +19,7 @@ We kept L at 4 um on all of them because the outputs sit up to 2.7 V below VDD w
 
 ### Operating point after extraction
 
-`signoff run --only drc,lvs,pex,lef` passes on the bias cell with a configuration that names its layout and LEF (106 devices and 5 ports match, 1,373 fF of wiring in the rc netlist).
+`signoff run --only drc,lvs,pex,lef` passes on the bias cell with a configuration that names its layout and LEF (106 devices and 5 ports match, 1,363 fF of wiring in the rc netlist).
 `signoff run --only spec` then runs `bias_op` on the extracted rc netlist at the 30 points.
 
 | figure | tt, 27 C, 3.0 V | tt, 27 C, 3.6 V | lowest | highest |
@@ -27,10 +27,11 @@ We kept L at 4 um on all of them because the outputs sit up to 2.7 V below VDD w
 | ibias_a | 9.89 uA | 10.12 uA | 7.11 uA (ss, 3.0 V, -40 C) | 14.50 uA (ff, 3.6 V, 125 C) |
 | ib2_a | 9.84 uA | 10.00 uA | 8.80 uA (ss, 3.0 V, -40 C) | 11.45 uA (ff, 3.6 V, 125 C) |
 | vref_v | 1.505 V | 1.517 V | 1.425 V (sf, 3.0 V, -40 C) | 1.601 V (fs, 3.6 V, 125 C) |
-| su_v | 6.0 mV | 24.5 mV | 4.4 mV (ss, 3.0 V, -40 C) | 41.6 mV (ff, 3.6 V, -40 C) |
+| su_v | 5.8 mV | 24.3 mV | 4.3 mV (ss, 3.0 V, -40 C) | 41.5 mV (ff, 3.6 V, -40 C) |
 
-The sigma of ibias_a over 40 mismatch samples at tt is 2.37 % of the mean.
-The ota's benches, fed from the extracted bias cell, give a DC gain of 64.99 dB at worst (ff, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.88 mV from 40 samples at tt.
+The sigma of ibias_a over 40 mismatch samples at tt is 2.49 % of the mean.
+Note that the draws change with the extracted netlist's device order, so this figure moved from 2.37 % to 2.49 % when only the capacitors were moved.
+The ota's benches, fed from the extracted bias cell, give a DC gain of 64.99 dB at worst (ff, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.89 mV from 40 samples at tt.
 
 ### Start-up
 
@@ -175,7 +176,7 @@ From 40 mismatch samples at tt (`signoff sim` of `bias_op`), the sigma of ibias_
 
 ### Operating point after extraction
 
-`signoff run --only drc,lvs,pex,lef` passes on the bias cell with a configuration that names its layout and LEF (106 devices and 5 ports match, 1,373 fF of wiring in the rc netlist).
+`signoff run --only drc,lvs,pex,lef` passes on the bias cell with a configuration that names its layout and LEF (106 devices and 5 ports match, 1,363 fF of wiring in the rc netlist).
 `signoff run --only spec` then runs `bias_op` on the extracted rc netlist at the 30 points.
 
 | figure | tt, 27 C, 3.0 V | tt, 27 C, 3.6 V | lowest | highest |
@@ -183,10 +184,11 @@ From 40 mismatch samples at tt (`signoff sim` of `bias_op`), the sigma of ibias_
 | ibias_a | 9.89 uA | 10.12 uA | 7.11 uA (ss, 3.0 V, -40 C) | 14.50 uA (ff, 3.6 V, 125 C) |
 | ib2_a | 9.84 uA | 10.00 uA | 8.80 uA (ss, 3.0 V, -40 C) | 11.45 uA (ff, 3.6 V, 125 C) |
 | vref_v | 1.505 V | 1.517 V | 1.425 V (sf, 3.0 V, -40 C) | 1.601 V (fs, 3.6 V, 125 C) |
-| su_v | 6.0 mV | 24.5 mV | 4.4 mV (ss, 3.0 V, -40 C) | 41.6 mV (ff, 3.6 V, -40 C) |
+| su_v | 5.8 mV | 24.3 mV | 4.3 mV (ss, 3.0 V, -40 C) | 41.5 mV (ff, 3.6 V, -40 C) |
 
-The sigma of ibias_a over 40 mismatch samples at tt is 2.37 % of the mean.
-The ota's benches, fed from the extracted bias cell, give a DC gain of 64.99 dB at worst (ff, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.88 mV from 40 samples at tt.
+The sigma of ibias_a over 40 mismatch samples at tt is 2.49 % of the mean.
+Note that the draws change with the extracted netlist's device order, so this figure moved from 2.37 % to 2.49 % when only the capacitors were moved.
+The ota's benches, fed from the extracted bias cell, give a DC gain of 64.99 dB at worst (ff, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.89 mV from 40 samples at tt.
 
 ### Start-up
 
