@@ -17,22 +17,6 @@ MN1 runs at an inversion coefficient of 0.09 at tt, 27 C by the char tables' fit
 Every PMOS mirror device is the same finger of 4 um by 4 um, which carries 1 uA off the core's gate PG, so a mirror ratio is just a finger count.
 We kept L at 4 um on all of them because the outputs sit up to 2.7 V below VDD while the diodes see only their own Vsg.
 
-### Operating point after extraction
-
-`signoff run --only drc,lvs,pex,lef` passes on the bias cell with a configuration that names its layout and LEF (106 devices and 5 ports match, 1,363 fF of wiring in the rc netlist).
-`signoff run --only spec` then runs `bias_op` on the extracted rc netlist at the 30 points.
-
-| figure | tt, 27 C, 3.0 V | tt, 27 C, 3.6 V | lowest | highest |
-|---|---|---|---|---|
-| ibias_a | 9.89 uA | 10.12 uA | 7.11 uA (ss, 3.0 V, -40 C) | 14.50 uA (ff, 3.6 V, 125 C) |
-| ib2_a | 9.84 uA | 10.00 uA | 8.80 uA (ss, 3.0 V, -40 C) | 11.45 uA (ff, 3.6 V, 125 C) |
-| vref_v | 1.505 V | 1.517 V | 1.425 V (sf, 3.0 V, -40 C) | 1.601 V (fs, 3.6 V, 125 C) |
-| su_v | 5.8 mV | 24.3 mV | 4.3 mV (ss, 3.0 V, -40 C) | 41.5 mV (ff, 3.6 V, -40 C) |
-
-The sigma of ibias_a over 40 mismatch samples at tt is 2.49 % of the mean.
-Note that the draws change with the extracted netlist's device order, so this figure moved from 2.37 % to 2.49 % when only the capacitors were moved.
-The ota's benches, fed from the extracted bias cell, give a DC gain of 64.99 dB at worst (ff, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.89 mV from 40 samples at tt.
-
 ### Start-up
 
 MSU is the injector. Its drain is on PG, its source on VSS and its gate on the net SU.
