@@ -165,7 +165,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The ota benches are fed by the bias cell itself. With M3/M4 at L = 2 um (R21), M4 keeps 269 mV of margin there and the gain is 73.2 dB.
      - ota_ac at all 30 points with the bias cell in the bench
-     - partly: ota_ac and ota_offset feed IB and IB2 from the bias cell's schematic, and ota_dc_gain holds at all 30 points there (worst 65.0 dB at ff, 125 C, 3.0 V). The rc netlist waits for the bias layout.
+     - passes: ota_ac and ota_offset feed IB and IB2 from the drawn bias cell, and ota_dc_gain holds at all 30 points on the netlists extracted with R and C (worst 65.0 dB at ff, 125 C, 3.0 V)
    * - R24
      - A self-biased Vgs/R cell for IB2 has a zero state of its own that the injector does not serve. Left dead, IB2 keeps its PTAT share (about 32 uA in M7) and the loop margin falls by about 10 degrees (43.1 to 32.9 at tt, 27 C), while every VREF start-up row still passes.
      - serious

@@ -95,8 +95,8 @@ Open-loop gain at 10 Hz (dB), from the same run:
 
 The gain falls when hot, and ff is now the worst corner: the sized cell's shorter pair and mirror (0.9 um and 1 um, against 2 um and 4 um in the hand-sized cell) give up about 5 dB of gain for the loop margin.
 
-Since then `ota_ac` and `ota_offset` take IB and IB2 from the bias cell, whose layout is not drawn yet, so signoff judges them on the schematic netlists.
-There the gain is 65.0 dB at worst (ff, 125 C, 3.0 V) and ota_offset_sigma is 1.80 mV, and ota_dc_gain is on `signoff/pending` until the bias cell is drawn.
+Since then `ota_ac` and `ota_offset` take IB and IB2 from the bias cell, which is now drawn too, so both cells come from their extracted netlists with R and C.
+With the bias feeding it, the gain is 65.0 dB at worst (ff, 125 C, 3.0 V) and 73.8 dB at best (ss, -40 C, 3.6 V), within 0.1 dB of the table above at every point, and ota_offset_sigma is 1.89 mV (signoff run at the commit that drew the bias cell).
 
 ## Known weaknesses
 
@@ -108,11 +108,11 @@ There the gain is 65.0 dB at worst (ff, 125 C, 3.0 V) and ota_offset_sigma is 1.
 - Each of the two pair rows has its own guard ring rather than one ring around both.
 - The pair and the mirror are small for matching (216 um2 and 20 um2 a side), and ota_offset_sigma reads 2.05 mV against the stretch row's 2 mV.
 
-## Changes waiting for the bias cell
+## Changes waiting for the tia cell
 
-Two changes from the second reading of the plan wait for the bias cell's layout and the tia (both on `signoff/pending`):
+Two points from the second reading of the plan wait for the tia cell:
 
-- IB2 is fed by the bias cell's flat reference, which is drawn only as a schematic so far. With one input, M7 would grow with the gm-constant core, and the hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure).
+- IB2 is fed by the bias cell's flat reference. With one input, M7 would grow with the gm-constant core, and the hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure). The read-out's power is measured only with the tia cell.
 - The loop margin that R21 asks of M3 and M4 is now the sizer's (L = 1 um, four fingers a side, with a 120 uA second stage), and tia_loop must confirm it (R21, R22).
 
-`ota_ac` and `ota_offset` feed IB and IB2 from the bias cell itself (its schematic, until it is drawn), because fixed sources would hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).
+`ota_ac` and `ota_offset` feed IB and IB2 from the bias cell itself, because fixed sources would hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).
