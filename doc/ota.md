@@ -96,7 +96,7 @@ Open-loop gain at 10 Hz (dB), from the same run:
 The gain falls when hot, and ff is now the worst corner: the sized cell's shorter pair and mirror (0.9 um and 1 um, against 2 um and 4 um in the hand-sized cell) give up about 5 dB of gain for the loop margin.
 
 Since then `ota_ac` and `ota_offset` take IB and IB2 from the bias cell, which is now drawn too, so both cells come from their extracted netlists with R and C.
-With the bias feeding it, the gain is 65.0 dB at worst (ff, 125 C, 3.0 V) and 73.8 dB at best (ss, -40 C, 3.6 V), within 0.1 dB of the table above at every point, and ota_offset_sigma is 1.89 mV (signoff run at the commit that drew the bias cell).
+With the bias feeding it, the gain is 65.0 dB at worst (ff, 125 C, 3.0 V) and 73.8 dB at best (ss, -40 C, 3.6 V), within 0.1 dB of the table above at every point, and ota_offset_sigma is 1.89 mV (`signoff run signoff/tia.toml` at commit 4d615c0).
 
 ## Known weaknesses
 
