@@ -44,7 +44,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - serious
      - Three rows: VREF after a 10 us ramp, VREF after a 1 ms ramp, and the injector's gate-source voltage (net SU) after start-up.
      - tia_startup at all 30 points, and a fault run with the injector's gate tied on that must fail startup_release
-     - not built (bias and tia cells)
+     - partly: the bias cell starts after both ramps at all 30 points on the schematic, its SU reads at most 41 mV, and with the injector held off VREF stays under 1.2 V at 12 points (``benches/bias_startup.sp``, ``doc/bias.md``). tia_startup and the fault run wait for the tia cell.
    * - R6
      - Rows without cpar (power, startup, psrr, supply_step) ran decks that use {cpar}, so ngspice would stop on an undefined parameter, and a default in a deck could shadow the 20 pF case.
      - moderate
@@ -92,7 +92,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - moderate
      - Left as a measured stretch row with its analysis. The power budget keeps the whole factor of 1.48.
      - the stretch row as measured
-     - not built (bias cell)
+     - measured: IB spans 7.11 uA to 14.50 uA on the extracted bias cell, so bias_corner_spread is missed at ff, 125 C as expected (signoff at 4d615c0)
    * - R14
      - CI runs about 600 decks a landing, which fits 60 minutes on 2 cores only if a run averages under about 9 s.
      - moderate
@@ -159,7 +159,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The core runs at IC of 0.1 or less, output mirrors keep a long L, and the second stage takes 70 uA at typical, which brings the table to 0.91 mW.
      - the power row at all 30 points, and power_w against the branch table by hand at one point
-     - not built (bias cell, tia_op). ``hoy size`` counts the branch table at 0.903 mW with a 50 uA tail and a 120 uA second stage on IB2 (``doc/size.md``).
+     - partly: the bias core runs at IC 0.093 at tt, 27 C but 0.131 at ff, 125 C, its output mirrors are at L = 4 um, and the bias draws 50.4 uA at the hardest point against 50 uA (``doc/bias.md``). ``hoy size`` counts the branch table at 0.903 mW. tia_op waits for the tia cell.
    * - R23
      - ota_ac fed IB and IB2 from fixed 10 uA sources. In the read-out the tail follows IB (PTAT) and M7 follows IB2 (flat), so M6's Vsg no longer tracks M4's overdrive. At ff, 125 C, 3.6 V, M4 sits 16 mV into triode and the gain falls to 63.9 dB (61.9 dB with the core at IC = 3), while fixed sources read 72.7 dB.
      - serious
@@ -171,13 +171,13 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The Vgs/R current is derived from the core, and our own rows check the IB2 current after the fast and the slow ramp.
      - tia_startup's IB2 rows at all 30 points
-     - not built (bias cell, tia_startup)
+     - partly: the Vgs/R part of IB2 is biased from the core, and the loop restarts within 1 us when started dead with the core running (``doc/bias.md``). The IB2 rows after both ramps wait for tia_startup.
    * - R25
      - With the far node fixed, VREF noise also drives the 25 kOhm path (1.45 times the Ctot path in band), and the 5 uA VREF branch is sqrt(2) noisier. Behind a 100 kHz filter the VREF line reaches about 1.8 to 2.5 nA.
      - moderate
      - The VREF filter corner is 30 kHz or lower, and the noise budget's VREF line is worked out again.
      - tia_noise at all 30 points
-     - not built (bias cell, tia_noise)
+     - partly: the VREF filter's corner is 8.2 kHz to 14.2 kHz over the 30 points on the schematic (10.8 kHz by hand at tt). tia_noise waits for the tia cell.
    * - R26
      - tia_startup's first op runs at VDD = 0, so the far node would be set to 180 uV, and after start-up OUT would rail with IN near 0.6 V.
      - moderate
