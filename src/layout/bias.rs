@@ -6,11 +6,9 @@ use anyhow::{anyhow, bail};
 use super::lef::{Direction, PinInfo, Use};
 use super::mos::{self, Row, Side};
 use super::ota::{alternating, interdigitate, spread};
-use super::route::{self, Net};
+use super::route;
 use super::{passive, Block, Layout};
 use crate::design::{Cell, Element, Mos, Nm};
-use crate::pdk::rules::value as rule;
-use crate::pdk::Layer;
 
 pub const PINS: [PinInfo; 5] = [
     PinInfo { name: "VREF", direction: Direction::Output, use_: Use::Signal },
@@ -31,8 +29,6 @@ const WELL_GAP: Nm = 2000;
 /// Between two capacitors side by side, clear of capm.11 from the right one's bottom strap.
 const CAP_GAP: Nm = 2000;
 const CAP_RISE: Nm = 2000;
-const SUPPLY_TRUNK: Nm = 1200;
-const SIGNAL_TRUNK: Nm = 400;
 
 pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let device = |name: &str| cell.mos(name).ok_or_else(|| anyhow!("cell {} has no transistor {name}", cell.name));
@@ -134,49 +130,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
         blocks.push(left);
     }
 
-    let mut out = Layout::new(&cell.name);
-    for block in &blocks {
-        out.place(&block.layout, 0, 0);
-    }
-    out.add(Layer::Hvi, transistors.grow(rule("diff/tap.22")));
-
-    // Channel: supplies nearest the blocks, then the inner nets, then the signal ports
-    let top_edge = out.bbox().unwrap().y1;
-    let mut nets = vec![
-        Net { name: "VSS", width: SUPPLY_TRUNK, port: true },
-        Net { name: "VDD", width: SUPPLY_TRUNK, port: true },
-    ];
-    let mut inner: Vec<String> = Vec::new();
-    for block in &blocks {
-        for terminal in &block.terminals {
-            if !cell.ports.contains(&terminal.net) && !inner.contains(&terminal.net) {
-                inner.push(terminal.net.clone());
-            }
-        }
-    }
-    inner.sort();
-    nets.extend(inner.iter().map(|name| Net { name, width: SIGNAL_TRUNK, port: false }));
-    for port in ["VREF", "IB", "IB2"] {
-        nets.push(Net { name: port, width: SIGNAL_TRUNK, port: true });
-    }
-    let trunks = route::channel(&mut out, &blocks, &nets, top_edge)?;
-
-    // Labels on the probed inner nets, at the middle of their trunks
-    for name in LABELLED {
-        let index = nets.iter().position(|n| n.name == name).ok_or_else(|| anyhow!("cell {} has no net {name} to label", cell.name))?;
-        let trunk = trunks[index];
-        let (_, y) = trunk.centre();
-        let y = y / 5 * 5;
-        out.label(name, Layer::Met1, super::Rect::new(trunk.x0, y - 200, trunk.x1, y + 200));
-    }
-
-    let bbox = out.bbox().unwrap();
-    let moved = out.shifted(-bbox.x0, -bbox.y0);
-    let off = moved.off_grid();
-    if !off.is_empty() {
-        bail!("{} shapes of cell {} are off the 5 nm grid, the first {:?}", off.len(), cell.name, off[0]);
-    }
-    Ok(moved)
+    route::assemble(cell, &blocks, transistors, &["VREF", "IB", "IB2"], &LABELLED)
 }
 
 fn fingers(m: &Mos) -> Vec<&Mos> {

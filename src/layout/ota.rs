@@ -7,11 +7,9 @@ use anyhow::{anyhow, bail, ensure};
 
 use super::lef::{Direction, PinInfo, Use};
 use super::mos::{self, Finger, Row, Side};
-use super::route::{self, Net};
+use super::route;
 use super::{passive, Block, Layout};
 use crate::design::{Cell, Mos, Nm};
-use crate::pdk::rules::value as rule;
-use crate::pdk::Layer;
 
 pub const PINS: [PinInfo; 7] = [
     PinInfo { name: "INP", direction: Direction::Input, use_: Use::Signal },
@@ -27,8 +25,6 @@ pub const PINS: [PinInfo; 7] = [
 const ROW_GAP: Nm = 700;
 /// Between two n-wells, and between a well and the passives.
 const WELL_GAP: Nm = 2000;
-const SUPPLY_TRUNK: Nm = 1200;
-const SIGNAL_TRUNK: Nm = 400;
 
 pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let device = |name: &str| cell.mos(name).ok_or_else(|| anyhow!("cell {} has no transistor {name}", cell.name));
@@ -100,46 +96,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     capacitor.shift(-capacitor.outline.x0, cursor + WELL_GAP - capacitor.outline.y0);
     blocks.push(capacitor);
 
-    let mut out = Layout::new(&cell.name);
-    for block in &blocks {
-        out.place(&block.layout, 0, 0);
-    }
-    out.add(Layer::Hvi, transistors.grow(rule("diff/tap.22")));
-
-    // Channel: supplies nearest the blocks, then the inner nets, then the signal ports
-    let top = out.bbox().unwrap().y1;
-    let mut nets = vec![
-        Net { name: "VSS", width: SUPPLY_TRUNK, port: true },
-        Net { name: "VDD", width: SUPPLY_TRUNK, port: true },
-    ];
-    let mut inner: Vec<String> = Vec::new();
-    for block in &blocks {
-        for terminal in &block.terminals {
-            if !cell.ports.contains(&terminal.net) && !inner.contains(&terminal.net) {
-                inner.push(terminal.net.clone());
-            }
-        }
-    }
-    inner.sort();
-    nets.extend(inner.iter().map(|name| Net { name, width: SIGNAL_TRUNK, port: false }));
-    for port in ["OUT", "IB", "IB2", "INP", "INN"] {
-        nets.push(Net { name: port, width: SIGNAL_TRUNK, port: true });
-    }
-    route::channel(&mut out, &blocks, &nets, top)?;
-
-    // Lower-left corner at the origin
-    let bbox = out.bbox().unwrap();
-    let moved = Layout {
-        name: out.name.clone(),
-        shapes: out.shapes.iter().map(|s| super::Shape { layer: s.layer, rect: s.rect.shift(-bbox.x0, -bbox.y0) }).collect(),
-        ports: out.ports.iter().map(|p| super::Port { name: p.name.clone(), layer: p.layer, rect: p.rect.shift(-bbox.x0, -bbox.y0) }).collect(),
-        labels: Vec::new(),
-    };
-    let off = moved.off_grid();
-    if !off.is_empty() {
-        bail!("{} shapes of cell {} are off the 5 nm grid, the first {:?}", off.len(), cell.name, off[0]);
-    }
-    Ok(moved)
+    route::assemble(cell, &blocks, transistors, &["OUT", "IB", "IB2", "INP", "INN"], &[])
 }
 
 /// A row of fingers on one diffusion whose regions alternate source and drain, with an optional

@@ -6,7 +6,7 @@
 use anyhow::{bail, ensure};
 
 use super::{contacts, Block, Layout, Rect};
-use crate::design::Nm;
+use crate::design::{Cell, Nm};
 use crate::pdk::rules::value as rule;
 use crate::pdk::Layer;
 
@@ -19,6 +19,52 @@ pub struct Net<'a> {
 
 const TRUNK_SPACE: Nm = 300;
 const PIN: Nm = 400;
+const SUPPLY_TRUNK: Nm = 1200;
+const SIGNAL_TRUNK: Nm = 400;
+
+/// A cell from its stacked blocks: hvi over the transistors, the channel with the supplies nearest
+/// the blocks, then the inner nets by name, then `ports` in that order, a text label on the trunk
+/// of each net in `labelled`, and the lower-left corner moved to the origin.
+pub fn assemble(cell: &Cell, blocks: &[Block], transistors: Rect, ports: &[&str], labelled: &[&str]) -> anyhow::Result<Layout> {
+    let mut out = Layout::new(&cell.name);
+    for block in blocks {
+        out.place(&block.layout, 0, 0);
+    }
+    out.add(Layer::Hvi, transistors.grow(rule("diff/tap.22")));
+
+    let top = out.bbox().unwrap().y1;
+    let mut nets = vec![Net { name: "VSS", width: SUPPLY_TRUNK, port: true }, Net { name: "VDD", width: SUPPLY_TRUNK, port: true }];
+    let mut inner: Vec<String> = Vec::new();
+    for block in blocks {
+        for terminal in &block.terminals {
+            if !cell.ports.contains(&terminal.net) && !inner.contains(&terminal.net) {
+                inner.push(terminal.net.clone());
+            }
+        }
+    }
+    inner.sort();
+    nets.extend(inner.iter().map(|name| Net { name, width: SIGNAL_TRUNK, port: false }));
+    for port in ports {
+        nets.push(Net { name: port, width: SIGNAL_TRUNK, port: true });
+    }
+    let trunks = channel(&mut out, blocks, &nets, top)?;
+
+    // labels on probed inner nets, at the middle of their trunks
+    for name in labelled {
+        let Some(index) = nets.iter().position(|n| n.name == *name) else { bail!("cell {} has no net {name} to label", cell.name) };
+        let trunk = trunks[index];
+        let y = trunk.centre().1 / 5 * 5;
+        out.label(name, Layer::Met1, Rect::new(trunk.x0, y - 200, trunk.x1, y + 200));
+    }
+
+    let bbox = out.bbox().unwrap();
+    let moved = out.shifted(-bbox.x0, -bbox.y0);
+    let off = moved.off_grid();
+    if !off.is_empty() {
+        bail!("{} shapes of cell {} are off the 5 nm grid, the first {:?}", off.len(), cell.name, off[0]);
+    }
+    Ok(moved)
+}
 
 /// Draws the trunks, nearest the blocks first in the order of `nets`, and returns the trunk of each.
 pub fn channel(out: &mut Layout, blocks: &[Block], nets: &[Net], top: Nm) -> anyhow::Result<Vec<Rect>> {

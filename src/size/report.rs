@@ -95,6 +95,9 @@ pub struct Extras {
     pub margins: super::sizer::Margins,
 }
 
+/// A line of the device table: name, kind, finger W, fingers, L, current, IC and gm.
+type DeviceRow = (&'static str, &'static str, f64, u32, f64, f64, Option<f64>, Option<f64>);
+
 pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: Option<(&str, f64)>, typical: &Figures, extras: &Extras, command: &str) -> Result<String> {
     let t = sizer.targets;
     let mut out = String::new();
@@ -142,7 +145,7 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
     writeln!(out, "| device | type | W x fingers (um) | L (um) | current | IC | gm |\n|---|---|---|---|---|---|---|").unwrap();
     let side = typical.tail_a / 2.0;
     let bias = sizer.library.fit(&super::sizer::key(crate::pdk::DeviceKind::Nfet5, &At::typical(), sizes.bias_l_um, sizes.bias_w_um, 1.0, 0.0))?;
-    let mirror_row = |name: &'static str, fingers: u32, current: f64| -> Result<(&'static str, &'static str, f64, u32, f64, f64, Option<f64>, Option<f64>)> {
+    let mirror_row = |name: &'static str, fingers: u32, current: f64| -> Result<DeviceRow> {
         let width = sizes.bias_w_um * fingers as f64;
         Ok((name, "nfet_g5v0d10v5", sizes.bias_w_um, fingers, sizes.bias_l_um, current, Some(bias.ic(current, width)), Some(bias.gm(current, width))))
     };
