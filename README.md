@@ -97,13 +97,15 @@ Since commit 71db8c9 the specification is judged on netlists extracted with wire
 | the same with R and C and KLU | 74 s | the same command with `[spice] options = "klu"`, while other runs shared the machine (30 s at 71db8c9 on a quieter machine) |
 | one ota_ac deck on the rc netlist, one core | 7.8 s, 2.8 s with KLU | `cd build/signoff/tia/spec/ota_ac/tt_temp_27_vdd_3.0 && time taskset -c 7 ngspice -b run.sp`, without and with `.options klu`; the gain agreed to 0.01 dB |
 | one ota_offset deck on the rc netlist with KLU, one core | 4.0 s | the same on `ota_offset/tt_sample_1` |
-| whole signoff run on 2 cores with R and C and KLU | 169 s, of which spec 158 s | `time taskset -c 0,1 signoff run signoff/tia.toml` |
+| whole signoff run on 2 cores with R and C and KLU, the ota alone | 169 s, of which spec 158 s | `time taskset -c 0,1 signoff run signoff/tia.toml` at 8ed96c8 |
+| the same with the drawn bias cell (100 decks: 30 ota_ac, 40 ota_offset, 30 bias_op) | 247 s, of which spec 196 s and faults 51 s | the same command at a110841 |
 
 The rc decks are about 20 times slower than the C-only ones, and KLU wins back a factor of 2.3 to 2.8.
-At about 3.5 s a deck, the 600 decks of a finished read-out would take about 17.5 minutes on 2 cores with ota-sized netlists.
+The spec stage of the last row above spends about 3.9 s of one core a deck (196 s on 2 cores for 100 decks), so the 600 decks of a finished read-out would take about 20 minutes on 2 cores with netlists of the ota's and the bias's size.
 The tia's netlist holds the ota, the bias and Rf, so its decks will be slower, about 35 minutes if they take twice as long, before tia_startup's 2 ms transients and the build, DRC, LVS and extraction.
 So the reduced RC extraction of design review R27 is planned with the tia cell.
 
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
 It is not part of CI; `make verify`, which CI runs, takes a few seconds.
-The whole of `.ci/run` on a clean clone took 163 s on 8 cores at commit 2176734, with `make char` at 105 s and `signoff run` at 31 s.
+The whole of `.ci/run` on a clean clone took 233 s on 8 cores at commit cadda16, with `make char` at 108 s and `signoff run` at 98 s.
+On 2 cores that is about 6 minutes of `make char`, 2 of tests and 4 of signoff.
