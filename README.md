@@ -102,7 +102,7 @@ Since commit 71db8c9 the specification is judged on netlists extracted with wire
 
 The rc decks are about 20 times slower than the C-only ones, and KLU wins back a factor of 2.3 to 2.8.
 The spec stage of the last row above spends about 3.9 s of one core a deck (196 s on 2 cores for 100 decks), so the 600 decks of a finished read-out would take about 20 minutes on 2 cores with netlists of the ota's and the bias's size.
-The tia's netlist holds the ota, the bias and Rf, so its decks will be slower, about 35 minutes if they take twice as long, before tia_startup's 2 ms transients and the build, DRC, LVS and extraction.
+The tia's netlist holds the ota, the bias and Rf together, so its decks will be slower, about 40 minutes if they take twice as long, before tia_startup's 2 ms transients and the build, DRC, LVS and extraction.
 So the reduced RC extraction of design review R27 is planned with the tia cell.
 
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
