@@ -50,7 +50,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - moderate
      - Every TIA row sets cpar, and no deck has a default of its own.
      - ``signoff sim signoff/tia.toml tia_loop --at cpar=20p`` showing that the loop moves
-     - not built (tia benches)
+     - passes on the schematic: the phase_margin_20p row runs tia_loop at 20 pF and reads 23.0 to 29.1 degrees against 45.8 to 58.2 at 2.5 pF (``doc/tia.md``)
    * - R7
      - The characterisation did not give the sizer what it needs. Only the PMOS was named, VSB was held at 0 although the input pair's source sits on the tail (Vth about 0.1 V higher), and the spreads of the passives were missing.
      - moderate
@@ -159,7 +159,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The core runs at IC of 0.1 or less, output mirrors keep a long L, and the second stage takes 70 uA at typical, which brings the table to 0.91 mW.
      - the power row at all 30 points, and power_w against the branch table by hand at one point
-     - partly: the bias core runs at IC 0.093 at tt, 27 C but 0.131 at ff, 125 C, its output mirrors are at L = 4 um, and the bias draws 50.4 uA at the hardest point against 50 uA (``doc/bias.md``). ``hoy size`` counts the branch table at 0.903 mW. tia_op waits for the tia cell.
+     - partly: power_w at ff, 125 C, 3.6 V is 0.943 mW on the schematic, within 0.2 % of the branch currents summed by hand (``doc/tia.md``). The bias core runs at IC 0.093 at tt but 0.131 at ff, 125 C, and the bias draws 50.4 uA there against 50 uA. The extracted run waits for the tia layout.
    * - R23
      - ota_ac fed IB and IB2 from fixed 10 uA sources. In the read-out the tail follows IB (PTAT) and M7 follows IB2 (flat), so M6's Vsg no longer tracks M4's overdrive. At ff, 125 C, 3.6 V, M4 sits 16 mV into triode and the gain falls to 63.9 dB (61.9 dB with the core at IC = 3), while fixed sources read 72.7 dB.
      - serious

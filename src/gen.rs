@@ -11,7 +11,7 @@ use crate::layout::{bias, gds, lef, ota};
 const DRAWN: [&str; 2] = ["ota", "bias"];
 
 /// Cells written as a netlist only, after the drawn ones.
-const NETLISTED: [&str; 1] = ["feedback"];
+const NETLISTED: [&str; 2] = ["feedback", "tia"];
 
 pub struct View {
     pub file: String,

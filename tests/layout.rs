@@ -143,7 +143,7 @@ fn two_runs_write_identical_views() {
     let first = hoyampsizer::gen::views(&design).unwrap();
     let second = hoyampsizer::gen::views(&design).unwrap();
     let files: Vec<&str> = first.iter().map(|view| view.file.as_str()).collect();
-    assert_eq!(files, ["ota.spice", "ota.gds", "ota.lef", "bias.spice", "bias.gds", "bias.lef", "feedback.spice"]);
+    assert_eq!(files, ["ota.spice", "ota.gds", "ota.lef", "bias.spice", "bias.gds", "bias.lef", "feedback.spice", "tia.spice"]);
     for (a, b) in first.iter().zip(&second) {
         assert_eq!(a.file, b.file);
         assert!(a.bytes == b.bytes, "{} differs between two runs", a.file);

@@ -62,8 +62,20 @@ pub fn design_file(sizes: &Sizes, command: &str, ib_a: f64) -> String {
     writeln!(out, "[[cell.device]]\nname = \"Cc\"\ndevice = \"cap_mim_m3_1\"\nw = {0}\nl = {0}\ntop = \"X\"\nbottom = \"CZ\"\n", sizes.cc_side_um).unwrap();
     writeln!(out, "[[cell.device]]\nname = \"Rz\"\ndevice = \"res_high_po\"\nw = {RES_W_UM}\nl = {}\nsegments = 1\np = \"CZ\"\nn = \"OUT\"\nb = \"VSS\"\n", sizes.rz_l_um).unwrap();
 
-    writeln!(out, "# Feedback network, drawn with the top cell: Rf in straight segments, Cf with its top plate on IN").unwrap();
+    writeln!(out, "# Feedback network for the prediction benches: Rf in straight segments, Cf with its top plate on IN").unwrap();
     writeln!(out, "[[cell]]\nname = \"feedback\"\nports = [\"IN\", \"FB\", \"VSS\"]\n").unwrap();
+    writeln!(
+        out,
+        "[[cell.device]]\nname = \"Rf\"\ndevice = \"res_high_po\"\nw = {RES_W_UM}\nl = {}\nsegments = {}\np = \"IN\"\nn = \"FB\"\nb = \"VSS\"\n",
+        sizes.rf_l_um, sizes.rf_segments
+    )
+    .unwrap();
+    writeln!(out, "[[cell.device]]\nname = \"Cf\"\ndevice = \"cap_mim_m3_1\"\nw = {0}\nl = {0}\ntop = \"IN\"\nbottom = \"FB\"\n", sizes.cf_side_um).unwrap();
+
+    writeln!(out, "# The read-out: the ota, the bias, Rf and Cf. FB is a port of its own, joined to OUT outside the cell.").unwrap();
+    writeln!(out, "[[cell]]\nname = \"tia\"\nports = [\"IN\", \"OUT\", \"FB\", \"VREF\", \"VDD\", \"VSS\"]\n").unwrap();
+    writeln!(out, "[[cell.instance]]\nname = \"OTA\"\ncell = \"ota\"\npins = {{ INP = \"VREF\", INN = \"IN\", OUT = \"OUT\", IB = \"IB\", IB2 = \"IB2\", VDD = \"VDD\", VSS = \"VSS\" }}\n").unwrap();
+    writeln!(out, "[[cell.instance]]\nname = \"BIAS\"\ncell = \"bias\"\npins = {{ VREF = \"VREF\", IB = \"IB\", IB2 = \"IB2\", VDD = \"VDD\", VSS = \"VSS\" }}\n").unwrap();
     writeln!(
         out,
         "[[cell.device]]\nname = \"Rf\"\ndevice = \"res_high_po\"\nw = {RES_W_UM}\nl = {}\nsegments = {}\np = \"IN\"\nn = \"FB\"\nb = \"VSS\"\n",
