@@ -231,6 +231,22 @@ fn loop_probe_reads_a_two_pole_margin() {
 }
 
 #[test]
+fn tia_loop_reads_a_loop_past_minus_180_as_negative() {
+    // the same three-pole stand-in, wrapped as the read-out cell for the signoff bench
+    let (fc, pm) = IdealLoop { gain: 1e5, poles: vec![1e3, 5e6, 10e6], rout: 0.0 }.margin();
+    let cells = tempfile::tempdir().unwrap();
+    ideal_cells(cells.path(), "three_pole.spice");
+    let wrapper = std::fs::read_to_string("tests/cases/ideal_loop/tia_wrapper.spice").unwrap();
+    let mut ota = std::fs::read_to_string(cells.path().join("ota.spice")).unwrap();
+    ota.push_str(&wrapper);
+    std::fs::write(cells.path().join("ota.spice"), ota).unwrap();
+    let runs = tempfile::tempdir().unwrap();
+    let values = bench::simulate(&models(), Path::new("benches"), cells.path(), runs.path(), 1, &typical(), &["tia_loop"]).unwrap();
+    assert!((values["tia_loop.pm_deg"] - pm).abs() < 0.5, "{values:?}, expected {pm}");
+    assert!((values["tia_loop.fc_hz"] / fc - 1.0).abs() < 0.01, "{values:?}, expected {fc}");
+}
+
+#[test]
 fn loop_probe_reads_a_loop_past_minus_180_as_negative() {
     let (fc, pm) = IdealLoop { gain: 1e5, poles: vec![1e3, 5e6, 10e6], rout: 0.0 }.margin();
     assert!(pm < -10.0, "the case must cross over past -180 degrees: {pm}");
