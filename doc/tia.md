@@ -31,7 +31,7 @@ The cell is written by `hoy size` into `designs/tia.toml` and netlisted by `hoy 
 
 ## Results on the schematic
 
-From `signoff run signoff/tia.toml` at the commit that added this note, at all 30 points (ss with high R and C, ff with low ones):
+From `signoff run signoff/tia.toml` at commit e9f8c3e, at all 30 points (ss with high R and C, ff with low ones):
 
 | row | worst | where | limit |
 |---|---|---|---|
