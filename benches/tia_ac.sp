@@ -19,6 +19,11 @@ ac dec 50 1k 1g
 meas ac zt_ohm find vm(OUT) at=100e3
 let edge_db = db(zt_ohm) - 3
 meas ac bw_hz when vdb(OUT)=$&edge_db fall=1
+
+* closed-loop peak over the value at 100 kHz, to set beside tia_loop's margin
+meas ac peak_ohm max vm(OUT) from=1e3 to=1e9
+let peak_db = db(peak_ohm) - db(zt_ohm)
+print peak_db
 .endc
 
 .end

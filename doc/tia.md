@@ -26,7 +26,7 @@ The cell is written by `hoy size` into `designs/tia.toml` and netlisted by `hoy 
 | bench | prints |
 |---|---|
 | tia_op | power_w, the supply's power |
-| tia_ac | zt_ohm at 100 kHz, and bw_hz where the gain is 3 dB under it |
+| tia_ac | zt_ohm at 100 kHz, bw_hz where the gain is 3 dB under it, and peak_db, the closed-loop peak over zt_ohm |
 | tia_loop | pm_deg from Tian's probe between OUT and FB, read from the unwrapped loop phase, and fc_hz |
 
 ## Results on the schematic
@@ -44,6 +44,10 @@ From `signoff run signoff/tia.toml` at commit e9f8c3e, at all 30 points (ss with
 Every binding row that these benches measure is met on the schematic, with little to spare in bandwidth and phase margin.
 With 20 pF at the input the margin falls from 45.8 to 58.2 degrees to 23.0 to 29.1 degrees, so cpar reaches the loop.
 
+The loop margin is read from the probe, not from the closed-loop peak, because Cf's own pole flattens the peak (design review R21).
+At tt, 27 C, 3.0 V `tia_loop` reads 51.7 degrees and `tia_ac` a peak of 0.27 dB. A plain second-order loop with that peak would have about 60 degrees, so both readings place the margin near 50 to 60 degrees and neither near 35.
+At ff, 27 C, 3.0 V, the worst point, the probe reads 45.8 degrees and the peak of 0.90 dB would suggest 54 degrees, so here the peak hides about 8 degrees (`signoff sim signoff/tia.toml tia_ac --corner tt` and `... tia_loop`, and the same at ff, at commit PLACEHOLDER).
+
 The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's schematic figures at that point (`doc/bias.md`), agrees with `tia_op` within 0.2 %:
 
 | branch | current there |
@@ -56,4 +60,4 @@ The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's schematic fig
 
 ## What is left
 
-The layout and LEF of the cell, its rows on the netlist extracted with R and C, the loop margin beside the closed-loop peak at one point, and the faults rf_short and mim_open (all on `signoff/pending`).
+The layout and LEF of the cell, its rows on the netlist extracted with R and C, and the faults rf_short and mim_open (all on `signoff/pending`).
