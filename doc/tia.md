@@ -46,7 +46,7 @@ With 20 pF at the input the margin falls from 45.8 to 58.2 degrees to 23.0 to 29
 
 The loop margin is read from the probe, not from the closed-loop peak, because Cf's own pole flattens the peak (design review R21).
 At tt, 27 C, 3.0 V `tia_loop` reads 51.7 degrees and `tia_ac` a peak of 0.27 dB. A plain second-order loop with that peak would have about 60 degrees, so both readings place the margin near 50 to 60 degrees and neither near 35.
-At ff, 27 C, 3.0 V, the worst point, the probe reads 45.8 degrees and the peak of 0.90 dB would suggest 54 degrees, so here the peak hides about 8 degrees (`signoff sim signoff/tia.toml tia_ac --corner tt` and `... tia_loop`, and the same at ff, at commit PLACEHOLDER).
+At ff, 27 C, 3.0 V, the worst point, the probe reads 45.8 degrees and the peak of 0.90 dB would suggest 54 degrees, so here the peak hides about 8 degrees (`signoff sim signoff/tia.toml tia_ac --corner tt` and `... tia_loop`, and the same at ff, at commit 653b9ce).
 
 The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's schematic figures at that point (`doc/bias.md`), agrees with `tia_op` within 0.2 %:
 
