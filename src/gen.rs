@@ -5,13 +5,13 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context};
 
 use crate::design::{self, netlist, Design};
-use crate::layout::{bias, gds, lef, ota};
+use crate::layout::{bias, gds, lef, ota, tia};
 
 /// Cells drawn so far, in the order they are written.
-const DRAWN: [&str; 2] = ["ota", "bias"];
+const DRAWN: [&str; 3] = ["ota", "bias", "tia"];
 
 /// Cells written as a netlist only, after the drawn ones.
-const NETLISTED: [&str; 2] = ["feedback", "tia"];
+const NETLISTED: [&str; 1] = ["feedback"];
 
 pub struct View {
     pub file: String,
@@ -28,6 +28,7 @@ pub fn views(design: &Design) -> anyhow::Result<Vec<View>> {
         let (layout, pins) = match name {
             "ota" => (ota::draw(cell).with_context(|| format!("layout of cell {name}"))?, &ota::PINS[..]),
             "bias" => (bias::draw(cell).with_context(|| format!("layout of cell {name}"))?, &bias::PINS[..]),
+            "tia" => (tia::draw(design, cell).with_context(|| format!("layout of cell {name}"))?, &tia::PINS[..]),
             _ => unreachable!(),
         };
         let library = gds::library(name, &[&layout]);

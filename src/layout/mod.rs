@@ -8,6 +8,7 @@ pub mod ota;
 pub mod passive;
 pub mod ring;
 pub mod route;
+pub mod tia;
 
 use crate::design::Nm;
 use crate::pdk::{Layer, GRID_NM};
