@@ -3,7 +3,7 @@ use std::path::Path;
 use hoyampsizer::design;
 use hoyampsizer::layout::{bias, lef};
 use hoyampsizer::layout::mos::{row, Finger, Row, Side};
-use hoyampsizer::layout::ota;
+use hoyampsizer::layout::{ota, tia};
 use hoyampsizer::pdk::{DeviceKind, Layer};
 
 fn nmos_row(w: i64, regions: &[&str], gates: &[(&str, Side)]) -> Row {
@@ -53,6 +53,36 @@ fn bias_is_on_grid_at_the_origin_with_five_ports_and_su_labelled() {
     assert!(on_metal(&layout.labels[0]), "SU is not labelled on metal");
     let text = lef::library(&layout, &bias::PINS).unwrap().to_string().unwrap();
     assert!(!text.contains("PIN SU"), "SU is an inner net, not a pin");
+}
+
+#[test]
+fn tia_is_on_grid_at_the_origin_with_six_ports_and_su_labelled() {
+    let design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let layout = tia::draw(&design, design.cell("tia").unwrap()).unwrap();
+    assert!(layout.off_grid().is_empty());
+    let bbox = layout.bbox().unwrap();
+    assert_eq!((bbox.x0, bbox.y0), (0, 0));
+    let mut names: Vec<&str> = layout.ports.iter().map(|p| p.name.as_str()).collect();
+    names.sort();
+    assert_eq!(names, ["FB", "IN", "OUT", "VDD", "VREF", "VSS"]);
+    let on_metal = |port: &hoyampsizer::layout::Port| layout.shapes.iter().any(|s| s.layer == port.layer && s.rect.contains(&port.rect));
+    for port in &layout.ports {
+        assert!([Layer::Met1, Layer::Met2].contains(&port.layer), "port {} is on {:?}", port.name, port.layer);
+        assert!(on_metal(port), "port {} is not on metal", port.name);
+    }
+    let su: Vec<_> = layout.labels.iter().filter(|l| l.name == "SU").collect();
+    assert_eq!(su.len(), 1);
+    assert!(on_metal(su[0]), "SU is not labelled on metal");
+}
+
+#[test]
+fn tia_refuses_a_design_without_its_bias() {
+    let mut design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let cell = design.cells.iter_mut().find(|c| c.name == "tia").unwrap();
+    cell.elements.retain(|e| !matches!(e, design::Element::Instance(i) if i.cell == "bias"));
+    let cell = design.cell("tia").unwrap();
+    let error = tia::draw(&design, cell).unwrap_err();
+    assert!(error.to_string().contains("bias"), "{error}");
 }
 
 #[test]
@@ -143,7 +173,7 @@ fn two_runs_write_identical_views() {
     let first = hoyampsizer::gen::views(&design).unwrap();
     let second = hoyampsizer::gen::views(&design).unwrap();
     let files: Vec<&str> = first.iter().map(|view| view.file.as_str()).collect();
-    assert_eq!(files, ["ota.spice", "ota.gds", "ota.lef", "bias.spice", "bias.gds", "bias.lef", "feedback.spice", "tia.spice"]);
+    assert_eq!(files, ["ota.spice", "ota.gds", "ota.lef", "bias.spice", "bias.gds", "bias.lef", "tia.spice", "tia.gds", "tia.lef", "feedback.spice"]);
     for (a, b) in first.iter().zip(&second) {
         assert_eq!(a.file, b.file);
         assert!(a.bytes == b.bytes, "{} differs between two runs", a.file);
