@@ -70,6 +70,10 @@ fn tia_is_on_grid_at_the_origin_with_six_ports_and_su_labelled() {
         assert!([Layer::Met1, Layer::Met2].contains(&port.layer), "port {} is on {:?}", port.name, port.layer);
         assert!(on_metal(port), "port {} is not on metal", port.name);
     }
+    for text in layout.ports.iter().chain(&layout.labels) {
+        let (x, y) = text.rect.centre();
+        assert!(x % 5 == 0 && y % 5 == 0, "label {} is off the grid at ({x}, {y})", text.name);
+    }
     let su: Vec<_> = layout.labels.iter().filter(|l| l.name == "SU").collect();
     assert_eq!(su.len(), 1);
     assert!(on_metal(su[0]), "SU is not labelled on metal");

@@ -6,7 +6,7 @@ use super::lef::{Direction, PinInfo, Use};
 use super::{bias, contacts, ota, passive, Block, Layout, Rect};
 use crate::design::{Cell, Design, Element, Nm};
 use crate::pdk::rules::value as rule;
-use crate::pdk::Layer;
+use crate::pdk::{Layer, GRID_NM};
 
 pub const PINS: [PinInfo; 6] = [
     PinInfo { name: "IN", direction: Direction::Input, use_: Use::Signal },
@@ -143,7 +143,9 @@ pub fn draw(design: &Design, cell: &Cell) -> anyhow::Result<Layout> {
     }
     for (net, y0, y1) in &tracks {
         let Some((_, x0, x1)) = spans.iter().find(|s| s.0 == *net) else { bail!("net {net} has a track but nothing on it") };
-        let track = Rect::new(*x0, *y0, *x1, *y1);
+        // The label sits at the track's centre, so the track is kept a whole number of 10 nm steps long.
+        let x1 = x1 + (x1 - x0) % (2 * GRID_NM);
+        let track = Rect::new(*x0, *y0, x1, *y1);
         out.add(Layer::Met2, track);
         if cell.ports.iter().any(|p| p == net) {
             out.port(net, Layer::Met2, track);
