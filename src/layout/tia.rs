@@ -119,7 +119,8 @@ pub fn draw(design: &Design, cell: &Cell) -> anyhow::Result<Layout> {
         terminals.sort_by_key(|t| t.y0);
         for (depth, terminal) in terminals.into_iter().enumerate() {
             let x1 = block.left - depth as Nm * RISER_PITCH - (RISER_PITCH - RISER);
-            let riser = Rect::new(x1 - RISER, 0, x1, terminal.y1);
+            let (track_y0, _) = track_of(&terminal.net)?;
+            let riser = Rect::new(x1 - RISER, track_y0, x1, terminal.y1);
             out.add(Layer::Met2, Rect::new(riser.x0, terminal.y0, block.left + RISER, terminal.y1));
             vias(&mut out, Rect::new(riser.x0, terminal.y0, riser.x1, terminal.y1));
             risers.push(Column { net: terminal.net.clone(), rect: riser });
@@ -130,7 +131,7 @@ pub fn draw(design: &Design, cell: &Cell) -> anyhow::Result<Layout> {
     let mut spans: Vec<(String, Nm, Nm)> = Vec::new();
     for column in columns.iter().chain(&risers) {
         let (y0, y1) = track_of(&column.net)?;
-        let rect = if column.rect.y1 <= top { Rect::new(column.rect.x0, column.rect.y0, column.rect.x1, y1) } else { Rect::new(column.rect.x0, y0, column.rect.x1, column.rect.y1) };
+        let rect = if column.rect.y1 <= top { Rect::new(column.rect.x0, column.rect.y0, column.rect.x1, y1) } else { column.rect };
         out.add(Layer::Met1, rect);
         vias(&mut out, Rect::new(rect.x0, y0, rect.x1, y1));
         match spans.iter_mut().find(|s| s.0 == column.net) {
