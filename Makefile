@@ -18,6 +18,7 @@ gen: hoy
 rings: gen
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/ota.gds
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/bias.gds
+	$(PYTHON_EXE) rules/guard_ring.py build/tia/tia.gds
 
 char: hoy
 	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1

@@ -20,13 +20,13 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - serious
      - FB is a port of its own. Every bench ties it to OUT, and tia_loop puts the probe between them.
      - tia_loop on the extracted netlist at all 30 points
-     - not built (tia cell)
+     - passes: tia_loop reads the loop at all 30 points on the extracted tia, 41.8 to 54.3 degrees (``doc/tia.md``)
    * - R2
      - Bandwidth and phase margin do not both hold at the crossed corners with a design sized at typical. At ss, 125 C with high R and C, Rf is 120 kOhm and GBW falls to about 130 MHz, giving 9.3 to 9.7 MHz. At ff, -40 C with low R and C, the margin falls to about 41 degrees.
      - serious
      - Cf, Cc and the second pole are sized at those two points. The loop sketch needs a GBW near 230 MHz and about 90 uA in the second stage.
      - the bandwidth and phase_margin rows at all 30 points, and the sizer's worst-point table
-     - partly: ``hoy size`` sizes Cf, Cc, Rz and the second stage at ss, 125 C and at ff, -40 C and 125 C, and meets both rows there with the model's measured error (``make size`` at 8c614fb, 10.03 MHz and 45.2 degrees, see ``doc/size.md``). In ngspice at those points, on the schematic with a scaled ideal bias, the written design gives 10.34 MHz and 46.7 and 45.5 degrees (b92dafd). The rows at 30 points wait for the tia cell.
+     - partly: ``hoy size`` sizes Cf, Cc, Rz and the second stage at ss, 125 C and at ff, -40 C and 125 C, and meets both rows there with the model's measured error (``make size`` at 8c614fb, 10.03 MHz and 45.2 degrees, see ``doc/size.md``). In ngspice at those points, on the schematic with a scaled ideal bias, the written design gives 10.34 MHz and 46.7 and 45.5 degrees (b92dafd). On the extracted tia bandwidth holds at all 30 points (10.04 MHz at worst) and the phase margin misses at the six ff points (41.8 degrees at worst), which the ota's own wiring explains (``doc/tia.md``).
    * - R3
      - The noise budget counted one input device with an excess factor of 2/3, and left out the mirror and the ss corner. Worked again at ss, 125 C it gives 5.5 to 6.3 nA for a gm1 of 0.4 mS.
      - serious
@@ -153,7 +153,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The margin is budgeted and sized from the loop probe. M3/M4 at L = 2 um with four fingers a side move the mirror pole (43.7, 41.2 and 48.4 degrees), and Cf and GBW close the rest, with bandwidth checked again at ss, 125 C.
      - tia_loop at all 30 points, and pm_deg beside the closed-loop peak at one point
-     - partly: tia_loop reads 45.8 to 58.2 degrees over the 30 points on the schematic, and at ff, 27 C, 3.0 V its 45.8 degrees sit beside a closed-loop peak of 0.90 dB that a second-order loop would read as 54 degrees (``doc/tia.md``). ``hoy size`` sets M3/M4 at L = 1 um with four fingers a side. The extracted run waits for the tia layout.
+     - partly: tia_loop reads 41.8 to 54.3 degrees over the 30 points on the extracted tia (45.8 to 58.2 on the schematic), and at ff, 27 C, 3.0 V its 45.8 degrees sit beside a closed-loop peak of 0.90 dB that a second-order loop would read as 54 degrees (``doc/tia.md``). ``hoy size`` sets M3/M4 at L = 1 um with four fingers a side. The extracted run waits for the tia layout.
    * - R22
      - The power factors were too low. A flat reference still scales as 1/R (1.15 at ff, 125 C, low R, not 1.05), the core's 1.48 becomes 1.56 at IC = 1, and PMOS mirrors copy 2 to 15 % high at 3.6 V. The branch table then reaches 0.99 to 1.02 mW.
      - serious

@@ -4,8 +4,8 @@
 It reads a block as a typed device tree, writes its SPICE netlist, draws its GDS and LEF in Rust, and hands the result to the machine's sign-off.
 The first block is the low-noise QPC current read-out of the spin-qubit read-out thesis: a resistive-feedback transimpedance amplifier built on a two-stage Miller OTA, with a gm-constant bias.
 
-Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA and the bias cells and writes the top cell's netlist.
-The bias cell is designed by hand in `designs/bias.toml` (see `doc/bias.md`), and the top cell is described in `doc/tia.md`. Its layout, the noise, start-up and offset benches, and the Monte Carlo part of `hoy verify` are still to come.
+Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA, the bias and the top cell.
+The bias cell is designed by hand in `designs/bias.toml` (see `doc/bias.md`), and the top cell is described in `doc/tia.md`. The noise, start-up and offset benches and the Monte Carlo part of `hoy verify` are still to come.
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
@@ -30,7 +30,7 @@ A garbled or incomplete specification stops it with the file, the key and the ex
 A prediction within 20 % passes, a miss must have its own `hoy:verify:tia:FIGURE` row in `signoff/pending`, and the command exits non-zero for any other miss, or for a listed row whose prediction now passes.
 The model, the search and their figures are described in `doc/size.md`.
 
-`make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota and the bias cells and the netlists `feedback.spice` and `tia.spice`, and then `signoff run signoff/tia.toml`.
+`make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
 
 ## Tools it needs
@@ -59,7 +59,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `src/size` | the specification file, the small-signal and noise model, the search, the report and its plot |
 | `src/verify` | the prediction benches' runner and the prediction table |
 | `src/design` | the typed device tree and its netlist writer |
-| `src/layout` | geometry, device generators, the ota and bias cells, GDS and LEF writers |
+| `src/layout` | geometry, device generators, the ota, bias and tia cells, GDS and LEF writers |
 | `specs/` | the read-out's specification for the sizer |
 | `rules/` | our own rule deck: the guard rings (KLayout Python) |
 | `designs/` | design files (`tia.toml`, written by `hoy size`) |
