@@ -39,7 +39,7 @@ The cell is 144.95 um by 383.43 um (55,578 um2).
 
 ## Results
 
-From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at the commit that drew the cell:
+From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at commit 544871f:
 
 | row | worst | where | limit | on the schematic |
 |---|---|---|---|---|
