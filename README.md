@@ -107,5 +107,5 @@ So the reduced RC extraction of design review R27 is planned with the tia cell.
 
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
 It is not part of CI; `make verify`, which CI runs, takes a few seconds.
-The whole of `.ci/run` on a clean clone took 233 s on 8 cores at commit cadda16, with `make char` at 108 s and `signoff run` at 98 s.
-On 2 cores that is about 6 minutes of `make char`, 2 of tests and 4 of signoff.
+The whole of `.ci/run` on a clean clone took 368 s on 8 cores at commit e7b6b4a, with `make char` at 120 s and `signoff run` at 217 s (spec 182 s, with the tia's decks on its extracted netlist).
+It has not been timed on 2 cores with the tia's decks. Scaled by the cores, it would be about 6 minutes of `make char`, 2 of tests and 15 of signoff.
