@@ -128,6 +128,17 @@ impl Layout {
         }
     }
 
+    /// The layout with its lower-left corner at the origin, refused if any shape is then off the grid.
+    pub fn at_origin(&self) -> anyhow::Result<Layout> {
+        let bbox = self.bbox().ok_or_else(|| anyhow::anyhow!("cell {} is empty", self.name))?;
+        let moved = self.shifted(-bbox.x0, -bbox.y0);
+        let off = moved.off_grid();
+        if !off.is_empty() {
+            anyhow::bail!("{} shapes of cell {} are off the 5 nm grid, the first {:?}", off.len(), self.name, off[0]);
+        }
+        Ok(moved)
+    }
+
     /// Copies every shape of `other`, shifted by (dx, dy); its ports are dropped.
     pub fn place(&mut self, other: &Layout, dx: Nm, dy: Nm) {
         for shape in &other.shapes {

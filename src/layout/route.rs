@@ -57,13 +57,7 @@ pub fn assemble(cell: &Cell, blocks: &[Block], transistors: Rect, ports: &[&str]
         out.label(name, Layer::Met1, Rect::new(trunk.x0, y - 200, trunk.x1, y + 200));
     }
 
-    let bbox = out.bbox().unwrap();
-    let moved = out.shifted(-bbox.x0, -bbox.y0);
-    let off = moved.off_grid();
-    if !off.is_empty() {
-        bail!("{} shapes of cell {} are off the 5 nm grid, the first {:?}", off.len(), cell.name, off[0]);
-    }
-    Ok(moved)
+    out.at_origin()
 }
 
 /// Draws the trunks, nearest the blocks first in the order of `nets`, and returns the trunk of each.

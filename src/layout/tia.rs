@@ -158,13 +158,7 @@ pub fn draw(design: &Design, cell: &Cell) -> anyhow::Result<Layout> {
         ensure!(out.ports.iter().any(|p| p.name == *port), "port {port} of cell {} has no track", cell.name);
     }
 
-    let bbox = out.bbox().unwrap();
-    let moved = out.shifted(-bbox.x0, -bbox.y0);
-    let off = moved.off_grid();
-    if !off.is_empty() {
-        bail!("{} shapes of cell {} are off the 5 nm grid, the first {:?}", off.len(), cell.name, off[0]);
-    }
-    Ok(moved)
+    out.at_origin()
 }
 
 /// Via1 cuts over the crossing of a met1 column and a met2 band.
