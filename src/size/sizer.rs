@@ -5,7 +5,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::circuit::Loop;
-use super::noise::{self, Network, BOLTZMANN};
+use super::noise::{self, BOLTZMANN};
 use crate::model::{Fit, Key, Library};
 use crate::design::Design;
 use crate::pdk::DeviceKind;
@@ -195,18 +195,19 @@ pub enum Equations {
     Stitched,
 }
 
-/// gm and the capacitance that the pair puts on IN, for a device of total width `w_um`.
+/// gm and the gate-source capacitance of one pair device of total width `w_um`. The stitched
+/// equations take W Cov in weak inversion and W (Cov + 2/3 L Cox) in strong inversion, from the
+/// ends of the continuous fit.
 pub fn pair_terms(fit: &Fit, id_a: f64, w_um: f64, equations: Equations) -> (f64, f64) {
-    let ic = fit.ic(id_a, w_um);
     match equations {
-        Equations::Continuous => (fit.gm(id_a, w_um), fit.cgg(id_a, w_um) - fit.cgs(id_a, w_um) / 2.0),
+        Equations::Continuous => (fit.gm(id_a, w_um), fit.cgs(id_a, w_um)),
         Equations::Stitched => {
+            let ic = fit.ic(id_a, w_um);
             let weak = ic < 1.0;
             let ut = fit.ut();
             let gm = if weak { id_a / (fit.n * ut) } else { id_a / (ut * (fit.n * ic).sqrt()) };
             let gate = if weak { fit.cgs.low } else { fit.cgs.low + fit.cgs.step };
-            let others = fit.cgg.value(ic) - fit.cgs.value(ic);
-            (gm, w_um * (others + gate / 2.0))
+            (gm, w_um * gate)
         }
     }
 }
@@ -249,6 +250,7 @@ pub struct Figures {
     pub gm1: f64,
     pub gm3: f64,
     pub gm6: f64,
+    /// The pair's gate capacitance seen from IN at low frequency, where the tail follows half of V(IN)
     pub c_pair: f64,
     pub circuit: Loop,
     pub gbw_hz: f64,
@@ -437,7 +439,7 @@ impl Sizer<'_> {
         let w1 = sizes.pair_total_um.unwrap_or(sizes.pair_w_um * sizes.pair_fingers as f64);
         let w3 = sizes.mirror_w_um * sizes.mirror_fingers as f64;
         let w6 = sizes.second_w_um * sizes.second_fingers as f64;
-        let (gm1, c_pair) = pair_terms(&pair, side, w1, self.equations);
+        let (gm1, c_gs1) = pair_terms(&pair, side, w1, self.equations);
         let gm3 = mirror.gm(side, w3);
         let gm6 = second.gm(second_a, w6);
 
@@ -467,10 +469,10 @@ impl Sizer<'_> {
             cf,
             rqpc: self.targets.rqpc_ohm,
             c_in: self.targets.cpar_f,
-            c_gs1: pair.cgs(side, w1),
+            c_gs1,
             c_gd1: pair.cgd(side, w1),
             c_gb1: pair.cgg(side, w1) - pair.cgs(side, w1) - pair.cgd(side, w1),
-            c_tail: pair.cgs(side, w1) + load.cgd(tail_a, w5),
+            c_tail: c_gs1 + load.cgd(tail_a, w5),
             g_tail: load.gds(tail_a, w5),
         };
 
@@ -495,7 +497,6 @@ impl Sizer<'_> {
 
         let temp_k = at.temp_c + 273.15;
         let scale = self.noise;
-        let network = Network { rf_ohm: rf, cf_f: cf, rqpc_ohm: self.targets.rqpc_ohm, cin_f: self.targets.cpar_f + c_pair * (1.0 + m.cap), temp_k: scale.resistor_temp_k.unwrap_or(temp_k) };
         let (gm1_n, gm3_n) = (gm1 * (1.0 - m.gm), gm3 * (1.0 + m.gm));
         let four_kt = 4.0 * BOLTZMANN * temp_k;
         let thermal1 = four_kt * pair.gamma.value(pair.ic(side, w1)) / gm1_n * (1.0 + m.gamma) * scale.thermal;
@@ -509,7 +510,7 @@ impl Sizer<'_> {
         let (f1, f2) = self.targets.noise_band_hz;
         // The OTA's noise goes through the whole small-signal model, so that the pair's Cgd on the
         // mirror node and the tail's own dynamics count. Rf's noise is 4kT/Rf at the input.
-        let resistor = 4.0 * BOLTZMANN * network.temp_k / rf;
+        let resistor = 4.0 * BOLTZMANN * scale.resistor_temp_k.unwrap_or(temp_k) / rf;
         let density = |f: f64| sv(f) * (slow.noise_gain(f) / slow.transimpedance(f)).abs().powi(2) + resistor;
         let input_noise_a = noise::rms(f1, f2, 40, density);
         let noise_1meg_a = density(1e6).sqrt();
@@ -535,7 +536,7 @@ impl Sizer<'_> {
             gm1,
             gm3,
             gm6,
-            c_pair,
+            c_pair: circuit.c_gb1 + circuit.c_gd1 + c_gs1 / 2.0,
             circuit,
             gbw_hz: gm1 / (2.0 * std::f64::consts::PI * cc),
             dc_gain_db: 20.0 * (gm1 * (1.0 - m.gm) / (g1 * (1.0 + m.gds)) * gm6 * (1.0 - m.gm) / (g2 * (1.0 + m.gds) + 1.0 / rf)).log10(),
