@@ -8,7 +8,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use hoyampsizer::model::Library;
 use hoyampsizer::size::search::Grid;
-use hoyampsizer::size::sizer::{At, Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets};
+use hoyampsizer::size::sizer::{At, Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets, Wiring};
 use hoyampsizer::size::{design_sizes, spec};
 
 const USAGE: &str = "usage: noise_grid TABLES | noise_grid compare MODEL.csv SPICE.csv";
@@ -63,6 +63,8 @@ fn model_grid(tables: &Path) -> Result<()> {
         with_margins: false,
         noise: NoiseScale::MODELS,
         corrections: Corrections::NONE,
+        // the grid's ngspice decks hold the bare devices, so the model leaves the wiring out too
+        wiring: Wiring::NONE,
     };
     let points = evaluate(&sizer, &base, &grid, &at)?;
     let cold_s = started.elapsed().as_secs_f64();

@@ -9,7 +9,7 @@ use hoyampsizer::pdk::DeviceKind;
 use hoyampsizer::size::circuit::Loop;
 use hoyampsizer::size::report::{log_widths, noise_curve};
 use hoyampsizer::size::search::{self, better, Grid};
-use hoyampsizer::size::sizer::{worst, At, Corrections, Equations, NoiseScale, Passives, Sizer, Standing, Targets};
+use hoyampsizer::size::sizer::{worst, At, Corrections, Equations, NodeWiring, NoiseScale, Passives, Sizer, Standing, Targets, Wiring};
 use hoyampsizer::verify::{self, Prediction, Verdict};
 
 fn tables() -> PathBuf {
@@ -176,7 +176,7 @@ fn lengths_off_the_tables_are_refused_and_bin_edges_take_the_lower_bin() {
 }
 
 fn sizer_on<'a>(library: &'a Library, passives: &'a Passives, targets: &'a Targets, equations: Equations) -> Sizer<'a> {
-    Sizer { library, passives, targets, equations, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE }
+    Sizer { library, passives, targets, equations, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::NONE }
 }
 
 /// Largest ratio of one step of a curve to the larger of its two neighbouring steps.
@@ -355,4 +355,73 @@ fn a_garbled_specification_stops_hoy_size_before_anything_is_written() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("--cpar"));
     assert_eq!(std::fs::read_to_string(&design).unwrap(), "kept\n");
+}
+
+#[test]
+fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
+    let template = hoyampsizer::size::design_sizes(Path::new("designs/tia.toml"), 10e-6).unwrap();
+    let design = |pair_fingers, pair_l_um, tail_a, second_a, second_fingers| hoyampsizer::size::sizer::Sizes { pair_fingers, pair_l_um, tail_a, second_a, second_fingers, reference_fingers: 2, ..template.clone() };
+
+    // sums of Magic's capacitors on each net of the extracted tia: the design of 8c614fb, on
+    // which the terms were fitted, and the one that the first sizing with the allowance wrote,
+    // which they were not fitted on
+    let cases = [
+        ("8c614fb", design(24, 0.9, 50e-6, 120e-6, 4), [89.2, 68.8, 122.2, 73.0, 97.1]),
+        ("16 fingers of L 1.5", design(16, 1.5, 80e-6, 150e-6, 4), [78.7, 56.0, 112.6, 85.3, 94.1]),
+    ];
+    for (name, sizes, extracted) in cases {
+        let wiring = Wiring::DRAWN.of(&sizes, 10e-6);
+        let model = [wiring.x, wiring.mirror, wiring.tail, wiring.out, wiring.input];
+        for ((node, model), extracted) in ["X", "N1", "TAIL", "OUT", "IN"].iter().zip(model).zip(extracted) {
+            let error = model / (extracted * 1e-15) - 1.0;
+            assert!(error.abs() < 0.05, "{name}, {node}: {:.1} fF against {extracted} fF extracted", model * 1e15);
+        }
+    }
+    assert_eq!(Wiring::NONE.of(&template, 10e-6), NodeWiring { x: 0.0, mirror: 0.0, tail: 0.0, out: 0.0, input: 0.0, across_cf: 0.0, rf: 0.0 });
+
+    // IN to FB beside Cf, and Rf's extracted transimpedance over the schematic's at ff, -40 C,
+    // taken as resistance in series: Cf of 8.795 and 11.25 um, 20 segments each
+    let feedback = [(8.795, 11.3e-15, 1.30e3), (11.25, 15.18e-15, 1.20e3)];
+    for (side, across, series) in feedback {
+        let wiring = Wiring::DRAWN.of(&hoyampsizer::size::sizer::Sizes { cf_side_um: side, rf_segments: 20, ..template.clone() }, 10e-6);
+        assert!((wiring.across_cf / across - 1.0).abs() < 0.05, "Cf of {side} um: {:.2} fF against {:.2}", wiring.across_cf * 1e15, across * 1e15);
+        assert!((wiring.rf / series - 1.0).abs() < 0.06, "Rf: {:.0} Ohm against {series:.0}", wiring.rf);
+    }
+}
+
+#[test]
+fn wiring_goes_into_the_ota_netlist_and_a_netlist_without_its_end_is_refused() {
+    let wiring = NodeWiring { x: 89e-15, mirror: 69e-15, tail: 0.0, out: 73e-15, input: 67e-15, across_cf: 15e-15, rf: 1240.0 };
+    let netlist = ".subckt ota INP INN OUT IB IB2 VDD VSS\nXM1 N1 INN TAIL VSS nfet\n.ends ota\n";
+    let with = verify::with_wiring(netlist, &wiring).unwrap();
+    assert!(with.contains("Cwire_x X VSS 8.9e-14\n"), "{with}");
+    assert!(!with.contains("Cwire_tail"), "a node without wiring gets no capacitor: {with}");
+    assert!(with.find("Cwire_inn").unwrap() < with.find(".ends ota").unwrap());
+    assert!(verify::with_wiring(".subckt ota A B\n", &wiring).is_err());
+
+    let feedback = ".subckt feedback IN FB VSS\nXRf_0 IN Rf_1 VSS res L=11\nXRf_1 Rf_1 FB VSS res L=11\nXCf IN FB cap W=11 L=11\n.ends feedback\n";
+    let with = verify::with_feedback_wiring(feedback, &wiring).unwrap();
+    assert!(with.contains("XRf_1 Rf_1 FB_WIRE VSS res L=11\n") && with.contains("Rwire_rf FB_WIRE FB 1.24e3\n"), "{with}");
+    assert!(with.contains("Cwire_cf IN FB 1.5e-14\n") && with.contains("XCf IN FB cap"), "{with}");
+    let two = feedback.replace("XRf_0 IN Rf_1", "XRf_0 IN FB");
+    assert!(verify::with_feedback_wiring(&two, &wiring).is_err());
+    assert!(verify::with_feedback_wiring(&feedback.replace(" FB VSS res", " Rf_2 VSS res"), &wiring).is_err());
+    assert!(verify::with_feedback_wiring(".subckt feedback IN FB VSS\n", &wiring).is_err());
+}
+
+#[test]
+fn the_wiring_allowance_costs_the_phase_margin_that_extraction_cost() {
+    // tia_loop at ff, 27 C, 3.0 V on the extracted netlist of the design at 03e5aef read 41.76
+    // degrees, and 45.66 with the ota's inner wiring capacitors taken out (doc/tia.md)
+    let root = tables();
+    let (library, passives, targets) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap(), targets());
+    let sizes = hoyampsizer::size::design_sizes(Path::new("designs/tia.toml"), 10e-6).unwrap();
+    let at = At::new("ff", 27.0, 3.0, "low");
+    let bare = sizer_on(&library, &passives, &targets, Equations::Continuous);
+    let drawn = Sizer { wiring: Wiring::DRAWN, ..bare };
+    let with = drawn.figures(&sizes, &at, true).unwrap().phase_margin_deg.unwrap();
+    let without = bare.figures(&sizes, &at, true).unwrap().phase_margin_deg.unwrap();
+    let cost = without - with;
+    println!("the allowance costs {cost:.2} degrees ({without:.2} to {with:.2})");
+    assert!(cost > 2.0 && cost < 7.8, "the allowance costs {cost:.2} degrees ({without:.2} to {with:.2}) against 3.9 extracted");
 }

@@ -324,3 +324,24 @@ fn every_bench_runs_on_the_generated_netlists() {
     within(&values, "predict_noise.in_rms_a", floor * (9.8e6_f64).sqrt(), 10e-9);
     within(&values, "predict_noise.vin_rms_v", 10e-6, 180e-6);
 }
+
+#[test]
+fn the_bias_cell_alone_gives_its_currents_and_draws_its_budget() {
+    let design = hoyampsizer::design::load(Path::new("designs/tia.toml")).unwrap();
+    let spec = hoyampsizer::size::spec::load(Path::new("specs/qpc_readout.toml")).unwrap();
+    let targets = hoyampsizer::size::sizer::Targets::from_spec(&spec).unwrap();
+    let (out, runs) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
+    let at = hoyampsizer::size::sizer::At::new("tt", 27.0, 3.0, "nom");
+    let bias = hoyampsizer::verify::bias_at(&design, &targets, Path::new("benches"), out.path(), runs.path(), &at).unwrap();
+    assert!((bias.ib_a / 10e-6 - 1.0).abs() < 0.05 && (bias.ib2_a / 10e-6 - 1.0).abs() < 0.05, "{bias:?}");
+
+    // the power budget's branches at tt, 27 C: the core's two, the IB output, VREF's and the
+    // flat reference with its IB2 output, 35 uA in all
+    let budget = 35e-6;
+    assert!(bias.idd_a > 0.9 * budget && bias.idd_a < 1.25 * budget, "the bias cell draws {:.2} uA against a budget of 35 uA", bias.idd_a * 1e6);
+
+    let mut without = design.clone();
+    without.cells.retain(|c| c.name != "bias");
+    let error = hoyampsizer::verify::bias_at(&without, &targets, Path::new("benches"), out.path(), runs.path(), &at).unwrap_err();
+    assert!(format!("{error:#}").contains("no cell bias"), "{error:#}");
+}

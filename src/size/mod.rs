@@ -15,7 +15,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::model::Library;
 use report::Extras;
-use sizer::{At, Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets};
+use sizer::{At, Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets, Wiring};
 use spec::{Limit, RcCorner, Spec};
 
 /// What one `hoy size` call reads and writes.
@@ -77,7 +77,8 @@ impl Targets {
     }
 }
 
-/// Searches, each followed by an ngspice check of its design at the typical point.
+/// Searches, each followed by an ngspice check of its design at the typical point and at each
+/// row's hardest point.
 pub const ROUNDS: usize = 3;
 
 /// One search and what ngspice made of its design.
@@ -103,6 +104,28 @@ pub fn corrections(measured: &[(crate::verify::Prediction, f64)]) -> Result<Corr
     Corrections::from_ratios(&ratios)
 }
 
+/// The prediction benches at one point with IB and IB2 from the design's own bias cell there,
+/// and the corrections they give. The power's compares the model's count of every branch with
+/// the ota's supply current and the bias cell's own, outputs counted once.
+pub struct BiasedRun {
+    pub measured: Vec<(crate::verify::Prediction, f64)>,
+    pub bias: crate::verify::BiasCurrents,
+    pub power_w: (f64, f64),
+    pub corrections: Corrections,
+}
+
+pub fn measure_with_bias(design: &crate::design::Design, sizer: &Sizer, sizes: &Sizes, folder: &Path, request: &Request, at: &At) -> Result<BiasedRun> {
+    let benches = Path::new("benches");
+    let bias = crate::verify::bias_at(design, sizer.targets, benches, &folder.join("bias"), &request.run_root, at)?;
+    let measured = crate::verify::measure_at(design, sizer, sizes, benches, folder, &request.run_root, request.jobs, at, Some(&bias))?;
+    let ota_a = measured.iter().find(|(p, _)| p.figure == "supply_current").map(|(_, v)| *v).context("the prediction table has no supply_current")?;
+    let predicted_w = Sizer { with_margins: false, corrections: Corrections::NONE, ..*sizer }.figures(sizes, at, false)?.power_w;
+    let simulated_w = at.vdd_v * (ota_a - bias.ib_a - bias.ib2_a + bias.idd_a);
+    let mut corrections = corrections(&measured)?;
+    corrections.power = Corrections::from_ratios(&[("power", predicted_w, simulated_w)])?.power;
+    Ok(BiasedRun { measured, bias, power_w: (predicted_w, simulated_w), corrections })
+}
+
 /// The coldest point of the tables, where the deep-cold noise model starts.
 pub fn cold_point() -> At {
     At::new("tt", -40.0, 3.3, "nom")
@@ -117,12 +140,12 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
     let targets = Targets::from_spec(&spec)?;
     let library = Library::open(&request.tables)?;
     let passives = Passives::load(&request.tables)?;
-    let first = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS, corrections: Corrections::NONE };
+    let first = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::DRAWN };
     let base = search::base(&passives, spec.rf_ohm)?;
     let bias = std::fs::read_to_string(&request.bias).with_context(|| format!("cannot read the bias cell {}", request.bias.display()))?;
 
     // The first search takes the fits' errors as margins. Each later one takes the errors that
-    // ngspice showed on the previous design at the typical point instead.
+    // ngspice showed on the previous design instead, at the typical point and where each row is hardest.
     // the previous run's check folders, so that none outlives its report
     if let Ok(entries) = std::fs::read_dir(&request.out) {
         for entry in entries.flatten() {
@@ -147,7 +170,39 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         let plain = Sizer { with_margins: false, corrections: Corrections::NONE, ..sizer };
         let folder = request.out.join(format!("round-{}", round + 1));
         let measured = crate::verify::measure(&design, &plain, &outcome.sizes, Path::new("benches"), &folder, &request.run_root, request.jobs)?;
-        let measured_corrections = corrections(&measured)?;
+
+        // Each row's correction is the worst of the typical point's and its own hardest point's.
+        // The phase margin takes every point of its row, because the model does not see the
+        // supply that moves the extracted margin.
+        let typical = corrections(&measured)?;
+        let points_of = |row: &str| -> Vec<At> {
+            let standings: Vec<sizer::Standing> = outcome.standings.iter().filter(|s| s.row == row).cloned().collect();
+            if row == "phase_margin" {
+                standings.iter().map(|s| s.at.clone()).collect()
+            } else {
+                sizer::worst(&standings).map(|s| vec![s.at.clone()]).unwrap_or_default()
+            }
+        };
+        let mut at_points: Vec<(At, Corrections)> = Vec::new();
+        for row in ["bandwidth", "phase_margin", "input_noise", "power", "ota_dc_gain"] {
+            for at in points_of(row) {
+                if !at_points.iter().any(|(done, _)| done == &at) {
+                    let folder = folder.join(format!("hardest-{}", at_points.len() + 1));
+                    let there = measure_with_bias(&design, &plain, &outcome.sizes, &folder, request, &at)?;
+                    at_points.push((at, there.corrections));
+                }
+            }
+        }
+        let hardest_of = |row: &str| -> Corrections {
+            points_of(row).iter().filter_map(|at| at_points.iter().find(|(done, _)| done == at)).fold(typical, |all, (_, c)| all.worst(c))
+        };
+        let measured_corrections = Corrections {
+            bandwidth: hardest_of("bandwidth").bandwidth,
+            phase_margin: hardest_of("phase_margin").phase_margin,
+            input_noise: hardest_of("input_noise").input_noise,
+            power: hardest_of("power").power,
+            ota_dc_gain: hardest_of("ota_dc_gain").ota_dc_gain,
+        };
         rounds.push(Round { sizer_corrections: sizer.corrections, with_margins: sizer.with_margins, outcome, measured, text });
 
         // each row keeps the worst correction seen so far, so that the rounds cannot cycle
@@ -179,14 +234,14 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
     // the written design in ngspice at every row's hardest points, with the bias currents scaled there
     progress("the written design at the hardest points in ngspice");
     let written = crate::design::parse(&request.design, &last.text).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
-    let mut hardest: Vec<(At, Vec<(crate::verify::Prediction, f64)>)> = Vec::new();
+    let mut hardest: Vec<(At, BiasedRun)> = Vec::new();
     for standing in &outcome.standings {
         if hardest.iter().any(|(at, _)| at == &standing.at) {
             continue;
         }
         let folder = request.out.join(format!("hardest-{}", hardest.len() + 1));
-        let measured = crate::verify::measure_at(&written, &first, &sizes, Path::new("benches"), &folder, &request.run_root, request.jobs, &standing.at)?;
-        hardest.push((standing.at.clone(), measured));
+        let run = measure_with_bias(&written, &first, &sizes, &folder, request, &standing.at)?;
+        hardest.push((standing.at.clone(), run));
     }
 
     let mut text = report::markdown(&sizer, &sizes, &outcome.standings, outcome.given_up, &typical, &extras, &request.command)?;

@@ -173,7 +173,7 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
         writeln!(out, "| {name} | {device} | {w} x {fingers} | {l} | {} | {} | {} |", eng(current, "A"), ic.map(|v| format!("{v:.3}")).unwrap_or("-".into()), figure(gm, "S")).unwrap();
     }
     let c = &typical.circuit;
-    writeln!(out, "\n| passive | drawn | value at tt, 27 C |\n|---|---|---|").unwrap();
+    writeln!(out, "\n| passive | drawn | value at tt, 27 C, with the wiring allowance |\n|---|---|---|").unwrap();
     writeln!(out, "| Rf | {} segments of {RES_W_UM} x {} um | {} |", sizes.rf_segments, sizes.rf_l_um, eng(c.rf, "Ohm")).unwrap();
     writeln!(out, "| Cf | {0} x {0} um | {1} |", sizes.cf_side_um, eng(c.cf, "F")).unwrap();
     writeln!(out, "| Cc | {0} x {0} um | {1} |", sizes.cc_side_um, eng(c.cc, "F")).unwrap();
@@ -349,31 +349,25 @@ pub fn rounds(rounds: &[super::Round]) -> String {
 }
 
 /// Each binding row's own figure at its hardest points, the model's against ngspice's.
-pub fn hardest(standings: &[Standing], measured: &[(At, Vec<(crate::verify::Prediction, f64)>)]) -> String {
+pub fn hardest(standings: &[Standing], measured: &[(At, super::BiasedRun)]) -> String {
     let mut out = String::new();
     writeln!(out, "\n## The written design at the hardest points in ngspice\n").unwrap();
-    writeln!(out, "The prediction benches ran at each point with IB and IB2 scaled as the bias would scale them there. These figures are reported, and the search did not use them.\n").unwrap();
+    writeln!(out, "The prediction benches ran at each point with IB and IB2 from the design's own bias cell there, simulated alone with `predict_bias`. The power counts the ota's supply current and the bias cell's, its outputs once. These figures are reported, and the search did not use them.\n").unwrap();
     writeln!(out, "| row | point | model | ngspice | error |\n|---|---|---|---|---|").unwrap();
     for standing in standings {
-        let figure = match standing.row {
-            "ota_dc_gain" => "dc_gain",
-            "power" => "supply_current",
-            other => other,
+        let Some((_, run)) = measured.iter().find(|(at, _)| at == &standing.at) else { continue };
+        let (predicted, simulated, unit) = if standing.row == "power" {
+            (run.power_w.0, run.power_w.1, "W")
+        } else {
+            let figure = if standing.row == "ota_dc_gain" { "dc_gain" } else { standing.row };
+            let Some((prediction, simulated)) = run.measured.iter().find(|(p, _)| p.figure == figure) else { continue };
+            (prediction.predicted, *simulated, prediction.unit)
         };
-        let Some((_, lines)) = measured.iter().find(|(at, _)| at == &standing.at) else { continue };
-        let Some((prediction, simulated)) = lines.iter().find(|(p, _)| p.figure == figure) else { continue };
-        writeln!(
-            out,
-            "| {} | {} | {:.4e} {} | {:.4e} {} | {:+.1} % |",
-            if standing.row == "power" { "power, as the ota's supply current" } else { standing.row },
-            standing.at.describe(),
-            prediction.predicted,
-            prediction.unit,
-            simulated,
-            prediction.unit,
-            (prediction.predicted / simulated - 1.0) * 100.0
-        )
-        .unwrap();
+        writeln!(out, "| {} | {} | {predicted:.4e} {unit} | {simulated:.4e} {unit} | {:+.1} % |", standing.row, standing.at.describe(), (predicted / simulated - 1.0) * 100.0).unwrap();
+    }
+    writeln!(out, "\n| point | IB | IB2 | bias cell's supply current |\n|---|---|---|---|").unwrap();
+    for (at, run) in measured {
+        writeln!(out, "| {} | {:.3} uA | {:.3} uA | {:.3} uA |", at.describe(), run.bias.ib_a * 1e6, run.bias.ib2_a * 1e6, run.bias.idd_a * 1e6).unwrap();
     }
     out
 }

@@ -34,7 +34,7 @@ impl Grid {
             mirror_lengths_um: vec![0.5, 1.0, 2.0],
             mirror_fingers: vec![2, 4],
             second_fingers: vec![4, 6, 8, 10, 12, 16],
-            nulling_factors: vec![1.0, 2.0, 3.0],
+            nulling_factors: vec![1.0, 2.0, 3.0, 4.0, 5.0],
             cc_f: steps(0.15e-12, 0.5e-12, 0.05e-12),
             cf_f: steps(0.1e-12, 0.26e-12, 0.02e-12),
         }

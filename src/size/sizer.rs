@@ -89,6 +89,93 @@ pub const BIAS_BRANCHES: [(&str, f64, bool); 4] = [
     ("flat reference for IB2, core and output", 10e-6, false),
 ];
 
+/// Wiring capacitance of the drawn ota on each node of the loop, to ground, in F. Each node has
+/// a fixed part and parts for each pair finger a side (growing with the pair's L), each M5, M7
+/// and M6 finger, since the nets run the length of the rows that hold those fingers. Fitted to
+/// the sums of Magic's capacitors (`signoff extract`) on the ota drawn at 03e5aef with the
+/// design of 8c614fb and six variants of it (pair of 12 and 40 fingers, pair L of 1.5 um, M5 of
+/// 20, M7 of 40 and M6 of 8 fingers). IN is the ota's INN with the top cell's wiring to Rf and
+/// Cf, and OUT takes 1.6 fF of the top cell's. The feedback network gains capacitance between
+/// IN and FB along Cf's edge, and resistance in Rf's contacts and links, both read from the tia
+/// extracted with the designs of 8c614fb and of the first sizing with Rf at 60 kOhm.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Wiring {
+    pub x: NodeTerms,
+    pub mirror: NodeTerms,
+    pub tail: NodeTerms,
+    pub out: NodeTerms,
+    pub input: NodeTerms,
+    /// F across Cf for each um of its perimeter
+    pub across_cf_per_um: f64,
+    /// Ohm in series with Rf for each segment
+    pub rf_per_segment: f64,
+}
+
+/// One node's allowance: fixed, a pair finger, a pair finger and um of L, an M5, M7 and M6 finger.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct NodeTerms {
+    pub fixed: f64,
+    pub pair: f64,
+    pub pair_per_um: f64,
+    pub tail_source: f64,
+    pub second_load: f64,
+    pub second: f64,
+}
+
+impl NodeTerms {
+    const ZERO: NodeTerms = NodeTerms { fixed: 0.0, pair: 0.0, pair_per_um: 0.0, tail_source: 0.0, second_load: 0.0, second: 0.0 };
+
+    const fn femto(fixed: f64, pair: f64, pair_per_um: f64, tail_source: f64, second_load: f64, second: f64) -> NodeTerms {
+        NodeTerms { fixed: fixed * 1e-15, pair: pair * 1e-15, pair_per_um: pair_per_um * 1e-15, tail_source: tail_source * 1e-15, second_load: second_load * 1e-15, second: second * 1e-15 }
+    }
+}
+
+/// The allowance's capacitance on each node for one set of sizes.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct NodeWiring {
+    pub x: f64,
+    pub mirror: f64,
+    pub tail: f64,
+    pub out: f64,
+    pub input: f64,
+    /// Between IN and FB, beside Cf
+    pub across_cf: f64,
+    /// In series with Rf
+    pub rf: f64,
+}
+
+impl Wiring {
+    pub const NONE: Wiring = Wiring { x: NodeTerms::ZERO, mirror: NodeTerms::ZERO, tail: NodeTerms::ZERO, out: NodeTerms::ZERO, input: NodeTerms::ZERO, across_cf_per_um: 0.0, rf_per_segment: 0.0 };
+
+    pub const DRAWN: Wiring = Wiring {
+        x: NodeTerms::femto(37.8, 1.68, 0.30, 0.0, 0.0, 1.15),
+        mirror: NodeTerms::femto(21.8, 1.68, 0.30, 0.0, 0.0, 0.0),
+        tail: NodeTerms::femto(23.3, 2.88, 0.21, 1.34, 0.49, 0.0),
+        out: NodeTerms::femto(29.0, 0.0, 0.0, 0.74, 1.26, 1.6),
+        input: NodeTerms::femto(41.7, 0.98, 1.48, 0.0, 0.0, 0.0),
+        across_cf_per_um: 0.33e-15,
+        rf_per_segment: 62.0,
+    };
+
+    /// At `sizes`, with M5 and M7 counted as the mirrors from `ib_a` draw them.
+    pub fn of(&self, sizes: &Sizes, ib_a: f64) -> NodeWiring {
+        let pair = sizes.pair_fingers as f64;
+        let tail_source = (sizes.tail_a / ib_a * sizes.reference_fingers as f64).round();
+        let second_load = (sizes.second_a / ib_a * sizes.reference_fingers as f64).round();
+        let second = sizes.second_fingers as f64;
+        let at = |t: NodeTerms| t.fixed + pair * (t.pair + t.pair_per_um * sizes.pair_l_um) + tail_source * t.tail_source + second_load * t.second_load + second * t.second;
+        NodeWiring {
+            x: at(self.x),
+            mirror: at(self.mirror),
+            tail: at(self.tail),
+            out: at(self.out),
+            input: at(self.input),
+            across_cf: self.across_cf_per_um * 4.0 * sizes.cf_side_um,
+            rf: self.rf_per_segment * sizes.rf_segments as f64,
+        }
+    }
+}
+
 /// The resistor and MiM tables of `hoy char`.
 pub struct Passives {
     res: Vec<(String, String, f64, f64, f64, f64)>,
@@ -309,6 +396,7 @@ pub struct Sizer<'a> {
     pub with_margins: bool,
     pub noise: NoiseScale,
     pub corrections: Corrections,
+    pub wiring: Wiring,
 }
 
 /// Factors that move each predicted row figure to where ngspice put it at the typical point,
@@ -443,10 +531,11 @@ impl Sizer<'_> {
         let gm3 = mirror.gm(side, w3);
         let gm6 = second.gm(second_a, w6);
 
-        let rf = self.passives.resistor(at, sizes.rf_l_um, sizes.rf_segments)?;
+        let wiring = self.wiring.of(sizes, self.targets.ib_a);
+        let rf = self.passives.resistor(at, sizes.rf_l_um, sizes.rf_segments)? + wiring.rf;
         let rz = self.passives.resistor(at, sizes.rz_l_um, 1)?;
         let cc = self.passives.capacitor(at, sizes.cc_side_um)?;
-        let cf = self.passives.capacitor(at, sizes.cf_side_um)?;
+        let cf = self.passives.capacitor(at, sizes.cf_side_um)? + wiring.across_cf;
         let load = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.bias_l_um, sizes.bias_w_um, 1.65, 0.0))?;
         let w7 = sizes.bias_w_um * (sizes.second_a / self.targets.ib_a * sizes.reference_fingers as f64).round();
         let w5 = sizes.bias_w_um * (sizes.tail_a / self.targets.ib_a * sizes.reference_fingers as f64).round();
@@ -458,9 +547,9 @@ impl Sizer<'_> {
             gm6,
             g1,
             g2,
-            c_mirror: 2.0 * mirror.cgg(side, w3),
-            c_x: second.cgg(second_a, w6) - second.cgd(second_a, w6) + pair.cgd(side, w1) + mirror.cgd(side, w3),
-            c_out: self.targets.cload_f + load.cgd(second_a, w7),
+            c_mirror: 2.0 * mirror.cgg(side, w3) + wiring.mirror,
+            c_x: second.cgg(second_a, w6) - second.cgd(second_a, w6) + pair.cgd(side, w1) + mirror.cgd(side, w3) + wiring.x,
+            c_out: self.targets.cload_f + load.cgd(second_a, w7) + wiring.out,
             c_x_out: second.cgd(second_a, w6),
             cc,
             rz,
@@ -468,11 +557,11 @@ impl Sizer<'_> {
             c_rf: self.passives.resistor_capacitance(at, sizes.rf_l_um, sizes.rf_segments),
             cf,
             rqpc: self.targets.rqpc_ohm,
-            c_in: self.targets.cpar_f,
+            c_in: self.targets.cpar_f + wiring.input,
             c_gs1,
             c_gd1: pair.cgd(side, w1),
             c_gb1: pair.cgg(side, w1) - pair.cgs(side, w1) - pair.cgd(side, w1),
-            c_tail: c_gs1 + load.cgd(tail_a, w5),
+            c_tail: c_gs1 + load.cgd(tail_a, w5) + wiring.tail,
             g_tail: load.gds(tail_a, w5),
         };
 

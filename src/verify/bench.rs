@@ -34,6 +34,21 @@ pub fn simulate(
     point: &Point,
     names: &[&str],
 ) -> Result<BTreeMap<String, f64>> {
+    simulate_cells(models, benches, netlists, &NETLISTS, run_root, jobs, point, names)
+}
+
+/// The same with the netlist files `cells` from `netlists`.
+#[allow(clippy::too_many_arguments)]
+pub fn simulate_cells(
+    models: &Models,
+    benches: &Path,
+    netlists: &Path,
+    cells: &[&str],
+    run_root: &Path,
+    jobs: usize,
+    point: &Point,
+    names: &[&str],
+) -> Result<BTreeMap<String, f64>> {
     for (what, value) in [("temperature", point.temp_c), ("supply", point.vdd_v), ("cpar", point.cpar_f), ("IB current", point.ib_a), ("IB2 current", point.ib2_a)] {
         if !value.is_finite() {
             bail!("the point's {what} is {value}");
@@ -47,8 +62,9 @@ pub fn simulate(
     }
 
     // cells
+    let files = cells;
     let mut cells = String::new();
-    for file in NETLISTS {
+    for file in files {
         let path = netlists.join(file);
         let text = std::fs::read_to_string(&path)
             .with_context(|| format!("cannot read the netlist {} that the benches {} instantiate", path.display(), names.join(", ")))?;

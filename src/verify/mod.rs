@@ -104,7 +104,7 @@ use anyhow::{bail, Context};
 
 use crate::design::Design;
 use crate::model::Library;
-use crate::size::sizer::{Corrections, Equations, NoiseScale, Passives, Targets};
+use crate::size::sizer::{Corrections, Equations, NodeWiring, NoiseScale, Passives, Targets, Wiring};
 
 /// What one `hoy verify` call reads and where it writes.
 #[derive(Debug, Clone)]
@@ -125,12 +125,40 @@ pub const BENCHES: [&str; 5] = ["predict_op", "predict_ota", "predict_ac", "pred
 /// Every prediction for `sizes` beside its ngspice value, from the design's own netlists
 /// simulated at tt, 27 C, 3.3 V and the specification's Cpar.
 pub fn measure(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, out: &Path, run_root: &Path, jobs: usize) -> Result<Vec<(Prediction, f64)>> {
-    measure_at(design, sizer, sizes, benches, out, run_root, jobs, &At::typical())
+    measure_at(design, sizer, sizes, benches, out, run_root, jobs, &At::typical(), None)
 }
 
-/// The same at `at`, with IB and IB2 scaled as the bias cell would scale them there.
+/// What the bias cell gives and draws at one point, with its outputs held at a diode voltage.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct BiasCurrents {
+    pub ib_a: f64,
+    pub ib2_a: f64,
+    /// From VDD, the two outputs included
+    pub idd_a: f64,
+}
+
+/// The design's bias cell simulated alone at `at` with `predict_bias`.
+pub fn bias_at(design: &Design, targets: &Targets, benches: &Path, out: &Path, run_root: &Path, at: &At) -> Result<BiasCurrents> {
+    let netlists = out.join("netlist");
+    std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
+    let text = crate::design::netlist::write(design, "bias").with_context(|| format!("{}: no cell bias", design.source.display()))?;
+    std::fs::write(netlists.join("bias.spice"), text)?;
+    let point = bench::Point { corner: at.process.clone(), temp_c: at.temp_c, vdd_v: at.vdd_v, cpar_f: targets.cpar_f, ib_a: targets.ib_a, ib2_a: targets.ib_a };
+    let models = crate::spice::Models::from_env()?;
+    let values = bench::simulate_cells(&models, benches, &netlists, &["bias.spice"], run_root, 1, &point, &["predict_bias"])?;
+    let value = |name: &str| -> Result<f64> {
+        let v = *values.get(&format!("predict_bias.{name}")).with_context(|| format!("predict_bias printed no {name}"))?;
+        if !(v.is_finite() && v > 0.0) {
+            bail!("the bias cell gives {name} = {v} at {}", at.describe());
+        }
+        Ok(v)
+    };
+    Ok(BiasCurrents { ib_a: value("ibias_a")?, ib2_a: value("ib2_a")?, idd_a: value("idd_a")? })
+}
+
+/// The same at `at`, with IB and IB2 scaled as the model scales them there, or as `bias` gives them.
 #[allow(clippy::too_many_arguments)]
-pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, out: &Path, run_root: &Path, jobs: usize, at: &At) -> Result<Vec<(Prediction, f64)>> {
+pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, out: &Path, run_root: &Path, jobs: usize, at: &At, bias: Option<&BiasCurrents>) -> Result<Vec<(Prediction, f64)>> {
     if crate::pdk::passive_corner(&at.process) != Some(at.rescap.as_str()) {
         bail!("the benches take the passives' corner from the process corner, so {} cannot be simulated", at.describe());
     }
@@ -139,7 +167,12 @@ pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path,
     let netlists = out.join("netlist");
     std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
     for cell in ["ota", "feedback"] {
-        let text = crate::design::netlist::write(design, cell).with_context(|| format!("{}: no cell {cell}", design.source.display()))?;
+        let mut text = crate::design::netlist::write(design, cell).with_context(|| format!("{}: no cell {cell}", design.source.display()))?;
+        let wiring = sizer.wiring.of(sizes, sizer.targets.ib_a);
+        text = match cell {
+            "ota" => with_wiring(&text, &wiring)?,
+            _ => with_feedback_wiring(&text, &wiring)?,
+        };
         std::fs::write(netlists.join(format!("{cell}.spice")), text)?;
     }
     let models = crate::spice::Models::from_env()?;
@@ -148,8 +181,8 @@ pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path,
         temp_c: at.temp_c,
         vdd_v: at.vdd_v,
         cpar_f: sizer.targets.cpar_f,
-        ib_a: sizer.targets.ib_a * core,
-        ib2_a: sizer.targets.ib_a * flat,
+        ib_a: bias.map_or(sizer.targets.ib_a * core, |b| b.ib_a),
+        ib2_a: bias.map_or(sizer.targets.ib_a * flat, |b| b.ib2_a),
     };
     let simulated = bench::simulate(&models, benches, &netlists, run_root, jobs, &point, &BENCHES)?;
     let mut out = Vec::new();
@@ -163,6 +196,49 @@ pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path,
     Ok(out)
 }
 
+/// The ota's netlist with the sizer's wiring allowance as capacitors to VSS, so that ngspice
+/// sees the loop that the model solves.
+pub fn with_wiring(netlist: &str, wiring: &NodeWiring) -> Result<String> {
+    let end = netlist.find(".ends ota").context("the ota netlist has no .ends ota")?;
+    let mut lines = String::from("* wiring allowance of hoy size, not part of the drawn cell\n");
+    for (node, value) in [("X", wiring.x), ("N1", wiring.mirror), ("TAIL", wiring.tail), ("OUT", wiring.out), ("INN", wiring.input)] {
+        if value > 0.0 {
+            writeln!(lines, "Cwire_{} {node} VSS {value:e}", node.to_lowercase()).unwrap();
+        }
+    }
+    Ok(format!("{}{lines}{}", &netlist[..end], &netlist[end..]))
+}
+
+/// The feedback cell's netlist with the allowance's resistance between Rf's last segment and FB,
+/// and its capacitance between IN and FB.
+pub fn with_feedback_wiring(netlist: &str, wiring: &NodeWiring) -> Result<String> {
+    let end = netlist.find(".ends feedback").context("the feedback netlist has no .ends feedback")?;
+    let last: Vec<usize> = netlist
+        .lines()
+        .enumerate()
+        .filter(|(_, line)| line.starts_with("XRf_") && line.split_whitespace().nth(2) == Some("FB"))
+        .map(|(k, _)| k)
+        .collect();
+    let [last] = last[..] else { bail!("the feedback netlist needs exactly one Rf segment on FB, and has {}", last.len()) };
+    let mut out = String::new();
+    for (k, line) in netlist[..end].lines().enumerate() {
+        if k == last {
+            let mut words: Vec<&str> = line.split_whitespace().collect();
+            words[2] = "FB_WIRE";
+            out.push_str(&words.join(" "));
+        } else {
+            out.push_str(line);
+        }
+        out.push('\n');
+    }
+    writeln!(out, "* wiring allowance of hoy size, not part of the drawn cell").unwrap();
+    writeln!(out, "Rwire_rf FB_WIRE FB {:e}", wiring.rf.max(1e-3)).unwrap();
+    if wiring.across_cf > 0.0 {
+        writeln!(out, "Cwire_cf IN FB {:e}", wiring.across_cf).unwrap();
+    }
+    Ok(out + &netlist[end..])
+}
+
 /// The prediction table, and whether it holds a miss that signoff/pending does not list.
 pub fn run(request: &Request) -> Result<(String, bool)> {
     let spec = crate::size::spec::load(&request.spec)?;
@@ -174,7 +250,7 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
 
     let library = Library::open(&request.tables)?;
     let passives = Passives::load(&request.tables)?;
-    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE };
+    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::DRAWN };
     let measured = measure(&design, &sizer, &sizes, &request.benches, &request.out, &request.run_root, request.jobs)?;
     let lines: Vec<Line> = measured.into_iter().map(|(prediction, value)| judge(prediction, value, &listed)).collect();
     let stale: Vec<&String> = listed.iter().filter(|key| lines.iter().any(|l| l.verdict == Verdict::Pass && &pending_key(l.prediction.figure) == *key)).collect();

@@ -28,6 +28,22 @@ Rf's capacitance to the substrate matters here. The kit's res_high_po model hang
 The phase margin is read from the unwrapped phase of the loop gain, broken at the pair's gate, and a test holds a loop that passes -180 degrees before crossover to a negative reading.
 The bandwidth is where the transimpedance falls 3 dB under its value at 100 kHz.
 
+The drawn ota adds wiring capacitance that the device fits do not hold, and on the design of 8c614fb it cost 3.9 degrees of phase margin after extraction (`doc/tia.md`).
+So each loop node carries a wiring allowance to ground, fitted to the sums of Magic's capacitors on that net over seven extractions of the generated layout (the design of 8c614fb and variants with other pair, M5, M7 and M6 finger counts and another pair length):
+
+| node | fixed | a pair finger a side | and per um of its L | an M5 finger | an M7 finger | an M6 finger |
+|---|---|---|---|---|---|---|
+| X | 37.8 fF | 1.68 fF | 0.30 fF | | | 1.15 fF |
+| N1 | 21.8 fF | 1.68 fF | 0.30 fF | | | |
+| tail | 23.3 fF | 2.88 fF | 0.21 fF | 1.34 fF | 0.49 fF | |
+| OUT | 29.0 fF | | | 0.74 fF | 1.26 fF | 1.6 fF |
+| IN | 41.7 fF | 0.98 fF | 1.48 fF | | | |
+
+Most of it scales with the finger counts, because each net's column and bus run the length of its rows; wider trunk spacing in the channel changed nothing measurable.
+On a design it was not fitted on (16 fingers of L = 1.5 um) the allowance is within 3 % of the extracted sums on every node (`tests/size.rs`).
+It is lumped to ground, so the model takes about 5.0 degrees from the design of 8c614fb at ff, 27 C, 3.0 V where extraction took 3.9, which is on the safe side.
+The prediction benches carry the same capacitors in their copy of the ota, so the prediction table compares like with like.
+
 The input-referred current noise is the thesis's equation 3.5 (section 3.4.1), integrated by Simpson's rule on a log grid from 200 kHz to 10 MHz.
 The OTA's input voltage noise is
 
@@ -57,7 +73,7 @@ If no choice meets every row but power, the design whose worst row comes closest
 
 The rows and their hardest points come from the specification: bandwidth at ss, 125 C, 3.0 V, high R and C, the phase margin at ff, -40 C and 125 C, 3.6 V, low R and C, the noise at ss, 125 C, the power at ff, 125 C, 3.6 V, low R, the transimpedance at ff, -40 C, and the ota's DC gain at five corners at 125 C and at tt.
 
-There is no blanket margin. The first search takes the fits' rms errors as margins, moving gm, the capacitances, gamma, the flicker coefficient and gds in the direction that hurts each row. The sizer then simulates that design with the prediction benches at tt, 27 C, and each later search moves each row's predicted figure by the worst ratio that ngspice has shown so far on that figure, where it hurts. There are three searches.
+There is no blanket margin. The first search takes the fits' rms errors as margins, moving gm, the capacitances, gamma, the flicker coefficient and gds in the direction that hurts each row. The sizer then simulates that design with the prediction benches at tt, 27 C and at each row's hardest point, with IB and IB2 scaled as the bias would scale them there. Each later search moves each row's predicted figure by the worst ratio that ngspice has shown so far on that figure, at tt or at the row's own hardest point, where it hurts. There are three searches.
 
 ## Results
 
