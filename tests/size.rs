@@ -411,14 +411,16 @@ fn wiring_goes_into_the_ota_netlist_and_a_netlist_without_its_end_is_refused() {
 
 #[test]
 fn the_wiring_allowance_costs_the_phase_margin_that_extraction_cost() {
-    // tia_loop at ff, 27 C, 3.0 V on the extracted netlist of the design at 03e5aef read 41.76
-    // degrees, and 45.66 with the ota's inner wiring capacitors taken out (doc/tia.md)
+    // tia_loop at ff, 27 C, 3.0 V on the extracted netlist of the design of 8c614fb read 41.76
+    // degrees, and 45.66 with the ota's inner wiring capacitors (X, N1, the tail) taken out
+    // (doc/tia.md); the allowance on those three nodes alone is compared
     let root = tables();
     let (library, passives, targets) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap(), targets());
-    let sizes = hoyampsizer::size::design_sizes(Path::new("designs/tia.toml"), 10e-6).unwrap();
+    let sizes = hoyampsizer::size::design_sizes(Path::new("tests/cases/tia_8c614fb.toml"), 10e-6).unwrap();
     let at = At::new("ff", 27.0, 3.0, "low");
     let bare = sizer_on(&library, &passives, &targets, Equations::Continuous);
-    let drawn = Sizer { wiring: Wiring::DRAWN, ..bare };
+    let inner = Wiring { x: Wiring::DRAWN.x, mirror: Wiring::DRAWN.mirror, tail: Wiring::DRAWN.tail, ..Wiring::NONE };
+    let drawn = Sizer { wiring: inner, ..bare };
     let with = drawn.figures(&sizes, &at, true).unwrap().phase_margin_deg.unwrap();
     let without = bare.figures(&sizes, &at, true).unwrap().phase_margin_deg.unwrap();
     let cost = without - with;

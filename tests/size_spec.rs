@@ -45,7 +45,7 @@ fn committed_spec_parses() {
     assert!(close(spec.rqpc_ohm, 25e3));
     assert!(close(spec.far_node_offset_v, 180e-6));
     assert!(close(spec.cload_f, 1e-12));
-    assert!(close(spec.rf_ohm, 100e3));
+    assert!(close(spec.rf_ohm, 60e3));
     assert!(close(spec.ib_a, 10e-6));
     assert_eq!((spec.vdd_min_v, spec.vdd_max_v), (3.0, 3.6));
     assert_eq!((spec.temp_min_c, spec.temp_max_c), (-40.0, 125.0));
@@ -66,9 +66,9 @@ fn committed_spec_parses() {
     assert_eq!(transimpedance.frequency_hz, Some(100e3));
 
     let phase_margin = spec.row("phase_margin").unwrap();
-    let temps: Vec<f64> = phase_margin.at.iter().map(|point| point.temp_c).collect();
-    assert_eq!(temps, [-40.0, 125.0]);
-    assert!(phase_margin.at.iter().all(|point| point.process == "ff" && point.vdd_v == 3.6 && point.rescap == RcCorner::Low));
+    let points: Vec<(f64, f64)> = phase_margin.at.iter().map(|point| (point.temp_c, point.vdd_v)).collect();
+    assert_eq!(points, [(-40.0, 3.6), (125.0, 3.6), (27.0, 3.0), (125.0, 3.0)]);
+    assert!(phase_margin.at.iter().all(|point| point.process == "ff" && point.rescap == RcCorner::Low));
 
     let Limit::Max(noise) = spec.row("input_noise").unwrap().limit else { panic!("input_noise is an upper limit") };
     assert!(close(noise, 6e-9));

@@ -312,14 +312,15 @@ fn every_bench_runs_on_the_generated_netlists() {
     within(&values, "predict_ota.slope_db_dec", -21.0, -19.0);
     within(&values, "predict_ota.ugf_hz", 10e6, values["predict_ota.gbw_hz"]);
 
-    // closed loop
-    within(&values, "predict_ac.zt_ohm", 90e3, 110e3);
+    // closed loop, at the specification's Rf
+    let rf = hoyampsizer::size::spec::load(Path::new("specs/qpc_readout.toml")).unwrap().rf_ohm;
+    within(&values, "predict_ac.zt_ohm", 0.9 * rf, 1.1 * rf);
     within(&values, "predict_ac.bw_hz", 1e6, 100e6);
     within(&values, "predict_loop.pm_deg", -180.0, 180.0);
     within(&values, "predict_loop.fc_hz", 1e6, values["predict_ota.ugf_hz"]);
 
     // noise, above the feedback resistor's own 4kT/Rf
-    let floor = (4.0 * 1.380649e-23 * 300.15 / 100e3_f64).sqrt();
+    let floor = (4.0 * 1.380649e-23 * 300.15 / rf).sqrt();
     within(&values, "predict_noise.in_1meg_a", floor, 10e-12);
     within(&values, "predict_noise.in_rms_a", floor * (9.8e6_f64).sqrt(), 10e-9);
     within(&values, "predict_noise.vin_rms_v", 10e-6, 180e-6);
