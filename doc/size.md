@@ -77,68 +77,69 @@ There is no blanket margin. The first search takes the fits' rms errors as margi
 
 ## Results
 
-From `make size` at commit 8c614fb (168.2 s on 8 threads):
+From `make size` at commit b54c043 (277.9 s of search on 6 threads, 4 min 43 s in all):
 
 | row | hardest point | predicted, corrected | limit |
 |---|---|---|---|
 | bandwidth | ss, 125 C, 3.0 V, high | 10.03 MHz | 10 MHz |
-| phase_margin | ff, -40 C, 3.6 V, low | 47.4 deg | 45 deg |
 | phase_margin | ff, 125 C, 3.6 V, low | 45.2 deg | 45 deg |
-| input_noise | ss, 125 C, 3.0 V, high | 4.90 nA | 6 nA |
-| power | ff, 125 C, 3.6 V, low | 0.903 mW | 1 mW |
-| ota_dc_gain | ff, 125 C, 3.6 V, low | 65.1 dB | 62 dB |
+| phase_margin | ff, 27 C, 3.0 V, low | 46.5 deg | 45 deg |
+| input_noise | ss, 125 C, 3.0 V, high | 5.77 nA | 6 nA |
+| power | ff, 125 C, 3.6 V, low | 0.974 mW | 1 mW |
+| ota_dc_gain | ff, 125 C, 3.6 V, low | 65.4 dB | 62 dB |
 
-Every row is met. The first search, with the fits' errors only, chose a 40 uA tail and a 100 uA second stage, and ngspice put that design's phase margin at tt 4.2 % under the model's.
-The second search took that ratio and chose the design below, whose own ratio (0.956) the third search took in turn, and the third search chose the same design again. So the written design is judged with the error that ngspice showed on itself.
+Every row is met. The first search, with the fits' errors only, chose a 50 uA tail and an 80 uA second stage. ngspice then read the phase margin 5.4 % under the model at the worst of the margin's four points, and the power 4.2 % over it once the bias cell's own currents were counted, and the second and third searches took those ratios (0.936 and 1.048 at the end) and chose the design below.
 
 The design that was written (`designs/tia.toml`):
 
 | device | size | at tt, 27 C |
 |---|---|---|
-| M1, M2 | 24 fingers of 10 um x 0.9 um a side | 25 uA each, IC 0.064, gm 484 uS |
-| M3, M4 | 4 fingers of 5 um x 1 um | IC 2.3, gm 204 uS |
-| M6 | 4 fingers of 10 um x 0.5 um | 120 uA, IC 1.8, gm 974 uS |
-| MB and M5 | 2 and 10 fingers of 5 um x 2 um | 10 uA into IB, 50 uA tail |
-| MB2 and M7 | 2 and 24 fingers of 5 um x 2 um | 10 uA into IB2, 120 uA second stage |
-| Cc, Rz | 11.03 um square, 1.41 x 12.16 um | 0.250 pF, 3.08 kOhm (3 over gm6) |
-| Cf, Rf | 8.795 um square, 20 segments of 1.41 x 20.505 um | 0.160 pF, 100.0 kOhm |
+| M1, M2 | 20 fingers of 10 um x 0.9 um a side | 20 uA each, IC 0.061, gm 388 uS |
+| M3, M4 | 4 fingers of 5 um x 1 um | IC 1.8, gm 180 uS |
+| M6 | 6 fingers of 10 um x 0.5 um | 140 uA, IC 1.4, gm 1.27 mS |
+| MB and M5 | 2 and 8 fingers of 5 um x 2 um | 10 uA into IB, 40 uA tail |
+| MB2 and M7 | 2 and 28 fingers of 5 um x 2 um | 10 uA into IB2, 140 uA second stage |
+| Cc, Rz | 12.095 um square, 1.41 x 12.49 um | 0.300 pF, 3.15 kOhm (4 over gm6) |
+| Cf, Rf | 10.805 um square, 20 segments of 1.41 x 11.82 um | 0.247 pF, 60.0 kOhm (0.254 pF and 61.2 kOhm with the allowance) |
 
-Its prediction table from `hoy verify tia` at commit 71db8c9:
+Its prediction table from `hoy verify tia` at commit b54c043 (the benches' ota and feedback cells carry the wiring allowance):
 
 | figure | predicted | ngspice | error |
 |---|---|---|---|
-| gm1 | 484.2 uS | 493.1 uS | 1.8 % |
-| gm3 | 203.8 uS | 206.5 uS | 1.3 % |
-| gm6 | 974.4 uS | 1002.9 uS | 2.8 % |
-| DC gain | 68.7 dB | 70.6 dB | 19.6 % on the linear gain |
-| GBW, abs(A) f at 1 MHz | 288.4 MHz | 275.4 MHz | 4.7 % |
-| transimpedance | 99.83 kOhm | 99.85 kOhm | 0.0 % |
-| bandwidth | 13.99 MHz | 14.47 MHz | 3.3 % |
-| phase margin | 54.0 deg | 51.6 deg | 4.6 % |
-| input noise | 3.995 nA | 3.804 nA | 5.0 % |
-| noise density at 1 MHz | 0.699 pA/rtHz | 0.686 pA/rtHz | 1.9 % |
-| supply current | 190.0 uA | 190.2 uA | 0.1 % |
-| systematic offset | 0.719 mV | 0.638 mV | 12.7 % |
+| gm1 | 388.4 uS | 394.8 uS | 1.6 % |
+| gm3 | 179.9 uS | 184.1 uS | 2.3 % |
+| gm6 | 1.268 mS | 1.315 mS | 3.5 % |
+| DC gain | 68.4 dB | 70.7 dB | 22.6 % on the linear gain, a listed miss |
+| GBW, abs(A) f at 1 MHz | 192.7 MHz | 183.7 MHz | 4.9 % |
+| transimpedance | 61.16 kOhm | 61.17 kOhm | 0.0 % |
+| bandwidth | 13.91 MHz | 14.44 MHz | 3.6 % |
+| phase margin | 55.0 deg | 52.5 deg | 4.7 % |
+| input noise | 4.719 nA | 4.535 nA | 4.1 % |
+| noise density at 1 MHz | 0.876 pA/rtHz | 0.863 pA/rtHz | 1.5 % |
+| supply current | 200.0 uA | 200.4 uA | 0.2 % |
+| systematic offset | 0.749 mV | 0.674 mV | 11.1 % |
 
-Every line is within the 20 % of the table, the DC gain only just.
+The DC gain line misses the 20 % of the table and is listed on `signoff/pending` (hoy:verify:tia:dc_gain). The model reads the gain 2.2 dB low, because gds is fitted at one VDS a device, which is on the safe side for the ota_dc_gain row. Every other line passes.
 
-After the last search, `hoy size` also runs the prediction benches at every hardest point, with IB and IB2 scaled as the bias cell would scale them there, and reports each row's own figure (run at commit b92dafd, schematic netlists):
+After the last search, `hoy size` runs the prediction benches again at every point of the rows it judged, with IB and IB2 from the bias cell simulated there, and reports each row's own figure (the run above, schematic netlists with the allowance):
 
 | row | point | model | ngspice |
 |---|---|---|---|
-| bandwidth | ss, 125 C, 3.0 V, high | 10.03 MHz | 10.34 MHz |
-| phase_margin | ff, -40 C, 3.6 V, low | 49.6 deg | 46.7 deg |
-| phase_margin | ff, 125 C, 3.6 V, low | 47.3 deg | 45.5 deg |
-| input_noise | ss, 125 C, 3.0 V, high | 4.90 nA | 4.78 nA |
-| ota_dc_gain | ff, 125 C, 3.6 V, low | 65.1 dB | 67.1 dB |
-| the ota's supply current | ff, 125 C, 3.6 V, low | 229.1 uA | 229.5 uA |
+| bandwidth | ss, 125 C, 3.0 V, high | 10.03 MHz | 10.33 MHz |
+| phase_margin | ff, -40 C, 3.6 V, low | 51.0 deg | 47.6 deg |
+| phase_margin | ff, 125 C, 3.6 V, low | 48.2 deg | 46.9 deg |
+| phase_margin | ff, 27 C, 3.0 V, low | 49.6 deg | 46.4 deg |
+| phase_margin | ff, 125 C, 3.0 V, low | 48.2 deg | 46.3 deg |
+| input_noise | ss, 125 C, 3.0 V, high | 5.77 nA | 5.67 nA |
+| ota_dc_gain | ff, 125 C, 3.6 V, low | 64.8 dB | 67.2 dB |
+| power, the ota's and the bias cell's | ff, 125 C, 3.6 V, low | 0.930 mW | 0.974 mW |
 
-So the written design meets every row that these benches can measure at its hardest point, on the schematic and with an ideal but scaled bias. The search itself still takes its corrections from tt only.
-signoff's drc, lvs, pex and lef pass on the drawn ota, and its ota_dc_gain row holds at all 30 points on the netlist extracted with R and C (worst 65.0 dB at ff, 125 C, 3.0 V).
-The stretch row ota_offset_sigma is missed, at 2.05 mV against 2 mV from 40 samples at tt. The sizer does not weigh mismatch, and the pair (216 um2 a side) and the mirror (20 um2) are smaller than the hand-sized cell's, which gave 0.59 mV.
+The model figures in this table are uncorrected; the search judged them after the ratios above.
+signoff then measured the drawn tia on its extracted netlist (`doc/tia.md`): bandwidth 10.28 MHz, phase margin 45.24 degrees at ff, 27 C, 3.0 V, power 0.969 mW and the ota's DC gain 65.9 dB, every one met.
+The stretch row ota_offset_sigma is met at 1.92 mV against 2 mV from 40 samples at tt (signoff at 63556c6). The sizer does not weigh mismatch.
 
-With a quarter-width pair the predicted noise at ss, 125 C is 5.65 nA, under the 6 nA row, so the quarter_input_pair fault is expected to be a miss (design review R9). The bandwidth there is 9.42 MHz, so the bandwidth fault is expected to be caught.
-The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), 2.87 nA. It is a stated model outside the kit's range and is not a pass mark.
+With a quarter-width pair the predicted noise at ss, 125 C is 6.77 nA, over the 6 nA row, so with Rf at 60 kOhm the quarter_input_pair fault may be caught, unlike design review R9's expectation for 100 kOhm. The bandwidth there is 9.47 MHz.
+The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), now 3.30 nA with Rf at 60 kOhm (2.87 nA at 100 kOhm). It is a stated model outside the kit's range and is not a pass mark.
 
 With the weak-inversion patch of the fault weak_inversion_sizer, the same table misses gm3 by 145 %, gm6 by 138 % and the DC gain by 98 %, none of them listed, so `hoy verify tia` fails and signoff's faults check catches the fault (`signoff run signoff/tia.toml` at commit 71db8c9). gm1 still passes, because the pair sits in weak inversion (IC 0.06), where the patched equation is nearly right.
 
@@ -152,9 +153,9 @@ The same run also gives the model's noise error over the grid: 8.2 % rms, at mos
 
 ## What the model still misses
 
-The phase margin is predicted 4 to 7 % high on the sized designs, and the error grows with the second-stage current.
+The phase margin is predicted 4 to 7 % high on the sized designs, and the error grows with the second-stage current. The corrections now carry that error from each row's own points, but one ratio is applied to all of a row's points, so a point whose error is smaller is judged a little harshly.
+The loop model does not see the supply, so the phase margin's 3.0 V points differ from its 3.6 V points only through the corrections that ngspice measured there.
 The DC gain is predicted about 2 dB low, because gds is fitted at one VDS a device.
-Mismatch is not part of the search, so the offset row is left to chance.
-The corrections are measured at tt, 27 C and applied at the hardest points, which assumes that the model's error is the same there. At ff, -40 C the phase margin's error is 6.1 %, against the 4.4 % taken from tt.
-The written design is simulated at the hardest points, but the search does not take those figures back, which the plan asks for.
-The second stage is counted on the flat reference IB2, which the bias cell is still to provide. Until then the benches feed IB2 from an ideal 10 uA source.
+Mismatch is not part of the search, so the offset rows are left to chance.
+The wiring allowance is lumped to ground and fitted to one generator. On the design above it still leaves about a degree of phase margin to extraction at ff, 27 C, 3.0 V (46.4 degrees in ngspice with the allowance, 45.2 extracted), and it must be fitted again whenever the ota's or the tia's layout changes.
+The search only sees the bias cell through the corrections; its own factors (n T / R for IB, 1 / R for IB2) read IB2 about 4 % low at ff, 125 C, 3.6 V.

@@ -16,8 +16,10 @@ The cell is written by `hoy size` into `designs/tia.toml` and drawn by `hoy gen`
 | element | value |
 |---|---|
 | ota, bias | as in `doc/ota.md` and `doc/bias.md` |
-| Rf | 20 res_high_po segments of 1.41 x 20.505 um, 100.0 kOhm at tt, 27 C |
-| Cf | cap_mim_m3_1, 8.795 um square, 0.160 pF at tt, 27 C |
+| Rf | 20 res_high_po segments of 1.41 x 11.82 um, 60.0 kOhm at tt, 27 C |
+| Cf | cap_mim_m3_1, 10.805 um square, 0.247 pF at tt, 27 C |
+
+Rf is 60 kOhm rather than the plan's 100 kOhm, which trades Rf against GBW as the power budget allows (see the phase margin below).
 
 ## Layout
 
@@ -25,7 +27,7 @@ The ota and the bias cell are drawn as they are and copied flat into the top cel
 Above them run eight met2 tracks, one a net (VSS and VDD 2 um wide, then IB, IB2, VREF, IN, OUT and FB), and each pin's trunk is carried up to its track with via1 there.
 Rf (20 straight res_high_po segments in series) and Cf sit above the tracks, and their exits drop to the IN and FB tracks on met1 risers.
 The six ports are their whole met2 tracks, and SU keeps the bias cell's label in the top cell.
-The cell is 144.95 um by 383.43 um (55,578 um2).
+The cell is 144.95 um by 374.745 um (54,319 um2).
 
 ## Benches
 
@@ -39,19 +41,24 @@ The cell is 144.95 um by 383.43 um (55,578 um2).
 
 ## Results
 
-From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at commit 544871f:
+From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at commit 63556c6:
 
-| row | worst | where | limit | on the schematic |
+| row | worst | where | limit | margin |
 |---|---|---|---|---|
-| bandwidth | 10.04 MHz | ss, 125 C, 3.0 V | at least 10 MHz | 10.19 MHz |
-| transimpedance | 84.7 kOhm | ff, -40 C, 3.0 V | at least 20 kOhm | 83.4 kOhm |
-| phase_margin | 41.8 degrees, missed at all six ff points | ff, 27 C, 3.0 V | at least 45 degrees | 45.8 degrees |
-| power | 0.939 mW | ff, 125 C, 3.6 V | at most 1 mW | 0.943 mW |
-| phase_margin_20p (stretch) | 21.8 degrees | ff, -40 C, 3.0 V | at least 45 degrees, missed as design review R12 expects | 23.0 degrees |
-| area (stretch) | 55,578 um2 | | at most 50,000 um2, missed | |
+| bandwidth | 10.28 MHz | ss, 125 C, 3.0 V | at least 10 MHz | 2.8 % |
+| transimpedance | 51.4 kOhm | ff, -40 C, 3.0 V | at least 20 kOhm | 157 % |
+| phase_margin | 45.24 degrees | ff, 27 C, 3.0 V | at least 45 degrees | 0.5 % |
+| power | 0.969 mW | ff, 125 C, 3.6 V | at most 1 mW | 3.1 % |
+| ota_dc_gain | 65.9 dB | ff, 125 C, 3.0 V | at least 62 dB | 3.9 dB |
+| phase_margin_20p (stretch) | 29.9 degrees at best, missed at every point | ff, 27 C, 3.0 V is the worst | at least 45 degrees, missed as design review R12 expects | |
+| area (stretch) | 54,319 um2 | | at most 50,000 um2, missed | |
 
-The phase margin is the one binding row that extraction breaks.
-To find where the 4 degrees go, tia_loop was run at ff, 27 C, 3.0 V on copies of the extracted netlist with groups of wiring capacitors removed (diagnosis only, through signoff's `extracted` key on a configuration outside the project):
+Every binding row that the three benches measure is met, the phase margin by a quarter of a degree more than its limit at the worst point. The noise and start-up rows wait for their benches (issue 10).
+
+## The phase margin after extraction
+
+The first drawn design (sized at 8c614fb, Rf 100 kOhm, 50 uA tail, 120 uA second stage) met every row on the schematic, and after extraction its phase margin fell to 41.76 degrees at ff, 27 C, 3.0 V and missed at all six ff points.
+To find where the 4 degrees went, tia_loop was run at that point on copies of the extracted netlist with groups of wiring capacitors removed (diagnosis only, through signoff's `extracted` key on a configuration outside the project):
 
 | netlist | phase margin |
 |---|---|
@@ -63,26 +70,27 @@ To find where the 4 degrees go, tia_loop was run at ff, 27 C, 3.0 V on copies of
 | the IN, OUT and FB wiring removed | 41.2 degrees |
 | Rf's body capacitance (68 fF) removed | 42.2 degrees |
 
-So the loss sits in the ota's own wiring on X, N1 and the tail, and the top-level routing costs nothing measurable.
-The sizer's model has no wiring capacitance, and its margin taken from the schematic did not cover it.
-No attempt to mend it has been made yet. The levers are the ota's floorplan (shorter X and N1 wiring), a wiring allowance in the sizer's loop model, and Cf and the second stage as the budgets name them.
+So the loss sat in the ota's own wiring on X, N1 and the tail, which the sizer's model did not hold. These attempts followed, each sized by `make size` and the last three judged by `signoff run`:
 
-On the schematic, before the cell was drawn, every row above but the stretch ones was met (`signoff run` at commit e9f8c3e).
-With 20 pF at the input the margin falls to 21.8 to 28.0 degrees, so cpar reaches the loop.
+1. **A wiring allowance in the sizer, Rf at 100 kOhm.** The loop model carries each node's wiring capacitance, fitted to Magic's extraction of the generated ota (`doc/size.md`), and the sizer's ngspice rounds take their corrections at each row's hardest point as well as at tt. On the design of 8c614fb the allowance on X, N1 and the tail costs 4.0 degrees in the model, against the 3.9 that extraction cost. With it, no design within 1 mW met the phase margin: the least power that met every other row was 1.177 mW (80 uA tail, 150 uA second stage), so `hoy size` gave up the power row.
+2. **A shorter ota wiring.** Three changes to the row and channel generators were tried on copies and extracted, on the design of 8c614fb: met1 columns cut back to the bus lanes (X 89.2 to 79.2 fF, N1 68.8 to 59.2 fF, the tail 122.2 to 101.4 fF), the buses spread over the finger width (X 83.1, N1 62.5, the tail 119.0 fF), and the channel's trunks 1.5 um apart instead of 0.3 um (no change, X 90.1 fF). Most of the wiring is the columns and buses of the pair's own fingers, and each change is worth under a degree by the model, so none was kept.
+3. **Rf traded against GBW.** With Rf at 75 kOhm the sizer still gave up power by 17.8 %. At 60 kOhm it met every row at 0.932 mW, and the extracted tia then met the phase margin (46.6 degrees) but missed the bandwidth (9.69 MHz at ss, 125 C, 3.6 V) and the power (1.011 mW at ff, 125 C, 3.6 V). The allowance had no wiring across Cf (15.2 fF between IN and FB along its edge, 6 % of Cf) and no resistance in Rf's contacts (about 62 Ohm a segment), and the model's bias factors put IB2 at 10.97 uA at ff, 125 C, 3.6 V where the bias cell gives 11.45 uA.
+4. **The feedback network in the allowance, and the bias cell in the rounds.** The allowance gained the capacitance across Cf and Rf's series resistance, and the rounds took IB, IB2 and the bias cell's own supply current from the bias cell simulated at each hardest point. The extracted tia met bandwidth (10.46 MHz) and power (0.969 mW), and missed the phase margin at 44.24 degrees at ff, 27 C, 3.0 V, because the margin is least at 3.0 V where the specification's points were all at 3.6 V.
+5. **The 3.0 V points, and a larger nulling resistor.** The phase margin row was given ff, 27 C, 3.0 V and ff, 125 C, 3.0 V as well, and the rounds take the correction at every point of that row. With Rz at most 3 over gm6 the sizer then gave up power by 5.7 %, and with up to 5 over gm6 it chose Rz = 4 over gm6 (3.15 kOhm) and met every row. This is the design above.
 
-The loop margin is read from the probe, not from the closed-loop peak, because Cf's own pole flattens the peak (design review R21).
-On the schematic, at tt, 27 C, 3.0 V `tia_loop` reads 51.7 degrees and `tia_ac` a peak of 0.27 dB. A plain second-order loop with that peak would have about 60 degrees, so both readings place the margin near 50 to 60 degrees and neither near 35.
-At ff, 27 C, 3.0 V, the worst point, the probe reads 45.8 degrees and the peak of 0.90 dB would suggest 54 degrees, so here the peak hides about 8 degrees (`signoff sim signoff/tia.toml tia_ac --corner tt` and `... tia_loop`, and the same at ff, at commit 653b9ce).
+On the schematic with the allowance and the bias cell, `hoy size` put the phase margin at ff, 27 C, 3.0 V at 46.4 degrees against the extracted 45.2, so the allowance still leaves about a degree to extraction there.
 
-The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's schematic figures at that point (`doc/bias.md`), agrees with `tia_op` on the schematic (at e9f8c3e) within 0.2 %:
+## Faults
 
-| branch | current there |
-|---|---|
-| first-stage tail, 5 x IB | 72.7 uA |
-| second stage, 12 x IB2 | 138.4 uA |
-| bias cell, every branch with the IB and IB2 outputs | 50.4 uA |
-| total, at 3.6 V | 261.5 uA, 0.941 mW |
-| tia_op | 0.943 mW |
+| fault | patch | row | result (signoff at 63556c6) |
+|---|---|---|---|
+| rf_short | a met1 strap from Rf's IN end to the join of its last two segments but one, so 18 of 20 segments are bypassed | spec:transimpedance | caught: 5.20 kOhm at ff, -40 C, 3.0 V, all 30 points under 20 kOhm |
+| mim_open | the via3 cuts on Cc's top plate dropped in the ota | spec:phase_margin | caught: 22 of 30 tia_loop runs find no crossover |
+
+A strap from end to end would short the ports IN and FB, and signoff does not simulate a cell whose ports are shorted, so the strap stops two segments short of FB.
+mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin. The runs that do give a value read 13.9 to 87.7 degrees, and which points lose their value differed between two of three runs of the same fault.
+
+## The loop probe and the closed-loop peak
 
 ## What is left
 
