@@ -14,9 +14,10 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 make          # build hoy, draw the cells into build/tia and sign them off
 make char     # gm/ID, noise and passive tables of every device into build/char
 make test     # the project's own tests; the sizer's tests read build/char, so run make char first
-make size     # rewrite designs/tia.toml from the specification (about 3 minutes on 8 cores)
+make size     # rewrite designs/tia.toml from the specification (about 5 minutes on 6 cores)
 make verify   # the prediction table of the committed design
 make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
+make rc       # the drawn cells' reduced RC netlists into build/extracted_rc, for signoff's extracted key
 ```
 
 `hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,ff,sf,fs` writes one CSV table for each device, corner and temperature under `build/char/`, with `--jobs` ngspice runs at a time (one a core unless told otherwise).
@@ -61,7 +62,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `src/design` | the typed device tree and its netlist writer |
 | `src/layout` | geometry, device generators, the ota, bias and tia cells, GDS and LEF writers |
 | `specs/` | the read-out's specification for the sizer |
-| `rules/` | our own rule deck: the guard rings (KLayout Python) |
+| `rules/` | our own rule deck for the guard rings (KLayout Python), and the reduced RC extraction (Magic Tcl and Python) |
 | `designs/` | design files (`tia.toml`, written by `hoy size`) |
 | `benches/` | ngspice decks judged by signoff (`ota_*`, `bias_op`, `tia_*`), the bias cell's start-up deck, and the prediction benches of `hoy verify` (`predict_*`), with their shared source model `qpc_source.inc` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -101,9 +102,27 @@ Since commit 71db8c9 the specification is judged on netlists extracted with wire
 | the same with the drawn bias cell (100 decks: 30 ota_ac, 40 ota_offset, 30 bias_op) | 247 s, of which spec 196 s and faults 51 s | the same command at a110841 |
 
 The rc decks are about 20 times slower than the C-only ones, and KLU wins back a factor of 2.3 to 2.8.
-The spec stage of the last row above spends about 3.9 s of one core a deck (196 s on 2 cores for 100 decks), so the 600 decks of a finished read-out would take about 20 minutes on 2 cores with netlists of the ota's and the bias's size.
-The tia's netlist holds the ota, the bias and Rf together, so its decks will be slower, about 40 minutes if they take twice as long, before tia_startup's 2 ms transients and the build, DRC, LVS and extraction.
-So the reduced RC extraction of design review R27 is planned with the tia cell.
+
+With the tia cell drawn, one deck on one core on signoff's rc netlist (`taskset -c 6 ngspice -b run.sp` in each run folder, design of 03e5aef) takes 2.3 s for tia_op, 3.3 s for tia_ac, 9.1 s for tia_loop (11.0 s at 20 pF) and 4.9 s for ota_ac.
+Issue 10's decks, timed as drafts, take 10.7 s for tia_noise, which must run on the Sparse solver because ngspice refuses a noise analysis under KLU, and 3.0 s a sample for tia_offset.
+tia_startup did not finish: its first run (ss, -40 C, 3.6 V) passed signoff's 30 minutes a run inside the 10 us ramp, so the start-up rows cannot run on the full rc netlist as drafted.
+
+`make rc` writes the project's own reduced netlists (`rules/extract_rc.tcl` runs Magic's resistance extraction, and `rules/reduce_rc.py` merges wire resistors under 10 Ohm and joins chains through bare nodes). The tia's netlist shrinks from 13,100 to 3,615 resistors, and signoff's lvs and pex accept it through the `extracted` key (tia 2,379 fF against 1,932 fF in signoff's own).
+On the design of 03e5aef the two netlists agree as follows, one deck on one core each:
+
+| deck, point | full rc | reduced | full figure | reduced figure |
+|---|---|---|---|---|
+| tia_loop, ff, 27 C, 3.0 V | 11.3 s | 3.5 s | 41.76 deg | 41.94 deg |
+| tia_loop, ss, 125 C, 3.0 V | 12.9 s | 4.0 s | 53.32 deg | 53.41 deg |
+| tia_ac, ff, 27 C, 3.0 V | 3.8 s | 2.3 s | 18.20 MHz | 18.81 MHz |
+| tia_ac, ss, 125 C, 3.0 V | 5.5 s | 2.2 s | 10.04 MHz | 10.16 MHz |
+| tia_op, fs, -40 C, 3.0 V | 4.7 s | 1.2 s | 0.5846 mW | 0.5839 mW |
+| ota_ac, fs, -40 C, 3.0 V | 15.2 s | 3.5 s | 71.11 dB | 71.14 dB |
+| tia_noise draft, ss, 125 C, 3.0 V | 11.7 s | 1.8 s | 5.051 nA | 5.059 nA |
+| tia_startup draft, ss, -40 C, 3.6 V | over 1,800 s | 8.8 to 9.9 s | none | VREF 1.540 V |
+
+The reduced netlist reads the bandwidth 1.2 % high at ss, 125 C and 3.3 % high at ff, and its inner nets take the top cell's label names (SU rather than xbias_su). Its whole spec stage, with the drafts of issue 10 at every point, took 504 s on 2 cores.
+signoff does not use it yet: every row of this landing is judged on signoff's own rc netlist.
 
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
 It is not part of CI; `make verify`, which CI runs, takes a few seconds.

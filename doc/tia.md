@@ -41,7 +41,7 @@ The cell is 144.95 um by 374.745 um (54,319 um2).
 
 ## Results
 
-From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at commit 63556c6:
+From `taskset -c 0,1 signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at commit b54c043:
 
 | row | worst | where | limit | margin |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at a
 | phase_margin | 45.24 degrees | ff, 27 C, 3.0 V | at least 45 degrees | 0.5 % |
 | power | 0.969 mW | ff, 125 C, 3.6 V | at most 1 mW | 3.1 % |
 | ota_dc_gain | 65.9 dB | ff, 125 C, 3.0 V | at least 62 dB | 3.9 dB |
-| phase_margin_20p (stretch) | 29.9 degrees at best, missed at every point | ff, 27 C, 3.0 V is the worst | at least 45 degrees, missed as design review R12 expects | |
+| phase_margin_20p (stretch) | 22.2 degrees | ff, 27 C, 3.0 V | at least 45 degrees, missed at every point as design review R12 expects | |
 | area (stretch) | 54,319 um2 | | at most 50,000 um2, missed | |
 
 Every binding row that the three benches measure is met, the phase margin by a quarter of a degree more than its limit at the worst point. The noise and start-up rows wait for their benches (issue 10).
@@ -82,7 +82,7 @@ On the schematic with the allowance and the bias cell, `hoy size` put the phase 
 
 ## Faults
 
-| fault | patch | row | result (signoff at 63556c6) |
+| fault | patch | row | result (`signoff run` at 63556c6) |
 |---|---|---|---|
 | rf_short | a met1 strap from Rf's IN end to the join of its last two segments but one, so 18 of 20 segments are bypassed | spec:transimpedance | caught: 5.20 kOhm at ff, -40 C, 3.0 V, all 30 points under 20 kOhm |
 | mim_open | the via3 cuts on Cc's top plate dropped in the ota | spec:phase_margin | caught: 22 of 30 tia_loop runs find no crossover |
@@ -92,6 +92,23 @@ mim_open is caught because the loop probe finds no crossover at most points, wit
 
 ## The loop probe and the closed-loop peak
 
+The loop margin is read from the probe, not from the closed-loop peak, because Cf's own pole flattens the peak (design review R21).
+On the extracted netlist at tt, 27 C, 3.0 V, `tia_loop` reads 50.96 degrees and `tia_ac` a peak of 0.235 dB over zt_ohm. A plain second-order loop with that peak would have a damping of 0.62 and about 60 degrees, so both readings place the margin between 50 and 60 degrees and neither near 35.
+At ff, 27 C, 3.0 V, the worst point, the probe reads 45.24 degrees and the peak of 0.845 dB would suggest 55 degrees, so there the peak hides about 10 degrees.
+Both pairs are from the run folders of `taskset -c 0,1 signoff run signoff/tia.toml` at commit b54c043.
+
+## Power
+
+The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's own currents there (`predict_bias` on the schematic, in `build/size/report.md` of `make size` at b54c043) and the ota's mirror ratios, agrees with `tia_op` on the extracted netlist within 0.3 %:
+
+| branch | current there |
+|---|---|
+| first-stage tail, 4 x IB (IB = 14.54 uA) | 58.15 uA |
+| second stage, 14 x IB2 (IB2 = 11.53 uA) | 161.36 uA |
+| bias cell, every branch with the IB and IB2 outputs | 50.40 uA |
+| total, at 3.6 V | 269.92 uA, 0.972 mW |
+| tia_op, extracted | 0.969 mW |
+
 ## What is left
 
-Mending the phase margin after extraction, the faults rf_short and mim_open, a supply ring and a more compact floorplan (all on `signoff/pending`).
+The noise, start-up and offset rows (issue 10), a supply ring and a more compact floorplan for the area row, and the rest of `signoff/pending`.
