@@ -126,5 +126,6 @@ signoff does not use it yet: every row of this landing is judged on signoff's ow
 
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
 It is not part of CI; `make verify`, which CI runs, takes a few seconds.
-The whole of `.ci/run` on a clean clone took 368 s on 8 cores at commit e7b6b4a, with `make char` at 120 s and `signoff run` at 217 s (spec 182 s, with the tia's decks on its extracted netlist).
-It has not been timed on 2 cores with the tia's decks. Scaled by the cores, it would be about 6 minutes of `make char`, 2 of tests and 15 of signoff.
+The whole signoff run with the tia's decks and four faults took 1,153 s on 2 cores at commit b54c043 (`time taskset -c 0,1 signoff run signoff/tia.toml`: spec 589 s for 260 decks, faults 563 s), and 460 s on 8 cores at 63556c6 (spec 172 s, faults 287 s).
+With `make char` (363 s on 2 cores), the tests, `make gen`, `make rings` and `make verify` (about 200 s together, scaled from 8 cores), CI on 2 cores comes to about 29 minutes (an estimate from these runs, not a 2-core run of `.ci/run`).
+Issue 10's decks on the full rc netlist would add about 220 s of spec (30 tia_noise runs and 40 tia_offset samples) and about 210 s of faults, which keeps CI under 45 minutes, but tia_startup cannot run on that netlist, so the start-up rows will need the reduced netlists.
