@@ -117,13 +117,13 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The ota gets a second bias port IB2 for M7, fed from a reference in the bias cell that is flat in temperature. The core and VREF branches run at 5 uA, IB stays at 10 uA, and the budget counts every branch.
      - the power row at all 30 points on the extracted tia
-     - The ota drew 251.2 uA (0.904 mW) with IB at 14.8 uA and 170.0 uA (0.612 mW) with 10 uA at ff, 125 C, 3.6 V (``doc/review/run.sh doc/review/ota_power.sp ff 125 build/tia`` after ``hoy gen tia --out build/tia``, with designs/tia.toml as at ca98aee). With 40 uA x 1.48 of bias added by hand, that is 1.117 mW. The ota has no IB2 port yet, and the bias cell is not built.
+     - The ota drew 251.2 uA (0.904 mW) with IB at 14.8 uA and 170.0 uA (0.612 mW) with 10 uA at ff, 125 C, 3.6 V (``doc/review/run.sh doc/review/ota_power.sp ff 125 build/tia`` after ``hoy gen tia --out build/tia``, with designs/tia.toml as at ca98aee). With 40 uA x 1.48 of bias added by hand, that is 1.117 mW. That ota had no IB2 port. The deck now feeds IB2 as well, and on the design with Rf at 60 kOhm (commit 351e851) the ota draws 213.9 uA (0.770 mW) with IB at 14.8 uA and IB2 at 11.0 uA, and 180.8 uA with both at 10 uA. The extracted tia with its bias cell draws 0.969 mW there (``doc/tia.md``).
    * - R16
      - Every TIA bench tied the QPC's 25 kOhm to a source at VREF plus 180 uV. A user's QPC bias does not follow fast VREF changes, so VREF ripple reaches OUT with a gain of about 1 + Rf/25 kOhm in use but about 1 in the bench. PSRR would read about 14 dB too good, and VREF noise would be understated.
      - serious
      - The far node is a fixed source at the operating-point V(IN) plus 180 uV, set after a first op.
      - tia_noise, tia_psrr and tia_step with the fixed far node, and one case with the far node on VREF printed beside it
-     - With the ota's schematic netlist and ideal Rf and Cf at tt, 27 C, 3.3 V, the gain from VREF to OUT at 100 kHz was 0.16 dB with the far node on VREF and 13.98 dB with it fixed (``doc/review/run.sh doc/review/far_node.sp tt 27 build/tia``). The benches are not built (tia cell).
+     - With the ota's schematic netlist and ideal Rf and Cf at tt, 27 C, 3.3 V, the gain from VREF to OUT at 100 kHz was 0.16 dB with the far node on VREF and 13.98 dB with it fixed (``doc/review/run.sh doc/review/far_node.sp tt 27 build/tia``). The deck now feeds the ota's IB2 too, and on the ota of commit 351e851 it gives 0.13 dB and 13.97 dB. The read-out's benches share the fixed far node of ``benches/qpc_source.inc``.
    * - R17
      - The corner-crossing study ran only tia_op, which prints nothing but power. At ss with low R and C, Rf Cf falls to about 0.73 times while the second stage is slow, so the phase margin could drop under 45 degrees without any row seeing it.
      - serious

@@ -4,6 +4,7 @@
 Vdd VDD 0 3.3
 Vss VSS 0 0
 Ibias VDD IB 10u
+Ibias2 VDD IB2 10u
 
 * reference on the non-inverting input
 Vref VREF 0 dc 1.5 ac 1
@@ -18,7 +19,7 @@ Rqpc IN FAR 25k noisy=0
 Vfar FAR 0 dc 1.50018 ac 1
 Cload OUT VSS 1p
 
-xdut VREF IN OUT IB VDD VSS ota
+xdut VREF IN OUT IB IB2 VDD VSS ota
 
 .control
 * far node follows VREF
