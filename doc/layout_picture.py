@@ -1,4 +1,4 @@
-# Renders build/tia/ota.gds to doc/ota_layout.png: klayout -zz -r doc/ota_layout.py
+# Renders build/tia/CELL.gds to doc/CELL_layout.png: klayout -zz -rd cell=CELL -r doc/layout_picture.py
 import klayout.db as db
 import klayout.lay as lay
 
@@ -6,7 +6,7 @@ view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.load_layout("build/tia/ota.gds", True)
+view.load_layout(f"build/tia/{cell}.gds", True)
 
 # Routing and device layers only, so the floorplan reads at this size
 shown = {
@@ -32,4 +32,12 @@ for index in layout.layer_indexes():
 
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/ota_layout.png", 1600, 1100)
+
+# 1100 pixels on the short side, the long side in the cell's proportion
+box = layout.top_cell().dbbox()
+short = 1100
+if box.width() >= box.height():
+    size = (round(short * box.width() / box.height()), short)
+else:
+    size = (short, round(short * box.height() / box.width()))
+view.save_image(f"doc/{cell}_layout.png", *size)

@@ -45,7 +45,7 @@ The netlist carries `mult` beside `m` on every transistor, because the kit's mis
 
 ![ota layout](ota_layout.png)
 
-The picture is made by `klayout -zz -r doc/ota_layout.py` from `build/tia/ota.gds`.
+The picture is made by `klayout -zz -rd cell=ota -r doc/layout_picture.py` from `build/tia/ota.gds`.
 
 Every transistor sits in a row of fingers on one shared diffusion, inside its own tap ring.
 From the bottom, the rows are the two halves of the bias mirror, the two halves of the input pair, the M3/M4 mirror and M6.

@@ -29,6 +29,10 @@ Rf (20 straight res_high_po segments in series) and Cf sit above the tracks, and
 The six ports are their whole met2 tracks, and SU keeps the bias cell's label in the top cell.
 The cell is 144.95 um by 374.745 um (54,319 um2).
 
+![tia layout](tia_layout.png)
+
+The picture is made by `klayout -zz -rd cell=tia -r doc/layout_picture.py` from `build/tia/tia.gds`. The ota is the short stack at the left and the bias cell the tall one at the right, with Rf, Cf and the VREF filter's capacitors above. The empty region under the ota is what the area row misses by.
+
 ## Benches
 
 `tia_op`, `tia_ac` and `tia_loop` share the QPC source model of `benches/qpc_source.inc`: Cpar to VSS, a noiseless 25 kOhm to a far node that is a fixed source set to the operating-point V(IN) plus 180 uV, and 1 pF on OUT.
