@@ -31,7 +31,7 @@ The cell is 144.95 um by 374.745 um (54,319 um2).
 
 ![tia layout](tia_layout.png)
 
-The picture is made by `klayout -zz -rd cell=tia -r doc/layout_picture.py` from `build/tia/tia.gds`. The ota is the short stack at the left and the bias cell the tall one at the right, with Rf, Cf and the VREF filter's capacitors above. The empty region under the ota is what the area row misses by.
+The picture is made by `klayout -zz -rd cell=tia -r doc/layout_picture.py` from `build/tia/tia.gds`. The ota is the short stack at the left and the bias cell the tall one at the right, with Rf and Cf above both. The large squares in the bias cell are its VREF filter's MiM capacitors and the long strips its resistors. The empty region under the ota is what the area row misses by.
 
 ## Benches
 
