@@ -127,5 +127,5 @@ signoff does not use it yet: every row of this landing is judged on signoff's ow
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
 It is not part of CI; `make verify`, which CI runs, takes a few seconds.
 The whole signoff run with the tia's decks and four faults took 1,153 s on 2 cores at commit b54c043 (`time taskset -c 0,1 signoff run signoff/tia.toml`: spec 589 s for 260 decks, faults 563 s), and 460 s on 8 cores at 63556c6 (spec 172 s, faults 287 s).
-With `make char` (363 s on 2 cores), the tests, `make gen`, `make rings` and `make verify` (about 200 s together, scaled from 8 cores), CI on 2 cores comes to about 29 minutes (an estimate from these runs, not a 2-core run of `.ci/run`).
+The whole of `.ci/run` on a clean clone of commit 351e851, pinned to 2 cores (`taskset -c 0,1`, with an empty HOME, while other runs used the other six cores), took 1,853 s: 31 minutes, of which signoff's spec stage took 700 s and its faults 633 s.
 Issue 10's decks on the full rc netlist would add about 220 s of spec (30 tia_noise runs and 40 tia_offset samples) and about 210 s of faults, which keeps CI under 45 minutes, but tia_startup cannot run on that netlist, so the start-up rows will need the reduced netlists.
