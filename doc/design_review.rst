@@ -80,7 +80,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - moderate
      - pm_deg comes from the unwrapped phase.
      - a bench test case past -180 degrees, and the mim_open fault
-     - not built (tia_loop bench)
+     - partly: tests/verify.rs holds tia_loop and the prediction bench to negative readings on loops past -180 degrees, and signoff catches mim_open, but because 22 of 30 tia_loop runs find no crossover with Cc's plate floating rather than by a negative margin (``doc/tia.md``)
    * - R12
      - phase_margin_20p needs Cf of 0.25 pF or more, which costs the binding bandwidth row (4.9 to 7.2 MHz).
      - moderate
@@ -141,7 +141,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - Every cell with transistors is signed off with ``parasitics = "rc"``. The rc deck time is measured with the first tia benches, and the levers are KLU, short transients, fewer and wider wire segments and our own reduced RC extraction, in that order. No corner is cut.
      - the CI log's timing of the signoff run with rc extraction, recorded in the README
-     - open, because the sign-off configuration sets no parasitics key and the README's timing is on the ota's C-only extraction
+     - passes for the decks built so far: every cell is signed off with ``parasitics = "rc"`` and KLU, and ``.ci/run`` with the tia's 260 decks and four faults took 31 minutes on 2 cores (README). tia_startup cannot run on that netlist (R27).
    * - R20
      - The sizer took Cgs from the operating-point cgg, which leaves out overlap. At L = 0.5 um overlap is up to 46 % of the gate capacitance, so the noise optimum would land too wide (424 um instead of 278 um at tt, 27 C, 2.5 pF, 40 uA) and the predicted Cgs would miss the 20 % tolerance.
      - serious
@@ -153,7 +153,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The margin is budgeted and sized from the loop probe. M3/M4 at L = 2 um with four fingers a side move the mirror pole (43.7, 41.2 and 48.4 degrees), and Cf and GBW close the rest, with bandwidth checked again at ss, 125 C.
      - tia_loop at all 30 points, and pm_deg beside the closed-loop peak at one point
-     - partly: tia_loop reads 41.8 to 54.3 degrees over the 30 points on the extracted tia (45.8 to 58.2 on the schematic), and at ff, 27 C, 3.0 V its 45.8 degrees sit beside a closed-loop peak of 0.90 dB that a second-order loop would read as 54 degrees (``doc/tia.md``). ``hoy size`` sets M3/M4 at L = 1 um with four fingers a side. The extracted run waits for the tia layout.
+     - passes: on the extracted tia with Rf at 60 kOhm, tia_loop reads 45.24 to 57.16 degrees over the 30 points (worst at ff, 27 C, 3.0 V), and there its 45.24 degrees sit beside a closed-loop peak of 0.845 dB that a second-order loop would read as 55 degrees (``doc/tia.md``, signoff at b54c043). ``hoy size`` keeps M3/M4 at L = 1 um with four fingers a side, and the probe confirms the margin with them, so R21's L = 2 um is not needed.
    * - R22
      - The power factors were too low. A flat reference still scales as 1/R (1.15 at ff, 125 C, low R, not 1.05), the core's 1.48 becomes 1.56 at IC = 1, and PMOS mirrors copy 2 to 15 % high at 3.6 V. The branch table then reaches 0.99 to 1.02 mW.
      - serious
@@ -189,4 +189,4 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - moderate
      - The reduced RC extraction is planned for the first tia landing rather than kept as the last lever.
      - the CI log's timing with the tia's benches
-     - not built (tia benches)
+     - partly: ``make rc`` builds the reduced netlists (3,615 resistors in the tia against 13,100), signoff's lvs and pex accept them through ``extracted``, and one run of each bench agrees with the full netlist within 0.2 degrees of margin and 1.2 to 3.3 % of bandwidth (README). A draft tia_startup passed 30 minutes a run on the full netlist and took about 10 s on the reduced one. signoff does not use the reduced netlists yet.
