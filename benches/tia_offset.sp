@@ -1,7 +1,5 @@
 * tia_offset: V(IN) against VREF from mismatch
 
-* Draft for issue 10, timed on the rc netlist only.
-
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
@@ -11,7 +9,7 @@ Vfb FB OUT 0
 xdut IN OUT FB VREF VDD VSS tia
 
 .control
-* far node
+* far node, from this sample's own operating point
 op
 let vfar_v = v(IN) + 180u
 alter vfar dc = vfar_v
