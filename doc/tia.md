@@ -31,13 +31,15 @@ The cell is 144.95 um by 374.745 um (54,319 um2).
 
 ## Benches
 
-`tia_op`, `tia_ac` and `tia_loop` share the QPC source model of `benches/qpc_source.inc`: Cpar to VSS, a noiseless 25 kOhm to a far node that is a fixed source set to the operating-point V(IN) plus 180 uV, and 1 pF on OUT.
+Every tia bench shares the QPC source model of `benches/qpc_source.inc`: Cpar to VSS, a noiseless 25 kOhm to a far node that is a fixed source set to the operating-point V(IN) plus 180 uV, and 1 pF on OUT.
 
 | bench | prints |
 |---|---|
 | tia_op | power_w, the supply's power |
 | tia_ac | zt_ohm at 100 kHz, bw_hz where the gain is 3 dB under it, and peak_db, the closed-loop peak over zt_ohm |
 | tia_loop | pm_deg from Tian's probe between OUT and FB, read from the unwrapped loop phase, and fc_hz |
+| tia_noise | in_rms_a, the noise on OUT referred to the input current through the transimpedance at each frequency, from 200 kHz to 10 MHz, and vin_rms_v, the noise on IN from 1 kHz to 10 GHz |
+| tia_offset | vin_vref_v, V(IN) minus VREF at the operating point of one mismatch sample |
 
 ## Results
 
@@ -53,7 +55,18 @@ From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at a
 | phase_margin_20p (stretch) | 29.9 degrees at best, missed at every point | ff, 27 C, 3.0 V is the worst | at least 45 degrees, missed as design review R12 expects | |
 | area (stretch) | 54,319 um2 | | at most 50,000 um2, missed | |
 
-Every binding row that the three benches measure is met, the phase margin by a quarter of a degree more than its limit at the worst point. The noise and start-up rows wait for their benches (issue 10).
+Every binding row that the three benches measure is met, the phase margin by a quarter of a degree more than its limit at the worst point.
+
+The noise and offset rows, from `signoff run signoff/tia.toml --only spec` at commit e372bd4 on the same netlists:
+
+| row | worst | where | limit | margin |
+|---|---|---|---|---|
+| input_noise | 5.81 nA | ss, 125 C, 3.0 V | at most 6 nA | 3.1 % |
+| input_node_noise | 95.7 uV | ff, 125 C, 3.0 V | at most 180 uV | 47 % |
+| input_offset_sigma (stretch) | 1.70 mV sigma of 40 samples (mean 0.38 mV) | tt, 27 C, 3.3 V | at most 180 uV, missed | |
+
+The input offset is the ota's own offset, which the loop puts on IN. It stays unmet until the trim release (design review R8), and until then the QPC bias must be referenced to the sensed IN level.
+The start-up rows wait for tia_startup.
 
 ## The phase margin after extraction
 
@@ -80,18 +93,76 @@ So the loss sat in the ota's own wiring on X, N1 and the tail, which the sizer's
 
 On the schematic with the allowance and the bias cell, `hoy size` put the phase margin at ff, 27 C, 3.0 V at 46.4 degrees against the extracted 45.2, so the allowance still leaves about a degree to extraction there.
 
+## Noise
+
+The input noise is least at ff, -40 C (3.84 nA) and greatest at ss, 125 C, 3.0 V (5.81 nA), where it leaves 3.1 % to the limit.
+Each point's figure comes from one noise run of OUT against the input current source, and ngspice divides OUT's density by the transimpedance at each frequency before it integrates (`inoise_total`).
+The band is swept linearly in 40 kHz steps, because a decade sweep stops at its last point under 10 MHz (9.57 MHz at 50 points a decade) and so loses about a tenth of the noise power, most of which sits near the top of the band.
+
+At ss, 125 C, 3.0 V we checked the integral once against a trapezoid sum over the referred density:
+
+| method | in_rms_a |
+|---|---|
+| the bench, `inoise_total` over 246 linear points | 5.8133 nA |
+| `inoise_total` over 981 linear points | 5.8087 nA |
+| trapezoids over 246 or 981 linear points | 5.8072 nA |
+| the draft's trapezoids on a 20-a-decade grid from 1 kHz, 224 kHz to 10 MHz | 5.8086 nA |
+| `inoise_total` over a decade sweep, 50 a decade (ends at 9.57 MHz) | 5.5513 nA |
+
+`inoise_total` takes each step's transimpedance at its upper end, so it reads about 0.1 % high at the bench's step, which is on the safe side. On a 1000-a-decade grid it returned nan, which signoff takes as no value.
+The noise on IN changed by 0.05 % between 20 and 50 points a decade.
+
+### A hand check
+
+At tt, 27 C the budget's noise table gives 4.39 nA with this design's numbers:
+
+| source | expression | figure |
+|---|---|---|
+| ota white noise through Ctot | en 2 pi Ctot sqrt((f2^3 - f1^3)/3), Ctot = 3.25 pF | 3.52 nA |
+| ota white noise through Rqpc parallel Rf | en sqrt(f2 - f1) / 17.6 kOhm | 1.67 nA |
+| Rf's thermal noise | sqrt(4kT (f2 - f1) / 60 kOhm) | 1.65 nA |
+| ota flicker noise | the table's 0.5 to 0.8 nA, taken as 0.65 nA | 0.65 nA |
+| VREF after its filter | the table's 0.5 to 1.5 nA, taken as 1.0 nA | 1.0 nA |
+| sum of squares | | 4.39 nA |
+
+The ota's input noise is en = sqrt(2 x 4kT gamma1 / gm1 x (1 + gamma3 gm3 / (gamma1 gm1))) = 9.42 nV/sqrt(Hz), with gm1 = 388.4 uS and gm3 = 179.8 uS from `build/size/report.md` and the char tables' gamma of 0.753 for the nfet at L = 0.9 um and 0.62 for the pfet at L = 1 um (tt, 27 C).
+The mirror adds a factor of 1.18.
+Ctot is Cpar (2.5 pF), Cf (0.247 pF), M1's gate capacitance (2.28 fF/um over 200 um, 0.457 pF) and about 50 fF of wiring on IN.
+
+The bench gives 4.69 nA at tt, 27 C, 3.0 V, 7 % over the hand figure:
+
+    taskset -c 2-4 signoff sim signoff/tia.toml tia_noise --corner tt --at temp=27 --at vdd=3.0 --at cpar=2.5p
+
+### The far node on VREF
+
+Design review R16 fixed the QPC's far node, because a far node that follows VREF hides VREF's noise and ripple from the benches.
+To see the size of that effect here, `doc/review/far_node_noise.sp` is tia_noise with the far node copied from VREF plus 180 uV by a noiseless controlled source, run at tt, 27 C, 3.0 V through `signoff sim` from a configuration outside the project that adds it as a bench:
+
+| far node | in_rms_a | vin_rms_v |
+|---|---|---|
+| fixed (tia_noise) | 4.687 nA | 79.10 uV |
+| on VREF | 4.671 nA | 79.18 uV |
+
+Following VREF reads the input noise 0.35 % low, so VREF's noise reaching the input through the 25 kOhm is about 0.4 nA in quadrature at this point, well under the budget's 0.5 to 1.5 nA.
+A first version tied the 25 kOhm straight to VREF and read 4.79 nA and 369 uV, because the resistor then loads VREF's 1.36 MOhm output, so the study deck uses the controlled source.
+
 ## Faults
 
 | fault | patch | row | result (signoff at 63556c6) |
 |---|---|---|---|
 | rf_short | a met1 strap from Rf's IN end to the join of its last two segments but one, so 18 of 20 segments are bypassed | spec:transimpedance | caught: 5.20 kOhm at ff, -40 C, 3.0 V, all 30 points under 20 kOhm |
 | mim_open | the via3 cuts on Cc's top plate dropped in the ota | spec:phase_margin | caught: 22 of 30 tia_loop runs find no crossover |
+| quarter_input_pair | M1, M2 and their dummies MDP at a quarter of their finger width (2.5 um) in `designs/tia.toml` | spec:input_noise | caught (signoff at e372bd4): 6.53 nA at ss, 125 C, 3.0 V, 9 of 30 points over 6 nA |
+| quarter_input_pair_bandwidth | the same | spec:bandwidth | caught (signoff at e372bd4): 9.52 MHz at ss, 125 C, 3.0 V, 2 of 30 points under 10 MHz |
 
 A strap from end to end would short the ports IN and FB, and signoff does not simulate a cell whose ports are shorted, so the strap stops two segments short of FB.
 mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin. The runs that do give a value read 13.9 to 87.7 degrees, and which points lose their value differed between two of three runs of the same fault.
+
+Design review R9 expected the quarter-width pair to stay under the noise limit, because the pair sits near the flat minimum of noise against width.
+With Rf at 60 kOhm the design's own worst point is already at 5.81 nA, so the quarter-width pair's 12 % rise there (`hoy size` predicted 6.77 nA) is enough to break the row.
 
 ## The loop probe and the closed-loop peak
 
 ## What is left
 
-Mending the phase margin after extraction, the faults rf_short and mim_open, a supply ring and a more compact floorplan (all on `signoff/pending`).
+The start-up bench and its three rows, the trim that the input offset waits for, a supply ring and a more compact floorplan (all on `signoff/pending`).
