@@ -95,9 +95,9 @@ On the schematic with the allowance and the bias cell, `hoy size` put the phase 
 
 ## Noise
 
-The input noise is least at ff, -40 C (3.84 nA) and greatest at ss, 125 C, 3.0 V (5.81 nA), where it leaves 3.1 % to the limit.
+The input noise is least at ff, -40 C, 3.6 V (3.84 nA) and greatest at ss, 125 C, 3.0 V (5.81 nA), where it leaves 3.1 % to the limit.
 Each point's figure comes from one noise run of OUT against the input current source, and ngspice divides OUT's density by the transimpedance at each frequency before it integrates (`inoise_total`).
-The band is swept linearly in 40 kHz steps, because a decade sweep stops at its last point under 10 MHz (9.57 MHz at 50 points a decade) and so loses about a tenth of the noise power, most of which sits near the top of the band.
+The band is swept linearly in 40 kHz steps, because a decade sweep stops at its last point under 10 MHz (9.57 MHz at 50 points a decade) and so loses about 9 % of the noise power, since the density rises towards the top of the band.
 
 At ss, 125 C, 3.0 V we checked the integral once against a trapezoid sum over the referred density:
 
@@ -106,7 +106,7 @@ At ss, 125 C, 3.0 V we checked the integral once against a trapezoid sum over th
 | the bench, `inoise_total` over 246 linear points | 5.8133 nA |
 | `inoise_total` over 981 linear points | 5.8087 nA |
 | trapezoids over 246 or 981 linear points | 5.8072 nA |
-| the draft's trapezoids on a 20-a-decade grid from 1 kHz, 224 kHz to 10 MHz | 5.8086 nA |
+| the draft's trapezoids over the points from 224 kHz to 10 MHz of a 20-a-decade sweep from 1 kHz | 5.8086 nA |
 | `inoise_total` over a decade sweep, 50 a decade (ends at 9.57 MHz) | 5.5513 nA |
 
 `inoise_total` takes each step's transimpedance at its upper end, so it reads about 0.1 % high at the bench's step, which is on the safe side. On a 1000-a-decade grid it returned nan, which signoff takes as no value.
@@ -143,7 +143,7 @@ To see the size of that effect here, `doc/review/far_node_noise.sp` is tia_noise
 | fixed (tia_noise) | 4.687 nA | 79.10 uV |
 | on VREF | 4.671 nA | 79.18 uV |
 
-Following VREF reads the input noise 0.35 % low, so VREF's noise reaching the input through the 25 kOhm is about 0.4 nA in quadrature at this point, well under the budget's 0.5 to 1.5 nA.
+Following VREF reads the input noise 0.35 % low, so with the far node fixed, VREF's noise through the 25 kOhm adds about 0.4 nA in quadrature at this point.
 A first version tied the 25 kOhm straight to VREF and read 4.79 nA and 369 uV, because the resistor then loads VREF's 1.36 MOhm output, so the study deck uses the controlled source.
 
 ## Faults
