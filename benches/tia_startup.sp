@@ -1,8 +1,8 @@
 * tia_startup: VREF, the start-up injector and IB2 after a 10 us and after a 1 ms supply ramp
 
-* KLU stalls on the rc netlist once the read-out settles (Newton fails at every step) with
-* its default pivot threshold of 1e-3. A threshold of 0.1 gives Sparse's figures at a
-* third of its time.
+* With KLU's default pivot threshold (1e-3) the run stalls on the rc netlist once the
+* read-out settles, because Newton no longer converges at each step. A threshold of 0.1
+* gives Sparse's figures in a third of its time.
 .options pivrel=0.1
 
 .param tramp=10u

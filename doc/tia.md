@@ -31,17 +31,18 @@ The cell is 144.95 um by 374.745 um (54,319 um2).
 
 ## Benches
 
-`tia_op`, `tia_ac` and `tia_loop` share the QPC source model of `benches/qpc_source.inc`: Cpar to VSS, a noiseless 25 kOhm to a far node that is a fixed source set to the operating-point V(IN) plus 180 uV, and 1 pF on OUT.
+`tia_op`, `tia_ac`, `tia_loop` and `tia_startup` share the QPC source model of `benches/qpc_source.inc`: Cpar to VSS, a noiseless 25 kOhm to a far node that is a fixed source set to the operating-point V(IN) plus 180 uV, and 1 pF on OUT.
 
 | bench | prints |
 |---|---|
 | tia_op | power_w, the supply's power |
 | tia_ac | zt_ohm at 100 kHz, bw_hz where the gain is 3 dB under it, and peak_db, the closed-loop peak over zt_ohm |
 | tia_loop | pm_deg from Tian's probe between OUT and FB, read from the unwrapped loop phase, and fc_hz |
+| tia_startup | vref_fast_v and su_v 200 us after a 10 us supply ramp from 0 V, vref_slow_v 2 ms after the start of a 1 ms ramp, and IB2 after each ramp (ib2_fast_a, ib2_slow_a) over its value from an op at the final supply (ib2_fast_ratio, ib2_slow_ratio) |
 
 ## Results
 
-From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at commit 63556c6:
+From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at commit 63556c6, and from `signoff run signoff/tia.toml --only spec` at commit 593e593 for the start-up rows (the binding rows above gave the same figures there):
 
 | row | worst | where | limit | margin |
 |---|---|---|---|---|
@@ -49,11 +50,16 @@ From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at a
 | transimpedance | 51.4 kOhm | ff, -40 C, 3.0 V | at least 20 kOhm | 157 % |
 | phase_margin | 45.24 degrees | ff, 27 C, 3.0 V | at least 45 degrees | 0.5 % |
 | power | 0.969 mW | ff, 125 C, 3.6 V | at most 1 mW | 3.1 % |
+| startup | 1.6009 V | fs, 125 C, 3.6 V | 1.2 V to 1.8 V | 0.199 V |
+| startup_slow_ramp | 1.6009 V | fs, 125 C, 3.6 V | 1.2 V to 1.8 V | 0.199 V |
+| startup_release | 41.5 mV | ff, -40 C, 3.6 V | at most 0.3 V | 0.258 V |
+| ib2_after_fast_ramp (own) | 1.00044 | ff, -40 C, 3.6 V | 0.98 to 1.02 | 0.0196 |
+| ib2_after_slow_ramp (own) | 0.99996 | fs, -40 C, 3.6 V | 0.98 to 1.02 | 0.0200 |
 | ota_dc_gain | 65.9 dB | ff, 125 C, 3.0 V | at least 62 dB | 3.9 dB |
 | phase_margin_20p (stretch) | 29.9 degrees at best, missed at every point | ff, 27 C, 3.0 V is the worst | at least 45 degrees, missed as design review R12 expects | |
 | area (stretch) | 54,319 um2 | | at most 50,000 um2, missed | |
 
-Every binding row that the three benches measure is met, the phase margin by a quarter of a degree more than its limit at the worst point. The noise and start-up rows wait for their benches (issue 10).
+Every binding row that the four benches measure is met, the phase margin by a quarter of a degree more than its limit at the worst point. The noise rows wait for their bench (issue 10).
 
 ## The phase margin after extraction
 
@@ -80,13 +86,90 @@ So the loss sat in the ota's own wiring on X, N1 and the tail, which the sizer's
 
 On the schematic with the allowance and the bias cell, `hoy size` put the phase margin at ff, 27 C, 3.0 V at 46.4 degrees against the extracted 45.2, so the allowance still leaves about a degree to extraction there.
 
+## Start-up
+
+`tia_startup` ramps VDD from 0 V in 10 us and reads VREF and SU, the start-up injector's gate, 200 us after the ramp starts.
+A second run ramps VDD in 1 ms and reads VREF at 2 ms.
+Before either run, an op at the final supply sets the QPC far node and gives IB2's operating value (design review R26).
+The far node is held at that value from t = 0, so it feeds IN through the 25 kOhm while the supply is still low, as a user's QPC bias would.
+
+IB2 has no current probe on the extracted netlist, so the deck holds a copy of the ota's diode MB2 (5 x 2 um, 2 fingers) at the voltage of net IB2 with a VCVS and reads the copy's current.
+The copy must be changed with MB2 in `designs/tia.toml`.
+Our own rows in `signoff/tia.toml` hold IB2 within 2 % of its operating value after each ramp (design review R24).
+A dead Vgs/R reference would leave IB2 at its PTAT share, about 40 % of its value, which the VREF rows cannot see.
+
+On the full rc netlist at all 30 points, at commit 593e593:
+
+| row | figure | lowest | highest | limit | margin |
+|---|---|---|---|---|---|
+| startup | vref_fast_v | 1.4252 V (sf, -40 C, 3.0 V) | 1.6009 V (fs, 125 C, 3.6 V) | 1.2 V to 1.8 V | 0.199 V |
+| startup_slow_ramp | vref_slow_v | 1.4252 V (sf, -40 C, 3.0 V) | 1.6009 V (fs, 125 C, 3.6 V) | 1.2 V to 1.8 V | 0.199 V |
+| startup_release | su_v | 4.3 mV (ss, -40 C, 3.0 V) | 41.5 mV (ff, -40 C, 3.6 V) | at most 0.3 V | 0.258 V |
+| ib2_after_fast_ramp (own) | ib2_fast_ratio | 0.99976 (fs, -40 C, 3.0 V) | 1.00044 (ff, -40 C, 3.6 V) | 0.98 to 1.02 | 0.0196 |
+| ib2_after_slow_ramp (own) | ib2_slow_ratio | 0.99996 (fs, -40 C, 3.6 V) | 1.00004 (sf, -40 C, 3.0 V) | 0.98 to 1.02 | 0.0200 |
+
+IB2's operating value runs from 9.09 uA (ss, -40 C, 3.0 V) to 11.79 uA (ff, 125 C, 3.6 V), as the bias cell alone gives it.
+Both ramps end within 0.2 mV of each other on VREF at every point.
+
+### Solver setting
+
+With KLU at ngspice's default pivot threshold (`pivrel` 1e-3), the deck stalls on the rc netlist once the read-out settles.
+From about 100 us into the fast run Newton needs over 30 iterations a step, the solution jumps by about 0.5 mV on OUT from one step to the next, and the step is cut.
+The rc netlist holds wire resistors from about 3 Ohm to 1e14 Ohm, and the small pivots that the default threshold accepts lose accuracy over that range.
+Sparse and a threshold of 0.1 both solve the same deck in 2 iterations a step.
+So the deck sets `.options pivrel=0.1` for itself, and the other benches keep the default.
+
+We timed the fast run alone (200 us, largest step 0.1 us) at ss, -40 C, 3.6 V on one core, on signoff's run folder with the options changed:
+
+| solver | time | VREF at 200 us |
+|---|---|---|
+| KLU, pivrel 1e-3 | 30.7 s to 100 us, 57.3 s to 120 us, not at 150 us after 352 s | |
+| KLU, pivrel 1e-3, `method=gear` | not at 200 us after 150 s | |
+| Sparse | 46.1 s | 1.5414889 V |
+| Sparse, `method=gear` | 45.6 s | 1.5414890 V |
+| KLU, pivrel 0.01 | 19.0 s | 1.5414889 V |
+| KLU, pivrel 0.1 | 15.4 s | 1.5414889 V |
+| KLU, pivrel 1 | 32.5 s | 1.5414889 V |
+
+The whole deck with the largest step at a 2000th of each run took 35.2 s there, and with a 1000th 18.9 s. The figures agreed within 0.05 mV on VREF and 0.004 % on IB2, so the deck bounds the step at a 1000th of each run.
+One deck of the spec stage takes 19.3 s to 21.9 s on one core (`time taskset -c 7 ngspice -b run.sp` in the run folders of ss, -40 C, 3.6 V, of tt, 27 C, 3.0 V and of ff, 125 C, 3.6 V under `build/signoff/tia/spec/tia_startup`), so its 30 points add about 5 minutes to the spec stage on 2 cores.
+
+### A dead start
+
+`doc/review/tia_startup_dead.sp` is the same deck with SU held at VSS by a 0 V source, so the injector never conducts, and `doc/review/tia_startup_dead.toml` runs it under the name tia_startup with the locked start-up rows:
+
+```sh
+make gen
+signoff sim doc/review/tia_startup_dead.toml tia_startup
+```
+
+At every 27 C and 125 C point the read-out starts without the injector within 200 us, on leakage alone.
+At -40 C it stays down at 7 of the 10 points after the fast ramp and at one after the slow ramp:
+
+| point | vref_fast_v | ib2_fast_ratio | vref_slow_v | ib2_slow_ratio |
+|---|---|---|---|---|
+| tt, -40 C, 3.0 V | 0.904 V | 0.132 | 1.503 V | 1.000 |
+| ss, -40 C, 3.0 V | 0.848 V | 0.062 | 1.072 V | 0.373 |
+| ss, -40 C, 3.6 V | 1.090 V | 0.402 | 1.542 V | 1.000 |
+| ff, -40 C, 3.0 V | 0.944 V | 0.231 | 1.480 V | 1.000 |
+| sf, -40 C, 3.0 V | 0.334 V | 0.016 | 1.425 V | 1.000 |
+| sf, -40 C, 3.6 V | 1.012 V | 0.464 | 1.437 V | 1.000 |
+| fs, -40 C, 3.0 V | 1.064 V | 0.285 | 1.581 V | 1.000 |
+
+So startup fails at 7 points, startup_slow_ramp at 1, and the IB2 rows at the same points, while startup_release reads 0 V and passes.
+tt, -40 C, 3.6 V reads 1.330 V, still rising at 200 us.
+Note that the rows can only see a dead bias at -40 C. At the warmer points a missing or weak injector goes unnoticed.
+
 ## Faults
 
 | fault | patch | row | result (signoff at 63556c6) |
 |---|---|---|---|
 | rf_short | a met1 strap from Rf's IN end to the join of its last two segments but one, so 18 of 20 segments are bypassed | spec:transimpedance | caught: 5.20 kOhm at ff, -40 C, 3.0 V, all 30 points under 20 kOhm |
 | mim_open | the via3 cuts on Cc's top plate dropped in the ota | spec:phase_margin | caught: 22 of 30 tia_loop runs find no crossover |
+| startup_injector_on | MSN's gate on VSS in the bias cell of both design files, so nothing pulls SU down and the injector stays on | spec:startup_release | caught at 593e593: su_v 1.02 V to 2.09 V at all 30 points, worst at tt, -40 C, 3.6 V |
 
+startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads.
+SU reads 1 V to 2.1 V rather than VDD, because MSP's gate follows VR, and VREF rises to 2.26 V to 3.45 V with the injector on.
 A strap from end to end would short the ports IN and FB, and signoff does not simulate a cell whose ports are shorted, so the strap stops two segments short of FB.
 mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin. The runs that do give a value read 13.9 to 87.7 degrees, and which points lose their value differed between two of three runs of the same fault.
 
