@@ -168,7 +168,7 @@ Note that the rows can only see a dead bias at -40 C. At the warmer points a mis
 | mim_open | the via3 cuts on Cc's top plate dropped in the ota | spec:phase_margin | caught: 22 of 30 tia_loop runs find no crossover |
 | startup_injector_on | MSN's gate on VSS in the bias cell of both design files, so nothing pulls SU down and the injector stays on | spec:startup_release | caught at 593e593: su_v 1.02 V to 2.09 V at all 30 points, worst at tt, -40 C, 3.6 V |
 
-startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads.
+startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads. With MSU's gate tied to VDD instead, MSN still pulls SU down, and at tt, 27 C su_v read 9.9 mV and 15.1 mV (3.0 V and 3.6 V), so startup_release passed while VREF read 2.87 V and 3.45 V. IB2 read 118 uA and 180 uA there, and its rows passed as well, because the op that gives its operating value carries the same fault.
 SU reads 1 V to 2.1 V rather than VDD, because MSP's gate follows VR, and VREF rises to 2.26 V to 3.45 V with the injector on.
 A strap from end to end would short the ports IN and FB, and signoff does not simulate a cell whose ports are shorted, so the strap stops two segments short of FB.
 mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin. The runs that do give a value read 13.9 to 87.7 degrees, and which points lose their value differed between two of three runs of the same fault.
