@@ -76,3 +76,16 @@ fn the_generated_read_out_starts_at_typical() {
         assert!(value > low && value < high, "{name} = {value}, expected between {low} and {high}");
     }
 }
+
+#[test]
+fn the_replica_in_the_deck_is_the_design_s_mb2() {
+    let deck = std::fs::read_to_string("benches/tia_startup.sp").unwrap();
+    let line = deck.lines().find(|l| l.starts_with("XMB2R ")).expect("tia_startup has no MB2 replica");
+    let value = |key: &str| -> f64 {
+        let word = line.split_whitespace().find(|w| w.starts_with(&format!("{key}="))).unwrap_or_else(|| panic!("the replica has no {key}: {line}"));
+        word[key.len() + 1..].parse().unwrap()
+    };
+    let design = hoyampsizer::design::load(Path::new("designs/tia.toml")).unwrap();
+    let mb2 = design.cell("ota").unwrap().mos("MB2").unwrap();
+    assert_eq!((value("W"), value("L"), value("m")), (mb2.w as f64 / 1e3, mb2.l as f64 / 1e3, mb2.fingers as f64), "{line}");
+}
