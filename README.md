@@ -105,7 +105,7 @@ The rc decks are about 20 times slower than the C-only ones, and KLU wins back a
 
 With the tia cell drawn, one deck on one core on signoff's rc netlist (`taskset -c 6 ngspice -b run.sp` in each run folder, design of 03e5aef) takes 2.3 s for tia_op, 3.3 s for tia_ac, 9.1 s for tia_loop (11.0 s at 20 pF) and 4.9 s for ota_ac.
 Issue 10's decks, timed as drafts, take 10.7 s for tia_noise, which must run on the Sparse solver because ngspice refuses a noise analysis under KLU, and 3.0 s a sample for tia_offset.
-tia_startup did not finish: its first run (ss, -40 C, 3.6 V) passed signoff's 30 minutes a run inside the 10 us ramp, so the start-up rows cannot run on the full rc netlist as drafted.
+The first draft of tia_startup did not finish: its first run (ss, -40 C, 3.6 V) passed signoff's 30 minutes a run inside the 10 us ramp, because KLU at ngspice's default pivot threshold stalls on the rc netlist's spread of wire resistances. The finished deck sets `.options pivrel=0.1` for itself and takes 19 to 22 s a point on one core (`doc/tia.md`, Start-up).
 
 `make rc` writes the project's own reduced netlists (`rules/extract_rc.tcl` runs Magic's resistance extraction, and `rules/reduce_rc.py` merges wire resistors under 10 Ohm and joins chains through bare nodes). The tia's netlist shrinks from 13,100 to 3,615 resistors, and signoff's lvs and pex accept it through the `extracted` key (tia 2,379 fF against 1,932 fF in signoff's own).
 On the design of 03e5aef the two netlists agree as follows, one deck on one core each:
@@ -122,10 +122,10 @@ On the design of 03e5aef the two netlists agree as follows, one deck on one core
 | tia_startup draft, ss, -40 C, 3.6 V | over 1,800 s | 8.8 to 9.9 s | none | VREF 1.540 V |
 
 The reduced netlist reads the bandwidth 1.2 % high at ss, 125 C and 3.3 % high at ff, and its inner nets take the top cell's label names (SU rather than xbias_su). Its whole spec stage, with the drafts of issue 10 at every point, took 504 s on 2 cores.
-signoff does not use it yet: every row of this landing is judged on signoff's own rc netlist.
+signoff does not use it: every row is judged on signoff's own rc netlist, which the start-up deck can now run on.
 
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
 It is not part of CI; `make verify`, which CI runs, takes a few seconds.
 The whole signoff run with the tia's decks and four faults took 1,153 s on 2 cores at commit b54c043 (`time taskset -c 0,1 signoff run signoff/tia.toml`: spec 589 s for 260 decks, faults 563 s), and 460 s on 8 cores at 63556c6 (spec 172 s, faults 287 s).
 The whole of `.ci/run` on a clean clone of commit 351e851, pinned to 2 cores (`taskset -c 0,1`, with an empty HOME, while other runs used the other six cores), took 1,853 s: 31 minutes, of which signoff's spec stage took 700 s and its faults 633 s.
-Issue 10's decks on the full rc netlist would add about 220 s of spec (30 tia_noise runs and 40 tia_offset samples) and about 210 s of faults, which keeps CI under 45 minutes, but tia_startup cannot run on that netlist, so the start-up rows will need the reduced netlists.
+With issue 10's decks (30 tia_noise, 40 tia_offset and 30 tia_startup runs) and seven faults, `.ci/run` on a clean clone of commit 2345f79, pinned to 2 cores as above, took 2,726 s (45 minutes), of which signoff's spec stage took 1,042 s and its faults 1,130 s, and ended in SIGNOFF PASS. That is inside the 60 minutes of design review R14 with 15 minutes to spare. The faults stage re-simulates each fault's row at all 30 points, so each further fault on a tia row costs about as much as its bench's share of the spec stage; the reduced netlists of `make rc` are the next lever if that margin runs out.

@@ -48,7 +48,7 @@ Every tia bench shares the QPC source model of `benches/qpc_source.inc`: Cpar to
 
 ## Results
 
-From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones), at commit RUNCOMMIT:
+From the `signoff run signoff/tia.toml` of `.ci/run` on a clean clone of commit 2345f79, on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones):
 
 | row | worst | where | limit | margin |
 |---|---|---|---|---|
@@ -59,6 +59,7 @@ From `signoff run signoff/tia.toml` on the netlists extracted with R and C, at a
 | startup | 1.6009 V | fs, 125 C, 3.6 V | 1.2 V to 1.8 V | 0.199 V |
 | startup_slow_ramp | 1.6009 V | fs, 125 C, 3.6 V | 1.2 V to 1.8 V | 0.199 V |
 | startup_release | 41.5 mV | ff, -40 C, 3.6 V | at most 0.3 V | 0.258 V |
+| ib2_operating (own) | 9.09 uA to 11.79 uA | least at ss, -40 C, 3.0 V | 8 uA to 13 uA | 1.09 uA |
 | ib2_after_fast_ramp (own) | 1.00044 | ff, -40 C, 3.6 V | 0.98 to 1.02 | 0.0196 |
 | ib2_after_slow_ramp (own) | 0.99996 | fs, -40 C, 3.6 V | 0.98 to 1.02 | 0.0200 |
 | ota_dc_gain | 65.9 dB | ff, 125 C, 3.0 V | at least 62 dB | 3.9 dB |
@@ -225,18 +226,18 @@ Note that the rows can only see a dead bias at -40 C. At the warmer points a mis
 
 ## Faults
 
-| fault | patch | row | result (`signoff run` at 63556c6) |
+| fault | patch | row | result (`.ci/run` at 2345f79) |
 |---|---|---|---|
 | rf_short | a met1 strap from Rf's IN end to the join of its last two segments but one, so 18 of 20 segments are bypassed | spec:transimpedance | caught: 5.20 kOhm at ff, -40 C, 3.0 V, all 30 points under 20 kOhm |
-| mim_open | the via3 cuts on Cc's top plate dropped in the ota | spec:phase_margin | caught: 22 of 30 tia_loop runs find no crossover |
-| quarter_input_pair | M1, M2 and their dummies MDP at a quarter of their finger width (2.5 um) in `designs/tia.toml` | spec:input_noise | caught (signoff at e372bd4): 6.53 nA at ss, 125 C, 3.0 V, 9 of 30 points over 6 nA |
-| quarter_input_pair_bandwidth | the same | spec:bandwidth | caught (signoff at e372bd4): 9.52 MHz at ss, 125 C, 3.0 V, 2 of 30 points under 10 MHz |
-| startup_injector_on | MSN's gate on VSS in the bias cell of both design files, so nothing pulls SU down and the injector stays on | spec:startup_release | caught at 593e593: su_v 1.02 V to 2.09 V at all 30 points, worst at tt, -40 C, 3.6 V |
+| mim_open | the via3 cuts on Cc's top plate dropped in the ota | spec:phase_margin | caught: 24 of 30 tia_loop runs find no crossover |
+| quarter_input_pair | M1, M2 and their dummies MDP at a quarter of their finger width (2.5 um) in `designs/tia.toml` | spec:input_noise | caught: 6.53 nA at ss, 125 C, 3.0 V, 9 of 30 points over 6 nA |
+| quarter_input_pair_bandwidth | the same | spec:bandwidth | caught: 9.52 MHz at ss, 125 C, 3.0 V, 2 of 30 points under 10 MHz |
+| startup_injector_on | MSN's gate on VSS in the bias cell of both design files, so nothing pulls SU down and the injector stays on | spec:startup_release | caught: su_v 1.02 V to 2.09 V at all 30 points, worst at tt, -40 C, 3.6 V |
 
-startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads. With MSU's gate tied to VDD instead, MSN still pulls SU down, and at tt, 27 C su_v read 9.9 mV and 15.1 mV (3.0 V and 3.6 V), so startup_release passed while VREF read 2.87 V and 3.45 V. IB2 read 118 uA and 180 uA there, and its rows passed as well, because the op that gives its operating value carries the same fault.
+startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads. With MSU's gate tied to VDD instead, MSN still pulls SU down, and at tt, 27 C su_v read 9.9 mV and 15.1 mV (3.0 V and 3.6 V), so startup_release passed while VREF read 2.87 V and 3.45 V. IB2 read 118 uA and 180 uA there, and its ratio rows passed as well, because the op that gives its operating value carries the same fault. So the row ib2_operating now holds IB2 itself between 8 and 13 uA, which that case would fail.
 SU reads 1 V to 2.1 V rather than VDD, because MSP's gate follows VR, and VREF rises to 2.26 V to 3.45 V with the injector on.
 A strap from end to end would short the ports IN and FB, and signoff does not simulate a cell whose ports are shorted, so the strap stops two segments short of FB.
-mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin. The runs that do give a value read 13.9 to 87.7 degrees, and which points lose their value differed between two of three runs of the same fault.
+mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin. Over the five runs of this fault so far (three on the design of 03e5aef, two on this one), 22 to 25 of the 30 points lost their value, not always the same ones, and on the design of 03e5aef the points that gave a value read 13.9 to 87.7 degrees.
 
 Design review R9 expected the quarter-width pair to stay under the noise limit, because the pair sits near the flat minimum of noise against width.
 With Rf at 60 kOhm the design's own worst point is already at 5.81 nA, so the quarter-width pair's 12 % rise there (`hoy size` predicted 6.77 nA) is enough to break the row.
@@ -262,4 +263,4 @@ The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's own currents 
 
 ## What is left
 
-The start-up bench and its three rows, the trim that the input offset waits for, a supply ring and a more compact floorplan (all on `signoff/pending`).
+The trim that the input offset waits for, a supply ring, a more compact floorplan for the area row, and the rest of `signoff/pending`.
