@@ -231,7 +231,7 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         margins: sizer.evaluate(&sizes, &At::typical())?.margins,
         seconds: started.elapsed().as_secs_f64(),
     };
-    // the written design in ngspice at every row's hardest points, with the bias currents scaled there
+    // the written design in ngspice at every point of its rows, fed by its own bias cell there
     progress("the written design at the hardest points in ngspice");
     let written = crate::design::parse(&request.design, &last.text).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
     let mut hardest: Vec<(At, BiasedRun)> = Vec::new();

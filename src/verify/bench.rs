@@ -37,13 +37,13 @@ pub fn simulate(
     simulate_cells(models, benches, netlists, &NETLISTS, run_root, jobs, point, names)
 }
 
-/// The same with the netlist files `cells` from `netlists`.
+/// The same with the netlist files `files` from `netlists`.
 #[allow(clippy::too_many_arguments)]
 pub fn simulate_cells(
     models: &Models,
     benches: &Path,
     netlists: &Path,
-    cells: &[&str],
+    files: &[&str],
     run_root: &Path,
     jobs: usize,
     point: &Point,
@@ -62,7 +62,6 @@ pub fn simulate_cells(
     }
 
     // cells
-    let files = cells;
     let mut cells = String::new();
     for file in files {
         let path = netlists.join(file);

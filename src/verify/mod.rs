@@ -257,7 +257,7 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
 
     let mut table = String::new();
     writeln!(table, "# Prediction table of the read-out\n").unwrap();
-    writeln!(table, "Model against ngspice on the schematic netlists of `{}`, at tt, 27 C, 3.3 V and Cpar = {} F. IB is an ideal 10 uA source and Rf and Cf are the design's own, in the benches. A prediction within {:.0} % passes.\n", request.design.display(), targets.cpar_f, TOLERANCE * 100.0).unwrap();
+    writeln!(table, "Model against ngspice on the schematic netlists of `{}` with the sizer's wiring allowance added, at tt, 27 C, 3.3 V and Cpar = {} F. IB is an ideal 10 uA source and Rf and Cf are the design's own, in the benches. A prediction within {:.0} % passes.\n", request.design.display(), targets.cpar_f, TOLERANCE * 100.0).unwrap();
     writeln!(table, "| figure | bench | predicted | ngspice | error | verdict | model |\n|---|---|---|---|---|---|---|").unwrap();
     for line in &lines {
         let verdict = match line.verdict {
