@@ -153,7 +153,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The margin is budgeted and sized from the loop probe. M3/M4 at L = 2 um with four fingers a side move the mirror pole (43.7, 41.2 and 48.4 degrees), and Cf and GBW close the rest, with bandwidth checked again at ss, 125 C.
      - tia_loop at all 30 points, and pm_deg beside the closed-loop peak at one point
-     - passes: on the extracted tia with Rf at 60 kOhm, tia_loop reads 45.24 to 57.16 degrees over the 30 points (worst at ff, 27 C, 3.0 V), and there its 45.24 degrees sit beside a closed-loop peak of 0.845 dB that a second-order loop would read as 55 degrees (``doc/tia.md``, signoff at b54c043). ``hoy size`` keeps M3/M4 at L = 1 um with four fingers a side, and the probe confirms the margin with them, so R21's L = 2 um is not needed.
+     - passes: on the extracted tia with Rf at 60 kOhm, tia_loop reads 45.24 to 57.16 degrees over the 30 points (worst at ff, 27 C, 3.0 V), and there its 45.24 degrees sit beside a closed-loop peak of 0.845 dB that a second-order loop would read as 55 degrees (``doc/tia.md``, signoff at 63556c6). ``hoy size`` keeps M3/M4 at L = 1 um with four fingers a side, and the probe confirms the margin with them, so R21's L = 2 um is not needed.
    * - R22
      - The power factors were too low. A flat reference still scales as 1/R (1.15 at ff, 125 C, low R, not 1.05), the core's 1.48 becomes 1.56 at IC = 1, and PMOS mirrors copy 2 to 15 % high at 3.6 V. The branch table then reaches 0.99 to 1.02 mW.
      - serious

@@ -126,6 +126,6 @@ signoff does not use it: every row is judged on signoff's own rc netlist, which 
 
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
 It is not part of CI; `make verify`, which CI runs, takes a few seconds.
-The whole signoff run with the tia's decks and four faults took 1,153 s on 2 cores at commit b54c043 (`time taskset -c 0,1 signoff run signoff/tia.toml`: spec 589 s for 260 decks, faults 563 s), and 460 s on 8 cores at 63556c6 (spec 172 s, faults 287 s).
+The whole signoff run with the tia's decks and four faults took 1,153 s on 2 cores at commit 63556c6 (`time taskset -c 0,1 signoff run signoff/tia.toml`: spec 589 s for 260 decks, faults 563 s), and 460 s on 8 cores on the tree just before it (spec 172 s, faults 287 s).
 The whole of `.ci/run` on a clean clone of commit 351e851, pinned to 2 cores (`taskset -c 0,1`, with an empty HOME, while other runs used the other six cores), took 1,853 s: 31 minutes, of which signoff's spec stage took 700 s and its faults 633 s.
 With issue 10's decks (30 tia_noise, 40 tia_offset and 30 tia_startup runs) and seven faults, `.ci/run` on a clean clone of commit 2345f79, pinned to 2 cores as above, took 2,726 s (45 minutes), of which signoff's spec stage took 1,042 s and its faults 1,130 s, and ended in SIGNOFF PASS. That is inside the 60 minutes of design review R14 with 15 minutes to spare. The faults stage re-simulates each fault's row at all 30 points, so each further fault on a tia row costs about as much as its bench's share of the spec stage; the reduced netlists of `make rc` are the next lever if that margin runs out.

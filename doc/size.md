@@ -77,7 +77,7 @@ There is no blanket margin. The first search takes the fits' rms errors as margi
 
 ## Results
 
-From `make size` at commit b54c043 (277.9 s of search on 6 threads, 4 min 43 s in all):
+From `make size` on the tree committed as ce3f7c5 (277.9 s of search on 6 threads, 4 min 43 s in all):
 
 | row | hardest point | predicted, corrected | limit |
 |---|---|---|---|
@@ -136,7 +136,7 @@ After the last search, `hoy size` runs the prediction benches again at every poi
 
 The model figures in this table are uncorrected; the search judged them after the ratios above.
 signoff then measured the drawn tia on its extracted netlist (`doc/tia.md`): bandwidth 10.28 MHz, phase margin 45.24 degrees at ff, 27 C, 3.0 V, power 0.969 mW and the ota's DC gain 65.9 dB, every one met.
-The stretch row ota_offset_sigma is missed at 2.16 mV against 2 mV from 40 samples at tt (`signoff run` at b54c043). The sizer does not weigh mismatch.
+The stretch row ota_offset_sigma is missed at 2.16 mV against 2 mV from 40 samples at tt (`signoff run` at 63556c6, and again in `.ci/run` at 2345f79). The sizer does not weigh mismatch.
 
 With a quarter-width pair the predicted noise at ss, 125 C is 6.77 nA, over the 6 nA row, so with Rf at 60 kOhm the quarter_input_pair fault may be caught, unlike design review R9's expectation for 100 kOhm. The bandwidth there is 9.47 MHz.
 The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), now 3.30 nA with Rf at 60 kOhm (2.87 nA at 100 kOhm). It is a stated model outside the kit's range and is not a pass mark.

@@ -247,11 +247,11 @@ With Rf at 60 kOhm the design's own worst point is already at 5.81 nA, so the qu
 The loop margin is read from the probe, not from the closed-loop peak, because Cf's own pole flattens the peak (design review R21).
 On the extracted netlist at tt, 27 C, 3.0 V, `tia_loop` reads 50.96 degrees and `tia_ac` a peak of 0.235 dB over zt_ohm. A plain second-order loop with that peak would have a damping of 0.62 and about 60 degrees, so both readings place the margin between 50 and 60 degrees and neither near 35.
 At ff, 27 C, 3.0 V, the worst point, the probe reads 45.24 degrees and the peak of 0.845 dB would suggest 55 degrees, so there the peak hides about 10 degrees.
-Both pairs are from the run folders of `taskset -c 0,1 signoff run signoff/tia.toml` at commit b54c043.
+Both pairs are from the run folders of `taskset -c 0,1 signoff run signoff/tia.toml` at commit 63556c6.
 
 ## Power
 
-The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's own currents there (`predict_bias` on the schematic, in `build/size/report.md` of `make size` at b54c043) and the ota's mirror ratios, agrees with `tia_op` on the extracted netlist within 0.3 %:
+The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's own currents there (`predict_bias` on the schematic, in `build/size/report.md` of `make size` on the tree committed as ce3f7c5) and the ota's mirror ratios, agrees with `tia_op` on the extracted netlist within 0.3 %:
 
 | branch | current there |
 |---|---|
