@@ -25,7 +25,7 @@ pub fn log_widths(from: f64, to: f64, count: usize) -> Vec<f64> {
 }
 
 pub fn design_file(sizes: &Sizes, command: &str, ib_a: f64) -> String {
-    let per_reference = |current: f64| (current / ib_a * sizes.reference_fingers as f64).round() as u32;
+    let per_reference = |current: f64| sizes.mirror_fingers(current, ib_a);
     let mos = |out: &mut String, name: &str, device: &str, w: f64, l: f64, fingers: u32, nets: [&str; 4]| {
         writeln!(out, "[[cell.device]]\nname = \"{name}\"\ndevice = \"{device}\"\nw = {w}\nl = {l}\nfingers = {fingers}").unwrap();
         writeln!(out, "d = \"{}\"\ng = \"{}\"\ns = \"{}\"\nb = \"{}\"\n", nets[0], nets[1], nets[2], nets[3]).unwrap();
@@ -166,8 +166,8 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
         ("M3, M4", "pfet_g5v0d10v5", sizes.mirror_w_um, sizes.mirror_fingers, sizes.mirror_l_um, side, Some(typical.ic3), Some(typical.gm3)),
         ("M6", "pfet_g5v0d10v5", sizes.second_w_um, sizes.second_fingers, sizes.second_l_um, typical.second_a, Some(typical.ic6), Some(typical.gm6)),
         mirror_row("MB", sizes.reference_fingers, t.ib_a)?,
-        mirror_row("M5", (sizes.tail_a / t.ib_a * sizes.reference_fingers as f64).round() as u32, typical.tail_a)?,
-        mirror_row("M7", (sizes.second_a / t.ib_a * sizes.reference_fingers as f64).round() as u32, typical.second_a)?,
+        mirror_row("M5", sizes.mirror_fingers(sizes.tail_a, t.ib_a), typical.tail_a)?,
+        mirror_row("M7", sizes.mirror_fingers(sizes.second_a, t.ib_a), typical.second_a)?,
     ];
     for (name, device, w, fingers, l, current, ic, gm) in rows {
         writeln!(out, "| {name} | {device} | {w} x {fingers} | {l} | {} | {} | {} |", eng(current, "A"), ic.map(|v| format!("{v:.3}")).unwrap_or("-".into()), figure(gm, "S")).unwrap();

@@ -160,8 +160,8 @@ impl Wiring {
     /// At `sizes`, with M5 and M7 counted as the mirrors from `ib_a` draw them.
     pub fn of(&self, sizes: &Sizes, ib_a: f64) -> NodeWiring {
         let pair = sizes.pair_fingers as f64;
-        let tail_source = (sizes.tail_a / ib_a * sizes.reference_fingers as f64).round();
-        let second_load = (sizes.second_a / ib_a * sizes.reference_fingers as f64).round();
+        let tail_source = sizes.mirror_fingers(sizes.tail_a, ib_a) as f64;
+        let second_load = sizes.mirror_fingers(sizes.second_a, ib_a) as f64;
         let second = sizes.second_fingers as f64;
         let at = |t: NodeTerms| t.fixed + pair * (t.pair + t.pair_per_um * sizes.pair_l_um) + tail_source * t.tail_source + second_load * t.second_load + second * t.second;
         NodeWiring {
@@ -537,8 +537,8 @@ impl Sizer<'_> {
         let cc = self.passives.capacitor(at, sizes.cc_side_um)?;
         let cf = self.passives.capacitor(at, sizes.cf_side_um)? + wiring.across_cf;
         let load = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.bias_l_um, sizes.bias_w_um, 1.65, 0.0))?;
-        let w7 = sizes.bias_w_um * (sizes.second_a / self.targets.ib_a * sizes.reference_fingers as f64).round();
-        let w5 = sizes.bias_w_um * (sizes.tail_a / self.targets.ib_a * sizes.reference_fingers as f64).round();
+        let w7 = sizes.bias_w_um * sizes.mirror_fingers(sizes.second_a, self.targets.ib_a) as f64;
+        let w5 = sizes.bias_w_um * sizes.mirror_fingers(sizes.tail_a, self.targets.ib_a) as f64;
         let g1 = pair.gds(side, w1) + mirror.gds(side, w3);
         let g2 = second.gds(second_a, w6) + load.gds(second_a, w7);
         let circuit = Loop {
@@ -743,6 +743,11 @@ impl Sizer<'_> {
 }
 
 impl Sizes {
+    /// Fingers of a bias mirror output (M5, M7) that carries `current_a` from the reference `ib_a`.
+    pub fn mirror_fingers(&self, current_a: f64, ib_a: f64) -> u32 {
+        (current_a / ib_a * self.reference_fingers as f64).round() as u32
+    }
+
     /// The sizes that a design file holds, read back for predictions. The tail and second-stage
     /// currents follow from the bias mirror's finger counts and the reference current.
     pub fn from_design(design: &Design, ib_a: f64) -> Result<Sizes> {
