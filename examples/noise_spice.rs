@@ -46,7 +46,7 @@ fn run(args: &[String]) -> Result<String> {
     check_pair(&design, l_um, fingers)?;
 
     let at = At::typical();
-    let point = bench::Point { corner: at.process, temp_c: at.temp_c, vdd_v: at.vdd_v, cpar_f: spec.cpar_f, ib_a: spec.ib_a, ib2_a: spec.ib_a };
+    let point = bench::Point { corner: at.process, rescap: at.rescap, temp_c: at.temp_c, vdd_v: at.vdd_v, cpar_f: spec.cpar_f, ib_a: spec.ib_a, ib2_a: spec.ib_a };
     let models = Models::from_env()?;
     let started = Instant::now();
     let figures = bench::simulate(&models, &repository("benches"), Path::new(netlists), Path::new(run_root), 1, &point, &["predict_noise"])?;

@@ -14,7 +14,8 @@ fn bias_op(corner: &str, temp_c: f64, vdd: f64) -> std::collections::BTreeMap<St
 
     let bench = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/bias_op.sp")).unwrap();
     let (title, rest) = bench.split_once('\n').unwrap();
-    let header = Models::from_env().unwrap().header_of(corner, temp_c, &[Part::Mos, Part::Passive]).unwrap();
+    let passive = hoyampsizer::pdk::passive_corner(corner).unwrap();
+    let header = Models::from_env().unwrap().header_of(corner, passive, temp_c, &[Part::Mos, Part::Passive]).unwrap();
     let deck = format!("{title}\n{header}.param vdd={vdd}\n.include \"{}\"\n{rest}", netlist.display());
     let runs = tempfile::tempdir().unwrap();
     spice::run(runs.path(), "bias_op", &deck).unwrap().values().unwrap()

@@ -35,6 +35,8 @@ fn targets() -> Targets {
         power_w: (1e-3, vec![fast_hot]),
         transimpedance_ohm: (20e3, vec![fast_cold]),
         ota_dc_gain_db: Some((62.0, vec![At::new("fs", 125.0, 3.6, "nom")])),
+        phase_margin_open_deg: None,
+        offset_points: vec![At::typical()],
     }
 }
 
@@ -46,6 +48,11 @@ fn ideal_loop() -> Loop {
         gm6: 10.0,
         g1: 1e-6,
         g2: 1e-6,
+        gm_c: 10.0,
+        g_c: 1e-9,
+        g_pair: 1e-9,
+        c_n1c: 1e-18,
+        c_xc: 1e-18,
         c_mirror: 1e-18,
         c_x: 1e-18,
         c_out: 1e-12,
@@ -215,9 +222,11 @@ fn least_power_is_found_whatever_the_order_of_the_currents() {
         mirror_lengths_um: vec![1.0],
         mirror_fingers: vec![4],
         second_fingers: vec![6],
+        cascode_lengths_um: vec![1.0],
+        cascode_fingers: vec![4],
         nulling_factors: vec![3.0],
         cc_f: vec![0.2e-12],
-        cf_f: vec![0.16e-12],
+        cf_f: vec![0.12e-12],
     };
     let quiet = |_: &str| {};
     let a = search::optimise(&sizer, &small(vec![50e-6, 80e-6], vec![110e-6, 130e-6]), &base, 2, &quiet).unwrap();
@@ -238,7 +247,7 @@ fn least_power_is_found_whatever_the_order_of_the_currents() {
                 mirror_fingers: 4,
                 second_fingers: 6,
                 cc_side_um: passives.cap_side(0.2e-12).unwrap(),
-                cf_side_um: passives.cap_side(0.16e-12).unwrap(),
+                cf_side_um: passives.cap_side(0.12e-12).unwrap(),
                 ..base.clone()
             };
             if !sizer.in_model_range(&sizes).unwrap() || !sizer.offset_ok(&sizes).unwrap() {
@@ -377,7 +386,7 @@ fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
             assert!(error.abs() < 0.05, "{name}, {node}: {:.1} fF against {extracted} fF extracted", model * 1e15);
         }
     }
-    assert_eq!(Wiring::NONE.of(&template, 10e-6), NodeWiring { x: 0.0, mirror: 0.0, tail: 0.0, out: 0.0, input: 0.0, across_cf: 0.0, rf: 0.0 });
+    assert_eq!(Wiring::NONE.of(&template, 10e-6), NodeWiring { x: 0.0, mirror: 0.0, xc: 0.0, n1c: 0.0, tail: 0.0, out: 0.0, input: 0.0, across_cf: 0.0, rf: 0.0 });
 
     // IN to FB beside Cf, and Rf's extracted transimpedance over the schematic's at ff, -40 C,
     // taken as resistance in series: Cf of 8.795 and 11.25 um, 20 segments each
@@ -391,7 +400,7 @@ fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
 
 #[test]
 fn wiring_goes_into_the_ota_netlist_and_a_netlist_without_its_end_is_refused() {
-    let wiring = NodeWiring { x: 89e-15, mirror: 69e-15, tail: 0.0, out: 73e-15, input: 67e-15, across_cf: 15e-15, rf: 1240.0 };
+    let wiring = NodeWiring { x: 89e-15, mirror: 69e-15, xc: 80e-15, n1c: 0.0, tail: 0.0, out: 73e-15, input: 67e-15, across_cf: 15e-15, rf: 1240.0 };
     let netlist = ".subckt ota INP INN OUT IB IB2 VDD VSS\nXM1 N1 INN TAIL VSS nfet\n.ends ota\n";
     let with = verify::with_wiring(netlist, &wiring).unwrap();
     assert!(with.contains("Cwire_x X VSS 8.9e-14\n"), "{with}");

@@ -16,6 +16,10 @@ fn locked_limits() -> PathBuf {
     manifest("signoff/tia.limits.toml")
 }
 
+fn own_configuration() -> PathBuf {
+    manifest("signoff/tia.toml")
+}
+
 /// `text` with each `from` replaced by its `to`. Every `from` must occur exactly once.
 fn edit(text: &str, edits: &[(&str, &str)]) -> String {
     let mut text = text.to_string();
@@ -53,11 +57,10 @@ fn committed_spec_parses() {
     assert_eq!(spec.node_noise_band_hz, (1e3, 10e9));
 
     let names: Vec<&str> = spec.rows.iter().map(|row| row.name.as_str()).collect();
-    assert_eq!(names, ["bandwidth", "transimpedance", "phase_margin", "input_noise", "power", "input_node_noise", "ota_dc_gain"]);
+    assert_eq!(names, ["bandwidth", "transimpedance", "phase_margin", "phase_margin_qpc_open", "input_noise", "power", "input_node_noise", "ota_dc_gain"]);
 
     let bandwidth = spec.row("bandwidth").unwrap();
     assert_eq!(bandwidth.limit, Limit::Min(10e6));
-    assert_eq!(bandwidth.at.len(), 1);
     assert_eq!(bandwidth.at[0].process, "ss");
     assert_eq!((bandwidth.at[0].temp_c, bandwidth.at[0].vdd_v, bandwidth.at[0].rescap), (125.0, 3.0, RcCorner::High));
 
@@ -65,24 +68,77 @@ fn committed_spec_parses() {
     assert_eq!(transimpedance.limit, Limit::Min(20e3));
     assert_eq!(transimpedance.frequency_hz, Some(100e3));
 
-    let phase_margin = spec.row("phase_margin").unwrap();
-    let points: Vec<(f64, f64)> = phase_margin.at.iter().map(|point| (point.temp_c, point.vdd_v)).collect();
-    assert_eq!(points, [(-40.0, 3.6), (125.0, 3.6), (27.0, 3.0), (125.0, 3.0)]);
-    assert!(phase_margin.at.iter().all(|point| point.process == "ff" && point.rescap == RcCorner::Low));
-
     let Limit::Max(noise) = spec.row("input_noise").unwrap().limit else { panic!("input_noise is an upper limit") };
     assert!(close(noise, 6e-9));
     let Limit::Max(power) = spec.row("power").unwrap().limit else { panic!("power is an upper limit") };
     assert!(close(power, 1e-3));
-    assert_eq!(spec.row("power").unwrap().at[0].temp_c, 125.0);
+    assert_eq!(spec.row("phase_margin_qpc_open").unwrap().limit, Limit::Min(45.0));
     assert_eq!(spec.row("ota_dc_gain").unwrap().at[0].rescap, RcCorner::Nom);
     assert!(spec.row("startup").is_none());
+}
+
+/// Whether `row` of the sizer's targets holds the point (process, temperature, supply, R and C).
+fn holds(points: &[hoyampsizer::size::sizer::At], process: &str, temp_c: f64, vdd_v: f64, rescap: &str) -> bool {
+    points.iter().any(|at| at.process == process && at.temp_c == temp_c && at.vdd_v == vdd_v && at.rescap == rescap)
+}
+
+#[test]
+fn the_sizers_hardest_points_hold_the_crossings_and_the_open_qpc() {
+    let spec = spec::load(&committed_spec()).unwrap();
+    let targets = hoyampsizer::size::sizer::Targets::from_spec(&spec).unwrap();
+
+    // the crossing run at 1f3f227: the margin at 3.0 V with low R and C whatever the transistors,
+    // the power at 125 C, 3.6 V with low R and C at fs and ss, bandwidth and noise at ff with high R and C
+    let margin = &targets.phase_margin_deg.1;
+    assert!(holds(margin, "ss", 27.0, 3.0, "low") && holds(margin, "sf", 125.0, 3.0, "low"), "{margin:?}");
+    assert!(margin.iter().all(|at| at.rescap == "low"), "{margin:?}");
+    let power = &targets.power_w.1;
+    assert!(holds(power, "fs", 125.0, 3.6, "low") && holds(power, "ss", 125.0, 3.6, "low") && holds(power, "ff", 125.0, 3.6, "low"), "{power:?}");
+    assert!(holds(&targets.bandwidth_hz.1, "ff", 125.0, 3.0, "high") && holds(&targets.bandwidth_hz.1, "ss", 125.0, 3.0, "high"));
+    assert!(holds(&targets.input_noise_a.1, "ff", 125.0, 3.0, "high") && holds(&targets.input_noise_a.1, "ss", 125.0, 3.0, "high"));
+
+    // the open QPC at the worst crossings of the schematic runs
+    let (limit, open) = targets.phase_margin_open_deg.as_ref().expect("the sizer must size the loop with the QPC open");
+    assert_eq!(*limit, 45.0);
+    assert!(holds(open, "ss", 27.0, 3.0, "low") && holds(open, "sf", 125.0, 3.0, "low") && holds(open, "ff", 125.0, 3.0, "low"), "{open:?}");
+
+    // the offset rule at every process corner, cold and hot, with every R and C corner
+    let offsets = &targets.offset_points;
+    assert_eq!(offsets.len(), 31);
+    for process in ["tt", "ss", "ff", "sf", "fs"] {
+        for temp_c in [-40.0, 125.0] {
+            for rescap in ["low", "nom", "high"] {
+                assert!(holds(offsets, process, temp_c, 3.6, rescap), "no offset point at {process}, {temp_c} C, {rescap}");
+            }
+        }
+    }
 }
 
 #[test]
 fn committed_spec_keeps_the_locked_limits() {
     let spec = spec::load(&committed_spec()).unwrap();
-    assert_eq!(spec::check_limits(&spec, &locked_limits()).unwrap(), 7);
+    assert_eq!(spec::check_limits(&spec, &locked_limits(), &own_configuration()).unwrap(), 8);
+}
+
+#[test]
+fn the_own_row_is_held_to_the_own_configuration() {
+    let spec = spec::load(&committed_spec()).unwrap();
+    let own = std::fs::read_to_string(own_configuration()).unwrap();
+    let scratch = tempfile::tempdir().unwrap();
+    let row = "name = \"phase_margin_qpc_open\"\nfigure = \"tia_loop_open.pm_deg\"\ncell = \"tia\"\nmin = 45\n";
+    let cases = [
+        (row, row.replace("min = 45", "min = 44.9"), "min 44.9 deg in"),
+        (row, row.replace("min = 45", "min = 45.1"), "min 45.1 deg in"),
+        (row, row.replace("phase_margin_qpc_open", "phase_margin_open"), "row phase_margin_qpc_open is not in"),
+    ];
+    for (index, (from, to, expected)) in cases.iter().enumerate() {
+        let path = scratch.path().join(format!("own_{index}.toml"));
+        std::fs::write(&path, edit(&own, &[(from, to)])).unwrap();
+        let error = spec::check_limits(&spec, &locked_limits(), &path).expect_err(to);
+        assert!(format!("{error:#}").contains(expected), "{to}: {error:#}");
+    }
+    let error = spec::check_limits(&spec, &locked_limits(), &scratch.path().join("absent.toml")).unwrap_err();
+    assert!(format!("{error:#}").contains("absent.toml"), "{error:#}");
 }
 
 #[test]
@@ -94,7 +150,7 @@ fn changed_limit_fails_the_lock_check() {
         ("max = 6\n", "max = 6.01\n", "row input_noise"),
         ("max = 6\n", "max = 5.99\n", "row input_noise"),
         ("max = 1\n", "max = 1.001\n", "row power"),
-        ("min = 45\n", "min = 44.9\n", "row phase_margin"),
+        ("name = \"phase_margin\"\nmin = 45\n", "name = \"phase_margin\"\nmin = 44.9\n", "row phase_margin"),
         ("min = 20\n", "min = 19\n", "row transimpedance"),
         ("max = 180\n", "max = 181\n", "row input_node_noise"),
         ("min = 62\n", "min = 60\n", "row ota_dc_gain"),
@@ -103,7 +159,7 @@ fn changed_limit_fails_the_lock_check() {
     ];
     for (from, to, expected) in cases {
         let spec = spec::parse(&committed_spec(), &edit(&text, &[(from, to)])).unwrap();
-        let error = spec::check_limits(&spec, &locked_limits()).expect_err(to);
+        let error = spec::check_limits(&spec, &locked_limits(), &own_configuration()).expect_err(to);
         assert!(error.to_string().contains(expected), "{to}: {error}");
     }
 }
@@ -116,11 +172,11 @@ fn faulty_limits_file_fails_the_lock_check() {
     let bandwidth = "min = 10e6\nunit = \"Hz\"";
     let cases = [
         (bandwidth, "min = 10e6\nunit = \"MHz\"", "unit"),
-        (bandwidth, "max = 10e6\nunit = \"Hz\"", "max 10 MHz in the limits file, min 10 MHz here"),
+        (bandwidth, "max = 10e6\nunit = \"Hz\"", "max 10 MHz in "),
         (bandwidth, "min = 10e6\nmax = 20e6\nunit = \"Hz\"", "both min and max"),
         (bandwidth, "unit = \"Hz\"", "no limit"),
         (bandwidth, "min = \"ten\"\nunit = \"Hz\"", "not a number"),
-        ("name = \"input_node_noise\"", "name = \"input_node_noise_old\"", "not in the limits file"),
+        ("name = \"input_node_noise\"", "name = \"input_node_noise_old\"", "is not in "),
         ("max = 6e-9", "max = 6.5e-9", "row input_noise"),
         ("temp = [-40, 27, 125], cpar = \"2.5p\" }\n\n[[spec]]\nname = \"transimpedance\"", "temp = [-40, 27, 150], cpar = \"2.5p\" }\n\n[[spec]]\nname = \"transimpedance\"", "temp spans"),
         ("vdd = [3.0, 3.6], temp = [-40, 27, 125] }\n\n[[spec]]\nname = \"bandwidth\"", "vdd = [3.3, 3.6], temp = [-40, 27, 125] }\n\n[[spec]]\nname = \"bandwidth\"", "vdd spans"),
@@ -131,11 +187,11 @@ fn faulty_limits_file_fails_the_lock_check() {
     for (index, (from, to, expected)) in cases.iter().enumerate() {
         let path = scratch.path().join(format!("limits_{index}.toml"));
         std::fs::write(&path, edit(&lock, &[(from, to)])).unwrap();
-        let error = spec::check_limits(&spec, &path).expect_err(to);
+        let error = spec::check_limits(&spec, &path, &own_configuration()).expect_err(to);
         assert!(format!("{error:#}").contains(expected), "{to}: {error:#}");
     }
 
-    let error = spec::check_limits(&spec, &scratch.path().join("absent.toml")).unwrap_err();
+    let error = spec::check_limits(&spec, &scratch.path().join("absent.toml"), &own_configuration()).unwrap_err();
     assert!(error.to_string().contains("absent.toml"), "{error}");
 }
 
@@ -148,7 +204,7 @@ fn lock_ranges_are_read_in_any_order() {
     let reordered = lock.replace("vdd = [3.0, 3.6], temp = [-40, 27, 125]", "vdd = [3.6, 3.0], temp = [125, -40, 27]");
     assert_ne!(reordered, lock);
     std::fs::write(&path, reordered).unwrap();
-    assert_eq!(spec::check_limits(&spec, &path).unwrap(), 7);
+    assert_eq!(spec::check_limits(&spec, &path, &own_configuration()).unwrap(), 8);
 }
 
 #[test]

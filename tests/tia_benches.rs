@@ -10,7 +10,7 @@ use hoyampsizer::verify::bench::{self, Point};
 const BOLTZMANN: f64 = 1.380649e-23;
 
 fn typical() -> Point {
-    Point { corner: "tt".to_string(), temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12, ib_a: 10e-6, ib2_a: 10e-6 }
+    Point { corner: "tt".to_string(), rescap: "nom".to_string(), temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12, ib_a: 10e-6, ib2_a: 10e-6 }
 }
 
 fn run(bench: &str, cell: &str) -> BTreeMap<String, f64> {
@@ -56,4 +56,42 @@ fn tia_offset_reads_in_minus_vref_in_both_signs() {
         let read = values["tia_offset.vin_vref_v"];
         assert!((read - offset).abs() < 1e-7, "{cell}: {values:?}, expected {offset:e}");
     }
+}
+
+// loop with the QPC pinched off
+
+/// The read-out's schematic netlists, written from the committed design.
+fn design_cells(folder: &Path) {
+    let design = hoyampsizer::design::load(Path::new("designs/tia.toml")).unwrap();
+    let mut text = String::new();
+    for cell in ["ota", "bias", "tia"] {
+        text.push_str(&hoyampsizer::design::netlist::write(&design, cell).unwrap());
+    }
+    std::fs::write(folder.join("tia.spice"), text).unwrap();
+}
+
+#[test]
+fn tia_loop_open_reads_tia_loop_with_the_qpc_resistor_made_very_large() {
+    let cells = tempfile::tempdir().unwrap();
+    design_cells(cells.path());
+
+    // tia_loop beside a copy of the source model whose 25 kOhm is 1 TOhm
+    let benches = tempfile::tempdir().unwrap();
+    for deck in ["tia_loop.sp", "tia_loop_open.sp"] {
+        std::fs::copy(Path::new("benches").join(deck), benches.path().join(deck)).unwrap();
+    }
+    let source = std::fs::read_to_string("benches/qpc_source.inc").unwrap();
+    assert!(source.contains("Rqpc IN FAR 25k noisy=0"), "the source model's QPC line has moved: {source}");
+    std::fs::write(benches.path().join("qpc_source.inc"), source.replace("Rqpc IN FAR 25k", "Rqpc IN FAR 1e12")).unwrap();
+
+    let runs = tempfile::tempdir().unwrap();
+    let models = Models::from_env().unwrap();
+    let values = bench::simulate_cells(&models, benches.path(), cells.path(), &["tia.spice"], runs.path(), 2, &typical(), &["tia_loop", "tia_loop_open"]).unwrap();
+    let (large, open) = (values["tia_loop.pm_deg"], values["tia_loop_open.pm_deg"]);
+    eprintln!("tia_loop with 1 TOhm {large:.3} degrees, tia_loop_open {open:.3} degrees");
+    assert!((large - open).abs() < 0.1, "{values:?}");
+
+    // and the 25 kOhm of the bench itself reads a margin of its own
+    let biased = bench::simulate_cells(&models, Path::new("benches"), cells.path(), &["tia.spice"], runs.path(), 1, &typical(), &["tia_loop"]).unwrap()["tia_loop.pm_deg"];
+    assert!(biased - open > 1.0, "the QPC's 25 kOhm should buy margin: {biased:.3} against {open:.3} degrees open");
 }

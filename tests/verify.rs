@@ -7,14 +7,14 @@ use std::time::Instant;
 use hoyampsizer::spice::Models;
 use hoyampsizer::verify::bench::{self, Point};
 
-const BENCHES: [&str; 5] = ["predict_op", "predict_ota", "predict_ac", "predict_loop", "predict_noise"];
+const BENCHES: [&str; 6] = ["predict_op", "predict_ota", "predict_ac", "predict_loop", "predict_loop_open", "predict_noise"];
 
 fn models() -> Models {
     Models::from_env().unwrap()
 }
 
 fn typical() -> Point {
-    Point { corner: "tt".to_string(), temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12, ib_a: 10e-6, ib2_a: 10e-6 }
+    Point { corner: "tt".to_string(), rescap: "nom".to_string(), temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12, ib_a: 10e-6, ib2_a: 10e-6 }
 }
 
 /// The stand-in cells of `tests/cases/ideal_loop` under the names the benches instantiate.
@@ -310,7 +310,8 @@ fn every_bench_runs_on_the_generated_netlists() {
     within(&values, "predict_ota.dc_gain_db", 62.0, 120.0);
     within(&values, "predict_ota.gbw_hz", 50e6, 1e9);
     within(&values, "predict_ota.slope_db_dec", -21.0, -19.0);
-    within(&values, "predict_ota.ugf_hz", 10e6, values["predict_ota.gbw_hz"]);
+    // Rz's zero lifts the gain over the single-pole roll-off near crossover
+    within(&values, "predict_ota.ugf_hz", 10e6, 2.0 * values["predict_ota.gbw_hz"]);
 
     // closed loop, at the specification's Rf
     let rf = hoyampsizer::size::spec::load(Path::new("specs/qpc_readout.toml")).unwrap().rf_ohm;
@@ -318,6 +319,10 @@ fn every_bench_runs_on_the_generated_netlists() {
     within(&values, "predict_ac.bw_hz", 1e6, 100e6);
     within(&values, "predict_loop.pm_deg", -180.0, 180.0);
     within(&values, "predict_loop.fc_hz", 1e6, values["predict_ota.ugf_hz"]);
+
+    // with the QPC pinched off the feedback factor's pole falls, and the margin with it
+    within(&values, "predict_loop_open.pm_deg", -180.0, values["predict_loop.pm_deg"]);
+    within(&values, "predict_loop_open.fc_hz", 1e6, values["predict_ota.ugf_hz"]);
 
     // noise, above the feedback resistor's own 4kT/Rf
     let floor = (4.0 * 1.380649e-23 * 300.15 / rf).sqrt();

@@ -14,8 +14,11 @@ pub const MODEL_LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
 
 pub const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
+/// Corners of the resistor and capacitor models, which the kit sets apart from the transistors'.
+pub const PASSIVE_CORNERS: [&str; 3] = ["low", "nom", "high"];
+
 /// Resistor and capacitor corner that goes with a process corner. The specification
-/// pairs ss with high R and C and ff with low ones; the crossed pairings are a study of their own.
+/// pairs ss with high R and C and ff with low ones; the other pairings are the corner crossings.
 pub fn passive_corner(corner: &str) -> Option<&'static str> {
     match corner {
         "tt" | "sf" | "fs" => Some("nom"),

@@ -1,5 +1,6 @@
-//! Small-signal model of the read-out: the two-stage Miller OTA with its mirror node, the nulling
-//! resistor, Rf parallel Cf, and the source model on IN, solved by nodal analysis at each frequency.
+//! Small-signal model of the read-out: the two-stage OTA with its mirror node, the cascodes over
+//! the pair and the compensation from OUT into M2's cascode node, Rf parallel Cf, and the source
+//! model on IN, solved by nodal analysis at each frequency.
 
 use std::f64::consts::PI;
 use std::ops::{Add, Div, Mul, Neg, Sub};
@@ -78,9 +79,17 @@ pub struct Loop {
     pub gm1: f64,
     pub gm3: f64,
     pub gm6: f64,
-    /// Conductance to AC ground at the first-stage output X and at OUT
+    /// Conductance to AC ground at the first-stage output X (M4's own) and at OUT
     pub g1: f64,
     pub g2: f64,
+    /// The cascodes M1C and M2C: gm and output conductance, gates on AC ground
+    pub gm_c: f64,
+    pub g_c: f64,
+    /// Output conductance of each pair device, at its cascode node
+    pub g_pair: f64,
+    /// The cascode nodes N1C (under M1C) and XC (under M2C, where Cc feeds back) to AC ground
+    pub c_n1c: f64,
+    pub c_xc: f64,
     pub c_mirror: f64,
     pub c_x: f64,
     /// OUT to AC ground, load included
@@ -93,10 +102,11 @@ pub struct Loop {
     /// Rf's capacitance to the substrate, spread along it
     pub c_rf: f64,
     pub cf: f64,
+    /// The QPC's resistance, infinite when it is pinched off
     pub rqpc: f64,
     /// IN to AC ground: Cpar and the pair's gate-bulk capacitance
     pub c_in: f64,
-    /// The driven device's gate to its source (the tail) and to its drain (the mirror node)
+    /// The driven device's gate to its source (the tail) and to its drain (N1C)
     pub c_gs1: f64,
     pub c_gd1: f64,
     pub c_gb1: f64,
@@ -112,7 +122,9 @@ const CZ: usize = 2;
 const OUT: usize = 3;
 const IN: usize = 4;
 const TAIL: usize = 5;
-const NODES: usize = 6;
+const N1C: usize = 6;
+const XC: usize = 7;
+const NODES: usize = 8;
 
 impl Loop {
     /// Node voltages for a current `drive` into IN. With `test` set, the pair is driven by that
@@ -140,9 +152,17 @@ impl Loop {
         y[X][X] = g(self.g1) + s(self.c_x);
         y[OUT][X] = g(self.gm6);
         y[OUT][OUT] = g(self.g2) + s(self.c_out);
-        between(&mut y, X, CZ, s(self.cc));
+        between(&mut y, XC, CZ, s(self.cc));
         between(&mut y, X, OUT, s(self.c_x_out));
         between(&mut y, CZ, OUT, g(1.0 / self.rz));
+
+        // Cascodes, M1C from N1 down to N1C and M2C from X down to XC, gates on AC ground
+        for (drain, source) in [(MIRROR, N1C), (X, XC)] {
+            y[drain][drain] = y[drain][drain] + g(self.g_c);
+            y[drain][source] = y[drain][source] - g(self.gm_c + self.g_c);
+            y[source][source] = y[source][source] + g(self.gm_c + self.g_c + self.g_pair) + s(if source == N1C { self.c_n1c } else { self.c_xc });
+            y[source][drain] = y[source][drain] - g(self.g_c);
+        }
 
         // feedback and the source model
         between(&mut y, OUT, IN, s(self.cf));
@@ -154,30 +174,30 @@ impl Loop {
         y[IN][IN] = y[IN][IN] + g(1.0 / self.rqpc) + s(self.c_in);
         i[IN] = g(drive);
 
-        // The pair: M1 from the mirror node to the tail, driven by V(IN), and M2 from X to the
-        // tail with its gate on AC ground.
+        // The pair: M1 from N1C to the tail, driven by V(IN), and M2 from XC to the tail with
+        // its gate on AC ground.
         between(&mut y, IN, TAIL, s(self.c_gs1));
-        between(&mut y, IN, MIRROR, s(self.c_gd1));
+        between(&mut y, IN, N1C, s(self.c_gd1));
         y[IN][IN] = y[IN][IN] + s(self.c_gb1);
         y[TAIL][TAIL] = y[TAIL][TAIL] + g(self.g_tail) + s(self.c_tail);
         let gm = g(self.gm1);
-        y[MIRROR][TAIL] = y[MIRROR][TAIL] - gm;
+        y[N1C][TAIL] = y[N1C][TAIL] - gm;
         y[TAIL][TAIL] = y[TAIL][TAIL] + gm + gm;
-        y[X][TAIL] = y[X][TAIL] - gm;
+        y[XC][TAIL] = y[XC][TAIL] - gm;
         // Channel noise referred to the gate adds to M1's controlling voltage only; the gate
         // capacitances still see the terminal voltages.
         if series != 0.0 {
             let e = g(series);
             i[TAIL] = i[TAIL] + gm * e;
-            i[MIRROR] = i[MIRROR] - gm * e;
+            i[N1C] = i[N1C] - gm * e;
         }
         match test {
             None => {
-                y[MIRROR][IN] = y[MIRROR][IN] + gm;
+                y[N1C][IN] = y[N1C][IN] + gm;
                 y[TAIL][IN] = y[TAIL][IN] - gm;
             }
             Some(v) => {
-                i[MIRROR] = i[MIRROR] - gm * g(v);
+                i[N1C] = i[N1C] - gm * g(v);
                 i[TAIL] = i[TAIL] + gm * g(v);
             }
         }

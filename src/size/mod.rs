@@ -73,6 +73,11 @@ impl Targets {
                 Some(_) => Some(row("ota_dc_gain", true)?),
                 None => None,
             },
+            phase_margin_open_deg: match spec.row(sizer::OPEN_ROW) {
+                Some(_) => Some(row(sizer::OPEN_ROW, true)?),
+                None => None,
+            },
+            offset_points: sizer::offset_points(spec.temp_min_c, spec.temp_max_c, spec.vdd_max_v),
         })
     }
 }
@@ -95,7 +100,7 @@ pub struct Round {
 pub fn corrections(measured: &[(crate::verify::Prediction, f64)]) -> Result<Corrections> {
     let find = |figure: &str| measured.iter().find(|(p, _)| p.figure == figure).map(|(p, v)| (p.predicted, *v));
     let mut ratios = Vec::new();
-    for (row, figure) in [("bandwidth", "bandwidth"), ("phase_margin", "phase_margin"), ("input_noise", "input_noise"), ("power", "supply_current")] {
+    for (row, figure) in [("bandwidth", "bandwidth"), ("phase_margin", "phase_margin"), (sizer::OPEN_ROW, sizer::OPEN_ROW), ("input_noise", "input_noise"), ("power", "supply_current")] {
         let (predicted, simulated) = find(figure).with_context(|| format!("the prediction table has no {figure}"))?;
         ratios.push((row, predicted, simulated));
     }
@@ -171,20 +176,14 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         let folder = request.out.join(format!("round-{}", round + 1));
         let measured = crate::verify::measure(&design, &plain, &outcome.sizes, Path::new("benches"), &folder, &request.run_root, request.jobs)?;
 
-        // Each row's correction is the worst of the typical point's and its own hardest point's.
-        // The phase margin takes every point of its row, because the model does not see the
-        // supply that moves the extracted margin.
+        // Each row's correction is the worst of the typical point's and those of every point of
+        // the row. The model misses what moves a figure between the points: the supply for the
+        // phase margin, and the slow nfet's Vgs/R current in IB2 for the power, so the model's
+        // own worst point is not always ngspice's.
         let typical = corrections(&measured)?;
-        let points_of = |row: &str| -> Vec<At> {
-            let standings: Vec<sizer::Standing> = outcome.standings.iter().filter(|s| s.row == row).cloned().collect();
-            if row == "phase_margin" {
-                standings.iter().map(|s| s.at.clone()).collect()
-            } else {
-                sizer::worst(&standings).map(|s| vec![s.at.clone()]).unwrap_or_default()
-            }
-        };
+        let points_of = |row: &str| -> Vec<At> { outcome.standings.iter().filter(|s| s.row == row).map(|s| s.at.clone()).collect() };
         let mut at_points: Vec<(At, Corrections)> = Vec::new();
-        for row in ["bandwidth", "phase_margin", "input_noise", "power", "ota_dc_gain"] {
+        for row in ["bandwidth", "phase_margin", sizer::OPEN_ROW, "input_noise", "power", "ota_dc_gain"] {
             for at in points_of(row) {
                 if !at_points.iter().any(|(done, _)| done == &at) {
                     let folder = folder.join(format!("hardest-{}", at_points.len() + 1));
@@ -199,6 +198,7 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         let measured_corrections = Corrections {
             bandwidth: hardest_of("bandwidth").bandwidth,
             phase_margin: hardest_of("phase_margin").phase_margin,
+            phase_margin_open: hardest_of(sizer::OPEN_ROW).phase_margin_open,
             input_noise: hardest_of("input_noise").input_noise,
             power: hardest_of("power").power,
             ota_dc_gain: hardest_of("ota_dc_gain").ota_dc_gain,

@@ -5,7 +5,7 @@ use std::fmt::Write;
 use anyhow::Result;
 
 use super::plot::{Marker, Plot, Series};
-use super::sizer::{At, Equations, Figures, NoiseScale, Sizer, Sizes, Standing, BIAS_BRANCHES, RES_W_UM};
+use super::sizer::{binding, At, Equations, Figures, NoiseScale, Sizer, Sizes, Standing, BIAS_BRANCHES, OPEN_ROW, RES_W_UM, SYSTEMATIC_OFFSET_V};
 
 /// Input-referred noise at `at` against the pair's total width, each finger `sizes.pair_w_um` wide,
 /// the widths given in um. A width that is not a whole number of fingers is allowed here.
@@ -38,18 +38,24 @@ pub fn design_file(sizes: &Sizes, command: &str, ib_a: f64) -> String {
     writeln!(out, "[[cell]]\nname = \"ota\"\nports = [\"INP\", \"INN\", \"OUT\", \"IB\", \"IB2\", \"VDD\", \"VSS\"]\n").unwrap();
 
     writeln!(out, "# Input pair, common centroid").unwrap();
-    mos(&mut out, "M1", n, sizes.pair_w_um, sizes.pair_l_um, sizes.pair_fingers, ["N1", "INN", "TAIL", "VSS"]);
-    mos(&mut out, "M2", n, sizes.pair_w_um, sizes.pair_l_um, sizes.pair_fingers, ["X", "INP", "TAIL", "VSS"]);
+    mos(&mut out, "M1", n, sizes.pair_w_um, sizes.pair_l_um, sizes.pair_fingers, ["N1C", "INN", "TAIL", "VSS"]);
+    mos(&mut out, "M2", n, sizes.pair_w_um, sizes.pair_l_um, sizes.pair_fingers, ["XC", "INP", "TAIL", "VSS"]);
     writeln!(out, "# Dummy finger at each end of the two pair rows, off and shorted to the tail").unwrap();
     mos(&mut out, "MDP", n, sizes.pair_w_um, sizes.pair_l_um, 4, ["TAIL", "VSS", "TAIL", "VSS"]);
+
+    writeln!(out, "# Cascodes over the pair, gates on IB. Cc feeds back into M2's cascode node XC.").unwrap();
+    mos(&mut out, "M1C", n, sizes.cascode_w_um, sizes.cascode_l_um, sizes.cascode_fingers, ["N1", "IB", "N1C", "VSS"]);
+    mos(&mut out, "M2C", n, sizes.cascode_w_um, sizes.cascode_l_um, sizes.cascode_fingers, ["X", "IB", "XC", "VSS"]);
 
     writeln!(out, "# Mirror load").unwrap();
     mos(&mut out, "M3", p, sizes.mirror_w_um, sizes.mirror_l_um, sizes.mirror_fingers, ["N1", "N1", "VDD", "VDD"]);
     mos(&mut out, "M4", p, sizes.mirror_w_um, sizes.mirror_l_um, sizes.mirror_fingers, ["X", "N1", "VDD", "VDD"]);
 
+    writeln!(out, "# Cascode bias: IB's diode stacked on MB, so IB sits two gate-source voltages up").unwrap();
+    mos(&mut out, "MBC", n, sizes.bias_w_um, sizes.bias_l_um, sizes.reference_fingers, ["IB", "IB", "IBL", "VSS"]);
     writeln!(out, "# Bias mirrors: {:.0} uA into IB for the {:.0} uA tail, {:.0} uA into IB2 for the {:.0} uA second stage", ib_a * 1e6, sizes.tail_a * 1e6, ib_a * 1e6, sizes.second_a * 1e6).unwrap();
-    mos(&mut out, "MB", n, sizes.bias_w_um, sizes.bias_l_um, sizes.reference_fingers, ["IB", "IB", "VSS", "VSS"]);
-    mos(&mut out, "M5", n, sizes.bias_w_um, sizes.bias_l_um, per_reference(sizes.tail_a), ["TAIL", "IB", "VSS", "VSS"]);
+    mos(&mut out, "MB", n, sizes.bias_w_um, sizes.bias_l_um, sizes.reference_fingers, ["IBL", "IBL", "VSS", "VSS"]);
+    mos(&mut out, "M5", n, sizes.bias_w_um, sizes.bias_l_um, per_reference(sizes.tail_a), ["TAIL", "IBL", "VSS", "VSS"]);
     mos(&mut out, "MB2", n, sizes.bias_w_um, sizes.bias_l_um, sizes.reference_fingers, ["IB2", "IB2", "VSS", "VSS"]);
     mos(&mut out, "M7", n, sizes.bias_w_um, sizes.bias_l_um, per_reference(sizes.second_a), ["OUT", "IB2", "VSS", "VSS"]);
     writeln!(out, "# Dummy finger at each end of the two bias rows").unwrap();
@@ -58,8 +64,8 @@ pub fn design_file(sizes: &Sizes, command: &str, ib_a: f64) -> String {
     writeln!(out, "# Second stage").unwrap();
     mos(&mut out, "M6", p, sizes.second_w_um, sizes.second_l_um, sizes.second_fingers, ["OUT", "X", "VDD", "VDD"]);
 
-    writeln!(out, "# Miller compensation, top plate on the first-stage output").unwrap();
-    writeln!(out, "[[cell.device]]\nname = \"Cc\"\ndevice = \"cap_mim_m3_1\"\nw = {0}\nl = {0}\ntop = \"X\"\nbottom = \"CZ\"\n", sizes.cc_side_um).unwrap();
+    writeln!(out, "# Cascode compensation from OUT through Rz into XC, top plate on XC").unwrap();
+    writeln!(out, "[[cell.device]]\nname = \"Cc\"\ndevice = \"cap_mim_m3_1\"\nw = {0}\nl = {0}\ntop = \"XC\"\nbottom = \"CZ\"\n", sizes.cc_side_um).unwrap();
     writeln!(out, "[[cell.device]]\nname = \"Rz\"\ndevice = \"res_high_po\"\nw = {RES_W_UM}\nl = {}\nsegments = 1\np = \"CZ\"\nn = \"OUT\"\nb = \"VSS\"\n", sizes.rz_l_um).unwrap();
 
     writeln!(out, "# Feedback network for the prediction benches: Rf in straight segments, Cf with its top plate on IN").unwrap();
@@ -124,8 +130,10 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
     )
     .unwrap();
     let missed: Vec<String> = standings.iter().filter(|s| !s.met()).map(|s| format!("{} by {:.1} % at {}", s.row, -s.margin() * 100.0, s.at.describe())).collect();
+    let own_missed: Vec<String> = standings.iter().filter(|s| !binding(s.row) && !s.met()).map(|s| format!("{} by {:.1} % at {}", s.row, -s.margin() * 100.0, s.at.describe())).collect();
     match given_up {
-        None => writeln!(out, "Every binding row is met at its hardest points with the model's error as margin.\n").unwrap(),
+        None if own_missed.is_empty() => writeln!(out, "Every binding row and the own row {OPEN_ROW} are met at their hardest points with the model's error as margin.\n").unwrap(),
+        None => writeln!(out, "Every binding row is met at its hardest points with the model's error as margin. **The own row is missed**: no candidate that meets every binding row within the power row meets it, and the design misses {}.\n", own_missed.join(", ")).unwrap(),
         Some(("power", _)) => writeln!(out, "**Gave up power**: the least power that meets every other row misses {}.\n", missed.join(", ")).unwrap(),
         Some((row, _)) => writeln!(
             out,
@@ -136,13 +144,15 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
     }
 
     writeln!(out, "## Rows at their hardest points\n").unwrap();
+    writeln!(out, "The points are the specification's hardest, the corner crossings of passives against transistors among them. {OPEN_ROW} is the project's own row, with the QPC pinched off.\n").unwrap();
     writeln!(out, "| row | point | predicted | limit | margin | met |\n|---|---|---|---|---|---|").unwrap();
     for s in standings {
         let unit = unit_of(s.row);
         writeln!(
             out,
-            "| {} | {} | {} | {} {} | {:+.1} % | {} |",
+            "| {}{} | {} | {} | {} {} | {:+.1} % | {} |",
             s.row,
+            if binding(s.row) { "" } else { " (own)" },
             s.at.describe(),
             if unit.0 == "dB" { s.value.map(|v| format!("{v:.1} dB")).unwrap_or("none".into()) } else { figure(s.value.map(|v| v * unit.1), unit.0) },
             if s.is_min { "min" } else { "max" },
@@ -163,9 +173,10 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
     };
     let rows = [
         ("M1, M2", "nfet_g5v0d10v5", sizes.pair_w_um, sizes.pair_fingers, sizes.pair_l_um, side, Some(typical.ic1), Some(typical.gm1)),
+        ("M1C, M2C", "nfet_g5v0d10v5", sizes.cascode_w_um, sizes.cascode_fingers, sizes.cascode_l_um, side, Some(typical.ic_c), Some(typical.gm_c)),
         ("M3, M4", "pfet_g5v0d10v5", sizes.mirror_w_um, sizes.mirror_fingers, sizes.mirror_l_um, side, Some(typical.ic3), Some(typical.gm3)),
         ("M6", "pfet_g5v0d10v5", sizes.second_w_um, sizes.second_fingers, sizes.second_l_um, typical.second_a, Some(typical.ic6), Some(typical.gm6)),
-        mirror_row("MB", sizes.reference_fingers, t.ib_a)?,
+        mirror_row("MB, MBC", sizes.reference_fingers, t.ib_a)?,
         mirror_row("M5", sizes.mirror_fingers(sizes.tail_a, t.ib_a), typical.tail_a)?,
         mirror_row("M7", sizes.mirror_fingers(sizes.second_a, t.ib_a), typical.second_a)?,
     ];
@@ -230,6 +241,19 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
     writeln!(out, "| total at {} V | | | {}, {} |", power_at.vdd_v, eng(total, "A"), eng(total * power_at.vdd_v, "W")).unwrap();
     writeln!(out, "\nThe second stage is counted on the flat reference IB2, as the power budget plans it. The ota mirrors M7 from IB2, which the bias cell is to feed from that reference.").unwrap();
 
+    let (offset, offset_at) = sizer.worst_offset(sizes)?;
+    writeln!(out, "\n## Systematic offset\n").unwrap();
+    writeln!(
+        out,
+        "The input offset from M3's and M6's source-gate voltages is {} at tt, 27 C, and at worst {} at {}, against the {} that the search holds at every process corner, hot and cold, with each resistor and capacitor corner ({} points).",
+        eng(typical.systematic_offset_v, "V"),
+        eng(offset, "V"),
+        offset_at.describe(),
+        eng(SYSTEMATIC_OFFSET_V, "V"),
+        t.offset_points.len()
+    )
+    .unwrap();
+
     let q = &extras.quarter;
     writeln!(out, "\n## Quarter-width input pair\n").unwrap();
     writeln!(
@@ -261,7 +285,7 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
 fn unit_of(row: &str) -> (&'static str, f64) {
     match row {
         "bandwidth" => ("Hz", 1.0),
-        "phase_margin" => ("deg", 1.0),
+        "phase_margin" | OPEN_ROW => ("deg", 1.0),
         "input_noise" => ("A", 1.0),
         "transimpedance" => ("Ohm", 1.0),
         "ota_dc_gain" => ("dB", 1.0),

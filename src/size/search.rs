@@ -2,7 +2,7 @@
 
 use anyhow::{bail, Result};
 
-use super::sizer::{At, Sizer, Passives, Sizes, Standing, RES_W_UM};
+use super::sizer::{binding, At, Sizer, Passives, Sizes, Standing, RES_W_UM};
 
 /// Candidate values of every choice the sizer makes.
 #[derive(Debug, Clone)]
@@ -14,6 +14,9 @@ pub struct Grid {
     pub mirror_lengths_um: Vec<f64>,
     pub mirror_fingers: Vec<u32>,
     pub second_fingers: Vec<u32>,
+    /// M1C and M2C: L and fingers of the cascodes' 10 um width
+    pub cascode_lengths_um: Vec<f64>,
+    pub cascode_fingers: Vec<u32>,
     /// Rz as a multiple of 1/gm6 at the typical point
     pub nulling_factors: Vec<f64>,
     pub cc_f: Vec<f64>,
@@ -32,10 +35,12 @@ impl Grid {
             pair_lengths_um: vec![0.9, 1.0, 1.5, 2.0, 3.0, 4.0],
             pair_fingers: (1..=24).map(|k| 4 * k).collect(),
             mirror_lengths_um: vec![0.5, 1.0, 2.0],
-            mirror_fingers: vec![2, 4],
-            second_fingers: vec![4, 6, 8, 10, 12, 16],
-            nulling_factors: vec![1.0, 2.0, 3.0, 4.0, 5.0],
-            cc_f: steps(0.15e-12, 0.5e-12, 0.05e-12),
+            mirror_fingers: vec![2, 4, 8],
+            second_fingers: vec![2, 4, 6, 8, 12],
+            cascode_lengths_um: vec![0.5, 1.0],
+            cascode_fingers: vec![2, 4],
+            nulling_factors: vec![1.0, 2.0, 3.0, 4.0, 5.0, 6.0],
+            cc_f: steps(0.1e-12, 0.4e-12, 0.05e-12),
             cf_f: steps(0.1e-12, 0.26e-12, 0.02e-12),
         }
     }
@@ -46,8 +51,10 @@ impl Grid {
 pub struct Outcome {
     pub sizes: Sizes,
     pub standings: Vec<Standing>,
-    /// Row not met and its margin (negative), when no candidate meets every row
+    /// Binding row not met and its margin (negative), when no candidate meets every binding row
     pub given_up: Option<(&'static str, f64)>,
+    /// The own row not met and its margin, when no candidate within every binding row meets it
+    pub own_missed: Option<(&'static str, f64)>,
     pub candidates: usize,
 }
 
@@ -72,6 +79,9 @@ pub fn base(passives: &Passives, rf_ohm: f64) -> Result<Sizes> {
         second_l_um: 0.5,
         second_w_um: 10.0,
         second_fingers: 8,
+        cascode_l_um: 1.0,
+        cascode_w_um: 10.0,
+        cascode_fingers: 4,
         bias_l_um: 2.0,
         bias_w_um: 5.0,
         reference_fingers: 2,
@@ -151,41 +161,58 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
     }
     currents.sort_by(|a, b| a.0.total_cmp(&b.0));
 
-    // 3. the loop's sizes for each, until every row holds
+    // 3. the loop's sizes for each, until every row holds. The own row comes after the binding
+    // ones: the search takes more power for it only while the power row still holds, and
+    // otherwise keeps the least power that meets every binding row.
     let mut fallback: Option<(f64, Sizes)> = None;
-    for (step, &(_, index, second_a)) in currents.iter().enumerate() {
+    let mut binding_only: Option<Sizes> = None;
+    let cc_sides = grid.cc_f.iter().map(|&c| context.passives.cap_side(c)).collect::<Result<Vec<f64>>>()?;
+    let cf_sides = grid.cf_f.iter().map(|&c| context.passives.cap_side(c)).collect::<Result<Vec<f64>>>()?;
+    for (step, &(power, index, second_a)) in currents.iter().enumerate() {
+        let power_met = context.corrections.power * power <= targets.power_w.0;
+        if binding_only.is_some() && !power_met {
+            break;
+        }
         let pair = Sizes { second_a, ..pairs[index].1.clone() };
-        let mut loops = Vec::new();
-        let cc_sides = grid.cc_f.iter().map(|&c| context.passives.cap_side(c)).collect::<Result<Vec<f64>>>()?;
-        let cf_sides = grid.cf_f.iter().map(|&c| context.passives.cap_side(c)).collect::<Result<Vec<f64>>>()?;
+        let mut devices = Vec::new();
         for &mirror_l_um in &grid.mirror_lengths_um {
             for &mirror_fingers in &grid.mirror_fingers {
                 for &second_fingers in &grid.second_fingers {
-                    for &nulling in &grid.nulling_factors {
-                        for &cc in &cc_sides {
-                            for &cf in &cf_sides {
-                                loops.push(Loop { mirror_l_um, mirror_fingers, second_fingers, nulling, cc_side_um: cc, cf_side_um: cf });
-                            }
+                    for &cascode_l_um in &grid.cascode_lengths_um {
+                        for &cascode_fingers in &grid.cascode_fingers {
+                            devices.push(DeviceChoice { mirror_l_um, mirror_fingers, second_fingers, cascode_l_um, cascode_fingers });
                         }
                     }
                 }
             }
         }
-        let results = scan(context, &pair, &loops, workers)?;
-        candidates += loops.len();
+        let passives = PassiveChoices { nulling: &grid.nulling_factors, cc_sides: &cc_sides, cf_sides: &cf_sides };
+        let results = scan(context, &pair, &devices, &passives, workers)?;
+        candidates += devices.len() * passives.count();
         let mut best: Option<(f64, &Sizes)> = None;
+        let mut best_binding: Option<(f64, &Sizes)> = None;
         let mut best_feasible: Option<(f64, &Sizes)> = None;
-        for (margin, feasible, sizes) in &results {
-            best = better(best, (*margin, sizes));
-            if *feasible {
-                best_feasible = better(best_feasible, (*margin, sizes));
+        for candidate in &results {
+            best = better(best, (candidate.binding_margin, &candidate.sizes));
+            if candidate.binding_feasible {
+                best_binding = better(best_binding, (candidate.binding_margin, &candidate.sizes));
+                if candidate.own_met {
+                    best_feasible = better(best_feasible, (candidate.margin, &candidate.sizes));
+                }
             }
         }
         if let Some((_, sizes)) = best_feasible {
             let standings = context.judge(sizes)?;
             let given_up = standings.iter().filter(|s| !s.met()).map(|s| (s.row, s.margin())).next();
             progress(&format!("every row but power met at current pair {} of {}", step + 1, currents.len()));
-            return Ok(Outcome { sizes: sizes.clone(), standings, given_up, candidates });
+            return Ok(Outcome { sizes: sizes.clone(), standings, given_up, own_missed: None, candidates });
+        }
+        if let (Some((_, sizes)), None) = (best_binding, &binding_only) {
+            progress(&format!("every binding row but power met at current pair {} of {}, and not {}", step + 1, currents.len(), super::sizer::OPEN_ROW));
+            binding_only = Some(sizes.clone());
+            if !power_met {
+                break;
+            }
         }
         if let Some((margin, sizes)) = best {
             if fallback.as_ref().is_none_or(|(m, _)| margin > *m) {
@@ -197,55 +224,87 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
         }
     }
 
-    // No candidate met the rows other than power: report the least bad one and its worst row
+    // Every binding row met, the own row not
+    if let Some(sizes) = binding_only {
+        let standings = context.judge(&sizes)?;
+        let given_up = standings.iter().filter(|s| binding(s.row) && !s.met()).map(|s| (s.row, s.margin())).next();
+        let own_missed = standings.iter().filter(|s| !binding(s.row) && !s.met()).min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|s| (s.row, s.margin()));
+        return Ok(Outcome { sizes, standings, given_up, own_missed, candidates });
+    }
+
+    // No candidate met the binding rows other than power: report the least bad one and its worst row
     let Some((_, sizes)) = fallback else { bail!("the grid holds no candidate") };
     let standings = context.judge(&sizes)?;
-    let given_up = standings.iter().filter(|s| s.row != "power" && !s.met()).min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|s| (s.row, s.margin()));
-    Ok(Outcome { sizes, standings, given_up, candidates })
+    let given_up = standings.iter().filter(|s| s.row != "power" && binding(s.row) && !s.met()).min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|s| (s.row, s.margin()));
+    let own_missed = standings.iter().filter(|s| !binding(s.row) && !s.met()).min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|s| (s.row, s.margin()));
+    Ok(Outcome { sizes, standings, given_up, own_missed, candidates })
 }
 
-/// The loop's choices for one candidate.
+/// The device choices of the loop for one candidate: they set the offset and the inversion
+/// levels, which the passives do not change.
 #[derive(Debug, Clone, Copy)]
-struct Loop {
+struct DeviceChoice {
     mirror_l_um: f64,
     mirror_fingers: u32,
     second_fingers: u32,
-    nulling: f64,
-    cc_side_um: f64,
-    cf_side_um: f64,
+    cascode_l_um: f64,
+    cascode_fingers: u32,
 }
 
-/// Each loop candidate's least margin over every row, and whether every row but power is met.
-fn scan(context: &Sizer, pair: &Sizes, loops: &[Loop], workers: usize) -> Result<Vec<(f64, bool, Sizes)>> {
-    let chunk = loops.len().div_ceil(workers.max(1)).max(1);
+/// The passive choices tried with each device choice.
+struct PassiveChoices<'a> {
+    nulling: &'a [f64],
+    cc_sides: &'a [f64],
+    cf_sides: &'a [f64],
+}
+
+impl PassiveChoices<'_> {
+    fn count(&self) -> usize {
+        self.nulling.len() * self.cc_sides.len() * self.cf_sides.len()
+    }
+}
+
+/// One judged candidate.
+struct Candidate {
+    sizes: Sizes,
+    /// Least margin over the binding rows but power
+    binding_margin: f64,
+    /// The same with the own row
+    margin: f64,
+    binding_feasible: bool,
+    own_met: bool,
+}
+
+/// Each candidate's margins and whether every binding row but power, and the own row, are met.
+fn scan(context: &Sizer, pair: &Sizes, devices: &[DeviceChoice], passives: &PassiveChoices, workers: usize) -> Result<Vec<Candidate>> {
+    let chunk = devices.len().div_ceil(workers.max(1)).max(1);
     std::thread::scope(|scope| {
-        let handles: Vec<_> = loops
+        let handles: Vec<_> = devices
             .chunks(chunk)
             .map(|part| {
-                scope.spawn(move || -> Result<Vec<(f64, bool, Sizes)>> {
+                scope.spawn(move || -> Result<Vec<Candidate>> {
                     let mut out = Vec::new();
                     for choice in part {
-                        let mut sizes = Sizes {
+                        let device_sizes = Sizes {
                             mirror_l_um: choice.mirror_l_um,
                             mirror_fingers: choice.mirror_fingers,
                             second_fingers: choice.second_fingers,
-                            cc_side_um: choice.cc_side_um,
-                            cf_side_um: choice.cf_side_um,
+                            cascode_l_um: choice.cascode_l_um,
+                            cascode_fingers: choice.cascode_fingers,
                             ..pair.clone()
                         };
-                        if !context.in_model_range(&sizes)? || !context.offset_ok(&sizes)? {
+                        if !context.in_model_range(&device_sizes)? || !context.offset_ok(&device_sizes)? {
                             continue;
                         }
-                        sizes.rz_l_um = nulling_length(context, &sizes, choice.nulling)?;
-                        // power is judged by the current pair already, so only the others stop the scan
-                        let standings = context.judge_until(&sizes, true)?;
-                        let others: Vec<&Standing> = standings.iter().filter(|s| s.row != "power").collect();
-                        let feasible = standings.len() == context.judge_rows() && others.iter().all(|s| s.met());
-
-                        // One that failed a row before the loop's ranks under every one that reached them.
-                        let reached_loop = standings.iter().any(|s| s.row == "phase_margin");
-                        let margin = least_margin(&others.into_iter().cloned().collect::<Vec<_>>()) - if reached_loop { 0.0 } else { 1000.0 };
-                        out.push((margin, feasible, sizes));
+                        for &nulling in passives.nulling {
+                            let rz_l_um = nulling_length(context, &device_sizes, nulling)?;
+                            for &cc_side_um in passives.cc_sides {
+                                for &cf_side_um in passives.cf_sides {
+                                    let sizes = Sizes { rz_l_um, cc_side_um, cf_side_um, ..device_sizes.clone() };
+                                    out.push(candidate(context, sizes)?);
+                                }
+                            }
+                        }
                     }
                     Ok(out)
                 })
@@ -257,4 +316,19 @@ fn scan(context: &Sizer, pair: &Sizes, loops: &[Loop], workers: usize) -> Result
         }
         Ok(all)
     })
+}
+
+fn candidate(context: &Sizer, sizes: Sizes) -> Result<Candidate> {
+    // power is judged by the current pair already, so only the others stop the scan
+    let standings = context.judge_until(&sizes, true)?;
+    let others: Vec<Standing> = standings.iter().filter(|s| s.row != "power").cloned().collect();
+    let bound: Vec<Standing> = others.iter().filter(|s| binding(s.row)).cloned().collect();
+    let complete = standings.len() == context.judge_rows();
+    let binding_feasible = complete && bound.iter().all(Standing::met);
+    let own_met = complete && others.iter().filter(|s| !binding(s.row)).all(Standing::met);
+
+    // One that failed a row before the loop's ranks under every one that reached them.
+    let reached_loop = standings.iter().any(|s| s.row == "phase_margin");
+    let penalty = if reached_loop { 0.0 } else { 1000.0 };
+    Ok(Candidate { binding_margin: least_margin(&bound) - penalty, margin: least_margin(&others) - penalty, binding_feasible, own_met, sizes })
 }

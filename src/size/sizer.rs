@@ -49,6 +49,25 @@ pub struct Targets {
     pub transimpedance_ohm: (f64, Vec<At>),
     /// The ota's open-loop gain in dB, when the specification gives the row
     pub ota_dc_gain_db: Option<(f64, Vec<At>)>,
+    /// The loop margin with the QPC pinched off, an own row that never outranks a binding one
+    pub phase_margin_open_deg: Option<(f64, Vec<At>)>,
+    /// Points where the systematic offset is held under SYSTEMATIC_OFFSET_V
+    pub offset_points: Vec<At>,
+}
+
+/// The extremes where the systematic offset rule applies: every process corner, hot and cold,
+/// with each resistor and capacitor corner. IB follows the core and IB2 the flat reference, so
+/// M3's and M6's source-gate voltages part most at the ends of the temperature range.
+pub fn offset_points(temp_min_c: f64, temp_max_c: f64, vdd_v: f64) -> Vec<At> {
+    let mut points = vec![At::typical()];
+    for process in crate::pdk::CORNERS {
+        for temp_c in [temp_min_c, temp_max_c] {
+            for rescap in crate::pdk::PASSIVE_CORNERS {
+                points.push(At::new(process, temp_c, vdd_v, rescap));
+            }
+        }
+    }
+    points
 }
 
 /// Every size the sizer chooses. Widths are of one finger, in um.
@@ -65,6 +84,10 @@ pub struct Sizes {
     pub second_l_um: f64,
     pub second_w_um: f64,
     pub second_fingers: u32,
+    /// M1C and M2C, each
+    pub cascode_l_um: f64,
+    pub cascode_w_um: f64,
+    pub cascode_fingers: u32,
     pub bias_l_um: f64,
     pub bias_w_um: f64,
     pub reference_fingers: u32,
@@ -102,6 +125,8 @@ pub const BIAS_BRANCHES: [(&str, f64, bool); 4] = [
 pub struct Wiring {
     pub x: NodeTerms,
     pub mirror: NodeTerms,
+    pub xc: NodeTerms,
+    pub n1c: NodeTerms,
     pub tail: NodeTerms,
     pub out: NodeTerms,
     pub input: NodeTerms,
@@ -111,7 +136,8 @@ pub struct Wiring {
     pub rf_per_segment: f64,
 }
 
-/// One node's allowance: fixed, a pair finger, a pair finger and um of L, an M5, M7 and M6 finger.
+/// One node's allowance: fixed, a pair finger, a pair finger and um of L, an M5, M7 and M6
+/// finger, a cascode finger and a mirror finger (each a side).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct NodeTerms {
     pub fixed: f64,
@@ -120,13 +146,17 @@ pub struct NodeTerms {
     pub tail_source: f64,
     pub second_load: f64,
     pub second: f64,
+    pub cascode: f64,
+    pub mirror: f64,
 }
 
 impl NodeTerms {
-    const ZERO: NodeTerms = NodeTerms { fixed: 0.0, pair: 0.0, pair_per_um: 0.0, tail_source: 0.0, second_load: 0.0, second: 0.0 };
+    const ZERO: NodeTerms = NodeTerms { fixed: 0.0, pair: 0.0, pair_per_um: 0.0, tail_source: 0.0, second_load: 0.0, second: 0.0, cascode: 0.0, mirror: 0.0 };
 
-    const fn femto(fixed: f64, pair: f64, pair_per_um: f64, tail_source: f64, second_load: f64, second: f64) -> NodeTerms {
-        NodeTerms { fixed: fixed * 1e-15, pair: pair * 1e-15, pair_per_um: pair_per_um * 1e-15, tail_source: tail_source * 1e-15, second_load: second_load * 1e-15, second: second * 1e-15 }
+    #[allow(clippy::too_many_arguments)]
+    const fn femto(fixed: f64, pair: f64, pair_per_um: f64, tail_source: f64, second_load: f64, second: f64, cascode: f64, mirror: f64) -> NodeTerms {
+        let f = 1e-15;
+        NodeTerms { fixed: fixed * f, pair: pair * f, pair_per_um: pair_per_um * f, tail_source: tail_source * f, second_load: second_load * f, second: second * f, cascode: cascode * f, mirror: mirror * f }
     }
 }
 
@@ -135,6 +165,8 @@ impl NodeTerms {
 pub struct NodeWiring {
     pub x: f64,
     pub mirror: f64,
+    pub xc: f64,
+    pub n1c: f64,
     pub tail: f64,
     pub out: f64,
     pub input: f64,
@@ -145,14 +177,26 @@ pub struct NodeWiring {
 }
 
 impl Wiring {
-    pub const NONE: Wiring = Wiring { x: NodeTerms::ZERO, mirror: NodeTerms::ZERO, tail: NodeTerms::ZERO, out: NodeTerms::ZERO, input: NodeTerms::ZERO, across_cf_per_um: 0.0, rf_per_segment: 0.0 };
+    pub const NONE: Wiring = Wiring {
+        x: NodeTerms::ZERO,
+        mirror: NodeTerms::ZERO,
+        xc: NodeTerms::ZERO,
+        n1c: NodeTerms::ZERO,
+        tail: NodeTerms::ZERO,
+        out: NodeTerms::ZERO,
+        input: NodeTerms::ZERO,
+        across_cf_per_um: 0.0,
+        rf_per_segment: 0.0,
+    };
 
     pub const DRAWN: Wiring = Wiring {
-        x: NodeTerms::femto(37.8, 1.68, 0.30, 0.0, 0.0, 1.15),
-        mirror: NodeTerms::femto(21.8, 1.68, 0.30, 0.0, 0.0, 0.0),
-        tail: NodeTerms::femto(23.3, 2.88, 0.21, 1.34, 0.49, 0.0),
-        out: NodeTerms::femto(29.0, 0.0, 0.0, 0.74, 1.26, 1.6),
-        input: NodeTerms::femto(41.7, 0.98, 1.48, 0.0, 0.0, 0.0),
+        x: NodeTerms::femto(37.8, 0.0, 0.0, 0.0, 0.0, 1.15, 1.68, 0.0),
+        mirror: NodeTerms::femto(21.8, 0.0, 0.0, 0.0, 0.0, 0.0, 1.68, 0.0),
+        xc: NodeTerms::femto(37.8, 1.68, 0.30, 0.0, 0.0, 0.0, 1.68, 0.0),
+        n1c: NodeTerms::femto(21.8, 1.68, 0.30, 0.0, 0.0, 0.0, 1.68, 0.0),
+        tail: NodeTerms::femto(23.3, 2.88, 0.21, 1.34, 0.49, 0.0, 0.0, 0.0),
+        out: NodeTerms::femto(29.0, 0.0, 0.0, 0.74, 1.26, 1.6, 0.0, 0.0),
+        input: NodeTerms::femto(41.7, 0.98, 1.48, 0.0, 0.0, 0.0, 0.0, 0.0),
         across_cf_per_um: 0.33e-15,
         rf_per_segment: 62.0,
     };
@@ -163,10 +207,15 @@ impl Wiring {
         let tail_source = sizes.mirror_fingers(sizes.tail_a, ib_a) as f64;
         let second_load = sizes.mirror_fingers(sizes.second_a, ib_a) as f64;
         let second = sizes.second_fingers as f64;
-        let at = |t: NodeTerms| t.fixed + pair * (t.pair + t.pair_per_um * sizes.pair_l_um) + tail_source * t.tail_source + second_load * t.second_load + second * t.second;
+        let (cascode, mirror) = (sizes.cascode_fingers as f64, sizes.mirror_fingers as f64);
+        let at = |t: NodeTerms| {
+            t.fixed + pair * (t.pair + t.pair_per_um * sizes.pair_l_um) + tail_source * t.tail_source + second_load * t.second_load + second * t.second + cascode * t.cascode + mirror * t.mirror
+        };
         NodeWiring {
             x: at(self.x),
             mirror: at(self.mirror),
+            xc: at(self.xc),
+            n1c: at(self.n1c),
             tail: at(self.tail),
             out: at(self.out),
             input: at(self.input),
@@ -192,14 +241,30 @@ impl Passives {
         for row in read_rows(&root.join("cap_mim_m3_1.csv"), &["corner", "rescap", "temp_c", "c_area_f_um2", "c_perim_f_um", "c_corner_f"])? {
             cap.push((row[0].clone(), row[1].clone(), number(&row[2])?, [number(&row[3])?, number(&row[4])?, number(&row[5])?]));
         }
+
+        // Rows of one passive corner under several process corners must agree, so that any
+        // transistor corner can be read against any passive corner.
+        let same = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
+        for (k, r) in res.iter().enumerate() {
+            if let Some(other) = res[..k].iter().find(|o| o.1 == r.1 && o.2 == r.2 && o.3 == r.3 && !(same(o.4, r.4) && same(o.5, r.5))) {
+                bail!("{}: {} R at {} C and W = {} um differs between {} and {}", root.join("res_high_po.csv").display(), r.1, r.2, r.3, other.0, r.0);
+            }
+        }
+        for (k, c) in cap.iter().enumerate() {
+            if let Some(other) = cap[..k].iter().find(|o| o.1 == c.1 && o.2 == c.2 && !o.3.iter().zip(&c.3).all(|(a, b)| same(*a, *b))) {
+                bail!("{}: {} C at {} C differs between {} and {}", root.join("cap_mim_m3_1.csv").display(), c.1, c.2, other.0, c.0);
+            }
+        }
         Ok(Passives { res, cap })
     }
 
-    /// Sheet resistance and head resistance of one segment end pair at `at`.
+    /// Sheet resistance and head resistance of one segment end pair at `at`. The kit's resistor
+    /// and capacitor models follow their own corner only, so a corner crossing reads the row of
+    /// the process corner that the table pairs with that corner.
     pub fn res(&self, at: &At, w_um: f64) -> Result<(f64, f64)> {
         self.res
             .iter()
-            .find(|r| r.0 == at.process && r.1 == at.rescap && (r.2 - at.temp_c).abs() < 1e-9 && (r.3 - w_um).abs() < 1e-9)
+            .find(|r| r.1 == at.rescap && (r.2 - at.temp_c).abs() < 1e-9 && (r.3 - w_um).abs() < 1e-9)
             .map(|r| (r.4, r.5))
             .ok_or_else(|| anyhow!("res_high_po table has no row for W = {w_um} um at {}", at.describe()))
     }
@@ -226,7 +291,7 @@ impl Passives {
         let [area, perimeter, corner] = self
             .cap
             .iter()
-            .find(|c| c.0 == at.process && c.1 == at.rescap && (c.2 - at.temp_c).abs() < 1e-9)
+            .find(|c| c.1 == at.rescap && (c.2 - at.temp_c).abs() < 1e-9)
             .map(|c| c.3)
             .ok_or_else(|| anyhow!("cap_mim_m3_1 table has no row at {}", at.describe()))?;
         Ok(area * side_um * side_um + perimeter * 4.0 * side_um + corner)
@@ -334,9 +399,11 @@ pub struct Figures {
     pub ic1: f64,
     pub ic3: f64,
     pub ic6: f64,
+    pub ic_c: f64,
     pub gm1: f64,
     pub gm3: f64,
     pub gm6: f64,
+    pub gm_c: f64,
     /// The pair's gate capacitance seen from IN at low frequency, where the tail follows half of V(IN)
     pub c_pair: f64,
     pub circuit: Loop,
@@ -344,9 +411,11 @@ pub struct Figures {
     pub dc_gain_db: f64,
     pub bandwidth_hz: Option<f64>,
     pub phase_margin_deg: Option<f64>,
+    /// With the QPC pinched off
+    pub phase_margin_open_deg: Option<f64>,
     pub crossover_hz: Option<f64>,
     pub input_noise_a: f64,
-    /// Input offset from M4's drain sitting at M6's source-gate voltage rather than at M3's
+    /// Input offset from M4's drain sitting at M6's source-gate voltage rather than at M3's, at this point
     pub systematic_offset_v: f64,
     /// Input-referred current noise density at 1 MHz, A/sqrt(Hz)
     pub noise_1meg_a: f64,
@@ -405,13 +474,14 @@ pub struct Sizer<'a> {
 pub struct Corrections {
     pub bandwidth: f64,
     pub phase_margin: f64,
+    pub phase_margin_open: f64,
     pub input_noise: f64,
     pub ota_dc_gain: f64,
     pub power: f64,
 }
 
 impl Corrections {
-    pub const NONE: Corrections = Corrections { bandwidth: 1.0, phase_margin: 1.0, input_noise: 1.0, ota_dc_gain: 1.0, power: 1.0 };
+    pub const NONE: Corrections = Corrections { bandwidth: 1.0, phase_margin: 1.0, phase_margin_open: 1.0, input_noise: 1.0, ota_dc_gain: 1.0, power: 1.0 };
 
     /// From (row, predicted, simulated) triples; a row not given keeps 1.
     pub fn from_ratios(ratios: &[(&str, f64, f64)]) -> Result<Corrections> {
@@ -424,6 +494,7 @@ impl Corrections {
             match row {
                 "bandwidth" => c.bandwidth = ratio.min(1.0),
                 "phase_margin" => c.phase_margin = ratio.min(1.0),
+                OPEN_ROW => c.phase_margin_open = ratio.min(1.0),
                 "ota_dc_gain" => c.ota_dc_gain = ratio.min(1.0),
                 "input_noise" => c.input_noise = ratio.max(1.0),
                 "power" => c.power = ratio.max(1.0),
@@ -438,6 +509,7 @@ impl Corrections {
         Corrections {
             bandwidth: self.bandwidth.min(other.bandwidth),
             phase_margin: self.phase_margin.min(other.phase_margin),
+            phase_margin_open: self.phase_margin_open.min(other.phase_margin_open),
             input_noise: self.input_noise.max(other.input_noise),
             ota_dc_gain: self.ota_dc_gain.min(other.ota_dc_gain),
             power: self.power.max(other.power),
@@ -448,6 +520,7 @@ impl Corrections {
         match row {
             "bandwidth" => value * self.bandwidth,
             "phase_margin" => value * self.phase_margin,
+            OPEN_ROW => value * self.phase_margin_open,
             "ota_dc_gain" => value + 20.0 * self.ota_dc_gain.log10(),
             "input_noise" => value * self.input_noise,
             "power" => value * self.power,
@@ -474,25 +547,94 @@ impl NoiseScale {
     }
 }
 
+/// Operating point that the cascodes' fits take: X sits near a volt above XC, and XC over a
+/// volt above VSS, past the tables' 0.8 V of source-bulk voltage, so the largest is taken.
+pub const CASCODE_VDS_V: f64 = 1.0;
+pub const CASCODE_VSB_V: f64 = 0.8;
+
+/// Which loop the phase margin is taken on: with the QPC's resistance of the specification, or
+/// with the QPC pinched off.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Qpc {
+    Biased,
+    Open,
+}
+
+/// What `figures_with` computes beside the plain figures.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Wanted {
+    pub bandwidth: bool,
+    pub phase_margin: bool,
+    pub phase_margin_open: bool,
+}
+
+impl Wanted {
+    pub const PLAIN: Wanted = Wanted { bandwidth: false, phase_margin: false, phase_margin_open: false };
+    pub const ALL: Wanted = Wanted { bandwidth: true, phase_margin: true, phase_margin_open: true };
+}
+
+/// The devices' fits at one point.
+struct Devices {
+    pair: std::sync::Arc<Fit>,
+    cascode: std::sync::Arc<Fit>,
+    mirror: std::sync::Arc<Fit>,
+    second: std::sync::Arc<Fit>,
+    load: std::sync::Arc<Fit>,
+}
+
 impl Sizer<'_> {
-    /// Whether the systematic input offset at the typical point stays within
-    /// SYSTEMATIC_OFFSET_V.
-    pub fn offset_ok(&self, sizes: &Sizes) -> Result<bool> {
-        Ok(offset_acceptable(self.figures(sizes, &At::typical(), false)?.systematic_offset_v))
+    fn devices(&self, sizes: &Sizes, at: &At) -> Result<Devices> {
+        Ok(Devices {
+            pair: self.library.fit(&key(DeviceKind::Nfet5, at, sizes.pair_l_um, sizes.pair_w_um, 1.65, PAIR_VSB_V))?,
+            cascode: self.library.fit(&key(DeviceKind::Nfet5, at, sizes.cascode_l_um, sizes.cascode_w_um, CASCODE_VDS_V, CASCODE_VSB_V))?,
+            mirror: self.library.fit(&key(DeviceKind::Pfet5, at, sizes.mirror_l_um, sizes.mirror_w_um, 1.0, 0.0))?,
+            second: self.library.fit(&key(DeviceKind::Pfet5, at, sizes.second_l_um, sizes.second_w_um, 1.65, 0.0))?,
+            load: self.library.fit(&key(DeviceKind::Nfet5, at, sizes.bias_l_um, sizes.bias_w_um, 1.65, 0.0))?,
+        })
     }
 
-    /// Whether the pair, the mirror and the second stage sit at the typical point inside the
-    /// range of inversion coefficient that the fits were judged on.
+    /// Input offset at `at` from M4's drain sitting at M6's source-gate voltage rather than at
+    /// M3's: the difference drives the first stage's output conductance, M4's own and the
+    /// cascoded pair's, and is divided by gm1.
+    pub fn systematic_offset(&self, sizes: &Sizes, at: &At) -> Result<f64> {
+        let (core, flat) = bias_factors(self.library, self.passives, at, sizes.bias_l_um, sizes.bias_w_um)?;
+        let d = self.devices(sizes, at)?;
+        let side = sizes.tail_a * core / 2.0;
+        let second_a = sizes.second_a * flat;
+        let (w1, w3, w6, wc) = widths(sizes);
+        let output = d.mirror.gds(side, w3) + cascoded(d.pair.gds(side, w1), d.cascode.gm(side, wc), d.cascode.gds(side, wc));
+        Ok(match (d.mirror.vgs(side, w3), d.second.vgs(second_a, w6)) {
+            (Some(vsg3), Some(vsg6)) => (vsg3 - vsg6) * output / d.pair.gm(side, w1),
+            _ => f64::INFINITY,
+        })
+    }
+
+    /// The offset at the worst of the targets' offset points, and that point.
+    pub fn worst_offset(&self, sizes: &Sizes) -> Result<(f64, At)> {
+        let mut worst: Option<(f64, At)> = None;
+        for at in &self.targets.offset_points {
+            let offset = self.systematic_offset(sizes, at)?;
+            if worst.as_ref().is_none_or(|(w, _)| offset.abs() > w.abs()) {
+                worst = Some((offset, at.clone()));
+            }
+        }
+        worst.context("the targets hold no offset point")
+    }
+
+    /// Whether the systematic input offset stays within SYSTEMATIC_OFFSET_V at every offset point.
+    pub fn offset_ok(&self, sizes: &Sizes) -> Result<bool> {
+        Ok(offset_acceptable(self.worst_offset(sizes)?.0))
+    }
+
+    /// Whether the pair, its cascodes, the mirror and the second stage sit at the typical point
+    /// inside the range of inversion coefficient that the fits were judged on.
     pub fn in_model_range(&self, sizes: &Sizes) -> Result<bool> {
         let at = At::typical();
         let side = sizes.tail_a / 2.0;
         let inside = |fit: &Fit, id: f64, w: f64| within_model(fit.ic(id, w));
-        let pair = self.library.fit(&key(DeviceKind::Nfet5, &at, sizes.pair_l_um, sizes.pair_w_um, 1.65, PAIR_VSB_V))?;
-        let mirror = self.library.fit(&key(DeviceKind::Pfet5, &at, sizes.mirror_l_um, sizes.mirror_w_um, 1.0, 0.0))?;
-        let second = self.library.fit(&key(DeviceKind::Pfet5, &at, sizes.second_l_um, sizes.second_w_um, 1.65, 0.0))?;
-        Ok(inside(&pair, side, sizes.pair_total_um.unwrap_or(sizes.pair_w_um * sizes.pair_fingers as f64))
-            && inside(&mirror, side, sizes.mirror_w_um * sizes.mirror_fingers as f64)
-            && inside(&second, sizes.second_a, sizes.second_w_um * sizes.second_fingers as f64))
+        let d = self.devices(sizes, &at)?;
+        let (w1, w3, w6, wc) = widths(sizes);
+        Ok(inside(&d.pair, side, w1) && inside(&d.cascode, side, wc) && inside(&d.mirror, side, w3) && inside(&d.second, sizes.second_a, w6))
     }
 
     /// gm of the second stage at `at`.
@@ -503,43 +645,39 @@ impl Sizer<'_> {
     }
 
     pub fn evaluate(&self, sizes: &Sizes, at: &At) -> Result<Figures> {
-        self.figures(sizes, at, true)
+        self.figures_with(sizes, at, Wanted::ALL)
     }
 
-    /// The figures at `at`; without `with_loop`, bandwidth and phase margin are left out.
+    /// The figures at `at`; without `with_loop`, bandwidth and phase margins are left out.
     pub fn figures(&self, sizes: &Sizes, at: &At, with_loop: bool) -> Result<Figures> {
-        self.figures_with(sizes, at, with_loop, with_loop)
+        self.figures_with(sizes, at, if with_loop { Wanted::ALL } else { Wanted::PLAIN })
     }
 
-    /// The figures at `at`, with the bandwidth and the phase margin only where asked for.
-    pub fn figures_with(&self, sizes: &Sizes, at: &At, with_bandwidth: bool, with_phase_margin: bool) -> Result<Figures> {
+    /// The figures at `at`, with the bandwidth and the phase margins only where asked for.
+    pub fn figures_with(&self, sizes: &Sizes, at: &At, wanted: Wanted) -> Result<Figures> {
         let (core, flat) = bias_factors(self.library, self.passives, at, sizes.bias_l_um, sizes.bias_w_um)?;
         let ib_a = self.targets.ib_a * core;
         let tail_a = sizes.tail_a * core;
         let second_a = sizes.second_a * flat;
         let side = tail_a / 2.0;
 
-        let pair = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.pair_l_um, sizes.pair_w_um, 1.65, PAIR_VSB_V))?;
-        let mirror = self.library.fit(&key(DeviceKind::Pfet5, at, sizes.mirror_l_um, sizes.mirror_w_um, 1.0, 0.0))?;
-        let second = self.library.fit(&key(DeviceKind::Pfet5, at, sizes.second_l_um, sizes.second_w_um, 1.65, 0.0))?;
-        let margins = if self.with_margins { Margins::of(&[&pair, &mirror, &second]) } else { Margins::default() };
+        let Devices { pair, cascode, mirror, second, load } = self.devices(sizes, at)?;
+        let margins = if self.with_margins { Margins::of(&[&pair, &cascode, &mirror, &second]) } else { Margins::default() };
 
-        let w1 = sizes.pair_total_um.unwrap_or(sizes.pair_w_um * sizes.pair_fingers as f64);
-        let w3 = sizes.mirror_w_um * sizes.mirror_fingers as f64;
-        let w6 = sizes.second_w_um * sizes.second_fingers as f64;
+        let (w1, w3, w6, wc) = widths(sizes);
         let (gm1, c_gs1) = pair_terms(&pair, side, w1, self.equations);
         let gm3 = mirror.gm(side, w3);
         let gm6 = second.gm(second_a, w6);
+        let (gm_c, g_c, g_pair) = (cascode.gm(side, wc), cascode.gds(side, wc), pair.gds(side, w1));
 
         let wiring = self.wiring.of(sizes, self.targets.ib_a);
         let rf = self.passives.resistor(at, sizes.rf_l_um, sizes.rf_segments)? + wiring.rf;
         let rz = self.passives.resistor(at, sizes.rz_l_um, 1)?;
         let cc = self.passives.capacitor(at, sizes.cc_side_um)?;
         let cf = self.passives.capacitor(at, sizes.cf_side_um)? + wiring.across_cf;
-        let load = self.library.fit(&key(DeviceKind::Nfet5, at, sizes.bias_l_um, sizes.bias_w_um, 1.65, 0.0))?;
         let w7 = sizes.bias_w_um * sizes.mirror_fingers(sizes.second_a, self.targets.ib_a) as f64;
         let w5 = sizes.bias_w_um * sizes.mirror_fingers(sizes.tail_a, self.targets.ib_a) as f64;
-        let g1 = pair.gds(side, w1) + mirror.gds(side, w3);
+        let g1 = mirror.gds(side, w3);
         let g2 = second.gds(second_a, w6) + load.gds(second_a, w7);
         let circuit = Loop {
             gm1,
@@ -547,8 +685,13 @@ impl Sizer<'_> {
             gm6,
             g1,
             g2,
-            c_mirror: 2.0 * mirror.cgg(side, w3) + wiring.mirror,
-            c_x: second.cgg(second_a, w6) - second.cgd(second_a, w6) + pair.cgd(side, w1) + mirror.cgd(side, w3) + wiring.x,
+            gm_c,
+            g_c,
+            g_pair,
+            c_n1c: cascode.cgs(side, wc) + wiring.n1c,
+            c_xc: cascode.cgs(side, wc) + pair.cgd(side, w1) + wiring.xc,
+            c_mirror: 2.0 * mirror.cgg(side, w3) + cascode.cgd(side, wc) + wiring.mirror,
+            c_x: second.cgg(second_a, w6) - second.cgd(second_a, w6) + cascode.cgd(side, wc) + mirror.cgd(side, w3) + wiring.x,
             c_out: self.targets.cload_f + load.cgd(second_a, w7) + wiring.out,
             c_x_out: second.cgd(second_a, w6),
             cc,
@@ -577,12 +720,23 @@ impl Sizer<'_> {
             c_gs1: circuit.c_gs1 * (1.0 + m.cap),
             ..circuit
         };
-        let unstable = Loop { gm1: gm1 * (1.0 + m.gm), gm3: gm3 * (1.0 - m.gm), gm6: gm6 * (1.0 - m.gm), c_mirror: circuit.c_mirror * (1.0 + m.cap), c_x: circuit.c_x * (1.0 + m.cap), ..circuit };
-        let bandwidth_hz = if with_bandwidth { slow.bandwidth() } else { None };
-        let (phase_margin_deg, crossover_hz) = match if with_phase_margin { unstable.phase_margin() } else { None } {
+        let unstable = Loop {
+            gm1: gm1 * (1.0 + m.gm),
+            gm3: gm3 * (1.0 - m.gm),
+            gm6: gm6 * (1.0 - m.gm),
+            gm_c: gm_c * (1.0 - m.gm),
+            c_mirror: circuit.c_mirror * (1.0 + m.cap),
+            c_x: circuit.c_x * (1.0 + m.cap),
+            c_xc: circuit.c_xc * (1.0 + m.cap),
+            c_n1c: circuit.c_n1c * (1.0 + m.cap),
+            ..circuit
+        };
+        let bandwidth_hz = if wanted.bandwidth { slow.bandwidth() } else { None };
+        let (phase_margin_deg, crossover_hz) = match if wanted.phase_margin { unstable.phase_margin() } else { None } {
             Some((pm, fc)) => (Some(pm), Some(fc)),
             None => (None, None),
         };
+        let phase_margin_open_deg = if wanted.phase_margin_open { Loop { rqpc: f64::INFINITY, ..unstable }.phase_margin().map(|(pm, _)| pm) } else { None };
 
         let temp_k = at.temp_c + 273.15;
         let scale = self.noise;
@@ -597,15 +751,18 @@ impl Sizer<'_> {
             2.0 * first + 2.0 * ratio * ratio * load
         };
         let (f1, f2) = self.targets.noise_band_hz;
-        // The OTA's noise goes through the whole small-signal model, so that the pair's Cgd on the
-        // mirror node and the tail's own dynamics count. Rf's noise is 4kT/Rf at the input.
+        // The OTA's noise goes through the whole small-signal model, so that the pair's Cgd on its
+        // cascode node and the tail's own dynamics count. The cascodes' own channel noise is left
+        // out: the pair's output resistance under each one holds it to a few per cent of the
+        // pair's. Rf's noise is 4kT/Rf at the input.
         let resistor = 4.0 * BOLTZMANN * scale.resistor_temp_k.unwrap_or(temp_k) / rf;
         let density = |f: f64| sv(f) * (slow.noise_gain(f) / slow.transimpedance(f)).abs().powi(2) + resistor;
         let input_noise_a = noise::rms(f1, f2, 40, density);
         let noise_1meg_a = density(1e6).sqrt();
 
+        let output1 = g1 + cascoded(g_pair, gm_c, g_c);
         let systematic_offset_v = match (mirror.vgs(side, w3), second.vgs(second_a, w6)) {
-            (Some(vsg3), Some(vsg6)) => (vsg3 - vsg6) * (pair.gds(side, w1) + mirror.gds(side, w3)) / gm1,
+            (Some(vsg3), Some(vsg6)) => (vsg3 - vsg6) * output1 / gm1,
             _ => f64::INFINITY,
         };
 
@@ -614,6 +771,7 @@ impl Sizer<'_> {
             power_w += at.vdd_v * current * if follows_core { core } else { flat };
         }
 
+        let output1_worst = g1 * (1.0 + m.gds) + cascoded(g_pair * (1.0 + m.gds), gm_c * (1.0 - m.gm), g_c * (1.0 + m.gds));
         Ok(Figures {
             at: at.clone(),
             tail_a,
@@ -622,15 +780,18 @@ impl Sizer<'_> {
             ic1: pair.ic(side, w1),
             ic3: mirror.ic(side, w3),
             ic6: second.ic(second_a, w6),
+            ic_c: cascode.ic(side, wc),
             gm1,
             gm3,
             gm6,
+            gm_c,
             c_pair: circuit.c_gb1 + circuit.c_gd1 + c_gs1 / 2.0,
             circuit,
             gbw_hz: gm1 / (2.0 * std::f64::consts::PI * cc),
-            dc_gain_db: 20.0 * (gm1 * (1.0 - m.gm) / (g1 * (1.0 + m.gds)) * gm6 * (1.0 - m.gm) / (g2 * (1.0 + m.gds) + 1.0 / rf)).log10(),
+            dc_gain_db: 20.0 * (gm1 * (1.0 - m.gm) / output1_worst * gm6 * (1.0 - m.gm) / (g2 * (1.0 + m.gds) + 1.0 / rf)).log10(),
             bandwidth_hz,
             phase_margin_deg,
+            phase_margin_open_deg,
             crossover_hz,
             input_noise_a,
             systematic_offset_v,
@@ -640,6 +801,22 @@ impl Sizer<'_> {
             margins,
         })
     }
+}
+
+/// Total widths of a pair device, a mirror device, the second stage and a cascode.
+fn widths(sizes: &Sizes) -> (f64, f64, f64, f64) {
+    (
+        sizes.pair_total_um.unwrap_or(sizes.pair_w_um * sizes.pair_fingers as f64),
+        sizes.mirror_w_um * sizes.mirror_fingers as f64,
+        sizes.second_w_um * sizes.second_fingers as f64,
+        sizes.cascode_w_um * sizes.cascode_fingers as f64,
+    )
+}
+
+/// Output conductance at a cascode's drain: the device's own, divided by the gain that its
+/// source node gives it over the conductance below.
+pub fn cascoded(below: f64, gm_c: f64, g_c: f64) -> f64 {
+    below * g_c / (gm_c + g_c + below)
 }
 
 /// How one row stands at its hardest point: the figure and its margin to the limit as a
@@ -667,6 +844,15 @@ impl Standing {
     }
 }
 
+/// The own row of the loop margin with the QPC pinched off. It is judged and reported, and the
+/// search never gives up a binding row for it.
+pub const OPEN_ROW: &str = "phase_margin_qpc_open";
+
+/// Whether a row is the specification's, rather than the project's own.
+pub fn binding(row: &str) -> bool {
+    row != OPEN_ROW
+}
+
 /// The worst standing of a row over its points: least margin, the first point on a tie.
 pub fn worst(standings: &[Standing]) -> Option<&Standing> {
     standings.iter().fold(None, |worst: Option<&Standing>, s| match worst {
@@ -690,29 +876,35 @@ impl Sizer<'_> {
             + t.transimpedance_ohm.1.len()
             + t.bandwidth_hz.1.len()
             + t.phase_margin_deg.1.len()
+            + t.phase_margin_open_deg.as_ref().map_or(0, |p| p.1.len())
     }
 
-    /// The rows in order of cost, the loop's last. With `stop_at_miss`, the list ends at the
-    /// first row before the loop's that is not met; power and the loop's rows are always judged.
+    /// The rows in order of cost, the loop's last and the own row after the binding ones. With
+    /// `stop_at_miss`, the list ends at the first row before the loop's that is not met; power
+    /// and the loop's rows are always judged.
     pub fn judge_until(&self, sizes: &Sizes, stop_at_miss: bool) -> Result<Vec<Standing>> {
         let t = self.targets;
         let none = Vec::new();
         let gain = t.ota_dc_gain_db.as_ref().map(|(limit, points)| (*limit, points)).unwrap_or((0.0, &none));
-        let rows: [(&'static str, f64, &Vec<At>, bool); 6] = [
+        let open = t.phase_margin_open_deg.as_ref().map(|(limit, points)| (*limit, points)).unwrap_or((0.0, &none));
+        let rows: [(&'static str, f64, &Vec<At>, bool); 7] = [
             ("power", t.power_w.0, &t.power_w.1, false),
             ("ota_dc_gain", gain.0, gain.1, true),
             ("input_noise", t.input_noise_a.0, &t.input_noise_a.1, false),
             ("transimpedance", t.transimpedance_ohm.0, &t.transimpedance_ohm.1, true),
             ("bandwidth", t.bandwidth_hz.0, &t.bandwidth_hz.1, true),
             ("phase_margin", t.phase_margin_deg.0, &t.phase_margin_deg.1, true),
+            (OPEN_ROW, open.0, open.1, true),
         ];
         let mut plain: Vec<Figures> = Vec::new();
         let mut out = Vec::new();
         for (row, limit, points, is_min) in rows {
             for at in points {
+                let only = |wanted: Wanted| self.figures_with(sizes, at, wanted);
                 let value = match row {
-                    "bandwidth" => self.figures_with(sizes, at, true, false)?.bandwidth_hz,
-                    "phase_margin" => self.figures_with(sizes, at, false, true)?.phase_margin_deg,
+                    "bandwidth" => only(Wanted { bandwidth: true, ..Wanted::PLAIN })?.bandwidth_hz,
+                    "phase_margin" => only(Wanted { phase_margin: true, ..Wanted::PLAIN })?.phase_margin_deg,
+                    OPEN_ROW => only(Wanted { phase_margin_open: true, ..Wanted::PLAIN })?.phase_margin_open_deg,
                     _ => {
                         let figures = match plain.iter().position(|f| &f.at == at) {
                             Some(k) => &plain[k],
@@ -733,7 +925,7 @@ impl Sizer<'_> {
                 let standing = Standing { row, at: at.clone(), value, limit, is_min };
                 let missed = !standing.met();
                 out.push(standing);
-                if stop_at_miss && missed && !matches!(row, "power" | "bandwidth" | "phase_margin") {
+                if stop_at_miss && missed && !matches!(row, "power" | "bandwidth" | "phase_margin" | OPEN_ROW) {
                     return Ok(out);
                 }
             }
@@ -772,12 +964,19 @@ impl Sizes {
         };
 
         let (m1, m3, m6) = (mos("M1")?, mos("M3")?, mos("M6")?);
+        let (m1c, m2c, mbc) = (mos("M1C")?, mos("M2C")?, mos("MBC")?);
         let (mb, mb2, m5, m7) = (mos("MB")?, mos("MB2")?, mos("M5")?, mos("M7")?);
         if [mb2, m5, m7].iter().any(|m| m.w != mb.w || m.l != mb.l) {
             bail!("{source}: MB, MB2, M5 and M7 must share W and L for their currents to follow from finger counts");
         }
         if mb2.fingers != mb.fingers {
             bail!("{source}: MB2 must have MB's finger count, because IB2 takes IB's reference current");
+        }
+        if (m1c.w, m1c.l, m1c.fingers) != (m2c.w, m2c.l, m2c.fingers) {
+            bail!("{source}: M1C and M2C must be the same device, because the sizer models the pair's cascodes as one");
+        }
+        if (mbc.w, mbc.l, mbc.fingers) != (mb.w, mb.l, mb.fingers) {
+            bail!("{source}: MBC must be MB's size, because the sizer sets the cascodes' gate two of MB's gate-source voltages up");
         }
         let (rz_l_um, _) = resistor(ota, "Rz")?;
         let (rf_l_um, rf_segments) = resistor(feedback, "Rf")?;
@@ -793,6 +992,9 @@ impl Sizes {
             second_l_um: um(m6.l),
             second_w_um: um(m6.w),
             second_fingers: m6.fingers,
+            cascode_l_um: um(m1c.l),
+            cascode_w_um: um(m1c.w),
+            cascode_fingers: m1c.fingers,
             bias_l_um: um(mb.l),
             bias_w_um: um(mb.w),
             reference_fingers: mb.fingers,

@@ -116,16 +116,20 @@ struct RowKind {
     lower: bool,
     required: bool,
     spot_frequency: bool,
+    /// The project's own row, whose limit stands in the project's sign-off configuration
+    /// rather than in the locked limits
+    own: bool,
 }
 
-const ROW_KINDS: [RowKind; 7] = [
-    RowKind { name: "bandwidth", quantity: "a frequency", unit: "MHz", scale: 1e6, si_unit: "Hz", lower: true, required: true, spot_frequency: false },
-    RowKind { name: "transimpedance", quantity: "a resistance", unit: "kOhm", scale: 1e3, si_unit: "Ohm", lower: true, required: true, spot_frequency: true },
-    RowKind { name: "phase_margin", quantity: "an angle", unit: "deg", scale: 1.0, si_unit: "deg", lower: true, required: true, spot_frequency: false },
-    RowKind { name: "input_noise", quantity: "a current", unit: "nA", scale: 1e-9, si_unit: "A", lower: false, required: true, spot_frequency: false },
-    RowKind { name: "power", quantity: "a power", unit: "mW", scale: 1e-3, si_unit: "W", lower: false, required: true, spot_frequency: false },
-    RowKind { name: "input_node_noise", quantity: "a voltage", unit: "uV", scale: 1e-6, si_unit: "V", lower: false, required: false, spot_frequency: false },
-    RowKind { name: "ota_dc_gain", quantity: "a gain", unit: "dB", scale: 1.0, si_unit: "dB", lower: true, required: false, spot_frequency: false },
+const ROW_KINDS: [RowKind; 8] = [
+    RowKind { name: "bandwidth", quantity: "a frequency", unit: "MHz", scale: 1e6, si_unit: "Hz", lower: true, required: true, spot_frequency: false, own: false },
+    RowKind { name: "transimpedance", quantity: "a resistance", unit: "kOhm", scale: 1e3, si_unit: "Ohm", lower: true, required: true, spot_frequency: true, own: false },
+    RowKind { name: "phase_margin", quantity: "an angle", unit: "deg", scale: 1.0, si_unit: "deg", lower: true, required: true, spot_frequency: false, own: false },
+    RowKind { name: "input_noise", quantity: "a current", unit: "nA", scale: 1e-9, si_unit: "A", lower: false, required: true, spot_frequency: false, own: false },
+    RowKind { name: "power", quantity: "a power", unit: "mW", scale: 1e-3, si_unit: "W", lower: false, required: true, spot_frequency: false, own: false },
+    RowKind { name: "input_node_noise", quantity: "a voltage", unit: "uV", scale: 1e-6, si_unit: "V", lower: false, required: false, spot_frequency: false, own: false },
+    RowKind { name: "ota_dc_gain", quantity: "a gain", unit: "dB", scale: 1.0, si_unit: "dB", lower: true, required: false, spot_frequency: false, own: false },
+    RowKind { name: "phase_margin_qpc_open", quantity: "an angle", unit: "deg", scale: 1.0, si_unit: "deg", lower: true, required: false, spot_frequency: false, own: true },
 ];
 
 fn row_kind(name: &str) -> Option<&'static RowKind> {
@@ -313,32 +317,40 @@ fn in_cpar_range(pf: f64) -> bool {
     pf.is_finite() && pf >= CPAR_RANGE_PF.0 * (1.0 - slack) && pf <= CPAR_RANGE_PF.1 * (1.0 + slack)
 }
 
-/// Compares every row with the row of the same name in a limits file of the signoff format:
-/// the same side, the same value after unit conversion and the SI unit there. Where that row
-/// lists supplies, temperatures or a Cpar, their extremes must be the specification's own
-/// ranges and its Cpar. A row missing from the limits file is a mismatch too. Returns the
-/// number of rows compared.
-pub fn check_limits(spec: &Spec, limits: &Path) -> Result<usize> {
-    let name = limits.display();
-    let text = std::fs::read_to_string(limits).with_context(|| format!("cannot read the limits file {name}"))?;
+/// The [[spec]] rows of a file of the signoff format, by name.
+fn spec_rows(path: &Path, what: &str) -> Result<Vec<(String, toml::Table)>> {
+    let name = path.display();
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the {what} {name}"))?;
     let root: toml::Table = text.parse().map_err(|e: toml::de::Error| anyhow!("{name}: not valid TOML ({})", e.message().replace('\n', " ")))?;
     let entries = match root.get("spec") {
         Some(Value::Array(entries)) => entries,
         _ => bail!("{name}: no [[spec]] rows"),
     };
-
-    let mut locked = Vec::new();
+    let mut rows = Vec::new();
     for (index, entry) in entries.iter().enumerate() {
         let table = entry.as_table().ok_or_else(|| anyhow!("{name}: spec[{index}] is not a table"))?;
         let row_name = table.get("name").and_then(Value::as_str).ok_or_else(|| anyhow!("{name}: spec[{index}] has no name"))?;
-        locked.push((row_name, table));
+        rows.push((row_name.to_string(), table.clone()));
     }
+    Ok(rows)
+}
+
+/// Compares every row with the row of the same name in a limits file of the signoff format:
+/// the same side, the same value after unit conversion and the SI unit there. The project's own
+/// rows are looked up in its own sign-off configuration `own` instead. Where that row lists
+/// supplies, temperatures or a Cpar, their extremes must be the specification's own ranges and
+/// its Cpar. A row missing from its file is a mismatch too. Returns the number of rows compared.
+pub fn check_limits(spec: &Spec, limits: &Path, own: &Path) -> Result<usize> {
+    let locked = spec_rows(limits, "limits file")?;
+    let own_rows = if spec.rows.iter().any(|row| row_kind(&row.name).is_some_and(|kind| kind.own)) { spec_rows(own, "sign-off configuration")? } else { Vec::new() };
 
     let mut mismatches = Vec::new();
     for row in &spec.rows {
         let kind = row_kind(&row.name).ok_or_else(|| anyhow!("{}: unknown row {}", spec.source.display(), row.name))?;
-        let Some((_, table)) = locked.iter().find(|(row_name, _)| *row_name == row.name) else {
-            mismatches.push(format!("row {} is not in the limits file", row.name));
+        let (rows, file) = if kind.own { (&own_rows, own) } else { (&locked, limits) };
+        let name = file.display();
+        let Some((_, table)) = rows.iter().find(|(row_name, _)| *row_name == row.name) else {
+            mismatches.push(format!("row {} is not in {name}", row.name));
             continue;
         };
         let number = |key: &str| -> Result<Option<f64>> {
@@ -352,7 +364,7 @@ pub fn check_limits(spec: &Spec, limits: &Path) -> Result<usize> {
 
         let unit = table.get("unit").and_then(Value::as_str).unwrap_or("");
         if unit != kind.si_unit {
-            mismatches.push(format!("row {}: unit '{unit}' in the limits file, {} expected", row.name, kind.si_unit));
+            mismatches.push(format!("row {}: unit '{unit}' in {name}, {} expected", row.name, kind.si_unit));
         }
         let ours = match row.limit {
             Limit::Min(value) => ("min", value),
@@ -372,7 +384,7 @@ pub fn check_limits(spec: &Spec, limits: &Path) -> Result<usize> {
         };
         if ours.0 != theirs.0 || !same(ours.1, theirs.1) {
             let shown = |value: f64| format!("{} {}", tidy(value / kind.scale), kind.unit);
-            mismatches.push(format!("row {}: {} {} in the limits file, {} {} here", row.name, theirs.0, shown(theirs.1), ours.0, shown(ours.1)));
+            mismatches.push(format!("row {}: {} {} in {name}, {} {} here", row.name, theirs.0, shown(theirs.1), ours.0, shown(ours.1)));
         }
 
         // Points of the locked row
@@ -388,20 +400,20 @@ pub fn check_limits(spec: &Spec, limits: &Path) -> Result<usize> {
             let least = values.iter().copied().fold(f64::INFINITY, f64::min);
             let greatest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
             if !same(least, low) || !same(greatest, high) {
-                mismatches.push(format!("row {}: {key} spans {least} {unit} to {greatest} {unit} in the limits file, {low} {unit} to {high} {unit} here", row.name));
+                mismatches.push(format!("row {}: {key} spans {least} {unit} to {greatest} {unit} in {name}, {low} {unit} to {high} {unit} here", row.name));
             }
         }
         if let Some(cpar) = at.get("cpar") {
             let text = cpar.as_str().ok_or_else(|| anyhow!("{name}: row {} key at.cpar is not a SPICE value in quotes", row.name))?;
             let cpar_f = parse_capacitance(text).with_context(|| format!("{name}: row {} key at.cpar", row.name))?;
             if !same(cpar_f, spec.cpar_f) {
-                mismatches.push(format!("row {}: Cpar {text} in the limits file, {} pF here", row.name, tidy(spec.cpar_f * 1e12)));
+                mismatches.push(format!("row {}: Cpar {text} in {name}, {} pF here", row.name, tidy(spec.cpar_f * 1e12)));
             }
         }
     }
 
     if !mismatches.is_empty() {
-        bail!("{} against {name}:\n  {}", spec.source.display(), mismatches.join("\n  "));
+        bail!("{} against {}:\n  {}", spec.source.display(), limits.display(), mismatches.join("\n  "));
     }
     Ok(spec.rows.len())
 }

@@ -45,12 +45,19 @@ impl Models {
     /// Model lines for one process corner at one temperature. Resistors and capacitors take the
     /// corner that the specification pairs with the process corner.
     pub fn header(&self, corner: &str, temp_c: f64, part: Part) -> Result<String> {
-        self.header_of(corner, temp_c, &[part])
+        let passive = pdk::passive_corner(corner).ok_or_else(|| anyhow!("unknown corner {corner}"))?;
+        self.header_of(corner, passive, temp_c, &[part])
     }
 
-    /// As `header`, for a deck that holds devices of several parts (a whole cell).
-    pub fn header_of(&self, corner: &str, temp_c: f64, parts: &[Part]) -> Result<String> {
-        let passive = pdk::passive_corner(corner).ok_or_else(|| anyhow!("unknown corner {corner}"))?;
+    /// As `header`, for a deck that holds devices of several parts (a whole cell), with the
+    /// resistors and capacitors at `passive` (low, nom or high), so that a corner crossing can be simulated.
+    pub fn header_of(&self, corner: &str, passive: &str, temp_c: f64, parts: &[Part]) -> Result<String> {
+        if !pdk::CORNERS.contains(&corner) {
+            bail!("unknown corner {corner}");
+        }
+        if !pdk::PASSIVE_CORNERS.contains(&passive) {
+            bail!("unknown resistor and capacitor corner {passive} (expected one of {})", pdk::PASSIVE_CORNERS.join(", "));
+        }
         let mut files = vec![
             format!("continuous/parameters_fet_{corner}.spice"),
             format!("continuous/parameters_res_{passive}.spice"),

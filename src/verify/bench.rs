@@ -10,11 +10,12 @@ use crate::spice::{self, pool, Models, Part};
 /// Netlists that the prediction benches instantiate, as `hoy gen` writes them.
 pub const NETLISTS: [&str; 2] = ["ota.spice", "feedback.spice"];
 
-/// One simulation point: process corner, temperature, supply, the QPC's parasitic capacitance,
-/// and the currents that the bench's sources feed into IB and IB2.
+/// One simulation point: process corner, resistor and capacitor corner, temperature, supply,
+/// the QPC's parasitic capacitance, and the currents that the bench's sources feed into IB and IB2.
 #[derive(Debug, Clone)]
 pub struct Point {
     pub corner: String,
+    pub rescap: String,
     pub temp_c: f64,
     pub vdd_v: f64,
     pub cpar_f: f64,
@@ -70,7 +71,7 @@ pub fn simulate_cells(
         cells.push_str(&text);
         cells.push('\n');
     }
-    let header = models.header_of(&point.corner, point.temp_c, &[Part::Mos, Part::Passive])?;
+    let header = models.header_of(&point.corner, &point.rescap, point.temp_c, &[Part::Mos, Part::Passive])?;
 
     // decks
     let mut decks = Vec::new();
@@ -79,8 +80,8 @@ pub fn simulate_cells(
         let text = std::fs::read_to_string(&path).with_context(|| format!("bench {name}: cannot read its deck {}", path.display()))?;
         let body = body(&path, &text)?;
         let deck = format!(
-            "* {name} at {}, {} C, {} V, cpar {:e} F\n{header}.param vdd={:e} cpar={:e} ib={:e} ib2={:e}\n\n{cells}{body}",
-            point.corner, point.temp_c, point.vdd_v, point.cpar_f, point.vdd_v, point.cpar_f, point.ib_a, point.ib2_a
+            "* {name} at {}, {} R and C, {} C, {} V, cpar {:e} F\n{header}.param vdd={:e} cpar={:e} ib={:e} ib2={:e}\n\n{cells}{body}",
+            point.corner, point.rescap, point.temp_c, point.vdd_v, point.cpar_f, point.vdd_v, point.cpar_f, point.ib_a, point.ib2_a
         );
         decks.push((name.to_string(), deck));
     }

@@ -61,11 +61,12 @@ pub fn predictions_at(sizer: &Sizer, sizes: &Sizes, at: &At) -> Result<Vec<Predi
         line("transimpedance", "predict_ac.zt_ohm", "Ohm", f.transimpedance_ohm, "closed loop at 100 kHz"),
         line("bandwidth", "predict_ac.bw_hz", "Hz", f.bandwidth_hz.unwrap_or(f64::NAN), "closed loop, 3 dB under 100 kHz"),
         line("phase_margin", "predict_loop.pm_deg", "deg", f.phase_margin_deg.unwrap_or(f64::NAN), "unwrapped loop phase at crossover"),
+        line(crate::size::sizer::OPEN_ROW, "predict_loop_open.pm_deg", "deg", f.phase_margin_open_deg.unwrap_or(f64::NAN), "the same with the QPC pinched off"),
         line("input_noise", "predict_noise.in_rms_a", "A", f.input_noise_a, "noise integral, 200 kHz to 10 MHz"),
         line("noise_density", "predict_noise.in_1meg_a", "A/sqrt(Hz)", f.noise_1meg_a, "noise density at 1 MHz"),
         line("supply_current", "predict_op.ivdd_a", "A", f.tail_a + f.second_a + f.ib_a + ib2_a, "tail, second stage, IB and IB2"),
         // the benches hold INP at 1.5 V, so V(IN) minus that is the systematic offset
-        Prediction { reference: 1.5, ..line("systematic_offset", "predict_op.vin_v", "V", f.systematic_offset_v, "M3 against M6 source-gate voltage over the first stage's gain") },
+        Prediction { reference: 1.5, ..line("systematic_offset", "predict_op.vin_v", "V", f.systematic_offset_v, "M3 against M6 source-gate voltage, times the first stage's output conductance over gm1") },
     ])
 }
 
@@ -120,7 +121,7 @@ pub struct Request {
 }
 
 /// Benches that the prediction table runs, at tt, 27 C, 3.3 V and the specification's Cpar.
-pub const BENCHES: [&str; 5] = ["predict_op", "predict_ota", "predict_ac", "predict_loop", "predict_noise"];
+pub const BENCHES: [&str; 6] = ["predict_op", "predict_ota", "predict_ac", "predict_loop", "predict_loop_open", "predict_noise"];
 
 /// Every prediction for `sizes` beside its ngspice value, from the design's own netlists
 /// simulated at tt, 27 C, 3.3 V and the specification's Cpar.
@@ -143,7 +144,7 @@ pub fn bias_at(design: &Design, targets: &Targets, benches: &Path, out: &Path, r
     std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
     let text = crate::design::netlist::write(design, "bias").with_context(|| format!("{}: no cell bias", design.source.display()))?;
     std::fs::write(netlists.join("bias.spice"), text)?;
-    let point = bench::Point { corner: at.process.clone(), temp_c: at.temp_c, vdd_v: at.vdd_v, cpar_f: targets.cpar_f, ib_a: targets.ib_a, ib2_a: targets.ib_a };
+    let point = bench::Point { corner: at.process.clone(), rescap: at.rescap.clone(), temp_c: at.temp_c, vdd_v: at.vdd_v, cpar_f: targets.cpar_f, ib_a: targets.ib_a, ib2_a: targets.ib_a };
     let models = crate::spice::Models::from_env()?;
     let values = bench::simulate_cells(&models, benches, &netlists, &["bias.spice"], run_root, 1, &point, &["predict_bias"])?;
     let value = |name: &str| -> Result<f64> {
@@ -159,9 +160,6 @@ pub fn bias_at(design: &Design, targets: &Targets, benches: &Path, out: &Path, r
 /// The same at `at`, with IB and IB2 scaled as the model scales them there, or as `bias` gives them.
 #[allow(clippy::too_many_arguments)]
 pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, out: &Path, run_root: &Path, jobs: usize, at: &At, bias: Option<&BiasCurrents>) -> Result<Vec<(Prediction, f64)>> {
-    if crate::pdk::passive_corner(&at.process) != Some(at.rescap.as_str()) {
-        bail!("the benches take the passives' corner from the process corner, so {} cannot be simulated", at.describe());
-    }
     let predicted = predictions_at(sizer, sizes, at)?;
     let (core, flat) = crate::size::sizer::bias_factors(sizer.library, sizer.passives, at, sizes.bias_l_um, sizes.bias_w_um)?;
     let netlists = out.join("netlist");
@@ -178,6 +176,7 @@ pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path,
     let models = crate::spice::Models::from_env()?;
     let point = bench::Point {
         corner: at.process.clone(),
+        rescap: at.rescap.clone(),
         temp_c: at.temp_c,
         vdd_v: at.vdd_v,
         cpar_f: sizer.targets.cpar_f,
@@ -201,7 +200,7 @@ pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path,
 pub fn with_wiring(netlist: &str, wiring: &NodeWiring) -> Result<String> {
     let end = netlist.find(".ends ota").context("the ota netlist has no .ends ota")?;
     let mut lines = String::from("* wiring allowance of hoy size, not part of the drawn cell\n");
-    for (node, value) in [("X", wiring.x), ("N1", wiring.mirror), ("TAIL", wiring.tail), ("OUT", wiring.out), ("INN", wiring.input)] {
+    for (node, value) in [("X", wiring.x), ("N1", wiring.mirror), ("XC", wiring.xc), ("N1C", wiring.n1c), ("TAIL", wiring.tail), ("OUT", wiring.out), ("INN", wiring.input)] {
         if value > 0.0 {
             writeln!(lines, "Cwire_{} {node} VSS {value:e}", node.to_lowercase()).unwrap();
         }

@@ -1,0 +1,41 @@
+* tia_loop_open: loop gain of the read-out with the QPC pinched off, by Tian's probe between OUT and FB
+
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* The QPC's resistor and far node are left out: at pinch-off only Cpar hangs on IN.
+Cpar IN VSS {cpar}
+Cload OUT VSS 1p
+
+xdut IN OUT FB VREF VDD VSS tia
+
+* loop probe
+Vprobe FB OUT dc 0 ac 1
+Iprobe VSS FB dc 0 ac 0
+
+.control
+* voltage injection
+ac dec 100 1k 10g
+set voltage_run = $curplot
+let vo = v(OUT)
+let vf = v(FB)
+
+* current injection into FB
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 100 1k 10g
+let ip = i(vprobe)
+
+* Tian's loop gain as in tia_loop, phase unwrapped from 1 kHz up
+let vo = {$voltage_run}.vo
+let vf = {$voltage_run}.vf
+let loop_gain = (ip * (vf - vo) - vf) / ((2 - ip) * vf - (1 - ip) * vo)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac fc_hz when loop_mag=1 fall=1
+meas ac loop_phase_deg find loop_phase at=$&fc_hz
+let pm_deg = 180 + loop_phase_deg
+print pm_deg
+.endc
+
+.end
