@@ -9,7 +9,7 @@ use hoyampsizer::pdk::DeviceKind;
 use hoyampsizer::size::circuit::Loop;
 use hoyampsizer::size::report::{log_widths, noise_curve};
 use hoyampsizer::size::search::{self, better, Grid};
-use hoyampsizer::size::sizer::{worst, At, Corrections, Equations, NodeWiring, NoiseScale, Passives, Sizer, Standing, Targets, Wiring};
+use hoyampsizer::size::sizer::{worst, At, Corrections, Equations, NodeWiring, NoiseScale, Passives, Sizer, Sizes, Standing, Targets, Wiring};
 use hoyampsizer::verify::{self, Prediction, Verdict};
 
 fn tables() -> PathBuf {
@@ -435,4 +435,62 @@ fn the_wiring_allowance_costs_the_phase_margin_that_extraction_cost() {
     let cost = without - with;
     println!("the allowance costs {cost:.2} degrees ({without:.2} to {with:.2})");
     assert!(cost > 2.0 && cost < 7.8, "the allowance costs {cost:.2} degrees ({without:.2} to {with:.2}) against 3.9 extracted");
+}
+
+#[test]
+fn the_own_row_never_costs_a_binding_row() {
+    let root = tables();
+    let (library, passives) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap());
+    let base = search::base(&passives, 100e3).unwrap();
+    let grid = Grid {
+        tails_a: vec![50e-6, 80e-6],
+        seconds_a: vec![80e-6],
+        pair_lengths_um: vec![1.0],
+        pair_fingers: vec![24],
+        mirror_lengths_um: vec![1.0],
+        mirror_fingers: vec![8],
+        second_fingers: vec![6],
+        cascode_lengths_um: vec![1.0],
+        cascode_fingers: vec![4],
+        nulling_factors: vec![3.0],
+        cc_f: vec![0.2e-12],
+        cf_f: vec![0.12e-12],
+    };
+    let open_at = At::new("ff", 125.0, 3.0, "low");
+    let quiet = |_: &str| {};
+    let run = |open_limit: Option<f64>, power_limit: f64| {
+        let targets = Targets { phase_margin_open_deg: open_limit.map(|limit| (limit, vec![open_at.clone()])), power_w: (power_limit, targets().power_w.1), ..targets() };
+        let sizer = sizer_on(&library, &passives, &targets, Equations::Continuous);
+        search::optimise(&sizer, &grid, &base, 2, &quiet).unwrap()
+    };
+
+    // the two candidates' power and open-QPC margin, on their own
+    let plain = run(None, 1e-3);
+    assert_eq!(plain.sizes.tail_a, 50e-6, "the least power meets every binding row: {:?}", plain.standings);
+    let judge = |tail_a: f64, limit: f64| {
+        let targets = Targets { phase_margin_open_deg: Some((limit, vec![open_at.clone()])), ..targets() };
+        let sizer = sizer_on(&library, &passives, &targets, Equations::Continuous);
+        let sizes = Sizes { tail_a, ..plain.sizes.clone() };
+        assert!(sizer.in_model_range(&sizes).unwrap() && sizer.offset_ok(&sizes).unwrap(), "the tail of {tail_a} A is a candidate");
+        let standings = sizer.judge(&sizes).unwrap();
+        assert!(standings.iter().filter(|s| s.row != "phase_margin_qpc_open").all(Standing::met), "the tail of {tail_a} A meets every binding row: {standings:?}");
+        let value = |row: &str| standings.iter().find(|s| s.row == row).and_then(|s| s.value).unwrap();
+        (value("power"), value("phase_margin_qpc_open"))
+    };
+    let ((low_power, low_open), (high_power, high_open)) = (judge(50e-6, 45.0), judge(80e-6, 45.0));
+    assert!(high_power > low_power && high_open > low_open + 0.2, "the larger tail must cost power and buy open margin: {low_open:.2} and {high_open:.2} degrees");
+    let between = 0.5 * (low_open + high_open);
+
+    // a limit that only the larger tail meets is taken while power holds, and given up when not
+    let within = run(Some(between), 1e-3);
+    assert_eq!((within.sizes.tail_a, within.own_missed), (80e-6, None), "{:?}", within.standings);
+    let over = run(Some(between), 0.5 * (low_power + high_power));
+    assert_eq!(over.sizes.tail_a, 50e-6, "the own row must not take the power row: {:?}", over.standings);
+    let (row, margin) = over.own_missed.expect("the missed own row is reported");
+    assert!(row == "phase_margin_qpc_open" && margin < 0.0 && over.given_up.is_none(), "{:?}", over.own_missed);
+
+    // a limit that no candidate meets leaves the least power, with the miss reported
+    let never = run(Some(89.0), 1e-3);
+    assert_eq!(never.sizes, plain.sizes);
+    assert!(never.own_missed.is_some() && never.given_up.is_none());
 }
