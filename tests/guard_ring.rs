@@ -8,9 +8,11 @@ const DAMAGE: &str = "tests/cases/guard_ring_damage.py";
 
 // Closed rings from the bottom of the ota
 const BIAS_RING: usize = 1;
-const PAIR_RINGS: [usize; 2] = [2, 3];
-const MIRROR_RING: usize = 4;
-const SECOND_STAGE_RING: usize = 5;
+const CASCODE_BIAS_RING: usize = 2;
+const PAIR_RINGS: [usize; 2] = [3, 4];
+const CASCODE_RINGS: [usize; 2] = [5, 6];
+const MIRROR_RING: usize = 7;
+const SECOND_STAGE_RING: usize = 8;
 
 fn python() -> String {
     std::env::var("PYTHON_EXE").ok().filter(|p| !p.is_empty()).unwrap_or_else(|| "/opt/eda/bin/python3".to_string())
@@ -110,7 +112,7 @@ fn drawn_ota_passes() {
     assert_eq!(code, Some(0), "{stdout}{stderr}");
     assert!(faults(&stdout).is_empty(), "{stdout}");
     assert_eq!(counted(&stdout), 0);
-    assert!(stdout.contains("6 closed rings (4 p+, 2 n+)"), "{stdout}");
+    assert!(stdout.contains("9 closed rings (7 p+, 2 n+)"), "{stdout}");
 }
 
 #[test]
@@ -125,7 +127,7 @@ fn drawn_bias_passes() {
 
 #[test]
 fn one_grid_step_gap_opens_a_ring() {
-    for ring in PAIR_RINGS {
+    for ring in PAIR_RINGS.into_iter().chain(CASCODE_RINGS).chain([CASCODE_BIAS_RING]) {
         ring_fails("open", ring, "p+", "nfet_g5v0d10v5", "no closed p+ tap ring");
     }
     ring_fails("open", MIRROR_RING, "n+", "pfet_g5v0d10v5", "no closed n+ tap ring");

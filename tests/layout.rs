@@ -34,6 +34,53 @@ fn ota_is_on_grid_at_the_origin_with_seven_ports() {
 }
 
 #[test]
+fn ota_draws_a_gate_for_every_finger_of_the_design() {
+    let design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let cell = design.cell("ota").unwrap();
+    let layout = ota::draw(cell).unwrap();
+    let fingers: u32 = cell.elements.iter().filter_map(|e| if let design::Element::Mos(m) = e { Some(m.fingers) } else { None }).sum();
+    let diffusion: Vec<_> = layout.shapes.iter().filter(|s| s.layer == Layer::Diff).map(|s| s.rect).collect();
+    let gates = layout.shapes.iter().filter(|s| s.layer == Layer::Poly && diffusion.iter().any(|d| d.overlaps(&s.rect))).count();
+    assert_eq!(gates, fingers as usize);
+    for name in ["M1C", "M2C", "MBC"] {
+        assert!(cell.mos(name).is_some(), "the design has no {name}");
+    }
+}
+
+fn ota_with(change: impl Fn(&mut design::Mos)) -> anyhow::Result<hoyampsizer::layout::Layout> {
+    let mut design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let cell = design.cells.iter_mut().find(|c| c.name == "ota").unwrap();
+    for element in &mut cell.elements {
+        if let design::Element::Mos(m) = element {
+            change(m);
+        }
+    }
+    ota::draw(design.cell("ota").unwrap())
+}
+
+#[test]
+fn ota_refuses_cascodes_it_cannot_draw() {
+    let odd = ota_with(|m| if m.name == "M1C" || m.name == "M2C" { m.fingers = 3 }).unwrap_err().to_string();
+    assert!(odd.contains("cell ota") && odd.contains("M1C needs an even finger count") && odd.contains("not 3"), "{odd}");
+    let unequal = ota_with(|m| if m.name == "M2C" { m.fingers = 6 }).unwrap_err().to_string();
+    assert!(unequal.contains("M1C and M2C need the same W, L and finger count"), "{unequal}");
+    let odd_diode = ota_with(|m| if m.name == "MBC" { m.fingers = 1 }).unwrap_err().to_string();
+    assert!(odd_diode.contains("MBC needs an even finger count") && odd_diode.contains("not 1"), "{odd_diode}");
+    assert!(ota_with(|m| if m.name == "M1C" || m.name == "M2C" { m.fingers = 2 }).is_ok());
+}
+
+#[test]
+fn ota_refuses_a_transistor_it_has_no_row_for() {
+    let mut design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let cell = design.cells.iter_mut().find(|c| c.name == "ota").unwrap();
+    let mut extra = cell.mos("M1C").unwrap().clone();
+    extra.name = "M3C".into();
+    cell.elements.push(design::Element::Mos(extra));
+    let error = ota::draw(cell).unwrap_err();
+    assert!(error.to_string().contains("M3C that no row holds"), "{error}");
+}
+
+#[test]
 fn bias_is_on_grid_at_the_origin_with_five_ports_and_su_labelled() {
     let design = design::load(Path::new("designs/tia.toml")).unwrap();
     let layout = bias::draw(design.cell("bias").unwrap()).unwrap();

@@ -1,7 +1,8 @@
-//! The ota cell: four transistor rows stacked under the compensation network, routed from a channel on the left.
+//! The ota cell: NMOS and PMOS rows stacked under the compensation network, routed from a channel on the left.
 //!
-//! From the bottom: the NMOS bias rows (MB, MB2, M5, M7), the input pair as an ABBA row, the PMOS mirror
-//! M3/M4 in its own n-well, and the second-stage PMOS M6 in another. Rz and Cc sit on top.
+//! From the bottom: the NMOS bias rows (MB, MB2, M5, M7), MBC's row, the input pair in two cross-coupled
+//! rows, a row each for the cascodes M1C and M2C, the PMOS mirror M3/M4 in its own n-well, and the
+//! second-stage PMOS M6 in another. Rz and Cc sit on top.
 
 use anyhow::{anyhow, bail, ensure};
 
@@ -9,7 +10,7 @@ use super::lef::{Direction, PinInfo, Use};
 use super::mos::{self, Finger, Row, Side};
 use super::route;
 use super::{passive, Block, Layout};
-use crate::design::{Cell, Mos, Nm};
+use crate::design::{Cell, Element, Mos, Nm};
 
 pub const PINS: [PinInfo; 7] = [
     PinInfo { name: "INP", direction: Direction::Input, use_: Use::Signal },
@@ -21,6 +22,9 @@ pub const PINS: [PinInfo; 7] = [
     PinInfo { name: "VSS", direction: Direction::Inout, use_: Use::Ground },
 ];
 
+const TRANSISTORS: [&str; 14] = ["M1", "M2", "M1C", "M2C", "MDP", "M3", "M4", "MBC", "MB", "M5", "MB2", "M7", "MDB", "M6"];
+const PASSIVES: [&str; 2] = ["Cc", "Rz"];
+
 /// Tap of one ring to the tap or n-well of the next, wide enough for psdm.1 between two rings.
 const ROW_GAP: Nm = 700;
 /// Between two n-wells, and between a well and the passives.
@@ -28,11 +32,22 @@ const WELL_GAP: Nm = 2000;
 
 pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let device = |name: &str| cell.mos(name).ok_or_else(|| anyhow!("cell {} has no transistor {name}", cell.name));
-    let (m1, m2, m3, m4) = (device("M1")?, device("M2")?, device("M3")?, device("M4")?);
-    let (m5, m6, m7, mb, mb2) = (device("M5")?, device("M6")?, device("M7")?, device("MB")?, device("MB2")?);
+    let (m1, m2, m1c, m2c, m3, m4) = (device("M1")?, device("M2")?, device("M1C")?, device("M2C")?, device("M3")?, device("M4")?);
+    let (m5, m6, m7, mb, mbc, mb2) = (device("M5")?, device("M6")?, device("M7")?, device("MB")?, device("MBC")?, device("MB2")?);
     let (pair_dummy, bias_dummy) = (device("MDP")?, device("MDB")?);
     let cc = cell.cap("Cc").ok_or_else(|| anyhow!("cell {} has no capacitor Cc", cell.name))?;
     let rz = cell.res("Rz").ok_or_else(|| anyhow!("cell {} has no resistor Rz", cell.name))?;
+
+    // A device added to the cell must be given a place here before the cell can be drawn.
+    for element in &cell.elements {
+        match element {
+            Element::Mos(m) if !TRANSISTORS.contains(&m.name.as_str()) => bail!("cell {} has a transistor {} that no row holds", cell.name, m.name),
+            Element::Res(r) if !PASSIVES.contains(&r.name.as_str()) => bail!("cell {} has a resistor {} that is not drawn", cell.name, r.name),
+            Element::Cap(c) if !PASSIVES.contains(&c.name.as_str()) => bail!("cell {} has a capacitor {} that is not drawn", cell.name, c.name),
+            Element::Instance(i) => bail!("cell {} has an instance {}, which the ota layout cannot draw", cell.name, i.name),
+            _ => {}
+        }
+    }
 
     // Bias mirrors in two rows: MB in the middle of the first, MB2 in the middle of the second,
     // M5 and M7 spread over both
@@ -44,20 +59,30 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let (m7_first, m7_second) = halves(m7);
     let bias_first = spread(Some((mb, mb.fingers)), &[(m5, m5_first), (m7, m7_first)])?;
     let bias_second = spread(Some((mb2, mb2.fingers)), &[(m5, m5_second), (m7, m7_second)])?;
-    // IB's gates are strapped above the rows and IB2's below, so the two straps never cross
+    // IBL's gates are strapped above the rows and IB2's below, so the two straps never cross
     let bias_side = |m: &Mos| if m.g == mb2.g { Side::Bottom } else { Side::Top };
-    let bias = [
-        alternating(&bias_first, &mb.s, false, bias_side, Some((bias_dummy, 2)))?,
-        alternating(&bias_second, &mb.s, false, bias_side, Some((bias_dummy, 2)))?,
-    ];
+    let bias_first = alternating(&bias_first, &mb.s, false, bias_side, Some((bias_dummy, 2)))?;
+    let bias_second = alternating(&bias_second, &mb.s, false, bias_side, Some((bias_dummy, 2)))?;
+
+    // Cascode bias diode, in a row of its own because its source is IBL
+    let cascode_bias = single(cell, mbc)?;
 
     // Input pair, cross-coupled: ABBA on the first row and BAAB on the second, a dummy at each end
     ensure!(m1.fingers == m2.fingers && m1.fingers % 4 == 0, "M1 and M2 need the same finger count, a multiple of 4, for a cross-coupled pair");
     let pair_side = |m: &Mos| if m.name == m1.name { Side::Top } else { Side::Bottom };
-    let pair = [
-        alternating(&abba(m1, m2, m1.fingers), &m1.s, false, pair_side, Some((pair_dummy, 2)))?,
-        alternating(&abba(m2, m1, m1.fingers), &m1.s, false, pair_side, Some((pair_dummy, 2)))?,
-    ];
+    let pair_first = alternating(&abba(m1, m2, m1.fingers), &m1.s, false, pair_side, Some((pair_dummy, 2)))?;
+    let pair_second = alternating(&abba(m2, m1, m1.fingers), &m1.s, false, pair_side, Some((pair_dummy, 2)))?;
+
+    // Cascodes, one row each and drawn alike. M2C sits nearer the mirror to keep X short.
+    ensure!(
+        m1c.fingers == m2c.fingers && m1c.w == m2c.w && m1c.l == m2c.l,
+        "cell {}: M1C and M2C need the same W, L and finger count, as matched rows (M1C has {} fingers, M2C {})",
+        cell.name,
+        m1c.fingers,
+        m2c.fingers
+    );
+    let cascode_first = single(cell, m1c)?;
+    let cascode_second = single(cell, m2c)?;
 
     // Mirror load, interdigitated
     ensure!(m3.fingers == m4.fingers, "M3 and M4 need the same finger count");
@@ -68,13 +93,12 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     ensure!(m6.fingers % 2 == 0, "M6 needs an even finger count");
     let second = alternating(&second_units, &m6.s, false, |_| Side::Top, None)?;
 
+    let rows = [bias_first, bias_second, cascode_bias, pair_first, pair_second, cascode_first, cascode_second, mirror, second];
     let mut blocks: Vec<Block> = Vec::new();
     let mut cursor: Nm = 0;
     let mut previous_well = false;
-    let [bias_a, bias_b] = bias;
-    let [pair_a, pair_b] = pair;
-    for spec in [bias_a, bias_b, pair_a, pair_b, mirror, second] {
-        let mut block = mos::row(&spec)?;
+    for spec in &rows {
+        let mut block = mos::row(spec)?;
         let gap = match (previous_well, block.well.is_some()) {
             (true, true) => WELL_GAP,
             _ => ROW_GAP,
@@ -87,7 +111,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     }
     let transistors = blocks.iter().map(|b| b.outline).reduce(|a, b| a.union(&b)).unwrap();
 
-    // Compensation: Rz, then Cc with its top plate on the first-stage output
+    // Compensation: Rz, then Cc with its top plate on the cascode node XC
     let mut resistor = passive::resistor(rz)?;
     resistor.shift(-resistor.outline.x0, cursor + WELL_GAP - resistor.outline.y0);
     cursor = resistor.outline.y1;
@@ -97,6 +121,13 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     blocks.push(capacitor);
 
     route::assemble(cell, &blocks, transistors, &["OUT", "IB", "IB2", "INP", "INN"], &[])
+}
+
+/// Every finger of one device in a row of its own, gates strapped above. The count must be even,
+/// so that the row ends on the source and every drain region is shared by two fingers.
+fn single(cell: &Cell, m: &Mos) -> anyhow::Result<Row> {
+    ensure!(m.fingers % 2 == 0, "cell {}: {} needs an even finger count for its own row, not {}", cell.name, m.name, m.fingers);
+    alternating(&vec![m; m.fingers as usize], &m.s, false, |_| Side::Top, None)
 }
 
 /// A row of fingers on one diffusion whose regions alternate source and drain, with an optional
@@ -245,6 +276,31 @@ mod tests {
         let (a, b) = (nfet("M3", "N1", "N1", 1), nfet("M4", "X", "N1", 1));
         let error = alternating(&[&a, &b], "VSS", false, |_| Side::Top, None).unwrap_err();
         assert!(error.to_string().contains("would share a drain region"), "{error}");
+    }
+
+    fn cell_of(devices: &[Mos]) -> Cell {
+        Cell { name: "ota".into(), ports: Vec::new(), elements: devices.iter().cloned().map(Element::Mos).collect() }
+    }
+
+    #[test]
+    fn cascode_row_ends_on_its_source_with_one_gate_strap() {
+        let cascode = Mos { s: "XC".into(), ..nfet("M2C", "X", "IB", 4) };
+        let row = single(&cell_of(&[cascode.clone()]), &cascode).unwrap();
+        assert_eq!(row.regions, ["XC", "X", "XC", "X", "XC"]);
+        assert_eq!(row.fingers.len(), 4);
+        assert!(row.fingers.iter().all(|f| f.gate == "IB" && f.side == Side::Top));
+        assert_eq!(row.ring, "VSS");
+
+        let diode = Mos { s: "IBL".into(), ..nfet("MBC", "IB", "IB", 2) };
+        let row = single(&cell_of(&[diode.clone()]), &diode).unwrap();
+        assert_eq!(row.regions, ["IBL", "IB", "IBL"]);
+    }
+
+    #[test]
+    fn odd_cascode_row_is_refused() {
+        let cascode = Mos { s: "N1C".into(), ..nfet("M1C", "N1", "IB", 3) };
+        let error = single(&cell_of(&[cascode.clone()]), &cascode).unwrap_err().to_string();
+        assert!(error.contains("cell ota") && error.contains("M1C") && error.contains("even finger count") && error.contains("not 3"), "{error}");
     }
 
     #[test]
