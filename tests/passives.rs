@@ -46,8 +46,8 @@ fn resistor_and_mim_match_ngspice_at_three_corners() {
 
 #[test]
 fn the_values_in_the_ota_note_hold() {
-    // doc/ota.md gives Cc = 0.200 pF and Rz = 2.47 kOhm at tt, 27 C by the kit's formulas
-    let (r, c) = measure("tt", 27.0, 9.525, 9.85);
-    assert!((r / 2.47e3 - 1.0).abs() < 0.01, "Rz {r}");
-    assert!((c / 0.200e-12 - 1.0).abs() < 0.01, "Cc {c}");
+    // doc/ota.md gives Cc = 0.206 pF and Rz = 6.04 kOhm at tt, 27 C by the kit's formulas
+    let (r, c) = measure("tt", 27.0, 25.0, 10.0);
+    assert!((r / 6.04e3 - 1.0).abs() < 0.01, "Rz {r}");
+    assert!((c / 0.206e-12 - 1.0).abs() < 0.01, "Cc {c}");
 }

@@ -2,10 +2,10 @@
 
 `hoy` designs analog blocks on the SKY130 thick-oxide devices (nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po and cap_mim_m3_1).
 It reads a block as a typed device tree, writes its SPICE netlist, draws its GDS and LEF in Rust, and hands the result to the machine's sign-off.
-The first block is the low-noise QPC current read-out of the spin-qubit read-out thesis: a resistive-feedback transimpedance amplifier built on a two-stage Miller OTA, with a gm-constant bias.
+The first block is the low-noise QPC current read-out of the spin-qubit read-out thesis: a resistive-feedback transimpedance amplifier built on a cascode-compensated two-stage OTA, with a gm-constant bias.
 
 Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA, the bias and the top cell.
-The bias cell is designed by hand in `designs/bias.toml` (see `doc/bias.md`), and the top cell is described in `doc/tia.md`. Every binding row of the read-out is measured on the extracted netlists and met; the stretch rows, the supply ring, the Monte Carlo part of `hoy verify`, the datasheet and the LDO are still to come.
+The bias cell is designed by hand in `designs/bias.toml` (see `doc/bias.md`), and the top cell is described in `doc/tia.md`. Every binding row of the read-out was measured on the extracted netlists and met with the earlier Miller-compensated OTA. The cascode OTA is drawn and passes the layout checks, and its sizes in `designs/tia.toml` are interim until `hoy size` covers it; the stretch rows, the supply ring, the Monte Carlo part of `hoy verify`, the datasheet and the LDO are still to come.
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use

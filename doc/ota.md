@@ -1,39 +1,50 @@
 # The ota cell
 
-The ota is the two-stage Miller amplifier at the heart of the read-out.
-An NMOS pair (M1, M2) with a PMOS mirror load (M3, M4) drives the PMOS second stage M6, whose load is the NMOS M7.
-The tail M5 mirrors a 10 uA current taken in at IB through the diode MB, and the second-stage load M7 mirrors one taken in at IB2 through MB2.
-Cc runs from the first-stage output X to OUT through the nulling resistor Rz, with its top plate on X.
+The ota is the two-stage amplifier at the heart of the read-out, compensated through a cascode.
+An NMOS pair (M1, M2) under the NMOS cascodes M1C and M2C, with a PMOS mirror load (M3, M4), drives the PMOS second stage M6, whose load is the NMOS M7.
+The 10 uA taken in at IB flows through two stacked diodes, MBC and then MB, so IB sits two gate-source voltages up and biases the cascode gates, while the tail M5 mirrors MB from the node IBL between them.
+The second-stage load M7 mirrors a current taken in at IB2 through MB2.
+Cc and the resistor Rz run in series from OUT into XC, the cascode node between M2's drain and M2C's source, with Cc's top plate on XC.
 INP is the non-inverting input.
+
+| net | where |
+|---|---|
+| N1C, XC | drains of M1 and M2, sources of M1C and M2C |
+| N1, X | drains of M1C and M2C, the mirror's diode side and the first-stage output |
+| IBL | MB's gate and drain, MBC's source and M5's gate |
+| TAIL | the pair's sources, M5's drain |
+| CZ | between Cc's bottom plate and Rz |
 
 | port | direction | description |
 |---|---|---|
 | INP | input | non-inverting input |
 | INN | input | inverting input |
 | OUT | output | second-stage output |
-| IB | input | bias current in for the tail, 10 uA from VDD |
+| IB | input | bias current in for the tail, 10 uA from VDD; its voltage biases the cascode gates |
 | IB2 | input | bias current in for the second stage, 10 uA from VDD, flat in temperature once the bias cell feeds it |
 | VDD | supply | 3.0 V to 3.6 V, body of every pfet |
 | VSS | supply | ground, body of every nfet and of Rz |
 
 ## Sizes
 
-The sizes are written by `hoy size` into `designs/tia.toml` (see `doc/size.md` for how it chose them).
+The sizes below are those of `designs/tia.toml`, interim values set by hand for the cascode topology until `hoy size` models it (`doc/size.md` describes how the sizer chose the sizes of the Miller cell before it).
 W is per finger.
 
 | device | kind | W x L (um) | fingers | role |
 |---|---|---|---|---|
-| M1, M2 | nfet_g5v0d10v5 | 10 x 0.9 | 24 each | input pair, 2 x 25 uA |
+| M1, M2 | nfet_g5v0d10v5 | 10 x 0.9 | 20 each | input pair, 2 x 30 uA |
+| M1C, M2C | nfet_g5v0d10v5 | 10 x 1 | 4 each | cascodes over the pair, gates on IB |
 | MDP | nfet_g5v0d10v5 | 10 x 0.9 | 4 | pair dummies, gate on VSS, drain and source on the tail |
-| M3, M4 | pfet_g5v0d10v5 | 5 x 1 | 4 each | mirror load |
-| MB, M5 | nfet_g5v0d10v5 | 5 x 2 | 2, 10 | IB's diode and the tail (50 uA) |
-| MB2, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 24 | IB2's diode and the second-stage load (120 uA) |
+| M3, M4 | pfet_g5v0d10v5 | 5 x 2 | 8 each | mirror load |
+| MBC | nfet_g5v0d10v5 | 5 x 2 | 2 | cascode bias diode, IB to IBL |
+| MB, M5 | nfet_g5v0d10v5 | 5 x 2 | 2, 12 | IBL's diode and the tail (60 uA) |
+| MB2, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 16 | IB2's diode and the second-stage load (80 uA) |
 | MDB | nfet_g5v0d10v5 | 5 x 2 | 4 | bias-row dummies, all on VSS |
-| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 4 | second stage |
-| Cc | cap_mim_m3_1 | 11.03 x 11.03 | | 0.250 pF by the kit's formula |
-| Rz | res_high_po | 1.41 x 12.16 | 1 segment | 3.08 kOhm by the kit's formula at tt, 27 C (3 over gm6) |
+| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 2 | second stage |
+| Cc | cap_mim_m3_1 | 10 x 10 | | 0.206 pF by the kit's formula at tt, 27 C |
+| Rz | res_high_po | 1.41 x 25 | 1 segment | 6.04 kOhm by the kit's formula at tt, 27 C |
 
-The hand-sized cell of the first landing had M3 and M4 at 4 um.
+In the Miller cell, the hand-sized version of the first landing had M3 and M4 at 4 um.
 There the plan's three fingers put M4 out of saturation at fs and 125 C (vds - vdsat of -17 mV at 3.6 V in the 30-point schematic sweep of `benches/ota_ac.sp`), because its drain sits at M6's source-gate voltage while the mirror's own overdrive grows when hot, and the worst gain was then 64.4 dB.
 The sizer now holds M3's and M6's source-gate voltages within 1 mV of input offset of each other, which keeps M4 near M3's bias.
 
@@ -45,17 +56,22 @@ The netlist carries `mult` beside `m` on every transistor, because the kit's mis
 
 ![ota layout](ota_layout.png)
 
-The picture is made by `klayout -zz -rd cell=ota -r doc/layout_picture.py` from `build/tia/ota.gds`.
+The picture is made by `klayout -zz -rd cell=ota -r doc/layout_picture.py` from `build/tia/ota.gds`, written by `make gen` at commit b7a6ebb.
 
 Every transistor sits in a row of fingers on one shared diffusion, inside its own tap ring.
-From the bottom, the rows are the two halves of the bias mirror, the two halves of the input pair, the M3/M4 mirror and M6.
+From the bottom, the rows are the two halves of the bias mirror, MBC, the two halves of the input pair, M1C, M2C, the M3/M4 mirror and M6.
 Rz and Cc sit on top.
 
 - The input pair is cross-coupled over two rows: ABBA on the first and BAAB on the second, two fingers to a drain, with a dummy finger at each end of each row.
   M1's gates are strapped above the rows and M2's below them, so neither gate net crosses the other.
 - MB sits in the middle of the first bias row and MB2 in the middle of the second, and M5 and M7 are spread evenly over both.
-  IB's gates are strapped above the bias rows and IB2's below them.
-- M3 and M4 are interdigitated (AABBBBAA) in their own n-well, and M6 has another.
+  IBL's gates are strapped above the bias rows and IB2's below them.
+- MBC has a row of its own just above the bias rows, because its source is IBL while every bias row has its sources on VSS.
+- M1C and M2C have a row each between the pair and the mirror, drawn alike, with all gates on one IB strap above the row.
+  Each row starts and ends on its source (N1C or XC), so every drain region on N1 or X is shared by two fingers.
+  M2C is the upper of the two, next to the mirror, to keep X short.
+  The two cascodes cannot share a row because their sources are different nets, and they have no dummies because the design holds no dummy device of their size.
+- M3 and M4 are interdigitated (AABBBBAA, twice over with eight fingers a side) in their own n-well, and M6 has another.
 - Each NMOS row has a p+ tap ring on VSS, and each PMOS row an n+ tap ring on VDD inside its n-well.
   One hvi rectangle covers all the rows.
 
@@ -65,18 +81,40 @@ Every bus, strap and ring leaves its block on met2 at the left, where the channe
 Blocks hand over their nets at heights that no other block uses, so no two stubs meet.
 The ports are pins at the top of their trunks.
 
+`hoy gen` stops, naming the cell and the device, when M1C and M2C differ in W, L or finger count, when a cascode or MBC has an odd finger count, or when the cell holds a transistor that no row takes.
+
 The rule values sit in `src/pdk/rules.rs` under the names the kit's decks give them.
 Magic's full rules check the device rules that the KLayout deck leaves out (gate length, contact to gate, tap spacing), and the KLayout deck checks hvi, which Magic reads only with mask hints.
 
 ## Results
 
-Figures from `signoff run signoff/tia.toml` at commit 71db8c9, on the netlist that Magic extracted from the layout with wire resistance (`parasitics = "rc"`), solved with KLU.
+Layout checks of the cascode cell, from `make gen`, `signoff run signoff/tia.toml --only drc,lvs,pex,lef` and `make rings` at commit b7a6ebb, on the netlist that Magic extracted with wire resistance (`parasitics = "rc"`):
 
 | check | result |
 |---|---|
 | drc | no violation in the KLayout deck and Magic's full rules |
 | lvs | devices and 7 ports match |
 | lef | 7 pins, no metal outside a pin or OBS |
+| guard rings | 108 gates in 9 closed rings on their supplies |
+| area | 7840.5 um2 |
+| wiring | 547.8 fF |
+
+Wiring capacitance of the inner nets (fF), summed by `rules/net_capacitance.py` over the C elements of `signoff extract signoff/tia.toml ota tia` at the same commit.
+Each figure is every capacitor with one end on the net, to ground and to other nets alike.
+IN is taken from the tia, where it also holds the wiring to Rf and Cf.
+
+| X | XC | N1 | N1C | TAIL | OUT | CZ | IB | IBL | IN |
+|---|---|---|---|---|---|---|---|---|---|
+| 29.8 | 84.0 | 53.8 | 55.1 | 109.4 | 67.6 | 20.9 | 46.6 | 53.8 | 94.2 |
+
+The drain junctions are in the device lines of the extracted netlist, not in these sums.
+M2 has 28.0 um2 of drain on XC and M2C 8.1 um2 of source there, while X carries 5.6 um2 each of M2C's and M4's drains.
+
+The benches have not been run on the cascode cell.
+The rest of this section is the Miller cell's, from `signoff run signoff/tia.toml` at commit 71db8c9, solved with KLU:
+
+| check | result |
+|---|---|
 | guard rings | 106 gates in 6 closed rings on their supplies (`make rings`) |
 | area | 6204.5 um2 |
 | wiring | 477.4 fF |
@@ -105,14 +143,15 @@ With the bias feeding it, the gain is 65.0 dB at worst (ff, 125 C, 3.0 V) and 73
 - In the hand-sized cell, the open-loop gain of `ota_ac` crossed 0 dB at 95 to 151 MHz with only 4 to 6 degrees of phase left (schematic runs at four points, with three mirror fingers), so the OTA alone is barely stable as a follower into 1 pF. The sized cell has not been run that way.
   No transient may be run on the unity-gain bench. The TIA's feedback factor is far smaller.
 - The upper half of the cell is half empty, because the PMOS rows and the passives are narrower than the NMOS rows and every block stacks on one channel.
-- Each of the two pair rows has its own guard ring rather than one ring around both.
-- The pair and the mirror are small for matching (216 um2 and 20 um2 a side), and ota_offset_sigma reads 2.05 mV against the stretch row's 2 mV.
+- Each of the two pair rows has its own guard ring rather than one ring around both, and so has each cascode row.
+- XC's trunk runs from the pair rows past the cascode, mirror and M6 rows and Rz up to Cc at the top of the cell. XC therefore carries 29 fF more than N1C, its twin on the other side, including 9.3 fF straight to OUT, which bypasses Rz, and 9.9 fF to CZ.
+- The pair and the mirror of the Miller cell were small for matching (216 um2 and 20 um2 a side), and its ota_offset_sigma read 2.05 mV against the stretch row's 2 mV.
 
 ## Changes waiting for the tia cell
 
 Two points from the second reading of the plan wait for the tia cell:
 
 - IB2 is fed by the bias cell's flat reference. With one input, M7 would grow with the gm-constant core, and the hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure). The read-out's power is measured only with the tia cell.
-- The loop margin that R21 asks of M3 and M4 is now the sizer's (L = 1 um, four fingers a side, with a 120 uA second stage), and tia_loop must confirm it (R21, R22).
+- The loop margin that R21 asks of M3 and M4 was the sizer's in the Miller cell (L = 1 um, four fingers a side, with a 120 uA second stage), and tia_loop must confirm it for the cascode cell (R21, R22).
 
 `ota_ac` and `ota_offset` feed IB and IB2 from the bias cell itself, because fixed sources would hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).

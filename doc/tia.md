@@ -27,11 +27,11 @@ The ota and the bias cell are drawn as they are and copied flat into the top cel
 Above them run eight met2 tracks, one a net (VSS and VDD 2 um wide, then IB, IB2, VREF, IN, OUT and FB), and each pin's trunk is carried up to its track with via1 there.
 Rf (20 straight res_high_po segments in series) and Cf sit above the tracks, and their exits drop to the IN and FB tracks on met1 risers.
 The six ports are their whole met2 tracks, and SU keeps the bias cell's label in the top cell.
-The cell is 144.95 um by 374.745 um (54,319 um2).
+The cell is 137.93 um by 374.745 um (51,689 um2) with the cascode ota, from `make gen` at commit b7a6ebb.
 
 ![tia layout](tia_layout.png)
 
-The picture is made by `klayout -zz -rd cell=tia -r doc/layout_picture.py` from `build/tia/tia.gds`. The ota is the short stack at the left and the bias cell the tall one at the right, with Rf and Cf above both. The large squares in the bias cell are its VREF filter's MiM capacitors and the long strips its resistors. The empty region under the ota is what the area row misses by.
+The picture is made by `klayout -zz -rd cell=tia -r doc/layout_picture.py` from `build/tia/tia.gds` of the same run. The ota is the short stack at the left and the bias cell the tall one at the right, with Rf and Cf above both. The large squares in the bias cell are its VREF filter's MiM capacitors and the long strips its resistors. The empty region under the ota is what the area row misses by.
 
 ## Benches
 
