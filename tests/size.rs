@@ -59,6 +59,7 @@ fn ideal_loop() -> Loop {
         c_x_out: 0.0,
         cc: 1e-9,
         rz: 1e-3,
+        c_cz: 0.0,
         rf: 100e3,
         c_rf: 0.0,
         cf: 0.15e-12,
@@ -369,38 +370,64 @@ fn a_garbled_specification_stops_hoy_size_before_anything_is_written() {
 #[test]
 fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
     let template = hoyampsizer::size::design_sizes(Path::new("designs/tia.toml"), 10e-6).unwrap();
-    let design = |pair_fingers, pair_l_um, tail_a, second_a, second_fingers| hoyampsizer::size::sizer::Sizes { pair_fingers, pair_l_um, tail_a, second_a, second_fingers, reference_fingers: 2, ..template.clone() };
+    #[allow(clippy::too_many_arguments)]
+    let design = |pair_fingers, tail_a, second_a, second_fingers, cascode_fingers, cc_side_um, cf_side_um, rz_l_um| Sizes {
+        pair_fingers,
+        pair_l_um: 0.9,
+        tail_a,
+        second_a,
+        second_fingers,
+        cascode_fingers,
+        cascode_l_um: 1.0,
+        mirror_fingers: 8,
+        mirror_l_um: 2.0,
+        cc_side_um,
+        cf_side_um,
+        rz_l_um,
+        reference_fingers: 2,
+        ..template.clone()
+    };
 
-    // sums of Magic's capacitors on each net of the extracted tia: the design of 8c614fb, on
-    // which the terms were fitted, and the one that the first sizing with the allowance wrote,
-    // which they were not fitted on
+    // sums of Magic's capacitors on each net of the extracted ota and tia (rules/net_capacitance.py
+    // after signoff extract): the hand-written cascode design of b7a6ebb, whose variants gave the
+    // terms in fingers, and the first sizing of the cascode ota (ffc7a8f), whose variants gave the
+    // terms in Cc and Rz
     let cases = [
-        ("8c614fb", design(24, 0.9, 50e-6, 120e-6, 4), [89.2, 68.8, 122.2, 73.0, 97.1]),
-        ("16 fingers of L 1.5", design(16, 1.5, 80e-6, 150e-6, 4), [78.7, 56.0, 112.6, 85.3, 94.1]),
+        ("b7a6ebb", design(20, 60e-6, 80e-6, 2, 4, 10.0, 10.3, 25.0), [29.8, 84.0, 53.8, 55.1, 109.4, 67.6, 20.9, 94.2]),
+        ("ffc7a8f", design(24, 40e-6, 40e-6, 2, 2, 12.095, 8.795, 66.345), [26.9, 99.2, 50.9, 60.1, 112.9, 61.6, 31.5, 105.8]),
     ];
     for (name, sizes, extracted) in cases {
         let wiring = Wiring::DRAWN.of(&sizes, 10e-6);
-        let model = [wiring.x, wiring.mirror, wiring.tail, wiring.out, wiring.input];
-        for ((node, model), extracted) in ["X", "N1", "TAIL", "OUT", "IN"].iter().zip(model).zip(extracted) {
+        let model = [wiring.x, wiring.xc, wiring.mirror, wiring.n1c, wiring.tail, wiring.out, wiring.cz, wiring.input];
+        for ((node, model), extracted) in ["X", "XC", "N1", "N1C", "TAIL", "OUT", "CZ", "IN"].iter().zip(model).zip(extracted) {
             let error = model / (extracted * 1e-15) - 1.0;
             assert!(error.abs() < 0.05, "{name}, {node}: {:.1} fF against {extracted} fF extracted", model * 1e15);
         }
     }
-    assert_eq!(Wiring::NONE.of(&template, 10e-6), NodeWiring { x: 0.0, mirror: 0.0, xc: 0.0, n1c: 0.0, tail: 0.0, out: 0.0, input: 0.0, across_cf: 0.0, rf: 0.0 });
+    let none = Wiring::NONE.of(&template, 10e-6);
+    assert_eq!(none, NodeWiring { x: 0.0, mirror: 0.0, xc: 0.0, n1c: 0.0, tail: 0.0, out: 0.0, input: 0.0, cz: 0.0, across_cf: 0.0, rf: 0.0 });
 
-    // IN to FB beside Cf, and Rf's extracted transimpedance over the schematic's at ff, -40 C,
-    // taken as resistance in series: Cf of 8.795 and 11.25 um, 20 segments each
-    let feedback = [(8.795, 11.3e-15, 1.30e3), (11.25, 15.18e-15, 1.20e3)];
-    for (side, across, series) in feedback {
-        let wiring = Wiring::DRAWN.of(&hoyampsizer::size::sizer::Sizes { cf_side_um: side, rf_segments: 20, ..template.clone() }, 10e-6);
+    // the sizer takes the junctions on top: a 10 um pair finger adds 1.74 fF to XC
+    let one_more = |sizes: &Sizes| Sizes { pair_fingers: sizes.pair_fingers + 1, ..sizes.clone() };
+    let base = design(20, 60e-6, 80e-6, 2, 4, 10.0, 10.3, 25.0);
+    let step = |wiring: Wiring| wiring.of(&one_more(&base), 10e-6).xc - wiring.of(&base, 10e-6).xc;
+    assert!(((step(Wiring::ALLOWANCE) - step(Wiring::DRAWN)) / 1.74e-15 - 1.0).abs() < 1e-9);
+
+    // IN to FB beside Cf: 13.4 fF at Cf of 10.3 um and 10.8 fF at 8.795 um; Rf's extracted
+    // transimpedance over the schematic's at ff, -40 C, taken as resistance in series, from the
+    // Miller design with 20 segments
+    let feedback = [(10.3, 13.4e-15), (8.795, 10.8e-15)];
+    for (side, across) in feedback {
+        let wiring = Wiring::DRAWN.of(&Sizes { cf_side_um: side, rf_segments: 20, ..template.clone() }, 10e-6);
         assert!((wiring.across_cf / across - 1.0).abs() < 0.05, "Cf of {side} um: {:.2} fF against {:.2}", wiring.across_cf * 1e15, across * 1e15);
-        assert!((wiring.rf / series - 1.0).abs() < 0.06, "Rf: {:.0} Ohm against {series:.0}", wiring.rf);
     }
+    let series = Wiring::DRAWN.of(&Sizes { rf_segments: 20, ..template.clone() }, 10e-6).rf;
+    assert!((series / 1.24e3 - 1.0).abs() < 0.06, "Rf: {series:.0} Ohm against 1240");
 }
 
 #[test]
 fn wiring_goes_into_the_ota_netlist_and_a_netlist_without_its_end_is_refused() {
-    let wiring = NodeWiring { x: 89e-15, mirror: 69e-15, xc: 80e-15, n1c: 0.0, tail: 0.0, out: 73e-15, input: 67e-15, across_cf: 15e-15, rf: 1240.0 };
+    let wiring = NodeWiring { x: 89e-15, mirror: 69e-15, xc: 80e-15, n1c: 0.0, tail: 0.0, out: 73e-15, input: 67e-15, cz: 21e-15, across_cf: 15e-15, rf: 1240.0 };
     let netlist = ".subckt ota INP INN OUT IB IB2 VDD VSS\nXM1 N1 INN TAIL VSS nfet\n.ends ota\n";
     let with = verify::with_wiring(netlist, &wiring).unwrap();
     assert!(with.contains("Cwire_x X VSS 8.9e-14\n"), "{with}");

@@ -98,6 +98,8 @@ pub struct Loop {
     pub c_x_out: f64,
     pub cc: f64,
     pub rz: f64,
+    /// The node between Cc and Rz to AC ground
+    pub c_cz: f64,
     pub rf: f64,
     /// Rf's capacitance to the substrate, spread along it
     pub c_rf: f64,
@@ -155,6 +157,7 @@ impl Loop {
         between(&mut y, XC, CZ, s(self.cc));
         between(&mut y, X, OUT, s(self.c_x_out));
         between(&mut y, CZ, OUT, g(1.0 / self.rz));
+        y[CZ][CZ] = y[CZ][CZ] + s(self.c_cz);
 
         // Cascodes, M1C from N1 down to N1C and M2C from X down to XC, gates on AC ground
         for (drain, source) in [(MIRROR, N1C), (X, XC)] {

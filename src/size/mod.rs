@@ -145,7 +145,7 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
     let targets = Targets::from_spec(&spec)?;
     let library = Library::open(&request.tables)?;
     let passives = Passives::load(&request.tables)?;
-    let first = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::DRAWN };
+    let first = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::ALLOWANCE };
     let base = search::base(&passives, spec.rf_ohm)?;
     let bias = std::fs::read_to_string(&request.bias).with_context(|| format!("cannot read the bias cell {}", request.bias.display()))?;
 

@@ -112,15 +112,21 @@ pub const BIAS_BRANCHES: [(&str, f64, bool); 4] = [
     ("flat reference for IB2, core and output", 10e-6, false),
 ];
 
-/// Wiring capacitance of the drawn ota on each node of the loop, to ground, in F. Each node has
-/// a fixed part and parts for each pair finger a side (growing with the pair's L), each M5, M7
-/// and M6 finger, since the nets run the length of the rows that hold those fingers. Fitted to
-/// the sums of Magic's capacitors (`signoff extract`) on the ota drawn at 03e5aef with the
-/// design of 8c614fb and six variants of it (pair of 12 and 40 fingers, pair L of 1.5 um, M5 of
-/// 20, M7 of 40 and M6 of 8 fingers). IN is the ota's INN with the top cell's wiring to Rf and
-/// Cf, and OUT takes 1.6 fF of the top cell's. The feedback network gains capacitance between
-/// IN and FB along Cf's edge, and resistance in Rf's contacts and links, both read from the tia
-/// extracted with the designs of 8c614fb and of the first sizing with Rf at 60 kOhm.
+/// Capacitance that the drawn ota adds to each node of the loop, to ground, in F, beyond the
+/// devices' own gate capacitances. Each node has a fixed part and parts for each pair finger a
+/// side (growing with the pair's L), each M5, M7 and M6 finger, each cascode finger a side and
+/// each mirror finger a side (growing with the mirror's L), since the nets run the length of the
+/// rows that hold those fingers. `DRAWN` is the wiring alone, fitted to the sums of Magic's
+/// capacitors (`rules/net_capacitance.py` on `signoff extract`) over the cascode ota drawn at
+/// b7a6ebb and ten variants of it (pair of 12 and 28 fingers, pair L of 1.5 um, M5 of 20, M7
+/// of 28 and M6 of 6 fingers, cascodes of 2 and 8 fingers and of L 0.5 um, mirror of 4 fingers
+/// of L 1 um), and over the design of ffc7a8f with Cc of 10, 12.095 and 14 um and Rz of 25,
+/// 66.345 and 100 um, for the terms in Cc, Cf and Rz. IN is the ota's INN with the top cell's
+/// wiring to Rf and Cf. The feedback network
+/// gains capacitance between IN and FB along Cf's edge, and resistance in Rf's contacts and
+/// links, both read from the tia extracted with the designs of 8c614fb and of the first sizing
+/// with Rf at 60 kOhm. `JUNCTIONS` is the drain and source junctions that Magic gives the
+/// devices and the schematic leaves out, and `ALLOWANCE` is the sum that the sizer takes.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Wiring {
     pub x: NodeTerms,
@@ -130,14 +136,17 @@ pub struct Wiring {
     pub tail: NodeTerms,
     pub out: NodeTerms,
     pub input: NodeTerms,
+    /// The node between Cc and Rz
+    pub cz: NodeTerms,
     /// F across Cf for each um of its perimeter
     pub across_cf_per_um: f64,
     /// Ohm in series with Rf for each segment
     pub rf_per_segment: f64,
 }
 
-/// One node's allowance: fixed, a pair finger, a pair finger and um of L, an M5, M7 and M6
-/// finger, a cascode finger and a mirror finger (each a side).
+/// One node's allowance, each term a side where the device is a pair: fixed, for each pair
+/// finger (and each um of the pair's L), each M5, M7 and M6 finger, each cascode finger, each
+/// mirror finger (and each um of the mirror's L), each um2 of Cc and of Cf, and each um of Rz.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct NodeTerms {
     pub fixed: f64,
@@ -148,15 +157,53 @@ pub struct NodeTerms {
     pub second: f64,
     pub cascode: f64,
     pub mirror: f64,
+    pub mirror_per_um: f64,
+    pub cc_area: f64,
+    pub cf_area: f64,
+    pub rz_length: f64,
 }
 
 impl NodeTerms {
-    const ZERO: NodeTerms = NodeTerms { fixed: 0.0, pair: 0.0, pair_per_um: 0.0, tail_source: 0.0, second_load: 0.0, second: 0.0, cascode: 0.0, mirror: 0.0 };
+    const ZERO: NodeTerms =
+        NodeTerms { fixed: 0.0, pair: 0.0, pair_per_um: 0.0, tail_source: 0.0, second_load: 0.0, second: 0.0, cascode: 0.0, mirror: 0.0, mirror_per_um: 0.0, cc_area: 0.0, cf_area: 0.0, rz_length: 0.0 };
 
-    #[allow(clippy::too_many_arguments)]
-    const fn femto(fixed: f64, pair: f64, pair_per_um: f64, tail_source: f64, second_load: f64, second: f64, cascode: f64, mirror: f64) -> NodeTerms {
-        let f = 1e-15;
-        NodeTerms { fixed: fixed * f, pair: pair * f, pair_per_um: pair_per_um * f, tail_source: tail_source * f, second_load: second_load * f, second: second * f, cascode: cascode * f, mirror: mirror * f }
+    /// The same terms read as fF.
+    const fn femto(self) -> NodeTerms {
+        self.times(1e-15)
+    }
+
+    const fn times(self, k: f64) -> NodeTerms {
+        NodeTerms {
+            fixed: self.fixed * k,
+            pair: self.pair * k,
+            pair_per_um: self.pair_per_um * k,
+            tail_source: self.tail_source * k,
+            second_load: self.second_load * k,
+            second: self.second * k,
+            cascode: self.cascode * k,
+            mirror: self.mirror * k,
+            mirror_per_um: self.mirror_per_um * k,
+            cc_area: self.cc_area * k,
+            cf_area: self.cf_area * k,
+            rz_length: self.rz_length * k,
+        }
+    }
+
+    const fn plus(&self, other: &NodeTerms) -> NodeTerms {
+        NodeTerms {
+            fixed: self.fixed + other.fixed,
+            pair: self.pair + other.pair,
+            pair_per_um: self.pair_per_um + other.pair_per_um,
+            tail_source: self.tail_source + other.tail_source,
+            second_load: self.second_load + other.second_load,
+            second: self.second + other.second,
+            cascode: self.cascode + other.cascode,
+            mirror: self.mirror + other.mirror,
+            mirror_per_um: self.mirror_per_um + other.mirror_per_um,
+            cc_area: self.cc_area + other.cc_area,
+            cf_area: self.cf_area + other.cf_area,
+            rz_length: self.rz_length + other.rz_length,
+        }
     }
 }
 
@@ -170,11 +217,21 @@ pub struct NodeWiring {
     pub tail: f64,
     pub out: f64,
     pub input: f64,
+    pub cz: f64,
     /// Between IN and FB, beside Cf
     pub across_cf: f64,
     /// In series with Rf
     pub rf: f64,
 }
+
+/// Junction capacitance of one finger's share of a drain or source region at about 1 V of
+/// reverse bias: 0.64 fF/um2 over 0.14 um2 a um of width and 0.082 fF/um along W + 0.28 um of
+/// edge, from the kit's nfet_g5v0d10v5 junction parameters (cj 0.83 fF/um2, mj 0.295, pb 0.72 V;
+/// cjsw 0.086 fF/um) and the regions that `hoy gen` draws. A 10 um finger gets 1.74 fF and a
+/// 5 um one 0.88 fF. A cascode's source regions include both row ends, 2.56 fF a 10 um finger.
+const JUNCTION_10: f64 = 1.74;
+const JUNCTION_5: f64 = 0.88;
+const JUNCTION_CASCODE_SOURCE: f64 = 2.56;
 
 impl Wiring {
     pub const NONE: Wiring = Wiring {
@@ -185,21 +242,57 @@ impl Wiring {
         tail: NodeTerms::ZERO,
         out: NodeTerms::ZERO,
         input: NodeTerms::ZERO,
+        cz: NodeTerms::ZERO,
         across_cf_per_um: 0.0,
         rf_per_segment: 0.0,
     };
 
     pub const DRAWN: Wiring = Wiring {
-        x: NodeTerms::femto(37.8, 0.0, 0.0, 0.0, 0.0, 1.15, 1.68, 0.0),
-        mirror: NodeTerms::femto(21.8, 0.0, 0.0, 0.0, 0.0, 0.0, 1.68, 0.0),
-        xc: NodeTerms::femto(37.8, 1.68, 0.30, 0.0, 0.0, 0.0, 1.68, 0.0),
-        n1c: NodeTerms::femto(21.8, 1.68, 0.30, 0.0, 0.0, 0.0, 1.68, 0.0),
-        tail: NodeTerms::femto(23.3, 2.88, 0.21, 1.34, 0.49, 0.0, 0.0, 0.0),
-        out: NodeTerms::femto(29.0, 0.0, 0.0, 0.74, 1.26, 1.6, 0.0, 0.0),
-        input: NodeTerms::femto(41.7, 0.98, 1.48, 0.0, 0.0, 0.0, 0.0, 0.0),
-        across_cf_per_um: 0.33e-15,
+        x: NodeTerms { fixed: 8.9, second: 1.18, cascode: 1.47, mirror: 0.66, mirror_per_um: 0.46, ..NodeTerms::ZERO }.femto(),
+        mirror: NodeTerms { fixed: 5.0, cascode: 1.47, mirror: 2.24, mirror_per_um: 1.56, ..NodeTerms::ZERO }.femto(),
+        xc: NodeTerms { fixed: 19.9, pair: 1.945, pair_per_um: 0.29, cascode: 1.45, cc_area: 0.100, rz_length: 0.134, ..NodeTerms::ZERO }.femto(),
+        n1c: NodeTerms { fixed: 5.0, pair: 1.945, pair_per_um: 0.30, cascode: 1.45, ..NodeTerms::ZERO }.femto(),
+        tail: NodeTerms { fixed: 12.0, pair: 3.08, pair_per_um: 0.23, tail_source: 1.74, second_load: 0.675, ..NodeTerms::ZERO }.femto(),
+        out: NodeTerms { fixed: 33.0, tail_source: 0.25, second_load: 1.31, second: 1.63, cc_area: 0.0076, rz_length: 0.178, ..NodeTerms::ZERO }.femto(),
+        input: NodeTerms { fixed: 1.75, pair: 2.31, pair_per_um: 1.47, tail_source: 0.14, second_load: 0.13, cf_area: 0.10, rz_length: 0.135, ..NodeTerms::ZERO }.femto(),
+        cz: NodeTerms { fixed: 6.6, cc_area: 0.1095, rz_length: 0.134, ..NodeTerms::ZERO }.femto(),
+        across_cf_per_um: 0.31e-15,
         rf_per_segment: 62.0,
     };
+
+    /// Junctions of the pair (10 um fingers: drains on XC and N1C, sources on the tail), the
+    /// cascodes (sources on XC and N1C, drains on X and N1), the mirror and M5, M7 (5 um) and M6
+    /// (10 um).
+    pub const JUNCTIONS: Wiring = Wiring {
+        x: NodeTerms { cascode: JUNCTION_10, mirror: JUNCTION_5, ..NodeTerms::ZERO }.femto(),
+        mirror: NodeTerms { cascode: JUNCTION_10, mirror: JUNCTION_5, ..NodeTerms::ZERO }.femto(),
+        xc: NodeTerms { pair: JUNCTION_10, cascode: JUNCTION_CASCODE_SOURCE, ..NodeTerms::ZERO }.femto(),
+        n1c: NodeTerms { pair: JUNCTION_10, cascode: JUNCTION_CASCODE_SOURCE, ..NodeTerms::ZERO }.femto(),
+        tail: NodeTerms { pair: JUNCTION_10, tail_source: JUNCTION_5, ..NodeTerms::ZERO }.femto(),
+        out: NodeTerms { second_load: JUNCTION_5, second: JUNCTION_10, ..NodeTerms::ZERO }.femto(),
+        input: NodeTerms::ZERO,
+        cz: NodeTerms::ZERO,
+        across_cf_per_um: 0.0,
+        rf_per_segment: 0.0,
+    };
+
+    /// What the sizer takes: the drawn wiring and the junctions.
+    pub const ALLOWANCE: Wiring = Wiring::DRAWN.plus(&Wiring::JUNCTIONS);
+
+    pub const fn plus(&self, other: &Wiring) -> Wiring {
+        Wiring {
+            x: self.x.plus(&other.x),
+            mirror: self.mirror.plus(&other.mirror),
+            xc: self.xc.plus(&other.xc),
+            n1c: self.n1c.plus(&other.n1c),
+            tail: self.tail.plus(&other.tail),
+            out: self.out.plus(&other.out),
+            input: self.input.plus(&other.input),
+            cz: self.cz.plus(&other.cz),
+            across_cf_per_um: self.across_cf_per_um + other.across_cf_per_um,
+            rf_per_segment: self.rf_per_segment + other.rf_per_segment,
+        }
+    }
 
     /// At `sizes`, with M5 and M7 counted as the mirrors from `ib_a` draw them.
     pub fn of(&self, sizes: &Sizes, ib_a: f64) -> NodeWiring {
@@ -209,7 +302,16 @@ impl Wiring {
         let second = sizes.second_fingers as f64;
         let (cascode, mirror) = (sizes.cascode_fingers as f64, sizes.mirror_fingers as f64);
         let at = |t: NodeTerms| {
-            t.fixed + pair * (t.pair + t.pair_per_um * sizes.pair_l_um) + tail_source * t.tail_source + second_load * t.second_load + second * t.second + cascode * t.cascode + mirror * t.mirror
+            t.fixed
+                + pair * (t.pair + t.pair_per_um * sizes.pair_l_um)
+                + tail_source * t.tail_source
+                + second_load * t.second_load
+                + second * t.second
+                + cascode * t.cascode
+                + mirror * (t.mirror + t.mirror_per_um * sizes.mirror_l_um)
+                + t.cc_area * sizes.cc_side_um * sizes.cc_side_um
+                + t.cf_area * sizes.cf_side_um * sizes.cf_side_um
+                + t.rz_length * sizes.rz_l_um
         };
         NodeWiring {
             x: at(self.x),
@@ -219,6 +321,7 @@ impl Wiring {
             tail: at(self.tail),
             out: at(self.out),
             input: at(self.input),
+            cz: at(self.cz),
             across_cf: self.across_cf_per_um * 4.0 * sizes.cf_side_um,
             rf: self.rf_per_segment * sizes.rf_segments as f64,
         }
@@ -696,6 +799,7 @@ impl Sizer<'_> {
             c_x_out: second.cgd(second_a, w6),
             cc,
             rz,
+            c_cz: wiring.cz,
             rf,
             c_rf: self.passives.resistor_capacitance(at, sizes.rf_l_um, sizes.rf_segments),
             cf,

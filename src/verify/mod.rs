@@ -200,7 +200,7 @@ pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path,
 pub fn with_wiring(netlist: &str, wiring: &NodeWiring) -> Result<String> {
     let end = netlist.find(".ends ota").context("the ota netlist has no .ends ota")?;
     let mut lines = String::from("* wiring allowance of hoy size, not part of the drawn cell\n");
-    for (node, value) in [("X", wiring.x), ("N1", wiring.mirror), ("XC", wiring.xc), ("N1C", wiring.n1c), ("TAIL", wiring.tail), ("OUT", wiring.out), ("INN", wiring.input)] {
+    for (node, value) in [("X", wiring.x), ("N1", wiring.mirror), ("XC", wiring.xc), ("N1C", wiring.n1c), ("TAIL", wiring.tail), ("OUT", wiring.out), ("INN", wiring.input), ("CZ", wiring.cz)] {
         if value > 0.0 {
             writeln!(lines, "Cwire_{} {node} VSS {value:e}", node.to_lowercase()).unwrap();
         }
@@ -249,7 +249,7 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
 
     let library = Library::open(&request.tables)?;
     let passives = Passives::load(&request.tables)?;
-    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::DRAWN };
+    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::ALLOWANCE };
     let measured = measure(&design, &sizer, &sizes, &request.benches, &request.out, &request.run_root, request.jobs)?;
     let lines: Vec<Line> = measured.into_iter().map(|(prediction, value)| judge(prediction, value, &listed)).collect();
     let stale: Vec<&String> = listed.iter().filter(|key| lines.iter().any(|l| l.verdict == Verdict::Pass && &pending_key(l.prediction.figure) == *key)).collect();
