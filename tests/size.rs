@@ -407,11 +407,11 @@ fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
     let none = Wiring::NONE.of(&template, 10e-6);
     assert_eq!(none, NodeWiring { x: 0.0, mirror: 0.0, xc: 0.0, n1c: 0.0, tail: 0.0, out: 0.0, input: 0.0, cz: 0.0, across_cf: 0.0, rf: 0.0 });
 
-    // the sizer takes the junctions on top: a 10 um pair finger adds 1.74 fF to XC
+    // the sizer takes the junctions on top: a 10 um pair finger adds 0.92 fF to XC
     let one_more = |sizes: &Sizes| Sizes { pair_fingers: sizes.pair_fingers + 1, ..sizes.clone() };
     let base = design(20, 60e-6, 80e-6, 2, 4, 10.0, 10.3, 25.0);
     let step = |wiring: Wiring| wiring.of(&one_more(&base), 10e-6).xc - wiring.of(&base, 10e-6).xc;
-    assert!(((step(Wiring::ALLOWANCE) - step(Wiring::DRAWN)) / 1.74e-15 - 1.0).abs() < 1e-9);
+    assert!(((step(Wiring::ALLOWANCE) - step(Wiring::DRAWN)) / 0.92e-15 - 1.0).abs() < 1e-9);
 
     // IN to FB beside Cf: 13.4 fF at Cf of 10.3 um and 10.8 fF at 8.795 um; Rf's extracted
     // transimpedance over the schematic's at ff, -40 C, taken as resistance in series, from the
@@ -520,4 +520,33 @@ fn the_own_row_never_costs_a_binding_row() {
     let never = run(Some(89.0), 1e-3);
     assert_eq!(never.sizes, plain.sizes);
     assert!(never.own_missed.is_some() && never.given_up.is_none());
+}
+
+#[test]
+fn junction_allowance_of_a_finger_matches_an_ac_run() {
+    // one 10 um finger's share of an inner drain region as hoy gen draws it (1.4 um2, 10.28 um),
+    // against the same device without it, off, with 1 V on the drain
+    let models = hoyampsizer::spice::Models::from_env().unwrap();
+    let header = models.header("tt", 27.0, hoyampsizer::spice::Part::Mos).unwrap();
+    let devices = [
+        "Vd D 0 dc 1 ac 1",
+        "Vb D2 0 dc 1 ac 1",
+        "XM1 D 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.9 nf=1 ad=1.4 pd=10.28 as=0 ps=0",
+        "XM2 D2 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.9 nf=1 ad=0 pd=0 as=0 ps=0",
+        ".control",
+        "ac lin 1 1e6 1e6",
+        "let with_f = -imag(i(vd)) / (2 * pi * 1e6)",
+        "let without_f = -imag(i(vb)) / (2 * pi * 1e6)",
+        "print with_f without_f",
+        ".endc",
+        ".end",
+    ];
+    let deck = format!("* junction of one drain share\n{header}{}\n", devices.join("\n"));
+    let runs = tempfile::tempdir().unwrap();
+    let values = hoyampsizer::spice::run(runs.path(), "junction", &deck).unwrap().values().unwrap();
+    let junction = values["with_f"] - values["without_f"];
+    let model = Wiring::JUNCTIONS.of(&Sizes { pair_fingers: 1, ..hoyampsizer::size::design_sizes(Path::new("designs/tia.toml"), 10e-6).unwrap() }, 10e-6).xc
+        - Wiring::JUNCTIONS.of(&Sizes { pair_fingers: 0, ..hoyampsizer::size::design_sizes(Path::new("designs/tia.toml"), 10e-6).unwrap() }, 10e-6).xc;
+    eprintln!("junction of one drain share: {:.3} fF by ngspice, {:.3} fF in the allowance", junction * 1e15, model * 1e15);
+    assert!((model / junction - 1.0).abs() < 0.1, "{values:?}");
 }

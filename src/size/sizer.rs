@@ -224,14 +224,16 @@ pub struct NodeWiring {
     pub rf: f64,
 }
 
-/// Junction capacitance of one finger's share of a drain or source region at about 1 V of
-/// reverse bias: 0.64 fF/um2 over 0.14 um2 a um of width and 0.082 fF/um along W + 0.28 um of
-/// edge, from the kit's nfet_g5v0d10v5 junction parameters (cj 0.83 fF/um2, mj 0.295, pb 0.72 V;
-/// cjsw 0.086 fF/um) and the regions that `hoy gen` draws. A 10 um finger gets 1.74 fF and a
-/// 5 um one 0.88 fF. A cascode's source regions include both row ends, 2.56 fF a 10 um finger.
-const JUNCTION_10: f64 = 1.74;
-const JUNCTION_5: f64 = 0.88;
-const JUNCTION_CASCODE_SOURCE: f64 = 2.56;
+/// Junction capacitance in fF of one finger's share of an inner drain or source region as
+/// `hoy gen` draws it (0.14 um2 and W + 0.28 um of edge a um of width), from AC runs of the kit's
+/// models at tt, 27 C with 1 V of reverse bias on the nfet and 1.1 V on the pfet: a 10 um and a
+/// 5 um nfet finger, a 5 um and a 10 um pfet finger. A region at a row's end is not shared and
+/// holds 1.64 fF more than an inner share at 10 um.
+const JUNCTION_N10: f64 = 0.92;
+const JUNCTION_N5: f64 = 0.47;
+const JUNCTION_P5: f64 = 0.39;
+const JUNCTION_P10: f64 = 0.77;
+const JUNCTION_ROW_ENDS_N10: f64 = 2.0 * 1.64;
 
 impl Wiring {
     pub const NONE: Wiring = Wiring {
@@ -260,16 +262,15 @@ impl Wiring {
         rf_per_segment: 62.0,
     };
 
-    /// Junctions of the pair (10 um fingers: drains on XC and N1C, sources on the tail), the
-    /// cascodes (sources on XC and N1C, drains on X and N1), the mirror and M5, M7 (5 um) and M6
-    /// (10 um).
+    /// Junctions of the pair (drains on XC and N1C, sources on the tail), the cascodes (sources
+    /// on XC and N1C with the ends of their rows, drains on X and N1), the mirror, M5, M7 and M6.
     pub const JUNCTIONS: Wiring = Wiring {
-        x: NodeTerms { cascode: JUNCTION_10, mirror: JUNCTION_5, ..NodeTerms::ZERO }.femto(),
-        mirror: NodeTerms { cascode: JUNCTION_10, mirror: JUNCTION_5, ..NodeTerms::ZERO }.femto(),
-        xc: NodeTerms { pair: JUNCTION_10, cascode: JUNCTION_CASCODE_SOURCE, ..NodeTerms::ZERO }.femto(),
-        n1c: NodeTerms { pair: JUNCTION_10, cascode: JUNCTION_CASCODE_SOURCE, ..NodeTerms::ZERO }.femto(),
-        tail: NodeTerms { pair: JUNCTION_10, tail_source: JUNCTION_5, ..NodeTerms::ZERO }.femto(),
-        out: NodeTerms { second_load: JUNCTION_5, second: JUNCTION_10, ..NodeTerms::ZERO }.femto(),
+        x: NodeTerms { cascode: JUNCTION_N10, mirror: JUNCTION_P5, ..NodeTerms::ZERO }.femto(),
+        mirror: NodeTerms { cascode: JUNCTION_N10, mirror: JUNCTION_P5, ..NodeTerms::ZERO }.femto(),
+        xc: NodeTerms { fixed: JUNCTION_ROW_ENDS_N10, pair: JUNCTION_N10, cascode: JUNCTION_N10, ..NodeTerms::ZERO }.femto(),
+        n1c: NodeTerms { fixed: JUNCTION_ROW_ENDS_N10, pair: JUNCTION_N10, cascode: JUNCTION_N10, ..NodeTerms::ZERO }.femto(),
+        tail: NodeTerms { pair: JUNCTION_N10, tail_source: JUNCTION_N5, ..NodeTerms::ZERO }.femto(),
+        out: NodeTerms { second_load: JUNCTION_N5, second: JUNCTION_P10, ..NodeTerms::ZERO }.femto(),
         input: NodeTerms::ZERO,
         cz: NodeTerms::ZERO,
         across_cf_per_um: 0.0,
