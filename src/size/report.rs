@@ -336,7 +336,7 @@ pub fn cold_noise(sizer: &Sizer, sizes: &Sizes, at: &At) -> Result<f64> {
 pub fn rounds(rounds: &[super::Round]) -> String {
     let mut out = String::new();
     writeln!(out, "\n## Searches and their ngspice checks\n").unwrap();
-    writeln!(out, "Each design was simulated with the prediction benches at tt, 27 C, 3.3 V, and at each row's hardest point (every point of the phase margin's row) with the bias cell simulated there. The next search moved each row's predicted figure by the worst ratio that ngspice had shown so far at tt or at that row's points, where that ratio hurt the row. The table below lists the typical point's predictions.\n").unwrap();
+    writeln!(out, "Each design was simulated with the prediction benches at tt, 27 C, 3.3 V, and at every point of each row with the bias cell simulated there. The next search moved each row's predicted figure by the worst ratio that ngspice had shown so far at tt or at that row's points, where that ratio hurt the row. The table below lists the typical point's predictions.\n").unwrap();
     writeln!(out, "| search | margins | tail | second stage | pair W x fingers, L | M6 fingers | Cc side | Cf side | least row margin |\n|---|---|---|---|---|---|---|---|---|").unwrap();
     for (index, round) in rounds.iter().enumerate() {
         let c = round.sizer_corrections;
