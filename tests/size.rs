@@ -9,7 +9,7 @@ use hoyampsizer::pdk::DeviceKind;
 use hoyampsizer::size::circuit::Loop;
 use hoyampsizer::size::report::{log_widths, noise_curve};
 use hoyampsizer::size::search::{self, better, Grid};
-use hoyampsizer::size::sizer::{worst, At, Corrections, Equations, NodeWiring, NoiseScale, Passives, Sizer, Sizes, Standing, Targets, Wiring};
+use hoyampsizer::size::sizer::{worst, At, Corrections, Couplings, Equations, NodeWiring, NoiseScale, Passives, Sizer, Sizes, Standing, Targets, Wiring};
 use hoyampsizer::verify::{self, Prediction, Verdict};
 
 fn tables() -> PathBuf {
@@ -60,6 +60,7 @@ fn ideal_loop() -> Loop {
         cc: 1e-9,
         rz: 1e-3,
         c_cz: 0.0,
+        couplings: Couplings::ZERO,
         rf: 100e3,
         c_rf: 0.0,
         cf: 0.15e-12,
@@ -396,16 +397,23 @@ fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
         ("b7a6ebb", design(20, 60e-6, 80e-6, 2, 4, 10.0, 10.3, 25.0), [29.8, 84.0, 53.8, 55.1, 109.4, 67.6, 20.9, 94.2]),
         ("ffc7a8f", design(24, 40e-6, 40e-6, 2, 2, 12.095, 8.795, 66.345), [26.9, 99.2, 50.9, 60.1, 112.9, 61.6, 31.5, 105.8]),
     ];
-    for (name, sizes, extracted) in cases {
-        let wiring = Wiring::DRAWN.of(&sizes, 10e-6);
-        let model = [wiring.x, wiring.xc, wiring.mirror, wiring.n1c, wiring.tail, wiring.out, wiring.cz, wiring.input];
-        for ((node, model), extracted) in ["X", "XC", "N1", "N1C", "TAIL", "OUT", "CZ", "IN"].iter().zip(model).zip(extracted) {
+    for (name, sizes, extracted) in &cases {
+        let wiring = Wiring::DRAWN.of(sizes, 10e-6);
+        for (node, extracted) in ["X", "XC", "N1", "N1C", "TAIL", "OUT", "CZ", "IN"].iter().zip(extracted) {
+            let model = wiring.total(node);
             let error = model / (extracted * 1e-15) - 1.0;
             assert!(error.abs() < 0.05, "{name}, {node}: {:.1} fF against {extracted} fF extracted", model * 1e15);
         }
     }
     let none = Wiring::NONE.of(&template, 10e-6);
-    assert_eq!(none, NodeWiring { x: 0.0, mirror: 0.0, xc: 0.0, n1c: 0.0, tail: 0.0, out: 0.0, input: 0.0, cz: 0.0, across_cf: 0.0, rf: 0.0 });
+    assert_eq!(none, NodeWiring { x: 0.0, mirror: 0.0, xc: 0.0, n1c: 0.0, tail: 0.0, out: 0.0, input: 0.0, cz: 0.0, couplings: Couplings::ZERO, across_cf: 0.0, rf: 0.0 });
+
+    // the couplings of the first sizing, extracted: XC to OUT beside Rz, XC to CZ beside Cc,
+    // X to N1, XC to the tail
+    let first = Wiring::DRAWN.of(&cases[1].1, 10e-6).couplings;
+    for (name, model, extracted) in [("XC/OUT", first.xc_out, 12.8), ("XC/CZ", first.xc_cz, 14.4), ("X/N1", first.x_n1, 9.83), ("XC/TAIL", first.xc_tail, 24.2)] {
+        assert!((model / (extracted * 1e-15) - 1.0).abs() < 0.05, "{name}: {:.2} fF against {extracted} fF extracted", model * 1e15);
+    }
 
     // the sizer takes the junctions on top: a 10 um pair finger adds 0.92 fF to XC
     let one_more = |sizes: &Sizes| Sizes { pair_fingers: sizes.pair_fingers + 1, ..sizes.clone() };
@@ -427,10 +435,11 @@ fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
 
 #[test]
 fn wiring_goes_into_the_ota_netlist_and_a_netlist_without_its_end_is_refused() {
-    let wiring = NodeWiring { x: 89e-15, mirror: 69e-15, xc: 80e-15, n1c: 0.0, tail: 0.0, out: 73e-15, input: 67e-15, cz: 21e-15, across_cf: 15e-15, rf: 1240.0 };
+    let wiring = NodeWiring { x: 89e-15, mirror: 69e-15, xc: 80e-15, n1c: 0.0, tail: 0.0, out: 73e-15, input: 67e-15, cz: 21e-15, couplings: Couplings { xc_out: 12e-15, ..Couplings::ZERO }, across_cf: 15e-15, rf: 1240.0 };
     let netlist = ".subckt ota INP INN OUT IB IB2 VDD VSS\nXM1 N1 INN TAIL VSS nfet\n.ends ota\n";
     let with = verify::with_wiring(netlist, &wiring).unwrap();
     assert!(with.contains("Cwire_x X VSS 8.9e-14\n"), "{with}");
+    assert!(with.contains("Cwire_xc_out XC OUT 1.2e-14\n") && !with.contains("Cwire_x_n1"), "a coupling goes between its nets, and none of 0 F: {with}");
     assert!(!with.contains("Cwire_tail"), "a node without wiring gets no capacitor: {with}");
     assert!(with.find("Cwire_inn").unwrap() < with.find(".ends ota").unwrap());
     assert!(verify::with_wiring(".subckt ota A B\n", &wiring).is_err());
@@ -447,21 +456,20 @@ fn wiring_goes_into_the_ota_netlist_and_a_netlist_without_its_end_is_refused() {
 
 #[test]
 fn the_wiring_allowance_costs_the_phase_margin_that_extraction_cost() {
-    // tia_loop at ff, 27 C, 3.0 V on the extracted netlist of the design of 8c614fb read 41.76
-    // degrees, and 45.66 with the ota's inner wiring capacitors (X, N1, the tail) taken out
-    // (doc/tia.md); the allowance on those three nodes alone is compared
+    // tia_loop at ff, 27 C, 3.0 V on the design of 3b4b28b: 54.78 degrees on the schematic
+    // (signoff sim --schematic) and 53.48 on signoff's netlist extracted with R and C, so
+    // extraction cost 1.30 degrees; the allowance must cost at least that in the model
     let root = tables();
     let (library, passives, targets) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap(), targets());
-    let sizes = hoyampsizer::size::design_sizes(Path::new("tests/cases/tia_8c614fb.toml"), 10e-6).unwrap();
+    let sizes = hoyampsizer::size::design_sizes(Path::new("tests/cases/tia_3b4b28b.toml"), 10e-6).unwrap();
     let at = At::new("ff", 27.0, 3.0, "low");
     let bare = sizer_on(&library, &passives, &targets, Equations::Continuous);
-    let inner = Wiring { x: Wiring::DRAWN.x, mirror: Wiring::DRAWN.mirror, tail: Wiring::DRAWN.tail, ..Wiring::NONE };
-    let drawn = Sizer { wiring: inner, ..bare };
+    let drawn = Sizer { wiring: Wiring::ALLOWANCE, ..bare };
     let with = drawn.figures(&sizes, &at, true).unwrap().phase_margin_deg.unwrap();
     let without = bare.figures(&sizes, &at, true).unwrap().phase_margin_deg.unwrap();
     let cost = without - with;
     println!("the allowance costs {cost:.2} degrees ({without:.2} to {with:.2})");
-    assert!(cost > 2.0 && cost < 7.8, "the allowance costs {cost:.2} degrees ({without:.2} to {with:.2}) against 3.9 extracted");
+    assert!(cost > 1.30 && cost < 2.0 * 1.30 + 1.5, "the allowance costs {cost:.2} degrees ({without:.2} to {with:.2}) against 1.30 extracted");
 }
 
 #[test]
@@ -550,3 +558,4 @@ fn junction_allowance_of_a_finger_matches_an_ac_run() {
     eprintln!("junction of one drain share: {:.3} fF by ngspice, {:.3} fF in the allowance", junction * 1e15, model * 1e15);
     assert!((model / junction - 1.0).abs() < 0.1, "{values:?}");
 }
+

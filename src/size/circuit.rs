@@ -5,6 +5,8 @@
 use std::f64::consts::PI;
 use std::ops::{Add, Div, Mul, Neg, Sub};
 
+use super::sizer::Couplings;
+
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Complex {
     pub re: f64,
@@ -100,6 +102,8 @@ pub struct Loop {
     pub rz: f64,
     /// The node between Cc and Rz to AC ground
     pub c_cz: f64,
+    /// Wiring between the nodes
+    pub couplings: Couplings<f64>,
     pub rf: f64,
     /// Rf's capacitance to the substrate, spread along it
     pub c_rf: f64,
@@ -127,6 +131,20 @@ const TAIL: usize = 5;
 const N1C: usize = 6;
 const XC: usize = 7;
 const NODES: usize = 8;
+
+/// The model's node for a net of the ota.
+fn node(net: &str) -> usize {
+    match net {
+        "N1" => MIRROR,
+        "X" => X,
+        "CZ" => CZ,
+        "OUT" => OUT,
+        "TAIL" => TAIL,
+        "N1C" => N1C,
+        "XC" => XC,
+        _ => panic!("the loop model has no node {net}"),
+    }
+}
 
 impl Loop {
     /// Node voltages for a current `drive` into IN. With `test` set, the pair is driven by that
@@ -158,6 +176,11 @@ impl Loop {
         between(&mut y, X, OUT, s(self.c_x_out));
         between(&mut y, CZ, OUT, g(1.0 / self.rz));
         y[CZ][CZ] = y[CZ][CZ] + s(self.c_cz);
+        for (a, b, c) in self.couplings.named() {
+            if c != 0.0 {
+                between(&mut y, node(a), node(b), s(c));
+            }
+        }
 
         // Cascodes, M1C from N1 down to N1C and M2C from X down to XC, gates on AC ground
         for (drain, source) in [(MIRROR, N1C), (X, XC)] {

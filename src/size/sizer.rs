@@ -138,10 +138,87 @@ pub struct Wiring {
     pub input: NodeTerms,
     /// The node between Cc and Rz
     pub cz: NodeTerms,
+    /// Between the nodes, where the coupling shapes the loop: the part of each node's wiring
+    /// that these hold is not in its own term to ground
+    pub couplings: Couplings<NodeTerms>,
     /// F across Cf for each um of its perimeter
     pub across_cf_per_um: f64,
     /// Ohm in series with Rf for each segment
     pub rf_per_segment: f64,
+}
+
+/// Wiring between pairs of the loop's nodes: XC to OUT beside Cc and Rz, XC to CZ beside Cc,
+/// each cascode's drain to its source, X to N1 beside M4's gate, and the cascode nodes to each
+/// other and to the tail.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Couplings<T> {
+    pub xc_out: T,
+    pub xc_cz: T,
+    pub x_xc: T,
+    pub n1_n1c: T,
+    pub x_n1: T,
+    pub xc_n1c: T,
+    pub xc_tail: T,
+    pub n1c_tail: T,
+}
+
+impl<T: Copy> Couplings<T> {
+    pub fn map<U>(&self, f: impl Fn(T) -> U) -> Couplings<U> {
+        Couplings {
+            xc_out: f(self.xc_out),
+            xc_cz: f(self.xc_cz),
+            x_xc: f(self.x_xc),
+            n1_n1c: f(self.n1_n1c),
+            x_n1: f(self.x_n1),
+            xc_n1c: f(self.xc_n1c),
+            xc_tail: f(self.xc_tail),
+            n1c_tail: f(self.n1c_tail),
+        }
+    }
+
+    /// Each coupling with the names of its two nodes, as the ota's netlist names them.
+    pub fn named(&self) -> [(&'static str, &'static str, T); 8] {
+        [
+            ("XC", "OUT", self.xc_out),
+            ("XC", "CZ", self.xc_cz),
+            ("X", "XC", self.x_xc),
+            ("N1", "N1C", self.n1_n1c),
+            ("X", "N1", self.x_n1),
+            ("XC", "N1C", self.xc_n1c),
+            ("XC", "TAIL", self.xc_tail),
+            ("N1C", "TAIL", self.n1c_tail),
+        ]
+    }
+}
+
+impl Couplings<f64> {
+    pub const ZERO: Couplings<f64> = Couplings { xc_out: 0.0, xc_cz: 0.0, x_xc: 0.0, n1_n1c: 0.0, x_n1: 0.0, xc_n1c: 0.0, xc_tail: 0.0, n1c_tail: 0.0 };
+}
+
+impl Couplings<NodeTerms> {
+    const NONE: Couplings<NodeTerms> = Couplings {
+        xc_out: NodeTerms::ZERO,
+        xc_cz: NodeTerms::ZERO,
+        x_xc: NodeTerms::ZERO,
+        n1_n1c: NodeTerms::ZERO,
+        x_n1: NodeTerms::ZERO,
+        xc_n1c: NodeTerms::ZERO,
+        xc_tail: NodeTerms::ZERO,
+        n1c_tail: NodeTerms::ZERO,
+    };
+
+    const fn plus(&self, other: &Couplings<NodeTerms>) -> Couplings<NodeTerms> {
+        Couplings {
+            xc_out: self.xc_out.plus(&other.xc_out),
+            xc_cz: self.xc_cz.plus(&other.xc_cz),
+            x_xc: self.x_xc.plus(&other.x_xc),
+            n1_n1c: self.n1_n1c.plus(&other.n1_n1c),
+            x_n1: self.x_n1.plus(&other.x_n1),
+            xc_n1c: self.xc_n1c.plus(&other.xc_n1c),
+            xc_tail: self.xc_tail.plus(&other.xc_tail),
+            n1c_tail: self.n1c_tail.plus(&other.n1c_tail),
+        }
+    }
 }
 
 /// One node's allowance, each term a side where the device is a pair: fixed, for each pair
@@ -218,10 +295,30 @@ pub struct NodeWiring {
     pub out: f64,
     pub input: f64,
     pub cz: f64,
+    pub couplings: Couplings<f64>,
     /// Between IN and FB, beside Cf
     pub across_cf: f64,
     /// In series with Rf
     pub rf: f64,
+}
+
+impl NodeWiring {
+    /// Everything on one of the ota's nets, to ground and to the other nodes, as a sum of the
+    /// extracted netlist's capacitors counts it.
+    pub fn total(&self, net: &str) -> f64 {
+        let own = match net {
+            "X" => self.x,
+            "N1" => self.mirror,
+            "XC" => self.xc,
+            "N1C" => self.n1c,
+            "TAIL" => self.tail,
+            "OUT" => self.out,
+            "INN" | "IN" => self.input,
+            "CZ" => self.cz,
+            _ => 0.0,
+        };
+        own + self.couplings.named().iter().filter(|(a, b, _)| *a == net || *b == net).map(|(_, _, c)| c).sum::<f64>()
+    }
 }
 
 /// Junction capacitance in fF of one finger's share of an inner drain or source region as
@@ -245,19 +342,30 @@ impl Wiring {
         out: NodeTerms::ZERO,
         input: NodeTerms::ZERO,
         cz: NodeTerms::ZERO,
+        couplings: Couplings::NONE,
         across_cf_per_um: 0.0,
         rf_per_segment: 0.0,
     };
 
     pub const DRAWN: Wiring = Wiring {
-        x: NodeTerms { fixed: 8.9, second: 1.18, cascode: 1.47, mirror: 0.66, mirror_per_um: 0.46, ..NodeTerms::ZERO }.femto(),
-        mirror: NodeTerms { fixed: 5.0, cascode: 1.47, mirror: 2.24, mirror_per_um: 1.56, ..NodeTerms::ZERO }.femto(),
-        xc: NodeTerms { fixed: 19.9, pair: 1.945, pair_per_um: 0.29, cascode: 1.45, cc_area: 0.100, rz_length: 0.134, ..NodeTerms::ZERO }.femto(),
-        n1c: NodeTerms { fixed: 5.0, pair: 1.945, pair_per_um: 0.30, cascode: 1.45, ..NodeTerms::ZERO }.femto(),
-        tail: NodeTerms { fixed: 12.0, pair: 3.08, pair_per_um: 0.23, tail_source: 1.74, second_load: 0.675, ..NodeTerms::ZERO }.femto(),
-        out: NodeTerms { fixed: 33.0, tail_source: 0.25, second_load: 1.31, second: 1.63, cc_area: 0.0076, rz_length: 0.178, ..NodeTerms::ZERO }.femto(),
+        x: NodeTerms { fixed: 4.03, second: 1.18, cascode: 0.625, mirror: 0.66, ..NodeTerms::ZERO }.femto(),
+        mirror: NodeTerms { fixed: 2.54, cascode: 0.625, mirror: 2.24, mirror_per_um: 1.07, ..NodeTerms::ZERO }.femto(),
+        xc: NodeTerms { fixed: 5.33, pair: 0.60, pair_per_um: 0.31, cascode: 0.605, cc_area: 0.0135, rz_length: 0.043, ..NodeTerms::ZERO }.femto(),
+        n1c: NodeTerms { fixed: 1.5, pair: 0.60, pair_per_um: 0.32, cascode: 0.605, ..NodeTerms::ZERO }.femto(),
+        tail: NodeTerms { fixed: 8.84, pair: 0.78, pair_per_um: 0.68, tail_source: 1.74, second_load: 0.675, ..NodeTerms::ZERO }.femto(),
+        out: NodeTerms { fixed: 25.5, tail_source: 0.25, second_load: 1.31, second: 1.63, cc_area: 0.0076, rz_length: 0.098, ..NodeTerms::ZERO }.femto(),
         input: NodeTerms { fixed: 1.75, pair: 2.31, pair_per_um: 1.47, tail_source: 0.14, second_load: 0.13, cf_area: 0.10, rz_length: 0.135, ..NodeTerms::ZERO }.femto(),
-        cz: NodeTerms { fixed: 6.6, cc_area: 0.1095, rz_length: 0.134, ..NodeTerms::ZERO }.femto(),
+        cz: NodeTerms { fixed: 4.9, cc_area: 0.023, rz_length: 0.123, ..NodeTerms::ZERO }.femto(),
+        couplings: Couplings {
+            xc_out: NodeTerms { fixed: 7.5, rz_length: 0.080, ..NodeTerms::ZERO }.femto(),
+            xc_cz: NodeTerms { fixed: 1.7, cc_area: 0.0865, rz_length: 0.0108, ..NodeTerms::ZERO }.femto(),
+            x_xc: NodeTerms { fixed: 2.87, cascode: 0.845, ..NodeTerms::ZERO }.femto(),
+            n1_n1c: NodeTerms { fixed: 0.46, cascode: 0.845, ..NodeTerms::ZERO }.femto(),
+            x_n1: NodeTerms { fixed: 2.0, mirror_per_um: 0.489, ..NodeTerms::ZERO }.femto(),
+            xc_n1c: NodeTerms { fixed: 1.19, pair: 0.196, pair_per_um: 0.2025, ..NodeTerms::ZERO }.femto(),
+            xc_tail: NodeTerms { fixed: 1.31, pair: 1.149, pair_per_um: -0.223, ..NodeTerms::ZERO }.femto(),
+            n1c_tail: NodeTerms { fixed: 1.85, pair: 1.149, pair_per_um: -0.223, ..NodeTerms::ZERO }.femto(),
+        },
         across_cf_per_um: 0.31e-15,
         rf_per_segment: 62.0,
     };
@@ -273,6 +381,7 @@ impl Wiring {
         out: NodeTerms { second_load: JUNCTION_N5, second: JUNCTION_P10, ..NodeTerms::ZERO }.femto(),
         input: NodeTerms::ZERO,
         cz: NodeTerms::ZERO,
+        couplings: Couplings::NONE,
         across_cf_per_um: 0.0,
         rf_per_segment: 0.0,
     };
@@ -290,6 +399,7 @@ impl Wiring {
             out: self.out.plus(&other.out),
             input: self.input.plus(&other.input),
             cz: self.cz.plus(&other.cz),
+            couplings: self.couplings.plus(&other.couplings),
             across_cf_per_um: self.across_cf_per_um + other.across_cf_per_um,
             rf_per_segment: self.rf_per_segment + other.rf_per_segment,
         }
@@ -323,6 +433,7 @@ impl Wiring {
             out: at(self.out),
             input: at(self.input),
             cz: at(self.cz),
+            couplings: self.couplings.map(at),
             across_cf: self.across_cf_per_um * 4.0 * sizes.cf_side_um,
             rf: self.rf_per_segment * sizes.rf_segments as f64,
         }
@@ -801,6 +912,7 @@ impl Sizer<'_> {
             cc,
             rz,
             c_cz: wiring.cz,
+            couplings: wiring.couplings,
             rf,
             c_rf: self.passives.resistor_capacitance(at, sizes.rf_l_um, sizes.rf_segments),
             cf,

@@ -205,6 +205,11 @@ pub fn with_wiring(netlist: &str, wiring: &NodeWiring) -> Result<String> {
             writeln!(lines, "Cwire_{} {node} VSS {value:e}", node.to_lowercase()).unwrap();
         }
     }
+    for (a, b, value) in wiring.couplings.named() {
+        if value > 0.0 {
+            writeln!(lines, "Cwire_{}_{} {a} {b} {value:e}", a.to_lowercase(), b.to_lowercase()).unwrap();
+        }
+    }
     Ok(format!("{}{lines}{}", &netlist[..end], &netlist[end..]))
 }
 
