@@ -101,6 +101,21 @@ fn bias_refuses_a_transistor_it_has_no_row_for() {
 }
 
 #[test]
+fn bias_draws_its_pull_up_in_series_only() {
+    let mut design = design::load(Path::new("designs/tia.toml")).unwrap();
+    let cell = design.cells.iter_mut().find(|c| c.name == "bias").unwrap();
+    for element in &mut cell.elements {
+        if let design::Element::Mos(m) = element {
+            if m.name == "MSP2" {
+                m.s = "VDD".into();
+            }
+        }
+    }
+    let error = bias::draw(cell).unwrap_err();
+    assert!(error.to_string().contains("MSP2 has its source off the drain of MSP"), "{error}");
+}
+
+#[test]
 fn narrow_finger_reaches_past_its_diffusion_for_the_buses() {
     let spec = Row { kind: DeviceKind::Pfet5, w: 420, l: 20000, regions: vec!["SU".into(), "VDD".into()], fingers: vec![Finger { gate: "VR".into(), side: Side::Top }], ring: "VDD".into() };
     let block = row(&spec).unwrap();

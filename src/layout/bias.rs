@@ -1,10 +1,10 @@
 //! The bias cell: NMOS rows at the bottom, PMOS rows in their own n-wells above them, then the
 //! resistors and the VREF filter's MiM capacitors, all routed from a channel on the left.
 
-use anyhow::{anyhow, bail};
+use anyhow::{anyhow, bail, ensure};
 
 use super::lef::{Direction, PinInfo, Use};
-use super::mos::{self, Row, Side};
+use super::mos::{self, Finger, Row, Side};
 use super::ota::{alternating, interdigitate, spread};
 use super::route;
 use super::{passive, Block, Layout};
@@ -21,7 +21,7 @@ pub const PINS: [PinInfo; 5] = [
 /// Inner nets that benches probe, labelled on their trunks.
 pub const LABELLED: [&str; 1] = ["SU"];
 
-const TRANSISTORS: [&str; 18] = ["MN1", "MN2", "MSU", "MSN", "MNA", "MNF", "MNR", "MP1", "MP2", "MPB", "MPA", "MSP", "MPD", "MPO", "MPT", "MPR", "MPRD", "MDP"];
+const TRANSISTORS: [&str; 19] = ["MN1", "MN2", "MSU", "MSN", "MNA", "MNF", "MNR", "MP1", "MP2", "MPB", "MPA", "MSP", "MSP2", "MPD", "MPO", "MPT", "MPR", "MPRD", "MDP"];
 const RESISTORS: [&str; 4] = ["R1", "R2", "RR", "RF"];
 
 const ROW_GAP: Nm = 700;
@@ -34,7 +34,8 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
     let device = |name: &str| cell.mos(name).ok_or_else(|| anyhow!("cell {} has no transistor {name}", cell.name));
     let (mn1, mn2, msu, msn) = (device("MN1")?, device("MN2")?, device("MSU")?, device("MSN")?);
     let (mna, mnf, mnr) = (device("MNA")?, device("MNF")?, device("MNR")?);
-    let (mp1, mp2, mpb, mpa, msp) = (device("MP1")?, device("MP2")?, device("MPB")?, device("MPA")?, device("MSP")?);
+    let (mp1, mp2, mpb, mpa) = (device("MP1")?, device("MP2")?, device("MPB")?, device("MPA")?);
+    let (msp, msp2) = (device("MSP")?, device("MSP2")?);
     let (mpd, mpo, mpt, mpr, mprd) = (device("MPD")?, device("MPO")?, device("MPT")?, device("MPR")?, device("MPRD")?);
     let dummy = device("MDP")?;
     let top = |_: &Mos| Side::Top;
@@ -57,7 +58,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
         alternating(&fingers(msu), &msu.s, false, top, None)?,
     ];
 
-    // PMOS rows: the core mirror, the outputs off PG, the outputs off PD, MPA with MPR, and MSP
+    // PMOS rows: the core mirror, the outputs off PG, the outputs off PD, MPA with MPR, and MSP on MSP2
     if mp1.fingers != mp2.fingers {
         bail!("MP1 and MP2 need the same finger count");
     }
@@ -71,7 +72,7 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
         alternating(&outputs, &mpb.s, false, top, Some((dummy, 2)))?,
         alternating(&flat, &mpd.s, false, top, Some((dummy, 2)))?,
         alternating(&branch, &mpa.s, mpa.fingers % 2 == 1, top, None)?,
-        alternating(&fingers(msp), &msp.s, false, top, None)?,
+        series(msp, msp2)?,
     ]);
 
     // A transistor added to the cell must be given a row here before the cell can be drawn.
@@ -135,4 +136,19 @@ pub fn draw(cell: &Cell) -> anyhow::Result<Layout> {
 
 fn fingers(m: &Mos) -> Vec<&Mos> {
     vec![m; m.fingers as usize]
+}
+
+/// Two single fingers in series on one diffusion, `upper` with its source on the drain of `lower`.
+fn series(lower: &Mos, upper: &Mos) -> anyhow::Result<Row> {
+    ensure!(lower.fingers == 1 && upper.fingers == 1, "{} and {} need one finger each to sit in series", lower.name, upper.name);
+    ensure!(lower.kind == upper.kind && lower.w == upper.w && lower.l == upper.l && lower.b == upper.b, "{} and {} cannot share a row", lower.name, upper.name);
+    ensure!(upper.s == lower.d, "{} has its source off the drain of {}", upper.name, lower.name);
+    Ok(Row {
+        kind: lower.kind,
+        w: lower.w,
+        l: lower.l,
+        regions: vec![lower.s.clone(), lower.d.clone(), upper.d.clone()],
+        fingers: vec![Finger { gate: lower.g.clone(), side: Side::Top }, Finger { gate: upper.g.clone(), side: Side::Top }],
+        ring: lower.b.clone(),
+    })
 }
