@@ -8,9 +8,11 @@ Vss VSS 0 0
 
 * loads
 * The ota's own diodes rather than fixed sources, which would feed VDD through
-* the drain junctions of the output pfets while the supply is still low.
+* the drain junctions of the output pfets while the supply is still low. IB feeds
+* MBC stacked on MB, and IB2 feeds MB2.
 Vib IB IBD 0
-XMB IBD IBD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 nf=1 m=2 mult=2
+XMBC IBD IBD IBL VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 nf=1 m=2 mult=2
+XMB IBL IBL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 nf=1 m=2 mult=2
 Vib2 IB2 IB2D 0
 XMB2 IB2D IB2D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 nf=1 m=2 mult=2
 

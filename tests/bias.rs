@@ -39,3 +39,22 @@ fn ib_grows_with_temperature_and_ib2_stays_flat() {
     let ib2 = hot["ib2_a"] / cold["ib2_a"];
     assert!((ib2 - 1.0).abs() < 0.05, "IB2 moved by {ib2}");
 }
+
+#[test]
+fn both_benches_load_ib_with_the_ota_s_stack() {
+    let design = hoyampsizer::design::load(Path::new("designs/tia.toml")).unwrap();
+    let ota = design.cell("ota").unwrap();
+    for deck in ["benches/bias_op.sp", "benches/bias_startup.sp"] {
+        let text = std::fs::read_to_string(deck).unwrap();
+        for (name, nets) in [("MBC", "IBD IBD IBL VSS"), ("MB", "IBL IBL VSS VSS")] {
+            let line = text.lines().find(|l| l.starts_with(&format!("X{name} "))).unwrap_or_else(|| panic!("{deck} has no copy of {name}"));
+            assert!(line.contains(nets), "{deck}: {line}");
+            let value = |key: &str| -> f64 {
+                let word = line.split_whitespace().find(|w| w.starts_with(&format!("{key}="))).unwrap();
+                word[key.len() + 1..].parse().unwrap()
+            };
+            let device = ota.mos(name).unwrap();
+            assert_eq!((value("W"), value("L"), value("m")), (device.w as f64 / 1e3, device.l as f64 / 1e3, device.fingers as f64), "{deck}: {line}");
+        }
+    }
+}
