@@ -120,7 +120,7 @@ fn drawn_bias_passes() {
     let (code, stdout, stderr) = deck(&gds);
     assert_eq!(code, Some(0), "{stdout}{stderr}");
     assert_eq!(counted(&stdout), 0);
-    assert!(stdout.contains("106 gates (63 nfet_g5v0d10v5, 43 pfet_g5v0d10v5), 11 closed rings (6 p+, 5 n+)"), "{stdout}");
+    assert!(stdout.contains("107 gates (63 nfet_g5v0d10v5, 44 pfet_g5v0d10v5), 11 closed rings (6 p+, 5 n+)"), "{stdout}");
 }
 
 #[test]
