@@ -235,7 +235,8 @@ Note that the rows can only see a dead bias at -40 C. At the warmer points a mis
 | startup_injector_on | MSN's gate on VSS in the bias cell of both design files, so nothing pulls SU down and the injector stays on | spec:startup_release | caught: su_v 1.02 V to 2.09 V at all 30 points, worst at tt, -40 C, 3.6 V |
 
 startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads. With MSU's gate tied to VDD instead, MSN still pulls SU down, and at tt, 27 C su_v read 9.9 mV and 15.1 mV (3.0 V and 3.6 V), so startup_release passed while VREF read 2.87 V and 3.45 V. IB2 read 118 uA and 180 uA there, and its ratio rows passed as well, because the op that gives its operating value carries the same fault. So the row ib2_operating now holds IB2 itself between 8 and 13 uA, which that case would fail.
-SU reads 1 V to 2.1 V rather than VDD, because MSP's gate follows VR, and VREF rises to 2.26 V to 3.45 V with the injector on.
+SU reads 1 V to 2.1 V rather than VDD, because the pull-up's gate follows VR, and VREF rises to 2.26 V to 3.45 V with the injector on.
+With the pull-up split into MSP and MSP2 (`doc/bias.md`), the fault on the schematic at bbf8bcb reads su_v from 1.00 V to 1.71 V and VREF from 2.22 V to 3.40 V at the 30 points (`signoff sim doc/review/startup_mismatch.toml tia_startup --schematic` on a copy of the tree with the patch applied).
 A strap from end to end would short the ports IN and FB, and signoff does not simulate a cell whose ports are shorted, so the strap stops two segments short of FB.
 mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin. Over the five runs of this fault so far (three on the design of 03e5aef, two on this one), 22 to 25 of the 30 points lost their value, not always the same ones, and on the design of 03e5aef the points that gave a value read 13.9 to 87.7 degrees.
 
