@@ -42,10 +42,10 @@ fn ib_grows_with_temperature_and_ib2_stays_flat() {
 }
 
 #[test]
-fn both_benches_load_ib_with_the_ota_s_stack() {
+fn the_bias_benches_load_ib_with_the_ota_s_stack() {
     let design = hoyampsizer::design::load(Path::new("designs/tia.toml")).unwrap();
     let ota = design.cell("ota").unwrap();
-    for deck in ["benches/bias_op.sp", "benches/bias_startup.sp"] {
+    for deck in ["benches/bias_op.sp", "benches/bias_startup.sp", "benches/predict_bias.sp"] {
         let text = std::fs::read_to_string(deck).unwrap();
         for (name, nets) in [("MBC", "IBD IBD IBL VSS"), ("MB", "IBL IBL VSS VSS")] {
             let line = text.lines().find(|l| l.starts_with(&format!("X{name} "))).unwrap_or_else(|| panic!("{deck} has no copy of {name}"));
