@@ -22,26 +22,42 @@ The pair's fits are taken at VSB = 0.4 V (the tail sits near 0.48 V) and VDS = 1
 
 ## The read-out as the sizer sees it
 
-The loop is a nodal model of six nodes solved at each frequency: the mirror node, the first-stage output X, the node between Cc and Rz, OUT, IN and the tail.
-It holds gm1, gm3 and gm6, the output conductances, every gate capacitance of the fits (the pair's Cgs between IN and the tail, its Cgd to the mirror node, M6's Cgd across X and OUT), Cc with Rz, Cpar and the QPC's 25 kOhm, the 1 pF load, Cf, and Rf as a distributed RC line.
-Rf's capacitance to the substrate matters here. The kit's res_high_po model hangs 0.106 fF/um2 of poly capacitance on each segment (67 fF for 100 kOhm), and leaving it out made the predicted phase margin 3.5 degrees too high on the hand-sized design.
+The ota is cascode compensated. NMOS cascodes M1C and M2C sit over the pair with their gates on IB, which the diode MBC stacked on the tail's diode MB holds two gate-source voltages up, and Cc in series with Rz runs from OUT into M2's cascode node XC. The compensation current then reaches the first-stage output X through M2C, so the second pole moves out to about gm6 Cc / (C_X (C_OUT + Cc)) instead of the Miller loop's gm6 Cc / (C_X C_OUT + Cc (C_X + C_OUT)), and no zero is left in the right half-plane.
+
+The loop is a nodal model of eight nodes solved at each frequency: the mirror node N1, the first-stage output X, the node between Cc and Rz, OUT, IN, the tail, and the cascode nodes N1C and XC.
+It holds gm1, gm3, gm6 and the cascodes' gm, the output conductances, every gate capacitance of the fits (the pair's Cgs between IN and the tail, its Cgd on the cascode node, the cascodes' Cgs on their sources and Cgd on X and N1, M6's Cgd across X and OUT), Cc with Rz, Cpar and the QPC's 25 kOhm, the 1 pF load, Cf, and Rf as a distributed RC line.
+The cascodes' gates are taken as AC ground and their fits are read at VDS = 1 V and VSB = 0.8 V, the largest source-bulk voltage of the tables, although XC sits near 1.05 V. Their body effect is left out, which reads the DC gain low.
+Rf's capacitance to the substrate matters here. The kit's res_high_po model hangs 0.106 fF/um2 of poly capacitance on each segment (67 fF for 100 kOhm), and leaving it out made the predicted phase margin 3.5 degrees too high on the first hand-sized design.
 The phase margin is read from the unwrapped phase of the loop gain, broken at the pair's gate, and a test holds a loop that passes -180 degrees before crossover to a negative reading.
+With the QPC pinched off the same loop is solved with no resistance at IN (the own row phase_margin_qpc_open), where the feedback factor's pole falls from (1 + Rf/Rqpc)/(2 pi Rf (Cf + Ctot)) to 1/(2 pi Rf (Cf + Ctot)).
 The bandwidth is where the transimpedance falls 3 dB under its value at 100 kHz.
 
-The drawn ota adds wiring capacitance that the device fits do not hold, and on the design of 8c614fb it cost 3.9 degrees of phase margin after extraction (`doc/tia.md`).
-So each loop node carries a wiring allowance to ground, fitted to the sums of Magic's capacitors on that net over seven extractions of the generated layout (the design of 8c614fb and variants with other pair, M5, M7 and M6 finger counts and another pair length):
+The drawn ota adds capacitance that the device fits do not hold: its wiring, and the drain and source junctions, which Magic's extraction gives the devices and the schematic leaves out (the design file writes no AD or PD).
+So each loop node carries an allowance to ground, and eight pairs of nodes a coupling between them, both fitted to the sums of Magic's capacitors (`rules/net_capacitance.py` on the netlists of `signoff extract`) over the cascode ota drawn at b7a6ebb with eleven variants of its sizes, and over the first sizing (ffc7a8f) with three sizes of Cc and three lengths of Rz:
 
-| node | fixed | a pair finger a side | and per um of its L | an M5 finger | an M7 finger | an M6 finger |
-|---|---|---|---|---|---|---|
-| X | 37.8 fF | 1.68 fF | 0.30 fF | | | 1.15 fF |
-| N1 | 21.8 fF | 1.68 fF | 0.30 fF | | | |
-| tail | 23.3 fF | 2.88 fF | 0.21 fF | 1.34 fF | 0.49 fF | |
-| OUT | 29.0 fF | | | 0.74 fF | 1.26 fF | 1.6 fF |
-| IN | 41.7 fF | 0.98 fF | 1.48 fF | | | |
+| node | fixed | a pair finger a side | and per um of its L | M5, M7, M6 finger | cascode finger | mirror finger, and per um of L | per um2 of Cc, Cf; per um of Rz |
+|---|---|---|---|---|---|---|---|
+| X | 4.03 fF | | | M6 1.18 fF | 0.63 fF | 0.66 fF | |
+| N1 | 2.54 fF | | | | 0.63 fF | 2.24 fF, 1.07 fF | |
+| XC | 5.33 fF | 0.60 fF | 0.31 fF | | 0.61 fF | | Cc 0.014, Rz 0.043 |
+| N1C | 1.5 fF | 0.60 fF | 0.32 fF | | 0.61 fF | | |
+| tail | 8.84 fF | 0.78 fF | 0.68 fF | M5 1.74, M7 0.68 fF | | | |
+| OUT | 25.5 fF | | | M5 0.25, M7 1.31, M6 1.63 fF | | | Cc 0.008, Rz 0.098 |
+| IN | 1.75 fF | 2.31 fF | 1.47 fF | M5 0.14, M7 0.13 fF | | | Cf 0.10, Rz 0.135 |
+| CZ | 4.9 fF | | | | | | Cc 0.023, Rz 0.123 |
 
-Most of it scales with the finger counts, because each net's column and bus run the length of its rows; wider trunk spacing in the channel changed nothing measurable.
-On a design it was not fitted on (16 fingers of L = 1.5 um) the allowance is within 3 % of the extracted sums on every node (`tests/size.rs`).
-It is lumped to ground, so the model takes about 5.0 degrees from the design of 8c614fb at ff, 27 C, 3.0 V where extraction took 3.9, which is on the safe side.
+| coupling | fixed | terms |
+|---|---|---|
+| XC to OUT, beside Rz | 7.5 fF | 0.080 fF per um of Rz |
+| XC to CZ, beside Cc | 1.7 fF | 0.087 fF per um2 of Cc, 0.011 fF per um of Rz |
+| X to XC, N1 to N1C (each cascode across) | 2.87 fF, 0.46 fF | 0.845 fF per cascode finger |
+| X to N1 | 2.0 fF | 0.489 fF per mirror finger and um of L |
+| XC to N1C | 1.19 fF | 0.196 fF per pair finger and 0.2025 fF per finger and um of L |
+| XC to the tail, N1C to the tail | 1.31 fF, 1.85 fF | 1.149 fF per pair finger, less 0.223 fF per finger and um of L |
+
+On both fitted designs every node's sum is within 5 % of the extraction (`tests/size.rs`).
+The couplings are stamped between their nodes. A first fit that lumped them to ground moved the model's phase margin up by 0.9 degrees where extraction took 1.3 degrees away, because XC's 12.8 fF to OUT bypasses Rz. With the couplings the allowance costs 2.25 degrees at ff, 27 C, 3.0 V on the design of 3b4b28b, against the 1.30 degrees that extraction cost there (54.78 degrees on the schematic, 53.48 on signoff's netlist extracted with R and C), which is on the safe side.
+The junctions come from AC runs of the kit's models at about 1 V of reverse bias: 0.92 fF for one 10 um nfet finger's share of an inner drain or source region, 0.47 fF at 5 um, 0.39 fF and 0.77 fF for the pfets' 5 um and 10 um fingers, and 1.64 fF more for each region at a row's end. A test holds the first against a fresh ngspice run.
 The prediction benches carry the same capacitors in their copy of the ota, so the prediction table compares like with like.
 
 The input-referred current noise is the thesis's equation 3.5 (section 3.4.1), integrated by Simpson's rule on a log grid from 200 kHz to 10 MHz.
@@ -50,30 +66,32 @@ The OTA's input voltage noise is
     Sv(f) = 2 (Sv1 + Sf1(f)) + 2 (gm3/gm1)^2 (Sv3 + Sf3(f)),   Sv = 4 k T gamma / gm
 
 with the flicker terms of the fits. Rather than lumping the pair's capacitance with Cpar, the sizer adds Sv to M1's gate-source voltage in the nodal model and divides the output it gives by the transimpedance at each frequency, then adds Rf's 4kT/Rf.
-That way the pair's Cgd, which the mirror node multiplies, and the tail's own response count.
+That way the pair's Cgd and the tail's own response count. The cascodes' own channel noise is left out, because the pair's output resistance under each one holds it to a fraction of a per cent of the noise power (0.3 % at ss, 125 C in ngspice's noise split, `doc/design_review.rst`, T11).
 A first version lumped Cgg - Cgs/2 with Cpar as in equation 3.5, and over the benchmark grid below it read the noise up to 36 % low for wide pairs, where the nodal form reads it at most 15 % high.
 The plain form of equation 3.5, with an ideal amplifier, agrees with ngspice's own integrated input noise within 0.02 % at two points (`tests/size_noise.rs`), which checks the integral itself.
 
-Currents follow the bias the plan draws. The gm-constant core gives n UT / R, so its factor at a point is n T / R against the typical point, with n from the nfet fit and R from the res_high_po table (1.441 at ff, 125 C, low R). The flat reference for IB2 follows 1/R only (1.097 there). Power counts every branch of the budget table.
+Currents follow the bias the plan draws. The gm-constant core gives n UT / R, so its factor at a point is n T / R against the typical point, with n from the nfet fit and R from the res_high_po table (1.441 at ff, 125 C, low R). The flat reference for IB2 follows 1/R only (1.097 there). Power counts every branch of the budget table. The passives' tables are read by their own corner, so a point may pair any transistor corner with any resistor and capacitor corner.
 
 ## The search
 
-The sizer chooses the tail and second-stage currents (40 to 160 uA in 10 uA steps), the pair's L (0.9 to 4 um) and finger count (10 um fingers, multiples of 4), M3/M4's L (0.5, 1 or 2 um) and fingers (2 or 4 of 5 um), M6's fingers (10 um at L = 0.5 um), Rz as 1, 2 or 3 over gm6, Cc (0.15 to 0.5 pF) and Cf (0.1 to 0.26 pF).
-Rf is drawn as 20 res_high_po segments of 1.41 um for the specification's 100 kOhm.
+The sizer chooses the tail and second-stage currents (40 to 160 uA in 10 uA steps), the pair's L (0.9 to 4 um) and finger count (10 um fingers, multiples of 4), M3/M4's L (0.5, 1 or 2 um) and fingers (2, 4 or 8 of 5 um), M6's fingers (2 to 12 of 10 um at L = 0.5 um), the cascodes' L (0.5 or 1 um) and fingers (2 or 4 of 10 um), Rz as 1 to 6 over gm6, Cc (0.1 to 0.4 pF) and Cf (0.1 to 0.26 pF).
+Rf is drawn as 20 res_high_po segments of 1.41 um for the specification's 60 kOhm.
 Pair lengths of 0.5 and 0.7 um are left out. With the first, lumped noise model their designs came back from ngspice with the noise 15 to 21 % above the prediction and the phase margin 15 to 20 % below it.
 
 It works in three steps:
 
-1. At each tail current and pair length, the quietest pair width at the noise row's point, kept if it meets 6 nA.
-2. Every pair with every second-stage current, sorted by power at the power row's point.
-3. For each in that order, every loop choice, until one meets every row but power. Rows are judged in order of cost, and the scan of a choice stops at the first miss before the loop's rows.
+1. At each tail current and pair length, the quietest pair width at the noise rows' points, kept if it meets 6 nA.
+2. Every pair with every second-stage current, sorted by power at the power rows' points.
+3. For each in that order, every device choice of the loop (mirror, second stage, cascodes) that keeps the offset rule, with every Rz, Cc and Cf, until one meets every binding row but power and the own row. Rows are judged in order of cost, and the scan of a choice stops at the first miss before the loop's rows.
 
-A choice is refused when its systematic input offset (M3's source-gate voltage against M6's, over the first stage's gain) is above 1 mV at the typical point, because that offset lands on the QPC's 180 uV bias (design review R8).
-If no choice meets every row but power, the design whose worst row comes closest is written, and the report names every row it misses and by how much.
+The own row phase_margin_qpc_open comes after the binding ones. The search takes a higher current pair for it only while the power row still holds there. If no candidate within the power row meets it, the least power that meets every binding row is written, and the report names the own row's miss (`tests/size.rs` checks both cases on a small grid).
+A choice is refused when its systematic input offset is above 1 mV at any of 31 points: tt, 27 C, and every process corner at -40 C and 125 C with each resistor and capacitor corner. IB follows the core and IB2 the flat reference, so M3's and M6's source-gate voltages part most at the ends of the temperature range (design review R31). The offset is that difference times the first stage's output conductance (M4's own and the cascoded pair's) over gm1.
+If no choice meets every binding row but power, the design whose worst row comes closest is written, and the report names every row it misses and by how much.
 
-The rows and their hardest points come from the specification: bandwidth at ss, 125 C, 3.0 V, high R and C, the phase margin at ff, -40 C and 125 C, 3.6 V, low R and C, the noise at ss, 125 C, the power at ff, 125 C, 3.6 V, low R, the transimpedance at ff, -40 C, and the ota's DC gain at five corners at 125 C and at tt.
+The rows and their hardest points come from the specification, the corner crossings among them (design review R29): bandwidth and noise at ss and at ff with high R and C, 125 C, 3.0 V, the phase margin at four ff points with low R and C and at ss, 27 C and sf, 125 C, 3.0 V with low R and C, the open-QPC margin at ss, 27 C and at sf and ff, 125 C, 3.0 V with low R and C, the power at ff, fs and ss with low R and C, 125 C, 3.6 V, the transimpedance at ff, -40 C, and the ota's DC gain at five corners at 125 C and at tt.
+A test reads the crossing points and the open QPC back from the specification's targets.
 
-There is no blanket margin. The first search takes the fits' rms errors as margins, moving gm, the capacitances, gamma, the flicker coefficient and gds in the direction that hurts each row. The sizer then simulates that design with the prediction benches at tt, 27 C and at each row's hardest point, with IB and IB2 scaled as the bias would scale them there. Each later search moves each row's predicted figure by the worst ratio that ngspice has shown so far on that figure, at tt or at the row's own hardest point, where it hurts. There are three searches.
+There is no blanket margin. The first search takes the fits' rms errors as margins, moving gm, the capacitances, gamma, the flicker coefficient and gds in the direction that hurts each row. The sizer then simulates that design with the prediction benches at tt, 27 C and at every point of every row, with IB and IB2 from the bias cell simulated there. Each later search moves each row's predicted figure by the worst ratio that ngspice has shown so far on that figure, at tt or at any of the row's points, where it hurts. The model misses what moves a figure between a row's points (the supply for the phase margin, the slow nfet's Vgs/R current in IB2 for the power), so the model's own worst point is not always ngspice's. There are three searches.
 
 ## Results
 
