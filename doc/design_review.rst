@@ -190,3 +190,137 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - The reduced RC extraction is planned for the first tia landing rather than kept as the last lever.
      - the CI log's timing with the tia's benches
      - partly: ``make rc`` builds the reduced netlists (3,615 resistors in the tia against 13,100), signoff's lvs and pex accept them through ``extracted``, and one run of each bench agrees with the full netlist within 0.2 degrees of margin and 1.2 to 3.3 % of bandwidth (README). A draft tia_startup passed 30 minutes a run on the full netlist and took about 10 s on the reduced one. signoff does not use the reduced netlists yet.
+
+R28 to R39 came from a reading of the drawn design after it was first signed off (commit 1f3f227), with small ngspice runs on its schematic netlists, and from the corner-crossing study on its extracted netlists. R28 to R32 and R37 are worked here. R33 to R36 concern the reduced RC netlist and the CI budget, and R38 the LDO, and they stand in ``signoff/pending`` with their issues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 20 14
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - R28
+     - The loop margin was judged only with the QPC at 25 kOhm. With the QPC open (pinch-off, or a QPC bias referenced to IN) the feedback factor's pole falls by 1 + Rf/Rqpc, and the margin with it: 48.54 to 42.38 degrees at ff, low R and C, 27 C, 3.0 V on the schematic, about 39 extracted.
+     - serious
+     - A bench tia_loop_open and an own row phase_margin_qpc_open at every point of the phase_margin row. The sizer sizes the loop for the QPC open as well, and the ota moves to cascode compensation (the T rows below).
+     - the phase_margin_qpc_open row at every point, and one comparison with tia_loop at a very large Rqpc
+     - STATE_R28
+   * - R29
+     - The locked corners pair ss with high R and C and ff with low ones, but the rows are hardest at the crossings: phase_margin 44.69 degrees at ss, low R and C, 27 C, 3.0 V (5 of 54 crossing points missed), power 1.0216 mW at fs, low R and C, 125 C, 3.6 V (2 missed), bandwidth 10.0003 MHz at ff, high R and C, 125 C, 3.0 V.
+     - serious
+     - The sizer takes its hardest points from the crossings (``specs/qpc_readout.toml``), the benches and the sizer read any passive corner against any transistor corner, and the design is mended there.
+     - the crossing study on the mended design at all 54 points
+     - STATE_R29
+   * - R30
+     - The start-up pull-down MSN barely sinks MSP once high R has cut the core current: SU reads 148 mV at ff, high R, -40 C, 3.6 V, and 0.51 V to 0.85 V in 6 of 20 mismatch samples there.
+     - moderate
+     - MSP is two 20 um gates in series (MSP and MSP2, since the kit models this pfet only up to 20 um), which halves the pull-up. More MSN fingers also held SU low but loaded NG and lost three more dead-start points after the slow ramp.
+     - 40 mismatch samples of the start-up at that point
+     - STATE_R30
+   * - R31
+     - The sizer held the ota's systematic offset under 1 mV at tt only. It read 1.50 mV at ff, low R and C, 125 C, 3.6 V, because IB (PTAT) and IB2 (flat) pull M3's and M6's Vsg apart.
+     - low
+     - The sizer holds the offset under 1 mV at 31 points: tt, and every process corner at -40 C and 125 C with each resistor and capacitor corner.
+     - tia_offset without mismatch at those points, beside the sizer's figure
+     - STATE_R31
+   * - R32
+     - weak_inversion_sizer is caught on gm3 and gm6, not on the pair, because the pair sits at IC 0.061, where weak-inversion equations are nearly right.
+     - low
+     - None needed for the specification's fault, which breaks the prediction table as asked. A fault on the pair's slope factor stays a candidate.
+     - the fault's output, which names the lines that miss
+     - STATE_R32
+   * - R37
+     - phase_margin_qpc_open needed about 6.5 degrees at the worst crossing, and every named lever cost a binding row there: Cf bandwidth, the second stage about 0.36 mW, Rf noise. The power table was taken at ff, though 60 % of IB2 is Vgs/R and rises where the nfet is slow.
+     - serious
+     - The sizer never gives up a binding row for the own row. Cascode compensation was tried first and holds the open loop with margin at 0.58 mW. The power points include fs and ss with low R and C.
+     - the sizer's report of the rows it gives up, and power at fs and ss, low R and C, 125 C, 3.6 V
+     - STATE_R37
+
+The change of the ota to cascode compensation was read by one reviewer who had no part in it, with the plan, the design files, the sizer and the benches of commit 3b4b28b, and each case was worked with ngspice runs on its schematic netlists at the locked and the crossing points (90 points). Nothing was run on the extracted netlist in that review. The findings are T1 to T12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 20 14
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - state
+   * - T1
+     - quarter_input_pair_bandwidth no longer fails. With M1, M2 and MDP at 2.5 um the bandwidth stays at 11.34 MHz or more at every locked point, because the pair sits in weak inversion (IC 0.06, 0.24 at a quarter width), where its gm hardly follows its width.
+     - serious
+     - The fault stays in and is listed as a miss. A fault that does cut the pair's gm, the tail at a quarter of its fingers (quarter_tail), is added for the bandwidth row.
+     - the faults stage of ``signoff run signoff/tia.toml``
+     - STATE_T1
+   * - T2
+     - The supply reaches OUT through the cascode gate IB. A disturbance on IB moves XC and N1C alike, but Cc draws its current from XC only, so it turns differential: the supply's gain to OUT is -15.6 dB at 10 MHz at tt, 27 C, 3.3 V (-39.2 dB at 100 kHz, where the psrr row is judged), and -48.6 dB with IB held by 100 nF.
+     - moderate
+     - A MiM of about 10 pF from IB to VSS gives -42 dB at 10 MHz for 0.15 degrees of open-QPC margin. Left for the supply benches of the read-out (psrr and supply_step are stretch rows without benches yet).
+     - the tia_psrr bench, with the supply gain at 100 kHz, 1 MHz and 10 MHz
+     - open: ``hoy:stretch:psrr`` in ``signoff/pending``
+   * - T3
+     - The own row's margin was thinner than the sizer reported: at sf, low R and C, 125 C, 3.0 V the sizer's check read 49.13 degrees with an ideal bias and the allowance to ground, the tia with its own bias 48.37, and with XC's wiring to OUT and CZ as couplings 47.42.
+     - moderate
+     - The allowance carries XC to OUT, XC to CZ and six more couplings between the loop's nodes (``doc/size.md``), and its sizing was run again on it.
+     - tia_loop_open on the extracted netlist at the crossings
+     - STATE_T3
+   * - T4
+     - XC is set by IB, so M1 leaves saturation as VREF rises: at sf, high R and C, 125 C, 3.0 V with VREF forced, M1's Vds - Vdsat is 93 mV at 1.6 V, 18 mV at 1.7 V and -47 mV at 1.8 V. The start-up rows accept VREF up to 1.8 V, and the drawn VREF is 1.41 to 1.62 V, so the least margin in use is 0.24 V.
+     - moderate
+     - None for the design as it stands. The start-up rows' window is the specification's and is not narrowed.
+     - the reviewer's headroom deck at the locked and crossing points (least margin 0.24 V for M1 and M2, 0.45 V for M1C, 0.53 V for M2C, 0.36 V for M5, 0.32 V for MPB)
+     - measured on the schematic only; no bench in signoff reads Vds - Vdsat on the extracted netlist, where the devices are renumbered
+   * - T5
+     - bias_op held IB at 0.9 V while IB now sits at 2.0 V to 2.5 V on the ota's stack, so it read IB 1.7 to 3.9 % high, and predict_bias the same.
+     - moderate
+     - bias_op, bias_startup and predict_bias load IB with copies of MBC on MB.
+     - ``tests/bias.rs`` holds the copies to the design's MBC and MB
+     - fixed: IB into the stack is 6.87 uA to 14.25 uA over the locked points (``doc/bias.md``)
+   * - T6
+     - The systematic offset without mismatch is 0.17 to 0.61 mV, worst at ff, low R and C, 125 C, 3.6 V, and no row judges the mean offset.
+     - low
+     - The crossing study holds it within 1 mV at -40 C and 125 C as an own row. The input offset stretch rows wait for the trim release.
+     - the systematic_offset row of ``doc/review/corner_crossings.toml``
+     - STATE_T6
+   * - T7
+     - After a -40 uA, 2 us overload at ss, high R and C, 125 C, 3.0 V, M2's gate charge kicks VREF by 14.5 mV, and 10 us later VREF is still 0.86 mV off. By 100 us both are under 10 uV and 40 uV. The ota recovers in about 200 ns; the rest is the VREF filter's time constant.
+     - low
+     - None for the specification.
+     - none
+     - noted
+   * - T8
+     - With 40 uA in the second stage, OUT slews at 14 V/us falling and 40 V/us rising at ss, high R and C, 125 C, 3.0 V, and a 10 uA input step overshoots 27 % on the falling edge.
+     - low
+     - None needed, since the QPC's signal is in nA.
+     - none
+     - noted
+   * - T9
+     - The model leaves out the cascodes' body effect: ngspice gives gmbs/gm of 0.25 at VSB of 1.0 V to 1.1 V, and the fits are read at 0.8 V. This is why the DC gain reads 2 to 2.6 dB low, which is on the safe side.
+     - low
+     - None yet. Adding gmbs to the cascodes' gm and fitting at 1.0 V is a candidate.
+     - the prediction table's DC gain line
+     - open: ``hoy:verify:tia:dc_gain`` in ``signoff/pending``
+   * - T10
+     - quarter_input_pair fails by a thin margin, 6.21 nA at ss, 125 C, 3.0 V on the schematic, and its patch cited the Miller ota's 6.77 nA.
+     - low
+     - The patch's note names the figure that ``hoy size`` predicts for this design.
+     - the faults stage
+     - STATE_T10
+   * - T11
+     - The noise that the cascodes and IB's diodes add is small: M2C 0.23 %, M1C 0.08 %, MBC 0.16 %, MB 1.29 % and MPB 0.91 % of the in-band noise power at ss, high R and C, 125 C, 3.0 V.
+     - low
+     - None.
+     - tia_noise at every point
+     - measured on the schematic
+   * - T12
+     - doc/ota.md still gave the interim hand sizes and the benches' figures of the Miller cell, and bias_op's comment the old IB voltage.
+     - low
+     - Both documents follow the sized design.
+     - none
+     - fixed

@@ -27,22 +27,22 @@ INP is the non-inverting input.
 
 ## Sizes
 
-The sizes below are those of `designs/tia.toml`, interim values set by hand for the cascode topology until `hoy size` models it (`doc/size.md` describes how the sizer chose the sizes of the Miller cell before it).
-W is per finger.
+The sizes are written by `hoy size` into `designs/tia.toml` (`doc/size.md` describes how it chose them), here from `make size` on the tree committed as a27c959.
+W is per finger, and the currents are at tt, 27 C.
 
 | device | kind | W x L (um) | fingers | role |
 |---|---|---|---|---|
-| M1, M2 | nfet_g5v0d10v5 | 10 x 0.9 | 20 each | input pair, 2 x 30 uA |
-| M1C, M2C | nfet_g5v0d10v5 | 10 x 1 | 4 each | cascodes over the pair, gates on IB |
+| M1, M2 | nfet_g5v0d10v5 | 10 x 0.9 | 20 each | input pair, 2 x 20 uA, IC 0.061 |
+| M1C, M2C | nfet_g5v0d10v5 | 10 x 1 | 2 each | cascodes over the pair, gates on IB, IC 0.87 |
 | MDP | nfet_g5v0d10v5 | 10 x 0.9 | 4 | pair dummies, gate on VSS, drain and source on the tail |
 | M3, M4 | pfet_g5v0d10v5 | 5 x 2 | 8 each | mirror load |
 | MBC | nfet_g5v0d10v5 | 5 x 2 | 2 | cascode bias diode, IB to IBL |
-| MB, M5 | nfet_g5v0d10v5 | 5 x 2 | 2, 12 | IBL's diode and the tail (60 uA) |
-| MB2, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 16 | IB2's diode and the second-stage load (80 uA) |
+| MB, M5 | nfet_g5v0d10v5 | 5 x 2 | 2, 8 | IBL's diode and the tail (40 uA) |
+| MB2, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 8 | IB2's diode and the second-stage load (40 uA) |
 | MDB | nfet_g5v0d10v5 | 5 x 2 | 4 | bias-row dummies, all on VSS |
-| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 2 | second stage |
-| Cc | cap_mim_m3_1 | 10 x 10 | | 0.206 pF by the kit's formula at tt, 27 C |
-| Rz | res_high_po | 1.41 x 25 | 1 segment | 6.04 kOhm by the kit's formula at tt, 27 C |
+| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 2 | second stage, IC 1.2 |
+| Cc | cap_mim_m3_1 | 11.03 x 11.03 | | 0.250 pF by the kit's formula |
+| Rz | res_high_po | 1.41 x 55.09 | 1 segment | 12.97 kOhm by the kit's formula (5 over gm6) |
 
 In the Miller cell, the hand-sized version of the first landing had M3 and M4 at 4 um.
 There the plan's three fingers put M4 out of saturation at fs and 125 C (vds - vdsat of -17 mV at 3.6 V in the 30-point schematic sweep of `benches/ota_ac.sp`), because its drain sits at M6's source-gate voltage while the mirror's own overdrive grows when hot, and the worst gain was then 64.4 dB.
