@@ -210,26 +210,31 @@ fn continuous_noise_curve_has_no_seam_and_the_stitched_one_does() {
     assert!(seam > 3.0, "stitched curve shows no seam (largest step ratio {seam})");
 }
 
-#[test]
-fn least_power_is_found_whatever_the_order_of_the_currents() {
-    let root = tables();
-    let (library, passives, targets) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap(), targets());
-    let sizer = Sizer { with_margins: true, ..sizer_on(&library, &passives, &targets, Equations::Continuous) };
-    let base = search::base(&passives, 100e3).unwrap();
-    let small = |tails: Vec<f64>, seconds: Vec<f64>| Grid {
-        tails_a: tails,
-        seconds_a: seconds,
+/// One choice of every size but the currents, and of the mirror's finger count.
+fn small_grid(tails_a: Vec<f64>, seconds_a: Vec<f64>, mirror_fingers: u32) -> Grid {
+    Grid {
+        tails_a,
+        seconds_a,
         pair_lengths_um: vec![1.0],
         pair_fingers: vec![24],
         mirror_lengths_um: vec![1.0],
-        mirror_fingers: vec![4],
+        mirror_fingers: vec![mirror_fingers],
         second_fingers: vec![6],
         cascode_lengths_um: vec![1.0],
         cascode_fingers: vec![4],
         nulling_factors: vec![3.0],
         cc_f: vec![0.2e-12],
         cf_f: vec![0.12e-12],
-    };
+    }
+}
+
+#[test]
+fn least_power_is_found_whatever_the_order_of_the_currents() {
+    let root = tables();
+    let (library, passives, targets) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap(), targets());
+    let sizer = Sizer { with_margins: true, ..sizer_on(&library, &passives, &targets, Equations::Continuous) };
+    let base = search::base(&passives, 100e3).unwrap();
+    let small = |tails: Vec<f64>, seconds: Vec<f64>| small_grid(tails, seconds, 4);
     let quiet = |_: &str| {};
     let a = search::optimise(&sizer, &small(vec![50e-6, 80e-6], vec![110e-6, 130e-6]), &base, 2, &quiet).unwrap();
     let b = search::optimise(&sizer, &small(vec![80e-6, 50e-6], vec![130e-6, 110e-6]), &base, 2, &quiet).unwrap();
@@ -477,20 +482,7 @@ fn the_own_row_never_costs_a_binding_row() {
     let root = tables();
     let (library, passives) = (Library::open(&root).unwrap(), Passives::load(&root).unwrap());
     let base = search::base(&passives, 100e3).unwrap();
-    let grid = Grid {
-        tails_a: vec![50e-6, 80e-6],
-        seconds_a: vec![80e-6],
-        pair_lengths_um: vec![1.0],
-        pair_fingers: vec![24],
-        mirror_lengths_um: vec![1.0],
-        mirror_fingers: vec![8],
-        second_fingers: vec![6],
-        cascode_lengths_um: vec![1.0],
-        cascode_fingers: vec![4],
-        nulling_factors: vec![3.0],
-        cc_f: vec![0.2e-12],
-        cf_f: vec![0.12e-12],
-    };
+    let grid = small_grid(vec![50e-6, 80e-6], vec![80e-6], 8);
     let open_at = At::new("ff", 125.0, 3.0, "low");
     let quiet = |_: &str| {};
     let run = |open_limit: Option<f64>, power_limit: f64| {
