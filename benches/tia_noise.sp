@@ -22,10 +22,16 @@ alter vfar dc = vfar_v
 * OUT referred to Iin, 200 kHz to 10 MHz
 * The band is swept linearly because a decade sweep stops at its last point
 * under 10 MHz (9.57 MHz at 50 a decade) and loses a tenth of the noise power.
-* inoise_total takes each step's transimpedance at its upper end, which reads
-* about 0.1 % high at 40 kHz steps.
+* The referred density is integrated here by trapezoids rather than read from
+* inoise_total, whose power-law steps give nan once one extracted wire resistor's
+* share is zero at some frequency (fs, high R and C, -40 C, 3.6 V), and which
+* reads about 0.1 % high because it takes each step's transimpedance at its
+* upper end.
 noise v(OUT) Iin lin 246 200e3 10e6
-let in_rms_a = inoise_total
+setplot noise1
+let density = inoise_spectrum * inoise_spectrum
+let area = integ(density)
+let in_rms_a = sqrt(area[length(area) - 1])
 print in_rms_a
 
 * noise on IN, 1 kHz to 10 GHz
