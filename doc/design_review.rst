@@ -129,7 +129,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - At each resistor and capacitor crossing, tia_ac, tia_loop, tia_noise, tia_startup and tia_op run at both supplies and all three temperatures, and every binding row is judged.
      - the corner-crossing study's table
-     - not built (tia cell and benches), nothing to run yet
+     - passes: ``doc/review/corner_crossings.toml`` runs tia_ac, tia_loop, tia_loop_open, tia_noise, tia_startup, tia_op, tia_offset and ota_ac at the eight crossings and at tt, both supplies and three temperatures (54 points a row). On the design of 1f3f227 it missed phase_margin at 5 points (44.69 degrees at worst, ss, low R and C, 27 C, 3.0 V), and on the cascode design of 7630d99 every row holds (``doc/tia.md``, R29).
    * - R18
      - The LDO had no reference or bias. An ideal reference in the bench would let every LDO row pass without the part that decides them, and the read-out's VREF cannot serve because the LDO's own output powers it (0 V at power-up, 2.97 V to 3.63 V once running).
      - serious
@@ -208,37 +208,37 @@ R28 to R39 came from a reading of the drawn design after it was first signed off
      - serious
      - A bench tia_loop_open and an own row phase_margin_qpc_open at every point of the phase_margin row. The sizer sizes the loop for the QPC open as well, and the ota moves to cascode compensation (the T rows below).
      - the phase_margin_qpc_open row at every point, and one comparison with tia_loop at a very large Rqpc
-     - STATE_R28
+     - passes: phase_margin_qpc_open holds at all 30 locked points on the extracted tia, 49.10 degrees at worst (ff, 125 C, 3.0 V, ``signoff run signoff/tia.toml`` at 5381342), and at the 54 points of the crossing study, 48.62 degrees at worst (sf, low R and C, 125 C, 3.0 V). tia_loop_open agrees with tia_loop at a QPC of 1 TOhm within 0.1 degree (``tests/tia_benches.rs``).
    * - R29
      - The locked corners pair ss with high R and C and ff with low ones, but the rows are hardest at the crossings: phase_margin 44.69 degrees at ss, low R and C, 27 C, 3.0 V (5 of 54 crossing points missed), power 1.0216 mW at fs, low R and C, 125 C, 3.6 V (2 missed), bandwidth 10.0003 MHz at ff, high R and C, 125 C, 3.0 V.
      - serious
      - The sizer takes its hardest points from the crossings (``specs/qpc_readout.toml``), the benches and the sizer read any passive corner against any transistor corner, and the design is mended there.
      - the crossing study on the mended design at all 54 points
-     - STATE_R29
+     - passes: every binding and own row holds at the 54 points of ``doc/review/corner_crossings.toml`` on the design of 7630d99 (run at 5381342; its noise rows from ``signoff sim`` at c7b0f6f, after the noise bench's integral changed), with the worst of each row in ``doc/tia.md``. The three crossing corners are not yet a configuration of CI.
    * - R30
      - The start-up pull-down MSN barely sinks MSP once high R has cut the core current: SU reads 148 mV at ff, high R, -40 C, 3.6 V, and 0.51 V to 0.85 V in 6 of 20 mismatch samples there.
      - moderate
      - MSP is two 20 um gates in series (MSP and MSP2, since the kit models this pfet only up to 20 um), which halves the pull-up. More MSN fingers also held SU low but loaded NG and lost three more dead-start points after the slow ramp.
      - 40 mismatch samples of the start-up at that point
-     - STATE_R30
+     - passes: SU reads 17.5 mV to 25.4 mV over the 40 samples on the extracted tia (crossing study at 5381342), against 58 mV to 801 mV and 11 samples over 0.3 V on the design of 1f3f227. More MSN fingers were tried and not kept (``doc/bias.md``).
    * - R31
      - The sizer held the ota's systematic offset under 1 mV at tt only. It read 1.50 mV at ff, low R and C, 125 C, 3.6 V, because IB (PTAT) and IB2 (flat) pull M3's and M6's Vsg apart.
      - low
      - The sizer holds the offset under 1 mV at 31 points: tt, and every process corner at -40 C and 125 C with each resistor and capacitor corner.
      - tia_offset without mismatch at those points, beside the sizer's figure
-     - STATE_R31
+     - passes: the sizer's worst offset is 0.662 mV at ff, low R and C, 125 C (``make size`` at 7630d99), and tia_offset without mismatch reads 0.14 mV to 0.57 mV over the crossing study's 36 points at -40 C and 125 C, against 1.31 mV on the design of 1f3f227.
    * - R32
      - weak_inversion_sizer is caught on gm3 and gm6, not on the pair, because the pair sits at IC 0.061, where weak-inversion equations are nearly right.
      - low
      - None needed for the specification's fault, which breaks the prediction table as asked. A fault on the pair's slope factor stays a candidate.
      - the fault's output, which names the lines that miss
-     - STATE_R32
+     - unchanged: with the cascode ota the fault misses gm3 by 170 % and gm6 by 98 % (the faults stage at 5381342), and gm1 still passes.
    * - R37
      - phase_margin_qpc_open needed about 6.5 degrees at the worst crossing, and every named lever cost a binding row there: Cf bandwidth, the second stage about 0.36 mW, Rf noise. The power table was taken at ff, though 60 % of IB2 is Vgs/R and rises where the nfet is slow.
      - serious
      - The sizer never gives up a binding row for the own row. Cascode compensation was tried first and holds the open loop with margin at 0.58 mW. The power points include fs and ss with low R and C.
      - the sizer's report of the rows it gives up, and power at fs and ss, low R and C, 125 C, 3.6 V
-     - STATE_R37
+     - passes: ``hoy size`` gave up no row, binding or own (``make size`` at 7630d99), and the extracted tia draws 0.571 mW at worst (ss, low R and C, 125 C, 3.6 V), within 0.5 % of the branch currents summed by hand there (``doc/tia.md``).
 
 The change of the ota to cascode compensation was read by one reviewer who had no part in it, with the plan, the design files, the sizer and the benches of commit 3b4b28b, and each case was worked with ngspice runs on its schematic netlists at the locked and the crossing points (90 points). Nothing was run on the extracted netlist in that review. The findings are T1 to T12.
 
@@ -257,7 +257,7 @@ The change of the ota to cascode compensation was read by one reviewer who had n
      - serious
      - The fault stays in and is listed as a miss. A fault that does cut the pair's gm, the tail at a quarter of its fingers (quarter_tail), is added for the bandwidth row.
      - the faults stage of ``signoff run signoff/tia.toml``
-     - STATE_T1
+     - listed: with the fault the bandwidth reads 10.58 MHz at worst (the faults stage at 5381342), and quarter_tail is caught at 6.86 MHz
    * - T2
      - The supply reaches OUT through the cascode gate IB. A disturbance on IB moves XC and N1C alike, but Cc draws its current from XC only, so it turns differential: the supply's gain to OUT is -15.6 dB at 10 MHz at tt, 27 C, 3.3 V (-39.2 dB at 100 kHz, where the psrr row is judged), and -48.6 dB with IB held by 100 nF.
      - moderate
@@ -269,7 +269,7 @@ The change of the ota to cascode compensation was read by one reviewer who had n
      - moderate
      - The allowance carries XC to OUT, XC to CZ and six more couplings between the loop's nodes (``doc/size.md``), and its sizing was run again on it.
      - tia_loop_open on the extracted netlist at the crossings
-     - STATE_T3
+     - passes: 49.10 degrees at worst at the locked points and 48.62 at the crossings on the extracted tia, where the sizer's corrected model put 48.2 and 48.0 degrees
    * - T4
      - XC is set by IB, so M1 leaves saturation as VREF rises: at sf, high R and C, 125 C, 3.0 V with VREF forced, M1's Vds - Vdsat is 93 mV at 1.6 V, 18 mV at 1.7 V and -47 mV at 1.8 V. The start-up rows accept VREF up to 1.8 V, and the drawn VREF is 1.41 to 1.62 V, so the least margin in use is 0.24 V.
      - moderate
@@ -287,7 +287,7 @@ The change of the ota to cascode compensation was read by one reviewer who had n
      - low
      - The crossing study holds it within 1 mV at -40 C and 125 C as an own row. The input offset stretch rows wait for the trim release.
      - the systematic_offset row of ``doc/review/corner_crossings.toml``
-     - STATE_T6
+     - passes: 0.14 mV to 0.57 mV at the study's 36 points (5381342)
    * - T7
      - After a -40 uA, 2 us overload at ss, high R and C, 125 C, 3.0 V, M2's gate charge kicks VREF by 14.5 mV, and 10 us later VREF is still 0.86 mV off. By 100 us both are under 10 uV and 40 uV. The ota recovers in about 200 ns; the rest is the VREF filter's time constant.
      - low
@@ -311,7 +311,7 @@ The change of the ota to cascode compensation was read by one reviewer who had n
      - low
      - The patch's note names the figure that ``hoy size`` predicts for this design.
      - the faults stage
-     - STATE_T10
+     - caught: 6.45 nA at ss, 125 C, 3.0 V on the extracted tia (the faults stage at 5381342)
    * - T11
      - The noise that the cascodes and IB's diodes add is small: M2C 0.23 %, M1C 0.08 %, MBC 0.16 %, MB 1.29 % and MPB 0.91 % of the in-band noise power at ss, high R and C, 125 C, 3.0 V.
      - low

@@ -221,7 +221,7 @@ pub fn markdown(sizer: &Sizer, sizes: &Sizes, standings: &[Standing], given_up: 
         writeln!(out, "\nThe figures above take the model's rms errors as margins in the direction that hurts each row: {:.1} % on gm, {:.1} % on the gate capacitances, {:.1} % on gamma and {:.1} % on the flicker coefficient at the typical point, and {:.1} % on gds for the DC gain.", extras.margins.gm * 100.0, extras.margins.cap * 100.0, extras.margins.gamma * 100.0, extras.margins.flicker * 100.0, extras.margins.gds * 100.0).unwrap();
     } else {
         let c = sizer.corrections;
-        writeln!(out, "\nThe figures above are the model's own. The rows were judged with them moved by the ratios that ngspice had shown on earlier designs (bandwidth x{:.3}, phase margin x{:.3}, noise x{:.3}, DC gain x{:.3} on the linear gain, power x{:.3}), as the searches below list.", c.bandwidth, c.phase_margin, c.input_noise, c.ota_dc_gain, c.power).unwrap();
+        writeln!(out, "\nThe figures above are the model's own. The rows were judged with them moved by the ratios that ngspice had shown on earlier designs (bandwidth x{:.3}, phase margin x{:.3}, open-QPC margin x{:.3}, noise x{:.3}, DC gain x{:.3} on the linear gain, power x{:.3}), as the searches below list.", c.bandwidth, c.phase_margin, c.phase_margin_open, c.input_noise, c.ota_dc_gain, c.power).unwrap();
     }
 
     let power_at = t.power_w.1.first().cloned().unwrap_or_else(At::typical);
@@ -343,7 +343,7 @@ pub fn rounds(rounds: &[super::Round]) -> String {
         let margins = if round.with_margins {
             "fits' rms errors".to_string()
         } else {
-            format!("bandwidth x{:.3}, phase margin x{:.3}, noise x{:.3}, DC gain x{:.3}, power x{:.3}", c.bandwidth, c.phase_margin, c.input_noise, c.ota_dc_gain, c.power)
+            format!("bandwidth x{:.3}, phase margin x{:.3}, open-QPC margin x{:.3}, noise x{:.3}, DC gain x{:.3}, power x{:.3}", c.bandwidth, c.phase_margin, c.phase_margin_open, c.input_noise, c.ota_dc_gain, c.power)
         };
         let s = &round.outcome.sizes;
         let least = round.outcome.standings.iter().map(Standing::margin).fold(f64::INFINITY, f64::min);

@@ -5,7 +5,8 @@ It reads a block as a typed device tree, writes its SPICE netlist, draws its GDS
 The first block is the low-noise QPC current read-out of the spin-qubit read-out thesis: a resistive-feedback transimpedance amplifier built on a cascode-compensated two-stage OTA, with a gm-constant bias.
 
 Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA, the bias and the top cell.
-The bias cell is designed by hand in `designs/bias.toml` (see `doc/bias.md`), and the top cell is described in `doc/tia.md`. Every binding row of the read-out was measured on the extracted netlists and met with the earlier Miller-compensated OTA. The cascode OTA is drawn and passes the layout checks, and its sizes in `designs/tia.toml` are interim until `hoy size` covers it; the stretch rows, the supply ring, the Monte Carlo part of `hoy verify`, the datasheet and the LDO are still to come.
+The bias cell is designed by hand in `designs/bias.toml` (see `doc/bias.md`), and the top cell is described in `doc/tia.md`.
+Every binding row of the read-out, and the project's own rows (IB2 after each start-up ramp and the loop margin with the QPC pinched off), are met on the extracted netlists at the specification's 30 points and at the 54 points of the corner-crossing study (`doc/review/corner_crossings.toml`, run outside CI). The stretch rows, the supply ring, the Monte Carlo part of `hoy verify`, the datasheet and the LDO are still to come.
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
@@ -32,6 +33,8 @@ A prediction within 20 % passes, a miss must have its own `hoy:verify:tia:FIGURE
 The model, the search and their figures are described in `doc/size.md`.
 
 `make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
+It ends in `SIGNOFF OPEN` today, because one fault (quarter_input_pair_bandwidth) no longer breaks its row on the cascode ota and stands in `signoff/pending` as a listed miss.
+`signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec` runs the same rows at the corner crossings (passives against transistors), which the specification's corners do not pair; it takes about an hour on 3 cores.
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
 
 ## Tools it needs
@@ -62,13 +65,13 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `src/design` | the typed device tree and its netlist writer |
 | `src/layout` | geometry, device generators, the ota, bias and tia cells, GDS and LEF writers |
 | `specs/` | the read-out's specification for the sizer |
-| `rules/` | our own rule deck for the guard rings (KLayout Python), and the reduced RC extraction (Magic Tcl and Python) |
+| `rules/` | our own rule deck for the guard rings (KLayout Python), the reduced RC extraction (Magic Tcl and Python), and the sums of extracted capacitance on each net that the sizer's wiring allowance is fitted to (`net_capacitance.py`) |
 | `designs/` | design files (`tia.toml`, written by `hoy size`) |
 | `benches/` | ngspice decks judged by signoff (`ota_*`, `bias_op`, `tia_*`), the bias cell's start-up deck, and the prediction benches of `hoy verify` (`predict_*`), with their shared source model `qpc_source.inc` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of our own code, `tests/cases/` (inputs we wrote), `tests/fixtures/` (files taken from elsewhere) and `tests/faults/` (deliberate test bugs as patches) |
 | `examples/` | the benchmark's two programs, run by `doc/bench/noise_grid.sh` |
-| `doc/` | design review with the decks of its studies (`doc/review/`), notes on each cell and tool, and the sizer's benchmark (`doc/bench/`) |
+| `doc/` | design review with the decks and configurations of its studies (`doc/review/`, the corner crossings among them), notes on each cell and tool, the run times (`doc/run_time.md`), and the sizer's benchmark (`doc/bench/`) |
 
 gds21 0.2.0, lef21 0.2.0 and plotters 0.3.7 come from the Rust package registry at the versions in `Cargo.lock`.
 The ota cell, its floorplan and its figures are described in `doc/ota.md`, and the plan's review in `doc/design_review.rst`.

@@ -27,7 +27,7 @@ INP is the non-inverting input.
 
 ## Sizes
 
-The sizes are written by `hoy size` into `designs/tia.toml` (`doc/size.md` describes how it chose them), here from `make size` on the tree committed as a27c959.
+The sizes are written by `hoy size` into `designs/tia.toml` (`doc/size.md` describes how it chose them), here from `make size` on the tree committed as 7630d99.
 W is per finger, and the currents are at tt, 27 C.
 
 | device | kind | W x L (um) | fingers | role |
@@ -88,18 +88,32 @@ Magic's full rules check the device rules that the KLayout deck leaves out (gate
 
 ## Results
 
-Layout checks of the cascode cell, from `make gen`, `signoff run signoff/tia.toml --only drc,lvs,pex,lef` and `make rings` at commit b7a6ebb, on the netlist that Magic extracted with wire resistance (`parasitics = "rc"`):
+From `signoff run signoff/tia.toml` at commit 5381342 on the design of 7630d99, on the netlist that Magic extracted with wire resistance (`parasitics = "rc"`), solved with KLU at a pivot threshold of 0.1, and from `make rings` on the same tree:
 
 | check | result |
 |---|---|
 | drc | no violation in the KLayout deck and Magic's full rules |
 | lvs | devices and 7 ports match |
 | lef | 7 pins, no metal outside a pin or OBS |
-| guard rings | 108 gates in 9 closed rings on their supplies |
-| area | 7840.5 um2 |
-| wiring | 547.8 fF |
+| guard rings | every gate in a closed ring on its supply |
+| area | 8,798.8 um2 |
+| wiring | 517.2 fF |
+| ota_dc_gain | 73.2 dB at worst (ss, 125 C, 3.0 V), limit 62 dB; 73.2 dB at ff with high R and C, 125 C, 3.0 V at the crossings |
+| ota_offset_sigma | 1.10 mV from 40 samples at tt (stretch row, limit 2 mV, met) |
 
-Wiring capacitance of the inner nets (fF), summed by `rules/net_capacitance.py` over the C elements of `signoff extract signoff/tia.toml ota tia` at the same commit.
+Open-loop gain at 10 Hz (dB), with IB and IB2 from the extracted bias cell, from the same run:
+
+| corner | -40 C, 3.0 V | -40 C, 3.6 V | 27 C, 3.0 V | 27 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
+|---|---|---|---|---|---|---|
+| tt | 79.5 | 80.2 | 77.6 | 78.4 | 74.5 | 75.2 |
+| ss | 76.3 | 77.1 | 75.0 | 75.9 | 73.2 | 74.1 |
+| ff | 79.5 | 80.3 | 77.6 | 78.4 | 74.2 | 75.0 |
+| sf | 79.7 | 80.4 | 77.9 | 78.6 | 74.8 | 75.5 |
+| fs | 79.2 | 80.0 | 77.3 | 78.1 | 73.9 | 74.7 |
+
+The cascodes hold the pair's drains, so the first stage's gain is M4's alone, and the gain is 8 to 9 dB over the Miller cell's at every point (65.0 dB at worst there, at ff, 125 C, 3.0 V, commit 4d615c0).
+
+Wiring capacitance of the inner nets (fF), summed by `rules/net_capacitance.py` over the C elements of `signoff extract signoff/tia.toml ota tia` on the hand-sized cascode cell at commit b7a6ebb, from which the sizer's allowance was first fitted.
 Each figure is every capacitor with one end on the net, to ground and to other nets alike.
 IN is taken from the tia, where it also holds the wiring to Rf and Cf.
 
@@ -110,48 +124,20 @@ IN is taken from the tia, where it also holds the wiring to Rf and Cf.
 The drain junctions are in the device lines of the extracted netlist, not in these sums.
 M2 has 28.0 um2 of drain on XC and M2C 8.1 um2 of source there, while X carries 5.6 um2 each of M2C's and M4's drains.
 
-The benches have not been run on the cascode cell.
-The rest of this section is the Miller cell's, from `signoff run signoff/tia.toml` at commit 71db8c9, solved with KLU:
-
-| check | result |
-|---|---|
-| guard rings | 106 gates in 6 closed rings on their supplies (`make rings`) |
-| area | 6204.5 um2 |
-| wiring | 477.4 fF |
-| ota_dc_gain | 65.0 dB at worst (ff, 125 C, 3.0 V), limit 62 dB |
-| ota_offset_sigma | 2.05 mV from 40 samples at tt (stretch row, limit 2 mV, missed) |
-
-Open-loop gain at 10 Hz (dB), from the same run:
-
-| corner | -40 C, 3.0 V | -40 C, 3.6 V | 27 C, 3.0 V | 27 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
-|---|---|---|---|---|---|---|
-| tt | 71.5 | 73.3 | 69.1 | 70.9 | 65.9 | 67.7 |
-| ss | 72.2 | 74.1 | 69.8 | 71.7 | 66.7 | 68.6 |
-| ff | 70.7 | 72.4 | 68.2 | 69.9 | 65.0 | 66.7 |
-| sf | 71.3 | 73.3 | 69.0 | 71.0 | 66.0 | 68.0 |
-| fs | 71.5 | 73.1 | 69.0 | 70.6 | 65.7 | 67.3 |
-
-The gain falls when hot, and ff is now the worst corner: the sized cell's shorter pair and mirror (0.9 um and 1 um, against 2 um and 4 um in the hand-sized cell) give up about 5 dB of gain for the loop margin.
-
-Since then `ota_ac` and `ota_offset` take IB and IB2 from the bias cell, which is now drawn too, so both cells come from their extracted netlists with R and C.
-With the bias feeding it, the gain is 65.0 dB at worst (ff, 125 C, 3.0 V) and 73.8 dB at best (ss, -40 C, 3.6 V), within 0.1 dB of the table above at every point, and ota_offset_sigma is 1.89 mV (`signoff run signoff/tia.toml` at commit 4d615c0).
-
 ## Known weaknesses
 
-- Even with no mismatch, the OTA has a built-in offset from the unequal drain voltages of M3 and M4, 0.638 mV at tt, 27 C in the `predict_op` bench (the sizer predicts 0.719 mV and holds it under 1 mV).
+- Even with no mismatch, the OTA has a built-in offset from the unequal drain voltages of M3 and M4, 0.311 mV at tt, 27 C in the `predict_op` bench (the sizer predicts 0.332 mV and holds it under 1 mV at 31 points), and up to 0.57 mV at the corners' extremes on the extracted tia.
   It lands on the QPC bias once the loop is closed.
-- In the hand-sized cell, the open-loop gain of `ota_ac` crossed 0 dB at 95 to 151 MHz with only 4 to 6 degrees of phase left (schematic runs at four points, with three mirror fingers), so the OTA alone is barely stable as a follower into 1 pF. The sized cell has not been run that way.
+- The cascode gate is IB itself, so the supply's ripple on the bias cell's IB output reaches XC and N1C alike, and Cc turns it into a differential current: the supply reaches OUT at -15.6 dB at 10 MHz at tt, 27 C on the schematic (design review T2).
+- In the first hand-sized Miller cell, the open-loop gain of `ota_ac` crossed 0 dB at 95 to 151 MHz with only 4 to 6 degrees of phase left (schematic runs at four points, with three mirror fingers), so the OTA alone was barely stable as a follower into 1 pF. The cascode cell has not been run that way.
   No transient may be run on the unity-gain bench. The TIA's feedback factor is far smaller.
 - The upper half of the cell is half empty, because the PMOS rows and the passives are narrower than the NMOS rows and every block stacks on one channel.
 - Each of the two pair rows has its own guard ring rather than one ring around both, and so has each cascode row.
 - XC's trunk runs from the pair rows past the cascode, mirror and M6 rows and Rz up to Cc at the top of the cell. XC therefore carries 29 fF more than N1C, its twin on the other side, including 9.3 fF straight to OUT, which bypasses Rz, and 9.9 fF to CZ.
-- The pair and the mirror of the Miller cell were small for matching (216 um2 and 20 um2 a side), and its ota_offset_sigma read 2.05 mV against the stretch row's 2 mV.
+- The pair and the mirror of the Miller cell were small for matching (216 um2 and 20 um2 a side), and its ota_offset_sigma read 2.05 mV against the stretch row's 2 mV. The cascode cell's longer mirror (80 um2 a side) reads 1.10 mV.
 
-## Changes waiting for the tia cell
+## Points of the design review
 
-Two points from the second reading of the plan wait for the tia cell:
-
-- IB2 is fed by the bias cell's flat reference. With one input, M7 would grow with the gm-constant core, and the hand-sized cell reached 1.117 mW at ff, 125 C, 3.6 V and low R (design review R15, with the run that made the figure). The read-out's power is measured only with the tia cell.
-- The loop margin that R21 asks of M3 and M4 was the sizer's in the Miller cell (L = 1 um, four fingers a side, with a 120 uA second stage), and tia_loop must confirm it for the cascode cell (R21, R22).
-
-`ota_ac` and `ota_offset` feed IB and IB2 from the bias cell itself, because fixed sources would hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).
+- IB2 is fed by the bias cell's flat reference, because with one input M7 would grow with the gm-constant core, and the hand-sized Miller cell reached 1.117 mW at ff, 125 C, 3.6 V and low R that way (design review R15). The tia with the cascode ota draws 0.571 mW at its worst point (`doc/tia.md`).
+- M3 and M4 are 8 fingers of 5 x 2 um, the L = 2 um that R21 asked for, and tia_loop reads 54.2 degrees at worst over the locked and crossing points with them (R21, R22).
+- `ota_ac` and `ota_offset` feed IB and IB2 from the bias cell itself, because fixed sources would hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).

@@ -95,71 +95,61 @@ There is no blanket margin. The first search takes the fits' rms errors as margi
 
 ## Results
 
-From `make size` on the tree committed as ce3f7c5 (277.9 s of search on 6 threads, 4 min 43 s in all):
+From `make size` on the tree committed as 7630d99 (353.3 s of search on 4 threads, 6 min 10 s in all, while other runs shared the machine):
 
 | row | hardest point | predicted, corrected | limit |
 |---|---|---|---|
-| bandwidth | ss, 125 C, 3.0 V, high | 10.03 MHz | 10 MHz |
-| phase_margin | ff, 125 C, 3.6 V, low | 45.2 deg | 45 deg |
-| phase_margin | ff, 27 C, 3.0 V, low | 46.5 deg | 45 deg |
-| input_noise | ss, 125 C, 3.0 V, high | 5.77 nA | 6 nA |
-| power | ff, 125 C, 3.6 V, low | 0.974 mW | 1 mW |
-| ota_dc_gain | ff, 125 C, 3.6 V, low | 65.4 dB | 62 dB |
+| bandwidth | ss, 125 C, 3.0 V, high R and C | 10.80 MHz | 10 MHz |
+| bandwidth | ff, 125 C, 3.0 V, high R and C | 10.81 MHz | 10 MHz |
+| phase_margin | sf, 125 C, 3.0 V, low R and C | 53.5 deg | 45 deg |
+| phase_margin_qpc_open (own) | sf, 125 C, 3.0 V, low R and C | 48.0 deg | 45 deg |
+| phase_margin_qpc_open (own) | ff, 125 C, 3.0 V, low R and C | 48.2 deg | 45 deg |
+| input_noise | ff, 125 C, 3.0 V, high R and C | 5.60 nA | 6 nA |
+| power | ff, 125 C, 3.6 V, low R and C | 0.575 mW | 1 mW |
+| ota_dc_gain | ff, 125 C, 3.6 V, low R and C | 71.0 dB | 62 dB |
 
-Every row is met. The first search, with the fits' errors only, chose a 50 uA tail and an 80 uA second stage. ngspice then read the phase margin 5.4 % under the model at the worst of the margin's four points, and the power 4.2 % over it once the bias cell's own currents were counted, and the second and third searches took those ratios (0.936 and 1.048 at the end) and chose the design below.
+Every row is met, the own row too. All three searches chose the grid's least currents, 40 uA in the tail and 40 uA in the second stage, because the cascode compensation holds both margins with them. The first search, with the fits' errors only, chose Cc of 0.40 pF and Cf of 0.12 pF. ngspice then read the phase margin 3.7 % under the model at the worst of its six points, the bandwidth 0.9 % under it, and the power 7.5 % over it at fs and ss with low R and C, where the slow nfet's Vgs/R current in IB2 is largest, and the later searches took those ratios (0.942, 0.991 and 1.075 at the end).
 
 The design that was written (`designs/tia.toml`):
 
 | device | size | at tt, 27 C |
 |---|---|---|
 | M1, M2 | 20 fingers of 10 um x 0.9 um a side | 20 uA each, IC 0.061, gm 388 uS |
-| M3, M4 | 4 fingers of 5 um x 1 um | IC 1.8, gm 180 uS |
-| M6 | 6 fingers of 10 um x 0.5 um | 140 uA, IC 1.4, gm 1.27 mS |
-| MB and M5 | 2 and 8 fingers of 5 um x 2 um | 10 uA into IB, 40 uA tail |
-| MB2 and M7 | 2 and 28 fingers of 5 um x 2 um | 10 uA into IB2, 140 uA second stage |
-| Cc, Rz | 12.095 um square, 1.41 x 12.49 um | 0.300 pF, 3.15 kOhm (4 over gm6) |
-| Cf, Rf | 10.805 um square, 20 segments of 1.41 x 11.82 um | 0.247 pF, 60.0 kOhm (0.254 pF and 61.2 kOhm with the allowance) |
+| M1C, M2C | 2 fingers of 10 um x 1 um | IC 0.87, gm 261 uS |
+| M3, M4 | 8 fingers of 5 um x 2 um | IC 3.2, gm 161 uS |
+| M6 | 2 fingers of 10 um x 0.5 um | 40 uA, IC 1.2, gm 386 uS |
+| MBC, MB and M5 | 2, 2 and 8 fingers of 5 um x 2 um | 10 uA into IB, 40 uA tail |
+| MB2 and M7 | 2 and 8 fingers of 5 um x 2 um | 10 uA into IB2, 40 uA second stage |
+| Cc, Rz | 11.03 um square, 1.41 x 55.09 um | 0.250 pF, 12.97 kOhm (5 over gm6) |
+| Cf, Rf | 9.335 um square, 20 segments of 1.41 x 11.82 um | 0.180 pF (0.192 pF with the allowance), 60.0 kOhm (61.2 kOhm with it) |
 
-Its prediction table from `hoy verify tia` at commit b54c043 (the benches' ota and feedback cells carry the wiring allowance):
+Its prediction table from `hoy verify tia` on the same tree (the benches' ota and feedback cells carry the allowance):
 
 | figure | predicted | ngspice | error |
 |---|---|---|---|
-| gm1 | 388.4 uS | 394.8 uS | 1.6 % |
-| gm3 | 179.9 uS | 184.1 uS | 2.3 % |
-| gm6 | 1.268 mS | 1.315 mS | 3.5 % |
-| DC gain | 68.4 dB | 70.7 dB | 22.6 % on the linear gain, a listed miss |
-| GBW, abs(A) f at 1 MHz | 192.7 MHz | 183.7 MHz | 4.9 % |
-| transimpedance | 61.16 kOhm | 61.17 kOhm | 0.0 % |
-| bandwidth | 13.91 MHz | 14.44 MHz | 3.6 % |
-| phase margin | 55.0 deg | 52.5 deg | 4.7 % |
-| input noise | 4.719 nA | 4.535 nA | 4.1 % |
-| noise density at 1 MHz | 0.876 pA/rtHz | 0.863 pA/rtHz | 1.5 % |
-| supply current | 200.0 uA | 200.4 uA | 0.2 % |
-| systematic offset | 0.749 mV | 0.674 mV | 11.1 % |
+| gm1 | 388.4 uS | 397.9 uS | 2.4 % |
+| gm3 | 161.5 uS | 161.6 uS | 0.1 % |
+| gm6 | 385.7 uS | 401.1 uS | 3.8 % |
+| DC gain | 75.0 dB | 77.5 dB | 25.1 % on the linear gain, a listed miss |
+| GBW, abs(A) f at 1 MHz | 226.9 MHz | 217.9 MHz | 4.1 % |
+| transimpedance | 61.21 kOhm | 61.21 kOhm | 0.0 % |
+| bandwidth | 15.03 MHz | 15.54 MHz | 3.3 % |
+| phase margin | 66.2 deg | 64.4 deg | 2.8 % |
+| phase margin with the QPC open | 60.2 deg | 58.4 deg | 3.2 % |
+| input noise | 4.594 nA | 4.385 nA | 4.8 % |
+| noise density at 1 MHz | 0.859 pA/rtHz | 0.839 pA/rtHz | 2.3 % |
+| supply current | 100.0 uA | 99.8 uA | 0.2 % |
+| systematic offset | 0.332 mV | 0.311 mV | 6.8 % |
 
-The DC gain line misses the 20 % of the table and is listed on `signoff/pending` (hoy:verify:tia:dc_gain). The model reads the gain 2.2 dB low, because gds is fitted at one VDS a device, which is on the safe side for the ota_dc_gain row. Every other line passes.
+The DC gain line misses the 20 % of the table and is listed on `signoff/pending` (hoy:verify:tia:dc_gain). The model reads the gain 2.5 dB low, because gds is fitted at one VDS a device and the cascodes' body effect is left out (design review T9), which is on the safe side for the ota_dc_gain row. Every other line passes.
 
-After the last search, `hoy size` runs the prediction benches again at every point of the rows it judged, with IB and IB2 from the bias cell simulated there, and reports each row's own figure (the run above, schematic netlists with the allowance):
+signoff then measured the drawn tia on its extracted netlist (`doc/tia.md`): at the locked points the bandwidth at 11.13 MHz, the phase margin at 54.8 degrees and with the QPC open at 49.1 degrees, the noise at 5.69 nA, the power at 0.549 mW and the DC gain at 73.2 dB, and at the crossings 10.93 MHz, 54.2 and 48.6 degrees, 5.73 nA and 0.571 mW. Where the sizer predicted the open-QPC margin (48.0 and 48.2 degrees), extraction gave 0.6 to 0.9 degrees more.
+The stretch row ota_offset_sigma is met at 1.10 mV from 40 samples at tt, where the Miller design read 2.16 mV, because the cascodes hold M1's and M2's drains and the mirror is longer. The sizer does not weigh mismatch.
 
-| row | point | model | ngspice |
-|---|---|---|---|
-| bandwidth | ss, 125 C, 3.0 V, high | 10.03 MHz | 10.33 MHz |
-| phase_margin | ff, -40 C, 3.6 V, low | 51.0 deg | 47.6 deg |
-| phase_margin | ff, 125 C, 3.6 V, low | 48.2 deg | 46.9 deg |
-| phase_margin | ff, 27 C, 3.0 V, low | 49.6 deg | 46.4 deg |
-| phase_margin | ff, 125 C, 3.0 V, low | 48.2 deg | 46.3 deg |
-| input_noise | ss, 125 C, 3.0 V, high | 5.77 nA | 5.67 nA |
-| ota_dc_gain | ff, 125 C, 3.6 V, low | 64.8 dB | 67.2 dB |
-| power, the ota's and the bias cell's | ff, 125 C, 3.6 V, low | 0.930 mW | 0.974 mW |
+With a quarter-width pair the predicted noise at ff, 125 C, 3.0 V, high R and C is 6.48 nA, over the 6 nA row, so the quarter_input_pair fault is expected to be caught, and the bandwidth there is 10.46 MHz, over the 10 MHz row, so the bandwidth fault of the same patch is expected to be missed (it is, `doc/tia.md`).
+The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), 2.98 nA. It is a stated model outside the kit's range and is not a pass mark.
 
-The model figures in this table are uncorrected; the search judged them after the ratios above.
-signoff then measured the drawn tia on its extracted netlist (`doc/tia.md`): bandwidth 10.28 MHz, phase margin 45.24 degrees at ff, 27 C, 3.0 V, power 0.969 mW and the ota's DC gain 65.9 dB, every one met.
-The stretch row ota_offset_sigma is missed at 2.16 mV against 2 mV from 40 samples at tt (`signoff run` at 63556c6, and again in `.ci/run` at 2345f79). The sizer does not weigh mismatch.
-
-With a quarter-width pair the predicted noise at ss, 125 C is 6.77 nA, over the 6 nA row, so with Rf at 60 kOhm the quarter_input_pair fault may be caught, unlike design review R9's expectation for 100 kOhm. The bandwidth there is 9.47 MHz.
-The report also gives the noise predicted at 4.2 K from the -40 C fits with the thesis's alpha = 52 and beta = 10 (section 3.4.1), now 3.30 nA with Rf at 60 kOhm (2.87 nA at 100 kOhm). It is a stated model outside the kit's range and is not a pass mark.
-
-With the weak-inversion patch of the fault weak_inversion_sizer, the same table misses gm3 by 145 %, gm6 by 138 % and the DC gain by 98 %, none of them listed, so `hoy verify tia` fails and signoff's faults check catches the fault (`signoff run signoff/tia.toml` at commit 71db8c9). gm1 still passes, because the pair sits in weak inversion (IC 0.06), where the patched equation is nearly right.
+With the weak-inversion patch of the fault weak_inversion_sizer, the table misses gm3 by 170 % and gm6 by 98 %, none of them listed, so `hoy verify tia` fails and signoff's faults check catches the fault (`signoff run signoff/tia.toml` at 5381342). gm1 still passes, because the pair sits in weak inversion (IC 0.06), where the patched equation is nearly right.
 
 ## Run time
 
@@ -171,9 +161,11 @@ The same run also gives the model's noise error over the grid: 8.2 % rms, at mos
 
 ## What the model still misses
 
-The phase margin is predicted 4 to 7 % high on the sized designs, and the error grows with the second-stage current. The corrections now carry that error from each row's own points, but one ratio is applied to all of a row's points, so a point whose error is smaller is judged a little harshly.
+The phase margin is predicted 3 to 7 % high against ngspice on the schematic with the allowance, and the corrections carry that error from each row's own points. One ratio is applied to all of a row's points, so a point whose error is smaller is judged a little harshly.
 The loop model does not see the supply, so the phase margin's 3.0 V points differ from its 3.6 V points only through the corrections that ngspice measured there.
-The DC gain is predicted about 2 dB low, because gds is fitted at one VDS a device.
+The DC gain is predicted about 2.5 dB low, because gds is fitted at one VDS a device and the cascodes' body effect is left out.
+The cascodes' fits are read at VSB = 0.8 V, the tables' largest, although XC sits near 1.05 V.
 Mismatch is not part of the search, so the offset rows are left to chance.
-The wiring allowance is lumped to ground and fitted to one generator. On the design above it still leaves about a degree of phase margin to extraction at ff, 27 C, 3.0 V (46.4 degrees in ngspice with the allowance, 45.2 extracted), and it must be fitted again whenever the ota's or the tia's layout changes.
-The search only sees the bias cell through the corrections; its own factors (n T / R for IB, 1 / R for IB2) read IB2 about 4 % low at ff, 125 C, 3.6 V.
+The allowance is fitted to one generator and must be fitted again whenever the ota's or the tia's layout changes. With its couplings it costs the phase margin 2.25 degrees at ff, 27 C, 3.0 V where extraction cost 1.30, on the safe side, and it left the open-QPC margin 0.6 to 0.9 degrees under the extracted figures.
+The search only sees the bias cell through the corrections; its own factors (n T / R for IB, 1 / R for IB2) read the power 7.5 % low at ss with low R and C, 125 C, 3.6 V, which the correction carries.
+The search now takes up to 6 minutes on 4 threads, because every candidate is judged at 13 points and the open-QPC loop at three of them.

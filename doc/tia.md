@@ -1,6 +1,7 @@
 # The read-out cell
 
 The tia cell is the whole read-out: the ota holds IN at VREF, Rf and Cf feed OUT back to IN, and the bias cell gives the ota its two currents and VREF.
+The ota is cascode compensated (`doc/ota.md`): Cc and Rz run from OUT into the source of the cascode over M2, which keeps the loop stable with the QPC pinched off and at the corner crossings for well under half of the power row.
 FB, the output end of Rf and Cf, is a port of its own, so that a loop probe can sit between OUT and FB. Every bench but `tia_loop` ties FB to OUT, and a user must join them outside the cell.
 The cell is written by `hoy size` into `designs/tia.toml` and drawn by `hoy gen` (`src/layout/tia.rs`).
 
@@ -17,9 +18,9 @@ The cell is written by `hoy size` into `designs/tia.toml` and drawn by `hoy gen`
 |---|---|
 | ota, bias | as in `doc/ota.md` and `doc/bias.md` |
 | Rf | 20 res_high_po segments of 1.41 x 11.82 um, 60.0 kOhm at tt, 27 C |
-| Cf | cap_mim_m3_1, 10.805 um square, 0.247 pF at tt, 27 C |
+| Cf | cap_mim_m3_1, 9.335 um square, 0.180 pF at tt, 27 C |
 
-Rf is 60 kOhm rather than the plan's 100 kOhm, which trades Rf against GBW as the power budget allows (see the phase margin below).
+Rf is 60 kOhm rather than the plan's 100 kOhm. It was lowered to trade Rf against GBW while the ota was Miller compensated (see the Miller ota's phase margin below), and it keeps the noise row's margin now.
 
 ## Layout
 
@@ -27,7 +28,7 @@ The ota and the bias cell are drawn as they are and copied flat into the top cel
 Above them run eight met2 tracks, one a net (VSS and VDD 2 um wide, then IB, IB2, VREF, IN, OUT and FB), and each pin's trunk is carried up to its track with via1 there.
 Rf (20 straight res_high_po segments in series) and Cf sit above the tracks, and their exits drop to the IN and FB tracks on met1 risers.
 The six ports are their whole met2 tracks, and SU keeps the bias cell's label in the top cell.
-The cell is 137.93 um by 374.745 um (51,689 um2) with the cascode ota, from `make gen` at commit b7a6ebb.
+The cell holds 50,476 um2 (`signoff run signoff/tia.toml` at commit 5381342).
 
 ![tia layout](tia_layout.png)
 
@@ -42,37 +43,106 @@ Every tia bench shares the QPC source model of `benches/qpc_source.inc`: Cpar to
 | tia_op | power_w, the supply's power |
 | tia_ac | zt_ohm at 100 kHz, bw_hz where the gain is 3 dB under it, and peak_db, the closed-loop peak over zt_ohm |
 | tia_loop | pm_deg from Tian's probe between OUT and FB, read from the unwrapped loop phase, and fc_hz |
-| tia_noise | in_rms_a, the noise on OUT referred to the input current through the transimpedance at each frequency, from 200 kHz to 10 MHz, and vin_rms_v, the noise on IN from 1 kHz to 10 GHz |
+| tia_loop_open | the same with the QPC pinched off: no resistance at IN, only Cpar |
+| tia_noise | in_rms_a, the noise on OUT referred to the input current through the transimpedance at each frequency and integrated by trapezoids from 200 kHz to 10 MHz, and vin_rms_v, the noise on IN from 1 kHz to 10 GHz |
 | tia_offset | vin_vref_v, V(IN) minus VREF at the operating point of one mismatch sample |
 | tia_startup | vref_fast_v and su_v 200 us after a 10 us supply ramp from 0 V, vref_slow_v 2 ms after the start of a 1 ms ramp, and IB2 after each ramp (ib2_fast_a, ib2_slow_a) over its value from an op at the final supply (ib2_fast_ratio, ib2_slow_ratio) |
 
 ## Results
 
-From the `signoff run signoff/tia.toml` of `.ci/run` on a clean clone of commit 2345f79, on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones):
+From `signoff run signoff/tia.toml` at commit 5381342 on the design of `make size` at 7630d99, on the netlists extracted with R and C, at all 30 points (ss with high R and C, ff with low ones):
 
 | row | worst | where | limit | margin |
 |---|---|---|---|---|
-| bandwidth | 10.28 MHz | ss, 125 C, 3.0 V | at least 10 MHz | 2.8 % |
-| transimpedance | 51.4 kOhm | ff, -40 C, 3.0 V | at least 20 kOhm | 157 % |
-| phase_margin | 45.24 degrees | ff, 27 C, 3.0 V | at least 45 degrees | 0.5 % |
-| power | 0.969 mW | ff, 125 C, 3.6 V | at most 1 mW | 3.1 % |
-| startup | 1.6009 V | fs, 125 C, 3.6 V | 1.2 V to 1.8 V | 0.199 V |
-| startup_slow_ramp | 1.6009 V | fs, 125 C, 3.6 V | 1.2 V to 1.8 V | 0.199 V |
-| startup_release | 41.5 mV | ff, -40 C, 3.6 V | at most 0.3 V | 0.258 V |
-| ib2_operating (own) | 9.09 uA to 11.79 uA | least at ss, -40 C, 3.0 V | 8 uA to 13 uA | 1.09 uA |
-| ib2_after_fast_ramp (own) | 1.00044 | ff, -40 C, 3.6 V | 0.98 to 1.02 | 0.0196 |
-| ib2_after_slow_ramp (own) | 0.99996 | fs, -40 C, 3.6 V | 0.98 to 1.02 | 0.0200 |
-| ota_dc_gain | 65.9 dB | ff, 125 C, 3.0 V | at least 62 dB | 3.9 dB |
-| phase_margin_20p (stretch) | 22.2 degrees | ff, 27 C, 3.0 V | at least 45 degrees, missed at every point as design review R12 expects | |
-| area (stretch) | 54,319 um2 | | at most 50,000 um2, missed | |
-| input_noise | 5.81 nA | ss, 125 C, 3.0 V | at most 6 nA | 3.1 % |
-| input_node_noise | 95.7 uV | ff, 125 C, 3.0 V | at most 180 uV | 47 % |
-| input_offset_sigma (stretch) | 1.70 mV sigma of 40 samples (mean 0.38 mV) | tt, 27 C, 3.3 V | at most 180 uV, missed | |
+| bandwidth | 11.13 MHz | ss, 125 C, 3.0 V | at least 10 MHz | 11.3 % |
+| transimpedance | 51.5 kOhm | ff, -40 C, 3.0 V | at least 20 kOhm | 157 % |
+| phase_margin | 54.76 degrees | ff, 125 C, 3.0 V | at least 45 degrees | 9.8 degrees |
+| phase_margin_qpc_open (own) | 49.10 degrees | ff, 125 C, 3.0 V | at least 45 degrees | 4.1 degrees |
+| power | 0.549 mW | ff, 125 C, 3.6 V | at most 1 mW | 45 % |
+| input_noise | 5.69 nA | ss, 125 C, 3.0 V | at most 6 nA | 5.1 % |
+| input_node_noise | 129.5 uV | ss, 125 C, 3.6 V | at most 180 uV | 28 % |
+| ota_dc_gain | 73.2 dB | ss, 125 C, 3.0 V | at least 62 dB | 11.2 dB |
+| startup | 1.4252 V to 1.6008 V | sf, -40 C, 3.0 V and fs, 125 C, 3.6 V | 1.2 V to 1.8 V | 0.199 V |
+| startup_slow_ramp | 1.4252 V to 1.6009 V | as startup | 1.2 V to 1.8 V | 0.199 V |
+| startup_release | 14.6 mV | ff, -40 C, 3.6 V | at most 0.3 V | 0.285 V |
+| ib2_operating (own) | 9.02 uA to 11.75 uA | least at ss, -40 C, 3.0 V | 8 uA to 13 uA | 1.02 uA |
+| ib2_after_fast_ramp (own) | 0.99886 | ff, -40 C, 3.0 V | 0.98 to 1.02 | 0.0189 |
+| ib2_after_slow_ramp (own) | 1.00002 | sf, -40 C, 3.0 V | 0.98 to 1.02 | 0.0200 |
+| phase_margin_20p (stretch) | 23.9 degrees | ff, 27 C, 3.0 V | at least 45 degrees, missed as design review R12 expects | |
+| ota_offset_sigma (stretch) | 1.10 mV sigma of 40 samples | tt | at most 2 mV, met | |
+| input_offset_sigma (stretch) | 1.40 mV sigma of 40 samples | tt, 27 C, 3.3 V | at most 180 uV, missed | |
+| area (stretch) | 50,476 um2 | | at most 50,000 um2, missed | |
 
-Every binding row is met, the phase margin by a quarter of a degree and the input noise by 3.1 % at their worst points.
+Every binding row and every own row is met, the input noise by 5.1 % and the open-QPC margin by 4.1 degrees at their worst points. This run read the noise with `inoise_total`; the bench now integrates by trapezoids, which reads about 0.1 % lower (see Noise), and the corner-crossing study below gives its figures.
 The input offset is the ota's own offset, which the loop puts on IN. It stays unmet until the trim release (design review R8), and until then the QPC bias must be referenced to the sensed IN level.
 
-## The phase margin after extraction
+## The corner crossings
+
+The specification's corners pair ss with high R and C and ff with low ones, but the rows can be harder where the passives go the other way.
+`doc/review/corner_crossings.toml` runs every binding row and every own row of `signoff/tia.toml` at the eight crossings (ss with low R and C, ff with high, and tt, sf and fs with each) and at tt, both supplies and three temperatures, so 54 points a row.
+It also holds SU to 0.3 V in 40 fixed-seed mismatch samples at ff with high R and C, -40 C, 3.6 V, and the systematic offset (V(IN) minus VREF without mismatch) to 1 mV at -40 C and 125 C.
+The study includes no locked file, so its limits are its own copies. It runs outside CI on the drawn cells of `make gen`:
+
+```sh
+signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec
+```
+
+Each row's worst figure over the locked and crossing points, on the netlists extracted with R and C:
+
+| row | Miller ota, 1f3f227 | where | cascode ota | where | limit |
+|---|---|---|---|---|---|
+| phase_margin | 44.69 degrees, 5 of 54 points missed | ss, low, 27 C, 3.0 V | 54.20 degrees | sf, low, 125 C, 3.0 V | at least 45 degrees |
+| phase_margin_qpc_open (own) | 37.95 degrees, 30 of 54 missed | ss, low, 125 C, 3.0 V | 48.62 degrees | sf, low, 125 C, 3.0 V | at least 45 degrees |
+| power | 1.0216 mW, 2 of 54 missed | fs, low, 125 C, 3.6 V | 0.571 mW | ss, low, 125 C, 3.6 V | at most 1 mW |
+| bandwidth | 10.0003 MHz | ff, high, 125 C, 3.0 V | 10.93 MHz | ff, high, 125 C, 3.0 V | at least 10 MHz |
+| input_noise | 5.867 nA | ff, high, 125 C, 3.0 V | 5.731 nA | ff, high, 125 C, 3.0 V | at most 6 nA |
+| input_node_noise | 96.8 uV | ss, low, 125 C, 3.6 V | 131.3 uV | fs, high, 125 C, 3.6 V | at most 180 uV |
+| transimpedance | 50.7 kOhm | ss, low, -40 C, 3.0 V | 50.7 kOhm | ss, low, -40 C, 3.0 V | at least 20 kOhm |
+| ota_dc_gain | 65.9 dB | ff, high, 125 C, 3.0 V | 73.2 dB | ff, high, 125 C, 3.0 V | at least 62 dB |
+| startup, startup_slow_ramp | 1.4098 V to 1.6230 V | fs, low, 125 C, 3.6 V | 1.4098 V to 1.6229 V | fs, low, 125 C, 3.6 V | 1.2 V to 1.8 V |
+| startup_release | 140 mV | ff, high, -40 C, 3.6 V | 20.8 mV | ff, high, -40 C, 3.6 V | at most 0.3 V |
+| the same with mismatch (own), 40 samples | 58 mV to 801 mV, 11 of 40 missed | ff, high, -40 C, 3.6 V | 17.5 mV to 25.4 mV | ff, high, -40 C, 3.6 V | at most 0.3 V |
+| ib2_operating (own) | 8.39 uA to 12.69 uA | | 8.34 uA to 12.63 uA | least at sf, high, -40 C, 3.0 V | 8 uA to 13 uA |
+| ib2_after_fast_ramp, ib2_after_slow_ramp (own) | 0.99922 to 1.0005 | | 0.99851 to 1.0014 | | 0.98 to 1.02 |
+| systematic_offset (own) | 1.31 mV, 9 of 36 missed | ff, high, 125 C, 3.6 V | 0.571 mV | ff, high, 125 C, 3.6 V | within 1 mV |
+
+Both columns are whole runs of the study (`signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec -j 2` on a copy of the tree at 1f3f227 with the study's files added, and `-j 3` at 5381342), taken together with the locked points of `signoff run signoff/tia.toml` at the same commits. The Miller column's study ran with KLU at its default pivot threshold. On the cascode design the study's tia_noise read no value at fs, high R and C, -40 C, 3.6 V, where `inoise_total` gave nan; the noise rows of the cascode column are from `signoff sim doc/review/corner_crossings.toml tia_noise` at all 54 points with the bench's trapezoid integral (commit c7b0f6f), and every other figure is from the study's run.
+Low R and C, not the transistors' corner, sets the loop margin: with the cascode ota both margins are least at sf and ss with low R and C, 125 C, 3.0 V, within 0.6 degrees of the locked ff's.
+
+## The open QPC
+
+The QPC is not always 25 kOhm. It runs from about 12.9 kOhm on its first plateau to open at pinch-off, which every gate sweep passes through, and a QPC bias referenced to IN takes the 25 kOhm out of the loop in the same way.
+The feedback factor's pole then falls from (1 + Rf/Rqpc)/(2 pi Rf (Cf + Ctot)) to 1/(2 pi Rf (Cf + Ctot)), about 3.4 times lower with Rf at 60 kOhm, and takes phase from the loop below crossover.
+`tia_loop_open` is `tia_loop` with the QPC's resistor and far node left out, and the own row phase_margin_qpc_open holds it to 45 degrees at every point of the phase_margin row.
+A test runs both decks on the schematic of the committed design, tia_loop with the QPC's resistor made 1 TOhm, and holds them within 0.1 degree (`tests/tia_benches.rs`).
+
+On the Miller ota of 1f3f227 the open loop read 41.8 to 42.8 degrees at every transistor corner with low R and C, 3.0 V, 27 C and 125 C, on the schematic, and 37.95 degrees at worst after extraction (the crossing table above). With the cascode ota it reads 49.10 degrees at worst at the locked points and 48.62 at the crossings, and the margin with the QPC at 25 kOhm sits 5.0 to 7.5 degrees higher at every point of either run.
+
+## Mending the read-out
+
+Every attempt below was judged at the crossings as well as at the locked points.
+
+1. **Cascode compensation on hand sizes.** The Miller ota's second pole sits near gm6 Cc / (C_X C_OUT + Cc (C_X + C_OUT)). Taking Cc into XC through M2C removes the Cc C_OUT term and the zero in the right half-plane, so the same second stage puts that pole two to three times higher. The cascodes' gates take IB, which the new diode MBC lifts by a gate-source voltage. On the schematic, with the rest of the design of 1f3f227 kept, each step was run at the crossings with `signoff sim --schematic` on netlists edited by hand (a study outside the project):
+
+   | step | open-QPC margin, low R and C, 3.0 V | bandwidth, ff, high R and C, 125 C, 3.0 V | noise there | power, fs, low R and C, 125 C, 3.6 V |
+   |---|---|---|---|---|
+   | Miller ota of 1f3f227 | 41.8 to 42.8 degrees | 10.30 MHz | 5.67 nA | 1.027 mW |
+   | cascodes, Cc into XC, other sizes kept | 53.8 to 54.3 degrees | 9.38 MHz | 5.76 nA | 1.020 mW |
+   | Cc 0.21 pF, Cf 10.3 um square | 51.8 to 52.4 degrees | 11.11 MHz | 5.68 nA | 1.020 mW |
+   | second stage at 80 uA instead of 140 uA | 50.9 to 51.8 degrees | 11.20 MHz | 5.68 nA | 0.751 mW |
+   | tail at 60 uA instead of 40 uA | 56.2 to 57.4 degrees | 11.24 MHz | 4.82 nA | 0.854 mW |
+   | mirror at L = 2 um, M6 two fingers, Rz 6 kOhm, cascodes 4 fingers of 10 x 1 um | 53.6 to 54.8 degrees | 11.17 MHz | 4.74 nA | 0.855 mW |
+
+   With the tail at 60 uA the systematic offset reached 1.56 mV at ff, low R and C, 125 C, 3.6 V, and the longer mirror and two-finger M6 brought it back to 0.64 mV. That last design was drawn (commit b7a6ebb) and was clean in drc and lvs, and its extraction gave the first fit of the wiring allowance.
+2. **`hoy size` on the cascode ota, with the crossings and the open QPC.** The sizer took the topology, the crossing points, the own row and the offset rule at 31 points, with an allowance fitted to the first drawn layout and lumped to ground. It wrote tail and second stage at 40 uA each, 0.58 mW predicted at the worst power point (design of 3b4b28b). On its extracted netlist the spec stage of `signoff run signoff/tia.toml` read the phase margin at 53.1 degrees, the bandwidth at 11.47 MHz, the DC gain at 73.2 dB, and the open-QPC margin at 46.5 degrees at ff, 125 C, 3.0 V, where the sizer had predicted 49.3. The allowance had lumped XC's 12.8 fF to OUT to ground, and a coupling that bypasses Rz costs margin where a load to ground adds some. The run was stopped after its spec stage's loop benches, and at tt, -40 C, 3.0 V its cold operating point fell back to a transient op that left VREF at 0.76 V.
+3. **The allowance with its couplings and the junctions, and KLU's pivot threshold at 0.1.** The allowance now stamps eight couplings between the loop's nodes and the drain and source junctions that the schematic lacks (`doc/size.md`), and the bias cell's pull-up on SU is two gates in series (`doc/bias.md`). `make size` then gave the design of 7630d99: a Cc of 0.25 pF, Rz 12.97 kOhm (5 over gm6) and Cf 0.18 pF. With `.options klu pivrel=0.1` for every deck, the cold operating points converge, and every binding and own row holds at every locked and crossing point (the tables above).
+
+The review that the change of topology got is in `doc/design_review.rst` (T1 to T12). It found the quarter-width pair no longer breaking the bandwidth row, the supply reaching OUT through the cascode gate IB at 10 MHz, and the open-QPC margin thinner than the sizer had reported, which attempt 3 mends.
+
+## The Miller ota's phase margin after extraction
+
+This section and the attempts in it are the Miller-compensated ota's, up to commit 1f3f227.
+
 
 The first drawn design (sized at 8c614fb, Rf 100 kOhm, 50 uA tail, 120 uA second stage) met every row on the schematic, and after extraction its phase margin fell to 41.76 degrees at ff, 27 C, 3.0 V and missed at all six ff points.
 To find where the 4 degrees went, tia_loop was run at that point on copies of the extracted netlist with groups of wiring capacitors removed (diagnosis only, through signoff's `extracted` key on a configuration outside the project):
@@ -99,11 +169,13 @@ On the schematic with the allowance and the bias cell, `hoy size` put the phase 
 
 ## Noise
 
-The input noise is least at ff, -40 C, 3.6 V (3.84 nA) and greatest at ss, 125 C, 3.0 V (5.81 nA), where it leaves 3.1 % to the limit.
-Each point's figure comes from one noise run of OUT against the input current source, and ngspice divides OUT's density by the transimpedance at each frequency before it integrates (`inoise_total`).
+At the locked points the input noise is least at ff, -40 C, 3.6 V (3.78 nA) and greatest at ss, 125 C, 3.0 V (5.69 nA), and at the crossings it is greatest at ff with high R and C, 125 C, 3.0 V (5.73 nA), where it leaves 4.5 % to the limit.
+Each point's figure comes from one noise run of OUT against the input current source. ngspice divides OUT's density by the transimpedance at each frequency (`inoise_spectrum`), and the bench integrates the square of that by trapezoids.
 The band is swept linearly in 40 kHz steps, because a decade sweep stops at its last point under 10 MHz (9.57 MHz at 50 points a decade) and so loses about 9 % of the noise power, since the density rises towards the top of the band.
 
-At ss, 125 C, 3.0 V we checked the integral once against a trapezoid sum over the referred density:
+The bench read `inoise_total` until commit 5381342. On the cascode design it gave nan at fs with high R and C, -40 C, 3.6 V, although every point of the spectrum was finite: ngspice integrates each noise source's share between steps as a power law, and the share of one extracted wire resistor on VSS (59.9 kOhm) is zero at some frequency. At ss, 125 C, 3.0 V on the same design the trapezoids read 5.6864 nA where `inoise_total` read 5.6914 nA, and a test on an ideal stand-in holds the trapezoids to the hand-worked integral within 2e-6.
+
+On the Miller design at ss, 125 C, 3.0 V the integral was checked once against trapezoid sums over the referred density:
 
 | method | in_rms_a |
 |---|---|
@@ -118,7 +190,7 @@ The noise on IN changed by 0.05 % between 20 and 50 points a decade.
 
 ### A hand check
 
-At tt, 27 C the budget's noise table gives 4.39 nA with this design's numbers:
+At tt, 27 C the budget's noise table gives 4.39 nA with the numbers of the Miller design of 1f3f227:
 
 | source | expression | figure |
 |---|---|---|
@@ -133,9 +205,11 @@ The ota's input noise is en = sqrt(2 x 4kT gamma1 / gm1 x (1 + gamma3 gm3 / (gam
 The mirror adds a factor of 1.18.
 Ctot is Cpar (2.5 pF), Cf (0.247 pF), M1's gate capacitance (2.28 fF/um over 200 um, 0.457 pF) and about 50 fF of wiring on IN.
 
-The bench gives 4.69 nA at tt, 27 C, 3.0 V, 7 % over the hand figure:
+The bench gave 4.69 nA at tt, 27 C, 3.0 V on that design, 7 % over the hand figure:
 
     taskset -c 2-4 signoff sim signoff/tia.toml tia_noise --corner tt --at temp=27 --at vdd=3.0 --at cpar=2.5p
+
+The cascode design has the same pair, a mirror at L = 2 um with gm3 of 161.5 uS and a Cf of 0.18 pF, and reads 4.59 nA there (`signoff run signoff/tia.toml` at 5381342).
 
 ### The far node on VREF
 
@@ -162,18 +236,19 @@ The copy must be changed with MB2 in `designs/tia.toml`.
 Our own rows in `signoff/tia.toml` hold IB2 within 2 % of its operating value after each ramp (design review R24).
 A dead Vgs/R reference would leave IB2 at its PTAT share, about 40 % of its value, which the VREF rows cannot see.
 
-On the full rc netlist at all 30 points, at commit 593e593:
+On the full rc netlist at all 30 points, from `signoff run signoff/tia.toml` at commit 5381342:
 
 | row | figure | lowest | highest | limit | margin |
 |---|---|---|---|---|---|
-| startup | vref_fast_v | 1.4252 V (sf, -40 C, 3.0 V) | 1.6009 V (fs, 125 C, 3.6 V) | 1.2 V to 1.8 V | 0.199 V |
+| startup | vref_fast_v | 1.4252 V (sf, -40 C, 3.0 V) | 1.6008 V (fs, 125 C, 3.6 V) | 1.2 V to 1.8 V | 0.199 V |
 | startup_slow_ramp | vref_slow_v | 1.4252 V (sf, -40 C, 3.0 V) | 1.6009 V (fs, 125 C, 3.6 V) | 1.2 V to 1.8 V | 0.199 V |
-| startup_release | su_v | 4.3 mV (ss, -40 C, 3.0 V) | 41.5 mV (ff, -40 C, 3.6 V) | at most 0.3 V | 0.258 V |
-| ib2_after_fast_ramp (own) | ib2_fast_ratio | 0.99976 (fs, -40 C, 3.0 V) | 1.00044 (ff, -40 C, 3.6 V) | 0.98 to 1.02 | 0.0196 |
-| ib2_after_slow_ramp (own) | ib2_slow_ratio | 0.99996 (fs, -40 C, 3.6 V) | 1.00004 (sf, -40 C, 3.0 V) | 0.98 to 1.02 | 0.0200 |
+| startup_release | su_v | 2.2 mV (ss, -40 C, 3.0 V) | 14.6 mV (ff, -40 C, 3.6 V) | at most 0.3 V | 0.285 V |
+| ib2_after_fast_ramp (own) | ib2_fast_ratio | 0.99886 (ff, -40 C, 3.0 V) | 1.00092 (ff, 27 C, 3.0 V) | 0.98 to 1.02 | 0.0189 |
+| ib2_after_slow_ramp (own) | ib2_slow_ratio | 0.99999 (fs, -40 C, 3.6 V) | 1.00002 (sf, -40 C, 3.0 V) | 0.98 to 1.02 | 0.0200 |
 
-IB2's operating value runs from 9.09 uA (ss, -40 C, 3.0 V) to 11.79 uA (ff, 125 C, 3.6 V), as the bias cell alone gives it.
-Both ramps end within 0.2 mV of each other on VREF at every point.
+IB2's operating value runs from 9.02 uA (ss, -40 C, 3.0 V) to 11.75 uA (ff, 125 C, 3.6 V), as the bias cell alone gives it.
+
+The pull-up on SU is MSP and MSP2 in series (`doc/bias.md`), because at ff with high R and C, -40 C, 3.6 V high R cuts the core current that MSN sinks while MSP stays strong. There the Miller design's extracted run read SU at 140 mV, and 11 of 40 mismatch samples over 0.3 V (58 mV to 801 mV). The cascode design with the split pull-up reads 20.8 mV, and 17.5 mV to 25.4 mV over the same 40 samples (the crossing table above). In those samples IB2 at the operating point reads 7.70 uA to 9.34 uA, under the 8 uA of ib2_operating in some of them; that row is judged without mismatch.
 
 ### Solver setting
 
@@ -181,7 +256,7 @@ With KLU at ngspice's default pivot threshold (`pivrel` 1e-3), the deck stalls o
 From about 100 us into the fast run Newton needs over 30 iterations a step, the solution jumps by about 0.5 mV on OUT from one step to the next, and the step is cut.
 The rc netlist holds wire resistors from about 3 Ohm to 1e14 Ohm, and the small pivots that the default threshold accepts lose accuracy over that range.
 Sparse and a threshold of 0.1 both solve the same deck in 2 iterations a step.
-So the deck sets `.options pivrel=0.1` for itself, and the other benches keep the default.
+So the deck sets `.options pivrel=0.1` for itself. Since commit 5381342 `signoff/tia.toml` sets it for every deck, because the cascode tia's operating point at tt, -40 C, 3.0 V fell back to a transient op under the default threshold, which left VREF at 0.76 V behind its filter, while dynamic gmin stepping converges there with 0.1 in 11 s.
 
 We timed the fast run alone (200 us, largest step 0.1 us) at ss, -40 C, 3.6 V on one core, on signoff's run folder with the options changed:
 
@@ -226,42 +301,55 @@ Note that the rows can only see a dead bias at -40 C. At the warmer points a mis
 
 ## Faults
 
-| fault | patch | row | result (`.ci/run` at 2345f79) |
+| fault | patch | row | result (`signoff run signoff/tia.toml` at 5381342) |
 |---|---|---|---|
 | rf_short | a met1 strap from Rf's IN end to the join of its last two segments but one, so 18 of 20 segments are bypassed | spec:transimpedance | caught: 5.20 kOhm at ff, -40 C, 3.0 V, all 30 points under 20 kOhm |
-| mim_open | the via3 cuts on Cc's top plate dropped in the ota | spec:phase_margin | caught: 24 of 30 tia_loop runs find no crossover |
-| quarter_input_pair | M1, M2 and their dummies MDP at a quarter of their finger width (2.5 um) in `designs/tia.toml` | spec:input_noise | caught: 6.53 nA at ss, 125 C, 3.0 V, 9 of 30 points over 6 nA |
-| quarter_input_pair_bandwidth | the same | spec:bandwidth | caught: 9.52 MHz at ss, 125 C, 3.0 V, 2 of 30 points under 10 MHz |
-| startup_injector_on | MSN's gate on VSS in the bias cell of both design files, so nothing pulls SU down and the injector stays on | spec:startup_release | caught: su_v 1.02 V to 2.09 V at all 30 points, worst at tt, -40 C, 3.6 V |
+| mim_open | the via3 cuts on Cc's top plate dropped in the ota, so the plate floats off XC | spec:phase_margin | caught: 25 of 30 tia_loop runs find no crossover |
+| quarter_input_pair | M1, M2 and their dummies MDP at a quarter of their finger width (2.5 um) in `designs/tia.toml` | spec:input_noise | caught: 6.45 nA at ss, 125 C, 3.0 V, and the run at fs, -40 C, 3.0 V gave nan (the bench still read `inoise_total` then) |
+| quarter_input_pair_bandwidth | the same | spec:bandwidth | missed, and listed: 10.58 MHz at worst (ss, 125 C, 3.0 V) |
+| quarter_tail | M5 at a quarter of its fingers (2 of 8) | spec:bandwidth | caught: 6.86 MHz at ss, 125 C, 3.0 V, 24 of 30 points under 10 MHz |
+| startup_injector_on | MSN's gate on VSS in the bias cell of both design files, so nothing pulls SU down and the injector stays on | spec:startup_release | caught: su_v 1.00 V to 2.18 V at all 30 points, worst at ss, -40 C, 3.6 V |
+| guard_ring_removed | the input pair's two rows drawn without their tap rings | `make rings` | caught |
+| weak_inversion_sizer | the sizer on weak-inversion equations | `hoy verify tia` | caught |
 
-startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads. With MSU's gate tied to VDD instead, MSN still pulls SU down, and at tt, 27 C su_v read 9.9 mV and 15.1 mV (3.0 V and 3.6 V), so startup_release passed while VREF read 2.87 V and 3.45 V. IB2 read 118 uA and 180 uA there, and its ratio rows passed as well, because the op that gives its operating value carries the same fault. So the row ib2_operating now holds IB2 itself between 8 and 13 uA, which that case would fail.
-SU reads 1 V to 2.1 V rather than VDD, because the pull-up's gate follows VR, and VREF rises to 2.26 V to 3.45 V with the injector on.
-With the pull-up split into MSP and MSP2 (`doc/bias.md`), the fault on the schematic at bbf8bcb reads su_v from 1.00 V to 1.71 V and VREF from 2.22 V to 3.40 V at the 30 points (`signoff sim doc/review/startup_mismatch.toml tia_startup --schematic` on a copy of the tree with the patch applied).
+The quarter-width pair no longer breaks the bandwidth row, because the pair sits in weak inversion (IC 0.061, 0.24 at a quarter width), where its gm hardly follows its width, and the cascode ota's bandwidth is set by Rf and Cf with GBW to spare (design review T1). The fault stays in as a listed miss (`signoff/pending`), so the run ends in SIGNOFF OPEN, and quarter_tail cuts the pair's gm through its current instead.
+Design review R9 expected the quarter-width pair to stay under the noise limit as well. With Rf at 60 kOhm the design's own worst point is at 5.69 nA, so the pair's rise there is enough to break the row (`hoy size` predicts 6.48 nA at ff, 125 C, 3.0 V, high R and C).
+
+startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads. With MSU's gate tied to VDD instead, on the Miller design, MSN still pulled SU down, and at tt, 27 C su_v read 9.9 mV and 15.1 mV (3.0 V and 3.6 V), so startup_release passed while VREF read 2.87 V and 3.45 V. IB2 read 118 uA and 180 uA there, and its ratio rows passed as well, because the op that gives its operating value carries the same fault. So the row ib2_operating holds IB2 itself between 8 and 13 uA, which that case would fail.
+SU reads 1 V to 2.2 V rather than VDD, because the pull-up's gates follow VR.
 A strap from end to end would short the ports IN and FB, and signoff does not simulate a cell whose ports are shorted, so the strap stops two segments short of FB.
-mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin. Over the five runs of this fault so far (three on the design of 03e5aef, two on this one), 22 to 25 of the 30 points lost their value, not always the same ones, and on the design of 03e5aef the points that gave a value read 13.9 to 87.7 degrees.
-
-Design review R9 expected the quarter-width pair to stay under the noise limit, because the pair sits near the flat minimum of noise against width.
-With Rf at 60 kOhm the design's own worst point is already at 5.81 nA, so the quarter-width pair's 12 % rise there (`hoy size` predicted 6.77 nA) is enough to break the row.
+mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin (design review R34). On the Miller design 22 to 25 of the 30 points lost their value over five runs, not always the same ones, and the cascode design loses 25.
 
 ## The loop probe and the closed-loop peak
 
 The loop margin is read from the probe, not from the closed-loop peak, because Cf's own pole flattens the peak (design review R21).
-On the extracted netlist at tt, 27 C, 3.0 V, `tia_loop` reads 50.96 degrees and `tia_ac` a peak of 0.235 dB over zt_ohm. A plain second-order loop with that peak would have a damping of 0.62 and about 60 degrees, so both readings place the margin between 50 and 60 degrees and neither near 35.
-At ff, 27 C, 3.0 V, the worst point, the probe reads 45.24 degrees and the peak of 0.845 dB would suggest 55 degrees, so there the peak hides about 10 degrees.
-Both pairs are from the run folders of `taskset -c 0,1 signoff run signoff/tia.toml` at commit 63556c6.
+On the extracted netlist at tt, 27 C, 3.0 V, `tia_loop` reads 64.1 degrees and `tia_ac` a peak of 0.43 dB over zt_ohm, which a plain second-order loop would put at a damping of 0.59 and about 58 degrees.
+At ff, 125 C, 3.0 V, the worst locked point, the probe reads 54.8 degrees and the peak of 0.92 dB would suggest about 54 degrees. Both pairs are from the run folders of `signoff run signoff/tia.toml` at commit 5381342. With the cascode ota the two readings lie close, while on the Miller design the peak hid about 10 degrees at its worst point.
 
 ## Power
 
-The power at ff, 125 C, 3.6 V, summed by hand from the bias cell's own currents there (`predict_bias` on the schematic, in `build/size/report.md` of `make size` on the tree committed as ce3f7c5) and the ota's mirror ratios, agrees with `tia_op` on the extracted netlist within 0.3 %:
+The power is now greatest at ss and fs with low R and C, 125 C, 3.6 V, not at the locked ff, because about 60 % of IB2 is a Vgs/R current that rises where the nfet is slow (design review R37): the bias cell's Vgs/R branch gives 5.71 uA at ff, 6.50 uA at fs and 6.34 uA at ss there (`doc/bias.md`).
+Summed by hand from the bias cell's own currents at each point (`predict_bias` on the schematic, IB into copies of the ota's diode stack, in `build/size/report.md` of `make size` on the tree committed as 7630d99) and the ota's mirror ratios (4 x IB in the tail, 4 x IB2 in the second stage), at 125 C, 3.6 V with low R and C:
 
-| branch | current there |
-|---|---|
-| first-stage tail, 4 x IB (IB = 14.54 uA) | 58.15 uA |
-| second stage, 14 x IB2 (IB2 = 11.53 uA) | 161.36 uA |
-| bias cell, every branch with the IB and IB2 outputs | 50.40 uA |
-| total, at 3.6 V | 269.92 uA, 0.972 mW |
-| tia_op, extracted | 0.969 mW |
+| branch | ff | fs | ss |
+|---|---|---|---|
+| IB, IB2 | 14.25 uA, 11.53 uA | 14.42 uA, 12.41 uA | 14.59 uA, 12.31 uA |
+| first-stage tail, 4 x IB | 57.02 uA | 57.68 uA | 58.38 uA |
+| second stage, 4 x IB2 | 46.10 uA | 49.64 uA | 49.23 uA |
+| bias cell, every branch with the IB and IB2 outputs | 49.88 uA | 51.69 uA | 51.87 uA |
+| total | 152.99 uA, 0.551 mW | 159.00 uA, 0.572 mW | 159.48 uA, 0.574 mW |
+| tia_op, extracted | 0.549 mW | 0.569 mW | 0.571 mW |
+
+The hand sums agree with tia_op within 0.5 % (the locked run at 5381342 for ff, the crossing study for fs and ss). The budget's 1 mW holds with 43 % to spare at the worst point, against 2 % missed with the Miller ota's 140 uA second stage.
 
 ## What is left
 
 The trim that the input offset waits for, a supply ring, a more compact floorplan for the area row, and the rest of `signoff/pending`.
+The crossing cases are a study outside CI, and the configuration that keeps them in sign-off is the next issue's.
+Known weaknesses of the cascode design:
+
+- The supply reaches OUT through the cascode gate IB at -15.6 dB at 10 MHz on the schematic at tt, 27 C, against -39 dB at 100 kHz where the psrr row is judged (design review T2). A MiM of about 10 pF on IB would take it to -42 dB.
+- The open-QPC margin is 3.6 degrees at its worst crossing. The sizer's corrected model put it 0.6 to 0.9 degrees under the extracted figures at its own points (48.0 against 48.6 degrees at sf, low R and C, 125 C, 3.0 V), which is on the safe side.
+- IB now feeds two stacked diodes, which put the bias cell's IB output 1.8 % to 3.9 % lower than the old 0.9 V hold and at 6.86 uA at ss, -40 C, 3.0 V (bias_corner_spread's stretch row is now missed at its low end too).
+- The common mode of the pair is bounded above by the cascodes: M1 leaves saturation at a VREF between 1.7 V and 1.8 V at sf, high R and C, 125 C, 3.0 V on the schematic (design review T4), and VREF is 1.41 V to 1.62 V.
+- With mismatch at ff with high R and C, -40 C, 3.6 V, IB2 at the operating point falls to 7.70 uA in some samples, under ib2_operating's 8 uA, which is judged without mismatch.
