@@ -15,7 +15,7 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 make          # build hoy, draw the cells into build/tia and sign them off
 make char     # gm/ID, noise and passive tables of every device into build/char
 make test     # the project's own tests; the sizer's tests read build/char, so run make char first
-make size     # rewrite designs/tia.toml from the specification (about 5 minutes on 6 cores)
+make size     # rewrite designs/tia.toml from the specification (about 6 minutes on 4 cores)
 make verify   # the prediction table of the committed design
 make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
 make rc       # the drawn cells' reduced RC netlists into build/extracted_rc, for signoff's extracted key
