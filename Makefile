@@ -5,9 +5,11 @@ HOY := target/release/hoy
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RC_CELLS ?= ota bias tia
-RC_TOLERANCE ?= 10
+RC_TOLERANCE ?= 0
+RC_SHORT ?= VDD,VSS
+JOBS ?= $(shell nproc)
 
-.PHONY: all hoy gen rings rc char size verify signoff test clean
+.PHONY: all hoy gen rings rc rc_repeat compare char size verify signoff test clean
 
 all: signoff
 
@@ -23,13 +25,30 @@ rings: gen
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/bias.gds
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/tia.gds
 
-# Reduced RC netlists of the drawn cells, for signoff's extracted key
+# Reduced RC netlists of the drawn cells, for signoff's extracted key: signoff's own RC
+# extraction with the supplies' wire resistance shorted and bare nodes eliminated
 rc: gen
+	signoff extract signoff/tia.toml $(RC_CELLS)
+	mkdir -p build/extracted_rc
 	for cell in $(RC_CELLS); do \
-		CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) rules/extract_rc.tcl </dev/null || exit 1; \
-		$(PYTHON_EXE) rules/reduce_rc.py $(RC_TOLERANCE) build/extracted_rc/work/$$cell/$$cell.spice \
+		$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) build/extracted/$$cell.spice \
 			build/extracted_rc/$$cell.spice || exit 1; \
 	done
+
+# Two extractions of one layout must reduce to the same text
+rc_repeat: rc
+	rm -rf build/extracted_rc_first && cp -r build/extracted_rc build/extracted_rc_first
+	signoff extract signoff/tia.toml $(RC_CELLS)
+	for cell in $(RC_CELLS); do \
+		$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) build/extracted/$$cell.spice \
+			build/extracted_rc/$$cell.spice || exit 1; \
+		cmp build/extracted_rc_first/$$cell.spice build/extracted_rc/$$cell.spice || exit 1; \
+	done
+	@echo "rc_repeat: the reduced netlists of $(RC_CELLS) are the same from a second extraction"
+
+# Each row's worst point of the last sign-off run again on signoff's own extraction
+compare:
+	$(PYTHON_EXE) rules/compare_rc.py --jobs $(JOBS) --nets tia:IN,OUT,FB,xota_x,xota_xc,xota_n1,xota_n1c,xota_tail signoff/tia.toml signoff/rc_bounds.toml build/extracted
 
 char: hoy
 	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1

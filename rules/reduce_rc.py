@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
-"""Shrinks Magic's flat RC netlist of one cell to a resistor tolerance in ohms."""
+"""Fewer nodes from signoff's flat RC extraction of one cell, for signoff's extracted key."""
 
 import sys
 from collections import defaultdict
+
+# A star of three becomes a triangle of three: the most neighbours for which elimination
+# adds no resistor.
+MOST_NEIGHBOURS = 3
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -13,6 +17,10 @@ def value(text):
         if lower.endswith(suffix):
             return float(lower[: -len(suffix)]) * UNITS[suffix]
     return float(lower)
+
+
+def base(node):
+    return node.split("__", 1)[0]
 
 
 class Netlist:
@@ -28,7 +36,6 @@ def parse(lines):
     netlist = Netlist()
     joined = []
     for number, line in enumerate(lines, 1):
-        # Magic marks floating nodes with an inline comment.
         line = line.split("$", 1)[0].rstrip()
         if line.startswith("+"):
             if not joined:
@@ -53,9 +60,9 @@ def parse(lines):
         elif netlist.header is None or ended:
             raise ValueError(f"line {number}: outside the .subckt")
         elif head.startswith("r") and len(words) == 4:
-            netlist.resistors.append([words[1], words[2], value(words[3])])
+            netlist.resistors.append((number, words[1], words[2], value_at(number, words[3])))
         elif head.startswith("c") and len(words) == 4:
-            netlist.capacitors.append([words[1], words[2], value(words[3])])
+            netlist.capacitors.append((number, words[1], words[2], value_at(number, words[3])))
         elif head.startswith("x"):
             fields = [word for word in words[1:] if "=" not in word]
             if len(fields) < 2:
@@ -65,19 +72,30 @@ def parse(lines):
             raise ValueError(f"line {number}: cannot read '{line}'")
     if netlist.header is None or not ended:
         raise ValueError("no complete .subckt")
-    for resistor in netlist.resistors:
-        if resistor[2] <= 0:
-            raise ValueError(f"a wire resistor of {resistor[2]} ohm")
+    for number, first, second, ohms in netlist.resistors:
+        if not ohms > 0:
+            raise ValueError(f"line {number}: a wire resistor of {ohms:g} ohm")
+        if first == second:
+            raise ValueError(f"line {number}: a wire resistor from {first} to itself")
+    for number, _, _, farads in netlist.capacitors:
+        if farads < 0:
+            raise ValueError(f"line {number}: a capacitor of {farads:g} F")
     return netlist
 
 
-class Nodes:
-    """Union-find over node names; a port, then a whole net's own name, names the group."""
+def value_at(number, text):
+    try:
+        return value(text)
+    except ValueError:
+        raise ValueError(f"line {number}: cannot read the value '{text}'") from None
 
-    def __init__(self, ports, names):
+
+class Nodes:
+    """Union-find; a port, then a net's named node, names the group."""
+
+    def __init__(self, ports):
         self.parent = {}
-        self.rank = {name: 2 for name in names}
-        self.rank.update({name: 3 for name in ports})
+        self.ports = set(ports)
 
     def find(self, name):
         root = name
@@ -87,144 +105,169 @@ class Nodes:
             self.parent[name], name = root, self.parent.get(name, name)
         return root
 
+    def rank(self, name):
+        return (name in self.ports, "__" not in name, name)
+
     def join(self, first, second):
         first, second = self.find(first), self.find(second)
         if first == second:
             return
-        if self.rank.get(second, 0) > self.rank.get(first, 0):
+        if self.rank(second) > self.rank(first):
             first, second = second, first
         self.parent[second] = first
-        self.rank[first] = max(self.rank.get(first, 0), self.rank.get(second, 0))
 
 
-def reduce(netlist, tolerance):
-    terminals = {node for _, nodes, _, _ in netlist.devices for node in nodes}
-    ports = set(netlist.ports)
-    # Magic names a net's pieces NET.tN and NET.nN, and keeps NET itself, which the
-    # benches probe, so that node stays.
-    named = {node for first, second, _ in netlist.resistors + netlist.capacitors
-             for node in (first, second) if "." not in node}
-    nodes = Nodes(ports, named)
-
-    # short every wire resistor under the tolerance
-    for first, second, ohms in netlist.resistors:
-        if ohms < tolerance:
+def reduce(netlist, tolerance, shorted):
+    # The benches feed the supplies from ideal sources at the ports, and their meshes hold most
+    # of the resistors, so a supply named with --short loses all its wire resistance.
+    nodes = Nodes(netlist.ports)
+    for _, first, second, ohms in netlist.resistors:
+        if ohms < tolerance or base(first) in shorted:
+            if base(first) != base(second):
+                raise ValueError(f"a wire resistor joins {first} and {second}, two nets")
             nodes.join(first, second)
 
-    resistors = defaultdict(float)
-    for first, second, ohms in netlist.resistors:
-        if ohms < tolerance:
-            continue
+    kept = {nodes.find(port) for port in netlist.ports}
+    for _, terminals, _, _ in netlist.devices:
+        kept.update(nodes.find(node) for node in terminals)
+    for _, first, second, _ in netlist.resistors + netlist.capacitors:
+        for node in (first, second):
+            if "__" not in node:
+                kept.add(nodes.find(node))
+
+    conductance = defaultdict(dict)
+    for _, first, second, ohms in netlist.resistors:
         first, second = nodes.find(first), nodes.find(second)
         if first == second:
             continue
-        pair = (min(first, second), max(first, second))
-        resistors[pair] += 1.0 / ohms
-    resistors = {pair: 1.0 / conductance for pair, conductance in resistors.items()}
-
-    capacitors = defaultdict(float)
-    for first, second, farads in netlist.capacitors:
-        first, second = nodes.find(first), nodes.find(second)
-        if first != second:
-            capacitors[(min(first, second), max(first, second))] += farads
-
-    kept = {nodes.find(name) for name in terminals | ports | named}
-
-    # join chains through nodes that hold no device and no port
-    neighbours = defaultdict(dict)
-    for (first, second), ohms in resistors.items():
-        neighbours[first][second] = ohms
-        neighbours[second][first] = ohms
+        conductance[first][second] = conductance[first].get(second, 0.0) + 1.0 / ohms
+        conductance[second][first] = conductance[first][second]
     coupled = defaultdict(dict)
-    for (first, second), farads in capacitors.items():
-        coupled[first][second] = farads
-        coupled[second][first] = farads
+    for _, first, second, farads in netlist.capacitors:
+        first, second = nodes.find(first), nodes.find(second)
+        if first == second:
+            continue
+        coupled[first][second] = coupled[first].get(second, 0.0) + farads
+        coupled[second][first] = coupled[first][second]
 
-    def move_capacitance(node, shares):
-        for other, farads in coupled.pop(node, {}).items():
+    # a bare node with no resistor is a piece that no wire reaches: it can't be placed
+    for node in sorted(set(coupled) - set(conductance) - kept):
+        raise ValueError(f"the piece {node} has capacitance and no wire to its net")
+
+    # Bare nodes go by the star-mesh rule, exact at DC, and hand their capacitance to their
+    # neighbours in conductance shares, which is right while a node's RC time is far under the
+    # circuit's. Only nodes of at most three neighbours go, fewest first and ties by name, so
+    # no step adds a resistor; the rest keep the extraction's names.
+    bare = {node for node in conductance if node not in kept}
+    while bare:
+        node = min(bare, key=lambda name: (len(conductance[name]), name))
+        if len(conductance[node]) > MOST_NEIGHBOURS:
+            break
+        bare.discard(node)
+        links = conductance.pop(node)
+        total = sum(links.values())
+        for other in links:
+            del conductance[other][node]
+        neighbours = sorted(links)
+        for index, first in enumerate(neighbours):
+            for second in neighbours[index + 1:]:
+                added = links[first] * links[second] / total
+                conductance[first][second] = conductance[first].get(second, 0.0) + added
+                conductance[second][first] = conductance[first][second]
+        for other, farads in sorted(coupled.pop(node, {}).items()):
             del coupled[other][node]
-            for target, share in shares:
+            for target in neighbours:
                 if target != other:
-                    coupled[target][other] = coupled[target].get(other, 0.0) + farads * share
+                    share = farads * links[target] / total
+                    coupled[target][other] = coupled[target].get(other, 0.0) + share
                     coupled[other][target] = coupled[target][other]
 
-    pending = [node for node in list(neighbours) if node not in kept]
-    while pending:
-        node = pending.pop()
-        if node in kept or node not in neighbours:
-            continue
-        links = neighbours[node]
-        if len(links) == 1:
-            (other, _), = links.items()
-            del neighbours[other][node]
-            del neighbours[node]
-            move_capacitance(node, [(other, 1.0)])
-            pending.append(other)
-        elif len(links) == 2:
-            (first, first_ohms), (second, second_ohms) = links.items()
-            del neighbours[first][node]
-            del neighbours[second][node]
-            del neighbours[node]
-            ohms = first_ohms + second_ohms
-            if second in neighbours[first]:
-                ohms = 1.0 / (1.0 / ohms + 1.0 / neighbours[first][second])
-            neighbours[first][second] = ohms
-            neighbours[second][first] = ohms
-            # Each end takes the share of the node's capacitance that lies nearer to it.
-            move_capacitance(node, [(first, second_ohms / (first_ohms + second_ohms)),
-                                    (second, first_ohms / (first_ohms + second_ohms))])
-            pending.extend([first, second])
-
+    names = canonical_names(netlist, nodes, kept, bare)
     resistors = {}
-    for first, links in neighbours.items():
-        for second, ohms in links.items():
-            if first < second:
-                resistors[(first, second)] = ohms
+    for first, links in conductance.items():
+        for second, siemens in links.items():
+            pair = tuple(sorted((names[first], names[second])))
+            if pair[0] != pair[1]:
+                resistors[pair] = 1.0 / siemens
     capacitors = {}
     for first, links in coupled.items():
         for second, farads in links.items():
-            if first < second and farads > 0:
-                capacitors[(first, second)] = farads
-    return nodes, resistors, capacitors
+            pair = tuple(sorted((names[first], names[second])))
+            if pair[0] != pair[1] and farads > 0:
+                capacitors[pair] = farads
+    return nodes, names, resistors, capacitors
 
 
-def spice_name(name):
-    return name.replace(".", "__")
+def canonical_names(netlist, nodes, kept, bare):
+    # Two extractions of one layout number a net's pieces apart, so a kept piece is named after
+    # the first device terminal it touches, NET__<device>_<terminal index>.
+    names = {}
+    for node in kept:
+        if node in nodes.ports or "__" not in node:
+            names[node] = node
+    # bare nodes that stay keep the extraction's name, which holds no terminal's number
+    for node in bare:
+        names[node] = node
+    for device, terminals, _, _ in netlist.devices:
+        for index, terminal in enumerate(terminals):
+            node = nodes.find(terminal)
+            if node not in names:
+                names[node] = f"{base(node)}__{device.lower()}_{index}"
+    missing = (kept | bare) - set(names)
+    if missing:
+        raise ValueError(f"no name for the kept node {sorted(missing)[0]}")
+    if len(set(names.values())) != len(names):
+        raise ValueError("two kept nodes were given one name")
+    return names
 
 
-def write(netlist, nodes, resistors, capacitors, tolerance, output):
-    output.write(f"* {netlist.header}, reduced from Magic's RC extraction at {tolerance:g} ohm\n")
+def write(netlist, nodes, names, resistors, capacitors, tolerance, shorted, output):
+    rule = f"wire resistors under {tolerance:g} ohm shorted" if tolerance > 0 else "no wire resistor shorted by value"
+    short = ", ".join(sorted(shorted)) or "none"
+    output.write(f"* {netlist.header}, reduced by rules/reduce_rc.py from signoff's RC extraction: {rule}; "
+                 f"nets shorted whole: {short}; other bare nodes eliminated\n")
     output.write(f".subckt {netlist.header} {' '.join(netlist.ports)}\n")
     for name, terminals, model, parameters in netlist.devices:
-        renamed = [spice_name(nodes.find(node)) for node in terminals]
+        renamed = [names[nodes.find(node)] for node in terminals]
         output.write(" ".join([name, *renamed, model, *parameters]) + "\n")
     for index, ((first, second), ohms) in enumerate(sorted(resistors.items())):
-        output.write(f"Rw{index} {spice_name(first)} {spice_name(second)} {ohms:.6g}\n")
+        output.write(f"Rw{index} {first} {second} {ohms:.6g}\n")
     for index, ((first, second), farads) in enumerate(sorted(capacitors.items())):
-        output.write(f"Cw{index} {spice_name(first)} {spice_name(second)} {farads * 1e15:.6g}f\n")
+        output.write(f"Cw{index} {first} {second} {farads * 1e15:.6g}f\n")
     output.write(f".ends {netlist.header}\n")
 
 
+USAGE = "usage: reduce_rc.py [--short NET,NET] TOLERANCE_OHM EXTRACTED.spice OUT.spice\n"
+
+
 def main(arguments):
+    shorted = set()
+    if arguments[:1] == ["--short"]:
+        if len(arguments) < 2:
+            sys.stderr.write(USAGE)
+            return 2
+        shorted = {name for name in arguments[1].split(",") if name}
+        arguments = arguments[2:]
     if len(arguments) != 3:
-        sys.stderr.write("usage: reduce_rc.py TOLERANCE_OHM MAGIC.spice OUT.spice\n")
+        sys.stderr.write(USAGE)
         return 2
     try:
         tolerance = float(arguments[0])
-        if not tolerance > 0:
-            raise ValueError(f"tolerance {arguments[0]} is not above 0")
+        if not tolerance >= 0:
+            raise ValueError(f"tolerance {arguments[0]} is under 0")
         with open(arguments[1]) as source:
             netlist = parse(source.readlines())
-        if any(name != spice_name(name) for name in netlist.ports):
-            raise ValueError("a port name holds a dot")
-        nodes, resistors, capacitors = reduce(netlist, tolerance)
+        for name in sorted(shorted):
+            if name not in netlist.ports:
+                raise ValueError(f"--short names {name}, which is not a port of {netlist.header}")
+        nodes, names, resistors, capacitors = reduce(netlist, tolerance, shorted)
     except (OSError, ValueError) as problem:
         sys.stderr.write(f"reduce_rc: {arguments[1]}: {problem}\n")
         return 1
 
     with open(arguments[2], "w") as output:
-        write(netlist, nodes, resistors, capacitors, tolerance, output)
-    before = sum(farads for _, _, farads in netlist.capacitors)
+        write(netlist, nodes, names, resistors, capacitors, tolerance, shorted, output)
+    before = sum(farads for _, _, _, farads in netlist.capacitors)
     after = sum(capacitors.values())
     print(f"reduce_rc: {netlist.header}: {len(netlist.resistors)} resistors to {len(resistors)}, "
           f"{before * 1e15:.1f} fF to {after * 1e15:.1f} fF")

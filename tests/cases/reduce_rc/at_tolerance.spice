@@ -1,6 +1,6 @@
 * one wire resistor of exactly 10 ohm between two gates
 .subckt cell A VSS
 X0 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
-X1 VSS A.t1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
-R0 A A.t1 10
+X1 VSS A__t1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+Rw0 A A__t1 10
 .ends

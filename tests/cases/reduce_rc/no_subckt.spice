@@ -1,3 +1,3 @@
 * devices with no .subckt around them
 X0 VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
-R0 A A.t1 10
+Rw0 A A__t1 10

@@ -1,7 +1,7 @@
 * a wire node with 10 ohm towards A and 30 ohm towards B
 .subckt cell A B VSS
 X0 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
-R0 A A.n1 10
-R1 A.n1 B 30
-C0 A.n1 VSS 4f
+Rw0 A A__n1 10
+Rw1 A__n1 B 30
+Cw0 A__n1 VSS 4f
 .ends
