@@ -13,7 +13,13 @@ JOBS ?= $(shell nproc)
 
 all: signoff
 
-hoy:
+# A fault's copy of the tree has another path, which makes cargo rebuild the crate, so the
+# binary is rebuilt only when a source is newer than it.
+HOY_SOURCES := $(shell find src -name '*.rs') Cargo.toml Cargo.lock
+
+hoy: $(HOY)
+
+$(HOY): $(HOY_SOURCES)
 	$(CARGO) build --release --locked
 
 gen: hoy
@@ -25,30 +31,31 @@ rings: gen
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/bias.gds
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/tia.gds
 
-# Reduced RC netlists of the drawn cells, for signoff's extracted key: signoff's own RC
+# Reduced RC netlists of the drawn cells, which sign-off simulates: signoff's own RC
 # extraction with the supplies' wire resistance shorted and bare nodes eliminated
 rc: gen
-	signoff extract signoff/tia.toml $(RC_CELLS)
+	signoff run signoff/tia_pex.toml --only pex --out build/rc/pex
 	mkdir -p build/extracted_rc
 	for cell in $(RC_CELLS); do \
-		$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) build/extracted/$$cell.spice \
+		$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) build/rc/pex/netlists/$$cell.spice \
 			build/extracted_rc/$$cell.spice || exit 1; \
 	done
 
 # Two extractions of one layout must reduce to the same text
 rc_repeat: rc
-	rm -rf build/extracted_rc_first && cp -r build/extracted_rc build/extracted_rc_first
-	signoff extract signoff/tia.toml $(RC_CELLS)
+	signoff run signoff/tia_pex.toml --only pex --out build/rc/pex_again
+	mkdir -p build/rc/reduced_again
 	for cell in $(RC_CELLS); do \
-		$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) build/extracted/$$cell.spice \
-			build/extracted_rc/$$cell.spice || exit 1; \
-		cmp build/extracted_rc_first/$$cell.spice build/extracted_rc/$$cell.spice || exit 1; \
+		$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) build/rc/pex_again/netlists/$$cell.spice \
+			build/rc/reduced_again/$$cell.spice || exit 1; \
+		cmp build/extracted_rc/$$cell.spice build/rc/reduced_again/$$cell.spice || exit 1; \
 	done
-	@echo "rc_repeat: the reduced netlists of $(RC_CELLS) are the same from a second extraction"
+	@echo "rc_repeat: a second extraction of $(RC_CELLS) reduces to the same text"
 
-# Each row's worst point of the last sign-off run again on signoff's own extraction
+# Each row's worst point of the last sign-off again on signoff's own extraction
 compare:
-	$(PYTHON_EXE) rules/compare_rc.py --jobs $(JOBS) --nets tia:IN,OUT,FB,xota_x,xota_xc,xota_n1,xota_n1c,xota_tail signoff/tia.toml signoff/rc_bounds.toml build/extracted
+	$(PYTHON_EXE) rules/compare_rc.py --jobs $(JOBS) --nets tia:IN,OUT,FB,xota_x,xota_xc,xota_n1,xota_n1c,xota_tail \
+		signoff/tia.toml signoff/rc_bounds.toml build/rc/pex/netlists
 
 char: hoy
 	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1
@@ -60,8 +67,9 @@ size: hoy
 verify: hoy
 	$(HOY) verify tia
 
-signoff: gen
+signoff: rc
 	signoff run signoff/tia.toml
+	signoff run signoff/tia_crossings.toml
 
 test:
 	$(CARGO) test --release --locked --lib --bins --tests --examples

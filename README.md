@@ -6,19 +6,20 @@ The first block is the low-noise QPC current read-out of the spin-qubit read-out
 
 Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA, the bias and the top cell.
 The bias cell is designed by hand in `designs/bias.toml` (see `doc/bias.md`), and the top cell is described in `doc/tia.md`.
-Every binding row of the read-out, and the project's own rows (IB2 after each start-up ramp and the loop margin with the QPC pinched off), are met on the extracted netlists at the specification's 30 points and at the 54 points of the corner-crossing study (`doc/review/corner_crossings.toml`, run outside CI). The stretch rows, the supply ring, the Monte Carlo part of `hoy verify`, the datasheet and the LDO are still to come.
+Every binding row of the read-out, and the project's own rows (IB2 after each start-up ramp and the loop margin with the QPC pinched off), are met on the extracted netlists at the specification's 30 points and at the 54 points of the corner-crossing study (`doc/review/corner_crossings.toml`, run outside CI), and CI holds each row at its worst crossing point (`signoff/tia_crossings.toml`). The stretch rows, the supply ring, the Monte Carlo part of `hoy verify`, the datasheet and the LDO are still to come.
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
 ```sh
-make          # build hoy, draw the cells into build/tia and sign them off
+make          # build hoy, draw the cells into build/tia, reduce their extraction and sign them off with both configurations
 make char     # gm/ID, noise and passive tables of every device into build/char
 make test     # the project's own tests; the sizer's tests read build/char, so run make char first
 make size     # rewrite designs/tia.toml from the specification (about 6 minutes on 4 cores)
 make verify   # the prediction table of the committed design
 make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
-make rc       # the drawn cells' reduced RC netlists into build/extracted_rc, for signoff's extracted key
+make rc       # signoff's RC extraction of the drawn cells, reduced into build/extracted_rc, which sign-off simulates
+make compare  # each row's worst point of the last sign-off again on signoff's own extraction (after make)
 ```
 
 `hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,ff,sf,fs` writes one CSV table for each device, corner and temperature under `build/char/`, with `--jobs` ngspice runs at a time (one a core unless told otherwise).
@@ -34,7 +35,8 @@ The model, the search and their figures are described in `doc/size.md`.
 
 `make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
 It ends in `SIGNOFF OPEN` today, because one fault (quarter_input_pair_bandwidth) no longer breaks its row on the cascode ota and stands in `signoff/pending` as a listed miss.
-`signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec` runs the same rows at the corner crossings (passives against transistors), which the specification's corners do not pair; it takes about an hour on 3 cores.
+`signoff run signoff/tia_crossings.toml` judges the same rows at the corner crossings (passives against transistors), which the specification's corners do not pair, each at the point of its worst crossing figure, with limits copied from the specification, and CI runs it after `signoff/tia.toml`. `doc/tia.md` says which corners and rows are the specification's and which are ours. The whole study, `signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec`, runs every row at all 54 crossing points outside CI.
+Both configurations simulate the reduced netlists of `make rc`: signoff's own RC extraction with the supplies' wire resistance shorted and bare wire nodes eliminated, every capacitor kept. `make compare` runs each row's worst point again on the full extraction and fails past the bounds of `signoff/rc_bounds.toml` (`doc/run_time.md`, The reduced netlist).
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
 
 ## Tools it needs
@@ -65,10 +67,10 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `src/design` | the typed device tree and its netlist writer |
 | `src/layout` | geometry, device generators, the ota, bias and tia cells, GDS and LEF writers |
 | `specs/` | the read-out's specification for the sizer |
-| `rules/` | our own rule deck for the guard rings (KLayout Python), the reduced RC extraction (Magic Tcl and Python), and the sums of extracted capacitance on each net that the sizer's wiring allowance is fitted to (`net_capacitance.py`) |
+| `rules/` | our own rule deck for the guard rings (KLayout Python), the reduction of signoff's RC extraction and its comparison with the full one (`reduce_rc.py`, `compare_rc.py`), and the sums of extracted capacitance on each net that the sizer's wiring allowance is fitted to (`net_capacitance.py`) |
 | `designs/` | design files (`tia.toml`, written by `hoy size`) |
 | `benches/` | ngspice decks judged by signoff (`ota_*`, `bias_op`, `tia_*`), the bias cell's start-up deck, and the prediction benches of `hoy verify` (`predict_*`), with their shared source model `qpc_source.inc` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`tia.toml`, `tia_crossings.toml`), the locked limits, the reduced netlist's bounds and the pending list |
 | `tests/` | tests of our own code, `tests/cases/` (inputs we wrote), `tests/fixtures/` (files taken from elsewhere) and `tests/faults/` (deliberate test bugs as patches) |
 | `examples/` | the benchmark's two programs, run by `doc/bench/noise_grid.sh` |
 | `doc/` | design review with the decks and configurations of its studies (`doc/review/`, the corner crossings among them), notes on each cell and tool, the run times (`doc/run_time.md`), and the sizer's benchmark (`doc/bench/`) |

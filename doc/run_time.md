@@ -32,22 +32,50 @@ With the tia cell drawn, one deck on one core on signoff's rc netlist (`taskset 
 Issue 10's decks, timed as drafts, take 10.7 s for tia_noise, which must run on the Sparse solver because ngspice refuses a noise analysis under KLU, and 3.0 s a sample for tia_offset.
 The first draft of tia_startup did not finish: its first run (ss, -40 C, 3.6 V) passed signoff's 30 minutes a run inside the 10 us ramp, because KLU at ngspice's default pivot threshold stalls on the rc netlist's spread of wire resistances. The finished deck sets `.options pivrel=0.1` for itself and takes 19 to 22 s a point on one core (`doc/tia.md`, Start-up).
 
-`make rc` writes the project's own reduced netlists (`rules/extract_rc.tcl` runs Magic's resistance extraction, and `rules/reduce_rc.py` merges wire resistors under 10 Ohm and joins chains through bare nodes). The tia's netlist shrinks from 13,100 to 3,615 resistors, and signoff's lvs and pex accept it through the `extracted` key (tia 2,379 fF against 1,932 fF in signoff's own).
-On the design of 03e5aef the two netlists agree as follows, one deck on one core each:
+## The reduced netlist
 
-| deck, point | full rc | reduced | full figure | reduced figure |
-|---|---|---|---|---|
-| tia_loop, ff, 27 C, 3.0 V | 11.3 s | 3.5 s | 41.76 deg | 41.94 deg |
-| tia_loop, ss, 125 C, 3.0 V | 12.9 s | 4.0 s | 53.32 deg | 53.41 deg |
-| tia_ac, ff, 27 C, 3.0 V | 3.8 s | 2.3 s | 18.20 MHz | 18.81 MHz |
-| tia_ac, ss, 125 C, 3.0 V | 5.5 s | 2.2 s | 10.04 MHz | 10.16 MHz |
-| tia_op, fs, -40 C, 3.0 V | 4.7 s | 1.2 s | 0.5846 mW | 0.5839 mW |
-| ota_ac, fs, -40 C, 3.0 V | 15.2 s | 3.5 s | 71.11 dB | 71.14 dB |
-| tia_noise draft, ss, 125 C, 3.0 V | 11.7 s | 1.8 s | 5.051 nA | 5.059 nA |
-| tia_startup draft, ss, -40 C, 3.6 V | over 1,800 s | 8.8 to 9.9 s | none | VREF 1.540 V |
+Since commit 5381342 the read-out's decks take most of CI. On signoff's own rc netlist one tia_loop deck takes 23 s on one core (tt, 27 C, 3.0 V, design of 7630d99), and 3 s of that is loading the kit's model files. With every wire resistor shorted the same deck takes 4.2 s and reads the margin 0.008 degrees higher, and with only VDD's and VSS's wire resistors shorted it takes 5.7 s and reads 0.007 degrees higher. The supplies hold 7,312 of the tia's 9,322 wire resistors, in dense meshes through the tap rings whose pieces carry no current, and they cost most of the deck's time. The benches feed both supplies from ideal sources at the ports.
 
-The reduced netlist reads the bandwidth 1.2 % high at ss, 125 C and 3.3 % high at ff, and its inner nets take the top cell's label names (SU rather than xbias_su). Its whole spec stage, with the drafts of issue 10 at every point, took 504 s on 2 cores.
-signoff does not use it: every row is judged on signoff's own rc netlist, which the start-up deck can now run on.
+So `make rc` takes signoff's own RC extraction of each cell (`signoff run signoff/tia_pex.toml --only pex`, into `build/rc/pex/netlists`) and `rules/reduce_rc.py` writes `build/extracted_rc`, which signoff simulates through the `extracted` key. `signoff extract` writes the same netlists, which reduce to the same bytes, but it refuses a layout that does not match its schematic, and every layout fault's build must extract its own faulted layout, since signoff would otherwise judge the fault on the reduced netlist copied from the clean build (tried with rf_short: its row passed). The reduction:
+
+- every wire resistor of VDD and VSS is shorted into the port,
+- every other bare node (no port, no device terminal, not the net's named node) with at most three neighbours is eliminated by the star-mesh rule, exact at DC, and hands its capacitance to its neighbours in conductance shares,
+- every other capacitor is kept as it is, and a kept piece is named after the first device terminal it touches.
+
+The tia keeps 1,993 of 9,322 wire resistors, the ota 814 of 9,221 and the bias 1,151 of 6,467. The capacitance on every net is signoff's own: IN 95.979 fF, OUT 60.959 fF, FB 23.435 fF, X 26.918 fF, XC 87.311 fF, N1 50.880 fF, N1C 52.212 fF (52.213 fF on the full netlist) and the tail 100.302 fF on both, and `make compare` holds these nets within 1 %. The first reducer read Magic's own resistance extraction, which carries the coupling capacitance of the first extraction beside the capacitance that extresist spreads over the pieces, so it counted coupling twice (2,379 fF against 1,932 fF on the tia). Two extractions of one layout number the pieces apart (3,526 lines of the bias netlist differed between two runs of `signoff extract`), and the reduced netlists of both are the same bytes, which `make rc_repeat` checks in CI.
+
+One deck on one core, tt, 27 C, 3.0 V or 3.3 V, design of 7630d99:
+
+| deck | full rc | reduced |
+|---|---|---|
+| tia_loop | 23.3 s | 5.4 to 7.9 s |
+| tia_loop_open | about 17 s | 4.5 to 6.8 s |
+| tia_noise | 31.5 s | 7.9 s |
+| tia_startup | 37 s | 11.0 s |
+| tia_ac | 10.6 s | 5.1 s |
+| tia_op | 14.2 s | 4.4 to 5.5 s |
+
+The spec stage of `signoff/tia.toml` on the reduced netlists took 237 s on 8 cores (1,723 s of CPU), against 1,108 s on 8 cores on the full netlists at 5381342.
+
+Over all 30 points of every row of `signoff/tia.toml` (the spec stage of both runs, design of 7630d99), the reduced netlist reads:
+
+| row | reduced minus full |
+|---|---|
+| ota_dc_gain | +0.011 to +0.024 dB |
+| bandwidth | -0.18 % to -0.08 % |
+| transimpedance | 0 to +0.0003 % |
+| phase_margin | -0.019 to +0.034 degrees |
+| phase_margin_qpc_open | -0.039 to +0.021 degrees |
+| input_noise | -0.065 % to +0.064 % |
+| input_node_noise | -0.19 % to -0.11 % |
+| power | -0.17 % to -0.12 % |
+| startup, startup_slow_ramp | -2.4 mV to -1.3 mV |
+| startup_release | -0.48 mV to -0.40 mV |
+| ib2_operating | -2.6 % to -1.8 % |
+| ib2_after_fast_ramp | -0.0013 to +0.0015 |
+| ib2_after_slow_ramp | -0.00002 to +0.00002 |
+
+IB2 differs most because the bench's replica takes IB2's gate voltage against the VSS port, so on the full netlist it also reads the drop on the ota's VSS wiring. The bounds in `signoff/rc_bounds.toml` are two to three times these differences, on each side apart. `make compare` (`rules/compare_rc.py`) runs the worst point of each binding and own row of the last sign-off again with the cells of signoff's own extraction in the same deck, and fails when the two figures lie further apart than the bound, when the full figure misses the row's limit, or when the worst reduced figure misses the limit tightened by the bound on the unsafe side. So a margin smaller than the bound can't pass on the reduced netlist's error (design review R36). On the design of 7630d99 all 19 worst points of `signoff/tia.toml` and all 31 of `signoff/tia_crossings.toml` are within their bounds; the largest unsafe differences are +0.036 degrees of phase margin and +0.044 mV of systematic offset.
 
 `make size` took 165.6 s on 8 threads and 624.1 s on one at commit 2d0e16f (`doc/bench/noise_grid.sh`, timings in `doc/bench/noise_grid.md`).
 It is not part of CI; `make verify`, which CI runs, takes a few seconds.

@@ -109,6 +109,19 @@ Each row's worst figure over the locked and crossing points, on the netlists ext
 Both columns are whole runs of the study (`signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec -j 2` on a copy of the tree at 1f3f227 with the study's files added, and `-j 3` at 5381342), taken together with the locked points of `signoff run signoff/tia.toml` at the same commits. The Miller column's study ran with KLU at its default pivot threshold. On the cascode design the study's tia_noise read no value at fs, high R and C, -40 C, 3.6 V, where `inoise_total` gave nan; the noise rows of the cascode column are from `signoff sim doc/review/corner_crossings.toml tia_noise` at all 54 points with the bench's trapezoid integral (commit c7b0f6f), and every other figure is from the study's run.
 Low R and C, not the transistors' corner, sets the loop margin: with the cascode ota both margins are least at sf and ss with low R and C, 125 C, 3.0 V, within 0.6 degrees of the locked ff's.
 
+### The crossings in sign-off
+
+The study's 54 points a row are too many for CI, so `signoff/tia_crossings.toml` keeps the point of each row's worst crossing figure above: ff with high R and C at 125 C and 3.0 V for the bandwidth, the input noise and the ota's gain, sf with low R and C at 125 C and 3.0 V for both margins, ss with low R and C at 125 C and 3.6 V for the power, and so on, 14 points in all. A row that is two-sided (VREF, IB2) holds its least and its greatest point as two rows. The start-up release with mismatch is there too, 40 fixed-seed samples at ff with high R and C, -40 C, 3.6 V. CI runs the configuration whole after `signoff/tia.toml` and fails when it fails. Its first run on the reduced netlists met every row (`signoff run signoff/tia_crossings.toml --only spec`, design of 7630d99): 54.23 degrees of margin and 48.64 with the QPC open at sf, low R and C, 125 C, 3.0 V, 10.92 MHz and 5.733 nA at ff, high R and C, 125 C, 3.0 V, 0.570 mW at ss, low R and C, 125 C, 3.6 V, and SU 17.2 mV to 25.1 mV over the 40 samples.
+
+The two configurations differ in whose rows they hold:
+
+| configuration | corners | rows | limits |
+|---|---|---|---|
+| `signoff/tia.toml` | the specification's five (tt, ss with high R and C, ff with low, sf, fs) | the specification's rows at their 30 points, and our own rows beside them (the open-QPC margin, IB2 after each ramp) | the locked `signoff/tia.limits.toml`, and ours for our own rows |
+| `signoff/tia_crossings.toml` | ours: tt and the seven crossings that hold a worst figure | copies of the binding rows and our own rows, each at its one worst point, the systematic offset and the start-up release with mismatch | copied unchanged from the specification's rows, and ours for our own rows |
+
+The specification asks that a case found harder than its corners stay as a row, which is why the crossing file exists, and signoff says of it that its limits are its own, since it includes no locked file. If a later design moves a row's worst point to another crossing, the study finds it and the point moves here.
+
 ## The open QPC
 
 The QPC is not always 25 kOhm. It runs from about 12.9 kOhm on its first plateau to open at pinch-off, which every gate sweep passes through, and a QPC bias referenced to IN takes the 25 kOhm out of the loop in the same way.
@@ -345,7 +358,7 @@ The hand sums agree with tia_op within 0.5 % (the locked run at 5381342 for ff, 
 ## What is left
 
 The trim that the input offset waits for, a supply ring, a more compact floorplan for the area row, and the rest of `signoff/pending`.
-The crossing cases are a study outside CI, and the configuration that keeps them in sign-off is the next issue's.
+The whole crossing study stays outside CI; CI holds each row at its worst crossing point only (`signoff/tia_crossings.toml`).
 Known weaknesses of the cascode design:
 
 - The supply reaches OUT through the cascode gate IB at -15.6 dB at 10 MHz on the schematic at tt, 27 C, against -39 dB at 100 kHz where the psrr row is judged (design review T2). A MiM of about 10 pF on IB would take it to -42 dB.
