@@ -342,6 +342,68 @@ fn header_matches_the_kits_lib_section() {
     close("id", run_reference("ours", &ours)["id"], run_reference("kit", &kit)["id"], 1e-9);
 }
 
+/// The decks of a job include the kit's subcircuit cut to the bins of the job's size. Beside the
+/// whole models_fet.spice it must print the same digits and pick the same bin: inside a bin, on
+/// the nfet's 5 um width edge, 10 nm either side of a length edge, and 0.5 nm past one, where
+/// both bins hold the gate and ngspice goes by their order.
+#[test]
+fn subcircuit_cut_prints_what_the_whole_model_file_prints() {
+    let models = models();
+    let cases = [
+        (DeviceKind::Nfet5, 5.0, 1.01),
+        (DeviceKind::Nfet5, 10.0, 0.99),
+        (DeviceKind::Nfet5, 10.0, 1.0005),
+        (DeviceKind::Pfet5, 5.0, 2.01),
+        (DeviceKind::Pfet5, 10.0, 20.0),
+    ];
+    for (device, w_um, l_um) in cases {
+        let folder = tempfile::tempdir().unwrap();
+        let cut = folder.path().join("cut.spice");
+        std::fs::write(&cut, models.fet_cut(device.model(), w_um, l_um).unwrap()).unwrap();
+
+        let model = device.model();
+        let sign = if device == DeviceKind::Pfet5 { -1.0 } else { 1.0 };
+        let mut body = format!("Vg g 0 {}\nVd d 0 {}\nVb b 0 {}\nX1 d g 0 b {model} w={w_um} l={l_um} nf=1\n", sign * 1.2, sign * 1.0, -sign * 0.4);
+        body.push_str(".control\nset numdgt=16\nop\n");
+        for param in ["id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat"] {
+            body.push_str(&format!("let {param} = @m.x1.m{model}[{param}]\n"));
+        }
+        body.push_str(&format!("print id gm gds gmbs cgg vth vdsat\nshowmod m.x1.m{model} : lmin lmax wmin wmax\n.endc\n.end\n"));
+        let whole = format!("* whole\n{}{body}", models.header("ss", -40.0, spice::Part::Mos).unwrap());
+        let ours = format!("* cut\n{}{body}", models.header_with_fet("ss", -40.0, &cut).unwrap());
+        let (whole, ours) = (spice::run(folder.path(), "whole", &whole).unwrap(), spice::run(folder.path(), "cut", &ours).unwrap());
+        let at = format!("{model} W = {w_um} um, L = {l_um} um");
+        assert_eq!(ours.raw_values().len(), 7, "{at}");
+        assert_eq!(whole.raw_values(), ours.raw_values(), "{at}");
+        assert_eq!(whole.showmod(), ours.showmod(), "{at}");
+    }
+}
+
+/// make char runs in build/run, a folder given relative to the checkout.
+#[test]
+fn decks_find_their_model_cut_from_a_relative_run_folder() {
+    let scratch = tempfile::tempdir_in(env!("CARGO_TARGET_TMPDIR")).unwrap();
+    let relative = scratch.path().strip_prefix(std::env::current_dir().unwrap()).unwrap();
+    assert!(relative.is_relative());
+    let mut plan = Plan::standard();
+    plan.vds = vec![1.65];
+    plan.vsb = vec![0.0];
+    let job = job(DeviceKind::Nfet5, 2.01);
+    let (dc, bin) = mos::sweep(&models(), relative, &job, &plan).unwrap();
+    assert_eq!((dc.len(), bin.model.as_str()), (plan.vgs_points(), "nhv_model.17"));
+    let noise = mos::noise(&models(), relative, &job, &plan, &[Bias { vgs: 1.0, vds: 1.65, vsb: 0.0 }]).unwrap();
+    assert_eq!(noise.len(), 1);
+}
+
+#[test]
+fn gate_shorter_than_every_bin_fails_naming_device_and_size() {
+    let folder = tempfile::tempdir().unwrap();
+    let error = mos::sweep(&models(), folder.path(), &job(DeviceKind::Nfet5, 0.3), &Plan::standard()).unwrap_err();
+    let text = format!("{error:#}");
+    assert!(text.contains("no bin of sky130_fd_pr__nfet_g5v0d10v5 holds W = 10 um, L = 0.3 um"), "{text}");
+    assert!(text.contains("models_fet.spice"), "{text}");
+}
+
 fn hoy_char(args: &[&str], pdk_root: Option<&Path>) -> (bool, String, tempfile::TempDir) {
     let scratch = tempfile::tempdir().unwrap();
     let mut command = Command::new(env!("CARGO_BIN_EXE_hoy"));

@@ -2,13 +2,13 @@
 
 use std::path::{Path, PathBuf};
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 use super::table::{grid, num, Table};
 use super::{device_name, point_name};
 use crate::pdk::DeviceKind;
 use crate::spice::pool::in_order;
-use crate::spice::{self, Columns, Models, Part, Run};
+use crate::spice::{self, Columns, Models, Run};
 
 const BOLTZMANN: f64 = 1.380649e-23;
 
@@ -196,11 +196,22 @@ pub fn characterise(models: &Models, folder: &Path, job: &Job, plan: &Plan) -> R
     Ok(Characterised { dc, noise, bin })
 }
 
+/// Model lines for the decks of one job. They include the kit's subcircuit of the device with
+/// only the bins that the job's finger can fall in, written beside the decks as `models.spice`.
+/// The include names it by its absolute path, because ngspice runs inside the folder and would
+/// look for a relative run folder (`build/run`) inside itself.
+pub fn job_header(models: &Models, folder: &Path, job: &Job) -> Result<String> {
+    let path = std::path::absolute(folder.join("models.spice"))?;
+    let cut = models.fet_cut(job.device.model(), job.w_um, job.l_um)?;
+    std::fs::write(&path, cut).with_context(|| format!("cannot write {}", path.display()))?;
+    models.header_with_fet(job.corner, job.temp_c, &path)
+}
+
 /// Every (VDS, VSB) pair is an instance of its own, so one DC sweep of the gate gives the whole grid.
-pub fn sweep_deck(models: &Models, job: &Job, plan: &Plan) -> Result<String> {
+pub fn sweep_deck(header: &str, job: &Job, plan: &Plan) -> String {
     let sign = polarity(job.device);
     let mut deck = format!("* hoy char: {}\n", job.describe());
-    deck.push_str(&models.header(job.corner, job.temp_c, Part::Mos)?);
+    deck.push_str(header);
     deck.push_str("Vg g 0 0\n");
     let mut vectors = Vec::new();
     let mut instance = 0;
@@ -228,7 +239,7 @@ pub fn sweep_deck(models: &Models, job: &Job, plan: &Plan) -> Result<String> {
     deck.push_str(&format!("wrdata dc.txt {vectors}\n"));
     deck.push_str(&format!("showmod {} : lmin lmax wmin wmax\n", job.internal("x1")));
     deck.push_str(".endc\n.end\n");
-    Ok(deck)
+    deck
 }
 
 /// BSIM4's operating-point values saved along the sweep. `vgs` and `vds` are the internal ones,
@@ -240,7 +251,8 @@ pub fn sweep(models: &Models, folder: &Path, job: &Job, plan: &Plan) -> Result<(
     if data.exists() {
         std::fs::remove_file(&data)?;
     }
-    let run = spice::run(folder, "dc", &sweep_deck(models, job, plan)?)?;
+    let header = job_header(models, folder, job)?;
+    let run = spice::run(folder, "dc", &sweep_deck(&header, job, plan))?;
     let columns = Columns::read(&data).map_err(|e| run.fail(format!("{e:#}")))?;
     if columns.rows.len() != plan.vgs_points() {
         return Err(run.fail(format!("{} sweep points where {} were asked for", columns.rows.len(), plan.vgs_points())));
@@ -386,11 +398,11 @@ pub fn in_saturation(point: &DcPoint) -> bool {
 
 const NOISE_OP: [&str; 5] = ["id", "gm", "gds", "gmbs", "vdsat"];
 
-pub fn noise_deck(models: &Models, job: &Job, plan: &Plan, biases: &[Bias]) -> Result<String> {
+pub fn noise_deck(header: &str, job: &Job, plan: &Plan, biases: &[Bias]) -> String {
     let sign = polarity(job.device);
     let internal = job.internal("x1");
     let mut deck = format!("* hoy char: noise of {}\n", job.describe());
-    deck.push_str(&models.header(job.corner, job.temp_c, Part::Mos)?);
+    deck.push_str(header);
     deck.push_str("Vg g 0 dc 0 ac 1\nVd d 0 0\nVb b 0 0\n");
 
     // The 1 Ohm transresistance turns the drain current noise into the output voltage noise.
@@ -428,7 +440,7 @@ pub fn noise_deck(models: &Models, job: &Job, plan: &Plan, biases: &[Bias]) -> R
     }
     deck.push_str(&format!("showmod {internal} : ef\n"));
     deck.push_str(".endc\n.end\n");
-    Ok(deck)
+    deck
 }
 
 /// Runs the noise deck at the given biases. Every bias must give a finite, positive thermal and
@@ -437,7 +449,8 @@ pub fn noise(models: &Models, folder: &Path, job: &Job, plan: &Plan, biases: &[B
     if biases.is_empty() {
         return Ok(Vec::new());
     }
-    let run = spice::run(folder, "noise", &noise_deck(models, job, plan, biases)?)?;
+    let header = job_header(models, folder, job)?;
+    let run = spice::run(folder, "noise", &noise_deck(&header, job, plan, biases))?;
     let raw = run.raw_values();
     let exponent = run
         .showmod()

@@ -1,14 +1,19 @@
 //! ngspice decks, runs and their output.
 
 pub mod pool;
+pub mod subckt;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
+use std::sync::{Arc, Mutex};
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::pdk::{self, KIT};
+use subckt::Subcircuit;
+
+const FET_FILE: &str = "continuous/models_fet.spice";
 
 /// Which of the kit's model files a deck needs.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -22,6 +27,7 @@ pub enum Part {
 #[derive(Debug, Clone)]
 pub struct Models {
     combined: PathBuf,
+    subcircuits: Arc<Mutex<BTreeMap<String, Arc<Subcircuit>>>>,
 }
 
 impl Models {
@@ -34,12 +40,12 @@ impl Models {
 
     pub fn at(pdk_root: &Path) -> Result<Models> {
         let combined = pdk_root.join(KIT).join("libs.tech/combined");
-        for file in ["continuous/models_fet.spice", "continuous/models_resistors.spice", "rescap/sky130_fd_pr__model__res.model.spice"] {
+        for file in [FET_FILE, "continuous/models_resistors.spice", "rescap/sky130_fd_pr__model__res.model.spice"] {
             if !combined.join(file).is_file() {
                 bail!("PDK_ROOT={}: no {KIT} model file {}", pdk_root.display(), combined.join(file).display());
             }
         }
-        Ok(Models { combined })
+        Ok(Models { combined, subcircuits: Arc::default() })
     }
 
     /// Model lines for one process corner at one temperature. Resistors and capacitors take the
@@ -52,31 +58,68 @@ impl Models {
     /// As `header`, for a deck that holds devices of several parts (a whole cell), with the
     /// resistors and capacitors at `passive` (low, nom or high), so that a corner crossing can be simulated.
     pub fn header_of(&self, corner: &str, passive: &str, temp_c: f64, parts: &[Part]) -> Result<String> {
+        let mut files = Vec::new();
+        for part in parts {
+            match part {
+                Part::Mos => files.push(self.combined.join(FET_FILE)),
+                Part::Passive => {
+                    for file in ["continuous/models_resistors.spice", "continuous/models_capacitors.spice", "rescap/sky130_fd_pr__model__res.model.spice"] {
+                        files.push(self.combined.join(file));
+                    }
+                }
+            }
+        }
+        self.lines(corner, passive, temp_c, &files)
+    }
+
+    /// As `header` for MOS devices, with `fet` (a file that `fet_cut` wrote) included in place
+    /// of the kit's models_fet.spice.
+    pub fn header_with_fet(&self, corner: &str, temp_c: f64, fet: &Path) -> Result<String> {
+        let passive = pdk::passive_corner(corner).ok_or_else(|| anyhow!("unknown corner {corner}"))?;
+        self.lines(corner, passive, temp_c, &[fet.to_path_buf()])
+    }
+
+    /// The kit's subcircuit of one MOS model with only the bins that a finger of `w_um` by `l_um`
+    /// can fall in. ngspice parses all 2 MB of models_fet.spice for every deck and copies every
+    /// one of the subcircuit's 49 to 56 model cards for each instance, which was about half of
+    /// `make char`, and the cut gives the same digits.
+    pub fn fet_cut(&self, model: &str, w_um: f64, l_um: f64) -> Result<String> {
+        let path = self.combined.join(FET_FILE);
+        let subcircuit = {
+            let mut cache = self.subcircuits.lock().expect("subcircuit cache");
+            match cache.get(model) {
+                Some(found) => found.clone(),
+                None => {
+                    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+                    let found = Arc::new(Subcircuit::find(&text, model).with_context(|| path.display().to_string())?);
+                    cache.insert(model.to_string(), found.clone());
+                    found
+                }
+            }
+        };
+        subcircuit.for_size(w_um, l_um).with_context(|| path.display().to_string())
+    }
+
+    fn lines(&self, corner: &str, passive: &str, temp_c: f64, models: &[PathBuf]) -> Result<String> {
         if !pdk::CORNERS.contains(&corner) {
             bail!("unknown corner {corner}");
         }
         if !pdk::PASSIVE_CORNERS.contains(&passive) {
             bail!("unknown resistor and capacitor corner {passive} (expected one of {})", pdk::PASSIVE_CORNERS.join(", "));
         }
-        let mut files = vec![
+        let mut files: Vec<PathBuf> = [
             format!("continuous/parameters_fet_{corner}.spice"),
             format!("continuous/parameters_res_{passive}.spice"),
             format!("continuous/parameters_cap_{passive}.spice"),
             "continuous/models_global.spice".to_string(),
-        ];
-        for part in parts {
-            match part {
-                Part::Mos => files.push("continuous/models_fet.spice".to_string()),
-                Part::Passive => {
-                    files.push("continuous/models_resistors.spice".to_string());
-                    files.push("continuous/models_capacitors.spice".to_string());
-                    files.push("rescap/sky130_fd_pr__model__res.model.spice".to_string());
-                }
-            }
-        }
+        ]
+        .iter()
+        .map(|file| self.combined.join(file))
+        .collect();
+        files.extend(models.iter().cloned());
         let mut text = String::from(".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n");
         for file in files {
-            text.push_str(&format!(".include \"{}\"\n", self.combined.join(file).display()));
+            text.push_str(&format!(".include \"{}\"\n", file.display()));
         }
         text.push_str(&format!(".temp {temp_c}\n"));
         Ok(text)

@@ -57,7 +57,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | folder | contents |
 |---|---|
 | `src/pdk` | device names, model library, corners, layers and rule values |
-| `src/spice` | ngspice runs, output parsing and the pool of run folders (`build/run/`) |
+| `src/spice` | ngspice runs, output parsing, the pool of run folders (`build/run/`) and the cut of a kit MOS subcircuit to the bins of one size |
 | `src/char` | the sweep plans and tables of `hoy char` |
 | `src/model` | the continuous inversion-coefficient model fitted to the char tables |
 | `src/size` | the specification file, the small-signal and noise model, the search, the report and its plot |

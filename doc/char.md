@@ -19,7 +19,7 @@ hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,
 | `--run-dir` | worker folders (`char-1`, `char-2`, ...) | `build/run` |
 
 Every argument is checked before the first run, and a bad one stops the command with the option and the value at fault.
-Each worker keeps its deck, log and data in its own folder, and a failed run stops the pool and names that deck and log.
+Each worker keeps its decks, logs, data and model cut in its own folder, and a failed run stops the pool and names that deck and log.
 The tables are written only after every run has passed, in a fixed order, so one worker and eight write the same bytes.
 
 Resistors and capacitors take the corner that the specification pairs with the process corner: high R and C at ss, low at ff, and nominal at tt, sf and fs.
@@ -146,6 +146,21 @@ The finger width matters more than the length bins for the pfet.
 At L = 2.01 um, VGS = 1.2 V, VDS = 1 V and tt, 27 C, its current per um is 7.9 % higher on a 5 um finger than on a 10 um one, while the nfet's is the same to 0.1 %.
 So char sweeps the finger widths that the cells are drawn with (`--widths`), and the sizer should keep to them.
 
+## Model cut
+
+A MOS job's two decks do not include the whole models_fet.spice.
+ngspice parses all 2 MB of that file for every deck, and it copies every model card of a device's subcircuit (56 bins for the nfet, 49 for the pfet) for each instance, so loading took more than half of a DC deck with its 20 instances.
+Instead, char cuts the device's own subcircuit out of the file, keeps only the cards whose bin holds the job's W and L, and writes the result as `models.spice` beside the decks.
+ngspice counts a size within 1 nm of a bin limit as inside the bin and decides between two such bins by their order, so the cut keeps every card within 2 nm of the size, in the kit's order.
+For example, a 10 um nfet finger of L = 1.0005 um keeps nhv_model.18 and nhv_model.19, and ngspice takes nhv_model.19 from the cut as it does from the whole file.
+
+The cut prints the same digits as the whole file, and `make char` writes the same bytes with it.
+A subcircuit that cannot be cut (no `.ends`, a card without readable bin limits, or no card that holds the size) stops the job with the kit file and the card or size named.
+
+We also tried putting all 21 lengths of one corner, temperature and width into one DC deck and one noise run, so that the models would be loaded once for the 21.
+That was slower, because ngspice's parse and its saved `@` vectors cost more than in proportion to the instance count (36 s for the 420-instance DC deck against 12 s for 21 decks of 20 instances).
+It also changed the DC results, since all instances of a deck share the Newton iterations, which moved `isub` by up to 1.4e-5 of its value.
+
 ## Checks
 
 | test in `tests/char.rs` | compares | agreement |
@@ -157,6 +172,7 @@ So char sweeps the finger widths that the cells are drawn with (`--widths`), and
 | `header_matches_the_kits_lib_section` | our corner files with the kit's `.lib ss` | 1e-9 |
 | `fully_on_nfet_noise_fails_naming_deck_and_bias` | the noise at VGS = 3.3 V, VDS = 0.1 V must fail | fails as required |
 | `one_worker_and_three_write_identical_tables_that_pandas_reads` | bytes of two runs, and pandas reading every table | identical |
+| `subcircuit_cut_prints_what_the_whole_model_file_prints` | an operating point and its bin with the model cut and with the whole models_fet.spice, inside a bin and on and beside bin edges | identical |
 
 ## Run time
 
@@ -174,3 +190,8 @@ Each line is `/usr/bin/time hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps
 A speed-up above N shows how much the machine's own state moves these figures.
 The same benchmark at commit 803aeef, with other light work on the machine, gave 600.1, 354.8, 193.8 and 109.7 s, so a single figure is good to about 25 %.
 The passives take 0.1 s for all corners and temperatures, and the tables of a whole `make char` fill 1.2 GB under `build/char/`, which is never committed.
+
+The figures above were taken before the model cut.
+With it, `hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1 --jobs 2` pinned to two cores (`taskset -c 6,7`, while sign-off runs used the other six) took 305 s, 276 s and 254 s in three runs, where the same command without the cut took 661 s.
+A DC deck now takes about 0.2 s of CPU and a noise deck about 0.05 s, against 0.5 s and 0.2 s.
+`doc/bench/compare_char.py REFERENCE NEW` compares two table folders file by file and gives the largest difference of any number, and it found all 66 files written with the cut byte-identical to those written without it.

@@ -11,6 +11,7 @@ The figures below were measured as the read-out grew, each on the commit it name
 
 signoff loads the kit's continuous model files directly rather than through the `.lib` sections, which is what keeps its runs near 1 s.
 `hoy char` does the same, and CI runs it whole: `make char` took 362.9 s on 2 cores at commit 842bd7c (`/usr/bin/time taskset -c 0,1 make char`).
+Since char includes only the bins of each job's size from the kit's MOS subcircuit (`doc/char.md`, Model cut), the same command with `--jobs 2` takes 254 to 305 s on 2 cores, against 661 s without the cut (`/usr/bin/time taskset -c 6,7`, with sign-off runs on the other cores).
 Its speed-up with the number of workers is in `doc/char.md`.
 The OTA decks are short AC and operating-point runs, so the TIA's noise and transient decks will take longer.
 
