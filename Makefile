@@ -9,7 +9,7 @@ RC_TOLERANCE ?= 0
 RC_SHORT ?= VDD,VSS
 JOBS ?= $(shell nproc)
 
-.PHONY: all hoy gen rings rc rc_repeat compare char size verify signoff test clean
+.PHONY: all hoy gen rings rc rc_repeat compare layout_faults char size verify signoff test clean
 
 all: signoff
 
@@ -56,6 +56,14 @@ rc_repeat: rc
 compare:
 	$(PYTHON_EXE) rules/compare_rc.py --jobs $(JOBS) --nets tia:IN,OUT,FB,xota_x,xota_xc,xota_n1,xota_n1c,xota_tail \
 		signoff/tia.toml signoff/rc_bounds.toml build/rc/pex/netlists
+
+# The layout faults that short or open a net, which signoff can't judge on the reduced
+# netlists, each at its row's worst point on signoff's own extraction of the faulted layout
+layout_faults: hoy
+	$(PYTHON_EXE) rules/layout_fault.py rf_short tests/faults/rf_short.patch signoff/tia_full.toml \
+		tia_ac transimpedance ff 3.0 -40 2.5p
+	$(PYTHON_EXE) rules/layout_fault.py mim_open tests/faults/mim_open.patch signoff/tia_full.toml \
+		tia_loop phase_margin ff 3.0 125 2.5p
 
 char: hoy
 	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1
