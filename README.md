@@ -36,7 +36,8 @@ The model, the search and their figures are described in `doc/size.md`.
 `make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
 It ends in `SIGNOFF OPEN` today, because one fault (quarter_input_pair_bandwidth) no longer breaks its row on the cascode ota and stands in `signoff/pending` as a listed miss.
 `signoff run signoff/tia_crossings.toml` judges the same rows at the corner crossings (passives against transistors), which the specification's corners do not pair, each at the point of its worst crossing figure, with limits copied from the specification, and CI runs it after `signoff/tia.toml`. `doc/tia.md` says which corners and rows are the specification's and which are ours. The whole study, `signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec`, runs every row at all 54 crossing points outside CI.
-Both configurations simulate the reduced netlists of `make rc`: signoff's own RC extraction with the supplies' wire resistance shorted and bare wire nodes eliminated, every capacitor kept. `make compare` runs each row's worst point again on the full extraction and fails past the bounds of `signoff/rc_bounds.toml` (`doc/run_time.md`, The reduced netlist).
+The two layout faults that short or open a net are in `signoff/tia_layout_faults.toml`, which CI runs with `--only faults` on signoff's own extraction, because signoff refuses a project netlist that does not match the schematic.
+Both other configurations simulate the reduced netlists of `make rc`: signoff's own RC extraction with the supplies' wire resistance shorted and bare wire nodes eliminated, every capacitor kept. `make compare` runs each row's worst point again on the full extraction and fails past the bounds of `signoff/rc_bounds.toml` (`doc/run_time.md`, The reduced netlist).
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
 
 ## Tools it needs
@@ -70,7 +71,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `rules/` | our own rule deck for the guard rings (KLayout Python), the reduction of signoff's RC extraction and its comparison with the full one (`reduce_rc.py`, `compare_rc.py`), and the sums of extracted capacitance on each net that the sizer's wiring allowance is fitted to (`net_capacitance.py`) |
 | `designs/` | design files (`tia.toml`, written by `hoy size`) |
 | `benches/` | ngspice decks judged by signoff (`ota_*`, `bias_op`, `tia_*`), the bias cell's start-up deck, and the prediction benches of `hoy verify` (`predict_*`), with their shared source model `qpc_source.inc` |
-| `signoff/` | the sign-off configurations (`tia.toml`, `tia_crossings.toml`), the locked limits, the reduced netlist's bounds and the pending list |
+| `signoff/` | the sign-off configurations (`tia.toml`, `tia_crossings.toml`, `tia_layout_faults.toml`, and `tia_pex.toml` for `make rc`'s extraction), the locked limits, the reduced netlist's bounds and the pending list |
 | `tests/` | tests of our own code, `tests/cases/` (inputs we wrote), `tests/fixtures/` (files taken from elsewhere) and `tests/faults/` (deliberate test bugs as patches) |
 | `examples/` | the benchmark's two programs, run by `doc/bench/noise_grid.sh` |
 | `doc/` | design review with the decks and configurations of its studies (`doc/review/`, the corner crossings among them), notes on each cell and tool, the run times (`doc/run_time.md`), and the sizer's benchmark (`doc/bench/`) |
