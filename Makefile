@@ -41,7 +41,9 @@ rc: gen
 			build/extracted_rc/$$cell.spice || exit 1; \
 	done
 
-# Two extractions of one layout must reduce to the same text
+# A second extraction of the same layout, reduced and compared byte for byte. signoff's
+# extraction itself differs now and then from run to run (doc/run_time.md), so this is a study
+# and not part of CI.
 rc_repeat: rc
 	signoff run signoff/tia_pex.toml --only pex --out build/rc/pex_again
 	mkdir -p build/rc/reduced_again

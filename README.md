@@ -20,6 +20,7 @@ make verify   # the prediction table of the committed design
 make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
 make rc       # signoff's RC extraction of the drawn cells, reduced into build/extracted_rc, which sign-off simulates
 make compare  # each row's worst point of the last sign-off again on signoff's own extraction (after make)
+make layout_faults  # the faults that short or open a net, judged by signoff sim on each faulted layout's own extraction
 ```
 
 `hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,ff,sf,fs` writes one CSV table for each device, corner and temperature under `build/char/`, with `--jobs` ngspice runs at a time (one a core unless told otherwise).
@@ -34,9 +35,9 @@ A prediction within 20 % passes, a miss must have its own `hoy:verify:tia:FIGURE
 The model, the search and their figures are described in `doc/size.md`.
 
 `make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
-It ends in `SIGNOFF OPEN` today, because one fault (quarter_input_pair_bandwidth) no longer breaks its row on the cascode ota and stands in `signoff/pending` as a listed miss.
+It ends in `SIGNOFF OPEN` today, because one fault (quarter_input_pair_bandwidth) no longer breaks its row on the cascode ota and stands in `signoff/pending` as a listed miss, and two layout faults can't be judged on the reduced netlists (below).
 `signoff run signoff/tia_crossings.toml` judges the same rows at the corner crossings (passives against transistors), which the specification's corners do not pair, each at the point of its worst crossing figure, with limits copied from the specification, and CI runs it after `signoff/tia.toml`. `doc/tia.md` says which corners and rows are the specification's and which are ours. The whole study, `signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec`, runs every row at all 54 crossing points outside CI.
-The two layout faults that short or open a net are in `signoff/tia_layout_faults.toml`, which CI runs with `--only faults` on signoff's own extraction, because signoff refuses a project netlist that does not match the schematic.
+The two layout faults that short or open a net (rf_short, mim_open) fail in `signoff/tia.toml`, because signoff refuses a project netlist that does not match the schematic, also in a fault's run; they are listed in `signoff/pending`, and `make layout_faults` stands in for them with `signoff sim` on signoff's own extraction of each faulted layout (`doc/tia.md`, Faults).
 Both other configurations simulate the reduced netlists of `make rc`: signoff's own RC extraction with the supplies' wire resistance shorted and bare wire nodes eliminated, every capacitor kept. `make compare` runs each row's worst point again on the full extraction and fails past the bounds of `signoff/rc_bounds.toml` (`doc/run_time.md`, The reduced netlist).
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
 
@@ -71,7 +72,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `rules/` | our own rule deck for the guard rings (KLayout Python), the reduction of signoff's RC extraction and its comparison with the full one (`reduce_rc.py`, `compare_rc.py`), and the sums of extracted capacitance on each net that the sizer's wiring allowance is fitted to (`net_capacitance.py`) |
 | `designs/` | design files (`tia.toml`, written by `hoy size`) |
 | `benches/` | ngspice decks judged by signoff (`ota_*`, `bias_op`, `tia_*`), the bias cell's start-up deck, and the prediction benches of `hoy verify` (`predict_*`), with their shared source model `qpc_source.inc` |
-| `signoff/` | the sign-off configurations (`tia.toml`, `tia_crossings.toml`, `tia_layout_faults.toml`, and `tia_pex.toml` for `make rc`'s extraction), the locked limits, the reduced netlist's bounds and the pending list |
+| `signoff/` | the sign-off configurations (`tia.toml`, `tia_crossings.toml`, `tia_full.toml` for runs on signoff's own extraction, and `tia_pex.toml` for `make rc`'s), the locked limits, the reduced netlist's bounds and the pending list |
 | `tests/` | tests of our own code, `tests/cases/` (inputs we wrote), `tests/fixtures/` (files taken from elsewhere) and `tests/faults/` (deliberate test bugs as patches) |
 | `examples/` | the benchmark's two programs, run by `doc/bench/noise_grid.sh` |
 | `doc/` | design review with the decks and configurations of its studies (`doc/review/`, the corner crossings among them), notes on each cell and tool, the run times (`doc/run_time.md`), and the sizer's benchmark (`doc/bench/`) |

@@ -314,7 +314,7 @@ Note that the rows can only see a dead bias at -40 C. At the warmer points a mis
 
 ## Faults
 
-The faults run on the same netlists as the rows they break. Those that change the design files, and the two that are judged by our own commands, are in `signoff/tia.toml`, and each one's build makes its own reduced netlist (`make rc`). The two layout faults that short or open a net (rf_short and mim_open) can never match the schematic, which signoff asks of a project netlist given by `extracted`: on the reduced netlist every run of rf_short was voided with "not an extraction of this cell", so the fault was not caught. They are in `signoff/tia_layout_faults.toml`, which CI runs with `--only faults`, so signoff extracts each faulted layout itself.
+The faults run on the same netlists as the rows they break, and each fault's build makes its own reduced netlist (`make rc`). Two layout faults short or open a net (rf_short and mim_open), so their layout can never match the schematic, and signoff asks that match of a project netlist given by `extracted`, also in a fault's run. All 30 runs of each void with "not an extraction of this cell", and no item goes from pass to fail, so both stand in `signoff/pending` with a reason that starts with "tool:". `make layout_faults` (`rules/layout_fault.py`) stands in for them in CI: it plants the patch in a worktree, draws the faulted cells, and has `signoff sim signoff/tia_full.toml` judge the row at its worst point on signoff's own extraction of the faulted layout. It reads the transimpedance as missed at 5.204 kOhm (ff, -40 C, 3.0 V) and the phase margin at -7.21 degrees (ff, 125 C, 3.0 V), in 162 s on 2 cores. Running the two faults whole on signoff's own extraction was tried as a configuration of its own (`--only faults`), and was stopped after 868 s on 2 cores with mim_open's faulted row at 20 of its 30 points, because signoff runs each row at all 30 points on the clean build before the faulted one.
 
 | fault | patch | row | result (`signoff run signoff/tia.toml` at 5381342, on signoff's own extraction) |
 |---|---|---|---|
