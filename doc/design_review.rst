@@ -243,14 +243,14 @@ R28 to R39 came from a reading of the drawn design after it was first signed off
      - Three crossing corners add about 60 % to the spec and faults stages, past 55 minutes on 2 cores. The first reduced RC netlist read bandwidth 1.2 to 3.3 % high, held 447 fF more than signoff's extraction, and was not the same from run to run.
      - serious
      - The reducer now starts from signoff's own RC extraction, shorts the supplies' wire resistance, eliminates bare nodes by the star-mesh rule and names kept pieces after their device terminals. The 447 fF were coupling that Magic's own resistance extraction carries twice.
-     - ``make rc_repeat`` and ``make compare`` in CI, and the 2-core time of ``.ci/run``
-     - passes: the capacitance of IN, OUT, FB, X, XC, N1, N1C and the tail is signoff's own within 0.002 %, two extractions reduce to the same bytes, and the figures agree within the bounds of ``signoff/rc_bounds.toml`` at every point (``doc/run_time.md``). CI_TIME_R33
+     - ``make compare`` in CI, ``make rc_repeat`` as a study, and the 2-core time of ``.ci/run``
+     - passes: the capacitance of IN, OUT, FB, X, XC, N1, N1C and the tail is signoff's own within 0.002 %, two extractions reduce to the same bytes for the tia and the ota, while signoff's own extraction of the bias cell came in a second form in 2 of 9 runs (the same figures within 1e-9, ``doc/run_time.md``), and the figures agree within the bounds of ``signoff/rc_bounds.toml`` at every point (``doc/run_time.md``).
    * - R35
      - Three crossing corners in ``signoff/tia.toml`` would apply to every row and fault, about 67 minutes on 2 cores.
      - serious
      - The crossing cases are own rows in ``signoff/tia_crossings.toml``, each at the point of its worst crossing figure (14 points and 40 mismatch samples), and CI runs it after ``signoff/tia.toml``.
      - the 2-core time of ``.ci/run`` with both configurations
-     - passes: CI_TIME_R35
+     - passes: ``.ci/run`` with both configurations, ``make layout_faults`` and ``make compare`` took 2,595 s on 2 cores on a clean clone of f67872e (``doc/run_time.md``)
    * - R36
      - The reduced netlist's bounds (0.5 % on bandwidth, 0.2 degrees on margin) were wider than the margins they protect, and the reducer read bandwidth high.
      - serious

@@ -36,7 +36,7 @@ The model, the search and their figures are described in `doc/size.md`.
 
 `make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
 It ends in `SIGNOFF OPEN` today, because one fault (quarter_input_pair_bandwidth) no longer breaks its row on the cascode ota and stands in `signoff/pending` as a listed miss, and two layout faults can't be judged on the reduced netlists (below).
-`signoff run signoff/tia_crossings.toml` judges the same rows at the corner crossings (passives against transistors), which the specification's corners do not pair, each at the point of its worst crossing figure, with limits copied from the specification, and CI runs it after `signoff/tia.toml`. `doc/tia.md` says which corners and rows are the specification's and which are ours. The whole study, `signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec`, runs every row at all 54 crossing points outside CI.
+`signoff run signoff/tia_crossings.toml` judges the same rows at the corner crossings (passives against transistors), which the specification's corners do not pair, each at the point of its worst crossing figure, with limits copied from the specification, and CI runs it after `signoff/tia.toml`. The five corners and the rows of the locked `signoff/tia.limits.toml` are the specification's. The crossing corners, the rows of `signoff/tia_crossings.toml` (copies of the specification's limits, and the start-up release with mismatch) and the own rows of `signoff/tia.toml` (the open-QPC margin, IB2 after each ramp) are ours, because the specification asks that a case found harder than its corners stay as a row (`doc/tia.md`, The crossings in sign-off). The whole study, `signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec`, runs every row at all 54 crossing points outside CI.
 The two layout faults that short or open a net (rf_short, mim_open) fail in `signoff/tia.toml`, because signoff refuses a project netlist that does not match the schematic, also in a fault's run; they are listed in `signoff/pending`, and `make layout_faults` stands in for them with `signoff sim` on signoff's own extraction of each faulted layout (`doc/tia.md`, Faults).
 Both other configurations simulate the reduced netlists of `make rc`: signoff's own RC extraction with the supplies' wire resistance shorted and bare wire nodes eliminated, every capacitor kept. `make compare` runs each row's worst point again on the full extraction and fails past the bounds of `signoff/rc_bounds.toml` (`doc/run_time.md`, The reduced netlist).
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
@@ -83,6 +83,19 @@ The ota cell, its floorplan and its figures are described in `doc/ota.md`, and t
 ## Run time
 
 CI must end within 55 minutes on 2 cores (`taskset -c 0,1` on a clean clone), which keeps 5 minutes of the 60 that design review R14 allows.
-RUNTIME_TABLE
+`.ci/run` on a clean clone of commit f67872e, pinned to 2 cores with an empty HOME (`env -i HOME=... taskset -c 0,1 .ci/run`), took 2,595 s (43 minutes) and ended with exit 0:
+
+| step | time on 2 cores |
+|---|---|
+| `make char` | 417 s |
+| `make test` | 88 s |
+| `make gen`, `make rings`, `make verify` | 8 s |
+| `make rc` | 27 s |
+| `signoff run signoff/tia.toml` (drc, lvs, pex, spec 744 s, faults 683 s) | 1,428 s |
+| `signoff run signoff/tia_crossings.toml` | 244 s |
+| `make layout_faults` | 139 s |
+| `make compare` | 244 s |
+
+ALLCORES
 
 The measurements behind these figures, deck by deck and solver by solver, are in `doc/run_time.md`.

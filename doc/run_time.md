@@ -43,7 +43,7 @@ So `make rc` takes signoff's own RC extraction of each cell (`signoff run signof
 - every other bare node (no port, no device terminal, not the net's named node) with at most three neighbours is eliminated by the star-mesh rule, exact at DC, and hands its capacitance to its neighbours in conductance shares,
 - every other capacitor is kept as it is, and a kept piece is named after the first device terminal it touches.
 
-The tia keeps 1,993 of 9,322 wire resistors, the ota 814 of 9,221 and the bias 1,151 of 6,467. The capacitance on every net is signoff's own: IN 95.979 fF, OUT 60.959 fF, FB 23.435 fF, X 26.918 fF, XC 87.311 fF, N1 50.880 fF, N1C 52.212 fF (52.213 fF on the full netlist) and the tail 100.302 fF on both, and `make compare` holds these nets within 1 %. The first reducer read Magic's own resistance extraction, which carries the coupling capacitance of the first extraction beside the capacitance that extresist spreads over the pieces, so it counted coupling twice (2,379 fF against 1,932 fF on the tia). Two extractions of one layout number the pieces apart (3,526 lines of the bias netlist differed between two runs of `signoff extract`), and the reduced netlists of both are the same bytes, which `make rc_repeat` checks in CI.
+The tia keeps 1,993 of 9,322 wire resistors, the ota 814 of 9,221 and the bias 1,151 of 6,467. The capacitance on every net is signoff's own: IN 95.979 fF, OUT 60.959 fF, FB 23.435 fF, X 26.918 fF, XC 87.311 fF, N1 50.880 fF, N1C 52.212 fF (52.213 fF on the full netlist) and the tail 100.302 fF on both, and `make compare` holds these nets within 1 %. The first reducer read Magic's own resistance extraction, which carries the coupling capacitance of the first extraction beside the capacitance that extresist spreads over the pieces, so it counted coupling twice (2,379 fF against 1,932 fF on the tia). Two extractions of one layout number the pieces apart (3,526 lines of the bias netlist differed between two runs of `signoff extract`), and the reducer names every kept piece after its device terminal, so those two reduce to the same bytes. signoff's extraction also differs in substance now and then: over nine extractions of the design of 7630d99 the reduced tia and ota were the same bytes every time, but the bias cell came twice with 6,493 wire resistors instead of 6,467, a different mesh on its net NG, and NG's label on another terminal of one device, so 2,136 lines of the reduced bias differ. Both forms give bias_op's figures at tt within 1e-9 of each other. signoff's own netlist carries the same variation, so the reduced netlist is as repeatable as the full one, but not byte for byte; `make rc_repeat` makes a second extraction and compares the reduced bytes, and it stays out of CI, where it would be a draw.
 
 One deck on one core, tt, 27 C, 3.0 V or 3.3 V, design of 7630d99:
 
@@ -83,3 +83,26 @@ It is not part of CI; `make verify`, which CI runs, takes a few seconds.
 The whole signoff run with the tia's decks and four faults took 1,153 s on 2 cores at commit 63556c6 (`time taskset -c 0,1 signoff run signoff/tia.toml`: spec 589 s for 260 decks, faults 563 s), and 460 s on 8 cores on the tree just before it (spec 172 s, faults 287 s).
 The whole of `.ci/run` on a clean clone of commit 351e851, pinned to 2 cores (`taskset -c 0,1`, with an empty HOME, while other runs used the other six cores), took 1,853 s: 31 minutes, of which signoff's spec stage took 700 s and its faults 633 s.
 With issue 10's decks (30 tia_noise, 40 tia_offset and 30 tia_startup runs) and seven faults, `.ci/run` on a clean clone of commit 2345f79, pinned to 2 cores as above, took 2,726 s (45 minutes), of which signoff's spec stage took 1,042 s and its faults 1,130 s, and ended in SIGNOFF PASS. That is inside the 60 minutes of design review R14 with 15 minutes to spare. The faults stage re-simulates each fault's row at all 30 points, so each further fault on a tia row costs about as much as its bench's share of the spec stage; the reduced netlists of `make rc` are the next lever if that margin runs out.
+
+## CI on 2 cores with the reduced netlists
+
+On the full netlists, `.ci/run` on a clean clone of commit c7b0f6f, pinned to 2 cores, spent 647 s in `make char` and 2,873 s in signoff's spec stage alone, and its faults stage was stopped unfinished; from the stages measured the whole run comes to about 100 minutes.
+The first run on the reduced netlists (commit fc7f566, the same setting) took 3,704 s: char 687 s, test 91 s, `make rc_repeat` 59 s, `signoff/tia.toml` 1,371 s (spec 768 s, faults 600 s), `signoff/tia_crossings.toml` 329 s, a configuration that ran rf_short and mim_open whole on signoff's own extraction 868 s until it was stopped, and `make compare` 287 s.
+With that configuration replaced by `make layout_faults` and char's cut models, commit f67872e took 2,595 s on 2 cores:
+
+| step | time |
+|---|---|
+| `make char` | 417 s |
+| `make test` | 88 s |
+| `make gen`, `make rings`, `make verify` | 8 s |
+| `make rc` | 27 s |
+| `signoff run signoff/tia.toml`: drc, lvs, pex, lef | about 1 minute |
+| its spec stage, 390 decks | 744 s |
+| its faults stage, 8 faults | 683 s |
+| `signoff run signoff/tia_crossings.toml`, 57 decks | 244 s |
+| `make layout_faults` | 139 s |
+| `make compare`, 16 decks on the full netlists | 244 s |
+| whole run | 2,595 s (43 minutes) |
+
+Every tia deck still spends about 3 s of a core while ngspice expands the kit's subcircuit for each of the tia's 310 devices (0.14 s for a one-device netlist with the same header), which is now the largest share of the spec stage.
+

@@ -314,7 +314,7 @@ Note that the rows can only see a dead bias at -40 C. At the warmer points a mis
 
 ## Faults
 
-The faults run on the same netlists as the rows they break, and each fault's build makes its own reduced netlist (`make rc`). Two layout faults short or open a net (rf_short and mim_open), so their layout can never match the schematic, and signoff asks that match of a project netlist given by `extracted`, also in a fault's run. All 30 runs of each void with "not an extraction of this cell", and no item goes from pass to fail, so both stand in `signoff/pending` with a reason that starts with "tool:". `make layout_faults` (`rules/layout_fault.py`) stands in for them in CI: it plants the patch in a worktree, draws the faulted cells, and has `signoff sim signoff/tia_full.toml` judge the row at its worst point on signoff's own extraction of the faulted layout. It reads the transimpedance as missed at 5.204 kOhm (ff, -40 C, 3.0 V) and the phase margin at -7.21 degrees (ff, 125 C, 3.0 V), in 162 s on 2 cores. Running the two faults whole on signoff's own extraction was tried as a configuration of its own (`--only faults`), and was stopped after 868 s on 2 cores with mim_open's faulted row at 20 of its 30 points, because signoff runs each row at all 30 points on the clean build before the faulted one.
+The faults run on the same netlists as the rows they break, and each fault's build makes its own reduced netlist (`make rc`). Two layout faults short or open a net (rf_short and mim_open), so their layout can never match the schematic, and signoff asks that match of a project netlist given by `extracted`, also in a fault's run. All 30 runs of each void with "not an extraction of this cell", and no item goes from pass to fail, so both stand in `signoff/pending` with a reason that starts with "tool:". `make layout_faults` (`rules/layout_fault.py`) stands in for them in CI: it plants the patch in a worktree, draws the faulted cells, and has `signoff sim signoff/tia_full.toml` judge the row at its worst point on signoff's own extraction of the faulted layout. It reads the transimpedance as missed at 5.204 kOhm (ff, -40 C, 3.0 V) and the phase margin at -7.21 degrees (ff, 125 C, 3.0 V), in 162 s on 2 cores. The open plate's figure is not the same from run to run, -4.60 degrees in the CI run of f67872e, because the floating plate leaves the operating point ill-defined (design review R34). Running the two faults whole on signoff's own extraction was tried as a configuration of its own (`--only faults`), and was stopped after 868 s on 2 cores with mim_open's faulted row at 20 of its 30 points, because signoff runs each row at all 30 points on the clean build before the faulted one.
 
 | fault | patch | row | result (`signoff run signoff/tia.toml` at 5381342, on signoff's own extraction) |
 |---|---|---|---|
@@ -363,6 +363,7 @@ The trim that the input offset waits for, a supply ring, a more compact floorpla
 The whole crossing study stays outside CI; CI holds each row at its worst crossing point only (`signoff/tia_crossings.toml`).
 Known weaknesses of the cascode design:
 
+- The rows are signed off on the reduced netlists, which have no wire resistance on VDD and VSS. The figures agree with signoff's own extraction within the bounds of `signoff/rc_bounds.toml` at every row's worst point, but a supply bench (psrr, supply_step) must be compared on the full netlist before its figure is trusted, since the supply wiring is what it measures.
 - The supply reaches OUT through the cascode gate IB at -15.6 dB at 10 MHz on the schematic at tt, 27 C, against -39 dB at 100 kHz where the psrr row is judged (design review T2). A MiM of about 10 pF on IB would take it to -42 dB.
 - The open-QPC margin is 3.6 degrees at its worst crossing. The sizer's corrected model put it 0.6 to 0.9 degrees under the extracted figures at its own points (48.0 against 48.6 degrees at sf, low R and C, 125 C, 3.0 V), which is on the safe side.
 - IB now feeds two stacked diodes, which put the bias cell's IB output 1.8 % to 3.9 % lower than the old 0.9 V hold and at 6.86 uA at ss, -40 C, 3.0 V (bias_corner_spread's stretch row is now missed at its low end too).
