@@ -96,6 +96,6 @@ CI must end within 55 minutes on 2 cores (`taskset -c 0,1` on a clean clone), wh
 | `make layout_faults` | 139 s |
 | `make compare` | 244 s |
 
-ALLCORES
+On all 8 cores of this machine the same run took 1,197 s (20 minutes): char 117 s, test 52 s, `signoff/tia.toml` 687 s (spec 232 s, faults 453 s), the crossings 101 s, `make layout_faults` 125 s and `make compare` 84 s.
 
 The measurements behind these figures, deck by deck and solver by solver, are in `doc/run_time.md`.
