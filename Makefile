@@ -3,7 +3,6 @@
 CARGO ?= cargo
 HOY := target/release/hoy
 PYTHON_EXE ?= /opt/eda/bin/python3
-MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RC_CELLS ?= ota bias tia
 RC_TOLERANCE ?= 0
 RC_SHORT ?= VDD,VSS
@@ -31,15 +30,17 @@ rings: gen
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/bias.gds
 	$(PYTHON_EXE) rules/guard_ring.py build/tia/tia.gds
 
+# each cell's extraction in $(1) reduced into $(2)
+reduce = for cell in $(RC_CELLS); do \
+	$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) $(1)/$$cell.spice $(2)/$$cell.spice || exit 1; \
+	done
+
 # Reduced RC netlists of the drawn cells, which sign-off simulates: signoff's own RC
 # extraction with the supplies' wire resistance shorted and bare nodes eliminated
 rc: gen
 	signoff run signoff/tia_pex.toml --only pex --out build/rc/pex
 	mkdir -p build/extracted_rc
-	for cell in $(RC_CELLS); do \
-		$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) build/rc/pex/netlists/$$cell.spice \
-			build/extracted_rc/$$cell.spice || exit 1; \
-	done
+	$(call reduce,build/rc/pex/netlists,build/extracted_rc)
 
 # A second extraction of the same layout, reduced and compared byte for byte. signoff's
 # extraction itself differs now and then from run to run (doc/run_time.md), so this is a study
@@ -47,11 +48,8 @@ rc: gen
 rc_repeat: rc
 	signoff run signoff/tia_pex.toml --only pex --out build/rc/pex_again
 	mkdir -p build/rc/reduced_again
-	for cell in $(RC_CELLS); do \
-		$(PYTHON_EXE) rules/reduce_rc.py --short $(RC_SHORT) $(RC_TOLERANCE) build/rc/pex_again/netlists/$$cell.spice \
-			build/rc/reduced_again/$$cell.spice || exit 1; \
-		cmp build/extracted_rc/$$cell.spice build/rc/reduced_again/$$cell.spice || exit 1; \
-	done
+	$(call reduce,build/rc/pex_again/netlists,build/rc/reduced_again)
+	for cell in $(RC_CELLS); do cmp build/extracted_rc/$$cell.spice build/rc/reduced_again/$$cell.spice || exit 1; done
 	@echo "rc_repeat: a second extraction of $(RC_CELLS) reduces to the same text"
 
 # Each row's worst point of the last sign-off again on signoff's own extraction

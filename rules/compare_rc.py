@@ -20,6 +20,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import net_capacitance as capacitance  # noqa: E402
+
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n"
 
@@ -29,7 +32,7 @@ class Failure(Exception):
 
 
 def load_config(path):
-    """The config's name and its rows, with the rows of included files."""
+    """The config's name, its rows with those of included files, and its extracted key."""
     try:
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
@@ -38,9 +41,9 @@ def load_config(path):
     rows = list(config.get("spec", []))
     include = config.get("include")
     for name in [include] if isinstance(include, str) else include or []:
-        _, included = load_config(name)
+        _, included, _ = load_config(name)
         rows.extend(included)
-    return config.get("name", Path(path).stem), rows
+    return config.get("name", Path(path).stem), rows, config.get("library", {}).get("extracted")
 
 
 def load_bounds(path):
@@ -155,43 +158,19 @@ NET_BOUND = 0.01
 
 def net_capacitance(path, net):
     """Sum of the capacitors with one end on NET or its pieces NET__..., in F."""
-    total = 0.0
-    found = False
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as problem:
-        raise Failure(f"{path}: {problem}") from None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        if len(words) != 4:
-            raise Failure(f"{path}: line {number}: cannot read '{line}'")
-        ends = [word.split("__", 1)[0] for word in words[1:3]]
-        found |= net in ends
-        if ends.count(net) == 1:
-            try:
-                total += value(words[3])
-            except ValueError:
-                raise Failure(f"{path}: line {number}: cannot read the value '{words[3]}'") from None
-    if not found:
+        capacitors, nets = capacitance.read(path)
+    except capacitance.Garbled as problem:
+        raise Failure(str(problem)) from None
+    farads = capacitance.total(capacitors, net.lower())
+    if net.lower() not in nets or farads == 0:
         raise Failure(f"{path}: no capacitor on the net {net}")
-    return total
+    return farads
 
 
-def value(text):
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    lower = text.lower()
-    if lower[-1:] in units:
-        return float(lower[:-1]) * units[lower[-1]]
-    return float(lower)
-
-
-def compare_nets(config_path, full_dir, nets):
+def compare_nets(pattern, config_path, full_dir, nets):
     if not nets:
         return 0
-    with open(config_path, "rb") as handle:
-        pattern = tomllib.load(handle).get("library", {}).get("extracted")
     if not pattern:
         raise Failure(f"{config_path}: no extracted key, so no reduced netlist to compare")
     failed = 0
@@ -252,8 +231,8 @@ def main(arguments):
 
 
 def compare(config_path, bounds_path, full_dir, jobs, nets=()):
-    name, rows = load_config(config_path)
-    failed_nets = compare_nets(config_path, full_dir, nets)
+    name, rows, pattern = load_config(config_path)
+    failed_nets = compare_nets(pattern, config_path, full_dir, nets)
     bounds = load_bounds(bounds_path)
     spec_dir = Path("build/signoff") / name / "spec"
     values = load_values(spec_dir / "values.csv")

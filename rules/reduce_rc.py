@@ -165,6 +165,8 @@ def reduce(netlist, tolerance, shorted):
             break
         bare.discard(node)
         links = conductance.pop(node)
+        if not links and coupled.get(node):
+            raise ValueError(f"the piece {node} has capacitance and no wire left to its net")
         total = sum(links.values())
         for other in links:
             del conductance[other][node]

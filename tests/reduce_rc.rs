@@ -192,6 +192,7 @@ fn bad_inputs_fail_with_file_and_line_and_write_nothing() {
         ("no_subckt.spice", &["10"][..], "line 2: outside the .subckt"),
         ("negative.spice", &["10"][..], "line 5: a wire resistor of -5 ohm"),
         ("floating_piece.spice", &["0"][..], "the piece A__n9 has capacitance and no wire"),
+        ("island.spice", &["0"][..], "has capacitance and no wire left to its net"),
         ("missing.spice", &["10"][..], "missing.spice: [Errno 2] No such file"),
         ("chain.spice", &["-1"][..], "under 0"),
         ("chain.spice", &["ten"][..], "could not convert"),
