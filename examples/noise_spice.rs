@@ -10,7 +10,7 @@ use hoyampsizer::design::{self, Design};
 use hoyampsizer::size::sizer::At;
 use hoyampsizer::size::spec;
 use hoyampsizer::spice::Models;
-use hoyampsizer::verify::bench;
+use hoyampsizer::bench;
 
 const USAGE: &str = "usage: noise_spice DESIGN NETLISTS RUN_ROOT L_UM FINGERS";
 

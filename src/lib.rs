@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod char;
 pub mod design;
 pub mod gen;

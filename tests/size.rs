@@ -10,7 +10,9 @@ use hoyampsizer::size::circuit::Loop;
 use hoyampsizer::size::report::{log_widths, noise_curve};
 use hoyampsizer::size::search::{self, better, Grid};
 use hoyampsizer::size::sizer::{worst, At, Corrections, Couplings, Equations, NodeWiring, NoiseScale, Passives, Sizer, Sizes, Standing, Targets, Wiring};
-use hoyampsizer::verify::{self, Prediction, Verdict};
+use hoyampsizer::bench;
+use hoyampsizer::size::predict::Prediction;
+use hoyampsizer::verify::{self, Verdict};
 
 fn tables() -> PathBuf {
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/char");
@@ -442,21 +444,21 @@ fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
 fn wiring_goes_into_the_ota_netlist_and_a_netlist_without_its_end_is_refused() {
     let wiring = NodeWiring { x: 89e-15, mirror: 69e-15, xc: 80e-15, n1c: 0.0, tail: 0.0, out: 73e-15, input: 67e-15, cz: 21e-15, couplings: Couplings { xc_out: 12e-15, ..Couplings::ZERO }, across_cf: 15e-15, rf: 1240.0 };
     let netlist = ".subckt ota INP INN OUT IB IB2 VDD VSS\nXM1 N1 INN TAIL VSS nfet\n.ends ota\n";
-    let with = verify::with_wiring(netlist, &wiring).unwrap();
+    let with = bench::with_wiring(netlist, &wiring.allowance()).unwrap();
     assert!(with.contains("Cwire_x X VSS 8.9e-14\n"), "{with}");
     assert!(with.contains("Cwire_xc_out XC OUT 1.2e-14\n") && !with.contains("Cwire_x_n1"), "a coupling goes between its nets, and none of 0 F: {with}");
     assert!(!with.contains("Cwire_tail"), "a node without wiring gets no capacitor: {with}");
     assert!(with.find("Cwire_inn").unwrap() < with.find(".ends ota").unwrap());
-    assert!(verify::with_wiring(".subckt ota A B\n", &wiring).is_err());
+    assert!(bench::with_wiring(".subckt ota A B\n", &wiring.allowance()).is_err());
 
     let feedback = ".subckt feedback IN FB VSS\nXRf_0 IN Rf_1 VSS res L=11\nXRf_1 Rf_1 FB VSS res L=11\nXCf IN FB cap W=11 L=11\n.ends feedback\n";
-    let with = verify::with_feedback_wiring(feedback, &wiring).unwrap();
+    let with = bench::with_feedback_wiring(feedback, &wiring.allowance()).unwrap();
     assert!(with.contains("XRf_1 Rf_1 FB_WIRE VSS res L=11\n") && with.contains("Rwire_rf FB_WIRE FB 1.24e3\n"), "{with}");
     assert!(with.contains("Cwire_cf IN FB 1.5e-14\n") && with.contains("XCf IN FB cap"), "{with}");
     let two = feedback.replace("XRf_0 IN Rf_1", "XRf_0 IN FB");
-    assert!(verify::with_feedback_wiring(&two, &wiring).is_err());
-    assert!(verify::with_feedback_wiring(&feedback.replace(" FB VSS res", " Rf_2 VSS res"), &wiring).is_err());
-    assert!(verify::with_feedback_wiring(".subckt feedback IN FB VSS\n", &wiring).is_err());
+    assert!(bench::with_feedback_wiring(&two, &wiring.allowance()).is_err());
+    assert!(bench::with_feedback_wiring(&feedback.replace(" FB VSS res", " Rf_2 VSS res"), &wiring.allowance()).is_err());
+    assert!(bench::with_feedback_wiring(".subckt feedback IN FB VSS\n", &wiring.allowance()).is_err());
 }
 
 #[test]

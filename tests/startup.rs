@@ -5,7 +5,7 @@ use std::path::Path;
 use std::process::Command;
 
 use hoyampsizer::spice::Models;
-use hoyampsizer::verify::bench::{self, Point};
+use hoyampsizer::bench::{self, Point};
 
 fn point(corner: &str, temp_c: f64, vdd_v: f64) -> Point {
     Point { corner: corner.to_string(), rescap: hoyampsizer::pdk::passive_corner(corner).unwrap().to_string(), temp_c, vdd_v, cpar_f: 2.5e-12, ib_a: 10e-6, ib2_a: 10e-6 }

@@ -5,7 +5,7 @@ use std::f64::consts::PI;
 use std::path::Path;
 
 use hoyampsizer::spice::Models;
-use hoyampsizer::verify::bench::{self, Point};
+use hoyampsizer::bench::{self, Point};
 
 const BOLTZMANN: f64 = 1.380649e-23;
 

@@ -5,7 +5,7 @@ use std::process::Command;
 use std::time::Instant;
 
 use hoyampsizer::spice::Models;
-use hoyampsizer::verify::bench::{self, Point};
+use hoyampsizer::bench::{self, Point};
 
 const BENCHES: [&str; 6] = ["predict_op", "predict_ota", "predict_ac", "predict_loop", "predict_loop_open", "predict_noise"];
 
@@ -338,7 +338,7 @@ fn the_bias_cell_alone_gives_its_currents_and_draws_its_budget() {
     let targets = hoyampsizer::size::sizer::Targets::from_spec(&spec).unwrap();
     let (out, runs) = (tempfile::tempdir().unwrap(), tempfile::tempdir().unwrap());
     let at = hoyampsizer::size::sizer::At::new("tt", 27.0, 3.0, "nom");
-    let bias = hoyampsizer::verify::bias_at(&design, &targets, Path::new("benches"), out.path(), runs.path(), &at).unwrap();
+    let bias = hoyampsizer::size::predict::bias_at(&design, &targets, Path::new("benches"), out.path(), runs.path(), &at).unwrap();
     assert!((bias.ib_a / 10e-6 - 1.0).abs() < 0.05 && (bias.ib2_a / 10e-6 - 1.0).abs() < 0.05, "{bias:?}");
 
     // the power budget's branches at tt, 27 C: the core's two, the IB output, VREF's and the
@@ -348,6 +348,6 @@ fn the_bias_cell_alone_gives_its_currents_and_draws_its_budget() {
 
     let mut without = design.clone();
     without.cells.retain(|c| c.name != "bias");
-    let error = hoyampsizer::verify::bias_at(&without, &targets, Path::new("benches"), out.path(), runs.path(), &at).unwrap_err();
+    let error = hoyampsizer::size::predict::bias_at(&without, &targets, Path::new("benches"), out.path(), runs.path(), &at).unwrap_err();
     assert!(format!("{error:#}").contains("no cell bias"), "{error:#}");
 }

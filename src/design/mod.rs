@@ -9,9 +9,7 @@ use std::path::{Path, PathBuf};
 use toml::Value;
 
 use crate::pdk::{self, DeviceKind, GRID_NM};
-
-/// A length in nanometres, always on the kit's 5 nm grid.
-pub type Nm = i64;
+pub use crate::pdk::Nm;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Mos {

@@ -2,7 +2,8 @@
 
 pub mod rules;
 
-use crate::design::Nm;
+/// A length in nanometres, always on the kit's 5 nm grid.
+pub type Nm = i64;
 
 pub const KIT: &str = "sky130A";
 

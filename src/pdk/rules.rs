@@ -1,6 +1,6 @@
 //! Rule values in nm (areas in nm2), each under its name in the kit's KLayout deck or Magic's tech file.
 
-use crate::design::Nm;
+use super::Nm;
 
 pub struct Rule {
     pub name: &'static str,

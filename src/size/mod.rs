@@ -5,6 +5,7 @@ pub mod search;
 pub mod sizer;
 pub mod noise;
 pub mod plot;
+pub mod predict;
 pub mod report;
 pub mod spec;
 
@@ -92,12 +93,12 @@ pub struct Round {
     pub sizer_corrections: Corrections,
     pub with_margins: bool,
     pub outcome: search::Outcome,
-    pub measured: Vec<(crate::verify::Prediction, f64)>,
+    pub measured: Vec<(predict::Prediction, f64)>,
     pub text: String,
 }
 
 /// Row corrections from a prediction table: each row's figure predicted and simulated.
-pub fn corrections(measured: &[(crate::verify::Prediction, f64)]) -> Result<Corrections> {
+pub fn corrections(measured: &[(predict::Prediction, f64)]) -> Result<Corrections> {
     let find = |figure: &str| measured.iter().find(|(p, _)| p.figure == figure).map(|(p, v)| (p.predicted, *v));
     let mut ratios = Vec::new();
     for (row, figure) in [("bandwidth", "bandwidth"), ("phase_margin", "phase_margin"), (sizer::OPEN_ROW, sizer::OPEN_ROW), ("input_noise", "input_noise"), ("power", "supply_current")] {
@@ -113,16 +114,16 @@ pub fn corrections(measured: &[(crate::verify::Prediction, f64)]) -> Result<Corr
 /// and the corrections they give. The power's compares the model's count of every branch with
 /// the ota's supply current and the bias cell's own, outputs counted once.
 pub struct BiasedRun {
-    pub measured: Vec<(crate::verify::Prediction, f64)>,
-    pub bias: crate::verify::BiasCurrents,
+    pub measured: Vec<(predict::Prediction, f64)>,
+    pub bias: crate::bench::BiasCurrents,
     pub power_w: (f64, f64),
     pub corrections: Corrections,
 }
 
 pub fn measure_with_bias(design: &crate::design::Design, sizer: &Sizer, sizes: &Sizes, folder: &Path, request: &Request, at: &At) -> Result<BiasedRun> {
     let benches = Path::new("benches");
-    let bias = crate::verify::bias_at(design, sizer.targets, benches, &folder.join("bias"), &request.run_root, at)?;
-    let measured = crate::verify::measure_at(design, sizer, sizes, benches, folder, &request.run_root, request.jobs, at, Some(&bias))?;
+    let bias = predict::bias_at(design, sizer.targets, benches, &folder.join("bias"), &request.run_root, at)?;
+    let measured = predict::measure_at(design, sizer, sizes, benches, folder, &request.run_root, request.jobs, at, Some(&bias))?;
     let ota_a = measured.iter().find(|(p, _)| p.figure == "supply_current").map(|(_, v)| *v).context("the prediction table has no supply_current")?;
     let predicted_w = Sizer { with_margins: false, corrections: Corrections::NONE, ..*sizer }.figures(sizes, at, false)?.power_w;
     let simulated_w = at.vdd_v * (ota_a - bias.ib_a - bias.ib2_a + bias.idd_a);
@@ -174,7 +175,7 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         let design = crate::design::parse(&request.design, &text).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
         let plain = Sizer { with_margins: false, corrections: Corrections::NONE, ..sizer };
         let folder = request.out.join(format!("round-{}", round + 1));
-        let measured = crate::verify::measure(&design, &plain, &outcome.sizes, Path::new("benches"), &folder, &request.run_root, request.jobs)?;
+        let measured = predict::measure(&design, &plain, &outcome.sizes, Path::new("benches"), &folder, &request.run_root, request.jobs)?;
 
         // Each row's correction is the worst of the typical point's and those of every point of
         // the row. The model misses what moves a figure between the points: the supply for the

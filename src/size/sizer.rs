@@ -303,6 +303,16 @@ pub struct NodeWiring {
 }
 
 impl NodeWiring {
+    /// The allowance as the prediction benches add it to the schematic netlists.
+    pub fn allowance(&self) -> crate::bench::Allowance {
+        crate::bench::Allowance {
+            to_vss: vec![("X", self.x), ("N1", self.mirror), ("XC", self.xc), ("N1C", self.n1c), ("TAIL", self.tail), ("OUT", self.out), ("INN", self.input), ("CZ", self.cz)],
+            couplings: self.couplings.named().to_vec(),
+            rf_ohm: self.rf,
+            across_cf_f: self.across_cf,
+        }
+    }
+
     /// Everything on one of the ota's nets, to ground and to the other nodes, as a sum of the
     /// extracted netlist's capacitors counts it.
     pub fn total(&self, net: &str) -> f64 {

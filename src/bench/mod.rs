@@ -1,10 +1,14 @@
-//! Prediction benches run on the schematic netlists.
+//! The prediction benches' runner: a design's schematic netlists, with the sizer's wiring
+//! allowance, simulated with the `benches/predict_*` decks at one point.
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use std::fmt::Write;
+
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::design::{self, Design};
 use crate::spice::{self, pool, Models, Part};
 
 /// Netlists that the prediction benches instantiate, as `hoy gen` writes them.
@@ -21,6 +25,12 @@ pub struct Point {
     pub cpar_f: f64,
     pub ib_a: f64,
     pub ib2_a: f64,
+}
+
+impl Point {
+    pub fn describe(&self) -> String {
+        format!("{}, {} C, {} V, {} R and C", self.corner, self.temp_c, self.vdd_v, self.rescap)
+    }
 }
 
 /// Runs each named bench deck from `benches` on the netlists in `netlists` (ota.spice,
@@ -158,4 +168,104 @@ fn figures(run: &spice::Run) -> Result<BTreeMap<String, f64>> {
         return Err(run.fail("the deck printed no figure"));
     }
     Ok(values)
+}
+
+/// Wiring that the schematic netlists lack and the drawn cells have: capacitors from the ota's
+/// nodes to VSS and between them, a resistance in series with Rf and a capacitance across Cf.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Allowance {
+    pub to_vss: Vec<(&'static str, f64)>,
+    pub couplings: Vec<(&'static str, &'static str, f64)>,
+    pub rf_ohm: f64,
+    pub across_cf_f: f64,
+}
+
+/// The ota's netlist with the allowance's capacitors, so that ngspice sees the loop that the
+/// model solves.
+pub fn with_wiring(netlist: &str, allowance: &Allowance) -> Result<String> {
+    let end = netlist.find(".ends ota").context("the ota netlist has no .ends ota")?;
+    let mut lines = String::from("* wiring allowance of hoy size, not part of the drawn cell\n");
+    for (node, value) in &allowance.to_vss {
+        if *value > 0.0 {
+            writeln!(lines, "Cwire_{} {node} VSS {value:e}", node.to_lowercase()).unwrap();
+        }
+    }
+    for (a, b, value) in &allowance.couplings {
+        if *value > 0.0 {
+            writeln!(lines, "Cwire_{}_{} {a} {b} {value:e}", a.to_lowercase(), b.to_lowercase()).unwrap();
+        }
+    }
+    Ok(format!("{}{lines}{}", &netlist[..end], &netlist[end..]))
+}
+
+/// The feedback cell's netlist with the allowance's resistance between Rf's last segment and FB,
+/// and its capacitance between IN and FB.
+pub fn with_feedback_wiring(netlist: &str, allowance: &Allowance) -> Result<String> {
+    let end = netlist.find(".ends feedback").context("the feedback netlist has no .ends feedback")?;
+    let last: Vec<usize> = netlist
+        .lines()
+        .enumerate()
+        .filter(|(_, line)| line.starts_with("XRf_") && line.split_whitespace().nth(2) == Some("FB"))
+        .map(|(k, _)| k)
+        .collect();
+    let [last] = last[..] else { bail!("the feedback netlist needs exactly one Rf segment on FB, and has {}", last.len()) };
+    let mut out = String::new();
+    for (k, line) in netlist[..end].lines().enumerate() {
+        if k == last {
+            let mut words: Vec<&str> = line.split_whitespace().collect();
+            words[2] = "FB_WIRE";
+            out.push_str(&words.join(" "));
+        } else {
+            out.push_str(line);
+        }
+        out.push('\n');
+    }
+    writeln!(out, "* wiring allowance of hoy size, not part of the drawn cell").unwrap();
+    writeln!(out, "Rwire_rf FB_WIRE FB {:e}", allowance.rf_ohm.max(1e-3)).unwrap();
+    if allowance.across_cf_f > 0.0 {
+        writeln!(out, "Cwire_cf IN FB {:e}", allowance.across_cf_f).unwrap();
+    }
+    Ok(out + &netlist[end..])
+}
+
+/// The design's ota and feedback netlists with the allowance, written into `folder`.
+pub fn write_netlists(design: &Design, allowance: &Allowance, folder: &Path) -> Result<()> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    for cell in ["ota", "feedback"] {
+        let text = design::netlist::write(design, cell).with_context(|| format!("{}: no cell {cell}", design.source.display()))?;
+        let text = match cell {
+            "ota" => with_wiring(&text, allowance)?,
+            _ => with_feedback_wiring(&text, allowance)?,
+        };
+        let path = folder.join(format!("{cell}.spice"));
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    }
+    Ok(())
+}
+
+/// What the bias cell gives and draws at one point, with its outputs held at a diode voltage.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct BiasCurrents {
+    pub ib_a: f64,
+    pub ib2_a: f64,
+    /// From VDD, the two outputs included
+    pub idd_a: f64,
+}
+
+/// The design's bias cell simulated alone at `point` with `predict_bias`.
+pub fn bias_cell(design: &Design, point: &Point, benches: &Path, out: &Path, run_root: &Path) -> Result<BiasCurrents> {
+    let netlists = out.join("netlist");
+    std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
+    let text = design::netlist::write(design, "bias").with_context(|| format!("{}: no cell bias", design.source.display()))?;
+    std::fs::write(netlists.join("bias.spice"), text)?;
+    let models = Models::from_env()?;
+    let values = simulate_cells(&models, benches, &netlists, &["bias.spice"], run_root, 1, point, &["predict_bias"])?;
+    let value = |name: &str| -> Result<f64> {
+        let v = *values.get(&format!("predict_bias.{name}")).with_context(|| format!("predict_bias printed no {name}"))?;
+        if !(v.is_finite() && v > 0.0) {
+            bail!("the bias cell gives {name} = {v} at {}", point.describe());
+        }
+        Ok(v)
+    };
+    Ok(BiasCurrents { ib_a: value("ibias_a")?, ib2_a: value("ib2_a")?, idd_a: value("idd_a")? })
 }

@@ -60,12 +60,13 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 | folder | contents |
 |---|---|
-| `src/pdk` | device names, model library, corners, layers and rule values |
+| `src/pdk` | device names, model library, corners, layers, rule values and the nm unit |
 | `src/spice` | ngspice runs, output parsing, the pool of run folders (`build/run/`) and the cut of a kit MOS subcircuit to the bins of one size |
 | `src/char` | the sweep plans and tables of `hoy char` |
 | `src/model` | the continuous inversion-coefficient model fitted to the char tables |
-| `src/size` | the specification file, the small-signal and noise model, the search, the report and its plot |
-| `src/verify` | the prediction benches' runner and the prediction table |
+| `src/bench` | the prediction benches' runner, which `size` and `verify` share, and the wiring allowance it adds to the schematic netlists |
+| `src/size` | the specification file, the small-signal and noise model and its predictions, the search, the report and its plot |
+| `src/verify` | the prediction table |
 | `src/design` | the typed device tree and its netlist writer |
 | `src/layout` | geometry, device generators, the ota, bias and tia cells, GDS and LEF writers |
 | `specs/` | the read-out's specification for the sizer |
