@@ -1,6 +1,15 @@
 # Build hoy, draw the read-out's cells and sign them off.
 
+# cargo, its toolchain, the kit and the crates' folder as .ci/run finds them, so that make
+# works from a plain shell with an empty HOME
+RUSTUP_HOME ?= /root/.rustup
+CARGO_HOME ?= $(CURDIR)/build/cargo-home
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export RUSTUP_HOME CARGO_HOME PDK_ROOT PDK
+export PATH := $(or $(PATH),/usr/local/bin:/usr/bin:/bin):/root/.cargo/bin
 CARGO ?= cargo
+
 HOY := target/release/hoy
 PYTHON_EXE ?= /opt/eda/bin/python3
 RC_CELLS ?= ota bias tia
@@ -65,8 +74,18 @@ layout_faults: hoy
 	$(PYTHON_EXE) rules/layout_fault.py mim_open tests/faults/mim_open.patch signoff/tia_full.toml \
 		tia_loop phase_margin ff 3.0 125 2.5p
 
+CHAR_DEVICES := nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1
+
 char: hoy
-	$(HOY) char --dev nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1
+	$(HOY) char --dev $(CHAR_DEVICES)
+
+# The tables that the sizer's tests read, made when missing. hoy char writes every table only
+# once all its runs have passed, so one table of each device stands for them all.
+CHAR_TABLES := build/char/nfet_g5v0d10v5/tt_27c.csv build/char/pfet_g5v0d10v5/tt_27c.csv \
+	build/char/res_high_po.csv build/char/cap_mim_m3_1.csv
+
+$(CHAR_TABLES) &: | $(HOY)
+	$(HOY) char --dev $(CHAR_DEVICES)
 
 # Rewrites designs/tia.toml from the specification and the char tables
 size: hoy
@@ -79,7 +98,7 @@ signoff: rc
 	signoff run signoff/tia.toml
 	signoff run signoff/tia_crossings.toml
 
-test:
+test: | $(CHAR_TABLES)
 	$(CARGO) test --release --locked --lib --bins --tests --examples
 
 clean:

@@ -11,10 +11,13 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
+From a clone, `make test` and `make` are all that is needed. The Makefile finds cargo and its toolchain (`RUSTUP_HOME`, `/root/.rustup` unless set), the kit (`PDK_ROOT`, `/opt/pdk` unless set) and a crates folder of its own under `build/`, as `.ci/run` does.
+
 ```sh
 make          # build hoy, draw the cells into build/tia, reduce their extraction and sign them off with both configurations
-make char     # gm/ID, noise and passive tables of every device into build/char
-make test     # the project's own tests; the sizer's tests read build/char, so run make char first
+make test     # the project's own tests, after making the char tables that they read when build/char has none
+make hoy      # build the binary target/release/hoy only
+make char     # gm/ID, noise and passive tables of every device into build/char (about 7 minutes on 2 cores)
 make size     # rewrite designs/tia.toml from the specification (about 6 minutes on 4 cores)
 make verify   # the prediction table of the committed design
 make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
@@ -22,6 +25,8 @@ make rc       # signoff's RC extraction of the drawn cells, reduced into build/e
 make compare  # each row's worst point of the last sign-off again on signoff's own extraction (after make)
 make layout_faults  # the faults that short or open a net, judged by signoff sim on each faulted layout's own extraction
 ```
+
+The commands below are written as `hoy ...`, which is the binary `target/release/hoy` that `make hoy` builds.
 
 `hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,ff,sf,fs` writes one CSV table for each device, corner and temperature under `build/char/`, with `--jobs` ngspice runs at a time (one a core unless told otherwise).
 The tables, the grid and what the kit's models show in them are described in `doc/char.md`.
