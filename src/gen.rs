@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use anyhow::{bail, Context};
+use anyhow::{anyhow, bail, Context};
 
 use crate::design::{self, netlist, Design};
 use crate::layout::{bias, gds, lef, ota, tia};
@@ -50,12 +50,59 @@ pub fn run(block: &str, design_file: &Path, out: &Path) -> anyhow::Result<Vec<Pa
     }
     let design = design::load(design_file)?;
     let views = views(&design)?;
-    std::fs::create_dir_all(out).with_context(|| format!("cannot make {}", out.display()))?;
-    let mut written = Vec::new();
-    for view in views {
-        let path = out.join(&view.file);
-        std::fs::write(&path, &view.bytes).with_context(|| format!("cannot write {}", path.display()))?;
-        written.push(path);
+    write(&views, out)
+}
+
+/// Writes every view into a new folder beside `out` and then swaps it in, so that `out` holds
+/// either the old design or the new one. A failure removes the new folder and leaves `out` as it was.
+pub fn write(views: &[View], out: &Path) -> anyhow::Result<Vec<PathBuf>> {
+    let left = |error: anyhow::Error| anyhow!("{error:#}. {} was left as it was", out.display());
+    let Some(name) = out.file_name().map(|n| n.to_string_lossy().into_owned()) else {
+        bail!("--out {} must name a folder of its own", out.display());
+    };
+    if out.exists() && !out.is_dir() {
+        return Err(left(anyhow!("{} is not a folder", out.display())));
     }
-    Ok(written)
+    let parent = out.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    let fresh = parent.join(format!(".{name}.new-{}", std::process::id()));
+    let old = parent.join(format!(".{name}.old-{}", std::process::id()));
+
+    // new views
+    let staged = (|| -> anyhow::Result<()> {
+        std::fs::create_dir_all(parent).with_context(|| format!("cannot make {}", parent.display()))?;
+        let _ = std::fs::remove_dir_all(&fresh);
+        std::fs::create_dir(&fresh).with_context(|| format!("cannot make {}", fresh.display()))?;
+        for view in views {
+            let path = fresh.join(&view.file);
+            std::fs::write(&path, &view.bytes).with_context(|| format!("cannot write {}", path.display()))?;
+        }
+        Ok(())
+    })();
+    if let Err(error) = staged {
+        let _ = std::fs::remove_dir_all(&fresh);
+        return Err(left(error));
+    }
+
+    // swap
+    let had_old = out.exists();
+    if had_old {
+        if let Err(error) = std::fs::rename(out, &old) {
+            let _ = std::fs::remove_dir_all(&fresh);
+            return Err(left(anyhow!("cannot move {} to {}: {error}", out.display(), old.display())));
+        }
+    }
+    if let Err(error) = std::fs::rename(&fresh, out) {
+        let _ = std::fs::remove_dir_all(&fresh);
+        let cause = anyhow!("cannot move {} to {}: {error}", fresh.display(), out.display());
+        if had_old {
+            if let Err(back) = std::fs::rename(&old, out) {
+                bail!("{cause:#}, and cannot move the old views back from {} to {}: {back}", old.display(), out.display());
+            }
+        }
+        return Err(left(cause));
+    }
+    if had_old {
+        std::fs::remove_dir_all(&old).with_context(|| format!("{} holds the new views, but the old ones in {} cannot be removed", out.display(), old.display()))?;
+    }
+    Ok(views.iter().map(|view| out.join(&view.file)).collect())
 }

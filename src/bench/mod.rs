@@ -254,11 +254,11 @@ pub struct BiasCurrents {
 
 /// The design's bias cell simulated alone at `point` with `predict_bias`.
 pub fn bias_cell(design: &Design, point: &Point, benches: &Path, out: &Path, run_root: &Path) -> Result<BiasCurrents> {
+    let models = Models::from_env()?;
     let netlists = out.join("netlist");
     std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
     let text = design::netlist::write(design, "bias").with_context(|| format!("{}: no cell bias", design.source.display()))?;
     std::fs::write(netlists.join("bias.spice"), text)?;
-    let models = Models::from_env()?;
     let values = simulate_cells(&models, benches, &netlists, &["bias.spice"], run_root, 1, point, &["predict_bias"])?;
     let value = |name: &str| -> Result<f64> {
         let v = *values.get(&format!("predict_bias.{name}")).with_context(|| format!("predict_bias printed no {name}"))?;

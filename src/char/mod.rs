@@ -12,7 +12,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::pdk::{DeviceKind, CORNERS, DEVICE_NAMES};
 use crate::spice::pool::Pool;
-use crate::spice::Models;
+use crate::spice::{check_writable, Models};
 
 /// Temperatures that char accepts, in C.
 pub const TEMP_RANGE: (f64, f64) = (-40.0, 125.0);
@@ -103,6 +103,8 @@ pub fn point_name(corner: &str, temp_c: f64) -> String {
 pub fn run(request: &Request, models: &Models, progress: bool) -> Result<Vec<PathBuf>> {
     let plan = &request.plan;
     plan.check()?;
+    check_writable(&request.out, "output folder")?;
+    check_writable(&request.run_root, "run folder")?;
     let started = Instant::now();
     let mut pool = Pool::new(&request.run_root, "char", request.jobs);
     if !progress {

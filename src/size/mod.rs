@@ -15,6 +15,7 @@ use std::time::Instant;
 use anyhow::{bail, Context, Result};
 
 use crate::model::Library;
+use crate::spice::{check_writable, Models};
 use report::Extras;
 use sizer::{At, Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets, Wiring};
 use spec::{Limit, RcCorner, Spec};
@@ -144,6 +145,14 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         spec = spec.with_cpar(cpar_f);
     }
     let targets = Targets::from_spec(&spec)?;
+
+    // the kit and every folder written, before the first search
+    Models::from_env()?;
+    check_writable(&request.out, "output folder")?;
+    check_writable(&request.run_root, "run folder")?;
+    let design_folder = request.design.parent().filter(|p| !p.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    check_writable(design_folder, "design file's folder")?;
+
     let library = Library::open(&request.tables)?;
     let passives = Passives::load(&request.tables)?;
     let first = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: true, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::ALLOWANCE };

@@ -73,9 +73,9 @@ pub fn bias_at(design: &Design, targets: &Targets, benches: &Path, out: &Path, r
 pub fn measure_at(design: &Design, sizer: &Sizer, sizes: &Sizes, benches: &Path, out: &Path, run_root: &Path, jobs: usize, at: &At, bias: Option<&BiasCurrents>) -> Result<Vec<(Prediction, f64)>> {
     let predicted = predictions_at(sizer, sizes, at)?;
     let (core, flat) = sizer::bias_factors(sizer.library, sizer.passives, at, sizes.bias_l_um, sizes.bias_w_um)?;
+    let models = Models::from_env()?;
     let netlists = out.join("netlist");
     bench::write_netlists(design, &sizer.wiring.of(sizes, sizer.targets.ib_a).allowance(), &netlists)?;
-    let models = Models::from_env()?;
     let point = Point {
         corner: at.process.clone(),
         rescap: at.rescap.clone(),

@@ -126,6 +126,26 @@ impl Models {
     }
 }
 
+/// Fails unless `folder` can be made and a file written in it. Folders that the check makes are
+/// removed again, so that a command which stops later on another fault leaves nothing behind.
+pub fn check_writable(folder: &Path, what: &str) -> Result<()> {
+    let mut missing = Vec::new();
+    let mut step = Some(folder);
+    while let Some(path) = step.filter(|p| !p.as_os_str().is_empty() && std::fs::symlink_metadata(p).is_err()) {
+        missing.push(path);
+        step = path.parent();
+    }
+    let probe = folder.join(format!(".hoy-probe-{}", std::process::id()));
+    let result = std::fs::create_dir_all(folder)
+        .with_context(|| format!("cannot make the {what} {}", folder.display()))
+        .and_then(|_| std::fs::write(&probe, b"").with_context(|| format!("cannot write in the {what} {}", folder.display())));
+    let _ = std::fs::remove_file(&probe);
+    for path in missing {
+        let _ = std::fs::remove_dir(path);
+    }
+    result
+}
+
 /// One finished ngspice run: where its files are and what it printed.
 #[derive(Debug)]
 pub struct Run {

@@ -8,6 +8,7 @@ use anyhow::{Context, Result};
 
 use crate::model::Library;
 use crate::size::predict::{self, Prediction};
+use crate::spice::{check_writable, Models};
 use crate::size::sizer::{Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets, Wiring};
 
 /// A prediction within this fraction of its ngspice value passes.
@@ -79,6 +80,11 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
     let sizes = Sizes::from_design(&design, spec.ib_a)?;
     let pending = std::fs::read_to_string(&request.pending).with_context(|| format!("cannot read {}", request.pending.display()))?;
     let listed = listed(&pending);
+
+    // the kit and the folders, before any netlist is written
+    Models::from_env()?;
+    check_writable(&request.out, "output folder")?;
+    check_writable(&request.run_root, "run folder")?;
 
     let library = Library::open(&request.tables)?;
     let passives = Passives::load(&request.tables)?;

@@ -25,13 +25,15 @@ make layout_faults  # the faults that short or open a net, judged by signoff sim
 
 `hoy char --dev nfet_g5v0d10v5,pfet_g5v0d10v5 --temps -40,27,125 --corners tt,ss,ff,sf,fs` writes one CSV table for each device, corner and temperature under `build/char/`, with `--jobs` ngspice runs at a time (one a core unless told otherwise).
 The tables, the grid and what the kit's models show in them are described in `doc/char.md`.
-A bad device, corner or temperature, or a missing `PDK_ROOT`, stops it before any run, and a failed run names its deck and log under `build/run/`.
+A bad device, corner or temperature, a missing `PDK_ROOT`, or an output or run folder that cannot be written stops it before any run, and a failed run names its deck and log under `build/run/`.
 Nothing is written to `build/char/` unless every run passed.
 
 `hoy size tia specs/qpc_readout.toml --cpar 2.5p` searches for the least power that meets every binding row at its hardest point, checks each design it finds with the prediction benches in ngspice, and writes `designs/tia.toml` (with the hand-designed bias cell of `designs/bias.toml` copied in as it is), `build/size/report.md` and the noise-versus-width plot `build/size/noise_vs_width.svg`.
 A garbled or incomplete specification stops it with the file, the key and the expected unit, and nothing is written.
+A missing `PDK_ROOT` or model file stops it the same way before the first search, and so does an output, run or design file folder that cannot be written.
 `hoy verify tia` simulates the committed design's netlists with the `benches/predict_*` decks at tt, 27 C and prints each prediction beside ngspice's figure.
 A prediction within 20 % passes, a miss must have its own `hoy:verify:tia:FIGURE` row in `signoff/pending`, and the command exits non-zero for any other miss, or for a listed row whose prediction now passes.
+A missing `PDK_ROOT`, or an output or run folder that cannot be written, stops it before any netlist is written.
 The model, the search and their figures are described in `doc/size.md`.
 
 `make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
@@ -40,6 +42,7 @@ It ends in `SIGNOFF OPEN` today, because one fault (quarter_input_pair_bandwidth
 The two layout faults that short or open a net (rf_short, mim_open) fail in `signoff/tia.toml`, because signoff refuses a project netlist that does not match the schematic, also in a fault's run; they are listed in `signoff/pending`, and `make layout_faults` stands in for them with `signoff sim` on signoff's own extraction of each faulted layout (`doc/tia.md`, Faults).
 Both other configurations simulate the reduced netlists of `make rc`: signoff's own RC extraction with the supplies' wire resistance shorted and bare wire nodes eliminated, every capacitor kept. `make compare` runs each row's worst point again on the full extraction and fails past the bounds of `signoff/rc_bounds.toml` (`doc/run_time.md`, The reduced netlist).
 A design file with a fault (an unknown device, a garbled or off-grid size, a missing terminal) stops `hoy gen` with the file, the key and what was expected, and nothing is written.
+The views are written into a new folder beside `build/tia`, which then takes its place, so a failed write leaves `build/tia` as it was.
 
 ## Tools it needs
 
