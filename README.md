@@ -80,6 +80,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 gds21 0.2.0, lef21 0.2.0 and plotters 0.3.7 come from the Rust package registry at the versions in `Cargo.lock`.
 The ota cell, its floorplan and its figures are described in `doc/ota.md`, and the plan's review in `doc/design_review.rst`.
+The size tables of `doc/ota.md` and `doc/bias.md` are written from the design files by `python3 doc/size_tables.py`, and `tests/doc_tables.rs` fails when they are stale.
 
 ## Run time
 

@@ -92,13 +92,16 @@ SU is an inner net. Benches read it as `v(xdut.SU)`.
 
 ## Sizes
 
-W is per finger. Resistances and capacitances are at tt, 27 C from the kit's models.
+The table is written from `designs/bias.toml` by `doc/size_tables.py`.
+W is per finger, a resistor's W x L is that of one segment, and resistances and capacitances are at tt, 27 C from the resistor and MiM tables of `hoy char`.
 
+<!-- size table of designs/bias.toml cell bias, written by doc/size_tables.py -->
 | device | kind | W x L (um) | fingers | nets (d g s) | role |
 |---|---|---|---|---|---|
 | MN1 | nfet_g5v0d10v5 | 10 x 2 | 11 | NG NG VSS | core diode |
-| MN2 | nfet_g5v0d10v5 | 10 x 2 | 44 | PG NG NS | core, ratio 4 |
-| MP1, MP2 | pfet_g5v0d10v5 | 4 x 4 | 5 each | NG PG VDD, PG PG VDD | core mirror, 5 uA |
+| MN2 | nfet_g5v0d10v5 | 10 x 2 | 44 | PG NG NS | core, width ratio 4 |
+| R1 | res_high_po | 0.69 x 22 | 1 segment | NS to VSS | core resistor, 10.9 kOhm |
+| MP1, MP2 | pfet_g5v0d10v5 | 4 x 4 | 5 each | NG PG VDD, PG PG VDD | core mirror |
 | MSU | nfet_g5v0d10v5 | 1 x 1 | 1 | PG SU VSS | start-up injector |
 | MSP | pfet_g5v0d10v5 | 0.42 x 20 | 1 | SP VR VDD | pull-up on SU, VDD side |
 | MSP2 | pfet_g5v0d10v5 | 0.42 x 20 | 1 | SU VR SP | pull-up on SU, in series with MSP |
@@ -107,18 +110,18 @@ W is per finger. Resistances and capacitances are at tt, 27 C from the kit's mod
 | MPA | pfet_g5v0d10v5 | 4 x 4 | 1 | FG PG VDD | bias of MNA |
 | MNA | nfet_g5v0d10v5 | 5 x 2 | 1 | FG RV VSS | Vgs source |
 | MNF | nfet_g5v0d10v5 | 5 x 2 | 2 | PD FG RV | follower |
+| R2 | res_high_po | 0.69 x 22 | 40 segments | RV to VSS | Vgs/R resistor, 435 kOhm |
 | MPD | pfet_g5v0d10v5 | 4 x 4 | 2 | PD PD VDD | flat reference diode |
 | MPO | pfet_g5v0d10v5 | 4 x 4 | 6 | IB2 PD VDD | IB2, Vgs/R part |
 | MPT | pfet_g5v0d10v5 | 4 x 4 | 4 | IB2 PG VDD | IB2, PTAT part |
+| MDP | pfet_g5v0d10v5 | 4 x 4 | 4 | VDD VDD VDD | dummies at the ends of the two PMOS output rows |
 | MPR | pfet_g5v0d10v5 | 4 x 4 | 3 | VR PG VDD | VREF branch, PTAT part |
 | MPRD | pfet_g5v0d10v5 | 4 x 4 | 2 | VR PD VDD | VREF branch, Vgs/R part |
+| RR | res_high_po | 0.69 x 22 | 11 segments | VR to VD | VREF branch resistor, 120 kOhm |
 | MNR | nfet_g5v0d10v5 | 5 x 2 | 2 | VD VD VSS | VREF diode |
-| R1 | res_high_po | 0.69 x 22 | 1 segment | NS to VSS | 10.9 kOhm |
-| R2 | res_high_po | 0.69 x 22 | 40 segments | RV to VSS | 435 kOhm |
-| RR | res_high_po | 0.69 x 22 | 11 segments | VR to VD | 120 kOhm |
-| RF | res_high_po | 0.35 x 40 | 30 segments | VR to VREF | 1.22 MOhm |
-| MDP | pfet_g5v0d10v5 | 4 x 4 | 4 | VDD VDD VDD | dummies at the ends of the two PMOS output rows |
-| CF1 to CF6 | cap_mim_m3_1 | 30 x 30 | | top on VREF | 1.82 pF each |
+| RF | res_high_po | 0.35 x 40 | 30 segments | VR to VREF | VREF filter resistor, 1.22 MOhm |
+| CF1 to CF6 | cap_mim_m3_1 | 30 x 30 | | top on VREF | VREF filter, 1.82 pF each |
+<!-- end of size table -->
 
 ## Layout
 

@@ -27,22 +27,28 @@ INP is the non-inverting input.
 
 ## Sizes
 
-The sizes are written by `hoy size` into `designs/tia.toml` (`doc/size.md` describes how it chose them), here from `make size` on the tree committed as 7630d99.
-W is per finger, and the currents are at tt, 27 C.
+The sizes are written by `hoy size` into `designs/tia.toml` (`doc/size.md` describes how it chose them), and the design in the tree is the one that `make size` wrote at 7630d99.
+The table below is written from that file by `doc/size_tables.py`.
+W is per finger, a resistor's W x L is that of one segment, and the values of Cc and Rz are at tt, 27 C from the resistor and MiM tables of `hoy char`.
 
+<!-- size table of designs/tia.toml cell ota, written by doc/size_tables.py -->
 | device | kind | W x L (um) | fingers | role |
 |---|---|---|---|---|
-| M1, M2 | nfet_g5v0d10v5 | 10 x 0.9 | 20 each | input pair, 2 x 20 uA, IC 0.061 |
-| M1C, M2C | nfet_g5v0d10v5 | 10 x 1 | 2 each | cascodes over the pair, gates on IB, IC 0.87 |
+| M1, M2 | nfet_g5v0d10v5 | 10 x 0.9 | 20 each | input pair, common centroid over two rows |
 | MDP | nfet_g5v0d10v5 | 10 x 0.9 | 4 | pair dummies, gate on VSS, drain and source on the tail |
+| M1C, M2C | nfet_g5v0d10v5 | 10 x 1 | 2 each | cascodes over the pair, gates on IB |
 | M3, M4 | pfet_g5v0d10v5 | 5 x 2 | 8 each | mirror load |
 | MBC | nfet_g5v0d10v5 | 5 x 2 | 2 | cascode bias diode, IB to IBL |
-| MB, M5 | nfet_g5v0d10v5 | 5 x 2 | 2, 8 | IBL's diode and the tail (40 uA) |
-| MB2, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 8 | IB2's diode and the second-stage load (40 uA) |
+| MB, M5 | nfet_g5v0d10v5 | 5 x 2 | 2, 8 | IBL's diode and the tail |
+| MB2, M7 | nfet_g5v0d10v5 | 5 x 2 | 2, 8 | IB2's diode and the second-stage load |
 | MDB | nfet_g5v0d10v5 | 5 x 2 | 4 | bias-row dummies, all on VSS |
-| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 2 | second stage, IC 1.2 |
-| Cc | cap_mim_m3_1 | 11.03 x 11.03 | | 0.250 pF by the kit's formula |
-| Rz | res_high_po | 1.41 x 55.09 | 1 segment | 12.97 kOhm by the kit's formula (5 over gm6) |
+| M6 | pfet_g5v0d10v5 | 10 x 0.5 | 2 | second stage |
+| Cc | cap_mim_m3_1 | 11.03 x 11.03 | | compensation, top plate on XC, 0.250 pF |
+| Rz | res_high_po | 1.41 x 55.09 | 1 segment | in series with Cc, from CZ to OUT, 13.0 kOhm |
+<!-- end of size table -->
+
+M5 and M7 have four times the fingers of their diodes MB and MB2, so with the bias cell's typical 10 uA into IB and into IB2 the tail and the second stage carry 40 uA each, and each side of the pair 20 uA.
+At tt, 27 C, 3.3 V the sizer's report of that run puts the pair at an inversion coefficient of 0.061, the cascodes at 0.87 and M6 at 1.2, and Rz at 5 over gm6.
 
 In the Miller cell, the hand-sized version of the first landing had M3 and M4 at 4 um.
 There the plan's three fingers put M4 out of saturation at fs and 125 C (vds - vdsat of -17 mV at 3.6 V in the 30-point schematic sweep of `benches/ota_ac.sp`), because its drain sits at M6's source-gate voltage while the mirror's own overdrive grows when hot, and the worst gain was then 64.4 dB.
