@@ -20,55 +20,55 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - serious
      - FB is a port of its own. Every bench ties it to OUT, and tia_loop puts the probe between them.
      - tia_loop on the extracted netlist at all 30 points
-     - passes: tia_loop reads the loop at all 30 points on the extracted tia, 41.8 to 54.3 degrees (``doc/tia.md``)
+     - passes: tia_loop reads the loop at all 30 points on the extracted tia, 54.79 to 73.29 degrees, and tia_loop_open, with its probe in the same place, 49.12 to 66.60 degrees (``signoff run signoff/tia.toml`` at 502abdc)
    * - R2
      - Bandwidth and phase margin do not both hold at the crossed corners with a design sized at typical. At ss, 125 C with high R and C, Rf is 120 kOhm and GBW falls to about 130 MHz, giving 9.3 to 9.7 MHz. At ff, -40 C with low R and C, the margin falls to about 41 degrees.
      - serious
      - Cf, Cc and the second pole are sized at those two points. The loop sketch needs a GBW near 230 MHz and about 90 uA in the second stage.
      - the bandwidth and phase_margin rows at all 30 points, and the sizer's worst-point table
-     - partly: ``hoy size`` sizes Cf, Cc, Rz and the second stage at ss, 125 C and at ff, -40 C and 125 C, and meets both rows there with the model's measured error (``make size`` at 8c614fb, 10.03 MHz and 45.2 degrees, see ``doc/size.md``). In ngspice at those points, on the schematic with a scaled ideal bias, the written design gives 10.34 MHz and 46.7 and 45.5 degrees (b92dafd). On the extracted tia bandwidth holds at all 30 points (10.04 MHz at worst) and the phase margin misses at the six ff points (41.8 degrees at worst), which the ota's own wiring explains (``doc/tia.md``).
+     - passes: bandwidth reads 11.12 MHz at worst (ss, 125 C, 3.0 V) and phase_margin 54.79 degrees at worst (ff, 125 C, 3.0 V) at all 30 points (``signoff run signoff/tia.toml`` at 502abdc). At the crossings the study read 10.93 MHz (ff, high R and C, 125 C, 3.0 V) and 54.20 degrees (sf, low R and C, 125 C, 3.0 V) at 5381342, and CI holds both rows at those points in ``signoff/tia_crossings.toml`` (SIGNOFF PASS in CI at f697d28). ``hoy size`` sizes Cf, Cc, Rz and the second stage at those hardest points and predicted 10.80 MHz and 53.5 degrees there (``make size`` at 7630d99, ``doc/size.md``).
    * - R3
      - The noise budget counted one input device with an excess factor of 2/3, and left out the mirror and the ss corner. Worked again at ss, 125 C it gives 5.5 to 6.3 nA for a gm1 of 0.4 mS.
      - serious
      - gm1 is raised to about 0.5 mS (2 x 40 uA), and the budget is taken at ss, 125 C with the factor sqrt(2), the mirror and the kit's excess factor.
      - the input_noise row at all 30 points, and the noise line of the prediction table
-     - partly: the prediction table's noise line reads 3.995 nA against 3.804 nA in ngspice at tt, 27 C (``hoy verify tia`` at 71db8c9), and the sizer's noise includes both pair devices, the mirror and the fits' gamma. The row at 30 points waits for the tia cell.
+     - passes: input_noise reads 5.688 nA at worst (ss, 125 C, 3.0 V) against 6 nA at all 30 points (``signoff run signoff/tia.toml`` at 502abdc), and 5.731 nA at the worst crossing (ff, high R and C, 125 C, 3.0 V, ``signoff sim`` of the crossing study at c7b0f6f), where CI holds it in ``signoff/tia_crossings.toml``. The prediction table's noise line reads 4.594 nA against 4.385 nA in ngspice at tt, 27 C (``hoy verify tia`` at 502abdc).
    * - R4
      - A blanket 15 % margin on every row has no solution within 1 mW, and the power budget left out the second stage that the second pole needs. A weak-inversion gm-constant current is 1.48 times its typical value at ff, 125 C and low R, and the sketch reaches 1.01 mW at 3.6 V.
      - serious
      - No blanket margin. Each row is met at its hardest point with the model's measured error as margin, and power is named as the binding problem together with its levers.
      - the power row at all 30 points, and the sizer's report of any row it gives up
-     - partly: ``hoy size`` takes the fits' rms errors and then the ratios ngspice showed as margins, and names every row it gives up with its shortfall (``doc/size.md``). The power row waits for tia_op.
+     - passes: ``hoy size`` met every row with the model's error as margin and gave up none (``make size`` at 7630d99, ``doc/size.md``). The power row reads 0.548 mW at worst (ff, 125 C, 3.6 V) at all 30 points (``signoff run signoff/tia.toml`` at 502abdc) and 0.571 mW at the worst crossing (ss, low R and C, 125 C, 3.6 V, the crossing study at 5381342), where CI holds it in ``signoff/tia_crossings.toml``.
    * - R5
      - The start-up row passed on a dead circuit (leakage over leakage is about 1) and could not see a start-up branch left on (210 uA over 210 uA). A slow supply ramp was never tried.
      - serious
      - Three rows: VREF after a 10 us ramp, VREF after a 1 ms ramp, and the injector's gate-source voltage (net SU) after start-up.
      - tia_startup at all 30 points, and a fault run with the injector's gate tied on that must fail startup_release
-     - partly: the bias cell starts after both ramps at all 30 points on the schematic, its SU reads at most 41 mV, and with the injector held off VREF stays under 1.2 V at 12 points (``benches/bias_startup.sp``, ``doc/bias.md``). tia_startup and the fault run wait for the tia cell.
+     - passes: startup and startup_slow_ramp read VREF from 1.4237 V to 1.5987 V and startup_release reads SU from 1.8 mV to 14.1 mV at all 30 points on the extracted tia, and the fault startup_injector_on (MSN's gate on VSS, so the injector stays on) is caught by startup_release at all 30 points with SU at 1.00 V to 2.18 V (``signoff run signoff/tia.toml`` at 502abdc). CI also holds these rows at their worst crossings, the release with 40 mismatch samples (R39).
    * - R6
      - Rows without cpar (power, startup, psrr, supply_step) ran decks that use {cpar}, so ngspice would stop on an undefined parameter, and a default in a deck could shadow the 20 pF case.
      - moderate
      - Every TIA row sets cpar, and no deck has a default of its own.
      - ``signoff sim signoff/tia.toml tia_loop --at cpar=20p`` showing that the loop moves
-     - passes on the schematic: the phase_margin_20p row runs tia_loop at 20 pF and reads 23.0 to 29.1 degrees against 45.8 to 58.2 at 2.5 pF (``doc/tia.md``)
+     - passes: every tia row of ``signoff/tia.limits.toml`` sets cpar, and no deck in ``benches/`` gives it a default. The phase_margin_20p row runs tia_loop at 20 pF and reads 23.9 to 31.1 degrees, against 54.8 to 73.3 at 2.5 pF, on the extracted tia (``signoff run signoff/tia.toml`` at 502abdc)
    * - R7
      - The characterisation did not give the sizer what it needs. Only the PMOS was named, VSB was held at 0 although the input pair's source sits on the tail (Vth about 0.1 V higher), and the spreads of the passives were missing.
      - moderate
      - ``hoy char`` covers both MOS devices with a VSB axis up to 0.8 V, and res_high_po and cap_mim_m3_1 at every corner and temperature.
      - a char test comparing one VSB point with a direct ngspice operating point
-     - passes: ``nfet_table_point_with_body_bias_matches_an_operating_point`` and its pfet twin in ``tests/char.rs`` (VSB = 0.4 V, every column within 0.002 %)
+     - passes: ``nfet_table_point_with_body_bias_matches_an_operating_point`` and its pfet twin in ``tests/char.rs`` (VSB = 0.4 V) hold id within 0.01 %, gm and gmb within 0.02 %, gds within 0.05 % and the gate capacitances within 0.1 % of a direct ngspice operating point (the test suite at 502abdc)
    * - R8
      - The OTA's offset sets the QPC's DC bias. With 1 mV of offset the QPC sees -0.82 mV instead of +180 uV, and no bench looked at it.
      - moderate
      - The stretch row input_offset_sigma measures V(IN) minus VREF over mismatch. The datasheet tells users to reference the QPC bias to IN until the trim release.
      - the input_offset_sigma row with 40 samples
-     - not built (tia cell); the OTA's own offset is measured by ota_offset
+     - open: input_offset_sigma reads 1.40 mV sigma of 40 samples at tt, 27 C, 3.3 V against 180 uV (``signoff run signoff/tia.toml`` at 502abdc). It is a stretch row left for the trim release (``hoy:stretch:input_offset_sigma`` in ``signoff/pending``). The ota's own offset, ota_offset_sigma, reads 1.10 mV in the same run.
    * - R9
      - A quarter-width input pair raises the noise by only 15 to 25 % near the flat minimum, so it may not break the noise row (4.36 to 5.11 nA in the sketch). It does break bandwidth.
      - moderate
      - The sizer prints the predicted quarter-width noise at the worst point and lists the miss when it is under 6 nA. A second fault entry records the bandwidth break. The design is never made weaker.
      - the fault entries quarter_input_pair and quarter_input_pair_bandwidth
-     - partly: ``hoy size`` prints the quarter-width pair at ss, 125 C, 5.65 nA (under 6 nA, so the noise fault is expected to be a miss) and 9.42 MHz (``make size`` at 8c614fb). The fault entries wait for the tia cell.
+     - partly: quarter_input_pair is caught by input_noise at 6.44 nA (ss, 125 C, 3.0 V, 8 of 30 points over 6 nA), while quarter_input_pair_bandwidth is missed at 10.57 MHz at worst and listed in ``signoff/pending`` (the faults stage of ``signoff run signoff/tia.toml`` at 502abdc). ``hoy size`` printed 6.48 nA and 10.46 MHz for the quarter-width pair (``make size`` at 7630d99), so both outcomes were expected. quarter_tail breaks the bandwidth row instead, at 6.86 MHz in the same run (T1).
    * - R10
      - The characterisation's noise grid reached fully-on points (VGS 3.3 V, VDS 0.1 V), where the kit gives negative thermal noise, and Rust parses "nan" as a number.
      - moderate
@@ -86,7 +86,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - moderate
      - Left unmet and written up until the switched Cf of the trim release. The sizer never trades binding bandwidth for it.
      - the stretch row as measured, and its write-up
-     - not built (tia cell)
+     - open, as planned: phase_margin_20p reads 23.9 degrees at worst (ff, 27 C, 3.0 V) and is missed at all 30 points (``signoff run signoff/tia.toml`` at 502abdc). It stands in ``signoff/pending`` until the switched Cf of the trim release, and the sizer's specification holds no such row.
    * - R13
      - bias_corner_spread cannot hold 7 to 13 uA with a core whose current grows as UT/R (about 14.8 uA at ff, 125 C, low R).
      - moderate
@@ -171,7 +171,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The Vgs/R current is derived from the core, and our own rows check the IB2 current after the fast and the slow ramp.
      - tia_startup's IB2 rows at all 30 points
-     - partly: the Vgs/R part of IB2 is biased from the core, and the loop restarts within 1 us when started dead with the core running (``doc/bias.md``). The IB2 rows after both ramps wait for tia_startup.
+     - passes: the Vgs/R part of IB2 is biased from the core through MPA. In ``signoff run signoff/tia.toml`` at 502abdc, IB2 reads 0.99894 to 1.00096 of its operating value after the fast ramp and 0.99999 to 1.00001 after the slow one at all 30 points (limits 0.98 to 1.02), and ib2_operating reads 8.82 uA to 11.50 uA (limits 8 uA to 13 uA). CI holds each of these rows at its least and greatest crossing point too.
    * - R25
      - With the far node fixed, VREF noise also drives the 25 kOhm path (1.45 times the Ctot path in band), and the 5 uA VREF branch is sqrt(2) noisier. Behind a 100 kHz filter the VREF line reaches about 1.8 to 2.5 nA.
      - moderate
@@ -183,7 +183,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - moderate
      - The far node's value comes from an op at the final supply.
      - tia_startup at all 30 points
-     - not built (tia_startup)
+     - partly: tia_startup sets the far node from an op at the final supply before both ramps (``benches/tia_startup.sp``), and its rows pass at all 30 points (``signoff run signoff/tia.toml`` at 502abdc). No row reads OUT or IN after start-up, so a far node set from the wrong op would go unseen by them.
    * - R27
      - tia_startup cannot be shortened, because startup_slow_ramp is read at 2 ms. At 7 s a deck, 600 decks take 35 minutes on 2 cores before build, DRC, LVS and extraction.
      - moderate

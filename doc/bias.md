@@ -64,7 +64,7 @@ We started it dead on purpose (FG and RV at 0 V, the core running) at tt, 27 C, 
 IB2 is the sum of 6 fingers off PD (Vgs/R, falling with temperature) and 4 fingers off PG (PTAT), about 60 % and 40 % of the current.
 The two slopes cancel to within 2.3 % from -40 C to 125 C at every corner and supply.
 A V/R current still follows the resistor corner, so IB2 is 1.154 times its typical value at ff, 125 C, 3.6 V with low R, against 1.459 for IB.
-The ota mirrors IB2 through a diode MB2 of its own into M7 (24 fingers against 2 in the sized design), which gives 120 uA at the typical 10 uA.
+The ota mirrors IB2 through a diode MB2 of its own into M7, with 8 fingers against MB2's 2 in the design of 7630d99, so the second stage carries 40 uA at the typical 10 uA.
 
 ### VREF
 
@@ -222,19 +222,20 @@ The study names no layout, so signoff judges them on the schematic (the items `s
 
 ### Operating point after extraction
 
-`signoff run signoff/tia.toml --only drc,lvs,pex,lef` at 6044b9d passes on the bias cell (107 devices and 5 ports match, 1,392 fF of wiring in the rc netlist).
-`bias_op` then ran on the extracted rc netlist at the 30 points, through `signoff sim` on a copy of `signoff/tia.toml` that holds the bias cell alone (57be842).
+`signoff run signoff/tia.toml` at 502abdc passes drc, lvs and lef on the bias cell (107 devices and 5 ports match, 82.615 by 345.225 um).
+The extraction that `make rc` made for that run (signoff's own) holds 1,392 fF of wiring on the cell, and the reduction keeps 1,151 of its 6,467 wire resistors.
+The run's `bias_op` on the reduced netlist at the 30 points:
 
 | figure | tt, 27 C, 3.0 V | tt, 27 C, 3.6 V | lowest | highest |
 |---|---|---|---|---|
-| ibias_a | 9.61 uA | 9.87 uA | 6.86 uA (ss, 3.0 V, -40 C) | 14.22 uA (ff, 3.6 V, 125 C) |
-| ib2_a | 9.84 uA | 10.00 uA | 8.80 uA (ss, 3.0 V, -40 C) | 11.45 uA (ff, 3.6 V, 125 C) |
-| vref_v | 1.505 V | 1.517 V | 1.425 V (sf, 3.0 V, -40 C) | 1.601 V (fs, 3.6 V, 125 C) |
-| su_v | 3.0 mV | 10.5 mV | 2.2 mV (ss, 3.0 V, -40 C) | 14.5 mV (ff, 3.6 V, -40 C) |
+| ibias_a | 9.60 uA | 9.86 uA | 6.85 uA (ss, 3.0 V, -40 C) | 14.20 uA (ff, 3.6 V, 125 C) |
+| ib2_a | 9.83 uA | 9.99 uA | 8.79 uA (ss, 3.0 V, -40 C) | 11.44 uA (ff, 3.6 V, 125 C) |
+| vref_v | 1.503 V | 1.515 V | 1.424 V (sf, 3.0 V, -40 C) | 1.599 V (fs, 3.6 V, 125 C) |
+| su_v | 2.5 mV | 10.0 mV | 1.8 mV (ss, 3.0 V, -40 C) | 14.1 mV (ff, 3.6 V, -40 C) |
 
-The sigma of ibias_a over 40 mismatch samples at tt is 2.44 % of the mean.
-Note that the draws change with the extracted netlist's device order, so this figure moved from 2.37 % to 2.49 % when only the capacitors were moved, and to 2.44 % with MSP2 and the copies of MBC and MB.
-The ota's benches, fed from the extracted bias cell, gave a DC gain of 64.99 dB at worst (ff, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.89 mV from 40 samples at tt, on the ota before its cascodes.
+The sigma of ibias_a over 40 mismatch samples at tt is 2.44 % of the mean in the same run.
+Note that the draws change with the extracted netlist's device order, so this figure moved from 2.37 % to 2.49 % when only the capacitors were moved, and to 2.44 % with MSP2 and the copies of MBC and MB (`signoff sim` on a copy of `signoff/tia.toml` that holds the bias cell alone, 57be842).
+The ota's benches in the same run, fed from the extracted bias cell, read a DC gain of 73.3 dB at worst (ss, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.10 mV from 40 samples at tt (`doc/ota.md`).
 
 ### Start-up
 
@@ -253,6 +254,7 @@ Each cell gives the range over the corner's six points.
 Both ramps end at the operating point of `bias_op` (VREF within 0.1 mV, IB2 within 0.4 %, the rest being the diode load against the 0.9 V source).
 Both ramps start the cell at all 78 points with the crossed corners, with VREF from 1.406 V to 1.618 V, and `tia_startup` starts the read-out at all 78 as well (IB2 within 0.23 % of its operating value after either ramp).
 On the extracted rc netlist (the bias-only copy of `signoff/tia.toml`, 57be842), `bias_startup` gives VREF from 1.4251 V to 1.6008 V after both ramps and su_v from 2.2 mV to 14.5 mV at the 30 points.
+In the read-out, `tia_startup` of `signoff run signoff/tia.toml` at 502abdc reads VREF from 1.4237 V to 1.5987 V after both ramps and SU from 1.8 mV to 14.1 mV at the 30 points, on the reduced netlists.
 With SU held at VDD instead (a copy of `doc/review/bias_startup_dead.sp`), su_v reads VDD and VREF 2.85 V to 3.51 V at every point, so a stuck injector fails all three start-up rows.
 
 ### Power
@@ -315,7 +317,7 @@ To run a deck by hand, put the model lines that `src/spice` writes (parameters o
 
 ## Known weaknesses
 
-- IB spans 6.87 uA to 14.25 uA into the ota's diode stack, so the bias_corner_spread stretch row (7 uA to 13 uA) is missed at ff, 125 C at both supplies, as the plan expects of a core whose current grows as UT/R, and now also at ss, -40 C, 3.0 V (6.86 uA extracted).
+- IB spans 6.87 uA to 14.25 uA into the ota's diode stack, so the bias_corner_spread stretch row (7 uA to 13 uA) is missed at ff, 125 C at both supplies, as the plan expects of a core whose current grows as UT/R, and now also at ss, -40 C, 3.0 V (6.85 uA extracted, `signoff run signoff/tia.toml` at 502abdc).
 - MN1's inversion coefficient is 0.093 at tt, 27 C but 0.131 at ff, 125 C, where the core carries 1.45 times its current. Holding 0.1 there too would take 15 fingers for MN1 and 60 for MN2.
 - VREF is a high-impedance output (about 1.36 MOhm at DC). A DC load of 10 nA would move it by about 14 mV.
 - Most of VREF's spread is the nfet's process corner (sf against fs), which no resistor ratio can remove.
@@ -323,6 +325,6 @@ To run a deck by hand, put the model lines that `src/spice` writes (parameters o
 - The cell holds 10.9 pF of MiM for the VREF filter, about 5,450 um2 of capacitor alone.
 - The cell draws 51.9 uA at ss, 125 C, 3.6 V with low R and C, 1.9 uA over its budget, because the Vgs/R reference and the IB2 output take 15.8 uA against 12 uA.
 - IB2 falls to 8.17 uA (sf, high R and C, -40 C, 3.0 V) at the crossed corners, and over 40 mismatch samples at ff, high R and C, -40 C, 3.6 V, `tia_startup` reads ib2_op_a from 7.75 uA, under the 8 uA of the row ib2_operating.
-- Start-up has been checked after extraction on the bias cell alone. The loop margin, the filter pole and VREF's noise have not.
+- Start-up has been checked after extraction, on the bias cell alone (57be842) and in the read-out by tia_startup in `signoff/tia.toml`. The margin of the MNA/MNF loop, the filter pole and VREF's noise have not.
 - The layout is simple rather than compact. The capacitors take about a third of the cell's height, and the stack of single-row blocks leaves much of the width to the right of the narrow rows empty.
 - MN1 and MN2 sit in separate rows, and the core mirror MP1/MP2 and the MN1/MSN and MPA/MPR rows have no dummies.

@@ -62,7 +62,7 @@ The netlist carries `mult` beside `m` on every transistor, because the kit's mis
 
 ![ota layout](ota_layout.png)
 
-The picture is made by `klayout -zz -rd cell=ota -r doc/layout_picture.py` from `build/tia/ota.gds`, written by `make gen` at commit b7a6ebb.
+The picture is made by `klayout -zz -rd cell=ota -r doc/layout_picture.py` from `build/tia/ota.gds`, written by `make gen` at 502abdc.
 
 Every transistor sits in a row of fingers on one shared diffusion, inside its own tap ring.
 From the bottom, the rows are the two halves of the bias mirror, MBC, the two halves of the input pair, M1C, M2C, the M3/M4 mirror and M6.
@@ -94,56 +94,61 @@ Magic's full rules check the device rules that the KLayout deck leaves out (gate
 
 ## Results
 
-From `signoff run signoff/tia.toml` at commit 5381342 on the design of 7630d99, on the netlist that Magic extracted with wire resistance (`parasitics = "rc"`), solved with KLU at a pivot threshold of 0.1, and from `make rings` on the same tree:
+From `signoff run signoff/tia.toml` at 502abdc, on the design of 7630d99, and from `make rings` on the same tree.
+The rows were simulated on the reduced RC netlists of `make rc` (signoff's own extraction with the supplies' wire resistance shorted) with KLU at a pivot threshold of 0.1.
 
 | check | result |
 |---|---|
 | drc | no violation in the KLayout deck and Magic's full rules |
-| lvs | devices and 7 ports match |
-| lef | 7 pins, no metal outside a pin or OBS |
-| guard rings | every gate in a closed ring on its supply |
+| lvs | 16 devices and 7 ports match |
+| lef | 7 pins, no metal outside a pin or OBS, 49.915 by 176.275 um |
+| guard rings | 92 gates (74 nfet, 18 pfet) in 9 closed rings, none outside a ring of its type and supply |
 | area | 8,798.8 um2 |
-| wiring | 517.2 fF |
-| ota_dc_gain | 73.2 dB at worst (ss, 125 C, 3.0 V), limit 62 dB; 73.2 dB at ff with high R and C, 125 C, 3.0 V at the crossings |
+| wiring | 517.2 fF, in 814 wire resistors after the reduction (9,221 before) |
+| ota_dc_gain | 73.3 dB at worst (ss, 125 C, 3.0 V), limit 62 dB |
 | ota_offset_sigma | 1.10 mV from 40 samples at tt (stretch row, limit 2 mV, met) |
+
+At the corner crossings the gain is least at ff with high R and C, 125 C, 3.0 V, 73.2 dB in the crossing study at 5381342, and CI holds the row at that point (`signoff/tia_crossings.toml`).
 
 Open-loop gain at 10 Hz (dB), with IB and IB2 from the extracted bias cell, from the same run:
 
 | corner | -40 C, 3.0 V | -40 C, 3.6 V | 27 C, 3.0 V | 27 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
 |---|---|---|---|---|---|---|
-| tt | 79.5 | 80.2 | 77.6 | 78.4 | 74.5 | 75.2 |
-| ss | 76.3 | 77.1 | 75.0 | 75.9 | 73.2 | 74.1 |
+| tt | 79.5 | 80.3 | 77.7 | 78.4 | 74.5 | 75.2 |
+| ss | 76.3 | 77.1 | 75.0 | 75.9 | 73.3 | 74.1 |
 | ff | 79.5 | 80.3 | 77.6 | 78.4 | 74.2 | 75.0 |
-| sf | 79.7 | 80.4 | 77.9 | 78.6 | 74.8 | 75.5 |
-| fs | 79.2 | 80.0 | 77.3 | 78.1 | 73.9 | 74.7 |
+| sf | 79.7 | 80.4 | 77.9 | 78.6 | 74.9 | 75.6 |
+| fs | 79.2 | 80.1 | 77.3 | 78.1 | 73.9 | 74.7 |
 
-The cascodes hold the pair's drains, so the first stage's gain is M4's alone, and the gain is 8 to 9 dB over the Miller cell's at every point (65.0 dB at worst there, at ff, 125 C, 3.0 V, commit 4d615c0).
+The cascodes hold the pair's drains, so the first stage's gain is M4's alone, and the least gain is 8.3 dB over the Miller cell's least (65.0 dB at ff, 125 C, 3.0 V, commit 4d615c0).
 
-Wiring capacitance of the inner nets (fF), summed by `rules/net_capacitance.py` over the C elements of `signoff extract signoff/tia.toml ota tia` on the hand-sized cascode cell at commit b7a6ebb, from which the sizer's allowance was first fitted.
+Wiring capacitance of the inner nets (fF), summed by `rules/net_capacitance.py` over the C elements of signoff's own extraction.
 Each figure is every capacitor with one end on the net, to ground and to other nets alike.
 IN is taken from the tia, where it also holds the wiring to Rf and Cf.
+The first line is the hand-sized cascode cell of commit b7a6ebb (`signoff extract signoff/tia.toml ota tia`), to which the sizer's allowance was first fitted, and the second the sized design, from the extraction that `make rc` made for the sign-off run at 502abdc.
 
-| X | XC | N1 | N1C | TAIL | OUT | CZ | IB | IBL | IN |
-|---|---|---|---|---|---|---|---|---|---|
-| 29.8 | 84.0 | 53.8 | 55.1 | 109.4 | 67.6 | 20.9 | 46.6 | 53.8 | 94.2 |
+| cell | X | XC | N1 | N1C | TAIL | OUT | CZ | IB | IBL | IN |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hand-sized, b7a6ebb | 29.8 | 84.0 | 53.8 | 55.1 | 109.4 | 67.6 | 20.9 | 46.6 | 53.8 | 94.2 |
+| sized, 502abdc | 26.9 | 87.3 | 50.9 | 52.2 | 100.3 | 59.4 | 27.3 | 44.8 | 38.9 | 96.0 |
 
 The drain junctions are in the device lines of the extracted netlist, not in these sums.
-M2 has 28.0 um2 of drain on XC and M2C 8.1 um2 of source there, while X carries 5.6 um2 each of M2C's and M4's drains.
+In the extraction at 502abdc, M2 has 28.0 um2 of drain on XC and M2C 5.3 um2 of source there, while X carries 2.8 um2 of M2C's drains and 5.6 um2 of M4's.
 
 ## Known weaknesses
 
-- Even with no mismatch, the OTA has a built-in offset from the unequal drain voltages of M3 and M4, 0.311 mV at tt, 27 C in the `predict_op` bench (the sizer predicts 0.332 mV and holds it under 1 mV at 31 points), and up to 0.57 mV at the corners' extremes on the extracted tia.
+- Even with no mismatch, the OTA has a built-in offset from the unequal drain voltages of M3 and M4, 0.311 mV at tt, 27 C in the `predict_op` bench, where the sizer predicts 0.332 mV (`hoy verify tia` at 502abdc). The sizer holds it under 1 mV at 31 points, and on the extracted tia it reaches 0.57 mV at ff with high R and C, 125 C, 3.6 V (the crossing study at 5381342).
   It lands on the QPC bias once the loop is closed.
 - The cascode gate is IB itself, so the supply's ripple on the bias cell's IB output reaches XC and N1C alike, and Cc turns it into a differential current: the supply reaches OUT at -15.6 dB at 10 MHz at tt, 27 C on the schematic (design review T2).
 - In the first hand-sized Miller cell, the open-loop gain of `ota_ac` crossed 0 dB at 95 to 151 MHz with only 4 to 6 degrees of phase left (schematic runs at four points, with three mirror fingers), so the OTA alone was barely stable as a follower into 1 pF. The cascode cell has not been run that way.
   No transient may be run on the unity-gain bench. The TIA's feedback factor is far smaller.
 - The upper half of the cell is half empty, because the PMOS rows and the passives are narrower than the NMOS rows and every block stacks on one channel.
 - Each of the two pair rows has its own guard ring rather than one ring around both, and so has each cascode row.
-- XC's trunk runs from the pair rows past the cascode, mirror and M6 rows and Rz up to Cc at the top of the cell. XC therefore carries 29 fF more than N1C, its twin on the other side, including 9.3 fF straight to OUT, which bypasses Rz, and 9.9 fF to CZ.
-- The pair and the mirror of the Miller cell were small for matching (216 um2 and 20 um2 a side), and its ota_offset_sigma read 2.05 mV against the stretch row's 2 mV. The cascode cell's longer mirror (80 um2 a side) reads 1.10 mV.
+- XC's trunk runs from the pair rows past the cascode, mirror and M6 rows and Rz up to Cc at the top of the cell. XC therefore carries 35 fF more than N1C, its twin on the other side, including 11.8 fF straight to OUT, which bypasses Rz, and 12.1 fF to CZ (the extraction at 502abdc).
+- The pair and the mirror of the Miller cell were small for matching (216 um2 and 20 um2 a side), and its ota_offset_sigma read 2.05 mV against the stretch row's 2 mV. The cascode cell, with 180 um2 of pair and a longer mirror of 80 um2 a side, reads 1.10 mV (`signoff run signoff/tia.toml` at 502abdc).
 
 ## Points of the design review
 
-- IB2 is fed by the bias cell's flat reference, because with one input M7 would grow with the gm-constant core, and the hand-sized Miller cell reached 1.117 mW at ff, 125 C, 3.6 V and low R that way (design review R15). The tia with the cascode ota draws 0.571 mW at its worst point (`doc/tia.md`).
-- M3 and M4 are 8 fingers of 5 x 2 um, the L = 2 um that R21 asked for, and tia_loop reads 54.2 degrees at worst over the locked and crossing points with them (R21, R22).
+- IB2 is fed by the bias cell's flat reference, because with one input M7 would grow with the gm-constant core, and the hand-sized Miller cell reached 1.117 mW at ff, 125 C, 3.6 V and low R that way (design review R15). The tia with the cascode ota draws 0.548 mW at worst at the specification's points (ff, 125 C, 3.6 V, `signoff run signoff/tia.toml` at 502abdc), and 0.571 mW at the worst crossing (ss with low R and C, 125 C, 3.6 V, the crossing study at 5381342 in `doc/tia.md`).
+- M3 and M4 are 8 fingers of 5 x 2 um, the L = 2 um that R21 asked for. With them tia_loop reads 54.79 degrees at worst at the specification's points (`signoff run signoff/tia.toml` at 502abdc) and 54.20 degrees at the crossings (the study at 5381342), which covers R21 and R22.
 - `ota_ac` and `ota_offset` feed IB and IB2 from the bias cell itself, because fixed sources would hide M4 leaving saturation when IB grows with temperature and IB2 does not (R23).
