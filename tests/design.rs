@@ -39,6 +39,7 @@ fn bad_design_files_fail_at_their_key() {
         ("zero_fingers", "cell[ota].device[M1].fingers"),
         ("twice_named", "cell[ota].device[1].name"),
         ("not_toml", ""),
+        ("cut_off", ""),
         ("missing_cell", "cell[top].instance[X1].cell"),
         ("resistor_width", "cell[ota].device[R1].w"),
     ];
@@ -48,6 +49,30 @@ fn bad_design_files_fail_at_their_key() {
         assert_eq!(error.key, key, "{case}: {error}");
         assert!(error.to_string().starts_with(&path), "{case}: {error}");
     }
+}
+
+#[test]
+fn faults_say_what_was_expected() {
+    let cases = [
+        ("missing_terminal", "key cell[ota].device[R1].n: missing: expected a net name in quotes for terminal n (res_high_po has the terminals p, n and b)"),
+        ("not_toml", "line 2, column 7: not valid TOML (invalid table header, expected `.`, `]]`)"),
+        // toml itself gives no reason for a value cut off at the end of the file
+        ("cut_off", "line 8, column 5: not valid TOML (the file ends where a value was expected)"),
+    ];
+    for (case, message) in cases {
+        let path = format!("tests/cases/bad/{case}.toml");
+        let error = design::load(Path::new(&path)).expect_err(case);
+        assert_eq!(error.to_string(), format!("{path}: {message}"), "{case}");
+    }
+}
+
+#[test]
+fn a_missing_pin_of_an_instance_names_the_port_and_its_cell() {
+    let text = std::fs::read_to_string("tests/cases/small.toml").unwrap();
+    let cut = text.replace("pins = { VSS = \"VSS\", IN", "pins = { IN");
+    assert_ne!(cut, text);
+    let error = design::parse(Path::new("small.toml"), &cut).unwrap_err();
+    assert_eq!(error.to_string(), "small.toml: key cell[pair].instance[S1].pins.VSS: missing: expected a net name in quotes for port VSS of cell stage");
 }
 
 #[test]

@@ -316,7 +316,12 @@ fn broken_case_files_fail() {
 
     let error = spec::load(Path::new("tests/cases/spec/not_toml.toml")).unwrap_err();
     assert_eq!(error.key, "");
-    assert!(error.to_string().starts_with("tests/cases/spec/not_toml.toml: line 5: not valid TOML"), "{error}");
+    assert!(error.to_string().starts_with("tests/cases/spec/not_toml.toml: line 5, column 6: not valid TOML (invalid table header, expected"), "{error}");
+
+    // toml itself gives no reason for a value cut off at the end of the file
+    let error = spec::load(Path::new("tests/cases/spec/cut_off.toml")).unwrap_err();
+    assert_eq!(error.key, "");
+    assert_eq!(error.to_string(), "tests/cases/spec/cut_off.toml: line 50, column 7: not valid TOML (the file ends where a value was expected)");
 
     let error = spec::load(Path::new("tests/cases/spec/absent.toml")).unwrap_err();
     assert!(error.to_string().starts_with("tests/cases/spec/absent.toml: cannot read"), "{error}");
@@ -399,6 +404,10 @@ fn cpar_option_reads_spice_values() {
     }
     let error = spec::parse_capacitance("100.01p").unwrap_err();
     assert!(error.to_string().contains("outside 0.1 pF to 100 pF"), "{error}");
+    let error = spec::parse_capacitance("-2.5p").unwrap_err();
+    assert_eq!(error.to_string(), "'-2.5p' is negative, and the capacitance must be from 0.1 pF to 100 pF");
+    let error = spec::parse_capacitance("-0p").unwrap_err();
+    assert_eq!(error.to_string(), "'-0p' is zero, and the capacitance must be from 0.1 pF to 100 pF");
 }
 
 #[test]

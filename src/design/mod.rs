@@ -136,6 +136,25 @@ impl fmt::Display for DesignError {
 
 impl std::error::Error for DesignError {}
 
+/// A TOML syntax error as its line, column and toml's own reason. toml gives no reason for a
+/// value missing at the end of the file, which is how a file cut off short often ends, so we
+/// name that case ourselves.
+pub fn toml_fault(text: &str, error: &toml::de::Error) -> String {
+    let start = error.span().map_or(text.len(), |span| span.start);
+    let before = text.get(..start).unwrap_or(text);
+    let line = before.matches('\n').count() + 1;
+    let column = before.rsplit('\n').next().unwrap_or("").chars().count() + 1;
+    let reason = error.message().trim().replace('\n', ", ");
+    let reason = if !reason.is_empty() {
+        reason
+    } else if text.get(start..).unwrap_or("").trim().is_empty() {
+        "the file ends where a value was expected".to_string()
+    } else {
+        "a value was expected here".to_string()
+    };
+    format!("line {line}, column {column}: not valid TOML ({reason})")
+}
+
 pub fn load(path: &Path) -> Result<Design, DesignError> {
     let text = std::fs::read_to_string(path).map_err(|e| DesignError {
         file: path.to_path_buf(),
@@ -147,10 +166,7 @@ pub fn load(path: &Path) -> Result<Design, DesignError> {
 
 pub fn parse(path: &Path, text: &str) -> Result<Design, DesignError> {
     let reader = Reader { file: path };
-    let root: toml::Table = text.parse().map_err(|e: toml::de::Error| {
-        let line = e.span().map(|span| text[..span.start].lines().count().max(1)).unwrap_or(1);
-        reader.fail("", &format!("line {line}: not valid TOML ({})", e.message().replace('\n', " ")))
-    })?;
+    let root: toml::Table = text.parse().map_err(|e: toml::de::Error| reader.fail("", &toml_fault(text, &e)))?;
 
     for key in root.keys() {
         if key != "cell" {
@@ -196,14 +212,19 @@ impl Reader<'_> {
         Ok(())
     }
 
-    fn text(&self, key: &str, table: &toml::Table, name: &str) -> Result<String, DesignError> {
+    /// A name in quotes. `what` says which name, as in "a cell name in quotes".
+    fn text(&self, key: &str, table: &toml::Table, name: &str, what: &str) -> Result<String, DesignError> {
         let full = format!("{key}.{name}");
         match table.get(name) {
             Some(Value::String(s)) if is_identifier(s) => Ok(s.clone()),
             Some(Value::String(s)) => Err(self.fail(&full, &format!("\"{s}\" is not a usable name (letters, digits and _ only, starting with a letter)"))),
-            Some(other) => Err(self.fail(&full, &format!("expected a name in quotes, found {}", describe(other)))),
-            None => Err(self.fail(&full, "missing")),
+            Some(other) => Err(self.fail(&full, &format!("expected {what}, found {}", describe(other)))),
+            None => Err(self.fail(&full, &format!("missing: expected {what}"))),
         }
+    }
+
+    fn net(&self, key: &str, table: &toml::Table, terminal: &str, device: &str, terminals: &[&str]) -> Result<String, DesignError> {
+        self.text(key, table, terminal, &format!("a net name in quotes for terminal {terminal} ({device} has the terminals {})", listed(terminals)))
     }
 
     fn size(&self, key: &str, table: &toml::Table, name: &str) -> Result<Nm, DesignError> {
@@ -237,7 +258,7 @@ impl Reader<'_> {
     fn cell(&self, key: &str, value: &Value) -> Result<Cell, DesignError> {
         let table = self.table(key, value)?;
         self.known_keys(key, table, &["name", "ports", "device", "instance"])?;
-        let name = self.text(key, table, "name")?;
+        let name = self.text(key, table, "name", "a cell name in quotes")?;
         let key = format!("cell[{name}]");
 
         let ports = match table.get("ports") {
@@ -252,7 +273,7 @@ impl Reader<'_> {
                 ports
             }
             Some(other) => return Err(self.fail(&format!("{key}.ports"), &format!("expected a list of port names, found {}", describe(other)))),
-            None => return Err(self.fail(&format!("{key}.ports"), "missing")),
+            None => return Err(self.fail(&format!("{key}.ports"), "missing: expected a list of port names in quotes")),
         };
 
         let mut elements = Vec::new();
@@ -283,12 +304,13 @@ impl Reader<'_> {
 
     fn device(&self, key: &str, value: &Value) -> Result<Element, DesignError> {
         let table = self.table(key, value)?;
-        let name = self.text(key, table, "name")?;
+        let name = self.text(key, table, "name", "the device's own name in quotes (such as \"M1\")")?;
         let key = format!("{}[{name}]", key.rsplit_once('[').map(|(head, _)| head).unwrap_or(key));
+        let kinds = pdk::DEVICE_NAMES.join(", ");
         let kind_name = match table.get("device") {
             Some(Value::String(s)) => s.clone(),
-            Some(other) => return Err(self.fail(&format!("{key}.device"), &format!("expected a device name in quotes, found {}", describe(other)))),
-            None => return Err(self.fail(&format!("{key}.device"), "missing")),
+            Some(other) => return Err(self.fail(&format!("{key}.device"), &format!("expected a device name in quotes ({kinds}), found {}", describe(other)))),
+            None => return Err(self.fail(&format!("{key}.device"), &format!("missing: expected a device name in quotes ({kinds})"))),
         };
         let kind = DeviceKind::from_name(&kind_name).ok_or_else(|| {
             self.fail(&format!("{key}.device"), &format!("unknown device {kind_name} (the kit devices drawn here are {})", pdk::DEVICE_NAMES.join(", ")))
@@ -297,16 +319,17 @@ impl Reader<'_> {
         match kind {
             DeviceKind::Nfet5 | DeviceKind::Pfet5 => {
                 self.known_keys(&key, table, &["name", "device", "w", "l", "fingers", "d", "g", "s", "b"])?;
+                let terminals = ["d", "g", "s", "b"];
                 let mos = Mos {
                     name,
                     kind,
                     w: self.size(&key, table, "w")?,
                     l: self.size(&key, table, "l")?,
                     fingers: self.count(&key, table, "fingers")?,
-                    d: self.text(&key, table, "d")?,
-                    g: self.text(&key, table, "g")?,
-                    s: self.text(&key, table, "s")?,
-                    b: self.text(&key, table, "b")?,
+                    d: self.net(&key, table, "d", &kind_name, &terminals)?,
+                    g: self.net(&key, table, "g", &kind_name, &terminals)?,
+                    s: self.net(&key, table, "s", &kind_name, &terminals)?,
+                    b: self.net(&key, table, "b", &kind_name, &terminals)?,
                 };
                 let limits = pdk::mos_limits(kind);
                 if mos.l < limits.l_min || mos.w < limits.w_min {
@@ -326,9 +349,9 @@ impl Reader<'_> {
                     w,
                     l: self.size(&key, table, "l")?,
                     segments: self.count(&key, table, "segments")?,
-                    p: self.text(&key, table, "p")?,
-                    n: self.text(&key, table, "n")?,
-                    b: self.text(&key, table, "b")?,
+                    p: self.net(&key, table, "p", &kind_name, &["p", "n", "b"])?,
+                    n: self.net(&key, table, "n", &kind_name, &["p", "n", "b"])?,
+                    b: self.net(&key, table, "b", &kind_name, &["p", "n", "b"])?,
                 }))
             }
             DeviceKind::CapMim => {
@@ -337,8 +360,8 @@ impl Reader<'_> {
                     name,
                     w: self.size(&key, table, "w")?,
                     l: self.size(&key, table, "l")?,
-                    top: self.text(&key, table, "top")?,
-                    bottom: self.text(&key, table, "bottom")?,
+                    top: self.net(&key, table, "top", &kind_name, &["top", "bottom"])?,
+                    bottom: self.net(&key, table, "bottom", &kind_name, &["top", "bottom"])?,
                 }))
             }
         }
@@ -347,16 +370,16 @@ impl Reader<'_> {
     fn instance(&self, key: &str, value: &Value) -> Result<Element, DesignError> {
         let table = self.table(key, value)?;
         self.known_keys(key, table, &["name", "cell", "pins"])?;
-        let name = self.text(key, table, "name")?;
-        let cell = self.text(key, table, "cell")?;
+        let name = self.text(key, table, "name", "the instance's own name in quotes (such as \"X1\")")?;
+        let cell = self.text(key, table, "cell", "the name of a cell of this design in quotes")?;
         let pins_table = match table.get("pins") {
             Some(Value::Table(t)) => t,
             Some(other) => return Err(self.fail(&format!("{key}.pins"), &format!("expected a table of port = net, found {}", describe(other)))),
-            None => return Err(self.fail(&format!("{key}.pins"), "missing")),
+            None => return Err(self.fail(&format!("{key}.pins"), "missing: expected a table of port = net, one for each port of the cell")),
         };
         let mut pins = Vec::new();
         for port in pins_table.keys() {
-            pins.push((port.clone(), self.text(&format!("{key}.pins"), pins_table, port)?));
+            pins.push((port.clone(), self.text(&format!("{key}.pins"), pins_table, port, &format!("a net name in quotes for port {port}"))?));
         }
         Ok(Element::Instance(Instance { name, cell, pins }))
     }
@@ -377,7 +400,7 @@ impl Reader<'_> {
                 let mut pins = Vec::new();
                 for port in &target.ports {
                     let net = instance.pins.iter().find(|(p, _)| p == port).map(|(_, n)| n.clone());
-                    let net = net.ok_or_else(|| self.fail(&format!("{key}.pins.{port}"), &format!("missing: cell {} has port {port}", target.name)))?;
+                    let net = net.ok_or_else(|| self.fail(&format!("{key}.pins.{port}"), &format!("missing: expected a net name in quotes for port {port} of cell {}", target.name)))?;
                     pins.push((port.clone(), net));
                 }
                 if let Some((extra, _)) = instance.pins.iter().find(|(p, _)| !target.ports.contains(p)) {
@@ -401,6 +424,15 @@ pub fn um(nm: Nm) -> String {
     } else {
         let digits = format!("{fraction:03}");
         format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
+    }
+}
+
+/// "p, n and b"
+fn listed(items: &[&str]) -> String {
+    match items {
+        [] => String::new(),
+        [only] => only.to_string(),
+        [head @ .., last] => format!("{} and {last}", head.join(", ")),
     }
 }
 

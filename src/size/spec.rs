@@ -6,6 +6,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use toml::Value;
 
 use crate::char::TEMP_RANGE;
+use crate::design::toml_fault;
 use crate::pdk::CORNERS;
 
 /// Input capacitances that a specification or `--cpar` may give, in pF.
@@ -150,10 +151,7 @@ pub fn load(path: &Path) -> Result<Spec, SpecError> {
 
 pub fn parse(path: &Path, text: &str) -> Result<Spec, SpecError> {
     let reader = Reader { file: path };
-    let root: toml::Table = text.parse().map_err(|e: toml::de::Error| {
-        let line = e.span().map(|span| text[..span.start].lines().count().max(1)).unwrap_or(1);
-        reader.fail("", &format!("line {line}: not valid TOML ({})", e.message().replace('\n', " ")))
-    })?;
+    let root: toml::Table = text.parse().map_err(|e: toml::de::Error| reader.fail("", &toml_fault(text, &e)))?;
     reader.known_keys("", &root, &["source", "readout", "range", "noise", "row"])?;
 
     // Source and load
@@ -259,12 +257,16 @@ pub fn parse_capacitance(text: &str) -> Result<f64> {
         _ => bail!("cannot read '{text}' as {expected} (unknown suffix '{suffix}')"),
     };
     let pf = number * pf_per_unit;
-    if !pf.is_finite() || pf <= 0.0 {
-        bail!("'{text}' is not a positive capacitance");
+    let range = format!("{} pF to {} pF", CPAR_RANGE_PF.0, CPAR_RANGE_PF.1);
+    if pf < 0.0 {
+        bail!("'{trimmed}' is negative, and the capacitance must be from {range}");
+    }
+    if pf == 0.0 {
+        bail!("'{trimmed}' is zero, and the capacitance must be from {range}");
     }
     if !in_cpar_range(pf) {
         let femto = if suffix.eq_ignore_ascii_case("f") { " (a lone f is femto, as in SPICE)" } else { "" };
-        bail!("'{text}' is {} pF, outside {} pF to {} pF{femto}", tidy(pf), CPAR_RANGE_PF.0, CPAR_RANGE_PF.1);
+        bail!("'{text}' is {} pF, outside {range}{femto}", tidy(pf));
     }
     Ok(pf * 1e-12)
 }
@@ -321,7 +323,7 @@ fn in_cpar_range(pf: f64) -> bool {
 fn spec_rows(path: &Path, what: &str) -> Result<Vec<(String, toml::Table)>> {
     let name = path.display();
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the {what} {name}"))?;
-    let root: toml::Table = text.parse().map_err(|e: toml::de::Error| anyhow!("{name}: not valid TOML ({})", e.message().replace('\n', " ")))?;
+    let root: toml::Table = text.parse().map_err(|e: toml::de::Error| anyhow!("{name}: {}", toml_fault(&text, &e)))?;
     let entries = match root.get("spec") {
         Some(Value::Array(entries)) => entries,
         _ => bail!("{name}: no [[spec]] rows"),
