@@ -7,4 +7,5 @@ pub mod model;
 pub mod pdk;
 pub mod size;
 pub mod spice;
+pub mod units;
 pub mod verify;

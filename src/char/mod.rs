@@ -136,7 +136,7 @@ pub fn run(request: &Request, models: &Models, progress: bool) -> Result<Vec<Pat
 
     if progress {
         eprintln!(
-            "char: {} MOS jobs (a DC sweep and a noise run each) and {} passive runs on {} workers in {:.1} s",
+            "hoy char: {} MOS jobs (a DC sweep and a noise run each) and {} passive runs on {} workers in {:.1} s",
             mos_jobs.len(),
             passive_jobs.len(),
             pool.workers(),

@@ -164,8 +164,9 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
     let mut sizer = first;
     let mut rounds: Vec<Round> = Vec::new();
     for round in 0..ROUNDS {
-        progress(&format!("search {} of {ROUNDS}", round + 1));
-        let outcome = search::optimise(&sizer, &search::Grid::standard(), &base, request.jobs, progress)?;
+        let in_round = |line: &str| progress(&format!("search {} of {ROUNDS}: {line}", round + 1));
+        in_round(if sizer.with_margins { "with the fits' errors as margins" } else { "with the corrections from ngspice" });
+        let outcome = search::optimise(&sizer, &search::Grid::standard(), &base, request.jobs, &in_round)?;
         let text = format!(
             "{}\n# The bias cell below is copied as it is from {}, which is designed by hand.\n\n{}",
             report::design_file(&outcome.sizes, &request.command, spec.ib_a),
@@ -175,6 +176,7 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         let design = crate::design::parse(&request.design, &text).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
         let plain = Sizer { with_margins: false, corrections: Corrections::NONE, ..sizer };
         let folder = request.out.join(format!("round-{}", round + 1));
+        in_round("its design in ngspice at the typical point");
         let measured = predict::measure(&design, &plain, &outcome.sizes, Path::new("benches"), &folder, &request.run_root, request.jobs)?;
 
         // Each row's correction is the worst of the typical point's and those of every point of
@@ -183,15 +185,21 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         // own worst point is not always ngspice's.
         let typical = corrections(&measured)?;
         let points_of = |row: &str| -> Vec<At> { outcome.standings.iter().filter(|s| s.row == row).map(|s| s.at.clone()).collect() };
-        let mut at_points: Vec<(At, Corrections)> = Vec::new();
+        let mut hardest: Vec<At> = Vec::new();
         for row in ["bandwidth", "phase_margin", sizer::OPEN_ROW, "input_noise", "power", "ota_dc_gain"] {
             for at in points_of(row) {
-                if !at_points.iter().any(|(done, _)| done == &at) {
-                    let folder = folder.join(format!("hardest-{}", at_points.len() + 1));
-                    let there = measure_with_bias(&design, &plain, &outcome.sizes, &folder, request, &at)?;
-                    at_points.push((at, there.corrections));
+                if !hardest.contains(&at) {
+                    hardest.push(at);
                 }
             }
+        }
+        let count = hardest.len();
+        let mut at_points: Vec<(At, Corrections)> = Vec::new();
+        for (index, at) in hardest.into_iter().enumerate() {
+            in_round(&format!("its design in ngspice at hardest point {} of {count} ({})", index + 1, at.describe()));
+            let folder = folder.join(format!("hardest-{}", index + 1));
+            let there = measure_with_bias(&design, &plain, &outcome.sizes, &folder, request, &at)?;
+            at_points.push((at, there.corrections));
         }
         let hardest_of = |row: &str| -> Corrections {
             points_of(row).iter().filter_map(|at| at_points.iter().find(|(done, _)| done == at)).fold(typical, |all, (_, c)| all.worst(c))
@@ -233,16 +241,19 @@ pub fn run(request: &Request, progress: &dyn Fn(&str)) -> Result<Vec<PathBuf>> {
         seconds: started.elapsed().as_secs_f64(),
     };
     // the written design in ngspice at every point of its rows, fed by its own bias cell there
-    progress("the written design at the hardest points in ngspice");
     let written = crate::design::parse(&request.design, &last.text).map_err(|e| anyhow::anyhow!("the written design would not read back: {e}"))?;
-    let mut hardest: Vec<(At, BiasedRun)> = Vec::new();
+    let mut points: Vec<&At> = Vec::new();
     for standing in &outcome.standings {
-        if hardest.iter().any(|(at, _)| at == &standing.at) {
-            continue;
+        if !points.contains(&&standing.at) {
+            points.push(&standing.at);
         }
-        let folder = request.out.join(format!("hardest-{}", hardest.len() + 1));
-        let run = measure_with_bias(&written, &first, &sizes, &folder, request, &standing.at)?;
-        hardest.push((standing.at.clone(), run));
+    }
+    let mut hardest: Vec<(At, BiasedRun)> = Vec::new();
+    for (index, at) in points.iter().enumerate() {
+        progress(&format!("the written design in ngspice at hardest point {} of {} ({})", index + 1, points.len(), at.describe()));
+        let folder = request.out.join(format!("hardest-{}", index + 1));
+        let run = measure_with_bias(&written, &first, &sizes, &folder, request, at)?;
+        hardest.push(((*at).clone(), run));
     }
 
     let mut text = report::markdown(&sizer, &sizes, &outcome.standings, outcome.given_up, &typical, &extras, &request.command)?;

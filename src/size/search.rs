@@ -1,8 +1,14 @@
 //! The search for the least power with every other binding row met at its hardest points.
 
+use std::time::{Duration, Instant};
+
 use anyhow::{bail, Result};
 
 use super::sizer::{binding, At, Sizer, Passives, Sizes, Standing, RES_W_UM};
+use crate::units::eng;
+
+/// Least time between two progress lines of the current pairs
+const PROGRESS_EVERY: Duration = Duration::from_secs(10);
 
 /// Candidate values of every choice the sizer makes.
 #[derive(Debug, Clone)]
@@ -160,6 +166,16 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
         }
     }
     currents.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let corrected = |power: f64| context.corrections.power * power;
+    let power_row = eng(targets.power_w.0, "W");
+    if let (Some(first), Some(last)) = (currents.first(), currents.last()) {
+        progress(&format!(
+            "{} current pairs from {} to {} against the {power_row} power row, taken in order of power until one gives a design that meets every row but power",
+            currents.len(),
+            eng(corrected(first.0), "W"),
+            eng(corrected(last.0), "W")
+        ));
+    }
 
     // 3. the loop's sizes for each, until every row holds. The own row comes after the binding
     // ones: the search takes more power for it only while the power row still holds, and
@@ -168,12 +184,15 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
     let mut binding_only: Option<Sizes> = None;
     let cc_sides = grid.cc_f.iter().map(|&c| context.passives.cap_side(c)).collect::<Result<Vec<f64>>>()?;
     let cf_sides = grid.cf_f.iter().map(|&c| context.passives.cap_side(c)).collect::<Result<Vec<f64>>>()?;
+    let mut last_line = Instant::now();
     for (step, &(power, index, second_a)) in currents.iter().enumerate() {
-        let power_met = context.corrections.power * power <= targets.power_w.0;
+        let power_met = corrected(power) <= targets.power_w.0;
+        let pair = Sizes { second_a, ..pairs[index].1.clone() };
+        let this_pair = format!("pair {} (tail {}, second stage {}, {})", step + 1, eng(pair.tail_a, "A"), eng(second_a, "A"), eng(corrected(power), "W"));
         if binding_only.is_some() && !power_met {
+            progress(&format!("{this_pair} is over the {power_row} power row, so the search ends with the design that misses only {}", super::sizer::OPEN_ROW));
             break;
         }
-        let pair = Sizes { second_a, ..pairs[index].1.clone() };
         let mut devices = Vec::new();
         for &mirror_l_um in &grid.mirror_lengths_um {
             for &mirror_fingers in &grid.mirror_fingers {
@@ -204,23 +223,31 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
         if let Some((_, sizes)) = best_feasible {
             let standings = context.judge(sizes)?;
             let given_up = standings.iter().filter(|s| !s.met()).map(|s| (s.row, s.margin())).next();
-            progress(&format!("every row but power met at current pair {} of {}", step + 1, currents.len()));
+            if power_met {
+                progress(&format!("{this_pair} gives a design that meets every row, and no later pair draws less power, so the search ends here"));
+            } else {
+                progress(&format!("{this_pair} is the least power at which a design meets every other row, and it is over the {power_row} power row, so the search ends here"));
+            }
             return Ok(Outcome { sizes: sizes.clone(), standings, given_up, own_missed: None, candidates });
         }
         if let (Some((_, sizes)), None) = (best_binding, &binding_only) {
-            progress(&format!("every binding row but power met at current pair {} of {}, and not {}", step + 1, currents.len(), super::sizer::OPEN_ROW));
             binding_only = Some(sizes.clone());
-            if !power_met {
+            if power_met {
+                progress(&format!("{this_pair} gives a design that meets every binding row but not {}, so the search goes on while the power row holds", super::sizer::OPEN_ROW));
+            } else {
+                progress(&format!("{this_pair} gives a design that meets every binding row but not {}, and it is over the {power_row} power row, so the search ends here", super::sizer::OPEN_ROW));
                 break;
             }
+            last_line = Instant::now();
+        } else if step == 0 || last_line.elapsed() >= PROGRESS_EVERY {
+            let found = if binding_only.is_some() { format!("no design that also meets {} yet", super::sizer::OPEN_ROW) } else { "no design that meets every row but power yet".to_string() };
+            progress(&format!("{this_pair} tried, {found}"));
+            last_line = Instant::now();
         }
         if let Some((margin, sizes)) = best {
             if fallback.as_ref().is_none_or(|(m, _)| margin > *m) {
                 fallback = Some((margin, sizes.clone()));
             }
-        }
-        if (step + 1) % 10 == 0 {
-            progress(&format!("{} of {} current pairs tried", step + 1, currents.len()));
         }
     }
 
@@ -234,6 +261,7 @@ pub fn optimise(context: &Sizer, grid: &Grid, base: &Sizes, workers: usize, prog
 
     // No candidate met the binding rows other than power: report the least bad one and its worst row
     let Some((_, sizes)) = fallback else { bail!("the grid holds no candidate") };
+    progress("no pair gives a design that meets every row but power, so the search ends with the one closest to them");
     let standings = context.judge(&sizes)?;
     let given_up = standings.iter().filter(|s| s.row != "power" && binding(s.row) && !s.met()).min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|s| (s.row, s.margin()));
     let own_missed = standings.iter().filter(|s| !binding(s.row) && !s.met()).min_by(|a, b| a.margin().total_cmp(&b.margin())).map(|s| (s.row, s.margin()));

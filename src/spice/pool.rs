@@ -4,6 +4,7 @@ use std::io::IsTerminal;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
+use std::time::Instant;
 
 use anyhow::{anyhow, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
@@ -13,12 +14,13 @@ pub struct Pool {
     label: String,
     workers: usize,
     progress: bool,
+    started: Instant,
 }
 
 impl Pool {
     /// Worker folders are `ROOT/LABEL-1`, `ROOT/LABEL-2` and so on.
     pub fn new(root: &Path, label: &str, workers: usize) -> Pool {
-        Pool { root: root.to_path_buf(), label: label.to_string(), workers: workers.max(1), progress: true }
+        Pool { root: root.to_path_buf(), label: label.to_string(), workers: workers.max(1), progress: true, started: Instant::now() }
     }
 
     pub fn quiet(mut self) -> Pool {
@@ -45,11 +47,16 @@ impl Pool {
             std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
         }
 
-        // A log file gets a line at every tenth of the jobs in place of the bar.
-        let logged = self.progress && !std::io::stderr().is_terminal();
+        // A line at every tenth of the jobs with the time since the pool was made, above the bar
+        // on a terminal and alone in a log, where the bar is not drawn.
+        let terminal = std::io::stderr().is_terminal();
+        let elapsed = || format!("{:.0} s", self.started.elapsed().as_secs_f64());
+        if self.progress && !jobs.is_empty() {
+            eprintln!("hoy {}: {} jobs, {workers} at a time, {}", self.label, jobs.len(), elapsed());
+        }
         let tenth = jobs.len().div_ceil(10).max(1);
         let finished = AtomicUsize::new(0);
-        let bar = if self.progress && !logged { ProgressBar::new(jobs.len() as u64) } else { ProgressBar::hidden() };
+        let bar = if self.progress && terminal { ProgressBar::new(jobs.len() as u64) } else { ProgressBar::hidden() };
         bar.set_style(
             ProgressStyle::with_template("{prefix} [{bar:40}] {pos}/{len} jobs, {elapsed} gone, {eta} left  {msg}")
                 .expect("progress template")
@@ -62,8 +69,13 @@ impl Pool {
             let result = work(&folders[worker], job).with_context(|| describe(job));
             bar.inc(1);
             let count = finished.fetch_add(1, Ordering::SeqCst) + 1;
-            if logged && (count.is_multiple_of(tenth) || count == jobs.len()) {
-                eprintln!("{}: {count} of {} jobs done", self.label, jobs.len());
+            if self.progress && (count.is_multiple_of(tenth) || count == jobs.len()) {
+                let line = format!("hoy {}: {count} of {} jobs ({} %), {}", self.label, jobs.len(), count * 100 / jobs.len(), elapsed());
+                if terminal {
+                    bar.println(line);
+                } else {
+                    eprintln!("{line}");
+                }
             }
             result
         });

@@ -9,6 +9,10 @@ use anyhow::{Context, Result};
 use crate::model::Library;
 use crate::size::predict::{self, Prediction};
 use crate::size::sizer::{Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets, Wiring};
+use crate::units::eng;
+
+/// The prediction table, in the output folder
+pub const TABLE_FILE: &str = "prediction.md";
 
 /// A prediction within this fraction of its ngspice value passes.
 pub const TOLERANCE: f64 = 0.20;
@@ -33,6 +37,18 @@ pub struct Line {
 pub fn error(prediction: &Prediction, simulated: f64) -> f64 {
     let linear = |v: f64| if prediction.unit == "dB" { 10f64.powf(v / 20.0) } else { v };
     (linear(prediction.predicted) - linear(simulated)).abs() / linear(simulated).abs()
+}
+
+/// The error as the table shows it, with what it is taken on where that is not the figure itself.
+pub fn error_cell(prediction: &Prediction, error: f64) -> String {
+    let percent = if error.is_nan() { "nan %".to_string() } else { format!("{:.1} %", error * 100.0) };
+    if prediction.unit == "dB" {
+        format!("{percent} of the linear gain")
+    } else if prediction.reference != 0.0 {
+        format!("{percent} of {} less {}", prediction.bench, eng(prediction.reference, prediction.unit))
+    } else {
+        percent
+    }
 }
 
 /// Key under which a miss of `figure` is listed in signoff/pending.
@@ -89,7 +105,7 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
 
     let mut table = String::new();
     writeln!(table, "# Prediction table of the read-out\n").unwrap();
-    writeln!(table, "Model against ngspice on the schematic netlists of `{}` with the sizer's wiring allowance added, at tt, 27 C, 3.3 V and Cpar = {} F. IB is an ideal 10 uA source and Rf and Cf are the design's own, in the benches. A prediction within {:.0} % passes.\n", request.design.display(), targets.cpar_f, TOLERANCE * 100.0).unwrap();
+    writeln!(table, "Model against ngspice on the schematic netlists of `{}` with the sizer's wiring allowance added, at tt, 27 C, 3.3 V and Cpar = {}. IB is an ideal 10 uA source and Rf and Cf are the design's own, in the benches. A prediction within {:.0} % passes.\n", request.design.display(), eng(targets.cpar_f, "F"), TOLERANCE * 100.0).unwrap();
     writeln!(table, "| figure | bench | predicted | ngspice | error | verdict | model |\n|---|---|---|---|---|---|---|").unwrap();
     for line in &lines {
         let verdict = match line.verdict {
@@ -97,10 +113,16 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
             Verdict::Listed => "miss, listed",
             Verdict::Miss => "MISS, not listed",
         };
+        let unit = line.prediction.unit;
         writeln!(
             table,
-            "| {} | {} | {:.4e} {} | {:.4e} {} | {:.1} % | {verdict} | {} |",
-            line.prediction.figure, line.prediction.bench, line.prediction.predicted, line.prediction.unit, line.simulated, line.prediction.unit, line.error * 100.0, line.prediction.how
+            "| {} | {} | {} | {} | {} | {verdict} | {} |",
+            line.prediction.figure,
+            line.prediction.bench,
+            eng(line.prediction.predicted, unit),
+            eng(line.simulated, unit),
+            error_cell(&line.prediction, line.error),
+            line.prediction.how
         )
         .unwrap();
     }
@@ -108,6 +130,7 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
         writeln!(table, "\n{key} is listed in {} but its prediction now passes: remove the row.", request.pending.display()).unwrap();
     }
     let failed = lines.iter().any(|l| l.verdict == Verdict::Miss) || !stale.is_empty();
-    std::fs::write(request.out.join("prediction.md"), &table).with_context(|| format!("cannot write {}", request.out.join("prediction.md").display()))?;
+    let path = request.out.join(TABLE_FILE);
+    std::fs::write(&path, &table).with_context(|| format!("cannot write {}", path.display()))?;
     Ok((table, failed))
 }
