@@ -1,7 +1,8 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::error::{ContextKind, ContextValue, ErrorKind};
+use clap::{CommandFactory, Parser, Subcommand};
 
 #[derive(Parser)]
 #[command(name = "hoy", version, about = "Characterise, size, draw and prove SKY130 thick-oxide analog blocks")]
@@ -13,6 +14,7 @@ struct Cli {
 #[derive(Subcommand)]
 enum Command {
     /// Write the netlist, GDS and LEF of every drawn cell of a block
+    #[command(override_usage = "hoy gen [OPTIONS] --out <OUT> <BLOCK>")]
     Gen {
         /// Block name, read from designs/BLOCK.toml unless --design says otherwise
         block: String,
@@ -24,12 +26,12 @@ enum Command {
         design: Option<PathBuf>,
     },
     /// Characterise devices over corners and temperatures into CSV tables
+    #[command(override_usage = "hoy char [OPTIONS] --dev <DEV>")]
     Char {
         /// Devices, comma separated (nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po, cap_mim_m3_1)
         #[arg(long)]
         dev: String,
-        /// Temperatures in C, comma separated
-        #[arg(long, allow_hyphen_values = true, default_value = "-40,27,125")]
+        #[arg(long, allow_hyphen_values = true, default_value = "-40,27,125", help = temps_help())]
         temps: String,
         /// Process corners, comma separated
         #[arg(long, default_value = "tt,ss,ff,sf,fs")]
@@ -48,13 +50,13 @@ enum Command {
         run_dir: PathBuf,
     },
     /// Size a block from its specification and the char tables, and write its design file
+    #[command(override_usage = "hoy size [OPTIONS] <BLOCK> <SPEC>")]
     Size {
         /// Block name (tia)
         block: String,
         /// Specification file
         spec: PathBuf,
-        /// Capacitance on the input, overriding the specification's (for example 2.5p)
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true, help = cpar_help())]
         cpar: Option<String>,
         /// Folder of the char tables
         #[arg(long, default_value = "build/char")]
@@ -62,7 +64,7 @@ enum Command {
         /// Folder for the report and the plot
         #[arg(long, default_value = "build/size")]
         out: PathBuf,
-        /// Design file to write
+        /// Design file to write [default: designs/BLOCK.toml]
         #[arg(long)]
         design: Option<PathBuf>,
         /// Threads for the search (default: one a core)
@@ -70,13 +72,14 @@ enum Command {
         jobs: Option<usize>,
     },
     /// Print the model's predictions beside ngspice on the schematic netlists
+    #[command(override_usage = "hoy verify [OPTIONS] <BLOCK>")]
     Verify {
         /// Block name (tia)
         block: String,
         /// Specification file
         #[arg(long, default_value = "specs/qpc_readout.toml")]
         spec: PathBuf,
-        /// Design file
+        /// Design file [default: designs/BLOCK.toml]
         #[arg(long)]
         design: Option<PathBuf>,
         /// Folder of the char tables
@@ -94,11 +97,30 @@ enum Command {
         /// Parallel ngspice runs (default: one a core)
         #[arg(long)]
         jobs: Option<usize>,
+        /// Monte Carlo samples (not built yet)
+        #[arg(long, value_name = "N")]
+        mc: Option<String>,
+        /// Seed of the Monte Carlo samples (not built yet)
+        #[arg(long, value_name = "S")]
+        seed: Option<String>,
     },
 }
 
+fn temps_help() -> String {
+    let (low, high) = hoyampsizer::char::TEMP_RANGE;
+    format!("Temperatures in C, comma separated, each from {low} C to {high} C")
+}
+
+fn cpar_help() -> String {
+    let (low, high) = hoyampsizer::size::spec::CPAR_RANGE_PF;
+    format!("Capacitance on the input from {low} pF to {high} pF, overriding the specification's, with its unit (2.5p or 2.5pF)")
+}
+
 fn main() -> ExitCode {
-    let cli = Cli::parse();
+    let cli = match Cli::try_parse() {
+        Ok(cli) => cli,
+        Err(error) => without_value_tip(error).exit(),
+    };
     let result = match cli.command {
         Command::Gen { block, out, design } => {
             let design = design.unwrap_or_else(|| PathBuf::from(format!("designs/{block}.toml")));
@@ -108,10 +130,15 @@ fn main() -> ExitCode {
             characterise(&dev, &temps, &corners, &widths, jobs, out, run_dir)
         }
         Command::Size { block, spec, cpar, tables, out, design, jobs } => size(&block, spec, cpar, tables, out, design, jobs),
-        Command::Verify { block, spec, design, tables, pending, out, run_dir, jobs } => {
+        Command::Verify { mc, seed, .. } if mc.is_some() || seed.is_some() => {
+            let given: Vec<String> = [("--mc", mc), ("--seed", seed)].into_iter().filter_map(|(option, value)| value.map(|value| format!("{option} {value}"))).collect();
+            Err(anyhow::anyhow!("Monte Carlo in hoy verify is not built yet, so nothing was run ({})", given.join(" ")))
+        }
+        Command::Verify { block, spec, design, tables, pending, out, run_dir, jobs, .. } => {
             match verify(&block, spec, design, tables, pending, out, run_dir, jobs) {
-                Ok(false) => Ok(Vec::new()),
-                Ok(true) => {
+                Ok((false, table)) => Ok(vec![table]),
+                Ok((true, table)) => {
+                    println!("wrote {}", table.display());
                     eprintln!("hoy: the prediction table holds a miss that signoff/pending does not list, or a listed row that now passes");
                     return ExitCode::FAILURE;
                 }
@@ -131,6 +158,30 @@ fn main() -> ExitCode {
             ExitCode::FAILURE
         }
     }
+}
+
+/// clap suggests `-- --flag` for an unknown flag whenever the command takes positionals, but
+/// no positional of hoy takes a flag as its value, so that tip would fail again. The error is
+/// built again without it, because clap prints an empty line for an emptied list of tips.
+fn without_value_tip(error: clap::Error) -> clap::Error {
+    if error.kind() != ErrorKind::UnknownArgument {
+        return error;
+    }
+    let mut rebuilt = clap::Error::new(ErrorKind::UnknownArgument).with_cmd(&Cli::command());
+    for (kind, value) in error.context() {
+        let value = match (kind, value) {
+            (ContextKind::Suggested, ContextValue::StyledStrs(tips)) => {
+                let kept: Vec<_> = tips.iter().filter(|tip| !tip.to_string().starts_with("to pass '")).cloned().collect();
+                if kept.is_empty() {
+                    continue;
+                }
+                ContextValue::StyledStrs(kept)
+            }
+            _ => value.clone(),
+        };
+        rebuilt.insert(kind, value);
+    }
+    rebuilt
 }
 
 fn characterise(
@@ -197,11 +248,12 @@ fn size(block: &str, spec: PathBuf, cpar: Option<String>, tables: PathBuf, out: 
         run_root: PathBuf::from("build/run"),
         command,
     };
-    size::run(&request, &|line| eprintln!("hoy size: {line}"))
+    let started = std::time::Instant::now();
+    size::run(&request, &|line| eprintln!("hoy size: {line}, {:.0} s", started.elapsed().as_secs_f64()))
 }
 
 #[allow(clippy::too_many_arguments)]
-fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, pending: PathBuf, out: PathBuf, run_root: PathBuf, jobs: Option<usize>) -> anyhow::Result<bool> {
+fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, pending: PathBuf, out: PathBuf, run_root: PathBuf, jobs: Option<usize>) -> anyhow::Result<(bool, PathBuf)> {
     use hoyampsizer::verify;
 
     block_only(block)?;
@@ -217,5 +269,5 @@ fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, 
     };
     let (table, failed) = verify::run(&request)?;
     print!("{table}");
-    Ok(failed)
+    Ok((failed, request.out.join(verify::TABLE_FILE)))
 }

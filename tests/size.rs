@@ -376,6 +376,25 @@ fn a_garbled_specification_stops_hoy_size_before_anything_is_written() {
 }
 
 #[test]
+fn a_negative_cpar_is_named_and_nothing_is_written() {
+    let folder = tempfile::tempdir().unwrap();
+    let design = folder.path().join("tia.toml");
+    let out = folder.path().join("size");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_hoy"))
+        .args(["size", "tia", "specs/qpc_readout.toml", "--cpar", "-2.5p", "--design"])
+        .arg(&design)
+        .arg("--out")
+        .arg(&out)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(error, "hoy: --cpar: '-2.5p' is negative, and the capacitance must be from 0.1 pF to 100 pF\n");
+    assert!(!design.exists() && !out.exists(), "hoy size wrote into {}", folder.path().display());
+}
+
+#[test]
 fn wiring_allowance_holds_the_extracted_wiring_of_two_designs() {
     let template = hoyampsizer::size::design_sizes(Path::new("designs/tia.toml"), 10e-6).unwrap();
     #[allow(clippy::too_many_arguments)]

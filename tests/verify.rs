@@ -6,6 +6,8 @@ use std::time::Instant;
 
 use hoyampsizer::spice::Models;
 use hoyampsizer::bench::{self, Point};
+use hoyampsizer::size::predict::Prediction;
+use hoyampsizer::verify;
 
 const BENCHES: [&str; 6] = ["predict_op", "predict_ota", "predict_ac", "predict_loop", "predict_loop_open", "predict_noise"];
 
@@ -350,4 +352,48 @@ fn the_bias_cell_alone_gives_its_currents_and_draws_its_budget() {
     without.cells.retain(|c| c.name != "bias");
     let error = hoyampsizer::size::predict::bias_at(&without, &targets, Path::new("benches"), out.path(), runs.path(), &at).unwrap_err();
     assert!(format!("{error:#}").contains("no cell bias"), "{error:#}");
+}
+
+// the command and its table
+
+fn hoy(args: &[&str], scratch: &Path) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_hoy"))
+        .args(args)
+        .arg("--out")
+        .arg(scratch.join("verify"))
+        .arg("--run-dir")
+        .arg(scratch.join("run"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned(), String::from_utf8_lossy(&output.stderr).into_owned())
+}
+
+#[test]
+fn monte_carlo_is_refused_before_anything_runs() {
+    let cases = [
+        (&["verify", "tia", "--mc", "40", "--seed", "7"][..], "(--mc 40 --seed 7)"),
+        (&["verify", "tia", "--seed", "7"][..], "(--seed 7)"),
+        (&["verify", "tia", "--mc", "40"][..], "(--mc 40)"),
+    ];
+    for (args, given) in cases {
+        let scratch = tempfile::tempdir().unwrap();
+        let (passed, stdout, stderr) = hoy(args, scratch.path());
+        assert!(!passed, "{args:?}");
+        assert_eq!(stderr, format!("hoy: Monte Carlo in hoy verify is not built yet, so nothing was run {given}\n"));
+        assert_eq!(stdout, "");
+        assert_eq!(std::fs::read_dir(scratch.path()).unwrap().count(), 0, "{args:?} wrote into {}", scratch.path().display());
+    }
+}
+
+fn prediction(unit: &'static str, reference: f64) -> Prediction {
+    Prediction { figure: "figure", bench: "predict_op.vin_v", unit, predicted: 1.0, how: "", reference }
+}
+
+#[test]
+fn each_error_says_what_it_is_taken_on() {
+    assert_eq!(verify::error_cell(&prediction("S", 0.0), 0.0241), "2.4 %");
+    assert_eq!(verify::error_cell(&prediction("dB", 0.0), 0.226), "22.6 % of the linear gain");
+    assert_eq!(verify::error_cell(&prediction("V", 1.5), 0.068), "6.8 % of predict_op.vin_v less 1.5 V");
+    assert_eq!(verify::error_cell(&prediction("S", 0.0), f64::NAN), "nan %");
 }
