@@ -94,6 +94,12 @@ enum Command {
         /// Parallel ngspice runs (default: one a core)
         #[arg(long)]
         jobs: Option<usize>,
+        /// Mismatch samples of the prediction benches after the table, with --seed
+        #[arg(long, allow_hyphen_values = true)]
+        mc: Option<String>,
+        /// Seed of the first mismatch sample (sample k has seed S + k - 1), with --mc
+        #[arg(long, allow_hyphen_values = true)]
+        seed: Option<String>,
     },
 }
 
@@ -108,8 +114,8 @@ fn main() -> ExitCode {
             characterise(&dev, &temps, &corners, &widths, jobs, out, run_dir)
         }
         Command::Size { block, spec, cpar, tables, out, design, jobs } => size(&block, spec, cpar, tables, out, design, jobs),
-        Command::Verify { block, spec, design, tables, pending, out, run_dir, jobs } => {
-            match verify(&block, spec, design, tables, pending, out, run_dir, jobs) {
+        Command::Verify { block, spec, design, tables, pending, out, run_dir, jobs, mc, seed } => {
+            match verify(&block, spec, design, tables, pending, out, run_dir, jobs, mc, seed) {
                 Ok(false) => Ok(Vec::new()),
                 Ok(true) => {
                     eprintln!("hoy: the prediction table holds a miss that signoff/pending does not list, or a listed row that now passes");
@@ -201,10 +207,21 @@ fn size(block: &str, spec: PathBuf, cpar: Option<String>, tables: PathBuf, out: 
 }
 
 #[allow(clippy::too_many_arguments)]
-fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, pending: PathBuf, out: PathBuf, run_root: PathBuf, jobs: Option<usize>) -> anyhow::Result<bool> {
+fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, pending: PathBuf, out: PathBuf, run_root: PathBuf, jobs: Option<usize>, mc: Option<String>, seed: Option<String>) -> anyhow::Result<bool> {
     use hoyampsizer::verify;
 
     block_only(block)?;
+    let monte_carlo = match (&mc, &seed) {
+        (Some(count), Some(first)) => {
+            let count = verify::mc::parse_count(count)?;
+            let first = verify::mc::parse_seed(first)?;
+            verify::mc::seeds(first, count)?;
+            Some((count, first))
+        }
+        (None, None) => None,
+        (Some(_), None) => anyhow::bail!("--mc needs --seed, so that the samples can be drawn again"),
+        (None, Some(_)) => anyhow::bail!("--seed needs --mc, the number of mismatch samples"),
+    };
     let request = verify::Request {
         design: design.unwrap_or_else(|| PathBuf::from(format!("designs/{block}.toml"))),
         spec,
@@ -217,5 +234,9 @@ fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, 
     };
     let (table, failed) = verify::run(&request)?;
     print!("{table}");
-    Ok(failed)
+    let Some((count, first)) = monte_carlo else { return Ok(failed) };
+    let command = format!("hoy verify {block} --mc {count} --seed {first}");
+    let (text, mc_failed) = verify::mc::run(&request, count, first, &command)?;
+    print!("\n{text}");
+    Ok(failed || mc_failed)
 }

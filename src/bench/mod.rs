@@ -60,6 +60,23 @@ pub fn simulate_cells(
     point: &Point,
     names: &[&str],
 ) -> Result<BTreeMap<String, f64>> {
+    simulate_drawn(models, benches, netlists, files, run_root, jobs, point, names, None)
+}
+
+/// As `simulate_cells`, with the kit's mismatch drawn from `seed` when one is given. Every deck
+/// of one seed draws the same devices, because the benches instantiate the cells in the same order.
+#[allow(clippy::too_many_arguments)]
+pub fn simulate_drawn(
+    models: &Models,
+    benches: &Path,
+    netlists: &Path,
+    files: &[&str],
+    run_root: &Path,
+    jobs: usize,
+    point: &Point,
+    names: &[&str],
+    seed: Option<u64>,
+) -> Result<BTreeMap<String, f64>> {
     for (what, value) in [("temperature", point.temp_c), ("supply", point.vdd_v), ("cpar", point.cpar_f), ("IB current", point.ib_a), ("IB2 current", point.ib2_a)] {
         if !value.is_finite() {
             bail!("the point's {what} is {value}");
@@ -81,7 +98,11 @@ pub fn simulate_cells(
         cells.push_str(&text);
         cells.push('\n');
     }
-    let header = models.header_of(&point.corner, &point.rescap, point.temp_c, &[Part::Mos, Part::Passive])?;
+    let parts = [Part::Mos, Part::Passive];
+    let header = match seed {
+        Some(seed) => models.header_mismatch(&point.corner, &point.rescap, point.temp_c, &parts, seed)?,
+        None => models.header_of(&point.corner, &point.rescap, point.temp_c, &parts)?,
+    };
 
     // decks
     let mut decks = Vec::new();

@@ -15,6 +15,9 @@ use subckt::Subcircuit;
 
 const FET_FILE: &str = "continuous/models_fet.spice";
 
+/// The kit's statistical switches, all off: the typical models of each corner
+const MODEL_SWITCHES: &str = ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n";
+
 /// Which of the kit's model files a deck needs.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Part {
@@ -48,6 +51,11 @@ impl Models {
         Ok(Models { combined, subcircuits: Arc::default() })
     }
 
+    /// A file of the kit's combined models, such as continuous/models_global.spice.
+    pub fn kit_file(&self, relative: &str) -> PathBuf {
+        self.combined.join(relative)
+    }
+
     /// Model lines for one process corner at one temperature. Resistors and capacitors take the
     /// corner that the specification pairs with the process corner.
     pub fn header(&self, corner: &str, temp_c: f64, part: Part) -> Result<String> {
@@ -70,6 +78,17 @@ impl Models {
             }
         }
         self.lines(corner, passive, temp_c, &files)
+    }
+
+    /// As `header_of`, with the kit's mismatch terms switched on and ngspice's random numbers
+    /// started from `seed`, so that one seed always draws the same devices.
+    pub fn header_mismatch(&self, corner: &str, passive: &str, temp_c: f64, parts: &[Part], seed: u64) -> Result<String> {
+        if seed == 0 {
+            bail!("a mismatch seed must be 1 or more, because ngspice takes 0 as no seed");
+        }
+        let plain = self.header_of(corner, passive, temp_c, parts)?;
+        let body = plain.strip_prefix(MODEL_SWITCHES).context("the model header lost its switches")?;
+        Ok(format!(".option seed={seed}\n{}{body}", MODEL_SWITCHES.replace("mc_mm_switch=0", "mc_mm_switch=1")))
     }
 
     /// As `header` for MOS devices, with `fet` (a file that `fet_cut` wrote) included in place
@@ -117,7 +136,7 @@ impl Models {
         .map(|file| self.combined.join(file))
         .collect();
         files.extend(models.iter().cloned());
-        let mut text = String::from(".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n");
+        let mut text = String::from(MODEL_SWITCHES);
         for file in files {
             text.push_str(&format!(".include \"{}\"\n", file.display()));
         }

@@ -1,5 +1,7 @@
 //! `hoy verify`: the model's predictions beside ngspice on the schematic netlists.
 
+pub mod mc;
+
 use std::collections::BTreeSet;
 use std::fmt::Write;
 use std::path::PathBuf;
