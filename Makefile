@@ -91,8 +91,12 @@ $(CHAR_TABLES) &: | $(HOY)
 size: hoy
 	$(HOY) size tia specs/qpc_readout.toml --cpar 2.5p
 
+# The prediction table, then mismatch samples of its benches
+MC_SAMPLES ?= 40
+MC_SEED ?= 7
+
 verify: hoy
-	$(HOY) verify tia
+	$(HOY) verify tia --mc $(MC_SAMPLES) --seed $(MC_SEED)
 
 signoff: rc
 	signoff run signoff/tia.toml

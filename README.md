@@ -19,7 +19,7 @@ make test     # the project's own tests, after making the char tables that they 
 make hoy      # build the binary target/release/hoy only
 make char     # gm/ID, noise and passive tables of every device into build/char (about 7 minutes on 2 cores)
 make size     # rewrite designs/tia.toml from the specification (about 6 minutes on 4 cores)
-make verify   # the prediction table of the committed design
+make verify   # the prediction table of the committed design, and 40 mismatch samples of its benches
 make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
 make rc       # signoff's RC extraction of the drawn cells, reduced into build/extracted_rc, which sign-off simulates
 make compare  # each row's worst point of the last sign-off again on signoff's own extraction (after make)
@@ -39,6 +39,7 @@ A missing `PDK_ROOT` or model file stops it the same way before the first search
 `hoy verify tia` simulates the committed design's netlists with the `benches/predict_*` decks at tt, 27 C and prints each prediction beside ngspice's figure.
 A prediction within 20 % passes, a miss must have its own `hoy:verify:tia:FIGURE` row in `signoff/pending`, and the command exits non-zero for any other miss, or for a listed row whose prediction now passes.
 A missing `PDK_ROOT`, or an output or run folder that cannot be written, stops it before any netlist is written.
+`hoy verify tia --mc 40 --seed 7` then runs 40 mismatch samples of the same benches and of `predict_bias` with the kit's mismatch models, the sample of seed S in `build/run/mc-N/seed-S` with one ngspice thread. For each line of the table it prints the nominal prediction, the samples' mean, sigma and worst sample, and how many samples meet the line's row. It predicts the ota's input offset sigma and the spreads of IB and IB2 from the kit's Pelgrom terms and holds each prediction to the samples' sigma under the same 20 % rule (rows `hoy:verify:tia:mc_offset_sigma`, `mc_ib_spread` and `mc_ib2_spread`). The sample of seed S runs again alone with `--mc 1 --seed S`, and the same seed gives the same text. The table goes to `build/verify/monte_carlo.md` (`doc/mismatch.md`).
 The model, the search and their figures are described in `doc/size.md`.
 
 `make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
