@@ -97,11 +97,11 @@ enum Command {
         /// Parallel ngspice runs (default: one a core)
         #[arg(long)]
         jobs: Option<usize>,
-        /// Monte Carlo samples (not built yet)
-        #[arg(long, value_name = "N")]
+        /// Mismatch samples of the prediction benches after the table, with --seed
+        #[arg(long, value_name = "N", allow_hyphen_values = true)]
         mc: Option<String>,
-        /// Seed of the Monte Carlo samples (not built yet)
-        #[arg(long, value_name = "S")]
+        /// Seed of the first mismatch sample (sample k has seed S + k - 1), with --mc
+        #[arg(long, value_name = "S", allow_hyphen_values = true)]
         seed: Option<String>,
     },
 }
@@ -130,15 +130,13 @@ fn main() -> ExitCode {
             characterise(&dev, &temps, &corners, &widths, jobs, out, run_dir)
         }
         Command::Size { block, spec, cpar, tables, out, design, jobs } => size(&block, spec, cpar, tables, out, design, jobs),
-        Command::Verify { mc, seed, .. } if mc.is_some() || seed.is_some() => {
-            let given: Vec<String> = [("--mc", mc), ("--seed", seed)].into_iter().filter_map(|(option, value)| value.map(|value| format!("{option} {value}"))).collect();
-            Err(anyhow::anyhow!("Monte Carlo in hoy verify is not built yet, so nothing was run ({})", given.join(" ")))
-        }
-        Command::Verify { block, spec, design, tables, pending, out, run_dir, jobs, .. } => {
-            match verify(&block, spec, design, tables, pending, out, run_dir, jobs) {
-                Ok((false, table)) => Ok(vec![table]),
-                Ok((true, table)) => {
-                    println!("wrote {}", table.display());
+        Command::Verify { block, spec, design, tables, pending, out, run_dir, jobs, mc, seed } => {
+            match verify(&block, spec, design, tables, pending, out, run_dir, jobs, mc, seed) {
+                Ok((false, written)) => Ok(written),
+                Ok((true, written)) => {
+                    for path in written {
+                        println!("wrote {}", path.display());
+                    }
                     eprintln!("hoy: the prediction table holds a miss that signoff/pending does not list, or a listed row that now passes");
                     return ExitCode::FAILURE;
                 }
@@ -253,10 +251,21 @@ fn size(block: &str, spec: PathBuf, cpar: Option<String>, tables: PathBuf, out: 
 }
 
 #[allow(clippy::too_many_arguments)]
-fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, pending: PathBuf, out: PathBuf, run_root: PathBuf, jobs: Option<usize>) -> anyhow::Result<(bool, PathBuf)> {
+fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, pending: PathBuf, out: PathBuf, run_root: PathBuf, jobs: Option<usize>, mc: Option<String>, seed: Option<String>) -> anyhow::Result<(bool, Vec<PathBuf>)> {
     use hoyampsizer::verify;
 
     block_only(block)?;
+    let monte_carlo = match (&mc, &seed) {
+        (Some(count), Some(first)) => {
+            let count = verify::mc::parse_count(count)?;
+            let first = verify::mc::parse_seed(first)?;
+            verify::mc::seeds(first, count)?;
+            Some((count, first))
+        }
+        (None, None) => None,
+        (Some(_), None) => anyhow::bail!("--mc needs --seed, so that the samples can be drawn again"),
+        (None, Some(_)) => anyhow::bail!("--seed needs --mc, the number of mismatch samples"),
+    };
     let request = verify::Request {
         design: design.unwrap_or_else(|| PathBuf::from(format!("designs/{block}.toml"))),
         spec,
@@ -269,5 +278,11 @@ fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, 
     };
     let (table, failed) = verify::run(&request)?;
     print!("{table}");
-    Ok((failed, request.out.join(verify::TABLE_FILE)))
+    let mut written = vec![request.out.join(verify::TABLE_FILE)];
+    let Some((count, first)) = monte_carlo else { return Ok((failed, written)) };
+    let command = format!("hoy verify {block} --mc {count} --seed {first}");
+    let (text, mc_failed, path) = verify::mc::run(&request, count, first, &command)?;
+    print!("\n{text}");
+    written.push(path);
+    Ok((failed || mc_failed, written))
 }
