@@ -11,9 +11,11 @@ fn noise_plot() -> Plot {
         x_label: "W (um)".to_string(),
         y_label: "input noise (nA)".to_string(),
         log_x: true,
+        log_y: false,
         series: vec![curve("L = 1 um", false, 1.0), curve("L = 2 um", false, 1.1), curve("L = 4 um", false, 1.2), curve("weak & strong", true, 0.95)],
         markers: vec![Marker { x: 100.0, y: 4.6, label: "chosen".to_string() }, Marker { x: 25.0, y: 5.8, label: "quarter width".to_string() }],
         y_limit: Some((6.0, "limit 6 nA".to_string())),
+        x_lines: Vec::new(),
     }
 }
 
@@ -70,9 +72,11 @@ fn flat_series_and_single_x_still_draw() {
         x_label: "x".to_string(),
         y_label: "y".to_string(),
         log_x: true,
+        log_y: false,
         series: vec![Series { label: "flat".to_string(), points: vec![(3.0, 1.0), (3.0, 1.0)], dashed: false }],
         markers: Vec::new(),
         y_limit: None,
+        x_lines: Vec::new(),
     };
     let svg = plot::svg(&plot).unwrap();
     assert_eq!(tags(&svg, "polyline").iter().filter(|tag| tag.contains(&stroke(0))).count(), 1);
@@ -134,4 +138,35 @@ fn values_too_large_for_the_axes_are_refused() {
     plot.series[0].points[1].1 = -1.7e308;
     let error = plot::svg(&plot).unwrap_err();
     assert!(error.to_string().contains("too large"), "{error}");
+}
+
+#[test]
+fn a_log_y_axis_and_vertical_lines_draw_with_their_labels() {
+    let mut plot = noise_plot();
+    plot.log_y = true;
+    plot.x_lines = vec![(20.0, "band from 20 um".to_string()), (150.0, "to 150 um".to_string())];
+    let svg = plot::svg(&plot).unwrap();
+    for label in ["band from 20 um", "to 150 um"] {
+        assert!(svg.contains(label), "label '{label}' missing");
+    }
+    // each line is dashed, so it is drawn as several short polylines in its own grey
+    assert!(tags(&svg, "polyline").iter().filter(|tag| tag.contains("stroke=\"#555555\"")).count() > 4);
+}
+
+#[test]
+fn what_a_log_axis_cannot_show_is_refused() {
+    type Spoil = Box<dyn Fn(&mut Plot)>;
+    let cases: Vec<(&str, Spoil, &str)> = vec![
+        ("zero y on log y", Box::new(|plot| plot.series[0].points[2].1 = 0.0), "series 'L = 1 um' has y = 0"),
+        ("negative limit on log y", Box::new(|plot| plot.y_limit = Some((-1.0, "limit".to_string()))), "limit 'limit' is at -1"),
+        ("line at zero on log x", Box::new(|plot| plot.x_lines = vec![(0.0, "edge".to_string())]), "line 'edge' is at x = 0"),
+        ("nan line", Box::new(|plot| plot.x_lines = vec![(f64::NAN, "edge".to_string())]), "line 'edge'"),
+    ];
+    for (case, spoil, expected) in cases {
+        let mut plot = noise_plot();
+        plot.log_y = true;
+        spoil(&mut plot);
+        let error = plot::svg(&plot).expect_err(case);
+        assert!(error.to_string().contains(expected), "{case}: {error}");
+    }
 }

@@ -2,7 +2,6 @@
 
 use anyhow::{anyhow, bail, Result};
 use plotters::coord::ranged1d::{Ranged, ValueFormatter};
-use plotters::coord::types::RangedCoordf64;
 use plotters::prelude::*;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -25,16 +24,19 @@ pub struct Plot {
     pub x_label: String,
     pub y_label: String,
     pub log_x: bool,
+    pub log_y: bool,
     pub series: Vec<Series>,
     pub markers: Vec<Marker>,
     /// A horizontal limit line and its label (for example the 6 nA noise row)
     pub y_limit: Option<(f64, String)>,
+    /// Vertical lines and their labels (for example the edges of a noise band)
+    pub x_lines: Vec<(f64, String)>,
 }
 
 const SIZE: (u32, u32) = (800, 500);
 const FONT: &str = "sans-serif";
 
-/// Widest x span on a logarithmic axis. plotters runs out of memory on a log axis of about
+/// Widest span on a logarithmic axis. plotters runs out of memory on a log axis of about
 /// 300 decades, so far wider spans than any plot of ours needs are refused.
 pub const MAX_DECADES: f64 = 12.0;
 
@@ -50,6 +52,7 @@ pub const SERIES_COLORS: [RGBColor; 8] = [
     RGBColor(0x17, 0xbe, 0xcf),
 ];
 const LIMIT_COLOR: RGBColor = RGBColor(0xd6, 0x27, 0x28);
+const LINE_COLOR: RGBColor = RGBColor(0x55, 0x55, 0x55);
 
 pub fn svg(plot: &Plot) -> Result<String> {
     check(plot)?;
@@ -64,13 +67,14 @@ pub fn svg(plot: &Plot) -> Result<String> {
         root.fill(&WHITE).map_err(drawing)?;
         let mut builder = ChartBuilder::on(&root);
         builder.caption(&plot.title, (FONT, 20)).margin(15).x_label_area_size(45).y_label_area_size(65);
-        if plot.log_x {
-            let axis = (x_range.0..x_range.1).log_scale().with_key_points(log_ticks(x_range));
-            let chart = builder.build_cartesian_2d(axis, y_range.0..y_range.1).map_err(drawing)?;
-            draw(chart, plot, x_range)?;
-        } else {
-            let chart = builder.build_cartesian_2d(x_range.0..x_range.1, y_range.0..y_range.1).map_err(drawing)?;
-            draw(chart, plot, x_range)?;
+        let log_x = (x_range.0..x_range.1).log_scale().with_key_points(log_ticks(x_range));
+        let log_y = (y_range.0..y_range.1).log_scale().with_key_points(log_ticks(y_range));
+        let (linear_x, linear_y) = (x_range.0..x_range.1, y_range.0..y_range.1);
+        match (plot.log_x, plot.log_y) {
+            (true, true) => draw(builder.build_cartesian_2d(log_x, log_y).map_err(drawing)?, plot, x_range, y_range)?,
+            (true, false) => draw(builder.build_cartesian_2d(log_x, linear_y).map_err(drawing)?, plot, x_range, y_range)?,
+            (false, true) => draw(builder.build_cartesian_2d(linear_x, log_y).map_err(drawing)?, plot, x_range, y_range)?,
+            (false, false) => draw(builder.build_cartesian_2d(linear_x, linear_y).map_err(drawing)?, plot, x_range, y_range)?,
         }
         root.present().map_err(drawing)?;
     }
@@ -95,17 +99,22 @@ fn check(plot: &Plot) -> Result<()> {
     for marker in &plot.markers {
         check_point(plot, &format!("marker '{}'", marker.label), marker.x, marker.y)?;
     }
-    if plot.log_x {
-        let xs = plot.series.iter().flat_map(|series| series.points.iter().map(|point| point.0));
-        let (low, high) = span(xs.chain(plot.markers.iter().map(|marker| marker.x)));
-        let decades = (high / low).log10();
-        if decades > MAX_DECADES * (1.0 + 1e-9) {
-            bail!("plot '{}': x spans {decades:.2} decades, more than the {MAX_DECADES} a logarithmic axis shows", plot.title);
+    if let Some((value, label)) = &plot.y_limit {
+        if !value.is_finite() || (plot.log_y && *value <= 0.0) {
+            bail!("plot '{}': limit '{label}' is at {value}", plot.title);
         }
     }
-    if let Some((value, label)) = &plot.y_limit {
-        if !value.is_finite() {
-            bail!("plot '{}': limit '{label}' is at {value}", plot.title);
+    for (value, label) in &plot.x_lines {
+        if !value.is_finite() || (plot.log_x && *value <= 0.0) {
+            bail!("plot '{}': line '{label}' is at x = {value}", plot.title);
+        }
+    }
+    let (x_values, y_values) = values(plot);
+    for (log, axis, values) in [(plot.log_x, "x", x_values), (plot.log_y, "y", y_values)] {
+        let (low, high) = span(values.into_iter());
+        let decades = (high / low).log10();
+        if log && decades > MAX_DECADES * (1.0 + 1e-9) {
+            bail!("plot '{}': {axis} spans {decades:.2} decades, more than the {MAX_DECADES} a logarithmic axis shows", plot.title);
         }
     }
     Ok(())
@@ -118,24 +127,33 @@ fn check_point(plot: &Plot, what: &str, x: f64, y: f64) -> Result<()> {
     if plot.log_x && x <= 0.0 {
         bail!("plot '{}': {what} has x = {x}, which a logarithmic axis cannot show", plot.title);
     }
+    if plot.log_y && y <= 0.0 {
+        bail!("plot '{}': {what} has y = {y}, which a logarithmic axis cannot show", plot.title);
+    }
     Ok(())
 }
 
-/// Axis ranges over every series, marker and the limit, with a little room at each end.
-fn ranges(plot: &Plot) -> ((f64, f64), (f64, f64)) {
+/// Every x and every y that the plot must show: the series, the markers, the limit and the lines.
+fn values(plot: &Plot) -> (Vec<f64>, Vec<f64>) {
     let points = plot.series.iter().flat_map(|series| series.points.iter().copied());
     let points: Vec<(f64, f64)> = points.chain(plot.markers.iter().map(|marker| (marker.x, marker.y))).collect();
-    let x_values = points.iter().map(|point| point.0);
-    let y_values = points.iter().map(|point| point.1).chain(plot.y_limit.iter().map(|limit| limit.0));
+    let x_values = points.iter().map(|point| point.0).chain(plot.x_lines.iter().map(|line| line.0)).collect();
+    let y_values = points.iter().map(|point| point.1).chain(plot.y_limit.iter().map(|limit| limit.0)).collect();
+    (x_values, y_values)
+}
 
-    let x = span(x_values);
-    let x = if plot.log_x {
-        let ratio = if x.1 > x.0 { (x.1 / x.0).powf(0.03) } else { 2.0 };
-        (x.0 / ratio, x.1 * ratio)
-    } else {
-        pad(x, 0.03)
-    };
-    (x, pad(span(y_values), 0.06))
+/// Axis ranges over every series, marker, limit and line, with a little room at each end.
+fn ranges(plot: &Plot) -> ((f64, f64), (f64, f64)) {
+    let (x_values, y_values) = values(plot);
+    let (x, y) = (span(x_values.into_iter()), span(y_values.into_iter()));
+    let x = if plot.log_x { log_pad(x, 0.03) } else { pad(x, 0.03) };
+    let y = if plot.log_y { log_pad(y, 0.06) } else { pad(y, 0.06) };
+    (x, y)
+}
+
+fn log_pad((low, high): (f64, f64), fraction: f64) -> (f64, f64) {
+    let ratio = if high > low { (high / low).powf(fraction) } else { 2.0 };
+    (low / ratio, high * ratio)
 }
 
 fn span(values: impl Iterator<Item = f64>) -> (f64, f64) {
@@ -169,9 +187,10 @@ fn tick(value: f64) -> String {
     }
 }
 
-fn draw<'a, X>(mut chart: ChartContext<'a, SVGBackend<'a>, Cartesian2d<X, RangedCoordf64>>, plot: &Plot, x_range: (f64, f64)) -> Result<()>
+fn draw<'a, X, Y>(mut chart: ChartContext<'a, SVGBackend<'a>, Cartesian2d<X, Y>>, plot: &Plot, x_range: (f64, f64), y_range: (f64, f64)) -> Result<()>
 where
     X: Ranged<ValueType = f64> + ValueFormatter<f64>,
+    Y: Ranged<ValueType = f64> + ValueFormatter<f64>,
 {
     chart
         .configure_mesh()
@@ -211,22 +230,79 @@ where
             .map_err(drawing)?;
     }
 
+    // Vertical lines
+    for (value, label) in &plot.x_lines {
+        chart
+            .draw_series(DashedLineSeries::new([(*value, y_range.0), (*value, y_range.1)], 6, 4, LINE_COLOR.stroke_width(1)))
+            .map_err(drawing)?;
+        let style = TextStyle::from((FONT, 13).into_font()).color(&LINE_COLOR);
+        chart
+            .draw_series(std::iter::once(EmptyElement::at((*value, y_range.1)) + Text::new(label.clone(), (4, 4), style)))
+            .map_err(drawing)?;
+    }
+
     // Markers
     chart
         .draw_series(plot.markers.iter().map(|marker| {
-            EmptyElement::at((marker.x, marker.y)) + Circle::new((0, 0), 4, BLACK.filled()) + Text::new(marker.label.clone(), (7, -16), (FONT, 13).into_font())
+            // A label near the right edge goes to the left of its marker, so that it stays inside.
+            let right = fraction(marker.x, x_range, plot.log_x) > 0.7;
+            let offset = if right { -7 - 7 * marker.label.chars().count() as i32 } else { 7 };
+            EmptyElement::at((marker.x, marker.y)) + Circle::new((0, 0), 4, BLACK.filled()) + Text::new(marker.label.clone(), (offset, -16), (FONT, 13).into_font())
         }))
         .map_err(drawing)?;
 
     chart
         .configure_series_labels()
-        .position(SeriesLabelPosition::UpperRight)
+        .position(legend_corner(plot, x_range, y_range))
         .label_font((FONT, 14))
         .background_style(WHITE.mix(0.85))
         .border_style(BLACK)
         .draw()
         .map_err(drawing)?;
     Ok(())
+}
+
+/// Where `value` falls along an axis, from 0 at its low end to 1 at its high end.
+fn fraction(value: f64, (low, high): (f64, f64), log: bool) -> f64 {
+    if log {
+        (value / low).ln() / (high / low).ln()
+    } else {
+        (value - low) / (high - low)
+    }
+}
+
+/// The corner of the plot that its curves, markers and line labels cross least, upper right
+/// unless another is emptier.
+fn legend_corner(plot: &Plot, x_range: (f64, f64), y_range: (f64, f64)) -> SeriesLabelPosition {
+    let mut places: Vec<(f64, f64)> = Vec::new();
+    for series in &plot.series {
+        for pair in series.points.windows(2) {
+            let a = (fraction(pair[0].0, x_range, plot.log_x), fraction(pair[0].1, y_range, plot.log_y));
+            let b = (fraction(pair[1].0, x_range, plot.log_x), fraction(pair[1].1, y_range, plot.log_y));
+            places.extend((0..8).map(|k| {
+                let t = k as f64 / 8.0;
+                (a.0 + (b.0 - a.0) * t, a.1 + (b.1 - a.1) * t)
+            }));
+        }
+    }
+    places.extend(plot.markers.iter().map(|marker| (fraction(marker.x, x_range, plot.log_x), fraction(marker.y, y_range, plot.log_y))));
+    places.extend(plot.x_lines.iter().map(|line| (fraction(line.0, x_range, plot.log_x), 0.97)));
+    let (width, height) = (0.45, 0.3);
+    let corners = [
+        (SeriesLabelPosition::UpperRight, 1.0 - width, 1.0 - height),
+        (SeriesLabelPosition::UpperLeft, 0.0, 1.0 - height),
+        (SeriesLabelPosition::LowerRight, 1.0 - width, 0.0),
+        (SeriesLabelPosition::LowerLeft, 0.0, 0.0),
+    ];
+    let crossed = |x0: f64, y0: f64| places.iter().filter(|(x, y)| *x >= x0 && *x <= x0 + width && *y >= y0 && *y <= y0 + height).count();
+    let mut best = (SeriesLabelPosition::UpperRight, usize::MAX);
+    for (corner, x0, y0) in corners {
+        let count = crossed(x0, y0);
+        if count < best.1 {
+            best = (corner, count);
+        }
+    }
+    best.0
 }
 
 fn drawing(error: impl std::fmt::Display) -> anyhow::Error {

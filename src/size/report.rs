@@ -313,12 +313,14 @@ pub fn noise_plot(sizer: &Sizer, sizes: &Sizes, at: &At, lengths_um: &[f64], qua
         x_label: "input pair width per side (um)".into(),
         y_label: "input noise (nA rms)".into(),
         log_x: true,
+        log_y: false,
         series,
         markers: vec![
             Marker { x: width, y: chosen * 1e9, label: "chosen".into() },
             Marker { x: width / 4.0, y: quarter_noise * 1e9, label: "quarter width".into() },
         ],
         y_limit: Some((sizer.targets.input_noise_a.0 * 1e9, "limit".into())),
+        x_lines: Vec::new(),
     })
 }
 
