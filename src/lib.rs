@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod char;
+pub mod datasheet;
 pub mod design;
 pub mod gen;
 pub mod layout;

@@ -95,6 +95,31 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Write a block's datasheet from one whole signoff run, with plots from ngspice runs on its netlists
+    Datasheet {
+        /// Block name (tia)
+        block: String,
+        /// Folder of the signoff run (default: build/signoff/BLOCK)
+        dir: Option<PathBuf>,
+        /// The Monte Carlo study that hoy verify --mc writes
+        #[arg(long, default_value = hoyampsizer::datasheet::DEFAULT_MONTE_CARLO)]
+        mc: PathBuf,
+        /// Datasheet to write, with its plots in the folder of the same name (default: doc/BLOCK_datasheet.md)
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// Specification file
+        #[arg(long, default_value = "specs/qpc_readout.toml")]
+        spec: PathBuf,
+        /// Open items, which give the reason of a row without a figure
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Folder for the workers' run folders
+        #[arg(long, default_value = "build/run")]
+        run_dir: PathBuf,
+        /// Parallel ngspice runs, one thread each
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+    },
 }
 
 fn main() -> ExitCode {
@@ -108,6 +133,20 @@ fn main() -> ExitCode {
             characterise(&dev, &temps, &corners, &widths, jobs, out, run_dir)
         }
         Command::Size { block, spec, cpar, tables, out, design, jobs } => size(&block, spec, cpar, tables, out, design, jobs),
+        Command::Datasheet { block, dir, mc, out, spec, pending, run_dir, jobs } => {
+            let request = hoyampsizer::datasheet::Request {
+                dir: dir.unwrap_or_else(|| PathBuf::from(format!("build/signoff/{block}"))),
+                out: out.unwrap_or_else(|| PathBuf::from(format!("doc/{block}_datasheet.md"))),
+                root: PathBuf::from("."),
+                monte_carlo: mc,
+                spec,
+                pending,
+                run_root: run_dir,
+                jobs,
+                block,
+            };
+            hoyampsizer::datasheet::run(&request)
+        }
         Command::Verify { block, spec, design, tables, pending, out, run_dir, jobs } => {
             match verify(&block, spec, design, tables, pending, out, run_dir, jobs) {
                 Ok(false) => Ok(Vec::new()),

@@ -115,7 +115,7 @@ pub fn simulate_cells(
 /// The deck without its title line, and with each relative `.include` made absolute from the
 /// deck's own folder. A deck must not set what the point sets, because ngspice keeps the last
 /// `.param` it reads and the deck comes after the point's.
-fn body(path: &Path, text: &str) -> Result<String> {
+pub fn body(path: &Path, text: &str) -> Result<String> {
     let folder = path.parent().unwrap_or(Path::new("."));
     let mut out = String::new();
     for (index, line) in text.lines().enumerate().skip(1) {
