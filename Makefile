@@ -17,7 +17,7 @@ RC_TOLERANCE ?= 0
 RC_SHORT ?= VDD,VSS
 JOBS ?= $(shell nproc)
 
-.PHONY: all hoy gen rings rc rc_repeat compare layout_faults char size verify signoff test clean
+.PHONY: all hoy gen rings rc rc_repeat compare layout_faults char size verify signoff datasheet test clean
 
 all: signoff
 
@@ -97,6 +97,11 @@ verify: hoy
 signoff: rc
 	signoff run signoff/tia.toml
 	signoff run signoff/tia_crossings.toml
+
+# doc/tia_datasheet.md and its plots from the last whole run of signoff/tia.toml, at the tree's
+# commit, with the Monte Carlo study of hoy verify tia --mc
+datasheet: hoy
+	$(HOY) datasheet tia build/signoff/tia
 
 test: | $(CHAR_TABLES)
 	$(CARGO) test --release --locked --lib --bins --tests --examples

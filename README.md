@@ -6,7 +6,7 @@ The first block is the low-noise QPC current read-out of the spin-qubit read-out
 
 Today `hoy char` characterises the four devices over corners and temperature, `hoy size` sizes the OTA and the feedback network from `specs/qpc_readout.toml` and the char tables into `designs/tia.toml`, `hoy verify` puts the sizer's predictions beside ngspice, and `hoy gen` draws the OTA, the bias and the top cell.
 The bias cell is designed by hand in `designs/bias.toml` (see `doc/bias.md`), and the top cell is described in `doc/tia.md`.
-Every binding row of the read-out, and the project's own rows (IB2 after each start-up ramp and the loop margin with the QPC pinched off), are met on the extracted netlists at the specification's 30 points and at the 54 points of the corner-crossing study (`doc/review/corner_crossings.toml`, run outside CI), and CI holds each row at its worst crossing point (`signoff/tia_crossings.toml`). The stretch rows, the supply ring, the Monte Carlo part of `hoy verify`, the datasheet and the LDO are still to come.
+Every binding row of the read-out, and the project's own rows (IB2 after each start-up ramp and the loop margin with the QPC pinched off), are met on the extracted netlists at the specification's 30 points and at the 54 points of the corner-crossing study (`doc/review/corner_crossings.toml`, run outside CI), and CI holds each row at its worst crossing point (`signoff/tia_crossings.toml`). `hoy datasheet` writes the read-out's datasheet (`doc/tia_datasheet.md`) from a whole sign-off run. The stretch rows, the supply ring, the Monte Carlo part of `hoy verify` and the LDO are still to come.
 Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
@@ -20,6 +20,7 @@ make hoy      # build the binary target/release/hoy only
 make char     # gm/ID, noise and passive tables of every device into build/char (about 7 minutes on 2 cores)
 make size     # rewrite designs/tia.toml from the specification (about 6 minutes on 4 cores)
 make verify   # the prediction table of the committed design
+make datasheet  # doc/tia_datasheet.md and its plots from the last whole sign-off run in build/signoff/tia (about a minute on 2 cores)
 make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
 make rc       # signoff's RC extraction of the drawn cells, reduced into build/extracted_rc, which sign-off simulates
 make compare  # each row's worst point of the last sign-off again on signoff's own extraction (after make)
@@ -38,6 +39,11 @@ A garbled or incomplete specification stops it with the file, the key and the ex
 `hoy verify tia` simulates the committed design's netlists with the `benches/predict_*` decks at tt, 27 C and prints each prediction beside ngspice's figure.
 A prediction within 20 % passes, a miss must have its own `hoy:verify:tia:FIGURE` row in `signoff/pending`, and the command exits non-zero for any other miss, or for a listed row whose prediction now passes.
 The model, the search and their figures are described in `doc/size.md`.
+
+`hoy datasheet tia build/signoff/tia` writes `doc/tia_datasheet.md` and its plots in `doc/tia_datasheet/` from one whole run of `signoff/tia.toml`: the ports, the operating range, power and area, each row's least, typical and greatest figure with the point where it is worst, and the Monte Carlo study that `hoy verify tia --mc` writes (`--mc`, `build/verify/monte_carlo.md` by default).
+It names the commit of the tree it runs in, and it refuses a run that was not whole (PARTIAL, or a check left out) or whose tracked inputs (benches, fault patches) differ from the tree's files or from that commit's.
+The plots (transimpedance, loop gain, input noise and the fast start-up) come from its own ngspice runs of the project's benches on the run's extracted netlist, with `--jobs` runs at a time (2 unless told otherwise), and every figure that it draws at a point of the run must agree with the run's within 1 %, the transimpedance at 100 kHz from its own printed vector among them.
+A missing or garbled `spec/values.csv`, `report.json` or Monte Carlo study stops it, and nothing is written.
 
 `make` runs `hoy gen tia --out build/tia`, which writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`, and then `signoff run signoff/tia.toml`.
 It ends in `SIGNOFF OPEN` today, because one fault (quarter_input_pair_bandwidth) no longer breaks its row on the cascode ota and stands in `signoff/pending` as a listed miss, and two layout faults can't be judged on the reduced netlists (below).
@@ -72,6 +78,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `src/bench` | the prediction benches' runner, which `size` and `verify` share, and the wiring allowance it adds to the schematic netlists |
 | `src/size` | the specification file, the small-signal and noise model and its predictions, the search, the report and its plot |
 | `src/verify` | the prediction table |
+| `src/datasheet` | `hoy datasheet`: the reading of a sign-off run, the datasheet's own ngspice runs and plots, and the markdown |
 | `src/design` | the typed device tree and its netlist writer |
 | `src/layout` | geometry, device generators, the ota, bias and tia cells, GDS and LEF writers |
 | `specs/` | the read-out's specification for the sizer |
