@@ -20,7 +20,7 @@ make hoy      # build the binary target/release/hoy only
 make char     # gm/ID, noise and passive tables of every device into build/char (about 7 minutes on 2 cores)
 make size     # rewrite designs/tia.toml from the specification (about 6 minutes on 4 cores)
 make verify   # the prediction table of the committed design
-make datasheet  # doc/tia_datasheet.md and its plots from the last whole sign-off run in build/signoff/tia (about a minute on 2 cores)
+make datasheet  # doc/tia_datasheet.md and its plots from the last whole sign-off run in build/signoff/tia (25 s on 2 cores)
 make rings    # every 5 V gate of the drawn cells inside a closed tap ring of the right type on its supply
 make rc       # signoff's RC extraction of the drawn cells, reduced into build/extracted_rc, which sign-off simulates
 make compare  # each row's worst point of the last sign-off again on signoff's own extraction (after make)
