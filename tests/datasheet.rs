@@ -254,8 +254,8 @@ fn a_missing_or_unnamed_monte_carlo_study_is_an_error() {
 
 #[test]
 fn printed_tables_read_from_ngspice_output() {
-    // ngspice's output of printed.sp, with its long rules shortened
-    let output = std::fs::read_to_string(Path::new(CASES).join("printed.log")).unwrap();
+    // ngspice's output of printed.sp, with its long rules shortened (printed_output.txt, not .log, which git ignores)
+    let output = std::fs::read_to_string(Path::new(CASES).join("printed_output.txt")).unwrap();
     let printed = sim::read(&output, Path::new("printed.log")).unwrap();
     assert_eq!(printed.figure("f3db_hz").unwrap(), 1.611409e5);
     assert_eq!(printed.tables.len(), 2);
@@ -275,7 +275,7 @@ fn printed_tables_read_from_ngspice_output() {
 
 #[test]
 fn garbled_printed_tables_fail() {
-    let output = std::fs::read_to_string(Path::new(CASES).join("printed.log")).unwrap();
+    let output = std::fs::read_to_string(Path::new(CASES).join("printed_output.txt")).unwrap();
     let row = "4\t1.0000000000e+05\t8.4673301596e-01\t-3.214190764e+01\t";
     assert!(output.contains(row));
     for (case, line, expected) in [
