@@ -40,7 +40,7 @@ pub fn predictions_at(sizer: &Sizer, sizes: &Sizes, at: &At) -> Result<Vec<Predi
         line("gm3", "predict_op.gm3_s", "S", f.gm3, "continuous model at the mirror's current"),
         line("gm6", "predict_op.gm6_s", "S", f.gm6, "continuous model at the second stage's current"),
         line("dc_gain", "predict_ota.dc_gain_db", "dB", f.dc_gain_db, "gm/gds of both stages, Rf as load"),
-        line("gbw", "predict_ota.gbw_hz", "Hz", gbw, "|A| x f at 1 MHz from the small-signal model"),
+        line("gbw", "predict_ota.gbw_hz", "Hz", gbw, "open-loop gain magnitude times f at 1 MHz from the small-signal model"),
         line("transimpedance", "predict_ac.zt_ohm", "Ohm", f.transimpedance_ohm, "closed loop at 100 kHz"),
         line("bandwidth", "predict_ac.bw_hz", "Hz", f.bandwidth_hz.unwrap_or(f64::NAN), "closed loop, 3 dB under 100 kHz"),
         line("phase_margin", "predict_loop.pm_deg", "deg", f.phase_margin_deg.unwrap_or(f64::NAN), "unwrapped loop phase at crossover"),
