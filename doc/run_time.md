@@ -1,6 +1,28 @@
 # Run time
 
-CI must end within 55 minutes on 2 cores, with about 600 ngspice decks a landing once the read-out is complete (design review R14 allows 60).
+## CI
+
+CI must end within 55 minutes on 2 cores (`taskset -c 0,1` on a clean clone), which keeps 5 minutes of the 60 that design review R14 allows.
+`.ci/run` on a clean clone of commit f67872e, pinned to 2 cores with an empty HOME (`env -i HOME=... taskset -c 0,1 .ci/run`), took 2,595 s (43 minutes) and ended with exit 0:
+
+| step | time on 2 cores |
+|---|---|
+| `make char` | 417 s |
+| `make test` | 88 s |
+| `make gen`, `make rings`, `make verify` | 8 s |
+| `make rc` | 27 s |
+| `signoff run signoff/tia.toml` (drc, lvs, pex, spec 744 s, faults 683 s) | 1,428 s |
+| `signoff run signoff/tia_crossings.toml` | 244 s |
+| `make layout_faults` | 139 s |
+| `make compare` | 244 s |
+
+On all 8 cores of this machine the same run took 1,197 s (20 minutes): char 117 s, test 52 s, `signoff/tia.toml` 687 s (spec 232 s, faults 453 s), the crossings 101 s, `make layout_faults` 125 s and `make compare` 84 s.
+
+The measurements behind these figures, deck by deck and solver by solver, follow.
+
+## Deck by deck
+
+A landing runs about 600 ngspice decks once the read-out is complete.
 The figures below were measured as the read-out grew, each on the commit it names. With the ota as it stood at commit a2d1018:
 
 | what | time | measured with |
