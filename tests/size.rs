@@ -362,17 +362,21 @@ fn a_garbled_specification_stops_hoy_size_before_anything_is_written() {
     assert!(!out.exists(), "hoy size made {}", out.display());
 
     // a --cpar past its range is refused the same way
-    let output = std::process::Command::new(env!("CARGO_BIN_EXE_hoy"))
-        .args(["size", "tia", "specs/qpc_readout.toml", "--cpar", "101p", "--design"])
-        .arg(&design)
-        .arg("--out")
-        .arg(&out)
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .output()
-        .unwrap();
+    let output = size_with_cpar("101p", &design, &out);
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("--cpar"));
     assert_eq!(std::fs::read_to_string(&design).unwrap(), "kept\n");
+}
+
+fn size_with_cpar(cpar: &str, design: &Path, out: &Path) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_hoy"))
+        .args(["size", "tia", "specs/qpc_readout.toml", "--cpar", cpar, "--design"])
+        .arg(design)
+        .arg("--out")
+        .arg(out)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap()
 }
 
 #[test]
@@ -380,14 +384,7 @@ fn a_negative_cpar_is_named_and_nothing_is_written() {
     let folder = tempfile::tempdir().unwrap();
     let design = folder.path().join("tia.toml");
     let out = folder.path().join("size");
-    let output = std::process::Command::new(env!("CARGO_BIN_EXE_hoy"))
-        .args(["size", "tia", "specs/qpc_readout.toml", "--cpar", "-2.5p", "--design"])
-        .arg(&design)
-        .arg("--out")
-        .arg(&out)
-        .current_dir(env!("CARGO_MANIFEST_DIR"))
-        .output()
-        .unwrap();
+    let output = size_with_cpar("-2.5p", &design, &out);
     assert!(!output.status.success());
     let error = String::from_utf8_lossy(&output.stderr);
     assert_eq!(error, "hoy: --cpar: '-2.5p' is negative, and the capacitance must be from 0.1 pF to 100 pF\n");
