@@ -67,12 +67,13 @@ compare:
 		signoff/tia.toml signoff/rc_bounds.toml build/rc/pex/netlists
 
 # The layout faults that short or open a net, which signoff can't judge on the reduced
-# netlists, each at its row's worst point on signoff's own extraction of the faulted layout
+# netlists, on signoff's own extraction of the faulted layout: rf_short at its row's worst
+# point, mim_open at every point of the phase margin row
 layout_faults: hoy
-	$(PYTHON_EXE) rules/layout_fault.py rf_short tests/faults/rf_short.patch signoff/tia_full.toml \
+	$(PYTHON_EXE) rules/layout_fault.py --jobs $(JOBS) rf_short tests/faults/rf_short.patch signoff/tia_full.toml \
 		tia_ac transimpedance ff 3.0 -40 2.5p
-	$(PYTHON_EXE) rules/layout_fault.py mim_open tests/faults/mim_open.patch signoff/tia_full.toml \
-		tia_loop phase_margin ff 3.0 125 2.5p
+	$(PYTHON_EXE) rules/layout_fault.py --jobs $(JOBS) mim_open tests/faults/mim_open.patch signoff/tia_full.toml \
+		tia_loop phase_margin
 
 CHAR_DEVICES := nfet_g5v0d10v5,pfet_g5v0d10v5,res_high_po,cap_mim_m3_1
 

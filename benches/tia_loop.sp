@@ -3,6 +3,12 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 
+* A net with no DC path, such as Cc's top plate when a layout fault leaves it off its via,
+* makes the operating point singular, and ngspice's fallbacks then settle it differently from
+* one extraction to the next. 1 TOhm from every node to ground defines it and moves the
+* design's own margin by less than 0.01 degree.
+.option rshunt=1e12
+
 .include qpc_source.inc
 
 xdut IN OUT FB VREF VDD VSS tia
