@@ -80,7 +80,7 @@ A row whose covering run does not exist yet also stands in ``signoff/pending``.
      - moderate
      - pm_deg comes from the unwrapped phase.
      - a bench test case past -180 degrees, and the mim_open fault
-     - partly: tests/verify.rs holds tia_loop and the prediction bench to negative readings on loops past -180 degrees, and signoff catches mim_open, but because 22 of 30 tia_loop runs find no crossover with Cc's plate floating rather than by a negative margin (``doc/tia.md``)
+     - passes: tests/verify.rs holds tia_loop and the prediction bench to negative readings on loops past -180 degrees, and ``make layout_faults`` reads mim_open's margin at all 30 points, -15.72 to -20.69 degrees with the loop's unwrapped phase at -195.7 to -200.7 degrees at crossover, the same in two runs at e8fb4d7 (the read-out cell, Faults)
    * - R12
      - phase_margin_20p needs Cf of 0.25 pF or more, which costs the binding bandwidth row (4.9 to 7.2 MHz).
      - moderate
@@ -117,13 +117,13 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The ota gets a second bias port IB2 for M7, fed from a reference in the bias cell that is flat in temperature. The core and VREF branches run at 5 uA, IB stays at 10 uA, and the budget counts every branch.
      - the power row at all 30 points on the extracted tia
-     - The ota drew 251.2 uA (0.904 mW) with IB at 14.8 uA and 170.0 uA (0.612 mW) with 10 uA at ff, 125 C, 3.6 V (``doc/review/run.sh doc/review/ota_power.sp ff 125 build/tia`` after ``hoy gen tia --out build/tia``, with designs/tia.toml as at ca98aee). With 40 uA x 1.48 of bias added by hand, that is 1.117 mW. That ota had no IB2 port. The deck now feeds IB2 as well, and on the design with Rf at 60 kOhm (commit 351e851) the ota draws 213.9 uA (0.770 mW) with IB at 14.8 uA and IB2 at 11.0 uA, and 180.8 uA with both at 10 uA. The extracted tia with its bias cell draws 0.969 mW there (``doc/tia.md``).
+     - The ota drew 251.2 uA (0.904 mW) with IB at 14.8 uA and 170.0 uA (0.612 mW) with 10 uA at ff, 125 C, 3.6 V (``doc/review/run.sh doc/review/ota_power.sp ff 125 build/tia`` after ``hoy gen tia --out build/tia``, with designs/tia.toml as at ca98aee). With 40 uA x 1.48 of bias added by hand, that is 1.117 mW. That ota had no IB2 port. The deck now feeds IB2 as well, and the cascode ota of 5adc7ae draws 103.1 uA (0.371 mW) with IB at 14.8 uA and IB2 at 11.0 uA, and 80.1 uA (0.288 mW) with both at 10 uA, on its schematic netlist and on the reduced extracted one alike (``build/tia`` and ``build/extracted_rc`` as the last argument). That is 4 x IB in the tail and 4 x IB2 in the second stage. The extracted tia with its bias cell draws 0.571 mW at worst (ss, 125 C, 3.6 V, low R and C), as the read-out cell's Power section gives it.
    * - R16
      - Every TIA bench tied the QPC's 25 kOhm to a source at VREF plus 180 uV. A user's QPC bias does not follow fast VREF changes, so VREF ripple reaches OUT with a gain of about 1 + Rf/25 kOhm in use but about 1 in the bench. PSRR would read about 14 dB too good, and VREF noise would be understated.
      - serious
      - The far node is a fixed source at the operating-point V(IN) plus 180 uV, set after a first op.
      - tia_noise, tia_psrr and tia_step with the fixed far node, and one case with the far node on VREF printed beside it
-     - With the ota's schematic netlist and ideal Rf and Cf at tt, 27 C, 3.3 V, the gain from VREF to OUT at 100 kHz was 0.16 dB with the far node on VREF and 13.98 dB with it fixed (``doc/review/run.sh doc/review/far_node.sp tt 27 build/tia``). The deck now feeds the ota's IB2 too, and on the ota of commit 351e851 it gives 0.13 dB and 13.97 dB. The read-out's benches share the fixed far node of ``benches/qpc_source.inc``.
+     - With the ota's schematic netlist and ideal Rf and Cf at tt, 27 C, 3.3 V, the gain from VREF to OUT at 100 kHz was 0.16 dB with the far node on VREF and 13.98 dB with it fixed (``doc/review/run.sh doc/review/far_node.sp tt 27 build/tia``). The deck now feeds the ota's IB2 too, and on the cascode ota of 5adc7ae it gives 0.13 dB and 13.98 dB on the schematic netlist, and 0.14 dB and 13.98 dB on the reduced extracted one. The deck keeps its ideal 100 kOhm, so the fixed far node's gain stays at 1 + Rf/25 kOhm = 5 (13.98 dB), and the design's 60 kOhm would give 3.4. The read-out's benches share the fixed far node of ``benches/qpc_source.inc``.
    * - R17
      - The corner-crossing study ran only tia_op, which prints nothing but power. At ss with low R and C, Rf Cf falls to about 0.73 times while the second stage is slow, so the phase margin could drop under 45 degrees without any row seeing it.
      - serious
@@ -191,7 +191,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - the CI log's timing with the tia's benches
      - partly: ``make rc`` builds the reduced netlists (3,615 resistors in the tia against 13,100), signoff's lvs and pex accept them through ``extracted``, and one run of each bench agrees with the full netlist within 0.2 degrees of margin and 1.2 to 3.3 % of bandwidth (README). A draft tia_startup passed 30 minutes a run on the full netlist and took about 10 s on the reduced one. That reducer was replaced: signoff now simulates signoff's own extraction with the supplies shorted (R33, R36).
 
-R28 to R39 came from a reading of the drawn design after it was first signed off (commit 1f3f227), with small ngspice runs on its schematic netlists, and from the corner-crossing study on its extracted netlists. R28 to R32 and R37 are worked here. R33, R35, R36 and R39 concern the reduced RC netlist, the CI budget and the crossings in CI, and are worked here too. R34 (the mim_open fault's voided runs) and R38 (the LDO) stand with their issues.
+R28 to R39 came from a reading of the drawn design after it was first signed off (commit 1f3f227), with small ngspice runs on its schematic netlists, and from the corner-crossing study on its extracted netlists. R28 to R32 and R37 are worked here. R33, R35, R36 and R39 concern the reduced RC netlist, the CI budget and the crossings in CI, and are worked here too. R34 (the mim_open fault's voided runs) is worked in the read-out cell's Faults section, where the loop benches give a floating plate a defined operating point and every point reads a margin. R38 (the LDO) stands with its issue.
 
 .. list-table::
    :header-rows: 1

@@ -104,5 +104,6 @@ With that configuration replaced by `make layout_faults` and char's cut models, 
 | `make compare`, 16 decks on the full netlists | 244 s |
 | whole run | 2,595 s (43 minutes) |
 
+Since commit e8fb4d7 `make layout_faults` judges mim_open at all 30 points of the phase margin row, and it took 478 s and 488 s on 2 cores against 157 s for the one-point version run the same way (`taskset -c 2,3`, with other runs on the other cores). That adds about 330 s, which would bring the run of f67872e to about 2,920 s (49 minutes).
 Every tia deck still spends about 3 s of a core while ngspice expands the kit's subcircuit for each of the tia's 310 devices (0.14 s for a one-device netlist with the same header), which is now the largest share of the spec stage.
 On all 8 cores, the same commit took 1,197 s: char 117 s, test 52 s, `make rc` 24 s, `signoff/tia.toml` 687 s (spec 232 s, faults 453 s), the crossings 101 s, `make layout_faults` 125 s and `make compare` 84 s. The faults stage gains least from more cores, because each fault builds hoy and extracts its own layout before its 30 runs.

@@ -314,12 +314,12 @@ Note that the rows can only see a dead bias at -40 C. At the warmer points a mis
 
 ## Faults
 
-The faults run on the same netlists as the rows they break, and each fault's build makes its own reduced netlist (`make rc`). Two layout faults short or open a net (rf_short and mim_open), so their layout can never match the schematic, and signoff asks that match of a project netlist given by `extracted`, also in a fault's run. All 30 runs of each void with "not an extraction of this cell", and no item goes from pass to fail, so both stand in `signoff/pending` with a reason that starts with "tool:". `make layout_faults` (`rules/layout_fault.py`) stands in for them in CI: it plants the patch in a worktree, draws the faulted cells, and has `signoff sim signoff/tia_full.toml` judge the row at its worst point on signoff's own extraction of the faulted layout. It reads the transimpedance as missed at 5.204 kOhm (ff, -40 C, 3.0 V) and the phase margin at -7.21 degrees (ff, 125 C, 3.0 V), in 162 s on 2 cores. The open plate's figure is not the same from run to run, -4.60 degrees in the CI run of f67872e, because the floating plate leaves the operating point ill-defined (design review R34). Running the two faults whole on signoff's own extraction was tried as a configuration of its own (`--only faults`), and was stopped after 868 s on 2 cores with mim_open's faulted row at 20 of its 30 points, because signoff runs each row at all 30 points on the clean build before the faulted one.
+The faults run on the same netlists as the rows they break, and each fault's build makes its own reduced netlist (`make rc`). Two layout faults short or open a net (rf_short and mim_open), so their layout can never match the schematic, and signoff asks that match of a project netlist given by `extracted`, also in a fault's run. All 30 runs of each void with "not an extraction of this cell", and no item goes from pass to fail, so both stand in `signoff/pending` with a reason that starts with "tool:". `make layout_faults` (`rules/layout_fault.py`) stands in for them in CI: it plants the patch in a worktree, draws the faulted cells, and has `signoff sim signoff/tia_full.toml` judge the row on signoff's own extraction of the faulted layout. rf_short is judged at its row's worst point, where the transimpedance reads 5.204 kOhm (ff, -40 C, 3.0 V). mim_open is judged at every point of the phase margin row as the limits give them (five corners, both supplies, three temperatures), and it counts as caught only when every point printed a finite margin and the row is missed on those figures (see The open Cc plate below). Running the two faults whole on signoff's own extraction was tried as a configuration of its own (`--only faults`), and was stopped after 868 s on 2 cores with mim_open's faulted row at 20 of its 30 points, because signoff runs each row at all 30 points on the clean build before the faulted one.
 
 | fault | patch | row | result (`signoff run signoff/tia.toml` at 5381342, on signoff's own extraction) |
 |---|---|---|---|
 | rf_short | a met1 strap from Rf's IN end to the join of its last two segments but one, so 18 of 20 segments are bypassed | spec:transimpedance | caught: 5.20 kOhm at ff, -40 C, 3.0 V, all 30 points under 20 kOhm |
-| mim_open | the via3 cuts on Cc's top plate dropped in the ota, so the plate floats off XC | spec:phase_margin | caught: 25 of 30 tia_loop runs find no crossover |
+| mim_open | the via3 cuts on Cc's top plate dropped in the ota, so the plate floats off XC | spec:phase_margin | caught by `make layout_faults` at e8fb4d7: -15.72 to -20.69 degrees at all 30 points, worst at ff, 27 C, 3.0 V |
 | quarter_input_pair | M1, M2 and their dummies MDP at a quarter of their finger width (2.5 um) in `designs/tia.toml` | spec:input_noise | caught: 6.45 nA at ss, 125 C, 3.0 V, and the run at fs, -40 C, 3.0 V gave nan (the bench still read `inoise_total` then) |
 | quarter_input_pair_bandwidth | the same | spec:bandwidth | missed, and listed: 10.58 MHz at worst (ss, 125 C, 3.0 V) |
 | quarter_tail | M5 at a quarter of its fingers (2 of 8) | spec:bandwidth | caught: 6.86 MHz at ss, 125 C, 3.0 V, 24 of 30 points under 10 MHz |
@@ -333,7 +333,43 @@ Design review R9 expected the quarter-width pair to stay under the noise limit a
 startup_injector_on changes the design rather than the layout, so that lvs still matches and only the start-up rows can find it. It keeps MSU's gate on SU, the net that su_v reads. With MSU's gate tied to VDD instead, on the Miller design, MSN still pulled SU down, and at tt, 27 C su_v read 9.9 mV and 15.1 mV (3.0 V and 3.6 V), so startup_release passed while VREF read 2.87 V and 3.45 V. IB2 read 118 uA and 180 uA there, and its ratio rows passed as well, because the op that gives its operating value carries the same fault. So the row ib2_operating holds IB2 itself between 8 and 13 uA, which that case would fail.
 SU reads 1 V to 2.2 V rather than VDD, because the pull-up's gates follow VR.
 A strap from end to end would short the ports IN and FB, and signoff does not simulate a cell whose ports are shorted, so the strap stops two segments short of FB.
-mim_open is caught because the loop probe finds no crossover at most points, with Cc's plate floating and the operating point meeting a singular matrix there, rather than by reading a negative margin (design review R34). On the Miller design 22 to 25 of the 30 points lost their value over five runs, not always the same ones, and the cascode design loses 25.
+
+### The open Cc plate
+
+With Cc's top plate off its via, the plate is a net with no DC path, and the operating point of tia_loop met a singular matrix. ngspice then fell back on gmin and source stepping and a transient op, whose result followed the numbering of the extracted netlist. On the Miller design 22 to 25 of the 30 points lost their value over five runs, not always the same ones, and the cascode design lost 25, so the fault was caught by voided runs rather than by a figure (design review R34).
+tia_loop and tia_loop_open now set `.option rshunt=1e12`, which puts 1 TOhm from every node to ground and works with KLU and the `pivrel=0.1` of the sign-off configuration. The plate then has a defined DC voltage, every op converges (most by dynamic gmin stepping), and no run reports a singular matrix.
+
+The design's own margins move by less than 0.01 degree with the option, on the reduced extracted netlists (`signoff sim signoff/tia.toml tia_loop tia_loop_open --corner C --at vdd=V --at temp=T --at cpar=2.5p`, at 5adc7ae without the option and at e8fb4d7 with it):
+
+| point | phase_margin, without and with | phase_margin_qpc_open, without and with |
+|---|---|---|
+| ff, 125 C, 3.0 V | 54.7928, 54.7943 degrees | 49.1223, 49.1239 degrees |
+| tt, 27 C, 3.3 V | 64.6771, 64.6791 degrees | 58.5411, 58.5435 degrees |
+
+With the fault in place the loop crosses over at 34 to 47 MHz with its unwrapped phase at -195.7 to -200.7 degrees, so every point reads a negative margin (design review R11).
+Two runs of `taskset -c 2,3 make layout_faults JOBS=2` at e8fb4d7 gave the same pm_deg at all 30 points, to the last digit that signoff writes in `spec/values.csv`, and both missed the row at all 30:
+
+| corner | temperature | 3.0 V | 3.6 V |
+|---|---|---|---|
+| tt | -40 C | -18.3259 | -18.2633 |
+| tt | 27 C | -18.3839 | -18.3476 |
+| tt | 125 C | -17.7284 | -17.7204 |
+| ss | -40 C | -16.1281 | -16.1702 |
+| ss | 27 C | -16.1305 | -16.2088 |
+| ss | 125 C | -15.7166 | -15.8349 |
+| ff | -40 C | -20.5062 | -20.3403 |
+| ff | 27 C | -20.6946 | -20.5545 |
+| ff | 125 C | -20.0849 | -19.9715 |
+| sf | -40 C | -18.4253 | -18.3483 |
+| sf | 27 C | -18.5108 | -18.4631 |
+| sf | 125 C | -18.0767 | -18.0747 |
+| fs | -40 C | -18.1913 | -18.1585 |
+| fs | 27 C | -18.2254 | -18.2136 |
+| fs | 125 C | -17.4014 | -17.4068 |
+
+The two runs' extractions of the faulted tia were the same bytes. An earlier extraction of the same faulted layout numbered its pieces apart (18,076 lines of the deck's cells differ), and its deck at ff, 125 C, 3.0 V, run by hand with the option added, gave -20.0849 degrees as well.
+
+`make layout_faults` took 478 s and 488 s on 2 cores in those runs, with other runs on the machine's other cores. rf_short takes about 70 s of that and mim_open about 415 s, of which 385 s are its 30 tia_loop decks, about 26 s a deck on one core. By hand on one core, such a deck takes 22.2 s, and 3.1 s of that is loading the models and finding the op, so the two AC sweeps cost most of it. The one-point version took 157 s in the same way.
 
 ## The loop probe and the closed-loop peak
 
