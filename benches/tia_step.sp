@@ -22,7 +22,8 @@ alter vfar dc = vfar_v
 tran 0.1u 150u 0 0.1u
 let out_before = v(OUT)[0]
 let deviation = abs(v(OUT) - out_before)
-meas tran out_dev_v max deviation
+let out_dev_v = maximum(deviation)
+print out_dev_v
 
 * DC part and settling
 meas tran out_end_v find v(OUT) at=150u
@@ -32,6 +33,12 @@ let out_shift_v = out_end_v - out_before
 let vref_shift_v = vref_end_v - v(VREF)[0]
 let out_drift_v = out_end_v - out_late_v
 print out_shift_v vref_shift_v out_drift_v
+
+* A run whose OUT still moves by over 0.1 mV in its last 20 us is void, because its peak
+* would be read short of the final shift.
+if abs(out_drift_v) > 1e-4
+  echo "Error: OUT has not settled, it moved $&out_drift_v V over the last 20 us"
+end
 .endc
 
 .end

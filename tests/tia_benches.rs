@@ -1,4 +1,4 @@
-//! tia_noise and tia_offset on ideal stand-ins of the read-out whose figures follow by hand.
+//! tia_noise, tia_offset, tia_psrr and tia_step on ideal stand-ins of the read-out whose figures follow by hand.
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
@@ -56,6 +56,63 @@ fn tia_offset_reads_in_minus_vref_in_both_signs() {
         let read = values["tia_offset.vin_vref_v"];
         assert!((read - offset).abs() < 1e-7, "{cell}: {values:?}, expected {offset:e}");
     }
+}
+
+// supply rejection
+
+#[test]
+fn tia_psrr_reads_vref_through_the_fixed_far_node() {
+    // VREF moves by 1 % of VDD and reaches OUT through 1 + Rf/Rqpc and Cpar across Rf
+    let point = typical();
+    let (rf, rqpc): (f64, f64) = (100e3, 25e3);
+    let values = run("tia_psrr", "supply_vref.spice");
+    for (figure, frequency) in [("psrr_10k_db", 10e3), ("psrr_db", 100e3), ("psrr_1meg_db", 1e6), ("psrr_10meg_db", 10e6)] {
+        let gain: f64 = 0.01 * (1.0 + rf / rqpc).hypot(2.0 * PI * frequency * point.cpar_f * rf);
+        let expected = -20.0 * gain.log10();
+        let read = values[&format!("tia_psrr.{figure}")];
+        eprintln!("{figure} {read:.4} dB against {expected:.4} dB");
+        assert!((read - expected).abs() < 0.01, "{figure}: {values:?}, expected {expected:.3} dB");
+    }
+
+    // a far node on VREF would read about 14 dB better
+    assert!(values["tia_psrr.psrr_db"] < 27.0, "{values:?}");
+}
+
+// supply step
+
+#[test]
+fn tia_step_reads_the_shift_either_way_and_a_kick_over_it() {
+    // 0.6 V of step through 1 % and -0.4 % of VDD on VREF, times 1 + Rf/Rqpc
+    for (cell, deviation) in [("step_rising.spice", 30e-3), ("step_falling.spice", 12e-3)] {
+        let values = run("tia_step", cell);
+        let read = values["tia_step.out_dev_v"];
+        assert!((read - deviation).abs() < 20e-6, "{cell}: {values:?}, expected {deviation:e}");
+        assert!((values["tia_step.out_shift_v"].abs() - deviation).abs() < 20e-6, "{cell}: {values:?}");
+    }
+
+    // A 1 us high-pass on VREF peaks as the ramp ends and leaves no shift. Cpar's current
+    // through Rf adds Rf Cpar times VREF's slope there.
+    let point = typical();
+    let (slope, tau, share) = (0.6e6, 1e-6, 0.02);
+    let high = slope * tau * (1.0 - (-1.0f64).exp());
+    let rising = slope * (-1.0f64).exp();
+    let kick = share * (5.0 * high + 100e3 * point.cpar_f * rising);
+    let values = run("tia_step", "step_kick.spice");
+    let read = values["tia_step.out_dev_v"];
+    eprintln!("out_dev_v {read:e} against {kick:e}");
+    assert!((read / kick - 1.0).abs() < 0.01, "{values:?}, expected {kick:e}");
+    assert!(values["tia_step.out_shift_v"].abs() < 1e-4, "{values:?}");
+}
+
+#[test]
+fn tia_step_voids_a_run_that_has_not_settled() {
+    let cells = tempfile::tempdir().unwrap();
+    std::fs::copy("tests/cases/tia_benches/step_unsettled.spice", cells.path().join("tia.spice")).unwrap();
+    let runs = tempfile::tempdir().unwrap();
+    let models = Models::from_env().unwrap();
+    let result = bench::simulate_cells(&models, Path::new("benches"), cells.path(), &["tia.spice"], runs.path(), 1, &typical(), &["tia_step"]);
+    let error = format!("{:#}", result.expect_err("a 100 us filter must void the run"));
+    assert!(error.contains("has not settled"), "{error}");
 }
 
 // loop with the QPC pinched off
