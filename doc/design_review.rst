@@ -123,7 +123,7 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
      - serious
      - The far node is a fixed source at the operating-point V(IN) plus 180 uV, set after a first op.
      - tia_noise, tia_psrr and tia_step with the fixed far node, and one case with the far node on VREF printed beside it
-     - With the ota's schematic netlist and ideal Rf and Cf at tt, 27 C, 3.3 V, the gain from VREF to OUT at 100 kHz was 0.16 dB with the far node on VREF and 13.98 dB with it fixed (``doc/review/run.sh doc/review/far_node.sp tt 27 build/tia``). The deck now feeds the ota's IB2 too, and on the ota of commit 351e851 it gives 0.13 dB and 13.97 dB. The read-out's benches share the fixed far node of ``benches/qpc_source.inc``.
+     - With the ota's schematic netlist and ideal Rf and Cf at tt, 27 C, 3.3 V, the gain from VREF to OUT at 100 kHz was 0.16 dB with the far node on VREF and 13.98 dB with it fixed (``doc/review/run.sh doc/review/far_node.sp tt 27 build/tia``). The deck now feeds the ota's IB2 too, and on the ota of commit 351e851 it gives 0.13 dB and 13.97 dB. The read-out's benches share the fixed far node of ``benches/qpc_source.inc``. On the extracted read-out at tt, 27 C, 3.3 V, tia_psrr reads 35.4 dB at 100 kHz and 45.9 dB with the far node on VREF, and the step's DC shift 43.5 mV and 12.7 mV (``signoff sim doc/review/supply.toml psrr_far_on_vref``, commit e78c277): with Rf at 60 kOhm the hidden gain is 3.45, 10.8 dB.
    * - R17
      - The corner-crossing study ran only tia_op, which prints nothing but power. At ss with low R and C, Rf Cf falls to about 0.73 times while the second stage is slow, so the phase margin could drop under 45 degrees without any row seeing it.
      - serious
@@ -287,7 +287,7 @@ The change of the ota to cascode compensation was read by one reviewer who had n
      - moderate
      - A MiM of about 10 pF from IB to VSS gives -42 dB at 10 MHz for 0.15 degrees of open-QPC margin. Left for the supply benches of the read-out (psrr and supply_step are stretch rows without benches yet).
      - the tia_psrr bench, with the supply gain at 100 kHz, 1 MHz and 10 MHz
-     - open: ``hoy:stretch:psrr`` in ``signoff/pending``
+     - measured: on the extracted read-out the rejection is 12.5 dB at 10 MHz at tt, 27 C, 3.3 V and 36.5 dB with IB held by 100 nF (``doc/review/psrr_paths.sp``), and the psrr row is met at 100 kHz, 34.37 dB at worst (ff, 125 C, 3.0 V), where VREF carries the supply. The MiM on IB is not drawn.
    * - T3
      - The own row's margin was thinner than the sizer reported: at sf, low R and C, 125 C, 3.0 V the sizer's check read 49.13 degrees with an ideal bias and the allowance to ground, the tia with its own bias 48.37, and with XC's wiring to OUT and CZ as couplings 47.42.
      - moderate

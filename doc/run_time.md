@@ -106,3 +106,15 @@ With that configuration replaced by `make layout_faults` and char's cut models, 
 
 Every tia deck still spends about 3 s of a core while ngspice expands the kit's subcircuit for each of the tia's 310 devices (0.14 s for a one-device netlist with the same header), which is now the largest share of the spec stage.
 On all 8 cores, the same commit took 1,197 s: char 117 s, test 52 s, `make rc` 24 s, `signoff/tia.toml` 687 s (spec 232 s, faults 453 s), the crossings 101 s, `make layout_faults` 125 s and `make compare` 84 s. The faults stage gains least from more cores, because each fault builds hoy and extracts its own layout before its 30 runs.
+
+## The supply benches
+
+tia_psrr adds 30 decks and tia_step 15 to the spec stage of `signoff/tia.toml`, on the reduced netlists. Each deck was run once more on one core in its run folder of `signoff sim signoff/tia.toml tia_psrr tia_step` at commit 0bed66e (`taskset -c N ngspice -b run.sp` on cores 5 to 7, with signoff's start-up file, while other runs loaded the machine):
+
+| deck | one core | all its points |
+|---|---|---|
+| tia_psrr | 2.5 s to 3.6 s, 3.1 s on average | 93 s for 30 |
+| tia_step | 7.3 s to 10.1 s, 9.1 s on average | 136 s for 15 |
+| both | | 229 s, about 115 s on 2 cores |
+
+The two rows are stretch rows, so no fault and no configuration but `signoff/tia.toml` runs them, and `make compare` leaves them out. tia_step runs 150 us, the shortest that its settling allows (The read-out cell, Supply rejection).

@@ -47,6 +47,8 @@ Every tia bench shares the QPC source model of `benches/qpc_source.inc`: Cpar to
 | tia_noise | in_rms_a, the noise on OUT referred to the input current through the transimpedance at each frequency and integrated by trapezoids from 200 kHz to 10 MHz, and vin_rms_v, the noise on IN from 1 kHz to 10 GHz |
 | tia_offset | vin_vref_v, V(IN) minus VREF at the operating point of one mismatch sample |
 | tia_startup | vref_fast_v and su_v 200 us after a 10 us supply ramp from 0 V, vref_slow_v 2 ms after the start of a 1 ms ramp, and IB2 after each ramp (ib2_fast_a, ib2_slow_a) over its value from an op at the final supply (ib2_fast_ratio, ib2_slow_ratio) |
+| tia_psrr | psrr_db, VDD over OUT in dB at 100 kHz from an AC source on VDD, and the same at 10 kHz, 1 MHz and 10 MHz (psrr_10k_db, psrr_1meg_db, psrr_10meg_db) |
+| tia_step | out_dev_v, the largest distance of OUT from its value before a supply step from 3.0 V to 3.6 V in 1 us, read over 150 us, with out_shift_v (OUT's final shift), vref_shift_v and out_drift_v (OUT's change over the last 20 us) |
 
 ## Results
 
@@ -74,6 +76,7 @@ From `signoff run signoff/tia.toml` at commit 5381342 on the design of `make siz
 | area (stretch) | 50,476 um2 | | at most 50,000 um2, missed | |
 
 Every binding row and every own row is met, the input noise by 5.1 % and the open-QPC margin by 4.1 degrees at their worst points. This run read the noise with `inoise_total`; the bench now integrates by trapezoids, which reads about 0.1 % lower (see Noise), and the corner-crossing study below gives its figures.
+The two supply rows, psrr and supply_step, had no bench in that run. Their figures are in Supply rejection below.
 The input offset is the ota's own offset, which the loop puts on IN. It stays unmet until the trim release (design review R8), and until then the QPC bias must be referenced to the sensed IN level.
 
 ## The corner crossings
@@ -357,14 +360,118 @@ Summed by hand from the bias cell's own currents at each point (`predict_bias` o
 
 The hand sums agree with tia_op within 0.5 % (the locked run at 5381342 for ff, the crossing study for fs and ss). The budget's 1 mW holds with 43 % to spare at the worst point, against 2 % missed with the Miller ota's 140 uA second stage.
 
+## Supply rejection
+
+The supply reaches OUT on three paths:
+
+- VREF. The bias cell's VREF generator moves with VDD, by about 21 mV/V at DC (-33.6 dB at VR, before the filter), and its RF/CF filter (10.7 kHz at tt, 27 C) takes that down above its pole. The ota holds IN at VREF, and with the QPC's far node fixed, OUT = V(IN) (1 + Rf/25 kOhm) - V(FAR) Rf/25 kOhm, so every movement of IN reaches OUT 1 + Rf/25 kOhm times over (3.45 at tt, 27 C, where Rf reads 61.2 kOhm).
+- The ota's own rejection, of VDD on its mirrors and second stage.
+- The bias cell's outputs IB and IB2. IB is also the cascodes' gate, and Cc turns its ripple into a differential current (design review T2).
+
+A user's QPC bias is fixed, so the benches hold the far node at the operating-point V(IN) plus 180 uV, which is what gives VREF its gain of 1 + Rf/25 kOhm.
+
+### The benches
+
+`tia_psrr` drives VDD with an AC source of 1 V, sets the far node after a first op, and reads VDD over OUT at 10 kHz, 100 kHz, 1 MHz and 10 MHz from one decade sweep of ten points a decade. The psrr row judges the 100 kHz figure.
+`tia_step` holds VDD at 3.0 V for the op that sets the far node, ramps it to 3.6 V in the first microsecond of a 150 us transient, and reads the largest distance of OUT from its value at t = 0. The supply_step row has no vdd axis, and signoff sets each corner's own supply (3.3 V at tt), which the deck never reads.
+OUT settles with VREF's filter, whose time constant is about 21 us at ss, 125 C, the slowest point. A draft of the deck run for 300 us at all 15 points read its peak at the end of the run everywhere, and at 150 us OUT was within 0.07 % (0.04 mV) of that at ss, 125 C and closer at every other point. OUT never overshoots its final value, and the only early feature is a kick of about 2 mV as the ramp starts. The largest step of 0.1 us gives the same figure as 10 ns within 10 nV at ss, 125 C.
+A run whose OUT still moves by more than 0.1 mV over its last 20 us prints an error, so that signoff voids it rather than take a peak short of the final shift. At ss, 125 C OUT moves by 0.057 mV there.
+`tests/tia_benches.rs` runs both decks on ideal stand-ins whose figures follow by hand: VREF at 1 % of VDD reads 26.02 dB, the gain of 1 + Rf/25 kOhm with Cpar across Rf, where a far node on VREF would read 40 dB. The step reads a rising and a falling shift, a kick through a high-pass that peaks as the ramp ends and leaves no shift, and it voids a stand-in whose VREF filter is 100 us.
+
+### Results
+
+From `taskset -c 2-7 signoff sim signoff/tia.toml tia_psrr tia_step -j 3` at commit 0bed66e, on the reduced netlists of `make rc`:
+
+| row | worst | where | limit | margin |
+|---|---|---|---|---|
+| psrr (stretch) | 34.37 dB | ff, 125 C, 3.0 V | at least 30 dB | 4.37 dB, met at all 30 points |
+| supply_step (stretch) | 55.58 mV | ss, 125 C | at most 50 mV | missed by 5.58 mV, at 3 of 15 points |
+
+| figure | least | where | greatest | where |
+|---|---|---|---|---|
+| psrr_10k_db | 23.87 dB | fs, 125 C, 3.0 V | 26.46 dB | ff, -40 C, 3.6 V |
+| psrr_db (100 kHz) | 34.37 dB | ff, 125 C, 3.0 V | 36.09 dB | ss, -40 C, 3.6 V |
+| psrr_1meg_db | 37.71 dB | ff, 125 C, 3.6 V | 41.94 dB | ss, -40 C, 3.0 V |
+| psrr_10meg_db | 10.72 dB | ss, 125 C, 3.0 V | 15.57 dB | ff, -40 C, 3.6 V |
+
+out_dev_v at each point of the supply_step row:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 40.63 mV | 43.50 mV | 50.51 mV |
+| ss, high R and C | 45.10 mV | 48.10 mV | 55.58 mV |
+| ff, low R and C | 35.96 mV | 38.71 mV | 45.21 mV |
+| sf | 39.74 mV | 42.57 mV | 49.35 mV |
+| fs | 41.64 mV | 44.58 mV | 51.90 mV |
+
+The step's figure is its DC shift. At tt, 27 C VREF moves by 12.58 mV and V(IN) - VREF by 0.03 mV, so VREF carries 99.8 % of OUT's 43.50 mV. At ss, 125 C VREF moves by 14.17 mV and the gain is 3.91, because Rf is higher with high R and at 125 C (72.8 kOhm by that gain). Two ops there give 55.62 mV against the bench's 55.58 mV, the 0.07 % that the bench's 150 us leave. The row misses at 125 C at tt, ss and fs.
+
+At 10 MHz the rejection falls to 10.7 dB at worst, but no row judges it there.
+
+### Which path carries it
+
+`doc/review/psrr_paths.sp` is tia_psrr with IB, IB2 and VREF held to VSS by 100 nF in turn, which leaves every operating point as it is. At tt, 27 C, 3.3 V on the reduced netlists (`signoff sim doc/review/supply.toml psrr_paths --corner tt --at temp=27 --at vdd=3.3 --at cpar=2.5p`, commit e78c277), VDD over OUT reads:
+
+| held | 10 kHz | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|---|
+| nothing (tia_psrr) | 25.7 dB | 35.4 dB | 39.7 dB | 12.5 dB |
+| IB | 25.7 dB | 35.4 dB | 36.8 dB | 36.5 dB |
+| IB and IB2 | 25.7 dB | 35.4 dB | 37.0 dB | 43.0 dB |
+| IB, IB2 and VREF | 74.1 dB | 74.1 dB | 71.7 dB | 38.0 dB |
+
+Up to 100 kHz VREF carries the supply, and its ripple on IN is 40 dB over the ota's own share at 100 kHz. With all three held the ota's own rejection is 74 dB there. At 10 MHz the cascode gate IB carries it, as design review T2 found on the schematic: holding IB alone takes the rejection from 12.5 dB to 36.5 dB. At 1 MHz the IB and VREF paths partly cancel, so holding IB reads 2.8 dB worse.
+The same deck on the schematic (`--schematic`) reads 38.9 dB at 100 kHz and 17.0 dB at 10 MHz, against T2's 39.2 dB and 15.6 dB on the design it read.
+The extracted netlist loses 3.5 dB at 100 kHz to the schematic in the bias core. VR carries -27.6 dB of the supply at 100 kHz against -31.0 dB on the schematic, and the core's PMOS gate PG follows VDD less closely (its gate-source ripple is -40.6 dB against -44.6 dB). PG's wiring holds 75 fF to the core's NMOS side (NG and NS) beside 81 fF to VDD. The couplings of VREF's own track to IB, IB2 and VDD (31 fF) are worth 0.5 dB, from a copy of the reduced netlist without them (a diagnosis outside the project).
+
+### Second readings
+
+At tt, 27 C, 3.3 V on the same reduced netlists (`signoff sim doc/review/supply.toml psrr_transient --corner tt --at temp=27 --at vdd=3.3 --at cpar=2.5p` and `signoff sim doc/review/supply.toml tia_step --corner tt --at temp=27 --at cpar=2.5p`, commit e78c277):
+
+| reading | bench | second reading | difference |
+|---|---|---|---|
+| psrr_db | 35.420 dB (AC) | 35.420 dB from a 10 mV, 100 kHz sine on VDD, OUT's fundamental over ten periods from 100 us (35.419 dB from half OUT's swing) | under 0.01 dB |
+| out_dev_v | 43.502 mV | 43.505 mV between two ops at 3.0 V and 3.6 V with the far node held (`doc/review/step_dc.sp`) | 3 uV, 0.007 % |
+
+The transient's small residue is the 0.07 % of OUT's approach that the 150 us run leaves at the end.
+On signoff's own extraction, with its VDD and VSS wiring (`signoff sim signoff/tia_full.toml tia_psrr` and `tia_step` at the rows' worst points, commit e78c277), the reduced netlist reads both rows on the unsafe side, by little against psrr's margin:
+
+| point | reduced | full | reduced minus full |
+|---|---|---|---|
+| psrr_db, ff, 125 C, 3.0 V | 34.373 dB | 34.342 dB | +0.031 dB |
+| psrr_db, tt, 27 C, 3.0 V | 35.292 dB | 35.264 dB | +0.028 dB |
+| out_dev_v, ss, 125 C | 55.583 mV | 55.815 mV | -0.42 % |
+| out_dev_v, tt, 27 C | 43.502 mV | 43.717 mV | -0.49 % |
+
+So the supply_step row misses by 5.8 mV on the full netlist.
+
+### The far node on VREF
+
+`doc/review/psrr_far_on_vref.sp` is tia_psrr with the far node copied from VREF plus 180 uV by a controlled source, as in the noise study above, and it also reads OUT's DC shift from 3.0 V to 3.6 V. At tt, 27 C, 3.3 V (`signoff sim doc/review/supply.toml psrr_far_on_vref`, commit e78c277):
+
+| far node | 10 kHz | 100 kHz | 1 MHz | 10 MHz | OUT's shift, 3.0 V to 3.6 V |
+|---|---|---|---|---|---|
+| fixed (tia_psrr, step_dc) | 25.7 dB | 35.4 dB | 39.7 dB | 12.5 dB | 43.50 mV |
+| on VREF | 36.4 dB | 45.9 dB | 47.9 dB | 12.5 dB | 12.70 mV |
+
+With the far node on VREF, no current flows in the 25 kOhm when VREF moves, so VREF reaches OUT with a gain of 1 rather than 1 + Rf/25 kOhm. The hidden gain is 3.45 here, 10.8 dB, and the 100 kHz figure reads 10.5 dB too good. At 10 MHz the IB path, which does not pass through VREF, sets the figure either way. Design review R16 expected about 14 dB, with Rf at 100 kOhm (a gain of 5). On the schematic the two far nodes read 38.9 dB and 49.3 dB at 100 kHz.
+
+### What would close the step
+
+The filter does nothing at DC, and Rf can't fall without costing the noise row, so the step can only be met by VREF's line sensitivity. At ss, 125 C VREF must move by under 12.7 mV rather than 14.2 mV, 10 % less, before any margin.
+`doc/review/vref_line.sp` reads the bias cell's branch currents at 3.0 V and 3.6 V on the schematic (`signoff sim doc/review/supply.toml vref_line --schematic --corner tt,ss --at temp=27,125 --at vdd=3.0 --at cpar=2.5p`). At tt, 27 C the core's current rises by 1.22 %, the VREF branch's PTAT part (MPR, off PG) by 2.29 %, the flat reference MPD by 0.18 % and the branch's Vgs/R part (MPRD, off PD) by 1.25 %; at ss, 125 C by 1.06 %, 2.05 %, 0.23 % and 1.29 %.
+About half of the branch's change is its own mirrors' channel-length modulation, since their drains sit at VR while their sources follow VDD, and the rest is the core's own supply sensitivity.
+Cascodes on MPR and MPRD would remove the first part. With 1 uA a finger in both parts, this split leaves about 42 % of VREF's shift, or about 23 mV on OUT at ss, 125 C. That is an estimate from the split, not a run. The rest is the core's, which a cascode in the core would reduce.
+The psrr row is met. Its 100 kHz figure is VREF's ripple after the filter, so a larger filter capacitor or a PG net that follows VDD more closely would raise it, and a MiM on IB (T2) would raise the 10 MHz figure.
+
 ## What is left
 
 The trim that the input offset waits for, a supply ring, a more compact floorplan for the area row, and the rest of `signoff/pending`.
 The whole crossing study stays outside CI; CI holds each row at its worst crossing point only (`signoff/tia_crossings.toml`).
 Known weaknesses of the cascode design:
 
-- The rows are signed off on the reduced netlists, which have no wire resistance on VDD and VSS. The figures agree with signoff's own extraction within the bounds of `signoff/rc_bounds.toml` at every row's worst point, but a supply bench (psrr, supply_step) must be compared on the full netlist before its figure is trusted, since the supply wiring is what it measures.
-- The supply reaches OUT through the cascode gate IB at -15.6 dB at 10 MHz on the schematic at tt, 27 C, against -39 dB at 100 kHz where the psrr row is judged (design review T2). A MiM of about 10 pF on IB would take it to -42 dB.
+- The rows are signed off on the reduced netlists, which have no wire resistance on VDD and VSS. The figures agree with signoff's own extraction within the bounds of `signoff/rc_bounds.toml` at every row's worst point. `make compare` does not run the two supply rows, which are stretch rows. At their worst points the reduced netlist reads psrr 0.03 dB high and supply_step 0.4 % low (Supply rejection).
+- A supply step from 3.0 V to 3.6 V moves OUT by up to 55.6 mV against the stretch row's 50 mV, because VREF moves by 14.2 mV and OUT follows it 3.9 times over through the QPC's fixed far node. VREF's line sensitivity is the lever.
+- At 10 MHz the supply reaches OUT through the cascode gate IB, and the rejection there is 12.5 dB on the extracted netlist at tt, 27 C, 3.3 V and 10.7 dB at worst (design review T2). A MiM of about 10 pF on IB would raise it.
 - The open-QPC margin is 3.6 degrees at its worst crossing. The sizer's corrected model put it 0.6 to 0.9 degrees under the extracted figures at its own points (48.0 against 48.6 degrees at sf, low R and C, 125 C, 3.0 V), which is on the safe side.
 - IB now feeds two stacked diodes, which put the bias cell's IB output 1.8 % to 3.9 % lower than the old 0.9 V hold and at 6.86 uA at ss, -40 C, 3.0 V (bias_corner_spread's stretch row is now missed at its low end too).
 - The common mode of the pair is bounded above by the cascodes: M1 leaves saturation at a VREF between 1.7 V and 1.8 V at sf, high R and C, 125 C, 3.0 V on the schematic (design review T4), and VREF is 1.41 V to 1.62 V.
