@@ -1,5 +1,5 @@
 //! hoy datasheet: the run's figures, its report and inputs, ngspice's printed tables, and the
-//! transimpedance check on an ideal stand-in of the read-out.
+//! transimpedance and supply rejection checks on ideal stand-ins of the read-out.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -7,7 +7,8 @@ use std::process::Command;
 use hoyampsizer::datasheet::config::Config;
 use hoyampsizer::datasheet::run::{self, Report, Site};
 use hoyampsizer::datasheet::sim::{self, Job, Point};
-use hoyampsizer::datasheet::{self, Request};
+use hoyampsizer::datasheet::{self, supply, text, Request};
+use hoyampsizer::size::plot;
 use hoyampsizer::spice::Models;
 
 const CASES: &str = "tests/cases/datasheet";
@@ -366,4 +367,197 @@ fn transimpedance_from_the_printed_vector_is_held_to_the_run() {
     }
     let error = check("row,where,value,unit,netlist\ntransimpedance,ss cpar=2.5p temp=27 vdd=3.0,60000,Ohm,layout\n".into()).unwrap_err();
     assert!(format!("{error:#}").contains("no transimpedance figure"), "{error:#}");
+}
+
+// supply rejection
+
+#[test]
+fn supply_rows_pick_their_worst_points_in_either_order() {
+    let config = config();
+    let tt = config.corner("tt").unwrap().clone();
+    let typical = Point { corner: tt, temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12 };
+    for file in ["values_supply_a.csv", "values_supply_b.csv"] {
+        let values = values(file).unwrap();
+
+        // psrr is a min row, supply_step a max row
+        let psrr = run::spread(config.row("psrr").unwrap(), &values, &typical_site()).unwrap();
+        assert_eq!((psrr.worst.place.as_str(), psrr.worst.value), ("ff cpar=2.5p temp=125 vdd=3.0", 36.4), "{file}");
+        assert_eq!(psrr.worst, psrr.least, "{file}");
+        let step = run::spread(config.row("supply_step").unwrap(), &values, &typical_site()).unwrap();
+        assert_eq!((step.worst.place.as_str(), step.worst.value), ("ss cpar=2.5p temp=125", 0.030), "{file}");
+        assert_eq!(step.worst, step.greatest, "{file}");
+
+        // The step's row has no supply axis, so its point takes the corner's own, which the deck never reads.
+        let psrr_point = datasheet::point_of(&config, &psrr.worst).unwrap();
+        let step_point = datasheet::point_of(&config, &step.worst).unwrap();
+        assert_eq!((psrr_point.corner.name.as_str(), psrr_point.temp_c, psrr_point.vdd_v), ("ff", 125.0, 3.0), "{file}");
+        assert_eq!((step_point.corner.name.as_str(), step_point.temp_c, step_point.vdd_v), ("ss", 125.0, config.corner("ss").unwrap().vdd_v), "{file}");
+
+        let jobs = supply::jobs(&typical, Some(&psrr_point), Some(&step_point));
+        let names: Vec<(&str, &str)> = jobs.iter().map(|job| (job.name.as_str(), job.bench.as_str())).collect();
+        assert_eq!(names, [("step_worst", "tia_step"), ("psrr_typical", "tia_psrr"), ("psrr_worst", "tia_psrr")], "{file}");
+        assert_eq!((&jobs[0].point, &jobs[1].point, &jobs[2].point), (&step_point, &typical, &psrr_point), "{file}");
+    }
+
+    // without the rows only the typical rejection is run
+    let tt = config.corner("tt").unwrap().clone();
+    let jobs = supply::jobs(&Point { corner: tt, temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12 }, None, None);
+    assert_eq!(jobs.iter().map(|job| job.name.as_str()).collect::<Vec<_>>(), ["psrr_typical"]);
+}
+
+#[test]
+fn a_supply_row_without_a_figure_is_written_so_and_needs_a_reason() {
+    let config = config();
+    let typical = Point { corner: config.corner("tt").unwrap().clone(), temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12 };
+    let project_pending = Path::new("signoff/pending");
+    let pending = datasheet::read_pending(project_pending).unwrap();
+
+    // supply_step has a reason in the open items
+    let tables = datasheet::rows_tables(&config, &values("values_no_supply_step.csv").unwrap(), &typical, &pending, project_pending).unwrap();
+    assert!(tables.contains("| supply_step | peak output deviation for a 3.0 V to 3.6 V supply step in 1 us | at most 50 mV | | | | | no figure |"), "{tables}");
+    assert!(tables.contains(&format!("- supply_step: {}", pending["hoy:stretch:supply_step"])), "{tables}");
+    assert!(tables.contains("| psrr | supply rejection at 100 kHz, supply to output | at least 30 dB | 36.40 dB | 37.50 dB | 38.10 dB | ff, 125 C, 3.0 V | met |"), "{tables}");
+
+    // psrr has none there, so a run without it fails until one is given
+    let error = datasheet::rows_tables(&config, &values("values_no_psrr.csv").unwrap(), &typical, &pending, project_pending).unwrap_err();
+    assert!(format!("{error:#}").contains("row psrr has no figure in the run and no reason"), "{error:#}");
+    let case_pending = Path::new(CASES).join("pending_no_psrr");
+    let tables = datasheet::rows_tables(&config, &values("values_no_psrr.csv").unwrap(), &typical, &datasheet::read_pending(&case_pending).unwrap(), &case_pending).unwrap();
+    assert!(tables.contains("| psrr | supply rejection at 100 kHz, supply to output | at least 30 dB | | | | | no figure |"), "{tables}");
+    assert!(tables.contains("- psrr: the case run leaves tia_psrr out"), "{tables}");
+    assert!(tables.contains("| supply_step | peak output deviation for a 3.0 V to 3.6 V supply step in 1 us | at most 50 mV | 21.00 mV | 25.00 mV | 30.00 mV | ss, 125 C | met |"), "{tables}");
+}
+
+/// Far node fixed: OUT = VREF (1 + Rf/Rqpc + jw Rf Cpar), with VREF at 1 % of VDD behind the
+/// stand-in's 5 us filter.
+fn stand_in_psrr_db(frequency: f64) -> f64 {
+    let (rf, rqpc, cpar, tau): (f64, f64, f64, f64) = (100e3, 25e3, 2.5e-12, 5e-6);
+    let w = 2.0 * std::f64::consts::PI * frequency;
+    let gain = 0.01 * (1.0 + rf / rqpc).hypot(w * rf * cpar) / 1.0f64.hypot(w * tau);
+    -20.0 * gain.log10()
+}
+
+#[test]
+fn supply_rejection_on_the_stand_in_is_held_to_the_run_and_drawn() {
+    let config = config();
+    let values = values("values_supply_a.csv").unwrap();
+    let (psrr_row, step_row) = (config.row("psrr").unwrap(), config.row("supply_step").unwrap());
+    let psrr = run::spread(psrr_row, &values, &typical_site()).unwrap();
+    let step = run::spread(step_row, &values, &typical_site()).unwrap();
+    let typical = Point { corner: config.corner("tt").unwrap().clone(), temp_c: 27.0, vdd_v: 3.3, cpar_f: 2.5e-12 };
+    let jobs = supply::jobs(&typical, Some(&datasheet::point_of(&config, &psrr.worst).unwrap()), Some(&datasheet::point_of(&config, &step.worst).unwrap()));
+
+    let cells = std::fs::read_to_string(Path::new(CASES).join("standin_supply.spice")).unwrap();
+    let runs = tempfile::tempdir().unwrap();
+    let models = Models::from_env().unwrap();
+    let printed = sim::run_all(&models, &config, Path::new("."), &cells, &jobs, runs.path(), 2).unwrap();
+    let (step_worst, psrr_typical, psrr_worst) = (&printed[0], &printed[1], &printed[2]);
+
+    // the bench's figures and the printed vector against the hand figures
+    for run in [psrr_typical, psrr_worst] {
+        let columns = run.columns(&["frequency", "ds_psrr_db"]).unwrap();
+        assert!(columns[0][0] <= 10e3 && *columns[0].last().unwrap() >= 10e6, "{:?}", columns[0]);
+        for (figure, frequency) in supply::PSRR_FIGURES {
+            let hand = stand_in_psrr_db(frequency);
+            let read = run.figure(figure).unwrap();
+            assert!((read - hand).abs() < 0.01, "{figure}: {read} dB against {hand} dB");
+            assert!((sim::at_log(&columns[0], &columns[1], frequency).unwrap() - hand).abs() < 0.01, "{figure} from the vector");
+        }
+    }
+    // 0.6 V of step through 1 % of VDD, times 1 + Rf/Rqpc
+    let deviation = step_worst.figure("out_dev_v").unwrap();
+    assert!((deviation - 30e-3).abs() < 20e-6, "out_dev_v {deviation}");
+
+    // the run's figures at the worst points, ours moved by just under and just over the bounds
+    let ours_db = psrr_worst.figure("psrr_db").unwrap();
+    let with = |value: &run::Value, figure: f64| run::Value { value: figure, ..value.clone() };
+    let supply = |psrr_value: &run::Value, step_value: &run::Value| -> anyhow::Result<Vec<String>> {
+        supply::agree(&supply::Supply {
+            psrr_row,
+            step_row,
+            typical: &typical,
+            psrr_typical,
+            psrr_worst: Some((psrr_value, psrr_worst)),
+            step_worst: Some((step_value, step_worst)),
+            cpar_f: 2.5e-12,
+            rqpc_ohm: 25e3,
+        })
+    };
+    let step_at = |ratio: f64| with(&step.worst, deviation / ratio);
+    for (psrr_apart, step_ratio) in [(0.09, 1.0), (-0.09, 1.0), (0.0, 1.009), (0.0, 0.991)] {
+        let lines = supply(&with(&psrr.worst, ours_db - psrr_apart), &step_at(step_ratio)).unwrap();
+        assert_eq!(lines.len(), 2, "{lines:?}");
+    }
+    for (psrr_apart, step_ratio, expected) in [(0.11, 1.0, "more than 0.1 dB apart"), (-0.11, 1.0, "more than 0.1 dB apart"), (0.0, 1.011, "more than 1 % apart"), (0.0, 0.989, "more than 1 % apart")] {
+        let error = supply(&with(&psrr.worst, ours_db - psrr_apart), &step_at(step_ratio)).unwrap_err();
+        assert!(format!("{error:#}").contains(expected), "{psrr_apart} {step_ratio}: {error:#}");
+        assert!(format!("{error:#}").contains(if psrr_apart != 0.0 { "psrr (tia_psrr.psrr_db)" } else { "supply_step (tia_step.out_dev_v)" }), "{error:#}");
+    }
+
+    // a printed vector that is not the bench's figures, or none, fails
+    let mut moved = psrr_typical.clone();
+    *moved.figures.get_mut("psrr_1meg_db").unwrap() += 0.02;
+    let mut no_vector = psrr_worst.clone();
+    no_vector.tables.clear();
+    for (case, typical_run, worst_run, expected) in [("moved", &moved, psrr_worst, "more than 0.01 dB apart"), ("no vector", psrr_typical, &no_vector, "no printed table holds")] {
+        let error = supply::agree(&supply::Supply {
+            psrr_row,
+            step_row,
+            typical: &typical,
+            psrr_typical: typical_run,
+            psrr_worst: Some((&psrr.worst, worst_run)),
+            step_worst: None,
+            cpar_f: 2.5e-12,
+            rqpc_ohm: 25e3,
+        })
+        .unwrap_err();
+        assert!(format!("{error:#}").contains(expected), "{case}: {error:#}");
+    }
+
+    // the section with both rows
+    let whole = supply::Supply {
+        psrr_row,
+        step_row,
+        typical: &typical,
+        psrr_typical,
+        psrr_worst: Some((&psrr.worst, psrr_worst)),
+        step_worst: Some((&step.worst, step_worst)),
+        cpar_f: 2.5e-12,
+        rqpc_ohm: 25e3,
+    };
+    let (text, plots) = supply::section(&whole, "tia_datasheet").unwrap();
+    let db = |run: &sim::Printed, figure: &str| text::engineering(run.figure(figure).unwrap(), "dB", 30.0);
+    assert!(text.starts_with("## Supply rejection\n"), "{text}");
+    assert!(text.contains("1 + Rf/25 kOhm times over. The psrr row judges it at 100 kHz, at least 30 dB."), "{text}");
+    assert!(text.contains("The row is worst at ff, 125 C, 3.0 V with 36.40 dB, met"), "{text}");
+    assert!(text.contains("| frequency | tt, 27 C, 3.3 V (typical) | ff, 125 C, 3.0 V (worst) |\n|---|---|---|\n"), "{text}");
+    for (figure, frequency) in supply::PSRR_FIGURES {
+        let line = format!("| {} | {} | {} |", text::frequency(frequency), db(psrr_typical, figure), db(psrr_worst, figure));
+        assert!(text.contains(&line), "{line} in {text}");
+    }
+    assert!(text.contains("steps VDD from 3.0 V to 3.6 V in 1 us"), "{text}");
+    assert!(text.contains("At ss, 125 C, where the supply_step row is worst, OUT moves by 30.00 mV against at most 50 mV, so the row is met."), "{text}");
+    assert!(text.contains("![supply rejection](tia_datasheet/psrr.svg)") && text.contains("![supply step](tia_datasheet/supply_step.svg)"), "{text}");
+
+    let names: Vec<&str> = plots.iter().map(|(name, _)| name.as_str()).collect();
+    assert_eq!(names, ["psrr.svg", "supply_step.svg"]);
+    let (rejection, out) = (&plots[0].1, &plots[1].1);
+    assert_eq!(rejection.series.len(), 2);
+    assert_eq!((rejection.markers[0].x, rejection.markers[0].y, rejection.markers[0].label.as_str()), (100e3, 30.0, "limit 30 dB at 100 kHz"));
+    let before = step_worst.columns(&["time", "ds_out"]).unwrap()[1][0];
+    let limits: Vec<f64> = out.y_limits.iter().map(|limit| limit.0).collect();
+    assert_eq!(limits, [before + 0.05, before - 0.05]);
+    for (name, plot) in &plots {
+        plot::svg(plot).unwrap_or_else(|error| panic!("{name}: {error:#}"));
+    }
+
+    // and without each row
+    let (text, plots) = supply::section(&supply::Supply { psrr_worst: None, ..whole }, "tia_datasheet").unwrap();
+    assert!(text.contains("The run has no figure of the psrr row, so the table and the plot give the typical point only."), "{text}");
+    assert!(text.contains("| frequency | tt, 27 C, 3.3 V (typical) |\n|---|---|\n"), "{text}");
+    assert_eq!(plots[0].1.series.len(), 1);
+    let (text, plots) = supply::section(&supply::Supply { psrr_worst: Some((&psrr.worst, psrr_worst)), step_worst: None, ..whole }, "tia_datasheet").unwrap();
+    assert!(text.contains("The run has no figure of the supply_step row, so the step is not drawn."), "{text}");
+    assert!(!text.contains("supply_step.svg"), "{text}");
+    assert_eq!(plots.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["psrr.svg"]);
 }

@@ -14,7 +14,7 @@ fn noise_plot() -> Plot {
         log_y: false,
         series: vec![curve("L = 1 um", false, 1.0), curve("L = 2 um", false, 1.1), curve("L = 4 um", false, 1.2), curve("weak & strong", true, 0.95)],
         markers: vec![Marker { x: 100.0, y: 4.6, label: "chosen".to_string() }, Marker { x: 25.0, y: 5.8, label: "quarter width".to_string() }],
-        y_limit: Some((6.0, "limit 6 nA".to_string())),
+        y_limits: vec![(6.0, "limit 6 nA".to_string())],
         x_lines: Vec::new(),
     }
 }
@@ -75,7 +75,7 @@ fn flat_series_and_single_x_still_draw() {
         log_y: false,
         series: vec![Series { label: "flat".to_string(), points: vec![(3.0, 1.0), (3.0, 1.0)], dashed: false }],
         markers: Vec::new(),
-        y_limit: None,
+        y_limits: Vec::new(),
         x_lines: Vec::new(),
     };
     let svg = plot::svg(&plot).unwrap();
@@ -105,7 +105,7 @@ fn bad_plots_are_refused_naming_the_series() {
         ("negative x on log", Box::new(|plot| plot.series[1].points[3].0 = -1.0), "series 'L = 2 um' has x = -1"),
         ("nan marker", Box::new(|plot| plot.markers[1].y = f64::NAN), "marker 'quarter width'"),
         ("marker at zero on log", Box::new(|plot| plot.markers[0].x = 0.0), "marker 'chosen' has x = 0"),
-        ("nan limit", Box::new(|plot| plot.y_limit = Some((f64::NAN, "limit 6 nA".to_string()))), "limit 'limit 6 nA'"),
+        ("nan limit", Box::new(|plot| plot.y_limits = vec![(f64::NAN, "limit 6 nA".to_string())]), "limit 'limit 6 nA'"),
     ];
     for (case, spoil, expected) in cases {
         let mut plot = noise_plot();
@@ -158,7 +158,7 @@ fn what_a_log_axis_cannot_show_is_refused() {
     type Spoil = Box<dyn Fn(&mut Plot)>;
     let cases: Vec<(&str, Spoil, &str)> = vec![
         ("zero y on log y", Box::new(|plot| plot.series[0].points[2].1 = 0.0), "series 'L = 1 um' has y = 0"),
-        ("negative limit on log y", Box::new(|plot| plot.y_limit = Some((-1.0, "limit".to_string()))), "limit 'limit' is at -1"),
+        ("negative limit on log y", Box::new(|plot| plot.y_limits = vec![(-1.0, "limit".to_string())]), "limit 'limit' is at -1"),
         ("line at zero on log x", Box::new(|plot| plot.x_lines = vec![(0.0, "edge".to_string())]), "line 'edge' is at x = 0"),
         ("nan line", Box::new(|plot| plot.x_lines = vec![(f64::NAN, "edge".to_string())]), "line 'edge'"),
     ];

@@ -3,7 +3,7 @@
 use anyhow::{bail, Result};
 
 use super::sim::Printed;
-use super::text::{engineering, frequency};
+use super::text::{engineering, frequency, short};
 use crate::size::plot::{Marker, Plot, Series};
 
 /// One curve and the words that name it.
@@ -41,7 +41,7 @@ pub fn transimpedance(curves: &[Curve]) -> Result<Plot> {
         log_y: false,
         series,
         markers,
-        y_limit: None,
+        y_limits: Vec::new(),
         x_lines: Vec::new(),
     })
 }
@@ -62,7 +62,7 @@ pub fn loop_gain(curve: &Curve) -> Result<(Plot, Plot)> {
         log_y: false,
         series: vec![Series { label: "loop gain".into(), points: magnitude, dashed: false }],
         markers: vec![Marker { x: crossover, y: 0.0, label: format!("crossover {}", frequency(crossover)) }],
-        y_limit: Some((0.0, "0 dB".into())),
+        y_limits: vec![(0.0, "0 dB".into())],
         x_lines: Vec::new(),
     };
     let phase_plot = Plot {
@@ -73,7 +73,7 @@ pub fn loop_gain(curve: &Curve) -> Result<(Plot, Plot)> {
         log_y: false,
         series: vec![Series { label: "loop gain".into(), points: phase, dashed: false }],
         markers: vec![Marker { x: crossover, y: margin - 180.0, label: format!("margin {margin:.1} degrees") }],
-        y_limit: Some((-180.0, "-180 degrees".into())),
+        y_limits: vec![(-180.0, "-180 degrees".into())],
         x_lines: Vec::new(),
     };
     Ok((magnitude_plot, phase_plot))
@@ -96,7 +96,7 @@ pub fn noise(curves: &[Curve], band_hz: (f64, f64)) -> Result<Plot> {
         log_y: true,
         series,
         markers: Vec::new(),
-        y_limit: None,
+        y_limits: Vec::new(),
         x_lines: vec![(band_hz.0, frequency(band_hz.0)), (band_hz.1, frequency(band_hz.1))],
     })
 }
@@ -118,7 +118,45 @@ pub fn startup(curve: &Curve) -> Result<Plot> {
         log_y: false,
         series,
         markers: vec![Marker { x: end * 1e6, y: vref, label: engineering(vref, "V", vref) }],
-        y_limit: None,
+        y_limits: Vec::new(),
+        x_lines: Vec::new(),
+    })
+}
+
+/// VDD over OUT against frequency, with the row's limit marked at the frequency where it is read.
+pub fn psrr(curves: &[Curve], limit_db: f64, spot_hz: f64) -> Result<Plot> {
+    let mut series = Vec::new();
+    for curve in curves {
+        let columns = curve.printed.columns(&["frequency", "ds_psrr_db"])?;
+        series.push(Series { label: curve.label.clone(), points: columns[0].iter().zip(&columns[1]).map(|(f, db)| (*f, *db)).collect(), dashed: false });
+    }
+    Ok(Plot {
+        title: "Supply rejection, VDD to OUT".into(),
+        x_label: "frequency (Hz)".into(),
+        y_label: "PSRR (dB)".into(),
+        log_x: true,
+        log_y: false,
+        series,
+        markers: vec![Marker { x: spot_hz, y: limit_db, label: format!("limit {} at {}", short(limit_db, "dB", limit_db), frequency(spot_hz)) }],
+        y_limits: Vec::new(),
+        x_lines: vec![(spot_hz, frequency(spot_hz))],
+    })
+}
+
+/// OUT over the supply step, with the row's limit either side of OUT before the step.
+pub fn supply_step(curve: &Curve, limit_v: f64) -> Result<Plot> {
+    let columns = curve.printed.columns(&["time", "ds_out"])?;
+    let before = columns[1][0];
+    let limit = short(limit_v, "V", limit_v);
+    Ok(Plot {
+        title: format!("OUT over the supply step at {}", curve.label),
+        x_label: "time (us)".into(),
+        y_label: "OUT (V)".into(),
+        log_x: false,
+        log_y: false,
+        series: vec![Series { label: "OUT".into(), points: columns[0].iter().zip(&columns[1]).map(|(t, v)| (t * 1e6, *v)).collect(), dashed: false }],
+        markers: Vec::new(),
+        y_limits: vec![(before + limit_v, format!("+{limit}")), (before - limit_v, format!("-{limit}"))],
         x_lines: Vec::new(),
     })
 }

@@ -27,8 +27,8 @@ pub struct Plot {
     pub log_y: bool,
     pub series: Vec<Series>,
     pub markers: Vec<Marker>,
-    /// A horizontal limit line and its label (for example the 6 nA noise row)
-    pub y_limit: Option<(f64, String)>,
+    /// Horizontal limit lines and their labels (for example the 6 nA noise row)
+    pub y_limits: Vec<(f64, String)>,
     /// Vertical lines and their labels (for example the edges of a noise band)
     pub x_lines: Vec<(f64, String)>,
 }
@@ -99,7 +99,7 @@ fn check(plot: &Plot) -> Result<()> {
     for marker in &plot.markers {
         check_point(plot, &format!("marker '{}'", marker.label), marker.x, marker.y)?;
     }
-    if let Some((value, label)) = &plot.y_limit {
+    for (value, label) in &plot.y_limits {
         if !value.is_finite() || (plot.log_y && *value <= 0.0) {
             bail!("plot '{}': limit '{label}' is at {value}", plot.title);
         }
@@ -133,12 +133,12 @@ fn check_point(plot: &Plot, what: &str, x: f64, y: f64) -> Result<()> {
     Ok(())
 }
 
-/// Every x and every y that the plot must show: the series, the markers, the limit and the lines.
+/// Every x and every y that the plot must show: the series, the markers, the limits and the lines.
 fn values(plot: &Plot) -> (Vec<f64>, Vec<f64>) {
     let points = plot.series.iter().flat_map(|series| series.points.iter().copied());
     let points: Vec<(f64, f64)> = points.chain(plot.markers.iter().map(|marker| (marker.x, marker.y))).collect();
     let x_values = points.iter().map(|point| point.0).chain(plot.x_lines.iter().map(|line| line.0)).collect();
-    let y_values = points.iter().map(|point| point.1).chain(plot.y_limit.iter().map(|limit| limit.0)).collect();
+    let y_values = points.iter().map(|point| point.1).chain(plot.y_limits.iter().map(|limit| limit.0)).collect();
     (x_values, y_values)
 }
 
@@ -219,8 +219,8 @@ where
             .legend(move |(x, y)| Rectangle::new([(x, y - 4), (x + 16, y + 4)], color.filled()));
     }
 
-    // Limit line
-    if let Some((value, label)) = &plot.y_limit {
+    // Limit lines
+    for (value, label) in &plot.y_limits {
         chart
             .draw_series(LineSeries::new([(x_range.0, *value), (x_range.1, *value)], LIMIT_COLOR.stroke_width(1)))
             .map_err(drawing)?;

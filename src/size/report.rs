@@ -319,7 +319,7 @@ pub fn noise_plot(sizer: &Sizer, sizes: &Sizes, at: &At, lengths_um: &[f64], qua
             Marker { x: width, y: chosen * 1e9, label: "chosen".into() },
             Marker { x: width / 4.0, y: quarter_noise * 1e9, label: "quarter width".into() },
         ],
-        y_limit: Some((sizer.targets.input_noise_a.0 * 1e9, "limit".into())),
+        y_limits: vec![(sizer.targets.input_noise_a.0 * 1e9, "limit".into())],
         x_lines: Vec::new(),
     })
 }

@@ -43,6 +43,7 @@ The model, the search and their figures are described in `doc/size.md`.
 `hoy datasheet tia build/signoff/tia` writes `doc/tia_datasheet.md` and its plots in `doc/tia_datasheet/` from one whole run of `signoff/tia.toml`: the ports, the operating range, power and area, each row's least, typical and greatest figure with the point where it is worst, and the Monte Carlo study that `hoy verify tia --mc` writes (`--mc`, `build/verify/monte_carlo.md` by default).
 It names the commit of the tree it runs in, and it refuses a run that was not whole (PARTIAL, or a check left out) or whose tracked inputs (benches, fault patches) differ from the tree's files or from that commit's.
 The plots (transimpedance, loop gain, input noise and the fast start-up) come from its own ngspice runs of the project's benches on the run's extracted netlist, with `--jobs` runs at a time (2 unless told otherwise), and every figure that it draws at a point of the run must agree with the run's within 1 %, the transimpedance at 100 kHz from its own printed vector among them.
+Its supply rejection section tabulates and plots tia_psrr at the typical point and where the psrr row is worst, with the 100 kHz figure there held to the run's within 0.1 dB, and draws OUT over tia_step's supply step where the supply_step row is worst, with that figure held to the run's within 1 %. A run without either row's figures gets the section without that part, and says so.
 A missing or garbled `spec/values.csv`, `report.json` or Monte Carlo study stops it, and nothing is written.
 
 `hoy gen tia --out build/tia` writes the SPICE, GDS and LEF of the ota, the bias and the tia cells and the netlist `feedback.spice`.
