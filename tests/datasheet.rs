@@ -387,7 +387,11 @@ fn supply_rows_pick_their_worst_points_in_either_order() {
         assert_eq!((step.worst.place.as_str(), step.worst.value), ("ss cpar=2.5p temp=125", 0.030), "{file}");
         assert_eq!(step.worst, step.greatest, "{file}");
 
-        // The step's row has no supply axis, so its point takes the corner's own, which the deck never reads.
+        // The step's row has no vdd axis, so its tt, 27 C point is the typical one, where psrr has none at 3.3 V.
+        assert_eq!((step.typical, step.median), (0.025, false), "{file}");
+        assert_eq!((psrr.typical, psrr.median), (37.5, true), "{file}");
+
+        // and its point takes the corner's own supply, which the deck never reads
         let psrr_point = datasheet::point_of(&config, &psrr.worst).unwrap();
         let step_point = datasheet::point_of(&config, &step.worst).unwrap();
         assert_eq!((psrr_point.corner.name.as_str(), psrr_point.temp_c, psrr_point.vdd_v), ("ff", 125.0, 3.0), "{file}");

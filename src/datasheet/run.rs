@@ -259,7 +259,15 @@ pub struct Spread {
 }
 
 /// The spread of `row` over `values`, with the typical figure at `typical` where the run has it.
+/// `typical` is at its corner's own temperature and supply, so where the row has no axis of
+/// one of them (supply_step has no vdd), the row's places name none and match it there.
 pub fn spread(row: &super::config::Row, values: &[Value], typical: &Site) -> Option<Spread> {
+    let typical = &Site {
+        temp_c: typical.temp_c.filter(|_| !row.temps_c.is_empty()),
+        vdd_v: typical.vdd_v.filter(|_| !row.vdds_v.is_empty()),
+        cpar_f: typical.cpar_f.filter(|_| !row.cpars_f.is_empty()),
+        ..typical.clone()
+    };
     let own: Vec<&Value> = values.iter().filter(|value| value.row == row.name).collect();
     let first = *own.first()?;
     let (mut least, mut greatest, mut worst) = (first, first, first);
