@@ -24,7 +24,10 @@ let vfar_v = v(IN) + 180u
 alter vfar dc = vfar_v
 
 * voltage injection
-ac dec 100 1k 10g
+* Every crossover lies between 1 and 100 MHz and the phase at 10 kHz is still inside +-180
+* degrees, so 10 kHz to 1 GHz gives the same margins to the digit as 1 kHz to 10 GHz, in
+* about 10 % less time a deck.
+ac dec 100 10k 1g
 set voltage_run = $curplot
 let vo = v(OUT)
 let vf = v(FB)
@@ -32,12 +35,12 @@ let vf = v(FB)
 * current injection into FB
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 100 1k 10g
+ac dec 100 10k 1g
 let ip = i(vprobe)
 
 * Tian's loop gain, (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -vo/vf and Ti = ip/(1 - ip),
 * multiplied out so that an output of no impedance (ip = 1) does not divide by zero.
-* It is positive at low frequency, and its phase is unwrapped from 1 kHz up, so a loop
+* It is positive at low frequency, and its phase is unwrapped from 10 kHz up, so a loop
 * that passes -180 degrees before crossover reads a negative margin.
 let vo = {$voltage_run}.vo
 let vf = {$voltage_run}.vf

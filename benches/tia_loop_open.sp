@@ -21,7 +21,7 @@ Iprobe VSS FB dc 0 ac 0
 
 .control
 * voltage injection
-ac dec 100 1k 10g
+ac dec 100 10k 1g
 set voltage_run = $curplot
 let vo = v(OUT)
 let vf = v(FB)
@@ -29,10 +29,10 @@ let vf = v(FB)
 * current injection into FB
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 100 1k 10g
+ac dec 100 10k 1g
 let ip = i(vprobe)
 
-* Tian's loop gain as in tia_loop, phase unwrapped from 1 kHz up
+* Tian's loop gain as in tia_loop, phase unwrapped from 10 kHz up
 let vo = {$voltage_run}.vo
 let vf = {$voltage_run}.vf
 let loop_gain = (ip * (vf - vo) - vf) / ((2 - ip) * vf - (1 - ip) * vo)
