@@ -3,22 +3,22 @@
 ## CI
 
 CI must end within 55 minutes on 2 cores (`taskset -c 0,1` on a clean clone), which keeps 5 minutes of the 60 that design review R14 allows.
-`.ci/run` on a clean clone of commit f67872e, pinned to 2 cores with an empty HOME (`env -i HOME=... taskset -c 0,1 .ci/run`), took 2,595 s (43 minutes) and ended with exit 0:
+`.ci/run` on a clean clone of commit 289e57f, pinned to 2 cores with an empty HOME (`env -i HOME=... taskset -c 0,1 .ci/run`), took 2,727 s (45.5 minutes) and ended with exit 0:
 
 | step | time on 2 cores |
 |---|---|
-| `make char` | 417 s |
-| `make test` | 88 s |
-| `make gen`, `make rings`, `make verify` | 8 s |
-| `make rc` | 27 s |
-| `signoff run signoff/tia.toml` (drc, lvs, pex, spec 744 s, faults 683 s) | 1,428 s |
-| `signoff run signoff/tia_crossings.toml` | 244 s |
-| `make layout_faults` | 139 s |
-| `make compare` | 244 s |
+| `make char` | 430 s |
+| `make test` | 121 s |
+| `make gen`, `make rings` | 8 s |
+| `hoy verify tia --mc 40 --seed 7` | 65 s |
+| `make rc` | 29 s |
+| `signoff run signoff/tia.toml` (drc, lvs, pex, spec 670 s, faults 662 s) | 1,333 s |
+| `signoff run signoff/tia_crossings.toml` | 209 s |
+| `make layout_faults` (rf_short at one point, mim_open at the 30 points of its row) | 335 s |
+| `make compare` | 202 s |
 
-On all 8 cores of this machine the same run took 1,197 s (20 minutes): char 117 s, test 52 s, `signoff/tia.toml` 687 s (spec 232 s, faults 453 s), the crossings 101 s, `make layout_faults` 125 s and `make compare` 84 s.
-
-The measurements behind these figures, deck by deck and solver by solver, follow.
+The supply benches (30 tia_psrr and 15 tia_step decks) and the Monte Carlo of `hoy verify` came in with that commit, and mim_open's stand-in grew from one point to its whole row.
+The same run at 28b8d8c, before the loop benches' sweep was cut to 10 kHz to 1 GHz and with another run on the other two cores for its first half hour, took 3,184 s.
 
 ## Deck by deck
 
