@@ -38,14 +38,14 @@ fn pdk_root() -> PathBuf {
 /// Every file under `folder` with its bytes, and every folder as an empty entry.
 fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Option<Vec<u8>>> {
     let mut all = BTreeMap::new();
-    let mut todo = vec![folder.to_path_buf()];
-    while let Some(dir) = todo.pop() {
+    let mut folders = vec![folder.to_path_buf()];
+    while let Some(dir) = folders.pop() {
         for entry in std::fs::read_dir(&dir).unwrap() {
             let path = entry.unwrap().path();
             let key = path.strip_prefix(folder).unwrap().to_path_buf();
             if path.is_dir() {
                 all.insert(key, None);
-                todo.push(path);
+                folders.push(path);
             } else {
                 all.insert(key, Some(std::fs::read(&path).unwrap()));
             }

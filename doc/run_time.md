@@ -20,6 +20,8 @@ CI must end within 55 minutes on 2 cores (`taskset -c 0,1` on a clean clone), wh
 The supply benches (30 tia_psrr and 15 tia_step decks) and the Monte Carlo of `hoy verify` came in with that commit, and mim_open's stand-in grew from one point to its whole row.
 The same run at 28b8d8c, before the loop benches' sweep was cut to 10 kHz to 1 GHz and with another run on the other two cores for its first half hour, took 3,184 s.
 
+On all 8 cores of this machine the run at c402b34 (289e57f with the datasheet and the table above) took 1,283 s (21 minutes): char 88 s, test 66 s, `hoy verify tia --mc 40 --seed 7` 20 s, `signoff/tia.toml` 689 s (spec 237 s, faults 450 s), the crossings 106 s, `make layout_faults` 204 s and `make compare` 85 s.
+
 ## Deck by deck
 
 A landing runs about 600 ngspice decks once the read-out is complete.
