@@ -315,12 +315,13 @@ fn verify(block: &str, spec: PathBuf, design: Option<PathBuf>, tables: PathBuf, 
         run_root,
         jobs: workers(jobs)?,
     };
-    let (table, failed) = verify::run(&request)?;
+    let setup = verify::Setup::load(&request)?;
+    let (table, failed) = verify::run(&request, &setup)?;
     print!("{table}");
     let mut written = vec![request.out.join(verify::TABLE_FILE)];
     let Some((count, first)) = monte_carlo else { return Ok((failed, written)) };
     let command = format!("hoy verify {block} --mc {count} --seed {first}");
-    let (text, mc_failed, path) = verify::mc::run(&request, count, first, &command)?;
+    let (text, mc_failed, path) = verify::mc::run(&request, &setup, count, first, &command)?;
     print!("\n{text}");
     written.push(path);
     Ok((failed || mc_failed, written))

@@ -99,10 +99,7 @@ pub fn simulate_drawn(
         cells.push('\n');
     }
     let parts = [Part::Mos, Part::Passive];
-    let header = match seed {
-        Some(seed) => models.header_mismatch(&point.corner, &point.rescap, point.temp_c, &parts, seed)?,
-        None => models.header_of(&point.corner, &point.rescap, point.temp_c, &parts)?,
-    };
+    let header = models.header_drawn(&point.corner, &point.rescap, point.temp_c, &parts, seed)?;
 
     // decks
     let mut decks = Vec::new();
@@ -264,6 +261,14 @@ pub fn write_netlists(design: &Design, allowance: &Allowance, folder: &Path) -> 
     Ok(())
 }
 
+/// The design's bias cell netlist, written into `folder` as bias.spice.
+pub fn write_bias_netlist(design: &Design, folder: &Path) -> Result<()> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    let text = design::netlist::write(design, "bias").with_context(|| format!("{}: no cell bias", design.source.display()))?;
+    let path = folder.join("bias.spice");
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
 /// What the bias cell gives and draws at one point, with its outputs held at a diode voltage.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct BiasCurrents {
@@ -277,9 +282,7 @@ pub struct BiasCurrents {
 pub fn bias_cell(design: &Design, point: &Point, benches: &Path, out: &Path, run_root: &Path) -> Result<BiasCurrents> {
     let models = Models::from_env()?;
     let netlists = out.join("netlist");
-    std::fs::create_dir_all(&netlists).with_context(|| format!("cannot make {}", netlists.display()))?;
-    let text = design::netlist::write(design, "bias").with_context(|| format!("{}: no cell bias", design.source.display()))?;
-    std::fs::write(netlists.join("bias.spice"), text)?;
+    write_bias_netlist(design, &netlists)?;
     let values = simulate_cells(&models, benches, &netlists, &["bias.spice"], run_root, 1, point, &["predict_bias"])?;
     let value = |name: &str| -> Result<f64> {
         let v = *values.get(&format!("predict_bias.{name}")).with_context(|| format!("predict_bias printed no {name}"))?;

@@ -66,6 +66,12 @@ impl Models {
     /// As `header`, for a deck that holds devices of several parts (a whole cell), with the
     /// resistors and capacitors at `passive` (low, nom or high), so that a corner crossing can be simulated.
     pub fn header_of(&self, corner: &str, passive: &str, temp_c: f64, parts: &[Part]) -> Result<String> {
+        self.header_drawn(corner, passive, temp_c, parts, None)
+    }
+
+    /// As `header_of`, with the kit's mismatch terms switched on and ngspice's random numbers
+    /// started from `seed` when one is given, so that one seed always draws the same devices.
+    pub fn header_drawn(&self, corner: &str, passive: &str, temp_c: f64, parts: &[Part], seed: Option<u64>) -> Result<String> {
         let mut files = Vec::new();
         for part in parts {
             match part {
@@ -77,25 +83,19 @@ impl Models {
                 }
             }
         }
-        self.lines(corner, passive, temp_c, &files)
-    }
-
-    /// As `header_of`, with the kit's mismatch terms switched on and ngspice's random numbers
-    /// started from `seed`, so that one seed always draws the same devices.
-    pub fn header_mismatch(&self, corner: &str, passive: &str, temp_c: f64, parts: &[Part], seed: u64) -> Result<String> {
-        if seed == 0 {
-            bail!("a mismatch seed must be 1 or more, because ngspice takes 0 as no seed");
-        }
-        let plain = self.header_of(corner, passive, temp_c, parts)?;
-        let body = plain.strip_prefix(MODEL_SWITCHES).context("the model header lost its switches")?;
-        Ok(format!(".option seed={seed}\n{}{body}", MODEL_SWITCHES.replace("mc_mm_switch=0", "mc_mm_switch=1")))
+        let switches = match seed {
+            None => MODEL_SWITCHES.to_string(),
+            Some(0) => bail!("a mismatch seed must be 1 or more, because ngspice takes 0 as no seed"),
+            Some(seed) => format!(".option seed={seed}\n{}", MODEL_SWITCHES.replace("mc_mm_switch=0", "mc_mm_switch=1")),
+        };
+        self.lines(corner, passive, temp_c, &files, &switches)
     }
 
     /// As `header` for MOS devices, with `fet` (a file that `fet_cut` wrote) included in place
     /// of the kit's models_fet.spice.
     pub fn header_with_fet(&self, corner: &str, temp_c: f64, fet: &Path) -> Result<String> {
         let passive = pdk::passive_corner(corner).ok_or_else(|| anyhow!("unknown corner {corner}"))?;
-        self.lines(corner, passive, temp_c, &[fet.to_path_buf()])
+        self.lines(corner, passive, temp_c, &[fet.to_path_buf()], MODEL_SWITCHES)
     }
 
     /// The kit's subcircuit of one MOS model with only the bins that a finger of `w_um` by `l_um`
@@ -119,7 +119,7 @@ impl Models {
         subcircuit.for_size(w_um, l_um).with_context(|| path.display().to_string())
     }
 
-    fn lines(&self, corner: &str, passive: &str, temp_c: f64, models: &[PathBuf]) -> Result<String> {
+    fn lines(&self, corner: &str, passive: &str, temp_c: f64, models: &[PathBuf], switches: &str) -> Result<String> {
         if !pdk::CORNERS.contains(&corner) {
             bail!("unknown corner {corner}");
         }
@@ -136,7 +136,7 @@ impl Models {
         .map(|file| self.combined.join(file))
         .collect();
         files.extend(models.iter().cloned());
-        let mut text = String::from(MODEL_SWITCHES);
+        let mut text = String::from(switches);
         for file in files {
             text.push_str(&format!(".include \"{}\"\n", file.display()));
         }

@@ -11,13 +11,11 @@ use crate::design::{Cell, Mos, Res};
 use crate::model::Library;
 use crate::pdk::DeviceKind;
 use crate::size::predict::{self, Prediction};
-use crate::size::sizer::{key, At, Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets, Wiring};
-use crate::size::spec::Limit;
+use crate::size::sizer::{key, At, Passives};
 use crate::spice::pool::Pool;
-use crate::spice::Models;
 use crate::units::eng;
 
-use super::{Line, Request, Verdict};
+use super::{judge, verdict_text, Line, Request, Setup, Verdict};
 
 /// Seeds of `count` samples from `first`: sample k (from 0) has seed first + k, so that
 /// `--mc 1 --seed first+k` runs it again alone.
@@ -387,52 +385,36 @@ pub fn row_value(row: &str, figures: &Figures, vdd_v: f64, ideal_bias_a: f64) ->
     })
 }
 
-pub fn meets(limit: Limit, value: f64) -> bool {
-    match limit {
-        Limit::Min(v) => value >= v,
-        Limit::Max(v) => value <= v,
-    }
-}
-
 /// The Monte Carlo part of `hoy verify`: its text and whether it holds an unlisted miss.
-pub fn run(request: &Request, count: usize, first_seed: u64, command: &str) -> Result<(String, bool, PathBuf)> {
+pub fn run(request: &Request, setup: &Setup, count: usize, first_seed: u64, command: &str) -> Result<(String, bool, PathBuf)> {
     let seeds = seeds(first_seed, count)?;
-    let spec = crate::size::spec::load(&request.spec)?;
-    let targets = Targets::from_spec(&spec)?;
-    let design = crate::design::load(&request.design)?;
-    let sizes = Sizes::from_design(&design, spec.ib_a)?;
-    let pending = std::fs::read_to_string(&request.pending).with_context(|| format!("cannot read {}", request.pending.display()))?;
-    let listed = super::listed(&pending);
-    let models = Models::from_env()?;
+    let Setup { spec, targets, design, sizes, listed, models, library, passives } = setup;
     let kit_file = models.kit_file("continuous/models_global.spice");
     let kit_text = std::fs::read_to_string(&kit_file).with_context(|| format!("cannot read {}", kit_file.display()))?;
     let kit = Coefficients::parse(&kit_text).with_context(|| kit_file.display().to_string())?;
-    let library = Library::open(&request.tables)?;
-    let passives = Passives::load(&request.tables)?;
-    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::ALLOWANCE };
+    let sizer = setup.sizer();
 
     // predictions at the typical point
     let at = At::typical();
-    let predicted = predict::predictions_at(&sizer, &sizes, &at)?;
+    let predicted = predict::predictions_at(&sizer, sizes, &at)?;
     let nominal = |figure: &str| predicted.iter().find(|p| p.figure == figure).map(|p| p.predicted).with_context(|| format!("no prediction of {figure}"));
     let ota = design.cell("ota").context("the design has no cell ota")?;
     let bias = design.cell("bias").context("the design has no cell bias")?;
     let offset = offset_spread(ota, nominal("gm1")?, nominal("gm3")?, &kit)?;
-    let (ib_spread, ib2_spread) = bias_spreads(bias, &bias_point(bias, &library, &passives, spec.ib_a)?, &kit)?;
+    let (ib_spread, ib2_spread) = bias_spreads(bias, &bias_point(bias, library, passives, spec.ib_a)?, &kit)?;
 
     // the samples, each in a folder of its own
     let netlists = request.out.join("mc").join("netlist");
-    bench::write_netlists(&design, &sizer.wiring.of(&sizes, targets.ib_a).allowance(), &netlists)?;
-    let text = crate::design::netlist::write(&design, "bias").context("the design has no cell bias")?;
-    std::fs::write(netlists.join("bias.spice"), text).with_context(|| format!("cannot write {}", netlists.join("bias.spice").display()))?;
-    let (core, flat) = crate::size::sizer::bias_factors(&library, &passives, &at, sizes.bias_l_um, sizes.bias_w_um)?;
+    bench::write_netlists(design, &sizer.wiring.of(sizes, targets.ib_a).allowance(), &netlists)?;
+    bench::write_bias_netlist(design, &netlists)?;
+    let (core, flat) = crate::size::sizer::bias_factors(library, passives, &at, sizes.bias_l_um, sizes.bias_w_um)?;
     let point = Point { corner: at.process.clone(), rescap: at.rescap.clone(), temp_c: at.temp_c, vdd_v: at.vdd_v, cpar_f: targets.cpar_f, ib_a: targets.ib_a * core, ib2_a: targets.ib_a * flat };
     let pool = Pool::new(&request.run_root, "mc", request.jobs);
     let samples: Vec<(u64, Figures)> = pool
         .run(&seeds, |seed| format!("mismatch sample of seed {seed}"), |folder, &seed| {
             let folder = folder.join(format!("seed-{seed}"));
-            let mut figures = bench::simulate_drawn(&models, &request.benches, &netlists, &bench::NETLISTS, &folder, 1, &point, &predict::BENCHES, Some(seed))?;
-            figures.extend(bench::simulate_drawn(&models, &request.benches, &netlists, &["bias.spice"], &folder, 1, &point, &["predict_bias"], Some(seed))?);
+            let mut figures = bench::simulate_drawn(models, &request.benches, &netlists, &bench::NETLISTS, &folder, 1, &point, &predict::BENCHES, Some(seed))?;
+            figures.extend(bench::simulate_drawn(models, &request.benches, &netlists, &["bias.spice"], &folder, 1, &point, &["predict_bias"], Some(seed))?);
             Ok((seed, figures))
         })?;
 
@@ -459,7 +441,7 @@ pub fn run(request: &Request, count: usize, first_seed: u64, command: &str) -> R
             Some((name, limit)) => {
                 let mut n = 0;
                 for (_, figures) in &samples {
-                    n += meets(limit, row_value(name, figures, at.vdd_v, ideal_bias_a)?) as usize;
+                    n += limit.met_by(row_value(name, figures, at.vdd_v, ideal_bias_a)?) as usize;
                 }
                 format!("{n} of {count} ({name})")
             }
@@ -479,7 +461,7 @@ pub fn run(request: &Request, count: usize, first_seed: u64, command: &str) -> R
     for (_, figures) in &samples {
         let mut every = true;
         for spec_row in &spec.rows {
-            every &= meets(spec_row.limit, row_value(&spec_row.name, figures, at.vdd_v, ideal_bias_a)?);
+            every &= spec_row.limit.met_by(row_value(&spec_row.name, figures, at.vdd_v, ideal_bias_a)?);
         }
         all += every as usize;
     }
@@ -498,9 +480,9 @@ pub fn run(request: &Request, count: usize, first_seed: u64, command: &str) -> R
         let offset_reference = predicted.iter().find(|p| p.figure == "systematic_offset").map_or(0.0, |p| p.reference);
         let offsets: Vec<(u64, f64)> = column(&samples, "predict_op.vin_v")?.into_iter().map(|(s, v)| (s, v - offset_reference)).collect();
         let spread = |figure: &'static str, bench: &'static str, unit: &'static str, predicted: f64, how: &'static str| Prediction { figure, bench, unit, predicted, how, reference: 0.0 };
-        lines.push((super::judge(spread("mc_offset_sigma", "predict_op.vin_v", "V", offset.sigma(), "pair and mirror thresholds, the mirror's times gm3/gm1"), sigma_of(&offsets)?, &listed), &offset));
-        lines.push((super::judge(spread("mc_ib_spread", "predict_bias.ibias_a", "", ib_spread.sigma(), "core loop, R1 and MPB against MP2"), relative("predict_bias.ibias_a")?, &listed), &ib_spread));
-        lines.push((super::judge(spread("mc_ib2_spread", "predict_bias.ib2_a", "", ib2_spread.sigma(), "MPT off PG, MNA's Vgs over R2 through MPO off PD"), relative("predict_bias.ib2_a")?, &listed), &ib2_spread));
+        lines.push((judge(spread("mc_offset_sigma", "predict_op.vin_v", "V", offset.sigma(), "pair and mirror thresholds, the mirror's times gm3/gm1"), sigma_of(&offsets)?, listed), &offset));
+        lines.push((judge(spread("mc_ib_spread", "predict_bias.ibias_a", "", ib_spread.sigma(), "core loop, R1 and MPB against MP2"), relative("predict_bias.ibias_a")?, listed), &ib_spread));
+        lines.push((judge(spread("mc_ib2_spread", "predict_bias.ib2_a", "", ib2_spread.sigma(), "MPT off PG, MNA's Vgs over R2 through MPO off PD"), relative("predict_bias.ib2_a")?, listed), &ib2_spread));
     }
     let stale: Vec<String> = lines.iter().filter(|(l, _)| l.verdict == Verdict::Pass).map(|(l, _)| super::pending_key(l.prediction.figure)).filter(|key| listed.contains(key)).collect();
     let show = |value: f64, unit: &str| if unit.is_empty() { format!("{:.2} %", value * 100.0) } else { eng(value, unit) };
@@ -553,12 +535,4 @@ pub fn run(request: &Request, count: usize, first_seed: u64, command: &str) -> R
         writeln!(closing, "{}: predicted {}, samples {} ({})", line.prediction.figure, show(line.prediction.predicted, unit), show(line.simulated, unit), verdict_text(line.verdict)).unwrap();
     }
     Ok((out + "\n" + &closing, failed, path))
-}
-
-pub fn verdict_text(verdict: Verdict) -> &'static str {
-    match verdict {
-        Verdict::Pass => "pass",
-        Verdict::Listed => "miss, listed",
-        Verdict::Miss => "MISS, not listed",
-    }
 }

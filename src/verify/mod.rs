@@ -8,10 +8,12 @@ use std::path::PathBuf;
 
 use anyhow::{Context, Result};
 
+use crate::design::Design;
 use crate::model::Library;
 use crate::size::predict::{self, Prediction};
-use crate::spice::{check_writable, Models};
 use crate::size::sizer::{Corrections, Equations, NoiseScale, Passives, Sizer, Sizes, Targets, Wiring};
+use crate::size::spec::Spec;
+use crate::spice::{check_writable, Models};
 use crate::units::eng;
 
 /// The prediction table, in the output folder
@@ -90,25 +92,57 @@ pub struct Request {
     pub jobs: usize,
 }
 
+/// What the prediction table and the mismatch samples read: the specification, the design, the
+/// listed misses and the char tables, loaded once, with the kit and the folders checked.
+pub struct Setup {
+    pub spec: Spec,
+    pub targets: Targets,
+    pub design: Design,
+    pub sizes: Sizes,
+    pub listed: BTreeSet<String>,
+    pub models: Models,
+    pub library: Library,
+    pub passives: Passives,
+}
+
+impl Setup {
+    pub fn load(request: &Request) -> Result<Setup> {
+        let spec = crate::size::spec::load(&request.spec)?;
+        let targets = Targets::from_spec(&spec)?;
+        let design = crate::design::load(&request.design)?;
+        let sizes = Sizes::from_design(&design, spec.ib_a)?;
+        let pending = std::fs::read_to_string(&request.pending).with_context(|| format!("cannot read {}", request.pending.display()))?;
+
+        // the kit and the folders, before any netlist is written
+        let models = Models::from_env()?;
+        check_writable(&request.out, "output folder")?;
+        check_writable(&request.run_root, "run folder")?;
+
+        let library = Library::open(&request.tables)?;
+        let passives = Passives::load(&request.tables)?;
+        Ok(Setup { spec, targets, design, sizes, listed: listed(&pending), models, library, passives })
+    }
+
+    /// The sizer without margins or corrections, as the predictions take it.
+    pub fn sizer(&self) -> Sizer<'_> {
+        Sizer { library: &self.library, passives: &self.passives, targets: &self.targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::ALLOWANCE }
+    }
+}
+
+pub fn verdict_text(verdict: Verdict) -> &'static str {
+    match verdict {
+        Verdict::Pass => "pass",
+        Verdict::Listed => "miss, listed",
+        Verdict::Miss => "MISS, not listed",
+    }
+}
+
 /// The prediction table, and whether it holds a miss that signoff/pending does not list.
-pub fn run(request: &Request) -> Result<(String, bool)> {
-    let spec = crate::size::spec::load(&request.spec)?;
-    let targets = Targets::from_spec(&spec)?;
-    let design = crate::design::load(&request.design)?;
-    let sizes = Sizes::from_design(&design, spec.ib_a)?;
-    let pending = std::fs::read_to_string(&request.pending).with_context(|| format!("cannot read {}", request.pending.display()))?;
-    let listed = listed(&pending);
-
-    // the kit and the folders, before any netlist is written
-    Models::from_env()?;
-    check_writable(&request.out, "output folder")?;
-    check_writable(&request.run_root, "run folder")?;
-
-    let library = Library::open(&request.tables)?;
-    let passives = Passives::load(&request.tables)?;
-    let sizer = Sizer { library: &library, passives: &passives, targets: &targets, equations: Equations::Continuous, with_margins: false, noise: NoiseScale::MODELS, corrections: Corrections::NONE, wiring: Wiring::ALLOWANCE };
-    let measured = predict::measure(&design, &sizer, &sizes, &request.benches, &request.out, &request.run_root, request.jobs)?;
-    let lines: Vec<Line> = measured.into_iter().map(|(prediction, value)| judge(prediction, value, &listed)).collect();
+pub fn run(request: &Request, setup: &Setup) -> Result<(String, bool)> {
+    let Setup { targets, design, sizes, listed, .. } = setup;
+    let sizer = setup.sizer();
+    let measured = predict::measure(design, &sizer, sizes, &request.benches, &request.out, &request.run_root, request.jobs)?;
+    let lines: Vec<Line> = measured.into_iter().map(|(prediction, value)| judge(prediction, value, listed)).collect();
     let stale: Vec<&String> = listed.iter().filter(|key| lines.iter().any(|l| l.verdict == Verdict::Pass && &pending_key(l.prediction.figure) == *key)).collect();
 
     let mut table = String::new();
@@ -116,11 +150,7 @@ pub fn run(request: &Request) -> Result<(String, bool)> {
     writeln!(table, "Model against ngspice on the schematic netlists of `{}` with the sizer's wiring allowance added, at tt, 27 C, 3.3 V and Cpar = {}. IB is an ideal 10 uA source and Rf and Cf are the design's own, in the benches. A prediction within {:.0} % passes.\n", request.design.display(), eng(targets.cpar_f, "F"), TOLERANCE * 100.0).unwrap();
     writeln!(table, "| figure | bench | predicted | ngspice | error | verdict | model |\n|---|---|---|---|---|---|---|").unwrap();
     for line in &lines {
-        let verdict = match line.verdict {
-            Verdict::Pass => "pass",
-            Verdict::Listed => "miss, listed",
-            Verdict::Miss => "MISS, not listed",
-        };
+        let verdict = verdict_text(line.verdict);
         let unit = line.prediction.unit;
         writeln!(
             table,
