@@ -163,9 +163,9 @@ R15 to R27 came later, from further readings of the plan after the ota had lande
    * - R23
      - ota_ac fed IB and IB2 from fixed 10 uA sources. In the read-out the tail follows IB (PTAT) and M7 follows IB2 (flat), so M6's Vsg no longer tracks M4's overdrive. At ff, 125 C, 3.6 V, M4 sits 16 mV into triode and the gain falls to 63.9 dB (61.9 dB with the core at IC = 3), while fixed sources read 72.7 dB.
      - serious
-     - The ota benches are fed by the bias cell itself. With M3/M4 at L = 2 um (R21), M4 keeps 269 mV of margin there and the gain is 73.2 dB.
+     - The ota benches are fed by the bias cell itself. With M3/M4 at L = 2 um (R21), M4 keeps 269 mV of margin there, and the gain holds (state column).
      - ota_ac at all 30 points with the bias cell in the bench
-     - passes: ota_ac and ota_offset feed IB and IB2 from the drawn bias cell, and ota_dc_gain holds at all 30 points on the netlists extracted with R and C (worst 65.0 dB at ff, 125 C, 3.0 V)
+     - passes: ota_ac and ota_offset feed IB and IB2 from the drawn bias cell, and ota_dc_gain holds at all 30 points on the netlists extracted with R and C (worst 71.4 dB at ff, 125 C, 3.0 V, ``signoff run signoff/tia.toml`` at 1a0842b)
    * - R24
      - A self-biased Vgs/R cell for IB2 has a zero state of its own that the injector does not serve. Left dead, IB2 keeps its PTAT share (about 32 uA in M7) and the loop margin falls by about 10 degrees (43.1 to 32.9 at tt, 27 C), while every VREF start-up row still passes.
      - serious
@@ -347,4 +347,10 @@ The change of the ota to cascode compensation was read by one reviewer who had n
      - low
      - Both documents follow the sized design.
      - none
+     - fixed
+   * - T13
+     - ota_ac loaded OUT with the plan's 100 kOhm, not Rf (60 kOhm), so ota_dc_gain read 1.6 to 2.5 dB high.
+     - low
+     - ota_ac draws Rf and Cf into a node held at VREF.
+     - ota_ac at all 30 points
      - fixed

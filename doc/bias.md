@@ -235,7 +235,7 @@ The run's `bias_op` on the reduced netlist at the 30 points:
 
 The sigma of ibias_a over 40 mismatch samples at tt is 2.44 % of the mean in the same run.
 Note that the draws change with the extracted netlist's device order, so this figure moved from 2.37 % to 2.49 % when only the capacitors were moved, and to 2.44 % with MSP2 and the copies of MBC and MB (`signoff sim` on a copy of `signoff/tia.toml` that holds the bias cell alone, 57be842).
-The ota's benches in the same run, fed from the extracted bias cell, read a DC gain of 73.3 dB at worst (ss, 125 C, 3.0 V) against 62 dB, and an input offset sigma of 1.10 mV from 40 samples at tt (`doc/ota.md`).
+The ota's offset bench in the same run, fed from the extracted bias cell, read an input offset sigma of 1.10 mV from 40 samples at tt; the ota's gain is in `doc/ota.md`.
 
 ### Start-up
 

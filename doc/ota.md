@@ -105,22 +105,23 @@ The rows were simulated on the reduced RC netlists of `make rc` (signoff's own e
 | guard rings | 92 gates (74 nfet, 18 pfet) in 9 closed rings, none outside a ring of its type and supply |
 | area | 8,798.8 um2 |
 | wiring | 517.2 fF, in 814 wire resistors after the reduction (9,221 before) |
-| ota_dc_gain | 73.3 dB at worst (ss, 125 C, 3.0 V), limit 62 dB |
+| ota_dc_gain | 71.4 dB at worst (ff, 125 C, 3.0 V), limit 62 dB, from the run at 1a0842b |
 | ota_offset_sigma | 1.10 mV from 40 samples at tt (stretch row, limit 2 mV, met) |
 
-At the corner crossings the gain is least at ff with high R and C, 125 C, 3.0 V, 73.2 dB in the crossing study at 5381342, and CI holds the row at that point (`signoff/tia_crossings.toml`).
+`benches/ota_ac.sp` loads OUT as the read-out does: Rf in the tia's 20 res_high_po segments, with Cf across it, into a node held at VREF, and 1 pF. So the load follows the resistor corner, and at low R the gain is least.
+At the corner crossings it is least at ss with low R and C, 125 C, 3.0 V, 71.0 dB over the study's 54 points (`signoff sim doc/review/corner_crossings.toml ota_ac --at vdd=3.0,3.6 --at temp=-40,27,125` at 1a0842b), and CI holds the row at that point (`signoff/tia_crossings.toml`).
 
-Open-loop gain at 10 Hz (dB), with IB and IB2 from the extracted bias cell, from the same run:
+Open-loop gain at 10 Hz (dB), with IB and IB2 from the extracted bias cell, from the run at 1a0842b:
 
 | corner | -40 C, 3.0 V | -40 C, 3.6 V | 27 C, 3.0 V | 27 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
 |---|---|---|---|---|---|---|
-| tt | 79.5 | 80.3 | 77.7 | 78.4 | 74.5 | 75.2 |
-| ss | 76.3 | 77.1 | 75.0 | 75.9 | 73.3 | 74.1 |
-| ff | 79.5 | 80.3 | 77.6 | 78.4 | 74.2 | 75.0 |
-| sf | 79.7 | 80.4 | 77.9 | 78.6 | 74.9 | 75.6 |
-| fs | 79.2 | 80.1 | 77.3 | 78.1 | 73.9 | 74.7 |
+| tt | 77.0 | 77.6 | 75.2 | 75.8 | 72.2 | 72.8 |
+| ss | 74.2 | 75.0 | 73.1 | 73.8 | 71.5 | 72.3 |
+| ff | 76.5 | 77.1 | 74.6 | 75.2 | 71.4 | 72.0 |
+| sf | 77.1 | 77.8 | 75.4 | 76.0 | 72.6 | 73.2 |
+| fs | 76.7 | 77.4 | 74.9 | 75.6 | 71.7 | 72.3 |
 
-The cascodes hold the pair's drains, so the first stage's gain is M4's alone, and the least gain is 8.3 dB over the Miller cell's least (65.0 dB at ff, 125 C, 3.0 V, commit 4d615c0).
+The cascodes hold the pair's drains, so the first stage's gain is M4's alone. Under the same 100 kOhm load, the Miller cell's least gain was 65.0 dB (ff, 125 C, 3.0 V, commit 4d615c0) and the cascode cell's 73.3 dB (ss, 125 C, 3.0 V, commit 502abdc), 8.3 dB more.
 
 Wiring capacitance of the inner nets (fF), summed by `rules/net_capacitance.py` over the C elements of signoff's own extraction.
 Each figure is every capacitor with one end on the net, to ground and to other nets alike.

@@ -63,7 +63,7 @@ From `signoff run signoff/tia.toml` at commit 5381342 on the design of `make siz
 | power | 0.549 mW | ff, 125 C, 3.6 V | at most 1 mW | 45 % |
 | input_noise | 5.69 nA | ss, 125 C, 3.0 V | at most 6 nA | 5.1 % |
 | input_node_noise | 129.5 uV | ss, 125 C, 3.6 V | at most 180 uV | 28 % |
-| ota_dc_gain | 73.2 dB | ss, 125 C, 3.0 V | at least 62 dB | 11.2 dB |
+| ota_dc_gain | 71.4 dB, from the run at 1a0842b | ff, 125 C, 3.0 V | at least 62 dB | 9.4 dB |
 | startup | 1.4252 V to 1.6008 V | sf, -40 C, 3.0 V and fs, 125 C, 3.6 V | 1.2 V to 1.8 V | 0.199 V |
 | startup_slow_ramp | 1.4252 V to 1.6009 V | as startup | 1.2 V to 1.8 V | 0.199 V |
 | startup_release | 14.6 mV | ff, -40 C, 3.6 V | at most 0.3 V | 0.285 V |
@@ -101,7 +101,7 @@ Each row's worst figure over the locked and crossing points, on the netlists ext
 | input_noise | 5.867 nA | ff, high, 125 C, 3.0 V | 5.731 nA | ff, high, 125 C, 3.0 V | at most 6 nA |
 | input_node_noise | 96.8 uV | ss, low, 125 C, 3.6 V | 131.3 uV | fs, high, 125 C, 3.6 V | at most 180 uV |
 | transimpedance | 50.7 kOhm | ss, low, -40 C, 3.0 V | 50.7 kOhm | ss, low, -40 C, 3.0 V | at least 20 kOhm |
-| ota_dc_gain | 65.9 dB | ff, high, 125 C, 3.0 V | 73.2 dB | ff, high, 125 C, 3.0 V | at least 62 dB |
+| ota_dc_gain | 65.9 dB, with 100 kOhm on OUT | ff, high, 125 C, 3.0 V | 71.0 dB, with Rf and Cf on OUT | ss, low, 125 C, 3.0 V | at least 62 dB |
 | startup, startup_slow_ramp | 1.4098 V to 1.6230 V | fs, low, 125 C, 3.6 V | 1.4098 V to 1.6229 V | fs, low, 125 C, 3.6 V | 1.2 V to 1.8 V |
 | startup_release | 140 mV | ff, high, -40 C, 3.6 V | 20.8 mV | ff, high, -40 C, 3.6 V | at most 0.3 V |
 | the same with mismatch (own), 40 samples | 58 mV to 801 mV, 11 of 40 missed | ff, high, -40 C, 3.6 V | 17.5 mV to 25.4 mV | ff, high, -40 C, 3.6 V | at most 0.3 V |
@@ -109,12 +109,12 @@ Each row's worst figure over the locked and crossing points, on the netlists ext
 | ib2_after_fast_ramp, ib2_after_slow_ramp (own) | 0.99922 to 1.0005 | | 0.99851 to 1.0014 | | 0.98 to 1.02 |
 | systematic_offset (own) | 1.31 mV, 9 of 36 missed | ff, high, 125 C, 3.6 V | 0.571 mV | ff, high, 125 C, 3.6 V | within 1 mV |
 
-Both columns are whole runs of the study (`signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec -j 2` on a copy of the tree at 1f3f227 with the study's files added, and `-j 3` at 5381342), taken together with the locked points of `signoff run signoff/tia.toml` at the same commits. The Miller column's study ran with KLU at its default pivot threshold. On the cascode design the study's tia_noise read no value at fs, high R and C, -40 C, 3.6 V, where `inoise_total` gave nan; the noise rows of the cascode column are from `signoff sim doc/review/corner_crossings.toml tia_noise` at all 54 points with the bench's trapezoid integral (commit c7b0f6f), and every other figure is from the study's run.
+Both columns are whole runs of the study (`signoff run doc/review/corner_crossings.toml --only drc,lvs,pex,spec -j 2` on a copy of the tree at 1f3f227 with the study's files added, and `-j 3` at 5381342), taken together with the locked points of `signoff run signoff/tia.toml` at the same commits. The Miller column's study ran with KLU at its default pivot threshold. On the cascode design the study's tia_noise read no value at fs, high R and C, -40 C, 3.6 V, where `inoise_total` gave nan; the noise rows of the cascode column are from `signoff sim doc/review/corner_crossings.toml tia_noise` at all 54 points with the bench's trapezoid integral (commit c7b0f6f), and the cascode column's ota_dc_gain is from `signoff sim doc/review/corner_crossings.toml ota_ac` at all 54 points at 1a0842b, where ota_ac loads OUT with Rf and Cf as the read-out does; every other figure is from the study's run.
 Low R and C, not the transistors' corner, sets the loop margin: with the cascode ota both margins are least at sf and ss with low R and C, 125 C, 3.0 V, within 0.6 degrees of the locked ff's.
 
 ### The crossings in sign-off
 
-The study's 54 points a row are too many for CI, so `signoff/tia_crossings.toml` keeps the point of each row's worst crossing figure above: ff with high R and C at 125 C and 3.0 V for the bandwidth, the input noise and the ota's gain, sf with low R and C at 125 C and 3.0 V for both margins, ss with low R and C at 125 C and 3.6 V for the power, and so on, 14 points in all. A row that is two-sided (VREF, IB2) holds its least and its greatest point as two rows. The start-up release with mismatch is there too, 40 fixed-seed samples at ff with high R and C, -40 C, 3.6 V. CI runs the configuration whole after `signoff/tia.toml` and fails when it fails. Its first run on the reduced netlists met every row (`signoff run signoff/tia_crossings.toml --only spec`, design of 7630d99): 54.23 degrees of margin and 48.64 with the QPC open at sf, low R and C, 125 C, 3.0 V, 10.92 MHz and 5.733 nA at ff, high R and C, 125 C, 3.0 V, 0.570 mW at ss, low R and C, 125 C, 3.6 V, and SU 17.2 mV to 25.1 mV over the 40 samples.
+The study's 54 points a row are too many for CI, so `signoff/tia_crossings.toml` keeps the point of each row's worst crossing figure above: ff with high R and C at 125 C and 3.0 V for the bandwidth and the input noise, ss with low R and C at 125 C and 3.0 V for the ota's gain, sf with low R and C at 125 C and 3.0 V for both margins, ss with low R and C at 125 C and 3.6 V for the power, and so on, 15 points in all. A row that is two-sided (VREF, IB2) holds its least and its greatest point as two rows. The start-up release with mismatch is there too, 40 fixed-seed samples at ff with high R and C, -40 C, 3.6 V. CI runs the configuration whole after `signoff/tia.toml` and fails when it fails. Its first run on the reduced netlists met every row (`signoff run signoff/tia_crossings.toml --only spec`, design of 7630d99): 54.23 degrees of margin and 48.64 with the QPC open at sf, low R and C, 125 C, 3.0 V, 10.92 MHz and 5.733 nA at ff, high R and C, 125 C, 3.0 V, 0.570 mW at ss, low R and C, 125 C, 3.6 V, and SU 17.2 mV to 25.1 mV over the 40 samples.
 
 The two configurations differ in whose rows they hold:
 
