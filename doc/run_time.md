@@ -18,6 +18,8 @@ CI must end within 55 minutes on 2 cores (`taskset -c 0,1` on a clean clone), wh
 | `make compare` | 202 s |
 
 The supply benches (30 tia_psrr and 15 tia_step decks) and the Monte Carlo of `hoy verify` came in with that commit, and mim_open's stand-in grew from one point to its whole row.
+The same command on a clean clone of 83a6cba, where ota_ac's load became Rf and Cf (issue 28), took 1,454 s (24 minutes) and ended with exit 0: char 202 s, test 52 s, `hoy verify tia --mc 40 --seed 7` 26 s, rc 11 s, `signoff/tia.toml` 738 s (spec 364 s, faults 373 s), the crossings 123 s, `make layout_faults` 191 s and `make compare` 110 s.
+Steps that the change does not touch fell by about the same factor against 289e57f (char 202 s against 430 s, test 52 s against 121 s), so the drop is not the change's.
 The same run at 28b8d8c, before the loop benches' sweep was cut to 10 kHz to 1 GHz and with another run on the other two cores for its first half hour, took 3,184 s.
 
 On all 8 cores of this machine the run at c402b34 (289e57f with the datasheet and the table above) took 1,283 s (21 minutes): char 88 s, test 66 s, `hoy verify tia --mc 40 --seed 7` 20 s, `signoff/tia.toml` 689 s (spec 237 s, faults 450 s), the crossings 106 s, `make layout_faults` 204 s and `make compare` 85 s.
