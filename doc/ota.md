@@ -108,7 +108,7 @@ The rows were simulated on the reduced RC netlists of `make rc` (signoff's own e
 | ota_dc_gain | 71.4 dB at worst (ff, 125 C, 3.0 V), limit 62 dB, from the run at 1a0842b |
 | ota_offset_sigma | 1.10 mV from 40 samples at tt (stretch row, limit 2 mV, met) |
 
-`benches/ota_ac.sp` loads OUT as the read-out does: Rf in the tia's 20 res_high_po segments, with Cf across it, into a node held at VREF, and 1 pF. So the load follows the resistor corner, and at low R the gain is least.
+`benches/ota_ac.sp` loads OUT as the read-out does: the feedback cell that `hoy gen` writes from `designs/tia.toml` (the tia's Rf in its 20 res_high_po segments, with Cf across it) into a node held at VREF, and 1 pF. So the load follows the resistor corner, and at low R the gain is least.
 At the corner crossings it is least at ss with low R and C, 125 C, 3.0 V, 71.0 dB over the study's 54 points (`signoff sim doc/review/corner_crossings.toml ota_ac --at vdd=3.0,3.6 --at temp=-40,27,125` at 1a0842b), and CI holds the row at that point (`signoff/tia_crossings.toml`).
 
 Open-loop gain at 10 Hz (dB), with IB and IB2 from the extracted bias cell, from the run at 1a0842b:
